@@ -22,6 +22,7 @@ xslicer_odd outp outn clkb q_odd qb_odd to0 to1 to2 to3 to4 to5 vdd vss slicer
 
 * DEMULTIPLEXERS
 xdiv clk div_reset div2 word_clk load vdd vss div4
-xdemux_even q_even clk load w0 w2 w4 w6 vdd vss demux4
-xdemux_odd q_odd clkb load w1 w3 w5 w7 vdd vss demux4
+* The CLKB demultiplexer loads half a period ahead, so its bits are the earlier of each pair.
+xdemux_odd q_odd clkb load w0 w2 w4 w6 vdd vss demux4
+xdemux_even q_even clk load w1 w3 w5 w7 vdd vss demux4
 .ends lane

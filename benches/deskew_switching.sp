@@ -1,0 +1,158 @@
+Deskew coarse boundary switching, CLK and word_clk edge counts
+
+.param tfirst=20n
+.param tblock=80n
+.param tstep=4.0625n
+.param toggles=16
+.param blocks=15
+.param window=72n
+.csparam tfirst={tfirst}
+.csparam tblock={tblock}
+.csparam window={window}
+.csparam tstep={tstep}
+.csparam toggles={toggles}
+.csparam blocks={blocks}
+.csparam tstop={tfirst+blocks*tblock}
+
+* SUPPLY
+vdd vdd 0 {vdd}
+
+* CLOCK DRIVER
+* 1 GHz with 60 ps edges through a kit inverter the size of the clkrx output stage.
+vsrc src 0 pulse(0 {vdd} 0.5n 60p 60p 440p 1n)
+Xdrvn in src 0 0 sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+Xdrvp in src vdd vdd sky130_fd_pr__pfet_01v8 w=84 l=0.15 ad=24.36 as=24.36 pd=168.58 ps=168.58
+Cwire in 0 350f $ estimated wire, distribution to 16 lanes
+Clanes in 0 30f $ estimated load, inputs of the other 15 deskew lines
+
+* CODE SEQUENCE
+* Block k holds code 8k+7 and then toggles 16 times between 8k+7 and 8k+8. The toggle interval is
+* 4 ns plus 1/16 ns, so the up steps fall at 8 phases of the clock and the down steps at 8 others,
+* and each code is held longer than the retiming latency of the deskew line (about 3.5 ns).
+* Between blocks the code moves from 8k+7 to 8k+15, a single coarse step with the fine code unchanged.
+.func blk(t) {min(max(floor((t-tfirst)/tblock), 0), blocks)}
+.func tog(t) {min(max(floor((t-tfirst-blk(t)*tblock-6n)/tstep)+1, 0), toggles)}
+.func code(t) {min(8*blk(t)+7+(tog(t)-2*floor(tog(t)/2)), 127)}
+.func bit(t, w) {floor(code(t)/w)-2*floor(code(t)/(2*w))}
+Bc0 c0 0 v={vdd*bit(time, 1)}
+Bc1 c1 0 v={vdd*bit(time, 2)}
+Bc2 c2 0 v={vdd*bit(time, 4)}
+Bc3 c3 0 v={vdd*bit(time, 8)}
+Bc4 c4 0 v={vdd*bit(time, 16)}
+Bc5 c5 0 v={vdd*bit(time, 32)}
+Bc6 c6 0 v={vdd*bit(time, 64)}
+
+* The logic drives the code through kit inverters, which give it real edges.
+.subckt codedrv a y vdd vss
+Xn1 ab a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xp1 ab a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xn2 y ab vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xp2 y ab vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends codedrv
+Xcd0 c0 d0 vdd 0 codedrv
+Xcd1 c1 d1 vdd 0 codedrv
+Xcd2 c2 d2 vdd 0 codedrv
+Xcd3 c3 d3 vdd 0 codedrv
+Xcd4 c4 d4 vdd 0 codedrv
+Xcd5 c5 d5 vdd 0 codedrv
+Xcd6 c6 d6 vdd 0 codedrv
+
+* DIVIDER RESET
+vrst rst 0 pwl(0 {vdd} 10n {vdd} 10.06n 0)
+
+* LANE CLOCK PATH
+Xdsk in skewed d0 d1 d2 d3 d4 d5 d6 vdd 0 deskew
+Cwsk skewed 0 5f $ estimated wire, deskew to clkbuf
+Xbuf skewed clk clkb vdd 0 clkbuf
+Cwclk clk 0 20f $ estimated wire, clkbuf to slicer, divider and demux
+Cwclkb clkb 0 20f $ estimated wire, clkbuf to slicer and demux
+Cclk clk 0 40f $ estimated load, even slicer and even demux4 clock inputs
+Cclkb clkb 0 40f $ estimated load, odd slicer and odd demux4 clock inputs
+Xdiv clk rst div2 word_clk load vdd 0 div4
+Cwc word_clk 0 40f $ estimated load, word outputs of both demux4 and the logic
+
+.control
+set num_threads=1
+tran 20p $&tstop
+
+let vh = v(vdd)[0]/2
+let npts = length(time)
+let tt = time[1,npts-1]
+let ck = v(clk) gt vh
+let ckup = (ck[1,npts-1] - ck[0,npts-2]) gt 0.5
+let wc = v(word_clk) gt vh
+let wcup = (wc[1,npts-1] - wc[0,npts-2]) gt 0.5
+
+* EDGE COUNTS PER BLOCK
+* The window starts half a period before a CLK rise with the code settled at 8k+7 and lasts a whole
+* number of word_clk periods, so the code and the clock phase are the same at both ends.
+* Each toggle must also move the CLK phase, or the count proves nothing. The phase of every code
+* is taken from the last CLK rise before the next toggle takes effect.
+let clk_err = 0
+let wc_err = 0
+let moves_min = toggles
+let failures = 0
+let k = 0
+while k < blocks
+  let tref = tfirst + k*tblock + 3.5n
+  let tck = -1
+  meas tran tck when v(clk)=$&vh rise=1 from=$&tref
+  if tck < 0
+    let failures = failures + 1
+  end
+  let t1 = tck - 0.5n
+  let t2 = t1 + window
+  let inside = (tt ge t1) and (tt lt t2)
+  let nclk = mean(ckup and inside)*length(tt)
+  let nwc = mean(wcup and inside)*length(tt)
+  let eclk = abs(nclk - window/1n)
+  let ewc = abs(nwc - window/4n)
+  if eclk > clk_err
+    let clk_err = eclk
+  end
+  if ewc > wc_err
+    let wc_err = ewc
+  end
+
+  let moves = 0
+  let i = -1
+  while i < toggles
+    let tsamp = tfirst + k*tblock + 6n + i*tstep + 4.9n
+    let tsbeg = tsamp - 1.3n
+    let tc = -1
+    meas tran tc when v(clk)=$&vh rise=last from=$&tsbeg to=$&tsamp
+    let tib = tc - 1.2n
+    let ti = -1
+    meas tran ti when v(in)=$&vh rise=last from=$&tib to=$&tc
+    if tc < 0 | ti < 0
+      let failures = failures + 1
+    end
+    let phase = tc - ti
+    if i > -1
+      let jump = phase - last_phase
+      let jump = jump - 1n*floor(jump/1n + 0.5)
+      if abs(jump) > 2p
+        let moves = moves + 1
+      end
+    end
+    let last_phase = phase
+    let i = i + 1
+  end
+  if moves < moves_min
+    let moves_min = moves
+  end
+  echo "block $&k clk_edges $&nclk word_clk_edges $&nwc phase_moves $&moves"
+  let k = k + 1
+end
+
+if failures > 0
+  echo "error: $&failures edge measurements failed"
+  quit 1
+end
+let cases = blocks*toggles
+echo "switching_cases = $&cases"
+echo "phase_moves_min = $&moves_min"
+echo "clk_edge_error = $&clk_err"
+echo "word_clk_edge_error = $&wc_err"
+.endc
+.end

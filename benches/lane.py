@@ -1,0 +1,162 @@
+#!/usr/bin/env python3
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).absolute().parent))
+
+from reef_bench.bits import LOCK_BITS, check_words, sample_words
+from reef_bench.codes import load_codes
+from reef_bench.deck import (PROBES, UNIT_INTERVAL, WORD_BITS, DeckSettings,
+                             write_deck)
+from reef_bench.energy import energy_per_bit
+from reef_bench.eye import centre_offset, circular_mean, eye_at, fold
+from reef_bench.prbs import PERIOD, prbs7
+from reef_bench.signals import crossings
+from reef_bench.waveform import WaveformError, read_wrdata
+
+ROOT = Path(__file__).absolute().parent.parent
+BITS_SIMULATED = 400
+SETTLE_BITS = 60
+BIT_RATE = 1 / UNIT_INTERVAL
+
+# Fixed PRBS7 seeds, one for each far-end lane
+VICTIM_SEED = 0x01
+LEFT_SEED = 0x2A
+RIGHT_SEED = 0x55
+
+FAILURE_LINE = re.compile(r"^\s*error\b|timestep too small|doanalyses|simulation interrupted",
+                          re.IGNORECASE)
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment(name):
+    value = os.environ.get(name, "")
+    if not value:
+        raise BenchError(f"{name} is not set")
+    return value
+
+
+def run_ngspice(folder, deck_name, log_name):
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(folder / log_name, "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder,
+                                stdout=log, stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+    text = (folder / log_name).read_text(errors="replace")
+    failures = [line.strip() for line in text.splitlines() if FAILURE_LINE.search(line)]
+    if result.returncode != 0 or failures:
+        first = f" ({failures[0]})" if failures else ""
+        raise BenchError(f"ngspice exited with {result.returncode}{first}, see {folder / log_name}")
+    return cpu
+
+
+def measure(waves, vdd, threshold, stop):
+    time = waves["time"]
+    if time[-1] < stop - 1e-12:
+        raise WaveformError(f"waveform stops at {time[-1] * 1e9:.3f} ns, "
+                            f"before the end of the run at {stop * 1e9:.3f} ns")
+    settle = SETTLE_BITS * UNIT_INTERVAL
+    figures = {}
+
+    # BITS
+    edges, words = sample_words(time, [waves[name] for name in WORD_BITS],
+                                waves["word_clk"], vdd / 2, start=settle)
+    pattern = prbs7(VICTIM_SEED, PERIOD)
+    result = check_words(words, pattern)
+    sent_after_settling = BITS_SIMULATED - SETTLE_BITS
+    figures["locked"] = int(result.locked)
+    if result.locked:
+        figures["bit_errors"] = result.errors
+        figures["bits_checked"] = result.checked
+    else:
+        # A dead word clock delivers no bits, so never report fewer errors than bits sent
+        figures["bit_errors"] = max(result.errors, sent_after_settling)
+        figures["bits_checked"] = 0
+        print(f"lane: no lock in {len(words)} words after {SETTLE_BITS} bits of settling",
+              file=sys.stderr)
+
+    # EYE AT THE SLICER INPUT
+    differential = waves["outp"] - waves["outn"]
+    after = time >= settle
+    even_edges = crossings(time, waves["clk"], vdd / 2, direction=+1)
+    odd_edges = crossings(time, waves["clkb"], vdd / 2, direction=+1)
+    odd_phase = circular_mean(fold(odd_edges[odd_edges >= settle], even_edges, UNIT_INTERVAL),
+                              UNIT_INTERVAL)
+
+    trimmed = eye_at(crossings(time[after], differential[after], threshold), even_edges,
+                     UNIT_INTERVAL)
+    zero = eye_at(crossings(time[after], differential[after], 0.0), even_edges, UNIT_INTERVAL)
+    figures["eye_width_ui"] = trimmed.width / UNIT_INTERVAL
+    figures["eye_width_zero_ui"] = zero.width / UNIT_INTERVAL
+
+    if trimmed.count and np.isfinite(odd_phase):
+        even = centre_offset(trimmed, 0.0, UNIT_INTERVAL)
+        odd = centre_offset(trimmed, odd_phase, UNIT_INTERVAL)
+        figures["even_centre_offset_ps"] = even * 1e12
+        figures["odd_centre_offset_ps"] = odd * 1e12
+        figures["centre_skew_ps"] = abs(even - odd) * 1e12
+    else:
+        print("lane: no eye crossings or no slicer clock, so no centre offsets", file=sys.stderr)
+
+    # ENERGY OVER THE COMPARED WORDS
+    start, end = settle, stop
+    if result.locked and result.checked:
+        first_word = (result.lock_index + LOCK_BITS) // 8
+        if first_word < len(edges) - 1:
+            start, end = edges[first_word], edges[-1]
+    energy = energy_per_bit(time, waves["supply_current"], vdd, BIT_RATE, start, end)
+    figures["energy_pj_per_bit"] = energy * 1e12
+    return figures
+
+
+def main():
+    corner = environment("SIGNOFF_CORNER")
+    vdd = float(environment("SIGNOFF_VDD"))
+    folder = Path(environment("SIGNOFF_DIR"))
+    header = Path(environment("SIGNOFF_HEADER")).absolute()
+    netlist = Path(environment("SIGNOFF_NETLIST")).absolute()
+    for path in (header, netlist):
+        if not path.is_file():
+            raise BenchError(f"{path} is missing")
+
+    codes = load_codes(ROOT / "benches" / "lane_codes.toml", corner)
+    if codes.placeholder:
+        print("lane: benches/lane_codes.toml not found, placeholder codes used", file=sys.stderr)
+
+    settings = DeckSettings(
+        root=str(ROOT), header=str(header), netlist=str(netlist), waveform="lane_waves.txt",
+        victim_bits=prbs7(VICTIM_SEED, BITS_SIMULATED),
+        left_bits=prbs7(LEFT_SEED, BITS_SIMULATED),
+        right_bits=prbs7(RIGHT_SEED, BITS_SIMULATED),
+        deskew=codes.deskew, trim_even=codes.trim_even, trim_odd=codes.trim_odd,
+        clock_phase=codes.clock_phase_ps * 1e-12)
+
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "lane.spice").write_text(write_deck(settings))
+    cpu = run_ngspice(folder, "lane.spice", "lane_ngspice.log")
+
+    waves = read_wrdata(folder / settings.waveform, list(PROBES))
+    figures = {"bits_simulated": BITS_SIMULATED, "cpu_seconds": cpu}
+    figures.update(measure(waves, vdd, codes.threshold_mv * 1e-3, settings.stop))
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, WaveformError, ValueError) as error:
+        print(f"lane: {error}", file=sys.stderr)
+        sys.exit(1)

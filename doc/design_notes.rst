@@ -1,0 +1,98 @@
+Design notes
+============
+
+Each design failure met while building the lane, with its cause and the fix.
+
+Channel model
+-------------
+
+- Ladder too short for the skin effect. With the ladder carrying 60 ps of
+  delay and the T line the rest, the skin fit needed about 4.2 nH of internal
+  inductance at 1 GHz, more than the whole 3 nH of the ladder. The ladder now
+  carries 140 ps at 1 GHz and the fitted T line 32.5 ps, for a group delay of
+  160 ps.
+- Coupling grew with frequency. With only the external inductors coupled, the
+  coupling ratio climbed as the internal inductance faded, and the far-end
+  coupling reached -14 dB at 5 GHz, above |S21|. The skin branches are now
+  coupled too from 1.25 GHz up, which gives -19 dB at 5 GHz. Coupling every
+  branch would have added -40 dB of coupling at 10 MHz.
+- Poor skin fit at low frequency. A fit of the series resistance as Rdc plus
+  k sqrt(f) was 32 % off at 10 MHz. The fit sqrt(Rdc^2 + k^2 f) is within 5 %.
+- Slow alignment in the pulse check. ``np.correlate`` took 70 CPU seconds to
+  align the two pulse responses. An FFT correlation takes about 1 ms.
+- A port named ``gnd``. ngspice ties every node called ``gnd`` to ground, even
+  a subcircuit port, so the reference port of ``channel3`` is named
+  ``reference``.
+
+Preamplifier, replica and pad
+-----------------------------
+
+- Plain PMOS diode on the NMOS input drain. At ss and -40 C its Vsg of about
+  0.8 V left less than 0.1 V for the input device. The mirror inputs now have
+  a resistor level shift bypassed by a MIM capacitor.
+- Folded-cascode input. The class-A fold current and the feedback current
+  cost 13 mW and still gave 45 to 65 ohm. The feedback is now class AB, taken
+  from the level-shifted mirror inputs.
+- Low-threshold PMOS signal mirrors at L = 0.35 um. Vdsat was about 0.35 V
+  and the mirror poles sat near 1 GHz. The signal mirrors are now standard
+  PMOS at L = 0.15 to 0.25 um.
+- NMOS mirrors at L = 0.15 um. Channel-length modulation made the feedback
+  copies 20 to 45 % too large, so the input idled about 10 mV low with about
+  250 uA of idle line current. The mirrors are now L = 0.25 um, and a servo
+  holds the input level.
+- Fast servo. A servo with tens of uA of tail current peaked Zin to 104 ohm
+  at 19 MHz. The servo now has a 4 uA tail and a 4 pF dominant pole.
+- Servo on the stack node. The input level still moved 1.3 to 2.5 mV over
+  bias +-20 %, and the ss shift reached 9.9 uA through the spread of the
+  replica resistor. The servo now senses the ``ref`` input against VDD/2.
+- Two mismatched VDD/2 dividers. Small high-value poly dividers came out
+  about 8 mV apart in mismatch runs and drove hundreds of uA between replica
+  and preamplifier. Both dividers are now large ``res_high_po`` resistors
+  (w = 1 um, l = 150 um).
+- Spurious DC solutions with ``res_xhigh_po``. ngspice sometimes converged to
+  a state with ``ref`` at 2.7 V and one node at -110 V. Every resistor of the
+  block is now ``res_high_po``.
+- Level-shift current sinks. Single small devices dominated the
+  bias-dependent offset, and a resistor-ratio shift failed headroom at ss and
+  -40 C. The shifts now use long copies (W = 4 um, L = 2 um) of an 18 uA
+  reference.
+- Kit well-diode models broke the ss transient with "timestep too small".
+  The well junctions of the isolated input devices are estimated capacitors
+  (80 and 65 fF for each input).
+- Offset bench with three copies of the circuit. In a mismatch run each copy
+  draws its own mismatch, which makes the shift meaningless. The bench has
+  one circuit, changes the bias with ``alter`` and finds the null from the
+  slope and a short sweep.
+- Offset bench sweep one point short. In 5 of 20 mismatch samples the short
+  sweep around the null ended one point early by rounding, and the bench
+  read past its end. The last point is now taken by count.
+
+Slicer, divider and demultiplexer
+---------------------------------
+
+- Trim with little effect. With the trim gates switched through transmission
+  gates the LSB was 1.2 mV instead of 3.4 mV and not linear, because kickback
+  from the tail moved the high-impedance gates. The trim gates now sit on
+  decoupled divider taps, and the bits switch cascode devices in the drains.
+- Trim step following the taps, not the input. With fixed taps the LSB was
+  1.6 mV at ss and 6.5 mV at ff, because the trim pair and the input pair sat
+  at different common modes. The divider centre is now tied to the input
+  common mode through 2 x 10 kohm.
+- Trim step still varies 2.4 times from ss to ff. Part of the cause is that
+  the input gates take kickback through the preamplifier resistance while the
+  trim gates are held by the tap capacitors. The tap difference is set for
+  100 mV of range at ss, so the LSB is 5.0 mV at tt and 7.7 mV at ff, above
+  the 3.5 mV budget. This stays open.
+- Slow decision. An input pair at L = 0.3 um gave 268 ps at tt. The pair is
+  now low-threshold, 16 um wide at L = 0.2 um, with a larger tail.
+- Slow reset through a NAND SR latch. The reset path crossed one more NAND
+  with contention (315 ps against 225 ps for set at ss). Each output is now
+  pulled up from its own latch node and pulled down through an inverter from
+  the other, with a weak keeper.
+- q stuck at a 1.1 V common mode at ss. The precharge of the latch nodes was
+  incomplete, because it also charged the internal nodes and the tail through
+  the latch NMOS, and the hysteresis exceeded 5 mV. The precharge devices are
+  now 1.75 um wide.
+- word_clk duty cycle of 51.7 to 52.5 %. The falling output of the flop is
+  slower than its rising output. A skewed first buffer brings it to 50.4 to
+  50.8 %.

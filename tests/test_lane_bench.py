@@ -1,0 +1,143 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+BENCHES = Path(__file__).parent.parent / "benches"
+sys.path.insert(0, str(BENCHES))
+
+import lane
+from reef_bench.bits import EVEN_FIRST
+from reef_bench.deck import PROBES
+from reef_bench.prbs import PERIOD, prbs7
+
+VDD = 1.8
+STOP = lane.BITS_SIMULATED * lane.UNIT_INTERVAL
+
+
+def synthetic_waves(flip_word=None, clock_edge=130e-12, odd_skew=10e-12):
+    time = np.arange(0, round(STOP / 1e-12) + 1) * 1e-12
+    waves = {"time": time}
+
+    # Slicer clocks, even rising at clock_edge and odd half a period later plus skew
+    waves["clk"] = np.where(((time - clock_edge) % 1e-9) < 0.5e-9, VDD, 0.0)
+    waves["clkb"] = np.where(((time - clock_edge - 0.5e-9 - odd_skew) % 1e-9) < 0.5e-9, VDD, 0.0)
+
+    # Differential input with 100 ps edges centred 350 ps into each UI
+    bits = np.array(prbs7(0x33, lane.BITS_SIMULATED + 2))
+    levels = np.where(bits == 1, 0.1, -0.1)
+    boundaries = np.arange(1, len(bits)) * lane.UNIT_INTERVAL + 350e-12 - lane.UNIT_INTERVAL
+    knots_t = np.ravel(np.column_stack((boundaries - 50e-12, boundaries + 50e-12)))
+    knots_v = np.ravel(np.column_stack((levels[:-1], levels[1:])))
+    differential = np.interp(time, knots_t, knots_v)
+    waves["outp"] = 1.0 + differential / 2
+    waves["outn"] = 1.0 - differential / 2
+
+    # Words launched 100 ps after each word_clk rising edge at 2 ns + 4k ns
+    pattern = prbs7(lane.VICTIM_SEED, PERIOD)
+    waves["word_clk"] = np.where(((time - 2e-9) % 4e-9) < 2e-9, VDD, 0.0)
+    word_index = np.floor((time - 2.1e-9) / 4e-9).astype(int)
+    count = word_index.max() + 1
+    words = np.array([[pattern[(8 * word + 19 + position) % PERIOD] for position in range(8)]
+                      for word in range(count)])
+    if flip_word is not None:
+        words[flip_word, 5] ^= 1
+    for position, index in enumerate(EVEN_FIRST):
+        column = np.where(word_index >= 0, words[np.maximum(word_index, 0), position], 0)
+        waves[f"w{index}"] = column * VDD
+
+    waves["supply_current"] = np.full_like(time, -10e-3)
+    return waves
+
+
+# MEASUREMENT ON SYNTHETIC WAVEFORMS
+
+def test_measure_clean_lane():
+    figures = lane.measure(synthetic_waves(), VDD, 0.0, STOP)
+    assert figures["locked"] == 1
+    assert figures["bit_errors"] == 0
+    assert figures["bits_checked"] >= 254
+    assert figures["eye_width_zero_ui"] == pytest.approx(1.0, abs=0.01)
+    assert figures["energy_pj_per_bit"] == pytest.approx(9.0)
+
+
+def test_measure_one_error_and_trimmed_eye():
+    figures = lane.measure(synthetic_waves(flip_word=30), VDD, 0.05, STOP)
+    assert figures["bit_errors"] == 1
+    # 50 mV on a 200 mV edge of 100 ps moves rising and falling crossings 25 ps apart each way
+    assert figures["eye_width_ui"] == pytest.approx(0.9, abs=0.01)
+    # eye centre 470 ps after the even edge, odd edge 10 ps after it
+    assert figures["even_centre_offset_ps"] == pytest.approx(30, abs=2)
+    assert figures["odd_centre_offset_ps"] == pytest.approx(40, abs=2)
+    assert figures["centre_skew_ps"] == pytest.approx(10, abs=2)
+
+
+def test_measure_stuck_words_count_every_bit_received():
+    waves = synthetic_waves()
+    for index in range(8):
+        waves[f"w{index}"] = np.zeros_like(waves["time"])
+    figures = lane.measure(waves, VDD, 0.0, STOP)
+    assert figures["locked"] == 0 and figures["bits_checked"] == 0
+    assert figures["bit_errors"] == 43 * 8
+
+
+def test_measure_dead_word_clock_counts_every_bit_sent():
+    waves = synthetic_waves()
+    waves["word_clk"] = np.zeros_like(waves["time"])
+    figures = lane.measure(waves, VDD, 0.0, STOP)
+    assert figures["locked"] == 0
+    assert figures["bit_errors"] == lane.BITS_SIMULATED - lane.SETTLE_BITS
+    assert figures["energy_pj_per_bit"] == pytest.approx(9.0)
+
+
+def test_measure_rejects_short_waveform():
+    waves = synthetic_waves()
+    keep = waves["time"] < STOP / 2
+    waves = {name: values[keep] for name, values in waves.items()}
+    with pytest.raises(lane.WaveformError, match="stops at"):
+        lane.measure(waves, VDD, 0.0, STOP)
+
+
+# THE COMMAND WITH A FAKE SIMULATOR
+
+def run_bench(tmp_path, script):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    fake = tools / "ngspice"
+    fake.write_text("#!/bin/sh\n" + script)
+    fake.chmod(0o755)
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.8\n")
+    environment = dict(os.environ,
+                       PATH=f"{tools}:{os.environ['PATH']}",
+                       SIGNOFF_CORNER="tt", SIGNOFF_PROCESS="tt", SIGNOFF_VDD="1.8",
+                       SIGNOFF_TEMP="27", SIGNOFF_SEED="", SIGNOFF_DIR=str(tmp_path / "run"),
+                       SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(header))
+    return subprocess.run([sys.executable, str(BENCHES / "lane.py")], env=environment,
+                          capture_output=True, text=True)
+
+
+HEADER_LINE = "time " + " ".join(PROBES.values())
+
+
+@pytest.mark.parametrize("script, message", [
+    ("exit 1\n", "ngspice exited with 1"),
+    ("echo 'doAnalyses: TRAN:  Timestep too small'\n", "exited with 0 (doAnalyses"),
+    ("echo 'Error: Could not find include file x.spice'; exit 1\n", "exited with 1 (Error: Could"),
+    ("exit 0\n", "lane_waves.txt is missing"),
+    (f"printf '{HEADER_LINE}\\n' > lane_waves.txt\n"
+     "printf '0 1 1 1 1 1 1 1 1 1 1 1 1 1 1\\n' >> lane_waves.txt\n"
+     "printf '1e-12 1 1 1 1 1 1 1 1 1 1 1 1 1 1.0.3\\n' >> lane_waves.txt\n", "line 3"),
+    (f"printf '{HEADER_LINE}\\n' > lane_waves.txt\n"
+     "printf '0 1 1 1 1 1 1 1 1 1 1 1 1 1 1\\n' >> lane_waves.txt\n"
+     "printf '1e-9 1 1 1 1 1 1 1 1 1 1 1 1 1 1\\n' >> lane_waves.txt\n", "stops at"),
+])
+def test_bench_fails_clearly(tmp_path, script, message):
+    result = run_bench(tmp_path, script)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert " = " not in result.stdout
+    assert (tmp_path / "run" / "lane.spice").read_text().startswith("REEF lane")
