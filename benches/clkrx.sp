@@ -142,11 +142,15 @@ while n <= ncases
   let duty[n] = 100*hsum/ncycles
 
   * SETTLING
-  * End of the last cycle outside 50 +-1 %, counted from the first clock edge
+  * End of the last cycle outside 50 +-1 %, counted from the first clock edge. The search
+  * stops 3 ns before the end of the run, so that every measure in it finds its edge.
   let t0 = 1n
   let last_bad = 0
-  let searching = 1
-  while searching
+  let k = 0
+  while k < 200
+    if t0 > tstop - 3n
+      break
+    end
     let tr = -1
     let tf = -1
     let tnext = -1
@@ -154,13 +158,14 @@ while n <= ncases
     meas tran tf when v(far$&n)=$&vh fall=1 from=$&tr
     meas tran tnext when v(far$&n)=$&vh rise=1 from=$&tf
     if tr < 0 | tf < 0 | tnext < 0
-      let searching = 0
-    else
-      if abs(100*(tf - tr)/(tnext - tr) - 50) > band
-        let last_bad = tnext
-      end
-      let t0 = tnext - 0.1n
+      let failures = failures + 1
+      break
     end
+    if abs(100*(tf - tr)/(tnext - tr) - 50) > band
+      let last_bad = tnext
+    end
+    let t0 = tnext - 0.1n
+    let k = k + 1
   end
   let settle[n] = last_bad*1e9
   if last_bad > tsettle

@@ -179,7 +179,16 @@ let pdsk = -pin*v(vdd)[0]*1e6
 let pb = -pbuf*v(vdd)[0]*1e6
 echo "deskew_power_uw = $&pdsk"
 echo "clkbuf_power_uw = $&pb"
+
+* DELAY TABLE
+* One line for each code (code, delay in ps, duty cycle in %), read by tools/find_codes.py.
 let dps = delay*1e12
-print dps duty > deskew_delay.txt
+let code = 0
+while code < 128
+  let table_delay = dps[code]
+  let table_duty = duty[code]
+  echo "$&code $&table_delay $&table_duty" >> deskew_delay.txt
+  let code = code + 1
+end
 .endc
 .end

@@ -130,9 +130,9 @@ def main():
         if not path.is_file():
             raise BenchError(f"{path} is missing")
 
-    codes = load_codes(ROOT / "benches" / "lane_codes.toml", corner)
-    if codes.placeholder:
-        print("lane: benches/lane_codes.toml not found, placeholder codes used", file=sys.stderr)
+    # tools/find_codes.py points this at its own reference codes while it sweeps
+    codes_path = Path(os.environ.get("REEF_LANE_CODES", ROOT / "benches" / "lane_codes.toml"))
+    codes = load_codes(codes_path, corner)
 
     settings = DeckSettings(
         root=str(ROOT), header=str(header), netlist=str(netlist), waveform="lane_waves.txt",

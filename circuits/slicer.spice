@@ -93,12 +93,12 @@ Xxdp vtrim_b t5b vlo vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 * preamplifier output level, so the centre of the kit poly divider is tied to the input common mode through
 * two averaging resistors. With equal top and bottom resistors the tap difference stays VDD*Rmid/(2R+Rmid)
 * wherever the centre is pulled.
-Xrtop vdd vhi vss sky130_fd_pr__res_xhigh_po w=0.69 l=63.3       ; 200k, ladder current about 4 uA
-Xrmh vhi vtc vss sky130_fd_pr__res_xhigh_po w=0.69 l=12.6        ; each half about 40k sets the LSB
-Xrml vtc vlo vss sky130_fd_pr__res_xhigh_po w=0.69 l=12.6
-Xrbot vlo vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=63.3
-Xravp inp vtc vss sky130_fd_pr__res_xhigh_po w=0.69 l=3.2        ; 10k each, 20k across the preamplifier outputs
-Xravn inn vtc vss sky130_fd_pr__res_xhigh_po w=0.69 l=3.2
+Xrtop vdd vhi vss sky130_fd_pr__res_high_po w=0.69 l=422.8       ; 200k, ladder current about 4 uA
+Xrmh vhi vtc vss sky130_fd_pr__res_high_po w=0.69 l=83.2         ; each half about 40k sets the LSB
+Xrml vtc vlo vss sky130_fd_pr__res_high_po w=0.69 l=83.2
+Xrbot vlo vss vss sky130_fd_pr__res_high_po w=0.69 l=422.8
+Xravp inp vtc vss sky130_fd_pr__res_high_po w=0.69 l=20.2        ; 10k each, 20k across the preamplifier outputs
+Xravn inn vtc vss sky130_fd_pr__res_high_po w=0.69 l=20.2
 Xcta vtrim_a vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10            ; holds the taps against kickback from the trim gates
 Xctb vtrim_b vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 

@@ -96,3 +96,90 @@ Slicer, divider and demultiplexer
 - word_clk duty cycle of 51.7 to 52.5 %. The falling output of the flop is
   slower than its rising output. A skewed first buffer brings it to 50.4 to
   50.8 %.
+
+Deskew line and clock buffer
+----------------------------
+
+- Tap driving the multiplexer directly. The duty cycle fell to 31 to 34 %,
+  because the selected chain inverter rose slowly into the multiplexer load.
+  Every tap now has its own buffer.
+- Uneven loads within a tap. With buffers on the tap nodes alone, each tap
+  lost 5 ps of pulse width. The middle node of every tap carries a matching
+  dummy buffer.
+- Power-up deadlock. With thermometer or one-hot selects, opposing taps could
+  be on together, the multiplexer output sat at mid-level and the retiming
+  clock never ran. The multiplexer is a pass-gate tree indexed by the Gray
+  code of the coarse select, so any register state selects exactly one tap.
+- Four pass gates in series. The multiplexer output reached only 1.35 V.
+  Buffers now sit halfway down the tree.
+- Fine loads moving the duty cycle. They moved the rising edge about 10 ps
+  more than the falling one, because the multiplexer output edge was slow.
+  Two equally loaded buffer stages now precede the fine-load stage.
+- Late select. The select moved 400 ps after the multiplexer output fell,
+  with minimum-size flops and a slow retiming clock. The flops are larger and
+  the clock is taken from the first buffer after the multiplexer. At ss the
+  select still changes 330 to 380 ps after the fall, against a window that
+  closes at about 373 ps for a down step, and the switching bench loses one
+  CLK edge in 4 of 240 steps there. This stays open. A flat one-hot
+  multiplexer decoded from the Gray register would take the tree delay out of
+  the select path.
+- Mixed code sample. The code comes from another clock domain, and sampling
+  it while it changed gave a mixed code, which lost 2 CLK edges in 480 steps
+  at ss. The registers now load only when two successive samples agree.
+- Switching bench passing by mistake. At ss the code compare was slow, the
+  code never took effect and the bench passed without testing anything. The
+  compare gates are larger, the toggle interval longer, and the bench checks
+  that every step moved the CLK phase.
+- CLK/CLKB skew of 20 ps, because CLKB has one inversion fewer. The inverters
+  now have p/n = 2.8 and stronger cross-coupling.
+- Start-up artefact in the delay bench. Code 0 gave a false delay. The bench
+  has a 4 ns lead-in and 5 ns for each code.
+
+Clock receiver and clock slice
+------------------------------
+
+- Bias from the first inverter's own output. That output clips unevenly
+  between the rails, and its mean pulled the input off the trip point (duty
+  cycle 48.9 to 51.5 %). The input is biased through 51 kohm from a copy of
+  the inverter with its input tied to its output.
+- Mismatch between the first inverter and its copy, about 9 mV one sigma, or
+  2.4 % of duty cycle at a 150 mV input. A duty-cycle loop compares the mean
+  of the output with a VDD/2 divider and corrects the input bias.
+- A small inverter as the loop reference sliced at its own trip point,
+  0.51 VDD at ss, which left +0.5 %. The reference is a matched
+  ``res_high_po`` divider.
+- Loop oscillation at ss with a 75 mV input (0.52 pF coupling, 5 uA tail).
+  The coupling capacitor is 2 pF, the filter 2.6 ns and the tail 6 uA, and
+  the loop settles within 100 ns.
+- ``res_xhigh_po`` in DC paths. Its voltage coefficient let the operating
+  point settle on nonsense (one node at 37 V in a mismatch sample). Every
+  DC-path resistor is ``res_high_po``.
+- A mirror node at 0.47 V pushed an input device of the loop out of
+  saturation. The mirror is W = 4 um, L = 1 um with low-threshold inputs.
+- CLK high time at ss. The clock path bench gives 451 to 460 ps at ss against
+  500 +-20 ps. The receiver accounts for about 6 ps of it, and the rest is
+  lost in the deskew line and clkbuf from the slow edges of the distribution
+  wire, growing with the code. This stays open.
+
+Lane bench
+----------
+
+- Clock receiver settling. The bench clock started at its low level, so the
+  coupling capacitor of clkrx charged to the wrong mean and its 100 ns
+  self-bias dragged the clock phase for about 60 ns. The eye measured from
+  30 ns came out 0.31 UI. The bench clock now starts at its mean level.
+- Operating point at ff. Newton and gmin stepping from zero overflowed the
+  body of a kit resistor in the slicer trim, and ngspice voided the run. The
+  operating point now comes from a short transient with the supplies on
+  (``optran``).
+- ngspice exits 0 after "no such vector" and after an aborted transient. The
+  bench scans the log for error lines and checks that the waveform reaches
+  the stop time.
+- Whole lane at ff, -40 C, still open. Newton, gmin stepping and source
+  stepping all fail on the whole lane (clock slice, lane and channels), while
+  each half converges on its own through a transient operating point. The
+  transient operating point of the whole lane (1 ns steps to 3 us) ends with
+  the data preamplifier off its operating point: the pad sits at 0.62 V and
+  ``outp`` at 0.09 V, so the lane does not lock. The preamplifier alone
+  converges at ff with gmin stepping. A second stable state of the input
+  servo loop is suspected and not yet shown.

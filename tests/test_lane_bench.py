@@ -111,7 +111,9 @@ def run_bench(tmp_path, script):
     fake.chmod(0o755)
     header = tmp_path / "header.spice"
     header.write_text(".param vdd=1.8\n")
-    environment = dict(os.environ,
+    codes = tmp_path / "lane_codes.toml"
+    codes.write_text("[tt]\ndeskew = 64\n")
+    environment = dict(os.environ, REEF_LANE_CODES=str(codes),
                        PATH=f"{tools}:{os.environ['PATH']}",
                        SIGNOFF_CORNER="tt", SIGNOFF_PROCESS="tt", SIGNOFF_VDD="1.8",
                        SIGNOFF_TEMP="27", SIGNOFF_SEED="", SIGNOFF_DIR=str(tmp_path / "run"),

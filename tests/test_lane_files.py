@@ -65,9 +65,9 @@ def test_nan_value(tmp_path):
 
 # CODES
 
-def test_codes_placeholder_without_file(tmp_path):
-    codes = load_codes(tmp_path / "lane_codes.toml", "tt")
-    assert codes.placeholder and codes.threshold_mv == 0.0
+def test_codes_missing_file_fails(tmp_path):
+    with pytest.raises(ValueError, match="missing"):
+        load_codes(tmp_path / "lane_codes.toml", "tt")
 
 
 def test_codes_for_one_corner(tmp_path):

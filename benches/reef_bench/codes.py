@@ -10,17 +10,16 @@ class LaneCodes:
     trim_odd: int = 0
     clock_phase_ps: float = -200.0  # centres the slicer clocks in the typical eye at deskew 64
     threshold_mv: float = 0.0   # trimmed slicer threshold at the slicer input
-    placeholder: bool = False
 
 
 LIMITS = {"deskew": 128, "trim_even": 64, "trim_odd": 64}
 
 
 def load_codes(path, corner):
-    """Codes for one corner, or placeholders when the file does not exist yet."""
+    """Codes for one corner. A missing file is an error, never a default."""
     path = Path(path)
-    if not path.exists():
-        return LaneCodes(placeholder=True)
+    if not path.is_file():
+        raise ValueError(f"{path} is missing (make codes writes it)")
 
     try:
         table = tomllib.loads(path.read_text())

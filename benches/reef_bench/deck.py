@@ -122,16 +122,17 @@ cload_word_clk word_clk 0 5f
 {chr(10).join(f"cload_{name} {name} 0 5f" for name in WORD_BITS)}
 
 * KLU cuts the run time by about a quarter against the default sparse solver.
-* noopiter goes straight to gmin stepping. The plain Newton start overflows a kit
-* resistor body in the slicer trim under the hsa mode, and ngspice reports an error
-* although the operating point it then finds is the same.
-.options klu noopiter
+.options klu
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
+* Newton, gmin and source stepping fail on the whole lane at ff, -40 C. The fallback is a
+* 300 ns transient with the supplies on, which ends with the data preamplifier off its
+* operating point there (see doc/design_notes.rst).
+optran 1 1 1 1n 300n 0
 tran 1p {settings.stop * 1e9:g}n 0 {MAX_STEP * 1e12:g}p
 wrdata {settings.waveform} {probes}
 .endc
