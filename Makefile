@@ -29,7 +29,7 @@ bench:
 	signoff sim signoff/reef.toml $(BENCH) --corner $(CORNER)
 
 codes:
-	$(PYTHON) tools/find_codes.py --corner $(CORNER)
+	$(PYTHON) tools/find_codes.py
 
 plots:
 	$(PYTHON) tools/plot_channel.py

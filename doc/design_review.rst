@@ -1,9 +1,9 @@
 Design review table
 ===================
 
-The plan was reviewed twice before design work, by reading the specification
-and the plan and working concrete cases by hand. Nothing was simulated in
-either review. The first review gave R1 to R11, and the plan carries each fix.
+Two rounds of review of the plan, before design work, worked concrete cases
+through it by hand from the specification and the plan. Nothing was
+simulated in either round. The first review gave R1 to R11, and the plan carries each fix.
 The second gave S1 to S6, and each case that held is entered here with the fix
 that was made or planned. The last column says which test or run covers the
 finding and whether it exists yet.
@@ -26,9 +26,11 @@ First review
      - serious
      - Clock AC-coupled through a kit MIM capacitor into a self-biased
        receiver. Even and odd errors are counted apart in training.
-     - ``benches/clock_path.sp`` with the clock level forced +-10 mV (exists).
-       The lane bench prints the even and odd eye-centre offsets (exists).
-       The mismatch run of the clock path does not exist yet.
+     - ``benches/clock_path.sp`` with the clock level forced +-10 mV, rows
+       clock_high_time_min and _max (exist; 455 ps at ss, open). The lane
+       bench prints the even and odd eye-centre offsets, row lane_centre_skew
+       (exists; 2.7 ps at tt, 37.5 ps at ss, open). The mismatch run of the
+       clock path does not exist yet.
    * - R2
      - Trim by ones density inside the eye gets no signal and stops at the
        eye edge.
@@ -54,14 +56,16 @@ First review
      - Code retimed on the deskewed clock, tap changed only while both taps
        are low, divider released again after deskew.
      - ``benches/deskew_switching.sp`` counts CLK and word_clk edges across
-       every coarse boundary (exists).
+       every coarse boundary at 16 phases (exists; one edge lost at tt and
+       at ss, none at ff, open).
    * - R6
      - Input-level movement with bias moves the lane offset, and a divider
        replica cannot follow it.
      - serious
      - Reference side fed through 45 ohm from a low-impedance copy of VDD/2.
      - ``benches/preamp_offset.sp`` at 80, 100 and 120 uA, nominal and in
-       the 20-sample mismatch row (exists).
+       the 20-sample mismatch row (exists; 0.07 uA at tt, 10.5 uA worst
+       sample, met).
    * - R7
      - Trim range cannot reach both eye edges, and a 12 mV residual costs
        0.10 UI.
@@ -85,7 +89,8 @@ First review
      - moderate
      - Fine range 8/7 of a coarse tap at every corner.
      - ``benches/deskew.sp`` prints the step at every coarse boundary
-       (exists). The mismatch run on the load switches does not exist yet.
+       (exists; largest step 23.5 ps at ss, met). The mismatch run on the
+       load switches does not exist yet.
    * - R11
      - A 0 to 7 bit slip reaches only 8 of the 16 positions.
      - moderate

@@ -34,7 +34,7 @@ def main():
     edges = edges[edges > SETTLE]
 
     # Two UI around every even sampling edge, with the edge at 0
-    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
+    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=80)
     span = np.linspace(-UNIT_INTERVAL, UNIT_INTERVAL, 201)
     for edge in edges[:-1]:
         axes.plot(span * 1e12, np.interp(edge + span, time, differential), color="tab:blue",

@@ -16,7 +16,46 @@ The front end of every lane is a current-mode current-mirror preamplifier with c
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no layout is drawn yet) and from the run named with it. `signoff run` is the whole sign-off run of this tree (`make check`), with the lane codes of benches/lane_codes.toml. `make codes` is the sweep that wrote those codes.
+
+| Row | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| PRBS7 bit errors, transistor lane through the channel | 0 | 0 | 0 | not run (no operating point) | signoff run, lane |
+| PRBS7 bits compared after lock | >= 254 | 312 | 312 | not run | signoff run, lane |
+| Eye width at the slicer input, trimmed threshold | >= 0.6 UI at ss | 0.842 UI | 0.815 UI | not run | signoff run, lane |
+| Energy, one lane and the whole clock slice | <= 25 pJ/bit at tt | 14.98 pJ/bit | 13.24 pJ/bit | not run | signoff run, lane |
+| Even and odd clock edges against the eye centre (R1) | <= 20 ps | 2.7 ps | 37.5 ps | not run | signoff run, lane |
+| Preamplifier input impedance, DC to 1 GHz, with pad | <= 80 ohm | 45.5 ohm | 56.3 ohm | 39.0 ohm | signoff run, preamp_zin |
+| Preamplifier offset shift over bias +-20 % | <= 20 uA | 0.07 uA | 0.70 uA | 0.43 uA | signoff run, preamp_offset |
+| The same, 20 mismatch samples, worst | <= 20 uA | 10.54 uA | not run | not run | signoff sim preamp_offset at tt |
+| Deskew range over 128 codes | >= 500 ps | 1466 ps | 2007 ps | 1154 ps | signoff run, deskew |
+| Deskew largest step | <= 31 ps | 12.6 ps | 23.5 ps | 9.9 ps | signoff run, deskew |
+| Deskew smallest signed step (stretch) | >= 0 ps | 9.1 ps | 12.6 ps | 6.6 ps | signoff run, deskew |
+| CLK high time at the slicers, clock level +-10 mV (R1) | 480 to 520 ps | 487 to 491 ps | 455 to 499 ps | 493 to 500 ps | signoff run, clock_path |
+| CLK and word_clk edges lost in coarse steps (R5) | 0 | 1 and 1 | 1 and 1 | 0 and 0 | signoff run, deskew_switching |
+
+The lane run takes 576 CPU seconds at tt for 400 simulated bits (60 of them settling), on one thread.
+
+Block figures from the `make codes` sweep (signoff sim at tt and ss):
+
+| Figure | tt | ss |
+|---|---|---|
+| Preamplifier -3 dB bandwidth with pad | 1.98 GHz | 1.61 GHz |
+| Preamplifier transimpedance at DC | 260 ohm | 302 ohm |
+| Preamplifier output at 1 GHz, 0.75 mA in the line | 184 mV | 204 mV |
+| Preamplifier power, both halves | 10.2 mW | 9.1 mW |
+| Preamplifier smallest Vds - Vdsat | 153 mV | 85 mV |
+| Slicer trim LSB | 4.98 mV | 3.29 mV |
+| Slicer trim range | +-154 mV | +-102 mV |
+| Slicer decision time, 5 mV input | 180 ps | 220 ps |
+
+Rows and parts that are not met or not built yet stand in signoff/pending with their reasons, and `make check` prints that list. The largest open items are the lane at ff, the slow-corner duty-cycle loss in the deskew line, the model, the logic and the preamplifier layout.
+
+The channel plot comes from an AC run of the channel model (tools/plot_channel.py). The eye comes from the lane bench at tt with the committed codes (`make lane`, schematic), drawn by tools/plot_eye.py.
+
+![Channel loss and far-end coupling](doc/img/channel_loss.png)
+
+![Eye at the slicer input at tt](doc/img/eye_tt.png)
 
 ## Commands
 
