@@ -178,8 +178,18 @@ Lane bench
 - Whole lane at ff, -40 C, still open. Newton, gmin stepping and source
   stepping all fail on the whole lane (clock slice, lane and channels), while
   each half converges on its own through a transient operating point. The
-  transient operating point of the whole lane (1 ns steps to 3 us) ends with
-  the data preamplifier off its operating point: the pad sits at 0.62 V and
-  ``outp`` at 0.09 V, so the lane does not lock. The preamplifier alone
-  converges at ff with gmin stepping. A second stable state of the input
-  servo loop is suspected and not yet shown.
+  bench falls back to a transient operating point of 300 ns with the
+  supplies on. With it the ff lane at the reference code locks but makes 5
+  errors in 106 compared bits, with a 0.16 UI eye. A separate transient
+  operating point of 3 us ended with the pad at 0.62 V and ``outp`` at
+  0.09 V, far from the point that the preamplifier finds alone at ff with
+  gmin stepping. The cause is not found yet.
+
+Kit facts met
+-------------
+
+- The kit scales threshold mismatch by the subcircuit parameter ``mult``,
+  not by ``m``. A device written with ``m`` alone is treated as one finger
+  in a mismatch run, which overstates its mismatch. The preamplifier and the
+  replica pass ``mult`` equal to ``m``. The other cells do not yet, which
+  matters once their mismatch runs exist.

@@ -20,11 +20,11 @@ Every figure below comes from the schematic (no layout is drawn yet) and from th
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| PRBS7 bit errors, transistor lane through the channel | 0 | 0 | 0 | not run (no operating point) | signoff run, lane |
-| PRBS7 bits compared after lock | >= 254 | 312 | 312 | not run | signoff run, lane |
-| Eye width at the slicer input, trimmed threshold | >= 0.6 UI at ss | 0.842 UI | 0.815 UI | not run | signoff run, lane |
-| Energy, one lane and the whole clock slice | <= 25 pJ/bit at tt | 14.98 pJ/bit | 13.24 pJ/bit | not run | signoff run, lane |
-| Even and odd clock edges against the eye centre (R1) | <= 20 ps | 2.7 ps | 37.5 ps | not run | signoff run, lane |
+| PRBS7 bit errors, transistor lane through the channel | 0 | 0 | 0 | open, see below | signoff run, lane |
+| PRBS7 bits compared after lock | >= 254 | 312 | 312 | open | signoff run, lane |
+| Eye width at the slicer input, trimmed threshold | >= 0.6 UI at ss | 0.842 UI | 0.815 UI | open | signoff run, lane |
+| Energy, one lane and the whole clock slice | <= 25 pJ/bit at tt | 14.98 pJ/bit | 13.24 pJ/bit | open | signoff run, lane |
+| Even and odd clock edges against the eye centre (R1) | <= 20 ps | 2.7 ps | 37.5 ps | open | signoff run, lane |
 | Preamplifier input impedance, DC to 1 GHz, with pad | <= 80 ohm | 45.5 ohm | 56.3 ohm | 39.0 ohm | signoff run, preamp_zin |
 | Preamplifier offset shift over bias +-20 % | <= 20 uA | 0.07 uA | 0.70 uA | 0.43 uA | signoff run, preamp_offset |
 | The same, 20 mismatch samples, worst | <= 20 uA | 10.54 uA | not run | not run | signoff sim preamp_offset at tt |
@@ -35,6 +35,8 @@ Every figure below comes from the schematic (no layout is drawn yet) and from th
 | CLK and word_clk edges lost in coarse steps (R5) | 0 | 1 and 1 | 1 and 1 | 0 and 0 | signoff run, deskew_switching |
 
 The lane run takes 576 CPU seconds at tt for 400 simulated bits (60 of them settling), on one thread.
+
+At ff (-40 C) the whole lane finds no operating point by Newton iteration or stepping, although each half does. The bench falls back to a 300 ns transient operating point, and in the `make codes` sweep the ff lane at the reference deskew code then locked but made 5 errors in 106 compared bits (`make codes`, schematic). The ff lane figures are open until this is mended, and signoff/pending carries them.
 
 Block figures from the `make codes` sweep (signoff sim at tt and ss):
 
