@@ -2,6 +2,10 @@ Design notes
 ============
 
 Each design failure met while building the lane, with its cause and the fix.
+Every figure here comes from the schematic. The figures of the lane and of the
+rows come from ``signoff sim`` or ``signoff run`` of the bench named with
+them, and the others from runs of the block decks under ``benches/`` at the
+corner given, made while designing.
 
 Channel model
 -------------
@@ -183,7 +187,9 @@ Lane bench
   errors in 106 compared bits, with a 0.16 UI eye. A separate transient
   operating point of 3 us ended with the pad at 0.62 V and ``outp`` at
   0.09 V, far from the point that the preamplifier finds alone at ff with
-  gmin stepping. The cause is not found yet.
+  gmin stepping. With the codes of the sweep the ff lane makes no error in
+  ``signoff run`` but locks late and compares 233 bits against 254. The cause
+  is not found yet.
 
 Kit facts met
 -------------

@@ -6,7 +6,8 @@ through it by hand from the specification and the plan. Nothing was
 simulated in either round. The first review gave R1 to R11, and the plan carries each fix.
 The second gave S1 to S6, and each case that held is entered here with the fix
 that was made or planned. The last column says which test or run covers the
-finding and whether it exists yet.
+finding and whether it exists yet. Its figures come from ``signoff run`` of
+this tree on the schematic.
 
 First review
 ------------

@@ -20,23 +20,23 @@ Every figure below comes from the schematic (no layout is drawn yet) and from th
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| PRBS7 bit errors, transistor lane through the channel | 0 | 0 | 0 | open, see below | signoff run, lane |
-| PRBS7 bits compared after lock | >= 254 | 312 | 312 | open | signoff run, lane |
-| Eye width at the slicer input, trimmed threshold | >= 0.6 UI at ss | 0.842 UI | 0.815 UI | open | signoff run, lane |
-| Energy, one lane and the whole clock slice | <= 25 pJ/bit at tt | 14.98 pJ/bit | 13.24 pJ/bit | open | signoff run, lane |
-| Even and odd clock edges against the eye centre (R1) | <= 20 ps | 2.7 ps | 37.5 ps | open | signoff run, lane |
+| PRBS7 bit errors, transistor lane through the channel | 0 | 0 | 0 | 0 | signoff run, lane |
+| PRBS7 bits compared after lock | >= 254 | 312 | 312 | 233 (open) | signoff run, lane |
+| Eye width at the slicer input, trimmed threshold | >= 0.6 UI at ss | 0.842 UI | 0.815 UI | 0.658 UI | signoff run, lane |
+| Energy, one lane and the whole clock slice | <= 25 pJ/bit at tt | 14.98 pJ/bit | 13.24 pJ/bit | 17.29 pJ/bit | signoff run, lane |
+| Even and odd clock edges against the eye centre (R1) | <= 20 ps | 2.7 ps | 37.5 ps | 20.0 ps | signoff run, lane |
 | Preamplifier input impedance, DC to 1 GHz, with pad | <= 80 ohm | 45.5 ohm | 56.3 ohm | 39.0 ohm | signoff run, preamp_zin |
 | Preamplifier offset shift over bias +-20 % | <= 20 uA | 0.07 uA | 0.70 uA | 0.43 uA | signoff run, preamp_offset |
-| The same, 20 mismatch samples, worst | <= 20 uA | 10.54 uA | not run | not run | signoff sim preamp_offset at tt |
+| The same, 20 mismatch samples at tt, worst | <= 20 uA | 10.54 uA | | | signoff run, preamp_offset |
 | Deskew range over 128 codes | >= 500 ps | 1466 ps | 2007 ps | 1154 ps | signoff run, deskew |
 | Deskew largest step | <= 31 ps | 12.6 ps | 23.5 ps | 9.9 ps | signoff run, deskew |
 | Deskew smallest signed step (stretch) | >= 0 ps | 9.1 ps | 12.6 ps | 6.6 ps | signoff run, deskew |
 | CLK high time at the slicers, clock level +-10 mV (R1) | 480 to 520 ps | 487 to 491 ps | 455 to 499 ps | 493 to 500 ps | signoff run, clock_path |
 | CLK and word_clk edges lost in coarse steps (R5) | 0 | 1 and 1 | 1 and 1 | 0 and 0 | signoff run, deskew_switching |
 
-The lane run takes 576 CPU seconds at tt for 400 simulated bits (60 of them settling), on one thread.
+The lane run takes 576 CPU seconds at tt for 400 simulated bits (60 of them settling), on one thread of an idle machine, and 818 s when the whole sign-off runs beside it.
 
-At ff (-40 C) the whole lane finds no operating point by Newton iteration or stepping, although each half does. The bench falls back to a 300 ns transient operating point, and in the `make codes` sweep the ff lane at the reference deskew code then locked but made 5 errors in 106 compared bits (`make codes`, schematic). The ff lane figures are open until this is mended, and signoff/pending carries them.
+At ff (-40 C) the whole lane finds no operating point by Newton iteration or stepping, although each half does. The bench falls back to a 300 ns transient operating point, from which the ff lane locks late: it makes no error but compares 233 bits against the 254 of the row. The ff bit count stays open in signoff/pending until this is mended.
 
 Block figures from the `make codes` sweep (signoff sim at tt and ss):
 
