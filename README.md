@@ -68,7 +68,7 @@ make lane          # signoff sim signoff/reef.toml lane --corner tt
 make check         # unit tests, signoff run, pending list
 ```
 
-`make bench BENCH=deskew CORNER=ss` runs one bench at one corner. `make codes` repeats the sweep that finds the deskew and trim codes of the lane bench, and `make plots` redraws the PNG plots.
+`make bench BENCH=deskew CORNER=ss` runs one bench at one corner. `make codes` repeats the sweep that finds the deskew and trim codes of the lane bench, `make cells` rewrites the generated netlists (deskew, div4, demux4 and the demux bench) from their generators in tools/, and `make plots` redraws the PNG plots.
 
 ## Tools
 
