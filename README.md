@@ -34,7 +34,7 @@ Every figure below comes from the schematic (no layout is drawn yet) and from th
 | CLK high time at the slicers, clock level +-10 mV (R1) | 480 to 520 ps | 487 to 491 ps | 455 to 499 ps | 493 to 500 ps | signoff run, clock_path |
 | CLK and word_clk edges lost in coarse steps (R5) | 0 | 1 and 1 | 1 and 1 | 0 and 0 | signoff run, deskew_switching |
 
-The lane run takes 576 CPU seconds at tt for 400 simulated bits (60 of them settling), on one thread of an idle machine, and 818 s when the whole sign-off runs beside it.
+The lane run takes 576 CPU seconds at tt for 400 simulated bits (60 of them settling), on one thread of an idle machine, and 715 to 818 s when the whole sign-off runs beside it.
 
 At ff (-40 C) the whole lane finds no operating point by Newton iteration or stepping, although each half does. The bench falls back to a 300 ns transient operating point, from which the ff lane locks late: it makes no error but compares 233 bits against the 254 of the row. The ff bit count stays open in signoff/pending until this is mended.
 
