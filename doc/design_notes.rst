@@ -172,9 +172,12 @@ Lane bench
   coupling capacitor of clkrx charged to the wrong mean and its 100 ns
   self-bias dragged the clock phase for about 60 ns. The eye measured from
   30 ns came out 0.31 UI. The bench clock now starts at its mean level.
-- Operating point at ff. Newton and gmin stepping from zero overflowed the
-  body of a kit resistor in the slicer trim, and ngspice voided the run. The
-  operating point now comes from a short transient with the supplies on
+- Resistor overflow at ff. Newton and gmin stepping from zero overflowed the
+  voltage-coefficient term of a ``res_xhigh_po`` body in the slicer trim
+  divider, and ngspice voided the run. The divider and the input averaging
+  resistors of the slicer are now ``res_high_po`` of the same values. The
+  lane at ff still finds no operating point by Newton or stepping (the open
+  item below), so the deck falls back to a transient operating point
   (``optran``).
 - ngspice exits 0 after "no such vector" and after an aborted transient. The
   bench scans the log for error lines and checks that the waveform reaches
