@@ -12,17 +12,18 @@ sys.path.insert(0, str(Path(__file__).absolute().parent))
 
 from reef_bench.bits import LOCK_BITS, check_words, sample_words
 from reef_bench.codes import load_codes
-from reef_bench.deck import (PROBES, UNIT_INTERVAL, WORD_BITS, DeckSettings,
-                             write_deck)
+from reef_bench.deck import (PROBES, SETTLE_NODES, UNIT_INTERVAL, WORD_BITS, DeckSettings,
+                             front_end_deck, write_deck)
 from reef_bench.energy import energy_per_bit
 from reef_bench.eye import centre_offset, circular_mean, eye_at, fold
 from reef_bench.prbs import PERIOD, prbs7
-from reef_bench.signals import crossings
+from reef_bench.signals import crossings, time_mean
 from reef_bench.waveform import WaveformError, read_wrdata
 
 ROOT = Path(__file__).absolute().parent.parent
-BITS_SIMULATED = 400
+BITS_SIMULATED = 368
 SETTLE_BITS = 60
+SETTLE_TOLERANCE = 5e-3
 BIT_RATE = 1 / UNIT_INTERVAL
 
 # Fixed PRBS7 seeds, one for each far-end lane
@@ -61,20 +62,69 @@ def run_ngspice(folder, deck_name, log_name):
     return cpu
 
 
-def measure(waves, vdd, threshold, stop):
+OPERATING_POINT = re.compile(r"^\s*front_end_(\w+)\s*=\s*(\S+)\s*$")
+
+
+def read_operating_point(path):
+    """Levels of the settling nodes from the stand-alone front-end log, in volts."""
+    levels = {}
+    for line in Path(path).read_text(errors="replace").splitlines():
+        match = OPERATING_POINT.match(line)
+        if match:
+            try:
+                levels[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise BenchError(f"{path}: cannot read {line.strip()!r}") from None
+    missing = [name for name in SETTLE_NODES if name not in levels]
+    if missing:
+        raise BenchError(f"{path} gives no level for {', '.join(missing)}")
+    for name in SETTLE_NODES:
+        if not np.isfinite(levels[name]):
+            raise BenchError(f"{path}: level of {name} is not finite")
+    return levels
+
+
+def settling(waves, levels, start, stop):
+    """Time after which ref and the servo node stay within the tolerance of the
+    stand-alone operating point, and the largest error from then to stop.
+
+    The pad carries the data, so its mean over the counted span stands for its level.
+    """
+    time = waves["time"]
+    settled = start
+    for name in ("ref", "servo"):
+        outside = np.nonzero(np.abs(waves[name] - levels[name]) > SETTLE_TOLERANCE)[0]
+        if len(outside):
+            settled = max(settled, time[min(outside[-1] + 1, len(time) - 1)])
+    if settled >= stop:
+        settled = stop
+
+    counted = time >= settled
+    errors = [np.max(np.abs(waves[name][counted] - levels[name])) for name in ("ref", "servo")]
+    if settled < stop:
+        errors.append(abs(time_mean(time, waves["pad"], settled, stop) - levels["pad"]))
+    return settled, max(errors)
+
+
+def measure(waves, vdd, threshold, stop, levels):
     time = waves["time"]
     if time[-1] < stop - 1e-12:
         raise WaveformError(f"waveform stops at {time[-1] * 1e9:.3f} ns, "
                             f"before the end of the run at {stop * 1e9:.3f} ns")
-    settle = SETTLE_BITS * UNIT_INTERVAL
     figures = {}
+
+    # SETTLING
+    # No bit counts before the front end sits at its stand-alone operating point.
+    settle, settle_error = settling(waves, levels, SETTLE_BITS * UNIT_INTERVAL, stop)
+    figures["settle_ns"] = settle * 1e9
+    figures["settle_error_mv"] = settle_error * 1e3
 
     # BITS
     edges, words = sample_words(time, [waves[name] for name in WORD_BITS],
                                 waves["word_clk"], vdd / 2, start=settle)
     pattern = prbs7(VICTIM_SEED, PERIOD)
     result = check_words(words, pattern)
-    sent_after_settling = BITS_SIMULATED - SETTLE_BITS
+    sent_after_settling = int(round((stop - settle) / UNIT_INTERVAL))
     figures["locked"] = int(result.locked)
     if result.locked:
         figures["bit_errors"] = result.errors
@@ -83,8 +133,9 @@ def measure(waves, vdd, threshold, stop):
         # A dead word clock delivers no bits, so never report fewer errors than bits sent
         figures["bit_errors"] = max(result.errors, sent_after_settling)
         figures["bits_checked"] = 0
-        print(f"lane: no lock in {len(words)} words after {SETTLE_BITS} bits of settling",
-              file=sys.stderr)
+        swapped = " (it locks with each bit pair swapped)" if result.swapped else ""
+        print(f"lane: no lock in port order in {len(words)} words after {settle * 1e9:.1f} ns"
+              f"{swapped}", file=sys.stderr)
 
     # EYE AT THE SLICER INPUT
     differential = waves["outp"] - waves["outn"]
@@ -110,7 +161,7 @@ def measure(waves, vdd, threshold, stop):
         print("lane: no eye crossings or no slicer clock, so no centre offsets", file=sys.stderr)
 
     # ENERGY OVER THE COMPARED WORDS
-    start, end = settle, stop
+    start, end = SETTLE_BITS * UNIT_INTERVAL, stop
     if result.locked and result.checked:
         first_word = (result.lock_index + LOCK_BITS) // 8
         if first_word < len(edges) - 1:
@@ -143,12 +194,16 @@ def main():
         clock_phase=codes.clock_phase_ps * 1e-12)
 
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "lane.spice").write_text(write_deck(settings))
-    cpu = run_ngspice(folder, "lane.spice", "lane_ngspice.log")
+    (folder / "front_end.spice").write_text(front_end_deck(settings))
+    cpu = run_ngspice(folder, "front_end.spice", "front_end_ngspice.log")
+    levels = read_operating_point(folder / "front_end_ngspice.log")
 
-    waves = read_wrdata(folder / settings.waveform, list(PROBES))
+    (folder / "lane.spice").write_text(write_deck(settings))
+    cpu += run_ngspice(folder, "lane.spice", "lane_ngspice.log")
+
+    waves = read_wrdata(folder / settings.waveform, PROBES)
     figures = {"bits_simulated": BITS_SIMULATED, "cpu_seconds": cpu}
-    figures.update(measure(waves, vdd, codes.threshold_mv * 1e-3, settings.stop))
+    figures.update(measure(waves, vdd, codes.threshold_mv * 1e-3, settings.stop, levels))
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")

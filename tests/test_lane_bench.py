@@ -10,11 +10,12 @@ BENCHES = Path(__file__).parent.parent / "benches"
 sys.path.insert(0, str(BENCHES))
 
 import lane
-from reef_bench.bits import EVEN_FIRST
+from reef_bench.bits import PORT_ORDER
 from reef_bench.deck import PROBES
 from reef_bench.prbs import PERIOD, prbs7
 
 VDD = 1.8
+LEVELS = {"pad": 0.9, "ref": 0.901, "servo": 0.6}
 STOP = lane.BITS_SIMULATED * lane.UNIT_INTERVAL
 
 
@@ -45,18 +46,21 @@ def synthetic_waves(flip_word=None, clock_edge=130e-12, odd_skew=10e-12):
                       for word in range(count)])
     if flip_word is not None:
         words[flip_word, 5] ^= 1
-    for position, index in enumerate(EVEN_FIRST):
+    for position, index in enumerate(PORT_ORDER):
         column = np.where(word_index >= 0, words[np.maximum(word_index, 0), position], 0)
         waves[f"w{index}"] = column * VDD
 
     waves["supply_current"] = np.full_like(time, -10e-3)
+    waves["pad"] = np.full_like(time, LEVELS["pad"]) + 0.02 * differential
+    waves["ref"] = np.full_like(time, LEVELS["ref"])
+    waves["servo"] = np.full_like(time, LEVELS["servo"])
     return waves
 
 
 # MEASUREMENT ON SYNTHETIC WAVEFORMS
 
 def test_measure_clean_lane():
-    figures = lane.measure(synthetic_waves(), VDD, 0.0, STOP)
+    figures = lane.measure(synthetic_waves(), VDD, 0.0, STOP, LEVELS)
     assert figures["locked"] == 1
     assert figures["bit_errors"] == 0
     assert figures["bits_checked"] >= 254
@@ -65,7 +69,7 @@ def test_measure_clean_lane():
 
 
 def test_measure_one_error_and_trimmed_eye():
-    figures = lane.measure(synthetic_waves(flip_word=30), VDD, 0.05, STOP)
+    figures = lane.measure(synthetic_waves(flip_word=30), VDD, 0.05, STOP, LEVELS)
     assert figures["bit_errors"] == 1
     # 50 mV on a 200 mV edge of 100 ps moves rising and falling crossings 25 ps apart each way
     assert figures["eye_width_ui"] == pytest.approx(0.9, abs=0.01)
@@ -79,15 +83,16 @@ def test_measure_stuck_words_count_every_bit_received():
     waves = synthetic_waves()
     for index in range(8):
         waves[f"w{index}"] = np.zeros_like(waves["time"])
-    figures = lane.measure(waves, VDD, 0.0, STOP)
+    figures = lane.measure(waves, VDD, 0.0, STOP, LEVELS)
     assert figures["locked"] == 0 and figures["bits_checked"] == 0
-    assert figures["bit_errors"] == 43 * 8
+    # words at 2 + 4k ns from the 30 ns settling floor to the end
+    assert figures["bit_errors"] == 8 * len(np.arange(2e-9, STOP, 4e-9)[np.arange(2e-9, STOP, 4e-9) >= 30e-9])
 
 
 def test_measure_dead_word_clock_counts_every_bit_sent():
     waves = synthetic_waves()
     waves["word_clk"] = np.zeros_like(waves["time"])
-    figures = lane.measure(waves, VDD, 0.0, STOP)
+    figures = lane.measure(waves, VDD, 0.0, STOP, LEVELS)
     assert figures["locked"] == 0
     assert figures["bit_errors"] == lane.BITS_SIMULATED - lane.SETTLE_BITS
     assert figures["energy_pj_per_bit"] == pytest.approx(9.0)
@@ -98,7 +103,49 @@ def test_measure_rejects_short_waveform():
     keep = waves["time"] < STOP / 2
     waves = {name: values[keep] for name, values in waves.items()}
     with pytest.raises(lane.WaveformError, match="stops at"):
-        lane.measure(waves, VDD, 0.0, STOP)
+        lane.measure(waves, VDD, 0.0, STOP, LEVELS)
+
+
+# SETTLING
+
+def test_settled_lane_counts_from_the_settling_floor():
+    figures = lane.measure(synthetic_waves(), VDD, 0.0, STOP, LEVELS)
+    assert figures["settle_ns"] == pytest.approx(lane.SETTLE_BITS * 0.5)
+    assert figures["settle_error_mv"] < 1.0
+
+
+def test_slow_servo_delays_the_first_counted_bit():
+    waves = synthetic_waves()
+    # servo 20 mV high until 70 ns, then settled
+    waves["servo"] = np.where(waves["time"] < 70e-9, LEVELS["servo"] + 0.02, LEVELS["servo"])
+    figures = lane.measure(waves, VDD, 0.0, STOP, LEVELS)
+    assert figures["settle_ns"] == pytest.approx(70.0, abs=0.01)
+    early = lane.measure(synthetic_waves(), VDD, 0.0, STOP, LEVELS)
+    assert figures["bits_checked"] < early["bits_checked"]
+
+
+def test_second_state_is_reported_as_settle_error():
+    waves = synthetic_waves()
+    waves["pad"] = waves["pad"] - 0.28
+    figures = lane.measure(waves, VDD, 0.0, STOP, LEVELS)
+    assert figures["settle_error_mv"] == pytest.approx(280, abs=2)
+    waves = synthetic_waves()
+    waves["ref"] = waves["ref"] + 0.012
+    figures = lane.measure(waves, VDD, 0.0, STOP, LEVELS)
+    assert figures["settle_ns"] == pytest.approx(STOP * 1e9)
+    assert figures["settle_error_mv"] == pytest.approx(12, abs=0.1)
+
+
+def test_operating_point_log_must_hold_every_node(tmp_path):
+    log = tmp_path / "front_end.log"
+    log.write_text("front_end_pad = 0.9\nfront_end_ref = 0.901\nfront_end_servo = 0.6\n")
+    assert lane.read_operating_point(log) == LEVELS
+    log.write_text("front_end_pad = 0.9\nfront_end_ref = 0.901\n")
+    with pytest.raises(lane.BenchError, match="servo"):
+        lane.read_operating_point(log)
+    log.write_text("front_end_pad = 0.9\nfront_end_ref = x\nfront_end_servo = 0.6\n")
+    with pytest.raises(lane.BenchError, match="cannot read"):
+        lane.read_operating_point(log)
 
 
 # THE COMMAND WITH A FAKE SIMULATOR
@@ -107,12 +154,17 @@ def run_bench(tmp_path, script):
     tools = tmp_path / "tools"
     tools.mkdir()
     fake = tools / "ngspice"
-    fake.write_text("#!/bin/sh\n" + script)
+    # The stand-alone operating point comes first and always works here
+    fake.write_text("#!/bin/sh\n"
+                    "if [ \"$2\" = front_end.spice ]; then\n"
+                    "  echo 'front_end_pad = 0.9'; echo 'front_end_ref = 0.9'; echo 'front_end_servo = 0.6'\n"
+                    "  exit 0\nfi\n" + script)
     fake.chmod(0o755)
     header = tmp_path / "header.spice"
     header.write_text(".param vdd=1.8\n")
     codes = tmp_path / "lane_codes.toml"
-    codes.write_text("[tt]\ndeskew = 64\n")
+    codes.write_text("[tt]\ndeskew = 64\ntrim_even = 0\ntrim_odd = 0\n"
+                     "clock_phase_ps = 0\nthreshold_mv = 0\n")
     environment = dict(os.environ, REEF_LANE_CODES=str(codes),
                        PATH=f"{tools}:{os.environ['PATH']}",
                        SIGNOFF_CORNER="tt", SIGNOFF_PROCESS="tt", SIGNOFF_VDD="1.8",
@@ -123,6 +175,7 @@ def run_bench(tmp_path, script):
 
 
 HEADER_LINE = "time " + " ".join(PROBES.values())
+ONES = " ".join(["1"] * len(PROBES))
 
 
 @pytest.mark.parametrize("script, message", [
@@ -131,11 +184,11 @@ HEADER_LINE = "time " + " ".join(PROBES.values())
     ("echo 'Error: Could not find include file x.spice'; exit 1\n", "exited with 1 (Error: Could"),
     ("exit 0\n", "lane_waves.txt is missing"),
     (f"printf '{HEADER_LINE}\\n' > lane_waves.txt\n"
-     "printf '0 1 1 1 1 1 1 1 1 1 1 1 1 1 1\\n' >> lane_waves.txt\n"
-     "printf '1e-12 1 1 1 1 1 1 1 1 1 1 1 1 1 1.0.3\\n' >> lane_waves.txt\n", "line 3"),
+     f"printf '0 {ONES}\\n' >> lane_waves.txt\n"
+     f"printf '1e-12 {ONES[:-1]}1.0.3\\n' >> lane_waves.txt\n", "line 3"),
     (f"printf '{HEADER_LINE}\\n' > lane_waves.txt\n"
-     "printf '0 1 1 1 1 1 1 1 1 1 1 1 1 1 1\\n' >> lane_waves.txt\n"
-     "printf '1e-9 1 1 1 1 1 1 1 1 1 1 1 1 1 1\\n' >> lane_waves.txt\n", "stops at"),
+     f"printf '0 {ONES}\\n' >> lane_waves.txt\n"
+     f"printf '1e-9 {ONES}\\n' >> lane_waves.txt\n", "stops at"),
 ])
 def test_bench_fails_clearly(tmp_path, script, message):
     result = run_bench(tmp_path, script)

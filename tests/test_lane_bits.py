@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).parent.parent / "benches"))
 
-from reef_bench.bits import (EVEN_FIRST, ODD_FIRST, check_words, compare, find_lock,
+from reef_bench.bits import (PAIR_SWAPPED, PORT_ORDER, check_words, compare, find_lock,
                              sample_words, serialize)
 from reef_bench.prbs import PERIOD, prbs7
 
@@ -72,20 +72,21 @@ def test_all_zero_and_all_one_never_lock():
     assert find_lock([1] * 300, PATTERN) is None
 
 
-def test_check_words_finds_odd_first_order():
-    bits = periodic(11, 320)
-    result = check_words(words_from(bits, ODD_FIRST), PATTERN)
-    assert result.locked and result.order == ODD_FIRST
-    assert result.errors == 0 and result.checked == 320 - 32
-    assert serialize(words_from(bits, ODD_FIRST), ODD_FIRST) == bits
-
-
-def test_check_words_even_first_with_one_error():
+def test_check_words_in_port_order_with_one_error():
     bits = periodic(64, 320)
     bits[100] ^= 1
-    result = check_words(words_from(bits, EVEN_FIRST), PATTERN)
-    assert result.order == EVEN_FIRST
+    result = check_words(words_from(bits, PORT_ORDER), PATTERN)
+    assert result.locked and not result.swapped
     assert (result.errors, result.checked, result.offset) == (1, 288, 64)
+
+
+def test_pair_swapped_stream_never_locks():
+    bits = periodic(11, 320)
+    words = words_from(bits, PAIR_SWAPPED)
+    assert serialize(words, PAIR_SWAPPED) == bits
+    result = check_words(words, PATTERN)
+    assert not result.locked and result.swapped
+    assert (result.errors, result.checked) == (320, 0)
 
 
 def test_check_words_without_lock_counts_every_bit():

@@ -11,7 +11,7 @@ from reef_bench.deck import PROBES, DeckSettings, write_deck
 from reef_bench.stimulus import clock_pwl, code_bits, data_pwl
 from reef_bench.waveform import WaveformError, read_wrdata
 
-NAMES = ["a", "b"]
+NAMES = {"a": "v(a)", "b": "i(vb)"}
 
 
 def write(path, text):
@@ -22,7 +22,7 @@ def write(path, text):
 # WAVEFORM FILES
 
 def test_reads_columns_in_order(tmp_path):
-    path = write(tmp_path / "w.txt", " time v(a) v(b)\n 0 1 2\n 1e-9 3 4\n 2e-9 5 6\n")
+    path = write(tmp_path / "w.txt", " time v(a) i(vb)\n 0 1 2\n 1e-9 3 4\n 2e-9 5 6\n")
     waves = read_wrdata(path, NAMES)
     assert np.allclose(waves["time"], [0, 1e-9, 2e-9])
     assert np.allclose(waves["b"], [2, 4, 6])
@@ -34,31 +34,37 @@ def test_missing_file(tmp_path):
 
 
 def test_garbled_line_is_named(tmp_path):
-    path = write(tmp_path / "w.txt", "time a b\n0 1 2\n1e-9 3 x4\n2e-9 5 6\n")
+    path = write(tmp_path / "w.txt", "time v(a) i(vb)\n0 1 2\n1e-9 3 x4\n2e-9 5 6\n")
     with pytest.raises(WaveformError, match="line 3"):
         read_wrdata(path, NAMES)
 
 
 def test_short_line_is_named(tmp_path):
-    path = write(tmp_path / "w.txt", "time a b\n0 1 2\n1e-9 3 4\n2e-9 5\n")
+    path = write(tmp_path / "w.txt", "time v(a) i(vb)\n0 1 2\n1e-9 3 4\n2e-9 5\n")
     with pytest.raises(WaveformError, match="line 4: 2 fields"):
         read_wrdata(path, NAMES)
 
 
 def test_wrong_header_width(tmp_path):
-    path = write(tmp_path / "w.txt", "time a\n0 1\n1e-9 3\n")
+    path = write(tmp_path / "w.txt", "time v(a)\n0 1\n1e-9 3\n")
     with pytest.raises(WaveformError, match="header"):
         read_wrdata(path, NAMES)
 
 
+def test_columns_in_the_other_order_fail(tmp_path):
+    path = write(tmp_path / "w.txt", "time i(vb) v(a)\n0 1 2\n1e-9 3 4\n")
+    with pytest.raises(WaveformError, match="expected time v\\(a\\) i\\(vb\\)"):
+        read_wrdata(path, NAMES)
+
+
 def test_time_running_backwards(tmp_path):
-    path = write(tmp_path / "w.txt", "time a b\n0 1 2\n2e-9 3 4\n1e-9 5 6\n")
+    path = write(tmp_path / "w.txt", "time v(a) i(vb)\n0 1 2\n2e-9 3 4\n1e-9 5 6\n")
     with pytest.raises(WaveformError, match="backwards"):
         read_wrdata(path, NAMES)
 
 
 def test_nan_value(tmp_path):
-    path = write(tmp_path / "w.txt", "time a b\n0 1 2\n1e-9 nan 4\n")
+    path = write(tmp_path / "w.txt", "time v(a) i(vb)\n0 1 2\n1e-9 nan 4\n")
     with pytest.raises(WaveformError, match="not finite"):
         read_wrdata(path, NAMES)
 
@@ -70,10 +76,11 @@ def test_codes_missing_file_fails(tmp_path):
         load_codes(tmp_path / "lane_codes.toml", "tt")
 
 
+FULL = "deskew = 70\ntrim_even = 35\ntrim_odd = 4\nclock_phase_ps = -120\nthreshold_mv = 6.5\n"
+
+
 def test_codes_for_one_corner(tmp_path):
-    path = write(tmp_path / "c.toml",
-                 "[tt]\ndeskew = 70\ntrim_even = 35\ntrim_odd = 4\nclock_phase_ps = -120\n"
-                 "threshold_mv = 6.5\n[ss]\ndeskew = 3\n")
+    path = write(tmp_path / "c.toml", "[tt]\n" + FULL + "[ss]\n" + FULL.replace("70", "3"))
     codes = load_codes(path, "tt")
     assert (codes.deskew, codes.trim_even, codes.trim_odd) == (70, 35, 4)
     assert codes.clock_phase_ps == -120.0 and codes.threshold_mv == 6.5
@@ -81,10 +88,16 @@ def test_codes_for_one_corner(tmp_path):
 
 
 @pytest.mark.parametrize("text, message", [
-    ("[tt]\ndeskew = 128\n", "deskew"),
-    ("[tt]\ntrim_odd = -1\n", "trim_odd"),
-    ("[tt]\ndeskw = 3\n", "unknown"),
-    ("[ff]\ndeskew = 3\n", r"no table \[tt\]"),
+    ("[tt]\n" + FULL.replace("70", "128"), "deskew"),
+    ("[tt]\n" + FULL.replace("trim_odd = 4", "trim_odd = -1"), "trim_odd"),
+    ("[tt]\n" + FULL.replace("trim_odd = 4", "trim_odd = true"), "trim_odd"),
+    ("[tt]\n" + FULL.replace("= -120", "= nan"), "clock_phase_ps"),
+    ("[tt]\n" + FULL.replace("= -120", "= true"), "clock_phase_ps"),
+    ("[tt]\n" + FULL.replace("= -120", '= "-120"'), "clock_phase_ps"),
+    ("[tt]\n" + FULL + "deskw = 3\n", "unknown"),
+    ("[tt]\n" + FULL.replace("threshold_mv = 6.5\n", ""), "missing keys threshold_mv"),
+    ("[tt]\n", "missing keys"),
+    ("[ff]\n" + FULL, r"no table \[tt\]"),
     ("[tt\n", "c.toml"),
 ])
 def test_codes_rejected(tmp_path, text, message):

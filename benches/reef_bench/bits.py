@@ -5,8 +5,8 @@ import numpy as np
 from .signals import crossings
 
 LOCK_BITS = 32
-EVEN_FIRST = (0, 1, 2, 3, 4, 5, 6, 7)
-ODD_FIRST = (1, 0, 3, 2, 5, 4, 7, 6)
+PORT_ORDER = (0, 1, 2, 3, 4, 5, 6, 7)
+PAIR_SWAPPED = (1, 0, 3, 2, 5, 4, 7, 6)
 
 
 def sample_words(time, word_bits, word_clk, level, start=0.0):
@@ -33,7 +33,7 @@ class Comparison:
     lock_index: int      # first received bit of the lock window
     errors: int
     checked: int
-    order: tuple
+    swapped: bool        # locks only with each bit pair swapped
 
 
 def find_lock(received, pattern, window=LOCK_BITS):
@@ -67,23 +67,18 @@ def compare(received, pattern, index, offset, window=LOCK_BITS):
 
 
 def check_words(words, pattern, window=LOCK_BITS):
-    """Lock on the words in either interleaving and compare what follows.
+    """Lock on the words in the port order (bit 0 first) and compare what follows.
 
-    The interleaving that locks first wins, even-first on a tie. Without lock
-    every received bit counts as an error and none as checked.
+    Without lock every received bit counts as an error and none as checked. A
+    stream that locks only with the bits of each pair swapped is a wiring fault,
+    not a lane that works, so it stays unlocked and is marked as swapped.
     """
-    best = None
-    for order in (EVEN_FIRST, ODD_FIRST):
-        received = serialize(words, order)
-        lock = find_lock(received, pattern, window)
-        if lock is None:
-            continue
-        if best is None or lock[0] < best[1][0]:
-            best = (order, lock, received)
+    received = serialize(words, PORT_ORDER)
+    lock = find_lock(received, pattern, window)
+    if lock is None:
+        swapped = find_lock(serialize(words, PAIR_SWAPPED), pattern, window) is not None
+        return Comparison(False, 0, -1, len(words) * 8, 0, swapped)
 
-    if best is None:
-        return Comparison(False, 0, -1, len(words) * 8, 0, EVEN_FIRST)
-
-    order, (index, offset), received = best
+    index, offset = lock
     errors, checked = compare(received, pattern, index, offset, window)
-    return Comparison(True, offset, index, errors, checked, order)
+    return Comparison(True, offset, index, errors, checked, False)

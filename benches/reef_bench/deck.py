@@ -18,8 +18,14 @@ PROBES = {
     "outn": "v(xlane.outn)",
     "clk": "v(xlane.clk)",
     "clkb": "v(xlane.clkb)",
+    "pad": "v(pad_data)",
+    "ref": "v(xlane.ref)",
+    "servo": "v(xlane.xpreamp.vsv)",
     "supply_current": "i(vdd_ip)",
 }
+
+# Front-end nodes whose level the settling check compares with the stand-alone operating point
+SETTLE_NODES = ("pad", "ref", "servo")
 
 
 @dataclass
@@ -42,7 +48,9 @@ class DeckSettings:
 
 
 def driver(name, node, bits):
+    # The driver idles at its mean for the operating point and enters the first bit with one edge
     points = data_pwl(bits, UNIT_INTERVAL, EDGE, SWING)
+    points = [(0.0, 0.0), (EDGE, points[0][1])] + points[1:]
     return (f"v{name} {name}_source mid PWL(\n{format_pwl(points)})\n"
             f"r{name} {name}_source {node} {DRIVER_OHMS}\n")
 
@@ -129,12 +137,48 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-* Newton, gmin and source stepping fail on the whole lane at ff, -40 C. The fallback is a
-* 300 ns transient with the supplies on, which ends with the data preamplifier off its
-* operating point there (see doc/design_notes.rst).
-optran 1 1 1 1n 300n 0
 tran 1p {settings.stop * 1e9:g}n 0 {MAX_STEP * 1e12:g}p
 wrdata {settings.waveform} {probes}
+.endc
+
+.end
+"""
+
+
+def front_end_deck(settings):
+    """Operating point of the data front end alone, with every driver idle."""
+    root = settings.root
+    return f"""REEF data front end alone, operating point for the lane settling check
+
+.include {settings.header}
+.include {settings.netlist}
+.include {root}/benches/channel.spice
+
+* SUPPLIES AND IDLE DRIVERS
+vdd vdd 0 {{vdd}}
+vmid mid 0 {{vdd/2}}
+rvictim mid victim_near {DRIVER_OHMS}
+rleft mid left_near {DRIVER_OHMS}
+rright mid right_near {DRIVER_OHMS}
+xchannel_data left_near victim_near right_near left_far pad_data right_far 0 channel3
+rterm_left left_far mid 45
+rterm_right right_far mid 45
+
+* FRONT END
+ibias vdd ibias 100u
+xpad pad_data vdd 0 pad
+xreplica ref vdd 0 replica
+xpreamp pad_data ref outp outn ibias vdd 0 preamp
+
+.control
+set num_threads=1
+op
+let pad_level = v(pad_data)
+let ref_level = v(ref)
+let servo_level = v(xpreamp.vsv)
+echo front_end_pad = $&pad_level
+echo front_end_ref = $&ref_level
+echo front_end_servo = $&servo_level
 .endc
 
 .end

@@ -8,23 +8,26 @@ class WaveformError(Exception):
     pass
 
 
-def read_wrdata(path, names):
-    """Return {"time": array, name: array, ...} for the columns written in order.
+def read_wrdata(path, probes):
+    """Return {"time": array, name: array, ...} from a wrdata file.
 
-    The header must hold a time column and one column for each name. Every row
-    must parse as finite numbers, and time must never decrease.
+    probes maps each name to the vector written for it, in column order. The
+    header must read time and then exactly those vectors. Every row must parse
+    as finite numbers, and time must never decrease.
     """
+    names = list(probes)
+    expected = ["time"] + [vector.lower() for vector in probes.values()]
     path = Path(path)
     if not path.is_file():
         raise WaveformError(f"waveform file {path} is missing")
 
     with path.open() as stream:
-        header = stream.readline().split()
-        width = len(names) + 1
-        if len(header) != width:
+        header = [word.lower() for word in stream.readline().split()]
+        width = len(expected)
+        if header != expected:
             raise WaveformError(
-                f"{path}: header has {len(header)} columns, expected {width} "
-                f"(time and {', '.join(names)})")
+                f"{path}: header reads {' '.join(header) or 'nothing'}, "
+                f"expected {' '.join(expected)}")
 
         rows = []
         for number, line in enumerate(stream, start=2):
