@@ -1,0 +1,241 @@
+REEF training logic
+===================
+
+The logic takes each lane's 8-bit word from the transistor demultiplexers,
+trains the lane's deskew and slicer trim codes, aligns the words to the far
+die's 16-bit frame and hands aligned 16-bit words to the core at 125 MHz. It is
+synthesisable SystemVerilog in ``rtl/``, one module a file, and is built for 16
+lanes.
+
+Modules
+-------
+
+=================  ==========================================================
+Module             Function
+=================  ==========================================================
+``reef_top``       Registers, sequencer, clock monitor and 16 lanes
+``reef_regs``      Register block on ``host_clk``
+``reef_train``     Step sequencer on ``host_clk`` with a time-out on each step
+``reef_lane``      One lane in the ``logic_clk`` domain: runs the steps that
+                   ``reef_train`` requests
+``reef_elastic``   Eight-entry elastic buffer from ``lane_word_clk`` into
+                   ``logic_clk``
+``reef_gearbox``   Bit slip 0 to 7 and word-pair select, marker search over
+                   all 16 alignments, 16-bit output word
+``reef_prbs7``     PRBS7 checker: self-synchronising seed, local generator,
+                   even and odd error counts, ones-count window check
+``reef_deskew``    Deskew sweep, eye and crossing search, refine
+``reef_trim``      Binary search of both slicers' trim codes
+``reef_sync``      Two-flop synchroniser
+``reef_pkg``       PRBS7 step function, marker word, step numbers
+=================  ==========================================================
+
+Clock domains
+-------------
+
+We use three kinds of clock:
+
+- ``host_clk`` runs the registers, the sequencer and every step time-out. It
+  does not depend on the link, so the host side still answers, times out and
+  reports a failed training when the forwarded clock is absent.
+- ``logic_clk`` (250 MHz from the clock slice) runs the lanes' checkers,
+  searches and gearboxes, and the outputs to the lane circuits.
+- ``lane_word_clk`` of each lane writes that lane's elastic buffer and nothing
+  else.
+
+Every crossing is explicit:
+
+- ``host_reset_n`` is asserted asynchronously in every domain and released
+  through a two-flop synchroniser in ``logic_clk``. The write side of each
+  elastic buffer runs only after its own synchronised enable.
+- A step request from ``reef_train`` is a level through a two-flop
+  synchroniser. The step number, the lane mask and the settle count are set one
+  host cycle before the request rises and are held while it is high.
+- Each lane returns a done bit and a fail bit, each through a two-flop
+  synchroniser. The fail bit is set one ``logic_clk`` cycle before the done
+  bit, and the sequencer reads the fail bits one host cycle after it has seen
+  the done bits. The lane's codes and search results are held while done is
+  high and are copied into the register block at the end of every step.
+- ``clock_present`` is synchronised into ``host_clk``. A heartbeat (bit 3 of a
+  ``logic_clk`` counter) is synchronised as well. ``clock_lost`` is asserted
+  when ``clock_present`` is low or no heartbeat edge has been seen for 64 host
+  cycles.
+
+The elastic buffer holds eight words. The read side starts six ``logic_clk``
+cycles after the write side is enabled, which leaves the reader two to four
+words behind the writer. That covers a phase difference of several word
+periods between a lane's ``lane_word_clk`` and ``logic_clk``, far more than one
+deskew range.
+
+Training sequence
+-----------------
+
+Training starts when CONTROL bit 0 is written with 1. Every enabled lane runs
+the steps below in parallel. A step ends when every lane still in training has
+reported done, or when the step's time-out expires.
+
+======  ==========  ========================================================  ================
+Step    Name        Action in each lane                                       far_pattern
+======  ==========  ========================================================  ================
+1       release     Deskew and trim codes to 0, divider reset pulse,          1
+                    elastic buffer start
+2       deskew      Sweep at trim 0, again at +16 and -16 if no eye is        1
+                    found, pick the eye centre and the crossing
+3       trim        Clock onto the crossing, binary search of both slicers,   1
+                    clock back to the eye centre
+4       refine      Eye edges searched again with the trained trim, new       1
+                    centre, one measurement at the centre must be clean
+5       recentre    Divider reset pulse and elastic buffer restart            1
+6       align       Marker search over the 16 alignments, four frames in a    2
+                    row at the same alignment
+7       check       256 ns wait, then four PRBS7 windows on the aligned       0
+                    words, which must be clean
+======  ==========  ========================================================  ================
+
+A lane that times out, finds no eye or no trim code, or fails a window is
+flagged in ``lane_failed`` and takes no part in the later steps, while the
+other lanes go on. When the last step has ended, ``lane_trained`` is set for
+every enabled lane that has not failed, ``train_done`` is asserted and
+``far_pattern`` stays at 0. A lane that is not enabled keeps its divider in
+reset and is neither trained nor failed.
+
+Writing CONTROL bit 1 (retrain) stops a training in progress and runs the
+whole sequence again without a reset. Bit 0 is ignored while a training runs.
+If the clock is lost during training, every lane still in training is flagged
+failed and the sequence ends at once.
+
+Measurements
+------------
+
+Every measurement starts with a code change. The lane waits SETTLE
+``logic_clk`` cycles (16 at reset, 64 ns), which covers the lane's pipeline
+and the 16 bits discarded after a change. The next word seeds the checker's
+local generator (bits 7 to 1 are the last seven received bits), and the
+following 127 bits form the window: 15 whole words and bits 0 to 6 of the
+sixteenth. A window therefore holds 64 odd-slicer bits (word bits 0, 2, 4, 6)
+and 63 even-slicer bits (bits 1, 3, 5, 7). A measurement takes SETTLE + 17
+cycles, 132 ns at reset.
+
+A window fails its ones check when it holds fewer than 56 or more than 72
+ones. A stuck or dead lane therefore never passes, even though an all-zero
+stream follows the PRBS7 recursion. A code passes when the window has no even
+error, no odd error and a good ones count.
+
+Deskew
+~~~~~~
+
+The sweep measures the 16 coarse codes (0, 8, ... 120). Among the runs of
+passing coarse codes we pick the widest that has a failing code on both sides,
+the lowest one on a tie. Its two edges are found to one code by a three-step
+binary search among the fine codes next to them, and the eye centre is the
+mean of the edges, rounded down.
+
+The crossing is the centre of the error run next to the chosen eye. We take
+the run to the right of the eye when a passing coarse code follows it, and
+otherwise the run to the left when a passing coarse code precedes it. The far
+edge of that run is found to one code in the same way. When neither run is
+bounded inside the range, the crossing is the centre of the longer one, taken
+up to the end of the range.
+
+Refine runs after trim. Each edge is searched again by binary search between
+four codes beyond the old edge and the centre.
+
+Trim
+~~~~
+
+The clock is placed on the crossing, so half of the bits are sampled at the
+crossing level, and the ones density of each slicer falls from about 3/4 to
+about 1/4 as its threshold passes that level. The search uses the signed code
+s (-31 to +31, a larger s raises the threshold). For each slicer:
+
+- s_low is the smallest s at which the ones density over the window is at
+  most 5/8 (at most 39 of 63 even bits, at most 40 of 64 odd bits);
+- s_high is the largest s at which the ones density is at least 3/8 (at least
+  24 ones for either slicer);
+- the trained code is (s_low + s_high) / 2, rounded toward zero.
+
+Each bound is a six-step binary search, and both slicers search together, so
+trim takes 12 measurements. A slicer whose density is still above 5/8 at +31,
+or still below 3/8 at -31, has no trim code and its lane fails.
+
+Word alignment
+~~~~~~~~~~~~~~
+
+During the align step the far die sends the marker word 0xED14 in every frame,
+bit 0 first. Its 16 cyclic rotations all differ, in at least 8 bits from one
+another. The gearbox compares all eight bit slips of its 24-bit history with
+the marker in every ``logic_clk`` cycle and notes the phase of the cycle
+(``rx_valid`` high or low) as the word-pair select. An alignment is taken
+after it has matched in four frames in a row. A lane aligned on the low phase
+is delayed by one cycle, so every lane presents its frame in the same
+``rx_valid`` cycle, including lanes whose framing is a whole 8-bit word apart.
+Lanes whose framing differs by a whole 16-bit frame cannot be told apart by a
+repeated marker.
+
+``rx_valid`` is high in one ``logic_clk`` cycle in two. ``rx_word`` changes
+with it and holds for two cycles.
+
+Step times
+----------
+
+The times below are for a lane that passes at every step, with SETTLE at 16.
+
+========  ===================================  ============  ================
+Step      Measurements                         Time          Time-out (reset)
+========  ===================================  ============  ================
+release   none                                 0.1 us        100 (1 us)
+deskew    16 coarse, 6 edge, 3 crossing        3.3 us        1500 (15 us)
+trim      12                                   1.6 us        400 (4 us)
+refine    up to 15                             2.0 us        400 (4 us)
+recentre  none                                 0.1 us        100 (1 us)
+align     none, four frames                    0.4 us        200 (2 us)
+check     4 windows after 256 ns               0.6 us        200 (2 us)
+========  ===================================  ============  ================
+
+Time-outs are in ``host_clk`` cycles and the times in brackets assume a
+100 MHz host clock. A deskew that needs the trims at +16 and -16 takes up to
+three sweeps. The training takes about 8 us in all, plus a few host cycles of
+handshake a step.
+
+Register map
+------------
+
+The register block decodes ``reg_address`` as a word address. A write takes
+effect on the ``host_clk`` edge with ``reg_write`` high, and
+``reg_read_data`` is a combinational read of ``reg_address``. Unlisted
+addresses and bits read 0.
+
+=========  ================  ======  ===========  ==========================================
+Address    Name              Access  Reset        Fields
+=========  ================  ======  ===========  ==========================================
+0x00       CONTROL           W       0            0 start, 1 retrain (write 1, reads 0)
+0x01       STATUS            R       0            0 busy, 1 train_done, 2 clock_lost,
+                                                  3 clock lost during the last training,
+                                                  6:4 current step
+0x02       LANE_ENABLE       RW      0xFFFF       15:0 lanes to train
+0x03       LANE_TRAINED      R       0            15:0
+0x04       LANE_FAILED       R       0            15:0
+0x05       TRAIN_TIME        R       0            31:0 host cycles of the last training
+0x06       SETTLE            RW      16           7:0 logic_clk cycles after a code change
+0x08       TIMEOUT_RELEASE   RW      100          15:0 host cycles
+0x09       TIMEOUT_DESKEW    RW      1500         15:0 host cycles
+0x0A       TIMEOUT_TRIM      RW      400          15:0 host cycles
+0x0B       TIMEOUT_REFINE    RW      400          15:0 host cycles
+0x0C       TIMEOUT_RECENTRE  RW      100          15:0 host cycles
+0x0D       TIMEOUT_ALIGN     RW      200          15:0 host cycles
+0x0E       TIMEOUT_CHECK     RW      200          15:0 host cycles
+0x40+4l    LANE_CODES        R       0            6:0 deskew, 13:8 trim_even, 21:16 trim_odd,
+                                                  26:24 bit slip, 28 word-pair select
+0x41+4l    LANE_ERRORS       R       0            15:0 even errors, 31:16 odd errors
+0x42+4l    LANE_EYE          R       0            6:0 left edge, 14:8 right edge,
+                                                  22:16 crossing, 26:24 failed step
+0x43+4l    LANE_TRIM         R       0            6:0 s_low even, 14:8 s_high even,
+                                                  22:16 s_low odd, 30:24 s_high odd
+=========  ================  ======  ===========  ==========================================
+
+Lane l (0 to 15) has its four registers at 0x40 + 4l. The per-lane registers
+are copied from the lane at the end of every step. LANE_ERRORS holds the
+errors of the check step's four windows, saturating at 0xFFFF. The search
+results in LANE_TRIM are 7-bit two's complement. An s_low of +32 or an s_high
+of -32 means that the bound was not found. SETTLE and the time-outs must only
+be written while no training runs.
