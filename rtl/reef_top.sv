@@ -1,42 +1,148 @@
-// REEF receive logic for LANES data lanes.
+// REEF receive logic: registers, training sequencer and the data lanes.
 module reef_top #(parameter int LANES = 16) (
   input  logic                 host_clk,
-  input  logic                 host_reset_n,
+  input  logic                 host_reset_n,     // asynchronous assert, synchronous release in host_clk
   input  logic [7:0]           reg_address,
   input  logic                 reg_write,
   input  logic [31:0]          reg_write_data,
-  output logic [31:0]          reg_read_data,
+  output logic [31:0]          reg_read_data,    // combinational read of reg_address
   input  logic                 logic_clk,
   input  logic                 clock_present,
   input  logic [LANES-1:0]     lane_word_clk,
-  input  logic [LANES*8-1:0]   lane_word,
+  input  logic [LANES*8-1:0]   lane_word,        // lane l is bits 8l+7 .. 8l
   output logic [LANES*7-1:0]   lane_deskew,
   output logic [LANES*6-1:0]   lane_trim_even,
   output logic [LANES*6-1:0]   lane_trim_odd,
   output logic [LANES-1:0]     lane_div_reset,
   output logic [1:0]           far_pattern,
-  output logic [LANES*16-1:0]  rx_word,
-  output logic                 rx_valid,
+  output logic [LANES*16-1:0]  rx_word,          // lane l is bits 16l+15 .. 16l, bit 0 first in time
+  output logic                 rx_valid,         // one logic_clk cycle in two
   output logic                 train_done,
   output logic [LANES-1:0]     lane_trained,
   output logic [LANES-1:0]     lane_failed,
   output logic                 clock_lost
 );
 
-  assign reg_read_data  = '0;
-  assign lane_deskew    = '0;
-  assign lane_trim_even = '0;
-  assign lane_trim_odd  = '0;
-  assign lane_div_reset = '1;
-  assign far_pattern    = 2'd1;
-  assign rx_word        = '0;
-  assign rx_valid       = 1'b0;
-  assign train_done     = 1'b0;
-  assign lane_trained   = '0;
-  assign lane_failed    = '0;
-  assign clock_lost     = ~clock_present;
+  // LOGIC_CLK RESET
+  logic logic_reset_n;
 
-  logic unused;
-  assign unused = ^{host_clk, host_reset_n, reg_address, reg_write, reg_write_data, logic_clk, lane_word_clk, lane_word};
+  reef_sync #(.WIDTH(1)) logic_reset_sync (
+    .clk(logic_clk), .reset_n(host_reset_n), .in(1'b1), .out(logic_reset_n)
+  );
+
+  // CLOCK MONITOR
+  // The heartbeat toggles every eight logic_clk cycles so that host_clk can sample it at any ratio.
+  localparam logic [5:0] HEARTBEAT_LIMIT = 6'd63;
+
+  logic [3:0] heartbeat_count;
+  logic       heartbeat_host;
+  logic       heartbeat_last;
+  logic [5:0] quiet_cycles;
+  logic       present_host;
+
+  always_ff @(posedge logic_clk or negedge logic_reset_n)
+    if (!logic_reset_n) heartbeat_count <= '0;
+    else                heartbeat_count <= heartbeat_count + 4'd1;
+
+  reef_sync #(.WIDTH(2)) monitor_sync (
+    .clk(host_clk), .reset_n(host_reset_n),
+    .in({clock_present, heartbeat_count[3]}), .out({present_host, heartbeat_host})
+  );
+
+  always_ff @(posedge host_clk or negedge host_reset_n)
+    if (!host_reset_n) begin
+      heartbeat_last <= 1'b0;
+      quiet_cycles   <= '0;
+    end else begin
+      heartbeat_last <= heartbeat_host;
+      if (heartbeat_host != heartbeat_last)
+        quiet_cycles <= '0;
+      else if (quiet_cycles != HEARTBEAT_LIMIT)
+        quiet_cycles <= quiet_cycles + 6'd1;
+    end
+
+  assign clock_lost = !present_host || quiet_cycles == HEARTBEAT_LIMIT;
+
+  // REGISTERS AND SEQUENCER
+  logic                start, retrain, busy, capture, lost_in_training, request;
+  logic [LANES-1:0]    enable, active, lane_done_host, lane_fail_host;
+  logic [7:0]          settle;
+  logic [7*16-1:0]     timeouts;
+  logic [2:0]          step;
+  logic [31:0]         train_time;
+  logic [LANES*3-1:0]  failed_step;
+  logic [LANES*32-1:0] lane_codes, lane_errors, lane_eye, lane_trim;
+
+  reef_regs #(.LANES(LANES)) registers (
+    .clk(host_clk), .reset_n(host_reset_n),
+    .address(reg_address), .write(reg_write), .write_data(reg_write_data), .read_data(reg_read_data),
+    .start(start), .retrain(retrain), .enable(enable), .settle(settle), .timeouts(timeouts),
+    .busy(busy), .train_done(train_done), .clock_lost(clock_lost), .lost_in_training(lost_in_training),
+    .step(step), .lane_trained(lane_trained), .lane_failed(lane_failed), .train_time(train_time),
+    .failed_step(failed_step), .capture(capture),
+    .lane_codes(lane_codes), .lane_errors(lane_errors), .lane_eye(lane_eye), .lane_trim(lane_trim)
+  );
+
+  reef_train #(.LANES(LANES)) sequencer (
+    .clk(host_clk), .reset_n(host_reset_n),
+    .start(start), .retrain(retrain), .enable(enable), .timeouts(timeouts), .clock_lost(clock_lost),
+    .lane_done(lane_done_host), .lane_fail(lane_fail_host),
+    .request(request), .step(step), .active(active), .far_pattern(far_pattern), .capture(capture),
+    .busy(busy), .train_done(train_done), .lane_trained(lane_trained), .lane_failed(lane_failed),
+    .failed_step(failed_step), .lost_in_training(lost_in_training), .train_time(train_time)
+  );
+
+  // STEP HANDSHAKE
+  // step, active and settle are held while the request is high, so only the request is synchronised.
+  logic             request_logic;
+  logic [LANES-1:0] lane_done_logic, lane_fail_logic;
+
+  reef_sync #(.WIDTH(1)) request_sync (
+    .clk(logic_clk), .reset_n(logic_reset_n), .in(request), .out(request_logic)
+  );
+
+  reef_sync #(.WIDTH(2*LANES)) answer_sync (
+    .clk(host_clk), .reset_n(host_reset_n),
+    .in({lane_done_logic, lane_fail_logic}), .out({lane_done_host, lane_fail_host})
+  );
+
+  // WORD PHASE
+  logic phase;
+
+  always_ff @(posedge logic_clk or negedge logic_reset_n)
+    if (!logic_reset_n) begin
+      phase    <= 1'b0;
+      rx_valid <= 1'b0;
+    end else begin
+      phase    <= !phase;
+      rx_valid <= phase;
+    end
+
+  // LANES
+  for (genvar l = 0; l < LANES; l++) begin : lanes
+    logic [2:0]        slip;
+    logic              pair;
+    logic [6:0]        eye_left, eye_right, crossing;
+    logic signed [6:0] low_even, high_even, low_odd, high_odd;
+    logic [15:0]       errors_even, errors_odd;
+
+    reef_lane lane (
+      .clk(logic_clk), .reset_n(logic_reset_n),
+      .word_clk(lane_word_clk[l]), .word_in(lane_word[8*l +: 8]), .phase(phase),
+      .request(request_logic), .step(step), .active(active[l]), .settle(settle),
+      .step_done(lane_done_logic[l]), .step_fail(lane_fail_logic[l]),
+      .deskew(lane_deskew[7*l +: 7]), .trim_even(lane_trim_even[6*l +: 6]), .trim_odd(lane_trim_odd[6*l +: 6]),
+      .div_reset(lane_div_reset[l]), .rx_word(rx_word[16*l +: 16]),
+      .eye_left(eye_left), .eye_right(eye_right), .crossing(crossing), .slip(slip), .pair(pair),
+      .low_even(low_even), .high_even(high_even), .low_odd(low_odd), .high_odd(high_odd),
+      .errors_even(errors_even), .errors_odd(errors_odd)
+    );
+
+    assign lane_codes[32*l +: 32] = {3'd0, pair, 1'b0, slip, 2'd0, lane_trim_odd[6*l +: 6],
+                                     2'd0, lane_trim_even[6*l +: 6], 1'b0, lane_deskew[7*l +: 7]};
+    assign lane_errors[32*l +: 32] = {errors_odd, errors_even};
+    assign lane_eye[32*l +: 32]    = {9'd0, crossing, 1'b0, eye_right, 1'b0, eye_left};
+    assign lane_trim[32*l +: 32]   = {1'b0, high_odd, 1'b0, low_odd, 1'b0, high_even, 1'b0, low_even};
+  end
 
 endmodule

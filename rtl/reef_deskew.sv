@@ -1,0 +1,275 @@
+// Deskew sweep of one lane: eye centre, eye edges and the crossing next to the eye.
+module reef_deskew (
+  input  logic       clk,
+  input  logic       reset_n,
+  input  logic       cancel,
+  input  logic       start_sweep,
+  input  logic       start_refine,
+  output logic       measure,         // start of one window
+  input  logic       measure_done,
+  input  logic       pass,            // no even or odd error and a good ones count
+  output logic [6:0] code,
+  output logic [6:0] left,
+  output logic [6:0] right,
+  output logic [6:0] centre,
+  output logic [6:0] crossing,
+  output logic       done,
+  output logic       found
+);
+
+  typedef enum logic [3:0] {
+    IDLE, COARSE_SET, COARSE_WAIT, PICK, SEARCH, SEARCH_WAIT, AFTER, VERIFY_WAIT, FINISH
+  } state_t;
+
+  typedef enum logic [2:0] {
+    EYE_LEFT, EYE_RIGHT, CROSS_RIGHT, CROSS_LEFT, REFINE_LEFT, REFINE_RIGHT
+  } target_t;
+
+  state_t      state;
+  target_t     target;
+  logic [15:0] coarse_pass;
+  logic [3:0]  coarse_index;
+  logic [6:0]  low;
+  logic [6:0]  high;
+  logic        last_pass;         // search for the last passing code, else the first
+
+  // RUN SELECTION
+  // Widest run of passing coarse codes with a failing code on both sides, the lowest on a tie,
+  // and the nearest passing coarse code beyond each of its ends.
+  logic       run_found;
+  logic [3:0] run_start, run_end;
+  logic       next_found, previous_found;
+  logic [3:0] next_index, previous_index;
+
+  logic       in_run;
+  logic [3:0] start_here;
+  logic [4:0] best_length;
+
+  always_comb begin
+    run_found   = 1'b0;
+    run_start   = '0;
+    run_end     = '0;
+    in_run      = 1'b0;
+    start_here  = '0;
+    best_length = '0;
+    for (int k = 0; k < 16; k++) begin
+      if (coarse_pass[k] && !in_run) begin
+        in_run     = 1'b1;
+        start_here = 4'(k);
+      end
+      if (!coarse_pass[k] && in_run) begin
+        in_run = 1'b0;
+        if (start_here != 4'd0 && 5'(k) - 5'(start_here) > best_length) begin
+          run_found   = 1'b1;
+          run_start   = start_here;
+          run_end     = 4'(k - 1);
+          best_length = 5'(k) - 5'(start_here);
+        end
+      end
+    end
+
+    next_found     = 1'b0;
+    next_index     = '0;
+    previous_found = 1'b0;
+    previous_index = '0;
+    for (int k = 15; k >= 0; k--)
+      if (coarse_pass[k] && 4'(k) > run_end) begin
+        next_found = 1'b1;
+        next_index = 4'(k);
+      end
+    for (int k = 0; k < 16; k++)
+      if (coarse_pass[k] && 4'(k) < run_start) begin
+        previous_found = 1'b1;
+        previous_index = 4'(k);
+      end
+  end
+
+  // SEARCH ARITHMETIC
+  logic [7:0] middle_sum;
+  logic [6:0] middle;
+  logic [7:0] edge_sum;
+  logic [6:0] widened_left;
+  logic [6:0] widened_right;
+
+  assign middle_sum    = 8'(low) + 8'(high) + (last_pass ? 8'd1 : 8'd0);
+  assign middle        = 7'(middle_sum >> 1);
+  assign edge_sum      = 8'(left) + 8'(low);
+  assign widened_left  = (left < 7'd4) ? 7'd0 : left - 7'd4;
+  assign widened_right = (right > 7'd123) ? 7'd127 : right + 7'd4;
+
+  function automatic logic [6:0] half_sum(input logic [6:0] a, input logic [6:0] b);
+    logic [7:0] sum;
+    sum = 8'(a) + 8'(b);
+    return 7'(sum >> 1);
+  endfunction
+
+  // SEQUENCE
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      state        <= IDLE;
+      target       <= EYE_LEFT;
+      coarse_pass  <= '0;
+      coarse_index <= '0;
+      low          <= '0;
+      high         <= '0;
+      last_pass    <= 1'b0;
+      measure      <= 1'b0;
+      code         <= '0;
+      left         <= '0;
+      right        <= '0;
+      centre       <= '0;
+      crossing     <= '0;
+      done         <= 1'b0;
+      found        <= 1'b0;
+    end else begin
+      measure <= 1'b0;
+      done    <= 1'b0;
+      if (cancel) begin
+        state <= IDLE;
+      end else begin
+        case (state)
+          IDLE:
+            if (start_sweep) begin
+              coarse_index <= '0;
+              coarse_pass  <= '0;
+              found        <= 1'b0;
+              state        <= COARSE_SET;
+            end else if (start_refine) begin
+              target    <= REFINE_LEFT;
+              low       <= widened_left;
+              high      <= centre;
+              last_pass <= 1'b0;
+              found     <= 1'b0;
+              state     <= SEARCH;
+            end
+
+          // COARSE SWEEP
+          COARSE_SET: begin
+            code    <= {coarse_index, 3'd0};
+            measure <= 1'b1;
+            state   <= COARSE_WAIT;
+          end
+
+          COARSE_WAIT:
+            if (measure_done) begin
+              coarse_pass[coarse_index] <= pass;
+              coarse_index              <= coarse_index + 4'd1;
+              if (coarse_index == 4'd15) state <= PICK;
+              else                       state <= COARSE_SET;
+            end
+
+          PICK:
+            if (!run_found) begin
+              done  <= 1'b1;
+              state <= IDLE;
+            end else begin
+              target    <= EYE_LEFT;
+              low       <= {run_start - 4'd1, 3'd1};
+              high      <= {run_start, 3'd0};
+              last_pass <= 1'b0;
+              state     <= SEARCH;
+            end
+
+          // BINARY SEARCH FOR ONE EDGE
+          SEARCH:
+            if (low == high) begin
+              state <= AFTER;
+            end else begin
+              code    <= middle;
+              measure <= 1'b1;
+              state   <= SEARCH_WAIT;
+            end
+
+          SEARCH_WAIT:
+            if (measure_done) begin
+              if (last_pass) begin
+                if (pass) low  <= middle;
+                else      high <= middle - 7'd1;
+              end else begin
+                if (pass) high <= middle;
+                else      low  <= middle + 7'd1;
+              end
+              state <= SEARCH;
+            end
+
+          AFTER: begin
+            state <= SEARCH;
+            case (target)
+              EYE_LEFT: begin
+                left      <= low;
+                target    <= EYE_RIGHT;
+                low       <= {run_end, 3'd0};
+                high      <= {run_end, 3'd7};
+                last_pass <= 1'b1;
+              end
+
+              EYE_RIGHT: begin
+                right  <= low;
+                centre <= 7'(edge_sum >> 1);
+                if (next_found) begin
+                  target    <= CROSS_RIGHT;
+                  low       <= {next_index - 4'd1, 3'd1};
+                  high      <= {next_index, 3'd0};
+                  last_pass <= 1'b0;
+                end else if (previous_found) begin
+                  target    <= CROSS_LEFT;
+                  low       <= {previous_index, 3'd0};
+                  high      <= {previous_index, 3'd7};
+                  last_pass <= 1'b1;
+                end else begin
+                  // Neither error run ends in_run the range: take the longer one up to the range end.
+                  crossing <= (7'd127 - low >= left) ? 7'd64 + (low >> 1) : (left - 7'd1) >> 1;
+                  state    <= FINISH;
+                end
+              end
+
+              CROSS_RIGHT: begin
+                crossing <= half_sum(right, low);
+                state    <= FINISH;
+              end
+
+              CROSS_LEFT: begin
+                crossing <= half_sum(low, left);
+                state    <= FINISH;
+              end
+
+              REFINE_LEFT: begin
+                left      <= low;
+                target    <= REFINE_RIGHT;
+                low       <= centre;
+                high      <= widened_right;
+                last_pass <= 1'b1;
+              end
+
+              REFINE_RIGHT: begin
+                right   <= low;
+                centre  <= 7'(edge_sum >> 1);
+                code    <= 7'(edge_sum >> 1);
+                measure <= 1'b1;
+                state   <= VERIFY_WAIT;
+              end
+
+              default: state <= IDLE;
+            endcase
+          end
+
+          VERIFY_WAIT:
+            if (measure_done) begin
+              found <= pass;
+              done  <= 1'b1;
+              state <= IDLE;
+            end
+
+          FINISH: begin
+            code  <= centre;
+            found <= 1'b1;
+            done  <= 1'b1;
+            state <= IDLE;
+          end
+
+          default: state <= IDLE;
+        endcase
+      end
+    end
+
+endmodule

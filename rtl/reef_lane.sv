@@ -1,0 +1,334 @@
+// One lane of the training logic in the logic_clk domain.
+module reef_lane (
+  input  logic              clk,
+  input  logic              reset_n,
+  input  logic              word_clk,
+  input  logic [7:0]        word_in,
+  input  logic              phase,
+  input  logic              request,        // synchronised, step data held while high
+  input  logic [2:0]        step,
+  input  logic              active,
+  input  logic [7:0]        settle,
+  output logic              step_done,
+  output logic              step_fail,
+  output logic [6:0]        deskew,
+  output logic [5:0]        trim_even,
+  output logic [5:0]        trim_odd,
+  output logic              div_reset,
+  output logic [15:0]       rx_word,
+  output logic [6:0]        eye_left,
+  output logic [6:0]        eye_right,
+  output logic [6:0]        crossing,
+  output logic [2:0]        slip,
+  output logic              pair,
+  output logic signed [6:0] low_even,
+  output logic signed [6:0] high_even,
+  output logic signed [6:0] low_odd,
+  output logic signed [6:0] high_odd,
+  output logic [15:0]       errors_even,
+  output logic [15:0]       errors_odd
+);
+
+  import reef_pkg::*;
+
+  localparam logic [7:0] RESET_CYCLES = 8'd8;
+  localparam logic [7:0] CHECK_DELAY  = 8'd64;    // far die switches 100 ns after the request, on a frame
+  localparam logic [2:0] CHECK_WINDOWS = 3'd4;
+  localparam logic [5:0] TRIM_PLUS  = 6'b010000;  // +16, half the trim range
+  localparam logic [5:0] TRIM_MINUS = 6'b110000;  // -16
+
+  typedef enum logic [3:0] {
+    IDLE, DIVIDER_RESET, BUFFER_HOLD, BUFFER_START, DESKEW_RUN, TRIM_RUN, REFINE_RUN,
+    ALIGN_RUN, CHECK_DELAY_WAIT, CHECK_RUN, REPORT_FAIL, REPORT, HOLD
+  } state_t;
+
+  typedef enum logic [1:0] {DESKEW_ENGINE, DESKEW_ZERO, DESKEW_CROSSING, DESKEW_CENTRE} deskew_source_t;
+  typedef enum logic [1:0] {TRIM_ZERO, TRIM_HIGH, TRIM_LOW, TRIM_ENGINE} trim_source_t;
+
+  state_t         state;
+  deskew_source_t deskew_source;
+  trim_source_t   trim_source;
+  logic [7:0]     count;
+  logic [7:0]     settle_held;
+  logic [1:0]     attempt;
+  logic           buffer_hold;
+  logic           cancel;
+
+  // DATA PATH
+  logic [7:0] buffered_word;
+  logic       buffer_running;
+  logic [7:0] checked_byte;
+  logic       gearbox_clear;
+  logic       gearbox_found;
+
+  reef_elastic buffer (
+    .word_clk(word_clk), .logic_clk(clk), .reset_n(reset_n), .hold(buffer_hold),
+    .word_in(word_in), .word_out(buffered_word), .running(buffer_running)
+  );
+
+  reef_gearbox gearbox (
+    .clk(clk), .reset_n(reset_n), .word_in(buffered_word), .phase(phase),
+    .clear(gearbox_clear), .search(state == ALIGN_RUN), .found(gearbox_found),
+    .slip(slip), .pair(pair), .byte_out(checked_byte), .word_out(rx_word)
+  );
+
+  // CHECKER
+  logic        check_start;
+  logic        deskew_measure;
+  logic        trim_measure;
+  logic        measure_done;
+  logic [15:0] window_errors_even;
+  logic [15:0] window_errors_odd;
+  logic [6:0]  ones_even;
+  logic [6:0]  ones_odd;
+  logic        window_fail;
+  logic        window_pass;
+
+  reef_prbs7 prbs_checker (
+    .clk(clk), .reset_n(reset_n), .cancel(cancel),
+    .start(deskew_measure | trim_measure | check_start), .settle(settle_held),
+    .windows(state == CHECK_RUN ? CHECK_WINDOWS : 3'd1), .data(checked_byte),
+    .done(measure_done), .errors_even(window_errors_even), .errors_odd(window_errors_odd),
+    .ones_even(ones_even), .ones_odd(ones_odd), .window_fail(window_fail)
+  );
+
+  assign window_pass = (window_errors_even == 16'd0) && (window_errors_odd == 16'd0) && !window_fail;
+
+  // SEARCHES
+  logic       start_sweep;
+  logic       start_refine;
+  logic [6:0] deskew_code;
+  logic [6:0] centre;
+  logic       deskew_done;
+  logic       deskew_found;
+  logic       start_trim;
+  logic [5:0] trim_even_code;
+  logic [5:0] trim_odd_code;
+  logic       trim_done;
+  logic       trim_fail;
+
+  reef_deskew deskew_search (
+    .clk(clk), .reset_n(reset_n), .cancel(cancel),
+    .start_sweep(start_sweep), .start_refine(start_refine),
+    .measure(deskew_measure), .measure_done(measure_done), .pass(window_pass),
+    .code(deskew_code), .left(eye_left), .right(eye_right), .centre(centre), .crossing(crossing),
+    .done(deskew_done), .found(deskew_found)
+  );
+
+  reef_trim trim_search (
+    .clk(clk), .reset_n(reset_n), .cancel(cancel), .start(start_trim),
+    .measure(trim_measure), .measure_done(measure_done), .ones_even(ones_even), .ones_odd(ones_odd),
+    .trim_even(trim_even_code), .trim_odd(trim_odd_code), .done(trim_done), .fail(trim_fail),
+    .low_even(low_even), .high_even(high_even), .low_odd(low_odd), .high_odd(high_odd)
+  );
+
+  // OUTPUT CODES
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      deskew    <= '0;
+      trim_even <= '0;
+      trim_odd  <= '0;
+    end else begin
+      case (deskew_source)
+        DESKEW_ZERO:     deskew <= '0;
+        DESKEW_CROSSING: deskew <= crossing;
+        DESKEW_CENTRE:   deskew <= centre;
+        default:         deskew <= deskew_code;
+      endcase
+      case (trim_source)
+        TRIM_HIGH:   {trim_even, trim_odd} <= {TRIM_PLUS, TRIM_PLUS};
+        TRIM_LOW:    {trim_even, trim_odd} <= {TRIM_MINUS, TRIM_MINUS};
+        TRIM_ENGINE: {trim_even, trim_odd} <= {trim_even_code, trim_odd_code};
+        default:     {trim_even, trim_odd} <= '0;
+      endcase
+    end
+
+  // STEPS
+  assign cancel = !request && state != IDLE && state != HOLD;
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      state         <= IDLE;
+      deskew_source <= DESKEW_ZERO;
+      trim_source   <= TRIM_ZERO;
+      count         <= '0;
+      settle_held   <= '0;
+      attempt       <= '0;
+      buffer_hold   <= 1'b1;
+      div_reset     <= 1'b1;
+      gearbox_clear <= 1'b0;
+      start_sweep   <= 1'b0;
+      start_refine  <= 1'b0;
+      start_trim    <= 1'b0;
+      check_start   <= 1'b0;
+      step_done     <= 1'b0;
+      step_fail     <= 1'b0;
+      errors_even   <= '0;
+      errors_odd    <= '0;
+    end else begin
+      gearbox_clear <= 1'b0;
+      start_sweep   <= 1'b0;
+      start_refine  <= 1'b0;
+      start_trim    <= 1'b0;
+      check_start   <= 1'b0;
+
+      if (cancel) begin
+        state     <= IDLE;
+        step_done <= 1'b0;
+        step_fail <= 1'b0;
+      end else begin
+        case (state)
+          IDLE:
+            if (request) begin
+              settle_held <= settle;
+              count       <= '0;
+              if (!active) begin
+                state <= REPORT;
+              end else begin
+                case (step)
+                  STEP_RELEASE: begin
+                    deskew_source <= DESKEW_ZERO;
+                    trim_source   <= TRIM_ZERO;
+                    gearbox_clear <= 1'b1;
+                    errors_even   <= '0;
+                    errors_odd    <= '0;
+                    div_reset     <= 1'b1;
+                    buffer_hold   <= 1'b1;
+                    state         <= DIVIDER_RESET;
+                  end
+                  STEP_DESKEW: begin
+                    deskew_source <= DESKEW_ENGINE;
+                    trim_source   <= TRIM_ZERO;
+                    attempt       <= '0;
+                    start_sweep   <= 1'b1;
+                    state         <= DESKEW_RUN;
+                  end
+                  STEP_TRIM: begin
+                    deskew_source <= DESKEW_CROSSING;
+                    trim_source   <= TRIM_ENGINE;
+                    start_trim    <= 1'b1;
+                    state         <= TRIM_RUN;
+                  end
+                  STEP_REFINE: begin
+                    deskew_source <= DESKEW_ENGINE;
+                    start_refine  <= 1'b1;
+                    state         <= REFINE_RUN;
+                  end
+                  STEP_RECENTRE: begin
+                    div_reset   <= 1'b1;
+                    buffer_hold <= 1'b1;
+                    state       <= DIVIDER_RESET;
+                  end
+                  STEP_ALIGN: begin
+                    gearbox_clear <= 1'b1;
+                    state         <= ALIGN_RUN;
+                  end
+                  STEP_CHECK:
+                    state <= CHECK_DELAY_WAIT;
+                  default:
+                    state <= REPORT;
+                endcase
+              end
+            end
+
+          // DIVIDER AND BUFFER
+          DIVIDER_RESET: begin
+            count <= count + 8'd1;
+            if (count == RESET_CYCLES - 8'd1) begin
+              div_reset <= 1'b0;
+              count     <= '0;
+              state     <= BUFFER_HOLD;
+            end
+          end
+
+          BUFFER_HOLD: begin
+            count <= count + 8'd1;
+            if (count == RESET_CYCLES - 8'd1) begin
+              buffer_hold <= 1'b0;
+              count       <= '0;
+              state       <= BUFFER_START;
+            end
+          end
+
+          BUFFER_START:
+            if (buffer_running) begin
+              count <= count + 8'd1;
+              if (count == settle_held)
+                state <= REPORT;
+            end
+
+          // SEARCHES
+          DESKEW_RUN:
+            if (deskew_done) begin
+              if (deskew_found) begin
+                state <= REPORT;
+              end else if (attempt == 2'd2) begin
+                state <= REPORT_FAIL;
+              end else begin
+                // No eye at this trim: the offset may be past half the eye, so sweep again at +-h/2.
+                if (attempt == 2'd0) trim_source <= TRIM_HIGH;
+                else                 trim_source <= TRIM_LOW;
+                attempt     <= attempt + 2'd1;
+                start_sweep <= 1'b1;
+              end
+            end
+
+          TRIM_RUN:
+            if (trim_done) begin
+              deskew_source <= DESKEW_CENTRE;
+              if (trim_fail) state <= REPORT_FAIL;
+              else           state <= REPORT;
+            end
+
+          REFINE_RUN:
+            if (deskew_done) begin
+              if (deskew_found) state <= REPORT;
+              else              state <= REPORT_FAIL;
+            end
+
+          // ALIGNMENT AND CHECK
+          ALIGN_RUN:
+            if (gearbox_found)
+              state <= REPORT;
+
+          CHECK_DELAY_WAIT: begin
+            count <= count + 8'd1;
+            if (count == CHECK_DELAY - 8'd1) begin
+              check_start <= 1'b1;
+              state       <= CHECK_RUN;
+            end
+          end
+
+          CHECK_RUN:
+            if (measure_done) begin
+              errors_even <= window_errors_even;
+              errors_odd  <= window_errors_odd;
+              if (window_pass) state <= REPORT;
+              else             state <= REPORT_FAIL;
+            end
+
+          // HANDSHAKE
+          // The fail bit leads the done bit by one cycle, so the host never reads a stale fail.
+          REPORT_FAIL: begin
+            step_fail <= 1'b1;
+            state     <= REPORT;
+          end
+
+          REPORT: begin
+            step_done <= 1'b1;
+            state     <= HOLD;
+          end
+
+          HOLD:
+            if (!request) begin
+              step_done <= 1'b0;
+              step_fail <= 1'b0;
+              state     <= IDLE;
+            end
+
+          default: state <= IDLE;
+        endcase
+      end
+    end
+
+endmodule
