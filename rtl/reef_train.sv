@@ -77,7 +77,7 @@ module reef_train #(parameter int LANES = 16) (
         train_time       <= '0;
         timer            <= '0;
         state            <= PREPARE;
-      end else if (busy && clock_lost) begin
+      end else if (busy && clock_lost && state != FINISH) begin
         // Without logic_clk no lane can answer, so every lane still in training fails now.
         request          <= 1'b0;
         lost_in_training <= 1'b1;
