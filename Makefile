@@ -43,3 +43,24 @@ plots:
 
 clean:
 	rm -rf build
+
+# LOGIC
+.PHONY: rtl-test rtl-lint
+
+RTL := rtl/reef_pkg.sv $(filter-out rtl/reef_pkg.sv,$(sort $(wildcard rtl/*.sv)))
+RTL_BENCHES := prbs7 gearbox trim top
+
+rtl-test:
+	@mkdir -p build/rtl
+	@for bench in $(RTL_BENCHES); do \
+	  echo "== $$bench"; \
+	  iverilog -g2012 -o build/rtl/$$bench.vvp $(RTL) tests/rtl/$${bench}_tb.sv || exit 1; \
+	  vvp -N build/rtl/$$bench.vvp || exit 1; \
+	done
+	@echo "== reset"
+	SIGNOFF_DIR=build/rtl/reset $(PYTHON) benches/reset.py
+
+rtl-lint:
+	@mkdir -p build/rtl
+	verilator --lint-only -Wall --top-module reef_top $(RTL)
+	yosys -q -l build/rtl/yosys.log -p "read_slang $(RTL); synth -top reef_top; check -assert"
