@@ -57,6 +57,7 @@ rtl-test:
 	  iverilog -g2012 -o build/rtl/$$bench.vvp $(RTL) tests/rtl/$${bench}_tb.sv || exit 1; \
 	  vvp -N build/rtl/$$bench.vvp || exit 1; \
 	done
+	vvp -N build/rtl/top.vvp +case=faults
 	@echo "== reset"
 	SIGNOFF_DIR=build/rtl/reset $(PYTHON) benches/reset.py
 

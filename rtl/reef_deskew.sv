@@ -8,13 +8,21 @@ module reef_deskew (
   output logic       measure,         // start of one window
   input  logic       measure_done,
   input  logic       pass,            // no even or odd error and a good ones count
+  input  logic       pass_even,       // no even error and a good even ones count
+  input  logic       pass_odd,
+  input  logic [6:0] ones_even,
+  input  logic [6:0] ones_odd,
   output logic [6:0] code,
   output logic [6:0] left,
   output logic [6:0] right,
   output logic [6:0] centre,
   output logic [6:0] crossing,
   output logic       done,
-  output logic       found
+  output logic       found,
+  output logic       seen_even,       // the even slicer passed at some coarse code
+  output logic       seen_odd,
+  output logic       dense_even,      // more ones than zeros over the coarse sweep
+  output logic       dense_odd
 );
 
   typedef enum logic [3:0] {
@@ -32,6 +40,11 @@ module reef_deskew (
   logic [6:0]  low;
   logic [6:0]  high;
   logic        last_pass;         // search for the last passing code, else the first
+  logic [10:0] even_ones_total;
+  logic [10:0] odd_ones_total;
+
+  assign dense_even = even_ones_total > 11'd504;   // 16 windows of 63 even bits
+  assign dense_odd  = odd_ones_total > 11'd512;    // 16 windows of 64 odd bits
 
   // RUN SELECTION
   // Widest run of passing coarse codes with a failing code on both sides, the lowest on a tie,
@@ -113,6 +126,10 @@ module reef_deskew (
       low          <= '0;
       high         <= '0;
       last_pass    <= 1'b0;
+      even_ones_total <= '0;
+      odd_ones_total  <= '0;
+      seen_even    <= 1'b0;
+      seen_odd     <= 1'b0;
       measure      <= 1'b0;
       code         <= '0;
       left         <= '0;
@@ -132,6 +149,10 @@ module reef_deskew (
             if (start_sweep) begin
               coarse_index <= '0;
               coarse_pass  <= '0;
+              even_ones_total <= '0;
+              odd_ones_total  <= '0;
+              seen_even    <= 1'b0;
+              seen_odd     <= 1'b0;
               found        <= 1'b0;
               state        <= COARSE_SET;
             end else if (start_refine) begin
@@ -153,6 +174,10 @@ module reef_deskew (
           COARSE_WAIT:
             if (measure_done) begin
               coarse_pass[coarse_index] <= pass;
+              even_ones_total           <= even_ones_total + 11'(ones_even);
+              odd_ones_total            <= odd_ones_total + 11'(ones_odd);
+              if (pass_even) seen_even <= 1'b1;
+              if (pass_odd)  seen_odd  <= 1'b1;
               coarse_index              <= coarse_index + 4'd1;
               if (coarse_index == 4'd15) state <= PICK;
               else                       state <= COARSE_SET;

@@ -36,6 +36,9 @@ module reef_lane (
   localparam logic [2:0] CHECK_WINDOWS = 3'd4;
   localparam logic [5:0] TRIM_PLUS  = 6'b010000;  // +16, half the trim range
   localparam logic [5:0] TRIM_MINUS = 6'b110000;  // -16
+  localparam logic [6:0] DENSITY_LEAST = 7'd24;   // 3/8 of a slicer's bits in a window
+  localparam logic [6:0] EVEN_MOST = 7'd39;       // 5/8 of 63
+  localparam logic [6:0] ODD_MOST  = 7'd40;       // 5/8 of 64
 
   typedef enum logic [3:0] {
     IDLE, DIVIDER_RESET, BUFFER_HOLD, BUFFER_START, DESKEW_RUN, TRIM_RUN, REFINE_RUN,
@@ -43,11 +46,12 @@ module reef_lane (
   } state_t;
 
   typedef enum logic [1:0] {DESKEW_ENGINE, DESKEW_ZERO, DESKEW_CROSSING, DESKEW_CENTRE} deskew_source_t;
-  typedef enum logic [1:0] {TRIM_ZERO, TRIM_HIGH, TRIM_LOW, TRIM_ENGINE} trim_source_t;
 
   state_t         state;
   deskew_source_t deskew_source;
-  trim_source_t   trim_source;
+  logic           trim_from_search;
+  logic [5:0]     retry_even;       // trims of the deskew sweep
+  logic [5:0]     retry_odd;
   logic [7:0]     count;
   logic [7:0]     settle_held;
   logic [1:0]     attempt;
@@ -83,6 +87,8 @@ module reef_lane (
   logic [6:0]  ones_odd;
   logic        window_fail;
   logic        window_pass;
+  logic        even_pass;
+  logic        odd_pass;
 
   reef_prbs7 prbs_checker (
     .clk(clk), .reset_n(reset_n), .cancel(cancel),
@@ -93,6 +99,8 @@ module reef_lane (
   );
 
   assign window_pass = (window_errors_even == 16'd0) && (window_errors_odd == 16'd0) && !window_fail;
+  assign even_pass   = (window_errors_even == 16'd0) && ones_even >= DENSITY_LEAST && ones_even <= EVEN_MOST;
+  assign odd_pass    = (window_errors_odd == 16'd0) && ones_odd >= DENSITY_LEAST && ones_odd <= ODD_MOST;
 
   // SEARCHES
   logic       start_sweep;
@@ -101,6 +109,8 @@ module reef_lane (
   logic [6:0] centre;
   logic       deskew_done;
   logic       deskew_found;
+  logic       seen_even, seen_odd;
+  logic       dense_even, dense_odd;
   logic       start_trim;
   logic [5:0] trim_even_code;
   logic [5:0] trim_odd_code;
@@ -111,8 +121,10 @@ module reef_lane (
     .clk(clk), .reset_n(reset_n), .cancel(cancel),
     .start_sweep(start_sweep), .start_refine(start_refine),
     .measure(deskew_measure), .measure_done(measure_done), .pass(window_pass),
+    .pass_even(even_pass), .pass_odd(odd_pass), .ones_even(ones_even), .ones_odd(ones_odd),
     .code(deskew_code), .left(eye_left), .right(eye_right), .centre(centre), .crossing(crossing),
-    .done(deskew_done), .found(deskew_found)
+    .done(deskew_done), .found(deskew_found), .seen_even(seen_even), .seen_odd(seen_odd),
+    .dense_even(dense_even), .dense_odd(dense_odd)
   );
 
   reef_trim trim_search (
@@ -135,22 +147,30 @@ module reef_lane (
         DESKEW_CENTRE:   deskew <= centre;
         default:         deskew <= deskew_code;
       endcase
-      case (trim_source)
-        TRIM_HIGH:   {trim_even, trim_odd} <= {TRIM_PLUS, TRIM_PLUS};
-        TRIM_LOW:    {trim_even, trim_odd} <= {TRIM_MINUS, TRIM_MINUS};
-        TRIM_ENGINE: {trim_even, trim_odd} <= {trim_even_code, trim_odd_code};
-        default:     {trim_even, trim_odd} <= '0;
-      endcase
+      if (trim_from_search) begin
+        trim_even <= trim_even_code;
+        trim_odd  <= trim_odd_code;
+      end else begin
+        trim_even <= retry_even;
+        trim_odd  <= retry_odd;
+      end
     end
 
   // STEPS
+  function automatic logic [5:0] next_retry(input logic [5:0] current, input logic dense);
+    if (current == 6'd0) return dense ? TRIM_PLUS : TRIM_MINUS;
+    return {!current[5], current[4:0]};
+  endfunction
+
   assign cancel = !request && state != IDLE && state != HOLD;
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       state         <= IDLE;
       deskew_source <= DESKEW_ZERO;
-      trim_source   <= TRIM_ZERO;
+      trim_from_search <= 1'b0;
+      retry_even    <= '0;
+      retry_odd     <= '0;
       count         <= '0;
       settle_held   <= '0;
       attempt       <= '0;
@@ -188,7 +208,9 @@ module reef_lane (
                 case (step)
                   STEP_RELEASE: begin
                     deskew_source <= DESKEW_ZERO;
-                    trim_source   <= TRIM_ZERO;
+                    trim_from_search <= 1'b0;
+                    retry_even    <= '0;
+                    retry_odd     <= '0;
                     gearbox_clear <= 1'b1;
                     errors_even   <= '0;
                     errors_odd    <= '0;
@@ -198,14 +220,16 @@ module reef_lane (
                   end
                   STEP_DESKEW: begin
                     deskew_source <= DESKEW_ENGINE;
-                    trim_source   <= TRIM_ZERO;
+                    trim_from_search <= 1'b0;
+                    retry_even    <= '0;
+                    retry_odd     <= '0;
                     attempt       <= '0;
                     start_sweep   <= 1'b1;
                     state         <= DESKEW_RUN;
                   end
                   STEP_TRIM: begin
                     deskew_source <= DESKEW_CROSSING;
-                    trim_source   <= TRIM_ENGINE;
+                    trim_from_search <= 1'b1;
                     start_trim    <= 1'b1;
                     state         <= TRIM_RUN;
                   end
@@ -262,12 +286,13 @@ module reef_lane (
             if (deskew_done) begin
               if (deskew_found) begin
                 state <= REPORT;
-              end else if (attempt == 2'd2) begin
+              end else if (attempt == 2'd2 || (seen_even && seen_odd)) begin
                 state <= REPORT_FAIL;
               end else begin
-                // No eye at this trim: the offset may be past half the eye, so sweep again at +-h/2.
-                if (attempt == 2'd0) trim_source <= TRIM_HIGH;
-                else                 trim_source <= TRIM_LOW;
+                // A slicer that never passed may have its offset past half the eye. Sweep again
+                // with that slicer at +-h/2, first on the side its ones density points to.
+                if (!seen_even) retry_even <= next_retry(retry_even, dense_even);
+                if (!seen_odd)  retry_odd  <= next_retry(retry_odd, dense_odd);
                 attempt     <= attempt + 2'd1;
                 start_sweep <= 1'b1;
               end

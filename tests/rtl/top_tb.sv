@@ -1,0 +1,315 @@
+// Bench of reef_top with behavioural lanes: far die, eye, slicer offsets, word framing.
+`timescale 1ns/1ps
+module top_tb;
+
+  import reef_pkg::MARKER;
+
+  localparam int  LANES    = 16;
+  localparam real STEP_PS  = 9.0;      // deskew step
+  localparam real LEVEL_MV = 75.0;     // half the eye height at the slicer
+  localparam real RISE_PS  = 250.0;    // transition time
+  localparam real ISI_MV   = 15.0;     // from the bit before the transition
+  localparam real JITTER_PS = 30.0;    // uniform, either side
+  localparam real NOISE_MV = 3.0;      // uniform, either side
+  localparam real LSB_MV   = 3.3;
+  localparam real SIDEBAND_NS = 100.0;
+
+  logic                host_clk = 1'b0;
+  logic                host_reset_n = 1'b0;
+  logic [7:0]          reg_address = '0;
+  logic                reg_write = 1'b0;
+  logic [31:0]         reg_write_data = '0;
+  logic [31:0]         reg_read_data;
+  logic                logic_clk = 1'b0;
+  logic                clock_present = 1'b1;
+  logic [LANES-1:0]    lane_word_clk = '0;
+  logic [LANES*8-1:0]  lane_word = '0;
+  logic [LANES*7-1:0]  lane_deskew;
+  logic [LANES*6-1:0]  lane_trim_even, lane_trim_odd;
+  logic [LANES-1:0]    lane_div_reset;
+  logic [1:0]          far_pattern;
+  logic [LANES*16-1:0] rx_word;
+  logic                rx_valid;
+  logic                train_done;
+  logic [LANES-1:0]    lane_trained, lane_failed;
+  logic                clock_lost;
+
+  reef_top #(.LANES(LANES)) dut (.*);
+
+  always #5 host_clk = !host_clk;
+  always #2 logic_clk = !logic_clk;
+
+  // LANE SETTINGS
+  real skew_ps [LANES];
+  real offset_even_mv [LANES];
+  real offset_odd_mv [LANES];
+  int  frame_offset [LANES];
+  bit  dead [LANES];
+  bit  expect_fail [LANES];
+
+  // RANDOM NUMBERS
+  int unsigned random_state = 32'd20261220;
+
+  function automatic real uniform(input real half_width);
+    random_state = random_state * 32'd1664525 + 32'd1013904223;
+    return half_width * (2.0 * real'(random_state >> 8) / 16777216.0 - 1.0);
+  endfunction
+
+  // FAR DIE
+  // Each lane sends PRBS7 from its own seed, or the marker in every 16-bit frame. A change of
+  // far_pattern takes effect at the first frame that starts SIDEBAND_NS after it.
+  localparam int FAR_SIZE = 4096;
+  localparam int FRAMES_KEPT = 256;
+
+  logic [FAR_SIZE-1:0] far_bits [LANES];
+  longint              far_count [LANES];
+  logic [6:0]          prbs_state [LANES];
+  logic [15:0]         frame_build [LANES];
+  logic [15:0]         frames_sent [LANES][FRAMES_KEPT];
+  longint              frames_done [LANES];
+  int                  pattern_now [LANES];
+  int                  pattern_wanted = 0;
+  realtime             pattern_time = 0;
+
+  always @(far_pattern) begin
+    pattern_wanted = int'(far_pattern);
+    pattern_time   = $realtime;
+  end
+
+  function automatic logic far_bit(input int lane, input longint index);
+    while (far_count[lane] <= index) begin
+      longint k;
+      int     position;
+      logic   value;
+      k        = far_count[lane];
+      position = int'(((k - frame_offset[lane]) % 16 + 16) % 16);
+      if (position == 0 && real'(k) * 0.5 >= pattern_time + SIDEBAND_NS)
+        pattern_now[lane] = pattern_wanted;
+      if (pattern_now[lane] == 2) begin
+        value = MARKER[position];
+      end else begin
+        value            = prbs_state[lane][1] ^ prbs_state[lane][0];
+        prbs_state[lane] = {value, prbs_state[lane][6:1]};
+      end
+      far_bits[lane][k % FAR_SIZE] = value;
+      frame_build[lane][position]  = value;
+      if (position == 15) begin
+        frames_sent[lane][frames_done[lane] % FRAMES_KEPT] = frame_build[lane];
+        frames_done[lane]++;
+      end
+      far_count[lane]++;
+    end
+    return far_bits[lane][index % FAR_SIZE];
+  endfunction
+
+  // SLICERS
+  function automatic int signed_code(input logic [5:0] code);
+    return code[5] ? -int'(code[4:0]) : int'(code[4:0]);
+  endfunction
+
+  function automatic logic sample(input int lane, input longint n, input logic even_slicer);
+    real    time_ps, x, level_before, level_after, voltage, threshold, fraction;
+    longint boundary;
+    logic   bit_before, bit_after;
+    time_ps  = real'(n) * 500.0 + real'(lane_deskew[7*lane +: 7]) * STEP_PS + skew_ps[lane] + uniform(JITTER_PS);
+    boundary = longint'($floor(time_ps / 500.0 + 0.5));
+    x        = time_ps - real'(boundary) * 500.0;
+    bit_before = far_bit(lane, boundary - 1);
+    bit_after  = far_bit(lane, boundary);
+    level_before = bit_before ? LEVEL_MV : -LEVEL_MV;
+    level_after  = bit_after ? LEVEL_MV : -LEVEL_MV;
+    fraction = (x + RISE_PS / 2.0) / RISE_PS;
+    if (fraction < 0.0) fraction = 0.0;
+    if (fraction > 1.0) fraction = 1.0;
+    voltage = level_before + (level_after - level_before) * fraction + uniform(NOISE_MV)
+            + (far_bit(lane, boundary - 2) ? ISI_MV : -ISI_MV);
+    if (even_slicer)
+      threshold = offset_even_mv[lane] + LSB_MV * signed_code(lane_trim_even[6*lane +: 6]);
+    else
+      threshold = offset_odd_mv[lane] + LSB_MV * signed_code(lane_trim_odd[6*lane +: 6]);
+    return !dead[lane] && voltage > threshold;
+  endfunction
+
+  // WORD CLOCKS AND WORDS
+  longint sample_count [LANES];
+
+  for (genvar l = 0; l < LANES; l++) begin : lanes
+    always @(logic_clk) lane_word_clk[l] <= #(0.15 + 0.21 * l) logic_clk;
+
+    always @(posedge lane_word_clk[l]) begin
+      logic [7:0] word;
+      for (int b = 0; b < 8; b++)
+        word[b] = sample(l, sample_count[l] + b, b % 2 == 1);
+      sample_count[l] += 8;
+      lane_word[8*l +: 8] <= word;
+    end
+  end
+
+  // REGISTER ACCESS
+  task automatic write_register(input logic [7:0] address, input logic [31:0] value);
+    @(negedge host_clk);
+    reg_address    = address;
+    reg_write_data = value;
+    reg_write      = 1'b1;
+    @(negedge host_clk);
+    reg_write = 1'b0;
+  endtask
+
+  task automatic read_register(input logic [7:0] address, output logic [31:0] value);
+    @(negedge host_clk);
+    reg_address = address;
+    #1 value = reg_read_data;
+  endtask
+
+  // CHECKS
+  int failures = 0;
+  int lanes_trained_count = 0;
+  int unreachable_flagged = 0;
+
+  task automatic fail_check(input string message);
+    $display("FAIL %s", message);
+    failures++;
+  endtask
+
+  // Aligned words must be the far die's frames, one after another.
+  task automatic check_words(input int lane);
+    longint expected;
+    bit     locked = 0;
+    expected = -1;
+    for (int count = 0; count < 24; count++) begin
+      logic [15:0] word;
+      @(posedge logic_clk);
+      #0.5;
+      while (!rx_valid) begin
+        @(posedge logic_clk);
+        #0.5;
+      end
+      word = rx_word[16*lane +: 16];
+      if (!locked) begin
+        for (longint f = frames_done[lane] - 1; f >= 0 && f >= frames_done[lane] - 64; f--)
+          if (!locked && frames_sent[lane][f % FRAMES_KEPT] == word) begin
+            locked   = 1;
+            expected = f + 1;
+          end
+        if (!locked) begin
+          fail_check($sformatf("lane %0d: word %04h is no recent far-die frame", lane, word));
+          return;
+        end
+      end else begin
+        if (frames_sent[lane][expected % FRAMES_KEPT] != word) begin
+          fail_check($sformatf("lane %0d: word %04h, expected frame %04h", lane, word,
+                               frames_sent[lane][expected % FRAMES_KEPT]));
+          return;
+        end
+        expected++;
+      end
+    end
+  endtask
+
+  task automatic check_lane(input int lane);
+    logic [31:0] codes, eye, trim, errors;
+    int          deskew_code, even_code, odd_code;
+    real         residual_even, residual_odd, phase_error;
+    read_register(8'h40 + 8'(4 * lane), codes);
+    read_register(8'h41 + 8'(4 * lane), errors);
+    read_register(8'h42 + 8'(4 * lane), eye);
+    read_register(8'h43 + 8'(4 * lane), trim);
+    deskew_code   = int'(codes[6:0]);
+    even_code     = signed_code(codes[13:8]);
+    odd_code      = signed_code(codes[21:16]);
+    residual_even = offset_even_mv[lane] + LSB_MV * even_code;
+    residual_odd  = offset_odd_mv[lane] + LSB_MV * odd_code;
+    phase_error   = real'(deskew_code) * STEP_PS + skew_ps[lane] - 250.0;
+    phase_error   = phase_error - 500.0 * $floor(phase_error / 500.0 + 0.5);
+    $display("lane %2d: %s, deskew %3d (eye %3d..%3d, crossing %3d, %6.1f ps off centre), slip %0d pair %0d, trim %3d %3d (residual %5.1f %5.1f mV), errors %0d %0d, failed step %0d",
+             lane, lane_trained[lane] ? "trained" : lane_failed[lane] ? "failed " : "neither",
+             deskew_code, eye[6:0], eye[14:8], eye[22:16], phase_error, codes[26:24], codes[28],
+             even_code, odd_code, residual_even, residual_odd, errors[15:0], errors[31:16], eye[26:24]);
+    if (expect_fail[lane]) begin
+      if (!lane_failed[lane] || lane_trained[lane]) fail_check($sformatf("lane %0d was not flagged failed", lane));
+      else unreachable_flagged++;
+      return;
+    end
+    if (!lane_trained[lane] || lane_failed[lane]) begin
+      fail_check($sformatf("lane %0d did not train", lane));
+      return;
+    end
+    lanes_trained_count++;
+    if (residual_even > 12.0 || residual_even < -12.0 || residual_odd > 12.0 || residual_odd < -12.0)
+      fail_check($sformatf("lane %0d: threshold more than 12 mV from the eye centre", lane));
+    if (phase_error > 2.0 * STEP_PS + 10.0 || phase_error < -2.0 * STEP_PS - 10.0)
+      fail_check($sformatf("lane %0d: sampling phase %0.1f ps from the eye centre", lane, phase_error));
+    check_words(lane);
+  endtask
+
+  task automatic train(input logic [31:0] command);
+    logic [31:0] cycles;
+    write_register(8'h00, command);
+    repeat (4) @(negedge host_clk);
+    fork
+      wait (train_done);
+      #100000;
+    join_any
+    disable fork;
+    if (!train_done) begin
+      fail_check("training did not end within 100 us");
+      return;
+    end
+    read_register(8'h05, cycles);
+    $display("training took %0d host cycles (%0.2f us)", cycles, real'(cycles) * 0.01);
+    if (cycles > 2000) fail_check("training took more than 20 us");
+  endtask
+
+  // CASES
+  string which;
+
+  initial begin
+    if (!$value$plusargs("case=%s", which)) which = "nominal";
+    for (int l = 0; l < LANES; l++) begin
+      real offsets [5];
+      offsets = '{0.0, 30.0, -30.0, 80.0, -80.0};
+      skew_ps[l]        = real'((l * 137) % 500);
+      offset_even_mv[l] = offsets[l % 5];
+      offset_odd_mv[l]  = offsets[(l + 2) % 5];
+      frame_offset[l]   = (which == "nominal") ? l : (l * 5) % 16;
+      dead[l]           = 1'b0;
+      expect_fail[l]    = 1'b0;
+      far_count[l]      = 0;
+      prbs_state[l]     = 7'(l * 9 + 1);
+      frames_done[l]    = 0;
+      pattern_now[l]    = 0;
+      sample_count[l]   = 0;
+      frame_build[l]    = '0;
+    end
+    if (which == "faults") begin
+      dead[3] = 1'b1;
+      expect_fail[3] = 1'b1;
+      offset_even_mv[7] = 200.0;
+      offset_odd_mv[7] = 200.0;
+      expect_fail[7] = 1'b1;
+      offset_even_mv[11] = -200.0;
+      offset_odd_mv[11] = -200.0;
+      expect_fail[11] = 1'b1;
+    end
+
+    #53 host_reset_n = 1'b1;
+    repeat (10) @(negedge host_clk);
+
+    train(32'h1);
+    for (int l = 0; l < LANES; l++) check_lane(l);
+
+    if (which == "nominal") begin
+      $display("retrain");
+      lanes_trained_count = 0;
+      train(32'h2);
+      for (int l = 0; l < LANES; l++) check_lane(l);
+    end
+
+    $display("lanes_trained = %0d", lanes_trained_count);
+    $display("unreachable_lanes_flagged = %0d", unreachable_flagged);
+    if (failures != 0) $fatal(1, "top_tb FAILED %0d", failures);
+    $display("top_tb PASSED");
+    $finish;
+  end
+
+endmodule
