@@ -44,6 +44,7 @@ def parse_case(text, case):
 
 
 def run(work, root=ROOT):
+    work = work.absolute()
     work.mkdir(parents=True, exist_ok=True)
     program = work / "reset_tb.vvp"
     sources = [str(path) for path in rtl_sources(root)] + [str(root / "tests" / "rtl" / "reset_tb.sv")]
