@@ -58,14 +58,15 @@ Every crossing is explicit:
   high and are copied into the register block at the end of every step.
 - ``clock_present`` is synchronised into ``host_clk``. A heartbeat (bit 3 of a
   ``logic_clk`` counter) is synchronised as well. ``clock_lost`` is asserted
-  when ``clock_present`` is low or no heartbeat edge has been seen for 64 host
+  when ``clock_present`` is low or no heartbeat edge has been seen for 63 host
   cycles.
 
 The elastic buffer holds eight words. The read side starts six ``logic_clk``
-cycles after the write side is enabled, which leaves the reader two to four
-words behind the writer. That covers a phase difference of several word
-periods between a lane's ``lane_word_clk`` and ``logic_clk``, far more than one
-deskew range.
+cycles after its hold is released, and the write side starts two to three
+``lane_word_clk`` edges after it, which leaves the reader four to five words
+behind the writer. The buffer therefore tolerates three word periods (12 ns) of
+drift either way between a lane's ``lane_word_clk`` and ``logic_clk``, far more
+than one deskew range.
 
 Training sequence
 -----------------
@@ -79,8 +80,8 @@ Step    Name        Action in each lane                                       fa
 ======  ==========  ========================================================  ================
 1       release     Deskew and trim codes to 0, divider reset pulse,          1
                     elastic buffer start
-2       deskew      Sweep at trim 0, again at +16 and -16 if no eye is        1
-                    found, pick the eye centre and the crossing
+2       deskew      Sweep at trim 0, again with a slicer that never passed    1
+                    at +16 or -16, pick the eye centre and the crossing
 3       trim        Clock onto the crossing, binary search of both slicers,   1
                     clock back to the eye centre
 4       refine      Eye edges searched again with the trained trim, new       1
@@ -119,7 +120,13 @@ cycles, 132 ns at reset.
 A window fails its ones check when it holds fewer than 56 or more than 72
 ones. A stuck or dead lane therefore never passes, even though an all-zero
 stream follows the PRBS7 recursion. A code passes when the window has no even
-error, no odd error and a good ones count.
+error, no odd error and a good ones count. For the retry below, each slicer
+also passes on its own when it has no error and between 3/8 and 5/8 ones
+(24 to 39 of its 63 even bits, 24 to 40 of its 64 odd bits).
+
+Note that a stuck lane passes at every code, so it also fails the run rule of
+the deskew sweep below. The ones check is kept because the check step and a
+partly stuck lane rely on it.
 
 Deskew
 ~~~~~~
@@ -136,6 +143,13 @@ otherwise the run to the left when a passing coarse code precedes it. The far
 edge of that run is found to one code in the same way. When neither run is
 bounded inside the range, the crossing is the centre of the longer one, taken
 up to the end of the range.
+
+When the sweep at trim 0 finds no run, an offset beyond half the eye is the
+likely cause. Each slicer that never passed on its own is set to +16 (half the
+trim range) if it read more ones than zeros over the sweep, and to -16
+otherwise, and the sweep runs again. A slicer that still never passes goes to
+the other sign for a third sweep. The lane fails when the third sweep finds no
+run, or at once when both slicers passed on their own but no shared run exists.
 
 Refine runs after trim. Each edge is searched again by binary search between
 four codes beyond the old edge and the centre.
@@ -178,10 +192,11 @@ with it and holds for two cycles.
 Step times
 ----------
 
-The times below are for a lane that passes at every step, with SETTLE at 16.
+The estimates below count the measurements of a lane that passes at every
+step, with SETTLE at 16.
 
 ========  ===================================  ============  ================
-Step      Measurements                         Time          Time-out (reset)
+Step      Measurements                         Estimate      Time-out (reset)
 ========  ===================================  ============  ================
 release   none                                 0.1 us        100 (1 us)
 deskew    16 coarse, 6 edge, 3 crossing        3.3 us        1500 (15 us)
@@ -193,9 +208,53 @@ check     4 windows after 256 ns               0.6 us        200 (2 us)
 ========  ===================================  ============  ================
 
 Time-outs are in ``host_clk`` cycles and the times in brackets assume a
-100 MHz host clock. A deskew that needs the trims at +16 and -16 takes up to
-three sweeps. The training takes about 8 us in all, plus a few host cycles of
-handshake a step.
+100 MHz host clock. A deskew that needs a retry takes two or three sweeps of
+about 3.3 us each. The training takes about 8 us without a retry.
+
+Verification
+------------
+
+The benches in ``tests/rtl`` run in Icarus and stop with an error on the first
+failed check. ``make rtl-test`` runs them all, ``make rtl-lint`` runs Verilator
+lint and a Yosys synthesis of ``reef_top``, and ``tests/test_rtl.py`` calls
+both.
+
+=================  =========================================================
+Bench              Cases
+=================  =========================================================
+``prbs7_tb``       Clean stream (64 ones in the window), one flipped even bit
+                   and one flipped odd bit (exactly one error each), the
+                   last bit inside and the first bit outside the window,
+                   all-zero and all-one input (both fail the window)
+``gearbox_tb``     Marker frames at every offset from 0 to 15 bits, each
+                   reaching its own slip and pair and the marker on
+                   ``rx_valid``
+``trim_tb``        Behavioural slicers on the crossing with offsets of both
+                   signs and a 20 mV spread of the transition samples, codes
+                   within one step of the offset, and offsets of +-130 mV
+                   beyond the range flagged
+``top_tb``         ``reef_top`` with 16 behavioural lanes (PRBS7 far die,
+                   250 ps transitions, 15 mV of ISI, +-30 ps jitter,
+                   slicer offsets of 0, +-30 and +-80 mV, frame offsets of
+                   0 to 15 bits). Every lane must train with both thresholds
+                   within 12 mV of the eye centre and the sampling phase
+                   within 28 ps of it, and its words must be the far die's
+                   frames in order. A retrain must give the same. A second
+                   case has a dead lane and lanes at +200 mV and -200 mV,
+                   which must be flagged failed
+``reset_tb``       Reset with the forwarded clock running and absent, every
+                   output bit sampled every 0.5 ns for X or Z, and a
+                   training start that must end in both cases
+=================  =========================================================
+
+In ``top_tb`` (behavioural lanes, not the model) the training takes 11.1 us of
+host time, because the lanes at +-80 mV need a second sweep. The residual
+thresholds are within 7 mV and the phases within 12 ps of the eye centre.
+These figures come from the bench's own lane model and say nothing about the
+transistor lane.
+
+The reset bench ``benches/reset.py`` runs ``reset_tb`` in both cases and
+prints ``unknown_output_bits``, which the specification holds at 0.
 
 Register map
 ------------
