@@ -61,6 +61,11 @@ Every crossing is explicit:
   when ``clock_present`` is low or no heartbeat edge has been seen for 63 host
   cycles.
 
+For timing, ``host_clk``, ``logic_clk`` and every ``lane_word_clk`` are
+asynchronous clock groups. The paths into the first flop of each
+synchroniser, the held step data, the lane results copied by the register
+block and the buffer entries read by ``logic_clk`` are not timed.
+
 The elastic buffer holds eight words. The read side starts six ``logic_clk``
 cycles after its hold is released, and the write side starts two to three
 ``lane_word_clk`` edges after it, which leaves the reader four to five words

@@ -119,25 +119,25 @@ module reef_deskew (
   // SEQUENCE
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
-      state        <= IDLE;
-      target       <= EYE_LEFT;
-      coarse_pass  <= '0;
-      coarse_index <= '0;
-      low          <= '0;
-      high         <= '0;
-      last_pass    <= 1'b0;
+      state           <= IDLE;
+      target          <= EYE_LEFT;
+      coarse_pass     <= '0;
+      coarse_index    <= '0;
+      low             <= '0;
+      high            <= '0;
+      last_pass       <= 1'b0;
       even_ones_total <= '0;
       odd_ones_total  <= '0;
-      seen_even    <= 1'b0;
-      seen_odd     <= 1'b0;
-      measure      <= 1'b0;
-      code         <= '0;
-      left         <= '0;
-      right        <= '0;
-      centre       <= '0;
-      crossing     <= '0;
-      done         <= 1'b0;
-      found        <= 1'b0;
+      seen_even       <= 1'b0;
+      seen_odd        <= 1'b0;
+      measure         <= 1'b0;
+      code            <= '0;
+      left            <= '0;
+      right           <= '0;
+      centre          <= '0;
+      crossing        <= '0;
+      done            <= 1'b0;
+      found           <= 1'b0;
     end else begin
       measure <= 1'b0;
       done    <= 1'b0;
@@ -147,14 +147,14 @@ module reef_deskew (
         case (state)
           IDLE:
             if (start_sweep) begin
-              coarse_index <= '0;
-              coarse_pass  <= '0;
+              coarse_index    <= '0;
+              coarse_pass     <= '0;
               even_ones_total <= '0;
               odd_ones_total  <= '0;
-              seen_even    <= 1'b0;
-              seen_odd     <= 1'b0;
-              found        <= 1'b0;
-              state        <= COARSE_SET;
+              seen_even       <= 1'b0;
+              seen_odd        <= 1'b0;
+              found           <= 1'b0;
+              state           <= COARSE_SET;
             end else if (start_refine) begin
               target    <= REFINE_LEFT;
               low       <= widened_left;
@@ -178,7 +178,7 @@ module reef_deskew (
               odd_ones_total            <= odd_ones_total + 11'(ones_odd);
               if (pass_even) seen_even <= 1'b1;
               if (pass_odd)  seen_odd  <= 1'b1;
-              coarse_index              <= coarse_index + 4'd1;
+              coarse_index <= coarse_index + 4'd1;
               if (coarse_index == 4'd15) state <= PICK;
               else                       state <= COARSE_SET;
             end
@@ -212,7 +212,7 @@ module reef_deskew (
                 else      high <= middle - 7'd1;
               end else begin
                 if (pass) high <= middle;
-                else      low  <= middle + 7'd1;
+                else      low <= middle + 7'd1;
               end
               state <= SEARCH;
             end
@@ -242,7 +242,7 @@ module reef_deskew (
                   high      <= {previous_index, 3'd7};
                   last_pass <= 1'b1;
                 end else begin
-                  // Neither error run ends in_run the range: take the longer one up to the range end.
+                  // Neither error run ends inside the range: take the longer one up to the range end.
                   crossing <= (7'd127 - low >= left) ? 7'd64 + (low >> 1) : (left - 7'd1) >> 1;
                   state    <= FINISH;
                 end

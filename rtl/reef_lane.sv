@@ -166,25 +166,25 @@ module reef_lane (
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
-      state         <= IDLE;
-      deskew_source <= DESKEW_ZERO;
+      state            <= IDLE;
+      deskew_source    <= DESKEW_ZERO;
       trim_from_search <= 1'b0;
-      retry_even    <= '0;
-      retry_odd     <= '0;
-      count         <= '0;
-      settle_held   <= '0;
-      attempt       <= '0;
-      buffer_hold   <= 1'b1;
-      div_reset     <= 1'b1;
-      gearbox_clear <= 1'b0;
-      start_sweep   <= 1'b0;
-      start_refine  <= 1'b0;
-      start_trim    <= 1'b0;
-      check_start   <= 1'b0;
-      step_done     <= 1'b0;
-      step_fail     <= 1'b0;
-      errors_even   <= '0;
-      errors_odd    <= '0;
+      retry_even       <= '0;
+      retry_odd        <= '0;
+      count            <= '0;
+      settle_held      <= '0;
+      attempt          <= '0;
+      buffer_hold      <= 1'b1;
+      div_reset        <= 1'b1;
+      gearbox_clear    <= 1'b0;
+      start_sweep      <= 1'b0;
+      start_refine     <= 1'b0;
+      start_trim       <= 1'b0;
+      check_start      <= 1'b0;
+      step_done        <= 1'b0;
+      step_fail        <= 1'b0;
+      errors_even      <= '0;
+      errors_odd       <= '0;
     end else begin
       gearbox_clear <= 1'b0;
       start_sweep   <= 1'b0;
@@ -207,31 +207,31 @@ module reef_lane (
               end else begin
                 case (step)
                   STEP_RELEASE: begin
-                    deskew_source <= DESKEW_ZERO;
+                    deskew_source    <= DESKEW_ZERO;
                     trim_from_search <= 1'b0;
-                    retry_even    <= '0;
-                    retry_odd     <= '0;
-                    gearbox_clear <= 1'b1;
-                    errors_even   <= '0;
-                    errors_odd    <= '0;
-                    div_reset     <= 1'b1;
-                    buffer_hold   <= 1'b1;
-                    state         <= DIVIDER_RESET;
+                    retry_even       <= '0;
+                    retry_odd        <= '0;
+                    gearbox_clear    <= 1'b1;
+                    errors_even      <= '0;
+                    errors_odd       <= '0;
+                    div_reset        <= 1'b1;
+                    buffer_hold      <= 1'b1;
+                    state            <= DIVIDER_RESET;
                   end
                   STEP_DESKEW: begin
-                    deskew_source <= DESKEW_ENGINE;
+                    deskew_source    <= DESKEW_ENGINE;
                     trim_from_search <= 1'b0;
-                    retry_even    <= '0;
-                    retry_odd     <= '0;
-                    attempt       <= '0;
-                    start_sweep   <= 1'b1;
-                    state         <= DESKEW_RUN;
+                    retry_even       <= '0;
+                    retry_odd        <= '0;
+                    attempt          <= '0;
+                    start_sweep      <= 1'b1;
+                    state            <= DESKEW_RUN;
                   end
                   STEP_TRIM: begin
-                    deskew_source <= DESKEW_CROSSING;
+                    deskew_source    <= DESKEW_CROSSING;
                     trim_from_search <= 1'b1;
-                    start_trim    <= 1'b1;
-                    state         <= TRIM_RUN;
+                    start_trim       <= 1'b1;
+                    state            <= TRIM_RUN;
                   end
                   STEP_REFINE: begin
                     deskew_source <= DESKEW_ENGINE;
