@@ -58,6 +58,7 @@ rtl-test:
 	  vvp -N build/rtl/$$bench.vvp || exit 1; \
 	done
 	vvp -N build/rtl/top.vvp +case=faults
+	vvp -N build/rtl/top.vvp +case=fast
 	@echo "== reset"
 	SIGNOFF_DIR=build/rtl/reset $(PYTHON) benches/reset.py
 

@@ -239,14 +239,18 @@ Bench              Cases
                    within one step of the offset, and offsets of +-130 mV
                    beyond the range flagged
 ``top_tb``         ``reef_top`` with 16 behavioural lanes (PRBS7 far die,
-                   250 ps transitions, 15 mV of ISI, +-30 ps jitter,
-                   slicer offsets of 0, +-30 and +-80 mV, frame offsets of
-                   0 to 15 bits). Every lane must train with both thresholds
-                   within 12 mV of the eye centre and the sampling phase
-                   within 28 ps of it, and its words must be the far die's
-                   frames in order. A retrain must give the same. A second
-                   case has a dead lane and lanes at +200 mV and -200 mV,
-                   which must be flagged failed
+                   250 ps transitions, 15 mV of ISI, +-30 ps jitter, a
+                   9 ps deskew step, codes reaching the slicers 8 ns late,
+                   word clocks that follow the deskew code, slicer offsets
+                   of 0, +-30 and +-80 mV, frame offsets of 0 to 15 bits).
+                   Every lane must train with both thresholds within 12 mV
+                   of the eye centre and the sampling phase within two
+                   steps and 10 ps of it, and its words must be the far
+                   die's frames in order. A retrain must give the same.
+                   Case ``faults`` has a dead lane and lanes at +200 mV and
+                   -200 mV, which must be flagged failed. Case ``fast`` has
+                   a 7 ps step and skews that put the crossing at codes 0,
+                   32, 64, 96 and 127
 ``reset_tb``       Reset with the forwarded clock running and absent, every
                    output bit sampled every 0.5 ns for X or Z, and a
                    training start that must end in both cases

@@ -5,7 +5,7 @@ module top_tb;
   import reef_pkg::MARKER;
 
   localparam int  LANES    = 16;
-  localparam real STEP_PS  = 9.0;      // deskew step
+  localparam real CODE_DELAY_NS = 8.0; // codes reach the slicers 16 bits after the logic drives them
   localparam real LEVEL_MV = 75.0;     // half the eye height at the slicer
   localparam real RISE_PS  = 250.0;    // transition time
   localparam real ISI_MV   = 15.0;     // from the bit before the transition
@@ -40,6 +40,7 @@ module top_tb;
   always #2 logic_clk = !logic_clk;
 
   // LANE SETTINGS
+  real step_ps = 9.0;                  // deskew step
   real skew_ps [LANES];
   real offset_even_mv [LANES];
   real offset_odd_mv [LANES];
@@ -103,6 +104,13 @@ module top_tb;
   endfunction
 
   // SLICERS
+  logic [LANES*7-1:0] deskew_at_lane;
+  logic [LANES*6-1:0] trim_even_at_lane, trim_odd_at_lane;
+
+  always @(lane_deskew) deskew_at_lane <= #(CODE_DELAY_NS) lane_deskew;
+  always @(lane_trim_even) trim_even_at_lane <= #(CODE_DELAY_NS) lane_trim_even;
+  always @(lane_trim_odd) trim_odd_at_lane <= #(CODE_DELAY_NS) lane_trim_odd;
+
   function automatic int signed_code(input logic [5:0] code);
     return code[5] ? -int'(code[4:0]) : int'(code[4:0]);
   endfunction
@@ -111,7 +119,7 @@ module top_tb;
     real    time_ps, x, level_before, level_after, voltage, threshold, fraction;
     longint boundary;
     logic   bit_before, bit_after;
-    time_ps  = real'(n) * 500.0 + real'(lane_deskew[7*lane +: 7]) * STEP_PS + skew_ps[lane] + uniform(JITTER_PS);
+    time_ps  = real'(n) * 500.0 + real'(deskew_at_lane[7*lane +: 7]) * step_ps + skew_ps[lane] + uniform(JITTER_PS);
     boundary = longint'($floor(time_ps / 500.0 + 0.5));
     x        = time_ps - real'(boundary) * 500.0;
     bit_before = far_bit(lane, boundary - 1);
@@ -124,17 +132,19 @@ module top_tb;
     voltage = level_before + (level_after - level_before) * fraction + uniform(NOISE_MV)
             + (far_bit(lane, boundary - 2) ? ISI_MV : -ISI_MV);
     if (even_slicer)
-      threshold = offset_even_mv[lane] + LSB_MV * signed_code(lane_trim_even[6*lane +: 6]);
+      threshold = offset_even_mv[lane] + LSB_MV * signed_code(trim_even_at_lane[6*lane +: 6]);
     else
-      threshold = offset_odd_mv[lane] + LSB_MV * signed_code(lane_trim_odd[6*lane +: 6]);
+      threshold = offset_odd_mv[lane] + LSB_MV * signed_code(trim_odd_at_lane[6*lane +: 6]);
     return !dead[lane] && voltage > threshold;
   endfunction
 
   // WORD CLOCKS AND WORDS
+  // Each word clock follows its own lane's deskew code, as the lane dividers do.
   longint sample_count [LANES];
 
   for (genvar l = 0; l < LANES; l++) begin : lanes
-    always @(logic_clk) lane_word_clk[l] <= #(0.15 + 0.21 * l) logic_clk;
+    always @(logic_clk)
+      lane_word_clk[l] <= #(0.15 + 0.1 * l + real'(deskew_at_lane[7*l +: 7]) * step_ps / 1000.0) logic_clk;
 
     always @(posedge lane_word_clk[l]) begin
       logic [7:0] word;
@@ -219,7 +229,7 @@ module top_tb;
     odd_code      = signed_code(codes[21:16]);
     residual_even = offset_even_mv[lane] + LSB_MV * even_code;
     residual_odd  = offset_odd_mv[lane] + LSB_MV * odd_code;
-    phase_error   = real'(deskew_code) * STEP_PS + skew_ps[lane] - 250.0;
+    phase_error   = real'(deskew_code) * step_ps + skew_ps[lane] - 250.0;
     phase_error   = phase_error - 500.0 * $floor(phase_error / 500.0 + 0.5);
     $display("lane %2d: %s, deskew %3d (eye %3d..%3d, crossing %3d, %6.1f ps off centre), slip %0d pair %0d, trim %3d %3d (residual %5.1f %5.1f mV), errors %0d %0d, failed step %0d",
              lane, lane_trained[lane] ? "trained" : lane_failed[lane] ? "failed " : "neither",
@@ -237,7 +247,7 @@ module top_tb;
     lanes_trained_count++;
     if (residual_even > 12.0 || residual_even < -12.0 || residual_odd > 12.0 || residual_odd < -12.0)
       fail_check($sformatf("lane %0d: threshold more than 12 mV from the eye centre", lane));
-    if (phase_error > 2.0 * STEP_PS + 10.0 || phase_error < -2.0 * STEP_PS - 10.0)
+    if (phase_error > 2.0 * step_ps + 10.0 || phase_error < -2.0 * step_ps - 10.0)
       fail_check($sformatf("lane %0d: sampling phase %0.1f ps from the eye centre", lane, phase_error));
     check_words(lane);
   endtask
@@ -269,6 +279,14 @@ module top_tb;
       real offsets [5];
       offsets = '{0.0, 30.0, -30.0, 80.0, -80.0};
       skew_ps[l]        = real'((l * 137) % 500);
+      if (which == "fast") begin
+        // Crossing at codes 0, 32, 64, 96 and 127 in turn with a 7 ps step (896 ps of range).
+        int crossing_codes [5];
+        crossing_codes = '{0, 32, 64, 96, 127};
+        step_ps    = 7.0;
+        skew_ps[l] = 500.0 - real'(crossing_codes[l % 5]) * step_ps;
+        while (skew_ps[l] < 0.0) skew_ps[l] += 500.0;
+      end
       offset_even_mv[l] = offsets[l % 5];
       offset_odd_mv[l]  = offsets[(l + 2) % 5];
       frame_offset[l]   = (which == "nominal") ? l : (l * 5) % 16;
