@@ -65,4 +65,5 @@ rtl-test:
 rtl-lint:
 	@mkdir -p build/rtl
 	verilator --lint-only -Wall --top-module reef_top $(RTL)
-	yosys -q -l build/rtl/yosys.log -p "read_slang $(RTL); synth -top reef_top; check -assert"
+	# Yosys's abc can hang with TERM unset and a long TMPDIR, as under CI, so TMPDIR is kept short.
+	TMPDIR=/tmp yosys -q -l build/rtl/yosys.log -p "read_slang $(RTL); synth -top reef_top; check -assert"
