@@ -214,7 +214,7 @@ check     4 windows after 256 ns               0.6 us        200 (2 us)
 
 Time-outs are in ``host_clk`` cycles and the times in brackets assume a
 100 MHz host clock. A deskew that needs a retry takes two or three sweeps of
-about 3.3 us each. The training takes about 8 us without a retry.
+about 3.3 us each.
 
 Verification
 ------------
@@ -249,15 +249,17 @@ Bench              Cases
                    die's frames in order. A retrain must give the same.
                    Case ``faults`` has a dead lane and lanes at +200 mV and
                    -200 mV, which must be flagged failed. Case ``fast`` has
-                   a 7 ps step and skews that put the crossing at codes 0,
-                   32, 64, 96 and 127
+                   a 7 ps step, skews that put the crossing at codes 0,
+                   32, 64, 96 and 127, and offsets within +-30 mV
 ``reset_tb``       Reset with the forwarded clock running and absent, every
                    output bit sampled every 0.5 ns for X or Z, and a
                    training start that must end in both cases
 =================  =========================================================
 
 In ``top_tb`` (behavioural lanes, not the model) the training takes 11.1 us of
-host time, because the lanes at +-80 mV need a second sweep. The residual
+host time in the nominal case, because the lanes at +-80 mV need a second
+sweep, 12.1 us in case ``faults``, where the lanes that cannot train take three
+sweeps, and 8.8 us in case ``fast``, where no lane needs a retry. The residual
 thresholds are within 7 mV and the phases within 12 ps of the eye centre.
 These figures come from the bench's own lane model and say nothing about the
 transistor lane.

@@ -277,7 +277,8 @@ module top_tb;
     if (!$value$plusargs("case=%s", which)) which = "nominal";
     for (int l = 0; l < LANES; l++) begin
       real offsets [5];
-      offsets = '{0.0, 30.0, -30.0, 80.0, -80.0};
+      if (which == "fast") offsets = '{0.0, 30.0, -30.0, 10.0, -10.0};
+      else                 offsets = '{0.0, 30.0, -30.0, 80.0, -80.0};
       skew_ps[l]        = real'((l * 137) % 500);
       if (which == "fast") begin
         // Crossing at codes 0, 32, 64, 96 and 127 in turn with a 7 ps step (896 ps of range).
