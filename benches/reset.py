@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).absolute().parent.parent
-CASES = ("running", "absent")
+CASES = ("running", "absent", "stopped")
 KEYS = ("case", "train_done", "lanes_failed", "clock_lost", "unknown_output_bits")
 
 

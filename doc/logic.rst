@@ -251,9 +251,10 @@ Bench              Cases
                    -200 mV, which must be flagged failed. Case ``fast`` has
                    a 7 ps step, skews that put the crossing at codes 0,
                    32, 64, 96 and 127, and offsets within +-30 mV
-``reset_tb``       Reset with the forwarded clock running and absent, every
-                   output bit sampled every 0.5 ns for X or Z, and a
-                   training start that must end in both cases
+``reset_tb``       Reset with the forwarded clock running, absent, and
+                   stopped while ``clock_present`` stays high, every output
+                   bit sampled every 0.5 ns for X or Z, and a training
+                   start that must end in every case
 =================  =========================================================
 
 In ``top_tb`` (behavioural lanes, not the model) the training takes 11.1 us of
@@ -264,8 +265,9 @@ thresholds are within 7 mV and the phases within 12 ps of the eye centre.
 These figures come from the bench's own lane model and say nothing about the
 transistor lane.
 
-The reset bench ``benches/reset.py`` runs ``reset_tb`` in both cases and
-prints ``unknown_output_bits``, which the specification holds at 0.
+The reset bench ``benches/reset.py`` runs ``reset_tb`` in the three cases and
+prints ``unknown_output_bits``, which the specification holds at 0, with each
+case's count and whether its training ended.
 
 Register map
 ------------

@@ -67,15 +67,16 @@ module reset_tb;
 
   initial begin
     if (!$value$plusargs("case=%s", which)) which = "running";
+    // Case stopped has logic_clk stopped while clock_present stays high, so only the heartbeat sees it.
     forwarded     = (which == "running");
-    clock_present = forwarded;
+    clock_present = (which != "absent");
 
     #23 host_reset_n = 1'b0;
     #1 counting = 1'b1;
     #200 @(posedge host_clk) host_reset_n = 1'b1;
     #500;
 
-    // A training start must end in either case.
+    // A training start must end in every case.
     @(negedge host_clk);
     reg_write      = 1'b1;
     reg_write_data = 32'h1;
