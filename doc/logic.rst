@@ -115,7 +115,10 @@ Measurements
 
 Every measurement starts with a code change. The lane waits SETTLE
 ``logic_clk`` cycles (16 at reset, 64 ns), which covers the lane's pipeline
-and the 16 bits discarded after a change. The next word seeds the checker's
+and the 16 bits discarded after a change. The pipeline from a code register
+to the checker is about 11 cycles: one output register, 8 ns into the lane
+circuits, one word, four to five words of elastic buffer and two gearbox
+stages. The next word seeds the checker's
 local generator (bits 7 to 1 are the last seven received bits), and the
 following 127 bits form the window: 15 whole words and bits 0 to 6 of the
 sixteenth. A window therefore holds 64 odd-slicer bits (word bits 0, 2, 4, 6)
