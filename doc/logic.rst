@@ -118,10 +118,11 @@ Every measurement starts with a code change. The lane waits SETTLE
 and the 16 bits discarded after a change. The pipeline from a code register
 to the checker is about 11 cycles: one output register, 8 ns into the lane
 circuits, one word, four to five words of elastic buffer and two gearbox
-stages. The next word seeds the checker's
-local generator (bits 7 to 1 are the last seven received bits), and the
-following 127 bits form the window: 15 whole words and bits 0 to 6 of the
-sixteenth. A window therefore holds 64 odd-slicer bits (word bits 0, 2, 4, 6)
+stages.
+
+The next word seeds the checker's local generator (bits 7 to 1 are the last
+seven received bits), and the following 127 bits form the window: 15 whole
+words and bits 0 to 6 of the sixteenth. A window therefore holds 64 odd-slicer bits (word bits 0, 2, 4, 6)
 and 63 even-slicer bits (bits 1, 3, 5, 7). A measurement takes SETTLE + 17
 cycles, 132 ns at reset.
 
@@ -132,9 +133,10 @@ error, no odd error and a good ones count. For the retry below, each slicer
 also passes on its own when it has no error and between 3/8 and 5/8 ones
 (24 to 39 of its 63 even bits, 24 to 40 of its 64 odd bits).
 
-Note that a stuck lane passes at every code, so it also fails the run rule of
-the deskew sweep below. The ones check is kept because the check step and a
-partly stuck lane rely on it.
+Without the ones check an all-zero lane would pass at every code, and the
+deskew sweep below would still reject it, because such a run has no failing
+code on either side. The ones check makes the rejection direct and covers the
+check step as well.
 
 Deskew
 ~~~~~~
