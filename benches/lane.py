@@ -23,7 +23,8 @@ from reef_bench.waveform import WaveformError, read_wrdata
 ROOT = Path(__file__).absolute().parent.parent
 BITS_SIMULATED = 368
 SETTLE_BITS = 60
-SETTLE_TOLERANCE = 5e-3
+SERVO_TOLERANCE = 5e-3
+MEAN_TOLERANCE = 10e-3
 BIT_RATE = 1 / UNIT_INTERVAL
 
 # Fixed PRBS7 seeds, one for each far-end lane
@@ -85,24 +86,28 @@ def read_operating_point(path):
 
 
 def settling(waves, levels, start, stop):
-    """Time after which ref and the servo node stay within the tolerance of the
-    stand-alone operating point, and the largest error from then to stop.
+    """Time after which the servo node stays within SERVO_TOLERANCE of the stand-alone
+    operating point, and the largest error from then to stop.
 
-    The pad carries the data, so its mean over the counted span stands for its level.
+    The pad and ref carry the data and its rectified ripple, so their means over the
+    counted span stand for their levels, within MEAN_TOLERANCE. A lane that does not
+    settle by stop counts from stop, so no bit is compared.
     """
     time = waves["time"]
     settled = start
-    for name in ("ref", "servo"):
-        outside = np.nonzero(np.abs(waves[name] - levels[name]) > SETTLE_TOLERANCE)[0]
-        if len(outside):
-            settled = max(settled, time[min(outside[-1] + 1, len(time) - 1)])
-    if settled >= stop:
-        settled = stop
+    outside = np.nonzero(np.abs(waves["servo"] - levels["servo"]) > SERVO_TOLERANCE)[0]
+    if len(outside):
+        settled = max(settled, time[min(outside[-1] + 1, len(time) - 1)])
+    settled = min(settled, stop)
 
     counted = time >= settled
-    errors = [np.max(np.abs(waves[name][counted] - levels[name])) for name in ("ref", "servo")]
+    errors = [np.max(np.abs(waves["servo"][counted] - levels["servo"])) / SERVO_TOLERANCE]
     if settled < stop:
-        errors.append(abs(time_mean(time, waves["pad"], settled, stop) - levels["pad"]))
+        for name in ("pad", "ref"):
+            error = abs(time_mean(time, waves[name], settled, stop) - levels[name])
+            errors.append(error / MEAN_TOLERANCE)
+    if max(errors) > 1.0:
+        settled = stop
     return settled, max(errors)
 
 
@@ -117,14 +122,15 @@ def measure(waves, vdd, threshold, stop, levels):
     # No bit counts before the front end sits at its stand-alone operating point.
     settle, settle_error = settling(waves, levels, SETTLE_BITS * UNIT_INTERVAL, stop)
     figures["settle_ns"] = settle * 1e9
-    figures["settle_error_mv"] = settle_error * 1e3
+    figures["settle_error_pct"] = settle_error * 100
 
     # BITS
     edges, words = sample_words(time, [waves[name] for name in WORD_BITS],
                                 waves["word_clk"], vdd / 2, start=settle)
     pattern = prbs7(VICTIM_SEED, PERIOD)
     result = check_words(words, pattern)
-    sent_after_settling = int(round((stop - settle) / UNIT_INTERVAL))
+    # A lane that never settles or locks has every bit after the floor counted as an error
+    sent_after_settling = BITS_SIMULATED - SETTLE_BITS
     figures["locked"] = int(result.locked)
     if result.locked:
         figures["bit_errors"] = result.errors

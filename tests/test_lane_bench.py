@@ -111,7 +111,7 @@ def test_measure_rejects_short_waveform():
 def test_settled_lane_counts_from_the_settling_floor():
     figures = lane.measure(synthetic_waves(), VDD, 0.0, STOP, LEVELS)
     assert figures["settle_ns"] == pytest.approx(lane.SETTLE_BITS * 0.5)
-    assert figures["settle_error_mv"] < 1.0
+    assert figures["settle_error_pct"] < 20
 
 
 def test_slow_servo_delays_the_first_counted_bit():
@@ -121,19 +121,34 @@ def test_slow_servo_delays_the_first_counted_bit():
     figures = lane.measure(waves, VDD, 0.0, STOP, LEVELS)
     assert figures["settle_ns"] == pytest.approx(70.0, abs=0.01)
     early = lane.measure(synthetic_waves(), VDD, 0.0, STOP, LEVELS)
-    assert figures["bits_checked"] < early["bits_checked"]
+    assert 0 < figures["bits_checked"] < early["bits_checked"]
 
 
-def test_second_state_is_reported_as_settle_error():
+def test_ref_ripple_about_its_level_is_settled():
+    waves = synthetic_waves()
+    waves["ref"] = waves["ref"] + 0.04 * (waves["outp"] - waves["outn"])
+    figures = lane.measure(waves, VDD, 0.0, STOP, LEVELS)
+    assert figures["settle_ns"] == pytest.approx(lane.SETTLE_BITS * 0.5)
+
+
+def test_second_state_counts_no_bit():
     waves = synthetic_waves()
     waves["pad"] = waves["pad"] - 0.28
     figures = lane.measure(waves, VDD, 0.0, STOP, LEVELS)
-    assert figures["settle_error_mv"] == pytest.approx(280, abs=2)
+    assert figures["settle_error_pct"] == pytest.approx(2800, rel=0.02)
+    assert figures["settle_ns"] == pytest.approx(STOP * 1e9)
+    assert figures["bits_checked"] == 0
+    assert figures["bit_errors"] == lane.BITS_SIMULATED - lane.SETTLE_BITS
+
+
+def test_ref_off_by_more_than_its_tolerance_counts_no_bit():
     waves = synthetic_waves()
     waves["ref"] = waves["ref"] + 0.012
     figures = lane.measure(waves, VDD, 0.0, STOP, LEVELS)
-    assert figures["settle_ns"] == pytest.approx(STOP * 1e9)
-    assert figures["settle_error_mv"] == pytest.approx(12, abs=0.1)
+    assert figures["settle_error_pct"] == pytest.approx(120, abs=1)
+    assert figures["bits_checked"] == 0
+    waves["ref"] = waves["ref"] - 0.004
+    assert lane.measure(waves, VDD, 0.0, STOP, LEVELS)["bits_checked"] > 0
 
 
 def test_operating_point_log_must_hold_every_node(tmp_path):

@@ -146,7 +146,7 @@ def test_deck_contents():
                  "/project/circuits/lane.spice", "/project/benches/channel.spice"):
         assert f".include {path}" in lines
     assert "set num_threads=1" in lines
-    assert "tran 1p 10n 0 5p" in lines
+    assert "tran 1p 10n 0 20p" in lines
     assert "vd0 d0 0 {vdd}" in lines and "vd1 d1 0 0" in lines and "vd2 d2 0 {vdd}" in lines
     assert "vte5 te5 0 {vdd}" in lines and "vte0 te0 0 0" in lines and "vto0 to0 0 {vdd}" in lines
     clock = deck[deck.index("vclock"):deck.index("rclock")]

@@ -8,7 +8,7 @@ EDGE = 60e-12
 SWING = 0.2
 DRIVER_OHMS = 40
 RESET_RELEASE = 20e-9
-MAX_STEP = 5e-12
+MAX_STEP = 20e-12      # the edges of the clock path hold the step near 15 ps anyway
 
 WORD_BITS = [f"w{index}" for index in range(8)]
 PROBES = {
