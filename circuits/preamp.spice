@@ -29,7 +29,8 @@ XPO2 vsv vmid tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 m=2 mult=2 ad=4.64 a
 XNO3 o1 o1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the same density as XNSV, so vsv idles at the level of o1
 XNO4 vsv o1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRTAIL vdd tail vss sky130_fd_pr__res_high_po w=0.35 l=70 $ about 4 uA tail, needs no headroom
-XCSV vsv vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, keeps the loop crossover well below 1 MHz
+XCSV vsv vss sky130_fd_pr__cap_mim_m3_1 w=33 l=33 $ 2.2 pF, with XCSVT 4 pF for a crossover well below 1 MHz
+XCSVT vdd vsv sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF
 
 * DATA HALF
 * Pseudo-differential current-mode current-mirror amplifier after Fei Yuan, "Low-Voltage CMOS
