@@ -30,6 +30,17 @@ echo "out_cm_v = $&out_cm_v"
 echo "out_idle_mv = $&out_idle_mv"
 echo "power_mw = $&power_mw"
 
+* POWER OF EACH HALF
+* Supply current of the devices tied to vdd in each half, servo and bias excluded
+let data_current = @m.xdut.xpfd.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xpfbd.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xp2d.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xped.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xpod.msky130_fd_pr__pfet_01v8[id]
+let data_current = abs(data_current) + abs(@r.xdut.xrtd.rbody[i]) + abs(@r.xdut.xrhd.rbody[i])
+let reference_current = @m.xdut.xpfr.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xpfbr.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xp2r.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xper.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xpor.msky130_fd_pr__pfet_01v8[id]
+let reference_current = abs(reference_current) + abs(@r.xdut.xrtr.rbody[i]) + abs(@r.xdut.xrhr.rbody[i])
+let power_data_mw = data_current*v(vddpre)*1e3
+let power_reference_mw = reference_current*v(vddpre)*1e3
+echo "power_data_mw = $&power_data_mw"
+echo "power_reference_mw = $&power_reference_mw"
+
 * HEADROOM
 * Vds - Vdsat of every preamplifier transistor at the operating point
 set vds_suffix = "[vds]"

@@ -16,14 +16,14 @@ XPREP vgp vgp x x sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 m=6 mult=6 ad=1.74 as=1
 XNSV vgp vsv vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=2 mult=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ servo-controlled sink
 CWNREP x vdd 15f $ estimated junction of the isolated p-well to its deep n-well
 CWPREP x vss 12f $ estimated n-well junction
-XCGN vgn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, holds the gates against input coupling
-XCGP vgp vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
+XCGN vgn vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ 3 pF. The reference output no longer follows what the data input couples onto the gates, so they must stay quiet
+XCGP vgp vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ 3 pF
 
 * INPUT LEVEL SERVO
 * It compares the reference input itself with VDD/2, so an imbalance of the half circuits
 * is removed for both inputs at once, at every bias current.
-XRM1 vdd vmid vss sky130_fd_pr__res_high_po w=1 l=150 $ 50 kohm, large for a well matched VDD/2
-XRM2 vmid vss vss sky130_fd_pr__res_high_po w=1 l=150 $ 50 kohm
+XRM1 vdd vmid vss sky130_fd_pr__res_high_po w=2 l=300 $ 50 kohm, 600 um2 because its mismatch against the replica divider is offset
+XRM2 vmid vss vss sky130_fd_pr__res_high_po w=2 l=300 $ 50 kohm
 XPO1 o1 ref tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 m=2 mult=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ long and wide pair for low offset
 XPO2 vsv vmid tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 m=2 mult=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XNO3 o1 o1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the same density as XNSV, so vsv idles at the level of o1
@@ -73,12 +73,17 @@ XNDD dd dd vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 m=6 mult=6 ad=1.45 as=1.45
 XPED ed ed vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 m=6 mult=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Output, push-pull into the kit resistors that set the common mode
-XNOD outp dd vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 m=5 mult=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 5/6
-XPOD outp ed vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 m=5 mult=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5/6
+XNOD outp dd vss vss sky130_fd_pr__nfet_01v8 w=5.25 l=0.25 m=5 mult=5 ad=1.52 as=1.52 pd=11.08 ps=11.08 $ 5.25/6, for 150 mV at ff
+XPOD outp ed vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.25 m=5 mult=5 ad=1.22 as=1.22 pd=8.98 ps=8.98 $ 5.25/6
 XRTD vdd outp vss sky130_fd_pr__res_high_po w=2 l=12 $ 2.15 kohm
 XRBD outp vss vss sky130_fd_pr__res_high_po w=2 l=16.4 $ 2.9 kohm, common mode near 0.93 V
 
 * REFERENCE HALF
+* The input stage and its feedback are an exact copy of the data half, because the servo
+* balances this half and any difference moves the data input level. Only the second stage and
+* the output run at a quarter of the current into four times the load. The output mirrors
+* keep their widths at four times the length, which halves their current mismatch. This half
+* carries no signal and needs no bandwidth.
 XNCGR fr vgn ref ref sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=48 mult=48 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XPCGR br vgp ref ref sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 m=36 mult=36 ad=1.74 as=1.74 pd=12.58 ps=12.58
 CWNR ref vdd 80f
@@ -93,13 +98,14 @@ XCSRB hr br sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XRHR vdd hr vss sky130_fd_pr__res_high_po w=0.5 l=71.9
 XPFBR ref gr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.2 m=15 mult=15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNFBR ref hr vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 m=24 mult=24 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XP2R dr gr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.2 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XN2R er hr vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 m=12 mult=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XNDR dr dr vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 m=6 mult=6 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XPER er er vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 m=6 mult=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNOR outn dr vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 m=5 mult=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XPOR outn er vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 m=5 mult=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRTR vdd outn vss sky130_fd_pr__res_high_po w=2 l=12
-XRBR outn vss vss sky130_fd_pr__res_high_po w=2 l=16.4
+XP2R dr gr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.2 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2/10
+XN2R er hr vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 m=3 mult=3 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 3/16
+XNDR dr dr vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=6 mult=6 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XPER er er vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=6 mult=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNOR outn dr vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=5 mult=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XPOR outn er vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=5 mult=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRTR vdd outn vss sky130_fd_pr__res_high_po w=2 l=48 $ four times XRTD
+XRBR outn vss vss sky130_fd_pr__res_high_po w=2 l=60.9 $ a little short of four times XRBD, for the long output mirrors
+XCON outn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, takes the slicer kickback that the 4.9 kohm load would not
 
 .ends preamp

@@ -7,8 +7,8 @@ XRC1 vdd vcas vss sky130_fd_pr__res_high_po w=0.5 l=43 $ cascode gate near 0.72 
 XRC2 vcas vss vss sky130_fd_pr__res_high_po w=0.5 l=113
 
 * VDD/2 DIVIDER
-XRM1 vdd vmid vss sky130_fd_pr__res_high_po w=1 l=150 $ 50 kohm, the same divider as in the preamplifier
-XRM2 vmid vss vss sky130_fd_pr__res_high_po w=1 l=150
+XRM1 vdd vmid vss sky130_fd_pr__res_high_po w=2 l=300 $ 50 kohm, the same divider as in the preamplifier
+XRM2 vmid vss vss sky130_fd_pr__res_high_po w=2 l=300
 
 * REFERENCE COPY
 * A cascoded pair and a common-source output in unity feedback. The loop gain keeps the
