@@ -22,12 +22,12 @@ XCGP vgp vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ 3 pF
 * INPUT LEVEL SERVO
 * It compares the reference input itself with VDD/2, so an imbalance of the half circuits
 * is removed for both inputs at once, at every bias current.
-XRM1 vdd vmid vss sky130_fd_pr__res_high_po w=2 l=300 $ 50 kohm, 600 um2 because its mismatch against the replica divider is offset
-XRM2 vmid vss vss sky130_fd_pr__res_high_po w=2 l=300 $ 50 kohm
-XPO1 o1 ref tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 m=2 mult=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ long and wide pair for low offset
-XPO2 vsv vmid tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 m=2 mult=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XNO3 o1 o1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the same density as XNSV, so vsv idles at the level of o1
-XNO4 vsv o1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRM1 vdd vmid vss sky130_fd_pr__res_high_po w=4 l=600 $ 50 kohm. Its mismatch moves the data input level against the line, so it is large
+XRM2 vmid vss vss sky130_fd_pr__res_high_po w=4 l=600 $ 50 kohm
+XPO1 o1 ref tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 m=4 mult=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ long and wide pair for low offset
+XPO2 vsv vmid tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 m=4 mult=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XNO3 o1 o1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the same density as XNSV, so vsv idles at the level of o1, and large because its mismatch is servo offset
+XNO4 vsv o1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRTAIL vdd tail vss sky130_fd_pr__res_high_po w=0.35 l=70 $ about 4 uA tail, needs no headroom
 XCSV vsv vss sky130_fd_pr__cap_mim_m3_1 w=33 l=33 $ 2.2 pF, with XCSVT 4 pF for a crossover well below 1 MHz
 XCSVT vdd vsv sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF
@@ -98,14 +98,14 @@ XCSRB hr br sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XRHR vdd hr vss sky130_fd_pr__res_high_po w=0.5 l=71.9
 XPFBR ref gr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.2 m=15 mult=15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNFBR ref hr vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 m=24 mult=24 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XP2R dr gr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.2 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2/10
-XN2R er hr vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 m=3 mult=3 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 3/16
-XNDR dr dr vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=6 mult=6 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XPER er er vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=6 mult=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP2R dr gr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.2 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4/10
+XN2R er hr vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 m=6 mult=6 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 6/16
+XNDR dr dr vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=12 mult=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XPER er er vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=12 mult=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNOR outn dr vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=5 mult=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XPOR outn er vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=5 mult=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRTR vdd outn vss sky130_fd_pr__res_high_po w=2 l=48 $ four times XRTD
-XRBR outn vss vss sky130_fd_pr__res_high_po w=2 l=60.9 $ a little short of four times XRBD, for the long output mirrors
+XRBR outn vss vss sky130_fd_pr__res_high_po w=2 l=61.6 $ a little short of four times XRBD, for the long output mirrors
 XCON outn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, takes the slicer kickback that the 4.9 kohm load would not
 
 .ends preamp
