@@ -24,10 +24,10 @@ XCGP vgp vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38 m=1 mult=1 $ 3 pF
 * is removed for both inputs at once, at every bias current.
 XRM1 vdd vmid vss sky130_fd_pr__res_high_po w=4 l=600 m=1 mult=1 $ 50 kohm. Its mismatch moves the data input level against the line, so it is large
 XRM2 vmid vss vss sky130_fd_pr__res_high_po w=4 l=600 m=1 mult=1 $ 50 kohm
-XPO1 o1 ref tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 m=4 mult=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ long and wide pair for low offset
-XPO2 vsv vmid tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 m=4 mult=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XNO3 o1 o1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the same density as XNSV, so vsv idles at the level of o1, and large because its mismatch is servo offset
-XNO4 vsv o1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPO1 o1 ref tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 m=2 mult=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ long and wide pair for low offset
+XPO2 vsv vmid tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 m=2 mult=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XNO3 o1 o1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the same density as XNSV, so vsv idles at the level of o1
+XNO4 vsv o1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRTAIL vdd tail vss sky130_fd_pr__res_high_po w=0.35 l=70 m=1 mult=1 $ about 4 uA tail, needs no headroom
 
 * The 4 pF servo capacitor is split between the rails, so vsv rises with the supply to about
