@@ -70,6 +70,72 @@ Preamplifier, replica and pad
 - Offset bench sweep one point short. In 5 of 20 mismatch samples the short
   sweep around the null ended one point early by rounding, and the bench
   read past its end. The last point is now taken by count.
+- Slow servo start, taken for a second state. We found no second DC
+  solution of pad, replica and preamplifier with the line at VDD/2 behind
+  45 ohm and both slicers as loads. Supply sweeps up and down, a bias sweep,
+  line levels of 0.4 to 0.6 VDD, ``.nodeset`` at the reported state (pad
+  0.62 V, ``outp`` 0.09 V) and a sweep of the XNSV gate with the servo loop
+  opened all gave one solution at tt, ss and ff, and a transient from 0 V
+  with the supplies on ended at the operating point at tt, ss, ff, ss -40 C
+  and ff 105 C, also with the channel and with KLU. What a supply ramp does
+  show is a long excursion. The servo capacitor holds ``vsv`` at 0 V, XNSV
+  stays off, XPS lifts the stack, ``ref`` rises to 1.3 V and pulls the
+  replica output to 1.27 V because its sink carries only 450 uA, and
+  ``outp`` sits at 0.2 to 0.5 V while the 4 uA tail slews 4 pF. In
+  ``preamp_powerup`` every node came within 5 mV of the operating point
+  2.1 us (tt), 2.5 us (ss) and 1.9 us (ff) after the start of a 1 us ramp,
+  and at ss -40 C it was still 34 mV off after 4 us. A 300 ns transient start
+  ends inside this excursion. The servo capacitor is now split, 1.8 pF to
+  vdd and 2.2 pF to vss, so ``vsv`` rises with the supply to about 0.45 VDD,
+  next to its operating point. Settling now takes 1.6 us (tt, ff), 1.7 us
+  (ss) and 2.1 us (ss -40 C), and the end state is within 0.7 mV at every
+  corner and at both crossed conditions. The lane's 3 us state at ff was not
+  reproduced with the front end alone, so the lane must still be checked
+  once it starts from a DC operating point.
+- Reference half scaled as a quarter copy. With every device of the
+  reference half at a quarter of the width the power fell to 6.7 mW at tt,
+  but the offset sigma rose to 251 uA (``preamp_offset``, tt, 20 samples) and
+  the shift to 10.3 uA. The servo balances the reference half, so any
+  difference of its input stage moves the stack and with it the data input
+  level. The input stage, the first mirrors and the feedback of the
+  reference half are now an exact copy of the data half, and only its second
+  stage (half current) and output (a quarter, into four times the load) are
+  scaled.
+- Long devices fed from a short mirror input. A second stage of L = 0.8 um
+  from the L = 0.2 um diode gave 28 uA against 106 uA at tt, and the ratio
+  moved from 4.8 to 8.5 % across the corners. Only the output mirrors of the
+  reference half are long, with both of their devices at L = 1 um.
+- Bandwidth lost with the quiet reference output. In the equal halves the
+  reference output carried what the data input couples onto ``vgn`` and
+  ``vgp``, with the opposite sign, and the difference gained bandwidth from
+  it. With the scaled reference half the bandwidth fell from 1.98 to
+  1.70 GHz at tt. The gate capacitors are now 3 pF each, which gives
+  1.72 GHz at tt and 1.42 GHz at ss.
+- Output amplitude at ff. With the scaled reference half it came to 149 mV
+  at 0.75 mA. The data output devices now copy 5.25/6 of the second stage,
+  which gives 155 mV.
+- Reference half without feedback. Removing XPFBR and XNFBR would save
+  1.2 mW, but it raised the offset sigma at tt to 155 uA and the input-level
+  sigma to 3.3 mV, so the feedback stays.
+- Larger servo mirror. XNO3 and XNO4 at W = 4 um, L = 8 um halved the input
+  level sigma but moved a pole of the servo loop down. At ff, 1.71 V, 105 C
+  the input impedance then peaked at 88 ohm and the power-up run was still
+  52 mV off after 4 us. The servo devices are back at their former size.
+- Offset still above the target. The untrimmed offset sigma is 108 uA at
+  tt, 98 uA at ss and 124 uA at ff (``preamp_offset``, 20 samples), about
+  30 mV at the slicer input at each corner. We removed the
+  mismatch of one group of devices at a time (``mult`` raised to 10000) in
+  a copy of ``preamp_offset`` reduced to 100 uA of bias, with 60 samples at
+  tt (schematic), on the design with the reference second stage at a
+  quarter of the current. The sigma of 124 uA fell to 108 uA without the
+  data output mirrors (XNDD, XNOD, XPED, XPOD) and to 102 uA without the
+  reference second stage, which is why that stage now runs at half current.
+  No other group took more than 8 uA off, and the servo, bias and replica
+  took nothing. Output mirrors of twice the area dropped
+  the ss bandwidth to 1.18 GHz. Source degeneration of about 0.15 V on the
+  output mirrors, bypassed by 29 pF of MIM capacitance, brought the sigma
+  to 86 uA but the ss bandwidth to 1.29 GHz. Neither is taken, and the
+  offset stays open.
 
 Slicer, divider and demultiplexer
 ---------------------------------
