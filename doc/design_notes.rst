@@ -117,8 +117,10 @@ Preamplifier, replica and pad
 - Reference half without feedback. Removing XPFBR and XNFBR would save
   1.2 mW, but it raised the offset sigma at tt to 155 uA and the input-level
   sigma to 3.3 mV, so the feedback stays.
-- Larger servo mirror. XNO3 and XNO4 at W = 4 um, L = 8 um halved the input
-  level sigma but moved a pole of the servo loop down. At ff, 1.71 V, 105 C
+- Larger servo mirror. XNO3 and XNO4 at W = 4 um, L = 8 um and a servo
+  pair of twice the width, together with the larger divider, brought the
+  input-level sigma from about 2 mV to 1.2 mV at tt but moved a pole of the
+  servo loop down. At ff, 1.71 V, 105 C
   the input impedance then peaked at 88 ohm and the power-up run was still
   52 mV off after 4 us. The servo devices are back at their former size.
 - Offset still above the target. The untrimmed offset sigma is 108 uA at
