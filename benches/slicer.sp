@@ -1,6 +1,6 @@
 slicer characterisation: trim thresholds, decision time, clock and supply load
 
-.param vcm=0.95
+.param vcm=0.93
 .param vdiff=0
 .param vtoggle=0
 .param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0
@@ -12,25 +12,25 @@ Vclkdrv vddclk 0 {vdd}
 * CLOCK
 * 1 GHz with 60 ps edges, buffered by two kit inverters on their own supply so the clock energy can be read.
 Vclk clk_src 0 pulse(0 {vdd} 0.5n 60p 60p 440p 1n)
-Xck1n clk_n clk_src 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xck1p clk_n clk_src vddclk vddclk sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xck2n clk clk_n 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xck2p clk clk_n vddclk vddclk sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xck1n clk_n clk_src 0 0 sky130_fd_pr__nfet_01v8 mult=1 m=1 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xck1p clk_n clk_src vddclk vddclk sky130_fd_pr__pfet_01v8 mult=1 m=1 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xck2n clk clk_n 0 0 sky130_fd_pr__nfet_01v8 mult=1 m=1 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xck2p clk clk_n vddclk vddclk sky130_fd_pr__pfet_01v8 mult=1 m=1 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Cclkw clk 0 10f  ; estimated wire
 Vclkpin clk clk_dut 0  ; reads the charge into the clk pin
 
 * INPUTS
-* The preamplifier outputs are modelled as ideal levels behind its kit poly load resistors (about 400 ohm).
+* Each preamplifier output is a level behind 0.96 kohm, its output resistance at tt with its loads.
 * vtoggle adds a square wave that flips sign each cycle while the clock is low.
 Vcm cm 0 {vcm}
 Vhp hp cm {vdiff/2}
 Vhn hn cm {-vdiff/2}
 Vtp inp_s hp pulse({-vtoggle/2} {vtoggle/2} 0.2n 60p 60p 940p 2n)
 Vtn inn_s hn pulse({vtoggle/2} {-vtoggle/2} 0.2n 60p 60p 940p 2n)
-Xrsp inp_s inp 0 sky130_fd_pr__res_high_po w=2 l=1.2
-Xrsn inn_s inn 0 sky130_fd_pr__res_high_po w=2 l=1.2
-Cinpw inp 0 5f  ; estimated wire
-Cinnw inn 0 5f  ; estimated wire
+Xrsp inp_s inp 0 sky130_fd_pr__res_high_po w=2 l=5.4 mult=1 m=1  ; kit poly, so it follows the resistor corner
+Xrsn inn_s inn 0 sky130_fd_pr__res_high_po w=2 l=5.4 mult=1 m=1
+Cinpw inp 0 15f  ; estimated wire, preamplifier to both slicers
+Cinnw inn 0 15f
 
 * TRIM CODE
 Vt0 t0 0 {b0*vdd}

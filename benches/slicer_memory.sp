@@ -1,0 +1,162 @@
+slicer memory: static input after an opposite full-swing decision, trim code 0
+
+.param vcm=0.93
+.param level=0.01
+.param swing=0.2
+
+* SUPPLIES
+Vdd vdd 0 {vdd}
+Vddload vddload 0 {vdd}
+
+* CLOCK
+* 1 GHz with 60 ps edges through the lane's clock buffer. CLK clocks the slicer under test and CLKB
+* the odd slicer beside it, which loads the inputs and the buffer as in the lane.
+Vclk clk_src 0 pulse(0 {vdd} 0.5n 60p 60p 440p 1n)
+Xrclk clk_src clk_in 0 sky130_fd_pr__res_high_po w=0.69 l=2.2 mult=1 m=1 ; 1 kohm, the deskew line's last stage
+Cclkin clk_in 0 5f  ; estimated wire
+Xclkbuf clk_in clk clkb vdd 0 clkbuf
+Cclk clk 0 20f   ; estimated wire, as in the lane
+Cclkb clkb 0 20f  ; estimated wire, as in the lane
+Cdiv clk 0 3f    ; div4 clock input
+
+* INPUTS
+* Each preamplifier output is a level behind 0.96 kohm, its output resistance at tt with its loads.
+* The differential input steps while CLK is low: swing below the threshold for cycle 0, level above
+* it for cycles 1 to 8, swing above for cycle 9 and level below for cycles 10 to 17.
+Vcm cm 0 {vcm}
+Vsource_p source_p cm pwl(0 {-swing/2} 1n {-swing/2} 1.06n {level/2} 9n {level/2} 9.06n {swing/2}
++ 10n {swing/2} 10.06n {-level/2} 20n {-level/2})
+Vsource_n source_n cm pwl(0 {swing/2} 1n {swing/2} 1.06n {-level/2} 9n {-level/2} 9.06n {-swing/2}
++ 10n {-swing/2} 10.06n {level/2} 20n {level/2})
+Xsource_p source_p inp 0 sky130_fd_pr__res_high_po w=2 l=5.4 mult=1 m=1  ; kit poly, so it follows the resistor corner
+Xsource_n source_n inn 0 sky130_fd_pr__res_high_po w=2 l=5.4 mult=1 m=1
+Cinp inp 0 15f  ; estimated wire, preamplifier to both slicers
+Cinn inn 0 15f
+
+* TRIM CODE 0
+Vt0 t0 0 0
+Vt1 t1 0 0
+Vt2 t2 0 0
+Vt3 t3 0 0
+Vt4 t4 0 0
+Vt5 t5 0 0
+
+* SLICERS
+Xdut inp inn clk q qb t0 t1 t2 t3 t4 t5 vdd 0 slicer
+Xodd inp inn clkb q_odd qb_odd t0 t1 t2 t3 t4 t5 vdd 0 slicer
+
+* LOADS
+* The odd slicer's demux4 is replaced by its estimated input capacitance to halve the run time.
+Xdemux q clk 0 w0 w1 w2 w3 vddload 0 demux4
+Cdemux_odd q_odd 0 3f  ; estimated demux4 input
+Cq q 0 5f  ; estimated wire
+Cqb qb 0 5f
+Cq_odd q_odd 0 5f
+Cqb_odd qb_odd 0 5f
+
+.control
+set num_threads=1
+
+* BISECTION ON THE STATIC LEVEL
+* One run holds both signs. q of cycle k is read 1.4 ns after the start of cycle k, before the next
+* CLK edge. A level passes when all 18 cycles decide right. The first trial is the upper bound of
+* 20 mV, and 5 mV follows 10 mV. The decision time is read in the 5 mV run.
+let low = 0
+let high = 0.02
+let supply = 0
+let half = 0
+let decision_time_ps = 0
+let q_high_min = 0
+let q_low_max = 0
+let decision_found = 0
+let step = 0
+while step < 9
+  if step = 0
+    let trial = high
+  else
+    let trial = (low + high) / 2
+  end
+  alterparam level = $&trial
+  reset
+  tran 5p 18.5n
+  let supply = v(vdd)[0]
+  let half = supply / 2
+  let wrong = 0
+  let trial_high_min = supply
+  let trial_low_max = 0
+  let k = 0
+  while k < 18
+    let at_time = 1.4e-9 + k * 1e-9
+    meas tran qk find v(q) at=$&at_time
+    let expect_one = 0
+    if k >= 1
+      if k < 10
+        let expect_one = 1
+      end
+    end
+    if expect_one = 1
+      if qk < half
+        let wrong = wrong + 1
+      end
+      if qk < trial_high_min
+        let trial_high_min = qk
+      end
+    else
+      if qk > half
+        let wrong = wrong + 1
+      end
+      if qk > trial_low_max
+        let trial_low_max = qk
+      end
+    end
+    let k = k + 1
+  end
+
+  if step = 0
+    if wrong > 0
+      echo "slicer_memory: the upper level of 20 mV is not decided right on every cycle"
+      quit 1
+    end
+  end
+  if wrong = 0
+    let high = trial
+    let q_high_min = trial_high_min
+    let q_low_max = trial_low_max
+  else
+    let low = trial
+  end
+
+  if abs(trial - 0.005) < 1e-6
+    if wrong = 0
+      meas tran t_rise trig v(clk) val=$&half rise=1 td=1.6n targ v(q) val=$&half rise=1 td=1.6n
+      meas tran t_fall trig v(clk) val=$&half rise=1 td=10.6n targ v(q) val=$&half fall=1 td=10.6n
+      let decision_time_ps = 1e12 * t_rise
+      if t_fall > t_rise
+        let decision_time_ps = 1e12 * t_fall
+      end
+      let decision_found = 1
+    end
+  end
+  destroy all
+  let step = step + 1
+end
+
+let min_input_mv = 1000 * high
+let high_share = 100 * q_high_min / supply
+let low_share = 100 * (supply - q_low_max) / supply
+let q_swing_min_pct = high_share
+if low_share < high_share
+  let q_swing_min_pct = low_share
+end
+echo min_input_mv = $&min_input_mv
+echo q_high_min_v = $&q_high_min
+echo q_low_max_v = $&q_low_max
+echo q_swing_min_pct = $&q_swing_min_pct
+if decision_found = 1
+  echo decision_time_ps = $&decision_time_ps
+else
+  echo "slicer_memory: 5 mV is not decided right on every cycle, so no decision time"
+end
+.endc
+
+.end
