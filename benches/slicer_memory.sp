@@ -1,8 +1,6 @@
 slicer memory: static input after an opposite full-swing decision, trim code 0
 
 .param vcm=0.93
-.param level=0.01
-.param swing=0.2
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -24,10 +22,8 @@ Cdiv clk 0 3f    ; div4 clock input
 * The differential input steps while CLK is low: swing below the threshold for cycle 0, level above
 * it for cycles 1 to 8, swing above for cycle 9 and level below for cycles 10 to 17.
 Vcm cm 0 {vcm}
-Vsource_p source_p cm pwl(0 {-swing/2} 1n {-swing/2} 1.06n {level/2} 9n {level/2} 9.06n {swing/2}
-+ 10n {swing/2} 10.06n {-level/2} 20n {-level/2})
-Vsource_n source_n cm pwl(0 {swing/2} 1n {swing/2} 1.06n {-level/2} 9n {-level/2} 9.06n {-swing/2}
-+ 10n {-swing/2} 10.06n {level/2} 20n {level/2})
+Vsource_p source_p cm pwl(0 -0.1 1n -0.1 1.06n 0 9n 0 9.06n 0.1 10n 0.1 10.06n 0 20n 0)
+Vsource_n source_n cm pwl(0 0.1 1n 0.1 1.06n 0 9n 0 9.06n -0.1 10n -0.1 10.06n 0 20n 0)
 Xsource_p source_p inp 0 sky130_fd_pr__res_high_po w=2 l=5.4 mult=1 m=1  ; kit poly, so it follows the resistor corner
 Xsource_n source_n inn 0 sky130_fd_pr__res_high_po w=2 l=5.4 mult=1 m=1
 Cinp inp 0 15f  ; estimated wire, preamplifier to both slicers
@@ -58,26 +54,38 @@ Cqb_odd qb_odd 0 5f
 set num_threads=1
 
 * BISECTION ON THE STATIC LEVEL
-* One run holds both signs. q of cycle k is read 1.4 ns after the start of cycle k, before the next
-* CLK edge. A level passes when all 18 cycles decide right. The first trial is the upper bound of
-* 20 mV, and 5 mV follows 10 mV. The decision time is read in the 5 mV run.
+* One run holds both signs, with a 200 mV swing. q of cycle k is read 1.4 ns after the start of
+* cycle k, before the next CLK edge. A level passes when all 18 cycles decide right. The first
+* trial is 5 mV, where the decision time is read. The search then halves [0, 5] mV five times, or
+* [5, 40] mV after a check that 40 mV passes.
+let swing = 0.2
 let low = 0
-let high = 0.02
+let high = 0.005
 let supply = 0
 let half = 0
 let decision_time_ps = 0
 let q_high_min = 0
 let q_low_max = 0
 let decision_found = 0
+let trials = 6
 let step = 0
-while step < 9
-  if step = 0
-    let trial = high
-  else
-    let trial = (low + high) / 2
+while step lt trials
+  let trial = (low + high) / 2
+  if step eq 0
+    let trial = 0.005
   end
-  alterparam level = $&trial
-  reset
+  if step eq 1
+    if low gt 0
+      let trial = 0.04
+    end
+  end
+
+  let swing_p = swing / 2
+  let swing_n = -swing / 2
+  let level_p = trial / 2
+  let level_n = -trial / 2
+  alter @vsource_p[pwl] = [ 0 $&swing_n 1n $&swing_n 1.06n $&level_p 9n $&level_p 9.06n $&swing_p 10n $&swing_p 10.06n $&level_n 20n $&level_n ]
+  alter @vsource_n[pwl] = [ 0 $&swing_p 1n $&swing_p 1.06n $&level_n 9n $&level_n 9.06n $&swing_n 10n $&swing_n 10.06n $&level_p 20n $&level_p ]
   tran 5p 18.5n
   let supply = v(vdd)[0]
   let half = supply / 2
@@ -85,57 +93,62 @@ while step < 9
   let trial_high_min = supply
   let trial_low_max = 0
   let k = 0
-  while k < 18
+  while k lt 18
     let at_time = 1.4e-9 + k * 1e-9
     meas tran qk find v(q) at=$&at_time
     let expect_one = 0
-    if k >= 1
-      if k < 10
+    if k ge 1
+      if k lt 10
         let expect_one = 1
       end
     end
-    if expect_one = 1
-      if qk < half
+    if expect_one eq 1
+      if qk lt half
         let wrong = wrong + 1
       end
-      if qk < trial_high_min
+      if qk lt trial_high_min
         let trial_high_min = qk
       end
     else
-      if qk > half
+      if qk gt half
         let wrong = wrong + 1
       end
-      if qk > trial_low_max
+      if qk gt trial_low_max
         let trial_low_max = qk
       end
     end
     let k = k + 1
   end
 
-  if step = 0
-    if wrong > 0
-      echo "slicer_memory: the upper level of 20 mV is not decided right on every cycle"
-      quit 1
+  if step eq 0
+    if wrong eq 0
+      meas tran t_rise trig v(clk) val=$&half rise=1 td=1.6n targ v(q) val=$&half rise=1 td=1.6n
+      meas tran t_fall trig v(clk) val=$&half rise=1 td=10.6n targ v(q) val=$&half fall=1 td=10.6n
+      let decision_time_ps = 1e12 * t_rise
+      if t_fall gt t_rise
+        let decision_time_ps = 1e12 * t_fall
+      end
+      let decision_found = 1
+    else
+      let low = 0.005
+      let high = 0.04
+      let trials = 7
     end
   end
-  if wrong = 0
+  if step eq 1
+    if trial eq 0.04
+      if wrong gt 0
+        echo "slicer_memory: 40 mV is not decided right on every cycle"
+        quit 1
+      end
+    end
+  end
+  if wrong eq 0
     let high = trial
     let q_high_min = trial_high_min
     let q_low_max = trial_low_max
   else
     let low = trial
-  end
-
-  if abs(trial - 0.005) < 1e-6
-    if wrong = 0
-      meas tran t_rise trig v(clk) val=$&half rise=1 td=1.6n targ v(q) val=$&half rise=1 td=1.6n
-      meas tran t_fall trig v(clk) val=$&half rise=1 td=10.6n targ v(q) val=$&half fall=1 td=10.6n
-      let decision_time_ps = 1e12 * t_rise
-      if t_fall > t_rise
-        let decision_time_ps = 1e12 * t_fall
-      end
-      let decision_found = 1
-    end
   end
   destroy all
   let step = step + 1
@@ -145,14 +158,14 @@ let min_input_mv = 1000 * high
 let high_share = 100 * q_high_min / supply
 let low_share = 100 * (supply - q_low_max) / supply
 let q_swing_min_pct = high_share
-if low_share < high_share
+if low_share lt high_share
   let q_swing_min_pct = low_share
 end
 echo min_input_mv = $&min_input_mv
 echo q_high_min_v = $&q_high_min
 echo q_low_max_v = $&q_low_max
 echo q_swing_min_pct = $&q_swing_min_pct
-if decision_found = 1
+if decision_found eq 1
   echo decision_time_ps = $&decision_time_ps
 else
   echo "slicer_memory: 5 mV is not decided right on every cycle, so no decision time"

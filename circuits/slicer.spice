@@ -3,7 +3,7 @@
 * STRONGARM LATCH
 * The input pair is built from the same 0.42 um fingers as the trim legs. Wider fingers have a lower
 * threshold than the narrow legs, and the trim step then moved 2 times from ss to ff.
-Xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=6 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58           ; strong tail, 5 mV resolves within 250 ps at ss
+Xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=6 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58           ; strong tail for the decision time
 Xinput_p xp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.2 mult=38 m=38 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; 16 um x 0.2 um for offset, LVT for 0.93 V common mode
 Xinput_n xn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.2 mult=38 m=38 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xlatch_n_left ln lp xp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 mult=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58    ; regeneration gm
@@ -16,7 +16,7 @@ Xlatch_p_right lp ln vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=2 m=2 ad=0.
 * integrating-node reset left xp and xn up to 180 mV apart at the next edge, and their unequal rise
 * kicked the shared inputs of both slicers. The integrating nodes now have strong reset devices, the
 * latch-node reset is kept small, and both pairs are shorted while clk is low.
-Xreset_xp xp clk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 mult=1 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58       ; xp at vdd within 200 ps at ss
+Xreset_xp xp clk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 mult=1 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58       ; xp and xn within 25 mV of vdd at the next edge at ss
 Xreset_xn xn clk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 mult=1 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xequalize_x xp clk xn vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 mult=1 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xreset_ln ln clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 mult=1 m=1 ad=0.174 as=0.174 pd=1.78 ps=1.78   ; small, so little charge reaches xp through the latch

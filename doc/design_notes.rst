@@ -86,7 +86,8 @@ Slicer, divider and demultiplexer
   the input gates take kickback through the preamplifier resistance while the
   trim gates are held by the tap capacitors. The tap difference is set for
   100 mV of range at ss, so the LSB is 5.0 mV at tt and 7.7 mV at ff, above
-  the 3.5 mV budget. This stays open.
+  the 3.5 mV budget. The notes below on narrow legs and tap difference give
+  the fix.
 - Slow decision. An input pair at L = 0.3 um gave 268 ps at tt. The pair is
   now low-threshold, 16 um wide at L = 0.2 um, with a larger tail.
 - Slow reset through a NAND SR latch. The reset path crossed one more NAND
@@ -100,6 +101,67 @@ Slicer, divider and demultiplexer
 - word_clk duty cycle of 51.7 to 52.5 %. The falling output of the flop is
   slower than its rising output. A skewed first buffer brings it to 50.4 to
   50.8 %.
+- Slicer memory (R16). The integrating-node reset devices were 0.5 um wide,
+  so at the next edge xp and xn stood near 1.4 V and up to 180 mV apart. The
+  latch node that had been low also charged its own integrating node through
+  the latch NMOS, which made the reset uneven. The two slicers share their
+  inputs, and the uneven rise of one slicer's integrating nodes kicked the
+  other's input by 5 to 13 mV towards its own last decision, so the pair held
+  each other's decisions. The first slicer_memory run needed 8 mV at tt. The
+  integrating nodes now have 4 um reset devices and a 4 um equaliser, and the
+  latch nodes a 0.6 um reset and a 1 um equaliser. A 3 um reset and
+  equaliser still failed 1.5 mV at ss.
+- Trim step twice as large at ff as at ss. The unit legs were 0.42 um wide
+  beside 2 um input fingers. The narrow legs have a higher threshold, so
+  their share of the tail current moves with the overdrive, and with a
+  126 mV tap difference the step was 2.9 mV at ss and 5.9 mV at ff. The input
+  pair is now 38 fingers of 0.42 um, the leg width, which brings the ratio
+  to 1.36. The supply accounts for 1.10 of it, because the tap difference is
+  a fixed share of VDD.
+- Trim step not linear. The old taps put 300 mV across the legs, far beyond
+  small signal, and the step fell from 7 mV near code 0 to 2.7 mV near
+  code 31 at tt. The tap difference is now 136 mV. The switches of bits 2
+  to 4 were also a quarter of their legs' width, and bit 4 gave 19 % less per
+  leg than bits 0 to 3 at ff. Every switch now has one finger per leg, which
+  halves that gap. The step still grows towards the ends of the range, as
+  the legs add tail current.
+- Trim step lower behind the front end. The slicer bench drove the slicer
+  from 400 ohm at 0.95 V. The preamplifier output resistance with its loads
+  is 0.96 kohm at tt (0.80 kohm at ff, 1.14 kohm at ss), and the kickback
+  through it sets how much the input pair loses against the trim legs. Behind
+  the real front end the step was only 0.6 of that seen from a 1.23 kohm
+  source (1.56 mV at ss and 2.01 mV at ff with an 83 mV tap difference), and
+  20 mismatch samples at tt then spread the untrimmed offset over -101 to
+  +111 % of the range (mean +-3 sigma). The tap difference is now 136 mV,
+  and the new slicer_lsb bench measures the step behind the front end (even
+  slicer 2.85, 2.47 and 3.30 mV at tt, ss and ff). The slicer bench now
+  drives the slicer from 0.96 kohm at 0.93 V, and still reads 4.92 mV at ff,
+  because a resistor alone does not hold the input against kickback as the
+  preamplifier output does. Its thresholds serve the code sweep only.
+- Odd slicer step larger, still open. In slicer_lsb the odd slicer decides
+  while the even one starts its reset, and its step reads 3.57, 3.00 and
+  4.58 mV at tt, ss and ff. At codes of +-31 the even slicer's reset kick
+  moves the odd slicer's threshold through the shared inputs. After trim the
+  worst residual offset is still 5.4 mV at tt, 4.5 mV at ss and 4.4 mV at ff
+  (slicer_trim, 20 mismatch samples each).
+- Slower decision, still open. The reset devices, the 38 input fingers and
+  the one-to-one trim switches nearly double the integrating-node
+  capacitance. A 5 mV input after an opposite decision now takes 239 ps at tt
+  and 347 ps at ss in slicer_memory, against 250 ps. A tail 1.5 times wider
+  gave 333 ps at ss. Smaller junctions from shared diffusions, or a smaller
+  input pair at the cost of offset, are the next things to try.
+- Memory at crossed conditions, still open. slicer_memory gives 1.41 mV at
+  ss and -40 C, but 2.66 mV at ff with 1.71 V and 105 C, above the 2 mV of
+  the other corners' row. The cause is not found yet.
+- Threshold read from the line current. In slicer_trim one trial holds one
+  line current for the even slicer and another for the odd one, 1 ns apart,
+  and the front end has not settled by the odd decision. Scaled by the DC
+  transimpedance, the current gave odd residuals of up to 5.3 mV at tt. The
+  bench now reads the slicer input at each clock edge and takes the threshold
+  from those readings.
+- Slow memory bench. With a demux4 behind each slicer one transient of 20 ns
+  took 20 s. The odd slicer's demux4 is now its input capacitance, and the
+  bisection stops at 0.16 mV.
 
 Deskew line and clock buffer
 ----------------------------
@@ -199,6 +261,6 @@ Kit facts met
 
 - The kit scales threshold mismatch by the subcircuit parameter ``mult``,
   not by ``m``. A device written with ``m`` alone is treated as one finger
-  in a mismatch run, which overstates its mismatch. The preamplifier and the
-  replica pass ``mult`` equal to ``m``. The other cells do not yet, which
-  matters once their mismatch runs exist.
+  in a mismatch run, which overstates its mismatch. The preamplifier, the
+  replica and the slicer pass ``mult`` equal to ``m``. The other cells do
+  not yet, which matters once their mismatch runs exist.
