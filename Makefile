@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: check unit signoff pending lane bench codes cells plots clean
+.PHONY: check unit signoff pending lane bench codes cells plots clean model model-test
 
 # CI
 check: unit signoff pending
@@ -40,6 +40,25 @@ cells:
 plots:
 	$(PYTHON) tools/plot_channel.py
 	$(PYTHON) tools/plot_eye.py
+
+# LINK MODEL
+MODEL_SOURCES := $(filter-out model/unit_test.cpp,$(wildcard model/*.cpp))
+MODEL_CORE := model/params.cpp model/lane.cpp model/eye.cpp model/analysis.cpp
+CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
+
+model: build/model/reef_model
+
+build/model/reef_model: $(MODEL_SOURCES) $(wildcard model/*.hpp) $(wildcard rtl/*.sv)
+	mkdir -p build/model
+	verilator --cc --build -j 2 --top-module reef_top -Wno-fatal --Mdir build/model \
+	  --exe $(abspath $(MODEL_SOURCES)) -o reef_model \
+	  -CFLAGS "-std=c++17 -O2 -I$(abspath model)" rtl/*.sv
+
+model-test: build/model-test/unit_test
+
+build/model-test/unit_test: $(MODEL_CORE) model/unit_test.cpp $(wildcard model/*.hpp)
+	mkdir -p build/model-test
+	$(CXX) $(CXXFLAGS) -o $@ $(MODEL_CORE) model/unit_test.cpp
 
 clean:
 	rm -rf build

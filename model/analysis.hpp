@@ -1,0 +1,74 @@
+// Deterministic eye, bathtub margin and error count of a lane at fixed codes.
+#pragma once
+
+#include <array>
+#include <vector>
+
+#include "eye.hpp"
+#include "lane.hpp"
+
+namespace reef {
+
+constexpr double target_ber = 1e-12;
+
+struct Codes {
+    int deskew = 64;
+    std::array<int, 2> trim{0, 0};   // even, odd
+};
+
+struct SlicerView {
+    double threshold_mv = 0;
+    double sample_phase_ps = 0;
+    Eye eye;
+    Bathtub tub{0, 0, 0};
+    double vertical_centre_mv = 0;
+};
+
+struct LaneView {
+    std::array<SlicerView, 2> slicer;
+    int best_deskew = 0;             // code nearest the chosen one that centres both slicers
+    double eye_width_ui() const;
+    double margin_ui() const;
+};
+
+struct EyeSettings {
+    int settle_bits = 60;
+    int bits = 340;
+    double grid_ps = 1;
+};
+
+// jitter and noise are left out of the waveform and enter the bathtub as Gaussians
+LaneView view_lane(const Params &params, const std::vector<LaneSetup> &lanes, Conditions conditions,
+                   int lane, const Codes &codes, const EyeSettings &settings);
+
+double eye_width_at(const Params &params, const std::vector<LaneSetup> &lanes, Conditions conditions,
+                    int lane, double threshold_mv, const EyeSettings &settings);
+
+double slicer_phase_ps(const Params &params, const Conditions &conditions, int code, int slicer);
+
+struct ErrorCount {
+    long bits = 0;
+    long errors = 0;
+};
+
+// runs the link on from where training left it, decisions against the bits sent
+std::vector<ErrorCount> count_errors(Link &link, long bits_per_lane);
+
+}  // namespace reef
+
+namespace reef {
+
+struct ReceivedWord;
+
+struct WordCheck {
+    std::vector<bool> locked;
+    std::vector<long> frame;         // far-die frame of the first word compared
+    std::vector<long> words;
+    std::vector<long> bit_errors;
+    long frame_spread = 0;           // largest frame difference between locked lanes
+};
+
+// received 16-bit words against the far-die frames of each lane
+WordCheck check_words(Link &link, const std::vector<ReceivedWord> &received, const std::vector<bool> &lanes);
+
+}  // namespace reef

@@ -1,0 +1,295 @@
+// Self-checking logic bench closed around the link model.
+#include "bench.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "scenario.hpp"
+
+namespace reef {
+
+namespace {
+
+constexpr double margin_limit_ui = 0.3;
+constexpr double threshold_limit_mv = 12;
+constexpr int code_limit = 2;
+constexpr long bench_bits_per_lane = 100000;
+constexpr double word_check_ps = 2e6;
+
+struct Case {
+    std::string name;
+    std::vector<std::string> misses;
+
+    void expect(bool condition, const std::string &what) {
+        if (!condition)
+            misses.push_back(what);
+    }
+};
+
+std::string text(const char *format, double a, double b = 0, double c = 0) {
+    char buffer[160];
+    std::snprintf(buffer, sizeof buffer, format, a, b, c);
+    return buffer;
+}
+
+Conditions base_conditions() {
+    Conditions conditions;
+    conditions.marker = marker_word;
+    return conditions;
+}
+
+std::vector<LaneSetup> nominal_lanes() { return draw_lanes(LaneDraw{}); }
+
+// TRAINED LANES
+
+void expect_trained(Case &result, Scenario &scenario, const std::vector<int> &unreachable = {}) {
+    result.expect(scenario.done, "train_done never rose");
+    for (int lane = 0; lane < lane_count; ++lane) {
+        const bool flagged = scenario.harness->lane_failed(lane);
+        const bool trained = scenario.harness->lane_trained(lane);
+        const bool should_fail = std::find(unreachable.begin(), unreachable.end(), lane) != unreachable.end();
+        if (should_fail)
+            result.expect(flagged && !trained, text("lane %.0f not flagged", lane));
+        else
+            result.expect(trained && !flagged, text("lane %.0f not trained", lane));
+    }
+}
+
+void expect_margin(Case &result, Scenario &scenario) {
+    for (int lane = 0; lane < lane_count; ++lane) {
+        const LaneView view = scenario.view(lane, EyeSettings{40, 508, 1});
+        result.expect(view.margin_ui() >= margin_limit_ui,
+                      text("lane %.0f margin %.3f UI", lane, view.margin_ui()));
+    }
+}
+
+void expect_no_errors(Case &result, Scenario &scenario) {
+    const std::vector<ErrorCount> counts = count_errors(*scenario.link, bench_bits_per_lane);
+    for (int lane = 0; lane < lane_count; ++lane)
+        result.expect(counts[lane].errors == 0,
+                      text("lane %.0f made %.0f errors in %.0f bits", lane, counts[lane].errors, counts[lane].bits));
+}
+
+void expect_words(Case &result, Scenario &scenario) {
+    const WordCheck check = scenario.compare_words(word_check_ps);
+    for (int lane = 0; lane < lane_count; ++lane) {
+        result.expect(check.locked[lane], text("lane %.0f rx_word matches no frame sent", lane));
+        if (check.locked[lane])
+            result.expect(check.bit_errors[lane] == 0 && check.words[lane] >= 100,
+                          text("lane %.0f rx_word %.0f bit errors in %.0f words", lane, check.bit_errors[lane],
+                               check.words[lane]));
+    }
+    result.expect(check.frame_spread == 0, text("lanes deliver frames up to %.0f apart", check.frame_spread));
+}
+
+// skew that puts the far die's eye centre (or, with half a UI added, its crossing) at a code
+double skew_for(const Params &params, const Link &link, int code, double shift_ps) {
+    return wrap(params.deskew_delay_ps[code] - link.cursor_ps() + shift_ps, unit_interval_ps);
+}
+
+// CASES
+
+Case nominal(const Params &params, int &lanes_trained) {
+    Case result{"nominal"};
+    Scenario scenario(params, nominal_lanes(), base_conditions());
+    scenario.train();
+    lanes_trained = scenario.trained_count();
+    expect_trained(result, scenario);
+    expect_margin(result, scenario);
+    expect_words(result, scenario);
+    expect_no_errors(result, scenario);
+    std::printf("nominal_training_us = %.4g\n", scenario.training_us);
+    return result;
+}
+
+Case unreachable(const Params &params, const std::string &name, int lane, double offset_mv, double noise_mv,
+                 int &flagged) {
+    Case result{name};
+    std::vector<LaneSetup> lanes = nominal_lanes();
+    lanes[lane].offset_mv = {offset_mv, offset_mv};
+    lanes[lane].extra_noise_mv = noise_mv;
+    Scenario scenario(params, lanes, base_conditions());
+    scenario.train();
+    expect_trained(result, scenario, {lane});
+    flagged += scenario.harness->lane_failed(lane) ? 1 : 0;
+    return result;
+}
+
+Case clock_absent(const Params &params) {
+    Case result{"clock_absent"};
+    HarnessOptions options;
+    options.clock_present = false;
+    Scenario scenario(params, nominal_lanes(), base_conditions(), options);
+    scenario.train();
+    result.expect(scenario.harness->clock_lost(), "clock_lost not asserted");
+    for (int lane = 0; lane < lane_count; ++lane)
+        result.expect(scenario.harness->lane_failed(lane) && !scenario.harness->lane_trained(lane),
+                      text("lane %.0f not flagged", lane));
+    return result;
+}
+
+Case word_offsets(const Params &params) {
+    Case result{"word_offsets"};
+    std::vector<LaneSetup> lanes = nominal_lanes();
+    for (int lane = 0; lane < lane_count; ++lane)
+        lanes[lane].frame_offset_bits = lane;
+    Scenario scenario(params, lanes, base_conditions());
+    scenario.train();
+    expect_trained(result, scenario);
+    expect_words(result, scenario);
+    return result;
+}
+
+Case crossing_codes(const Params &params) {
+    Case result{"crossing_codes"};
+    const int targets[] = {0, 32, 64, 96, 127};
+    std::vector<LaneSetup> lanes = nominal_lanes();
+    Link probe(params, lanes, base_conditions());
+    for (int lane = 0; lane < lane_count; ++lane)
+        lanes[lane].skew_ps = skew_for(params, probe, targets[lane % 5], unit_interval_ps / 2);
+    Scenario scenario(params, lanes, base_conditions());
+    scenario.train();
+    expect_trained(result, scenario);
+    for (int lane = 0; lane < lane_count; ++lane) {
+        const LaneView view = scenario.view(lane, EyeSettings{40, 508, 1});
+        const int chosen = scenario.codes(lane).deskew;
+        result.expect(std::abs(chosen - view.best_deskew) <= code_limit,
+                      text("lane %.0f chose code %.0f against the eye centre at %.0f", lane, chosen, view.best_deskew));
+        result.expect(view.margin_ui() >= margin_limit_ui, text("lane %.0f margin %.3f UI", lane, view.margin_ui()));
+    }
+    return result;
+}
+
+void expect_thresholds(Case &result, Scenario &scenario) {
+    for (int lane = 0; lane < lane_count; ++lane) {
+        const LaneView view = scenario.view(lane, EyeSettings{40, 508, 1});
+        for (int slicer : {even, odd}) {
+            const double miss = view.slicer[slicer].threshold_mv - view.slicer[slicer].vertical_centre_mv;
+            result.expect(std::fabs(miss) <= threshold_limit_mv,
+                          text("lane %.0f slicer %.0f threshold %.1f mV from the eye centre", lane, slicer, miss));
+        }
+    }
+}
+
+Case offsets(const Params &params) {
+    Case result{"offsets"};
+    const double values[] = {0, 30, -30, 80, -80};
+    std::vector<LaneSetup> lanes = nominal_lanes();
+    Link probe(params, lanes, base_conditions());
+    for (int lane = 0; lane < lane_count; ++lane) {
+        lanes[lane].offset_mv = {values[lane % 5], values[(lane + 2) % 5]};
+        lanes[lane].skew_ps = skew_for(params, probe, 64, 0);
+    }
+    Scenario scenario(params, lanes, base_conditions());
+    scenario.train();
+    expect_trained(result, scenario);
+    expect_thresholds(result, scenario);
+    return result;
+}
+
+// The 20 ps error is switched on when the first trim code moves and off at the next deskew move.
+Case clock_error_trim(const Params &params) {
+    Case result{"clock_error_trim"};
+    Scenario scenario(params, nominal_lanes(), base_conditions());
+    bool trimming = false, finished = false;
+    std::vector<int> deskew_start(lane_count, -1);
+    scenario.harness->observer = [&](Harness &harness) {
+        if (finished)
+            return;
+        bool trim_moved = false, deskew_moved = false;
+        for (int lane = 0; lane < lane_count; ++lane) {
+            trim_moved |= harness.trim(lane, even) != 0 || harness.trim(lane, odd) != 0;
+            if (trimming && harness.deskew(lane) != deskew_start[lane])
+                deskew_moved = true;
+        }
+        if (!trimming && trim_moved) {
+            trimming = true;
+            for (int lane = 0; lane < lane_count; ++lane)
+                deskew_start[lane] = harness.deskew(lane);
+            scenario.link->conditions().clock_error_ps = 20;
+        } else if (trimming && (deskew_moved || harness.train_done())) {
+            finished = true;
+            scenario.link->conditions().clock_error_ps = 0;
+        }
+    };
+    scenario.train();
+    scenario.harness->observer = nullptr;
+    scenario.link->conditions().clock_error_ps = 0;
+    result.expect(trimming, "no trim code moved");
+    expect_trained(result, scenario);
+    expect_thresholds(result, scenario);
+    expect_margin(result, scenario);
+    return result;
+}
+
+// Drift from the cold, fast end to the hot, slow end: clock path delay 4 % short of nominal at
+// training and 4 % long after, every even slicer offset up by 10 mV and every odd one down by 10 mV.
+Case drift(const Params &params) {
+    Case result{"drift_retrain"};
+    Conditions conditions = base_conditions();
+    conditions.clock_delay_scale = 0.96;
+    Scenario scenario(params, nominal_lanes(), conditions);
+    scenario.train();
+    expect_trained(result, scenario);
+
+    scenario.link->conditions().clock_delay_scale = 1.04;
+    for (int lane = 0; lane < lane_count; ++lane) {
+        scenario.link->lane(lane).offset_mv[even] += 10;
+        scenario.link->lane(lane).offset_mv[odd] -= 10;
+    }
+    const std::vector<ErrorCount> before = count_errors(*scenario.link, 20000);
+    long drift_errors = 0;
+    for (const ErrorCount &count : before)
+        drift_errors += count.errors;
+    std::printf("drift_errors_before_retraining = %ld\n", drift_errors);
+
+    const bool retrained = scenario.train(Registers::retrain);
+    result.expect(retrained, "retraining did not finish");
+    expect_trained(result, scenario);
+    expect_margin(result, scenario);
+    expect_no_errors(result, scenario);
+    return result;
+}
+
+}  // namespace
+
+int logic_bench(const Params &params) {
+    std::vector<Case> cases;
+    int lanes_trained = 0;
+    int flagged = 0;
+
+    cases.push_back(nominal(params, lanes_trained));
+    cases.push_back(unreachable(params, "closed_eye", 5, 0, 150, flagged));
+    cases.push_back(unreachable(params, "stuck_zero", 3, 200, 0, flagged));
+    cases.push_back(unreachable(params, "stuck_one", 9, -200, 0, flagged));
+    cases.push_back(clock_absent(params));
+    cases.push_back(word_offsets(params));
+    cases.push_back(crossing_codes(params));
+    cases.push_back(offsets(params));
+    cases.push_back(clock_error_trim(params));
+    cases.push_back(drift(params));
+
+    int failures = 0;
+    for (const Case &result : cases) {
+        if (result.misses.empty()) {
+            std::printf("case %s: pass\n", result.name.c_str());
+            continue;
+        }
+        ++failures;
+        std::printf("case %s: FAIL (%zu checks)\n", result.name.c_str(), result.misses.size());
+        const std::size_t shown = std::min<std::size_t>(result.misses.size(), 6);
+        for (std::size_t index = 0; index < shown; ++index)
+            std::printf("case %s:   %s\n", result.name.c_str(), result.misses[index].c_str());
+    }
+    std::printf("cases = %zu\n", cases.size());
+    std::printf("failures = %d\n", failures);
+    std::printf("lanes_trained = %d\n", lanes_trained);
+    std::printf("unreachable_lanes_flagged = %d\n", flagged);
+    return 0;
+}
+
+}  // namespace reef

@@ -1,0 +1,113 @@
+// Crossings, eye width and the bathtub margin at the slicer input.
+#include "eye.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <limits>
+
+namespace reef {
+
+std::vector<Crossing> find_crossings(const std::vector<double> &wave, double t0_ps, double dt_ps,
+                                     double threshold_mv) {
+    std::vector<Crossing> crossings;
+    for (std::size_t index = 0; index + 1 < wave.size(); ++index) {
+        const double a = wave[index] - threshold_mv;
+        const double b = wave[index + 1] - threshold_mv;
+        if ((a < 0 && b >= 0) || (a >= 0 && b < 0)) {
+            const double fraction = a / (a - b);
+            crossings.push_back({t0_ps + (index + fraction) * dt_ps, (b - a) / dt_ps});
+        }
+    }
+    return crossings;
+}
+
+double fold(double time_ps, double period_ps) {
+    const double phase = std::fmod(time_ps, period_ps);
+    return phase < 0 ? phase + period_ps : phase;
+}
+
+double wrap(double time_ps, double period_ps) {
+    return fold(time_ps + period_ps / 2, period_ps) - period_ps / 2;
+}
+
+// Widest empty arc between the folded crossings. With no crossing there is no eye to bound.
+Eye largest_gap(const std::vector<Crossing> &crossings, double period_ps) {
+    Eye eye;
+    if (crossings.empty())
+        return eye;
+    std::vector<double> phases;
+    for (const Crossing &crossing : crossings)
+        phases.push_back(fold(crossing.time_ps, period_ps));
+    std::sort(phases.begin(), phases.end());
+    phases.push_back(phases.front() + period_ps);
+
+    for (std::size_t index = 0; index + 1 < phases.size(); ++index) {
+        const double gap = phases[index + 1] - phases[index];
+        if (gap > eye.width_ps) {
+            eye.width_ps = gap;
+            eye.centre_ps = fold(phases[index] + gap / 2, period_ps);
+        }
+    }
+    eye.count = static_cast<int>(crossings.size());
+    return eye;
+}
+
+double q_function(double x) { return 0.5 * std::erfc(x / std::sqrt(2.0)); }
+
+// BATHTUB
+// Each crossing, taken at its phase d in (-UI, 0] before the sampling instant, closes the eye
+// from the left with Q((x - d) / sigma) and from the right with Q((d + UI - x) / sigma), where
+// sigma combines the random jitter with the voltage noise through the crossing's slope.
+
+Bathtub bathtub(const std::vector<Crossing> &crossings, double sample_ps, double unit_intervals,
+                double jitter_rms_ps, double noise_rms_mv, double target_ber, double period_ps) {
+    const double closed = -period_ps;
+    if (crossings.empty() || unit_intervals <= 0)
+        return {closed, closed, 2 * closed / period_ps};
+
+    std::vector<double> before, sigma;
+    for (const Crossing &crossing : crossings) {
+        before.push_back(fold(crossing.time_ps - sample_ps, period_ps) - period_ps);
+        const double slope = std::max(std::fabs(crossing.slope_mv_per_ps), 1e-9);
+        const double voltage = noise_rms_mv / slope;
+        sigma.push_back(std::sqrt(jitter_rms_ps * jitter_rms_ps + voltage * voltage));
+    }
+
+    auto left_ber = [&](double x) {
+        double sum = 0;
+        for (std::size_t index = 0; index < before.size(); ++index)
+            sum += q_function((x - before[index]) / sigma[index]);
+        return sum / unit_intervals;
+    };
+    auto right_ber = [&](double x) {
+        double sum = 0;
+        for (std::size_t index = 0; index < before.size(); ++index)
+            sum += q_function((before[index] + period_ps - x) / sigma[index]);
+        return sum / unit_intervals;
+    };
+
+    // left edge: where the falling left bathtub meets the target
+    double low = -period_ps, high = period_ps;
+    if (left_ber(high) > target_ber)
+        return {period_ps, -period_ps, 2 * closed / period_ps};
+    for (int step = 0; step < 60; ++step) {
+        const double middle = (low + high) / 2;
+        (left_ber(middle) > target_ber ? low : high) = middle;
+    }
+    const double left = high;
+
+    low = -period_ps;
+    high = 2 * period_ps;
+    if (right_ber(low) > target_ber)
+        return {left, -period_ps, 2 * closed / period_ps};
+    for (int step = 0; step < 60; ++step) {
+        const double middle = (low + high) / 2;
+        (right_ber(middle) > target_ber ? high : low) = middle;
+    }
+    const double right = low;
+
+    const double distance = std::min(-left, right);
+    return {left, right, 2 * distance / period_ps};
+}
+
+}  // namespace reef

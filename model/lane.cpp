@@ -1,0 +1,247 @@
+// Far-die bits, pulse superposition at the slicer input, slicer clocks and decisions.
+#include "lane.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <limits>
+
+namespace reef {
+
+std::vector<int> prbs7(int seed, int count) {
+    int state = seed & 0x7f;
+    if (state == 0)
+        throw std::invalid_argument("PRBS7 seed must be a nonzero 7-bit value");
+    std::vector<int> bits;
+    for (int index = 0; index < count; ++index) {
+        const int bit = ((state >> 6) ^ (state >> 5)) & 1;
+        state = ((state << 1) | bit) & 0x7f;
+        bits.push_back(bit);
+    }
+    return bits;
+}
+
+// RESPONSES
+
+Response::Response(std::vector<double> step, double dt_ps) : samples(std::move(step)), dt(dt_ps) {
+    if (samples.size() < 2 || dt <= 0)
+        throw std::invalid_argument("a step response needs two points and a positive step");
+}
+
+double Response::step(double t_ps) const {
+    if (t_ps <= 0)
+        return 0;
+    const double position = t_ps / dt;
+    const std::size_t index = static_cast<std::size_t>(position);
+    if (index + 1 >= samples.size())
+        return samples.back();
+    const double fraction = position - index;
+    return samples[index] + fraction * (samples[index + 1] - samples[index]);
+}
+
+double Response::peak_time_ps() const {
+    double best_time = 0;
+    double best = -std::numeric_limits<double>::infinity();
+    for (double t = 0; t <= span_ps(); t += dt) {
+        const double value = pulse(t);
+        if (value > best) {
+            best = value;
+            best_time = t;
+        }
+    }
+    return best_time;
+}
+
+// SLICER TABLES
+
+double interpolate_decision_time(const std::vector<DecisionPoint> &table, double input_mv) {
+    input_mv = std::fabs(input_mv);
+    if (input_mv <= 0)
+        return std::numeric_limits<double>::infinity();
+    if (table.size() == 1 || input_mv >= table.back().input_mv)
+        return input_mv >= table.back().input_mv ? table.back().time_ps : table.front().time_ps;
+
+    // Regeneration makes the time linear in ln(input), which also extrapolates below the table.
+    std::size_t upper = 1;
+    while (upper + 1 < table.size() && table[upper].input_mv < input_mv)
+        ++upper;
+    const DecisionPoint &a = table[upper - 1];
+    const DecisionPoint &b = table[upper];
+    const double fraction = std::log(input_mv / a.input_mv) / std::log(b.input_mv / a.input_mv);
+    return a.time_ps + fraction * (b.time_ps - a.time_ps);
+}
+
+int signed_trim(int code) {
+    const int magnitude = code & 31;
+    return (code & 32) ? -magnitude : magnitude;
+}
+
+int trim_code(int value) {
+    return value < 0 ? (32 | (-value & 31)) : (value & 31);
+}
+
+// LINK
+
+Link::Link(const Params &parameters, std::vector<LaneSetup> lanes, Conditions conditions)
+    : params(parameters), setup(std::move(lanes)), cond(conditions),
+      victim(params.victim_step, params.step_dt_ps),
+      neighbour(params.neighbour_step, params.step_dt_ps),
+      noise_random(conditions.seed ^ 0x9e3779b97f4a7c15ull),
+      clock_random(conditions.seed ^ 0xc2b2ae3d27d4eb4full) {
+    cursor = victim.peak_time_ps();
+    streams.resize(setup.size());
+    state.resize(setup.size());
+    for (std::size_t lane = 0; lane < setup.size(); ++lane) {
+        streams[lane].prbs = prbs7(setup[lane].seed, 127);
+        streams[lane].jitter.seed(conditions.seed + 7919 * (lane + 1));
+    }
+}
+
+void Link::set_far_pattern(double time_ps, int pattern) {
+    if (pattern != patterns.back().second)
+        patterns.emplace_back(time_ps + sideband_latency_ps, pattern);
+}
+
+int Link::far_pattern_at(double time_ps) const {
+    int pattern = patterns.front().second;
+    for (const auto &change : patterns)
+        if (change.first <= time_ps)
+            pattern = change.second;
+    return pattern;
+}
+
+static int value_at(const std::vector<std::pair<double, int>> &history, double time_ps) {
+    for (auto change = history.rbegin(); change != history.rend(); ++change)
+        if (change->first <= time_ps)
+            return change->second;
+    return history.front().second;
+}
+
+void Link::set_deskew(int lane, double time_ps, int code) {
+    state[lane].deskew.emplace_back(time_ps, code);
+}
+
+void Link::set_trim(int lane, int slicer, double time_ps, int code) {
+    state[lane].trim[slicer].emplace_back(time_ps, code);
+}
+
+int Link::deskew_at(int lane, double time_ps) const { return value_at(state[lane].deskew, time_ps); }
+
+int Link::trim_at(int lane, int slicer, double time_ps) const {
+    return value_at(state[lane].trim[slicer], time_ps);
+}
+
+double Link::threshold_mv(int lane, int slicer, int code) const {
+    return params.slicer_threshold_mv[code] + setup[lane].offset_mv[slicer];
+}
+
+// FAR-DIE BITS
+
+void Link::extend(int lane, long index) {
+    Stream &stream = streams[lane];
+    const LaneSetup &lane_setup = setup[lane];
+    std::normal_distribution<double> gaussian(0.0, 1.0);
+    while (stream.first + static_cast<long>(stream.bits.size()) <= index) {
+        const long n = stream.first + static_cast<long>(stream.bits.size());
+        const double nominal = n * unit_interval_ps + lane_setup.skew_ps;
+        const long position = ((n - lane_setup.frame_offset_bits) % frame_bits + frame_bits) % frame_bits;
+        if (position == 0)
+            stream.marker_frame = far_pattern_at(nominal) == 2;
+
+        int bit = stream.prbs[n % 127];
+        if (stream.marker_frame)
+            bit = (cond.marker >> position) & 1;
+        if (lane_setup.dead)
+            bit = 0;
+        stream.bits.push_back(static_cast<std::uint8_t>(bit));
+        stream.starts.push_back(nominal + cond.data_jitter_ps * gaussian(stream.jitter));
+    }
+    // keep 16 to 32 us of bits, enough to compare the received words afterwards
+    if (stream.bits.size() > 65536) {
+        stream.bits.erase(stream.bits.begin(), stream.bits.begin() + 32768);
+        stream.starts.erase(stream.starts.begin(), stream.starts.begin() + 32768);
+        stream.first += 32768;
+    }
+}
+
+int Link::sent_bit(int lane, long index) {
+    extend(lane, index);
+    if (index < streams[lane].first)
+        throw std::out_of_range("far-die bit no longer held");
+    return streams[lane].bits[index - streams[lane].first];
+}
+
+double Link::bit_start_ps(int lane, long index) {
+    extend(lane, index);
+    if (index < streams[lane].first)
+        throw std::out_of_range("far-die bit no longer held");
+    return streams[lane].starts[index - streams[lane].first];
+}
+
+long Link::bit_at(int lane, double sample_ps) const {
+    return std::lround((sample_ps - setup[lane].skew_ps - cursor) / unit_interval_ps);
+}
+
+// SLICER INPUT
+// v(t) = low level + sum over bits of b[n] p(t - e[n]) for the victim and both neighbours,
+// where p(t) = s(t) - s(t - UI) and the edges e[n] carry the data jitter.
+
+double Link::input_mv(int lane, double time_ps) {
+    double v = params.low_level_mv;
+    const int sources[3] = {lane, lane - 1, lane + 1};
+    for (int which = 0; which < 3; ++which) {
+        const int source = sources[which];
+        if (source < 0 || source >= lanes())
+            continue;
+        const Response &response = which == 0 ? victim : neighbour;
+        const double skew = setup[source].skew_ps;
+        const long last = static_cast<long>(std::floor((time_ps - skew) / unit_interval_ps)) + 1;
+        const long first = std::max(0L, static_cast<long>(std::floor(
+                                            (time_ps - skew - response.span_ps()) / unit_interval_ps)) - 2);
+        extend(source, last + 1);
+        const Stream &stream = streams[source];
+        for (long n = std::max(first, stream.first); n <= last; ++n) {
+            const long at = n - stream.first;
+            if (!stream.bits[at])
+                continue;
+            v += response.step(time_ps - stream.starts[at]) - response.step(time_ps - stream.starts[at + 1]);
+        }
+    }
+    return v;
+}
+
+// SLICERS
+
+int Link::decide(int lane, int slicer, double time_ps) {
+    double v = input_mv(lane, time_ps);
+    if (cond.noise && params.noise_rms_mv > 0)
+        v += params.noise_rms_mv * normal(noise_random);
+    if (setup[lane].extra_noise_mv > 0)
+        v += setup[lane].extra_noise_mv * normal(noise_random);
+
+    const double difference = v - threshold_mv(lane, slicer, trim_at(lane, slicer, time_ps));
+    if (interpolate_decision_time(params.decision_time, difference) > unit_interval_ps)
+        return static_cast<int>(noise_random() & 1);
+    return difference > 0 ? 1 : 0;
+}
+
+bool Link::next_cycle(int lane, Sample &even_sample, Sample &odd_sample) {
+    ClockState &clock = state[lane];
+    const long k = ++clock.cycle;
+    const double far_edge = k * clock_period_ps + cond.clock_phase_ps;
+    const int code = deskew_at(lane, far_edge);
+    const double clk = far_edge + cond.clock_delay_scale * params.deskew_delay_ps[code] +
+                       cond.clock_error_ps + cond.clock_jitter_ps * normal(clock_random);
+
+    // A code step that pulls the edge in by more than half a period swallows the edge.
+    if (clk <= clock.last_clk_ps + clock_period_ps / 2)
+        return false;
+    clock.last_clk_ps = clk;
+    const double clkb = clk + params.clk_high_ps[code] + params.clkb_rise_after_clk_fall_ps +
+                        cond.clock_jitter_ps * normal(clock_random);
+
+    even_sample = {clk, even, decide(lane, even, clk), bit_at(lane, clk)};
+    odd_sample = {clkb, odd, decide(lane, odd, clkb), bit_at(lane, clkb)};
+    return true;
+}
+
+}  // namespace reef

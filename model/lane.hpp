@@ -1,0 +1,136 @@
+// Bit-by-bit analog view of the lanes: far-die bits, slicer inputs and decisions.
+#pragma once
+
+#include <array>
+#include <cstdint>
+#include <deque>
+#include <random>
+#include <utility>
+#include <vector>
+
+#include "params.hpp"
+
+namespace reef {
+
+constexpr double unit_interval_ps = 500;
+constexpr double clock_period_ps = 1000;
+constexpr int frame_bits = 16;
+constexpr double sideband_latency_ps = 100000;
+
+enum Slicer { even = 0, odd = 1 };
+
+std::vector<int> prbs7(int seed, int count);
+
+// Step response sampled every dt, zero before t = 0 and held after its last point.
+class Response {
+  public:
+    Response() = default;
+    Response(std::vector<double> step, double dt_ps);
+    double step(double t_ps) const;
+    double pulse(double t_ps) const { return step(t_ps) - step(t_ps - unit_interval_ps); }
+    double span_ps() const { return (samples.size() - 1) * dt + unit_interval_ps; }
+    double peak_time_ps() const;
+
+  private:
+    std::vector<double> samples;
+    double dt = 1;
+};
+
+double interpolate_decision_time(const std::vector<DecisionPoint> &table, double input_mv);
+int signed_trim(int code);
+int trim_code(int value);
+
+struct LaneSetup {
+    int seed = 1;
+    double skew_ps = 0;               // far-die data edge after its clock edge
+    int frame_offset_bits = 0;        // far-die frame start, 0 to 15
+    std::array<double, 2> offset_mv{0, 0};   // per slicer, adds to the threshold
+    double extra_noise_mv = 0;
+    bool dead = false;                // no driver: the line stays low
+};
+
+struct Conditions {
+    double data_jitter_ps = 4;
+    double clock_jitter_ps = 4;
+    bool noise = true;
+    double clock_phase_ps = 0;        // far-end clock edge after the far-die bit grid
+    double clock_delay_scale = 1;     // drift of the whole clock path
+    double clock_error_ps = 0;        // added to both slicer clocks
+    std::uint16_t marker = 0;         // far_pattern 2 word, bit 0 first in time
+    std::uint64_t seed = 0x5eef;
+};
+
+struct Sample {
+    double time_ps;
+    int slicer;
+    int decision;
+    long bit_index;                   // far-die bit nearest the eye the sample sits in
+};
+
+class Link {
+  public:
+    Link(const Params &params, std::vector<LaneSetup> lanes, Conditions conditions);
+
+    int lanes() const { return static_cast<int>(setup.size()); }
+    const Params &parameters() const { return params; }
+    const LaneSetup &lane(int index) const { return setup[index]; }
+    LaneSetup &lane(int index) { return setup[index]; }
+    Conditions &conditions() { return cond; }
+
+    // far_pattern as driven by the logic, followed after the sideband latency
+    void set_far_pattern(double time_ps, int pattern);
+    int far_pattern_at(double time_ps) const;
+
+    // codes applied at a time, already delayed by the caller
+    void set_deskew(int lane, double time_ps, int code);
+    void set_trim(int lane, int slicer, double time_ps, int code);
+    int deskew_at(int lane, double time_ps) const;
+    int trim_at(int lane, int slicer, double time_ps) const;
+    double threshold_mv(int lane, int slicer, int code) const;
+
+    int sent_bit(int lane, long index);
+    double bit_start_ps(int lane, long index);
+    double input_mv(int lane, double time_ps);
+
+    // the lane's next clock cycle: even sample on CLK, odd on CLKB; false when the edge is lost
+    bool next_cycle(int lane, Sample &even_sample, Sample &odd_sample);
+    long cycle(int lane) const { return state[lane].cycle; }
+    void set_cycle(int lane, long cycle) { state[lane].cycle = cycle; }
+
+    double cursor_ps() const { return cursor; }
+    long bit_at(int lane, double sample_ps) const;
+
+  private:
+    struct Stream {
+        std::vector<int> prbs;
+        std::deque<std::uint8_t> bits;
+        std::deque<double> starts;
+        long first = 0;               // index of bits.front()
+        bool marker_frame = false;
+        std::mt19937_64 jitter;
+    };
+    struct ClockState {
+        long cycle = 0;
+        double last_clk_ps = -1e18;
+        std::vector<std::pair<double, int>> deskew{{-1e18, 64}};
+        std::array<std::vector<std::pair<double, int>>, 2> trim{{{{-1e18, 0}}, {{-1e18, 0}}}};
+    };
+
+    void extend(int lane, long index);
+    void trim_history(int lane, double time_ps);
+    int decide(int lane, int slicer, double time_ps);
+
+    Params params;
+    std::vector<LaneSetup> setup;
+    Conditions cond;
+    Response victim, neighbour;
+    double cursor = 0;
+    std::vector<Stream> streams;
+    std::vector<ClockState> state;
+    std::vector<std::pair<double, int>> patterns{{-1e18, 0}};
+    std::mt19937_64 noise_random;
+    std::mt19937_64 clock_random;
+    std::normal_distribution<double> normal{0.0, 1.0};
+};
+
+}  // namespace reef

@@ -1,0 +1,182 @@
+// Command line of the REEF link model.
+#include <cmath>
+#include <cstdio>
+#include <cstring>
+#include <ctime>
+#include <iostream>
+#include <map>
+#include <string>
+
+#include "bench.hpp"
+#include "scenario.hpp"
+
+using namespace reef;
+
+namespace {
+
+struct Arguments {
+    std::string mode;
+    std::string params;
+    std::map<std::string, std::string> options;
+
+    bool has(const std::string &name) const { return options.count(name) > 0; }
+    double number(const std::string &name, double fallback) const {
+        if (!has(name))
+            return fallback;
+        const std::string &text = options.at(name);
+        std::size_t used = 0;
+        double value = 0;
+        try {
+            value = std::stod(text, &used);
+        } catch (const std::exception &) {
+            used = 0;
+        }
+        if (used != text.size() || !std::isfinite(value))
+            throw std::invalid_argument("--" + name + " '" + text + "' is not a number");
+        return value;
+    }
+    int code(const std::string &name, int limit) const {
+        const double value = number(name, -1);
+        if (value != std::floor(value) || value < 0 || value >= limit)
+            throw std::invalid_argument("--" + name + " must be an integer from 0 to " + std::to_string(limit - 1));
+        return static_cast<int>(value);
+    }
+};
+
+Arguments parse(int argc, char **argv) {
+    if (argc < 3)
+        throw std::invalid_argument("usage: reef_model run|eye|bench PARAMS [--name value ...]");
+    Arguments arguments{argv[1], argv[2], {}};
+    for (int index = 3; index < argc; ++index) {
+        const std::string word = argv[index];
+        if (word.rfind("--", 0) != 0 || index + 1 >= argc)
+            throw std::invalid_argument("option '" + word + "' needs the form --name value");
+        arguments.options[word.substr(2)] = argv[++index];
+    }
+    return arguments;
+}
+
+void print_assumptions(const Params &params) {
+    std::printf("# parameters: corner %s, %s\n", params.corner.c_str(), params.source.c_str());
+    std::printf("# assumed: random jitter 4 ps rms on data and 4 ps rms on clock, voltage noise %.3g mV rms, "
+                "BER target 1e-12\n",
+                params.noise_rms_mv);
+}
+
+// LINK AT ONE CORNER
+
+int run(const Arguments &arguments, const Params &params) {
+    const long bits_per_lane = static_cast<long>(arguments.number("bits-per-lane", 1e6));
+    LaneDraw draw;
+    draw.seed = static_cast<std::uint64_t>(arguments.number("seed", 2026));
+    Conditions conditions;
+    conditions.marker = marker_word;
+
+    print_assumptions(params);
+    Scenario scenario(params, draw_lanes(draw), conditions);
+    scenario.train();
+    std::printf("train_done = %d\n", scenario.done ? 1 : 0);
+    std::printf("training_us = %.4g\n", scenario.training_us);
+    std::printf("lanes_trained = %d\n", scenario.trained_count());
+
+    // codes left by an unfinished training give no trained margin to report
+    if (!scenario.done) {
+        std::fprintf(stderr, "reef_model: training did not finish within %.0f us\n", training_limit_ps * 1e-6);
+        return 3;
+    }
+
+    const std::vector<bool> trained = scenario.trained_lanes();
+    double margin = std::numeric_limits<double>::infinity();
+    double eye = std::numeric_limits<double>::infinity();
+    const EyeSettings settings{40, 508, 1};
+    for (int lane = 0; lane < lane_count; ++lane) {
+        const Codes codes = scenario.codes(lane);
+        const LaneView view = scenario.view(lane, settings);
+        std::printf("lane%d_deskew = %d\nlane%d_trim_even = %d\nlane%d_trim_odd = %d\n", lane, codes.deskew, lane,
+                    codes.trim[even], lane, codes.trim[odd]);
+        std::printf("lane%d_eye_width_ui = %.4f\nlane%d_margin_ui = %.4f\n", lane, view.eye_width_ui(), lane,
+                    view.margin_ui());
+        margin = std::min(margin, view.margin_ui());
+        eye = std::min(eye, view.eye_width_ui());
+    }
+    std::printf("eye_width_ui = %.4f\n", eye);
+    std::printf("margin_ui = %.4f\n", margin);
+
+    const WordCheck words = scenario.compare_words(2e6);
+    long word_errors = 0, words_compared = 0;
+    for (int lane = 0; lane < lane_count; ++lane) {
+        if (!trained[lane])
+            continue;
+        word_errors += words.locked[lane] ? words.bit_errors[lane] : frame_bits;
+        words_compared += words.words[lane];
+    }
+    std::printf("rx_words_compared = %ld\nrx_word_bit_errors = %ld\n", words_compared, word_errors);
+
+    const std::vector<ErrorCount> counts = count_errors(*scenario.link, bits_per_lane);
+    long errors = 0, fewest = bits_per_lane;
+    for (int lane = 0; lane < lane_count; ++lane) {
+        if (!trained[lane])
+            continue;
+        errors += counts[lane].errors;
+        fewest = std::min(fewest, counts[lane].bits);
+    }
+    std::printf("bits_per_lane = %ld\n", fewest);
+    std::printf("error_estimate_bits = %ld\n", errors);
+
+    return 0;
+}
+
+// EYE OF ONE LANE
+// The lane deck's pattern: victim PRBS7 from 0x01 between neighbours from 0x2A and 0x55.
+
+int eye(const Arguments &arguments, const Params &params) {
+    std::vector<LaneSetup> lanes(3);
+    lanes[0].seed = 0x2A;
+    lanes[1].seed = 0x01;
+    lanes[2].seed = 0x55;
+    Conditions conditions;
+    conditions.clock_phase_ps = arguments.number("clock-phase-ps", 0);
+    const Codes codes{arguments.code("deskew", deskew_codes),
+                      {arguments.code("trim-even", trim_codes), arguments.code("trim-odd", trim_codes)}};
+    const EyeSettings settings{static_cast<int>(arguments.number("settle-bits", 60)),
+                               static_cast<int>(arguments.number("bits", 340)), 1};
+    if (settings.settle_bits < 0 || settings.bits < 16)
+        throw std::invalid_argument("--bits must be at least 16 and --settle-bits not negative");
+
+    const LaneView view = view_lane(params, lanes, conditions, 1, codes, settings);
+    std::printf("eye_width_even_ui = %.4f\neye_width_odd_ui = %.4f\n", view.slicer[even].eye.width_ps / unit_interval_ps,
+                view.slicer[odd].eye.width_ps / unit_interval_ps);
+    std::printf("eye_width_ui = %.4f\n", view.eye_width_ui());
+    std::printf("threshold_even_mv = %.3f\nthreshold_odd_mv = %.3f\n", view.slicer[even].threshold_mv,
+                view.slicer[odd].threshold_mv);
+    if (arguments.has("threshold-mv")) {
+        const double threshold = arguments.number("threshold-mv", 0);
+        std::printf("eye_width_at_threshold_ui = %.4f\n", eye_width_at(params, lanes, conditions, 1, threshold, settings));
+    }
+    return 0;
+}
+
+}  // namespace
+
+int main(int argc, char **argv) {
+    const std::clock_t started = std::clock();
+    try {
+        const Arguments arguments = parse(argc, argv);
+        const Params params = read_params(arguments.params);
+        int status = 0;
+        if (arguments.mode == "run")
+            status = run(arguments, params);
+        else if (arguments.mode == "eye")
+            status = eye(arguments, params);
+        else if (arguments.mode == "bench")
+            status = logic_bench(params);
+        else
+            throw std::invalid_argument("unknown mode '" + arguments.mode + "'");
+        std::printf("model_cpu_seconds = %.2f\n", double(std::clock() - started) / CLOCKS_PER_SEC);
+        return status;
+    } catch (const std::exception &error) {
+        std::fflush(stdout);
+        std::fprintf(stderr, "reef_model: %s\n", error.what());
+        return 2;
+    }
+}
