@@ -191,35 +191,20 @@ Case offsets(const Params &params) {
     return result;
 }
 
-// The 20 ps error is switched on when the first trim code moves and off at the next deskew move.
+// The clock sits 20 ps late while the sequencer is in its trim step.
 Case clock_error_trim(const Params &params) {
     Case result{"clock_error_trim"};
     Scenario scenario(params, nominal_lanes(), base_conditions());
-    bool trimming = false, finished = false;
-    std::vector<int> deskew_start(lane_count, -1);
+    bool seen = false;
     scenario.harness->observer = [&](Harness &harness) {
-        if (finished)
-            return;
-        bool trim_moved = false, deskew_moved = false;
-        for (int lane = 0; lane < lane_count; ++lane) {
-            trim_moved |= harness.trim(lane, even) != 0 || harness.trim(lane, odd) != 0;
-            if (trimming && harness.deskew(lane) != deskew_start[lane])
-                deskew_moved = true;
-        }
-        if (!trimming && trim_moved) {
-            trimming = true;
-            for (int lane = 0; lane < lane_count; ++lane)
-                deskew_start[lane] = harness.deskew(lane);
-            scenario.link->conditions().clock_error_ps = 20;
-        } else if (trimming && (deskew_moved || harness.train_done())) {
-            finished = true;
-            scenario.link->conditions().clock_error_ps = 0;
-        }
+        const bool trimming = harness.training_step() == static_cast<int>(Registers::trim_step);
+        seen |= trimming;
+        scenario.link->conditions().clock_error_ps = trimming ? 20 : 0;
     };
     scenario.train();
     scenario.harness->observer = nullptr;
     scenario.link->conditions().clock_error_ps = 0;
-    result.expect(trimming, "no trim code moved");
+    result.expect(seen, "the trim step was never seen");
     expect_trained(result, scenario);
     expect_thresholds(result, scenario);
     expect_margin(result, scenario);

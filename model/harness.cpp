@@ -247,21 +247,30 @@ std::uint32_t Harness::read_register(std::uint8_t address) {
 }
 
 bool Harness::train(double limit_ps, std::uint32_t command) {
-    const bool was_done = top->train_done;
     write_register(Registers::control, command);
     const double deadline = start_ps + limit_ps;
-    bool fell = !was_done;
+
+    // a retrain may find train_done still high, so wait for busy or for train_done to fall first
+    bool started = false;
     while (time_ps < deadline && !events.empty()) {
+        const bool host_edge = events.top().kind == Kind::host_rise;
         next_event();
-        if (!top->train_done)
-            fell = true;
-        if (fell && top->train_done) {
+        if (!host_edge)
+            continue;
+        const std::uint32_t status = read_register(Registers::status);
+        if ((status & Registers::busy) || !top->train_done)
+            started = true;
+        if (started && top->train_done && !(status & Registers::busy)) {
             done_ps = time_ps;
             return true;
         }
     }
     done_ps = time_ps;
     return false;
+}
+
+int Harness::training_step() {
+    return static_cast<int>((read_register(Registers::status) >> Registers::step_shift) & Registers::step_mask);
 }
 
 // STATUS

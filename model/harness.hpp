@@ -27,9 +27,14 @@ struct Registers {
     static constexpr std::uint8_t control = 0x00;
     static constexpr std::uint32_t start = 1u << 0;
     static constexpr std::uint32_t retrain = 1u << 1;
+    static constexpr std::uint8_t status = 0x01;
+    static constexpr std::uint32_t busy = 1u << 0;
+    static constexpr int step_shift = 4;
+    static constexpr std::uint32_t step_mask = 7;
+    static constexpr std::uint32_t trim_step = 3;
 };
 
-constexpr std::uint16_t marker_word = 0x0000;
+constexpr std::uint16_t marker_word = 0xED14;   // far_pattern 2, bit 0 first
 
 struct ReceivedWord {
     double time_ps;
@@ -57,6 +62,7 @@ class Harness {
     double training_ps() const { return done_ps - start_ps; }
 
     bool train_done() const;
+    int training_step();
     bool clock_lost() const;
     bool lane_trained(int lane) const;
     bool lane_failed(int lane) const;

@@ -74,7 +74,7 @@ struct Reader {
 }  // namespace
 
 Params parse_params(const std::string &text, const std::string &name) {
-    Reader reader{name};
+    Reader reader{name, 0, ""};
     Params params;
     std::set<std::string> seen;
     std::istringstream stream(text);
