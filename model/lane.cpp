@@ -22,33 +22,18 @@ std::vector<int> prbs7(int seed, int count) {
 
 // RESPONSES
 
-Response::Response(std::vector<double> step, double dt_ps) : samples(std::move(step)), dt(dt_ps) {
+Response::Response(std::vector<double> step, double dt_ps)
+    : samples(std::move(step)), dt(dt_ps), per_dt(1 / dt_ps) {
     if (samples.size() < 2 || dt <= 0)
         throw std::invalid_argument("a step response needs two points and a positive step");
 }
 
-double Response::step(double t_ps) const {
-    if (t_ps <= 0)
-        return 0;
-    const double position = t_ps / dt;
-    const std::size_t index = static_cast<std::size_t>(position);
-    if (index + 1 >= samples.size())
-        return samples.back();
-    const double fraction = position - index;
-    return samples[index] + fraction * (samples[index + 1] - samples[index]);
-}
-
-double Response::peak_time_ps() const {
-    double best_time = 0;
-    double best = -std::numeric_limits<double>::infinity();
-    for (double t = 0; t <= span_ps(); t += dt) {
-        const double value = pulse(t);
-        if (value > best) {
-            best = value;
-            best_time = t;
-        }
-    }
-    return best_time;
+double Response::half_time_ps() const {
+    const double half = samples.back() / 2;
+    for (std::size_t index = 1; index < samples.size(); ++index)
+        if ((samples[index] - half) * (samples[index - 1] - half) <= 0 && samples[index] != samples[index - 1])
+            return (index - 1 + (half - samples[index - 1]) / (samples[index] - samples[index - 1])) * dt;
+    return 0;
 }
 
 // SLICER TABLES
@@ -87,7 +72,9 @@ Link::Link(const Params &parameters, std::vector<LaneSetup> lanes, Conditions co
       neighbour(params.neighbour_step, params.step_dt_ps),
       noise_random(conditions.seed ^ 0x9e3779b97f4a7c15ull),
       clock_random(conditions.seed ^ 0xc2b2ae3d27d4eb4full) {
-    cursor = victim.peak_time_ps();
+    // An isolated edge crosses the mid level when the step reaches half its final value,
+    // so a bit's eye is centred half a UI after that.
+    cursor = victim.half_time_ps() + unit_interval_ps / 2;
     streams.resize(setup.size());
     state.resize(setup.size());
     for (std::size_t lane = 0; lane < setup.size(); ++lane) {
@@ -183,7 +170,9 @@ long Link::bit_at(int lane, double sample_ps) const {
 
 // SLICER INPUT
 // v(t) = low level + sum over bits of b[n] p(t - e[n]) for the victim and both neighbours,
-// where p(t) = s(t) - s(t - UI) and the edges e[n] carry the data jitter.
+// where p(t) = s(t) - s(t - UI) and the edges e[n] carry the data jitter. The sum is taken
+// regrouped by edges, b[m] s(inf) + sum over n > m of (b[n] - b[n-1]) s(t - e[n]), where m is
+// the last bit whose edge has settled, which halves the work and changes nothing.
 
 double Link::input_mv(int lane, double time_ps) {
     double v = params.low_level_mv;
@@ -195,15 +184,26 @@ double Link::input_mv(int lane, double time_ps) {
         const Response &response = which == 0 ? victim : neighbour;
         const double skew = setup[source].skew_ps;
         const long last = static_cast<long>(std::floor((time_ps - skew) / unit_interval_ps)) + 1;
-        const long first = std::max(0L, static_cast<long>(std::floor(
-                                            (time_ps - skew - response.span_ps()) / unit_interval_ps)) - 2);
         extend(source, last + 1);
         const Stream &stream = streams[source];
-        for (long n = std::max(first, stream.first); n <= last; ++n) {
+
+        // the settled bit sits one UI and the largest jitter before the end of the table
+        long settled = static_cast<long>(std::floor((time_ps - skew - response.settled_ps()) / unit_interval_ps)) - 1;
+        int previous = 0;
+        if (settled < 0) {
+            settled = -1;
+        } else {
+            if (settled < stream.first)
+                throw std::out_of_range("far-die bits no longer held");
+            previous = stream.bits[settled - stream.first];
+            v += previous * response.final_mv();
+        }
+        for (long n = settled + 1; n <= last; ++n) {
             const long at = n - stream.first;
-            if (!stream.bits[at])
-                continue;
-            v += response.step(time_ps - stream.starts[at]) - response.step(time_ps - stream.starts[at + 1]);
+            const int bit = stream.bits[at];
+            if (bit != previous)
+                v += (bit - previous) * response.step(time_ps - stream.starts[at]);
+            previous = bit;
         }
     }
     return v;

@@ -3,7 +3,6 @@
 
 #include <array>
 #include <cstdint>
-#include <deque>
 #include <random>
 #include <utility>
 #include <vector>
@@ -26,14 +25,25 @@ class Response {
   public:
     Response() = default;
     Response(std::vector<double> step, double dt_ps);
-    double step(double t_ps) const;
+    double step(double t_ps) const {
+        if (t_ps <= 0)
+            return 0;
+        const double position = t_ps * per_dt;
+        const std::size_t index = static_cast<std::size_t>(position);
+        if (index + 1 >= samples.size())
+            return samples.back();
+        return samples[index] + (position - index) * (samples[index + 1] - samples[index]);
+    }
     double pulse(double t_ps) const { return step(t_ps) - step(t_ps - unit_interval_ps); }
     double span_ps() const { return (samples.size() - 1) * dt + unit_interval_ps; }
-    double peak_time_ps() const;
+    double settled_ps() const { return (samples.size() - 1) * dt; }
+    double final_mv() const { return samples.back(); }
+    double half_time_ps() const;      // first reaches half its final value
 
   private:
     std::vector<double> samples;
     double dt = 1;
+    double per_dt = 1;
 };
 
 double interpolate_decision_time(const std::vector<DecisionPoint> &table, double input_mv);
@@ -97,14 +107,14 @@ class Link {
     long cycle(int lane) const { return state[lane].cycle; }
     void set_cycle(int lane, long cycle) { state[lane].cycle = cycle; }
 
-    double cursor_ps() const { return cursor; }
+    double cursor_ps() const { return cursor; }   // eye centre after the bit starts
     long bit_at(int lane, double sample_ps) const;
 
   private:
     struct Stream {
         std::vector<int> prbs;
-        std::deque<std::uint8_t> bits;
-        std::deque<double> starts;
+        std::vector<std::uint8_t> bits;
+        std::vector<double> starts;
         long first = 0;               // index of bits.front()
         bool marker_frame = false;
         std::mt19937_64 jitter;

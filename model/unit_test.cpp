@@ -147,7 +147,7 @@ void test_superposition() {
     near(response.pulse(250), 160, 1e-9, "pulse top");
     near(response.pulse(650), 80, 1e-9, "pulse falling half way");
     near(response.pulse(800), 0, 1e-9, "pulse back to zero");
-    near(response.peak_time_ps(), 200, 1, "pulse peak at the end of the ramp");
+    near(response.half_time_ps(), 150, 1e-9, "step half way");
 
     Params params = parse_params(params_text(), "case.txt");
     params.neighbour_step = ramp_step(100, 100, 10, 6001);
