@@ -23,10 +23,11 @@ constexpr double word_check_ps = 2e6;
 struct Case {
     std::string name;
     std::vector<std::string> misses;
+    std::string stage;               // prefix while a case has more than one training
 
     void expect(bool condition, const std::string &what) {
         if (!condition)
-            misses.push_back(what);
+            misses.push_back(stage + what);
     }
 };
 
@@ -59,8 +60,12 @@ void expect_trained(Case &result, Scenario &scenario, const std::vector<int> &un
     }
 }
 
+// Figures of a lane that did not train are not judged again: its flag already counts.
 void expect_margin(Case &result, Scenario &scenario) {
+    const std::vector<bool> trained = scenario.trained_lanes();
     for (int lane = 0; lane < lane_count; ++lane) {
+        if (!trained[lane])
+            continue;
         const LaneView view = scenario.view(lane, EyeSettings{40, 508, 1});
         result.expect(view.margin_ui() >= margin_limit_ui,
                       text("lane %.0f margin %.3f UI", lane, view.margin_ui()));
@@ -68,15 +73,19 @@ void expect_margin(Case &result, Scenario &scenario) {
 }
 
 void expect_no_errors(Case &result, Scenario &scenario) {
+    const std::vector<bool> trained = scenario.trained_lanes();
     const std::vector<ErrorCount> counts = count_errors(*scenario.link, bench_bits_per_lane);
     for (int lane = 0; lane < lane_count; ++lane)
-        result.expect(counts[lane].errors == 0,
+        result.expect(!trained[lane] || counts[lane].errors == 0,
                       text("lane %.0f made %.0f errors in %.0f bits", lane, counts[lane].errors, counts[lane].bits));
 }
 
 void expect_words(Case &result, Scenario &scenario) {
+    const std::vector<bool> trained = scenario.trained_lanes();
     const WordCheck check = scenario.compare_words(word_check_ps);
     for (int lane = 0; lane < lane_count; ++lane) {
+        if (!trained[lane])
+            continue;
         result.expect(check.locked[lane], text("lane %.0f rx_word matches no frame sent", lane));
         if (check.locked[lane])
             result.expect(check.bit_errors[lane] == 0 && check.words[lane] >= 100,
@@ -154,7 +163,10 @@ Case crossing_codes(const Params &params) {
     Scenario scenario(params, lanes, base_conditions());
     scenario.train();
     expect_trained(result, scenario);
+    const std::vector<bool> trained = scenario.trained_lanes();
     for (int lane = 0; lane < lane_count; ++lane) {
+        if (!trained[lane])
+            continue;
         const LaneView view = scenario.view(lane, EyeSettings{40, 508, 1});
         const int chosen = scenario.codes(lane).deskew;
         result.expect(std::abs(chosen - view.best_deskew) <= code_limit,
@@ -165,7 +177,10 @@ Case crossing_codes(const Params &params) {
 }
 
 void expect_thresholds(Case &result, Scenario &scenario) {
+    const std::vector<bool> trained = scenario.trained_lanes();
     for (int lane = 0; lane < lane_count; ++lane) {
+        if (!trained[lane])
+            continue;
         const LaneView view = scenario.view(lane, EyeSettings{40, 508, 1});
         for (int slicer : {even, odd}) {
             const double miss = view.slicer[slicer].threshold_mv - view.slicer[slicer].vertical_centre_mv;
@@ -219,7 +234,9 @@ Case drift(const Params &params) {
     conditions.clock_delay_scale = 0.96;
     Scenario scenario(params, nominal_lanes(), conditions);
     scenario.train();
+    result.stage = "first training: ";
     expect_trained(result, scenario);
+    result.stage = "after retraining: ";
 
     scenario.link->conditions().clock_delay_scale = 1.04;
     for (int lane = 0; lane < lane_count; ++lane) {

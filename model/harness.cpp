@@ -241,9 +241,14 @@ void Harness::write_register(std::uint8_t address, std::uint32_t data) {
 }
 
 std::uint32_t Harness::read_register(std::uint8_t address) {
+    // the read is combinational, so put the address back for a write that may be under way
+    const std::uint8_t held = top->reg_address;
     top->reg_address = address;
     top->eval();
-    return top->reg_read_data;
+    const std::uint32_t data = top->reg_read_data;
+    top->reg_address = held;
+    top->eval();
+    return data;
 }
 
 bool Harness::train(double limit_ps, std::uint32_t command) {

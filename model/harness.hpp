@@ -32,6 +32,7 @@ struct Registers {
     static constexpr int step_shift = 4;
     static constexpr std::uint32_t step_mask = 7;
     static constexpr std::uint32_t trim_step = 3;
+    static constexpr std::uint8_t lane_eye = 0x42;        // lane l at 0x42 + 4l, failed step in 26:24
 };
 
 constexpr std::uint16_t marker_word = 0xED14;   // far_pattern 2, bit 0 first

@@ -86,6 +86,12 @@ int run(const Arguments &arguments, const Params &params) {
     }
 
     const std::vector<bool> trained = scenario.trained_lanes();
+    for (int lane = 0; lane < lane_count; ++lane)
+        if (!trained[lane])
+            std::printf("# lane %d failed in training step %u (skew %.1f ps, offsets %.1f and %.1f mV)\n", lane,
+                        (scenario.harness->read_register(Registers::lane_eye + 4 * lane) >> 24) & 7,
+                        scenario.setup[lane].skew_ps, scenario.setup[lane].offset_mv[even],
+                        scenario.setup[lane].offset_mv[odd]);
     double margin = std::numeric_limits<double>::infinity();
     double eye = std::numeric_limits<double>::infinity();
     const EyeSettings settings{40, 508, 1};
