@@ -1,0 +1,199 @@
+REEF link model
+===============
+
+The link model is a bit-by-bit simulator of the 16 data lanes, written in C++17
+around the Verilated ``reef_top``. It takes the blocks' behaviour from a
+parameter file that ``model/characterise.py`` measures in ngspice at one
+corner, sends PRBS7 from a far die through superposed pulse responses, samples
+the slicer inputs on the deskewed clocks and hands the decisions to the real
+training logic as 8-bit words. It prints the training time, the codes the logic
+found, the eye and the horizontal margin at an estimated BER of 1e-12.
+
+Sources are in ``model/``. ``make model`` builds ``build/model/reef_model`` with
+Verilator from ``rtl/`` and the model sources, and ``make model-test`` builds the
+unit tests of the measurements.
+
+Lanes
+-----
+
+Each lane has its own far-die PRBS7 seed, clock-to-data skew, frame offset and
+a threshold offset for each slicer, drawn from fixed seeds. The far die starts
+bit n of lane l at
+
+.. code-block:: text
+
+   e_l[n] = n UI + skew_l + j_l[n]          j ~ N(0, 4 ps)
+
+with UI = 500 ps. The forwarded clock leaves the far die at ``k * 1000 ps``.
+The slicer input of lane l is the superposition of pulse responses of the
+victim's bits and of both neighbours' bits on top of the settled low level:
+
+.. code-block:: text
+
+   v_l(t) = low_level + sum_n b_l[n] p_v(t - e_l[n])
+                      + sum_{m = l-1, l+1} sum_n b_m[n] p_x(t - e_m[n])
+
+   p(t) = s(t) - s(t - UI)
+
+where ``s_v`` is ``victim_step`` and ``s_x`` is ``neighbour_step``, each zero
+before t = 0 and held at its last value after the table. With jitter the pulse
+of bit n ends at the next bit's own edge. Lanes 0 and 15 have one neighbour,
+and the quiet line on their other side adds nothing. The code evaluates the
+same sum grouped by edges, ``b[m] s(inf) + sum_{n > m} (b[n] - b[n-1]) s(t - e[n])``
+with m the last bit whose response has settled, which halves the work.
+
+The even slicer samples at the rising CLK edge and the odd slicer at the
+rising CLKB edge:
+
+.. code-block:: text
+
+   t_CLK(k)  = k * 1000 ps + D[c] + j_c
+   t_CLKB(k) = t_CLK(k) + H[c] + X + j_c'             j_c ~ N(0, 4 ps)
+
+with ``D = deskew_delay_ps``, ``H = clk_high_ps``, ``X =
+clkb_rise_after_clk_fall_ps`` and c the lane's deskew code at the far clock
+edge. A slicer decides one when ``v + n > V_T[trim] + offset``, where n is
+Gaussian with ``noise_rms_mv`` and ``V_T = slicer_threshold_mv``. When the
+``decision_time`` table, interpolated linearly in ln|v - threshold|, gives more
+than one UI, the decision is a coin toss.
+
+A sample decides the far-die bit whose eye it lies in. The eye of bit n is
+centred at ``e[n] + t50 + UI/2``, where t50 is the time at which the victim
+step reaches half its final value.
+
+Around the logic
+----------------
+
+Every lane runs its own divider. After ``lane_div_reset`` falls, one CLK edge
+is taken by the synchroniser, and from then on each group of four CLK cycles
+forms a word: bit 0 is the odd slicer's decision at CLKB, bit 7 the even
+slicer's at the following CLK. The word and the falling edge of
+``lane_word_clk`` are launched 100 ps after the CLK edge that completes the
+word, and ``lane_word_clk`` rises two CLK cycles later, so every lane's word
+clock follows its own deskew code.
+
+==================  ===================================================
+Signal              Model
+==================  ===================================================
+``host_clk``        100 MHz, independent of the link
+``logic_clk``       250 MHz, rising 700 ps after a far-die clock edge
+``clock_present``   high, or low with ``logic_clk`` and the lanes stopped
+codes               reach the lane 16 bits (8 ns) after the logic drives them
+``far_pattern``     followed 100 ns later, from the next 16-bit frame of each lane
+==================  ===================================================
+
+A deskew step that brings the CLK edge forward by more than half a clock
+period swallows that edge, so the divider and the word framing move as they
+would in the circuit. The marker during ``far_pattern = 2`` is 0xED14, bit 0
+first, from the logic notes. Training is started by writing CONTROL bit 0 and
+ends when STATUS shows the sequencer idle with ``train_done`` high.
+``training_us`` is the link time from the host_clk edge that takes the write to
+that point.
+
+Eye and margin
+--------------
+
+The eye and margin of a lane are taken from a separate run of the same lanes
+with no jitter and no noise, at the codes the logic left, over 508 bits after
+40 bits of settling, sampled every picosecond. The crossings of each slicer's
+trimmed threshold (table value plus the lane's offset) are folded modulo one
+UI. The eye width is the widest empty arc between them.
+
+The bathtub adds the random parts as Gaussians. Each crossing i, at phase d_i
+in (-UI, 0] before the slicer's sampling instant, closes the eye from both
+sides:
+
+.. code-block:: text
+
+   BER_left(x)  = 1/N sum_i Q((x - d_i) / sigma_i)
+   BER_right(x) = 1/N sum_i Q((d_i + UI - x) / sigma_i)
+   sigma_i^2    = 4^2 + 4^2 + (noise_rms_mv / |dv/dt|_i)^2     (ps)
+
+with N the number of UIs in the run. The edges are where each side falls to
+1e-12, and the margin of a slicer is twice the smaller distance from its
+sampling instant to them. ``margin_ui`` is the worst over lanes and slicers,
+including a lane that failed training.
+
+Figures
+-------
+
+``reef_model run PARAMS`` trains the 16 lanes and prints:
+
+========================  =====================================================
+Figure                    Meaning
+========================  =====================================================
+``training_us``           link time from the start write to the end of training
+``lanes_trained``         lanes with ``lane_trained`` set and ``lane_failed`` clear
+``laneL_deskew``,         codes the logic left on lane L
+``laneL_trim_even``,
+``laneL_trim_odd``
+``laneL_eye_width_ui``    eye width of lane L, the narrower slicer
+``laneL_margin_ui``       margin of lane L, the worse slicer
+``eye_width_ui``          narrowest lane eye
+``margin_ui``             worst margin, printed with the jitter and noise assumed
+``rx_words_compared``,    16-bit words checked against the frames sent over 2 us
+``rx_word_bit_errors``    after training
+``bits_per_lane``,        decisions of every trained lane against the bits sent,
+``error_estimate_bits``   with jitter and noise, after training
+========================  =====================================================
+
+The error count is an estimate from a model. It proves no error rate below
+about one in ``bits_per_lane``, and the margin is the figure that speaks for
+1e-12.
+
+``reef_model eye PARAMS --deskew C --trim-even A --trim-odd B`` gives the eye
+width of one lane with the transistor lane deck's pattern: the victim sends
+PRBS7 from seed 0x01 between neighbours from 0x2A and 0x55, all with their
+edges on the far-die grid, over 340 bits after 60 bits of settling.
+``--clock-phase-ps`` moves the far-end clock as the deck's ``clock_phase_ps``
+does, and ``--threshold-mv`` adds the width at a given threshold.
+
+Benches
+-------
+
+Bench ``model`` (``benches/link.py model``) runs ``model/characterise.py`` at the
+corner and then ``reef_model run`` on the parameters it wrote. Bench ``logic``
+(``benches/link.py logic``) runs the self-checking logic bench,
+``reef_model bench``, on the committed typical parameters in
+``model/params/tt.txt``. The draw of the nominal lanes uses seed 2026, skews
+uniform within +-0.5 UI and offsets with a sigma of 13.3 mV, clipped at the
+40 mV three sigma.
+
+==================  ===========================================  ============================================
+Case                Setup                                        Checks
+==================  ===========================================  ============================================
+nominal             the nominal draw                             16 lanes trained, margin >= 0.3 UI,
+                                                                 rx_word against the frames sent, no error
+                                                                 in 10^5 bits a lane
+closed_eye          lane 5 with 150 mV rms extra noise           lane 5 flagged, the other 15 trained
+stuck_zero          lane 3 offset +200 mV                        lane 3 flagged, the other 15 trained
+stuck_one           lane 9 offset -200 mV                        lane 9 flagged, the other 15 trained
+clock_absent        ``clock_present`` low, ``logic_clk`` and     ``clock_lost`` asserted, every lane flagged
+                    the lanes stopped
+word_offsets        frame offset of lane l is l bits             16 lanes trained, every rx_word equal to a
+                                                                 frame sent, all lanes on the same frame
+crossing_codes      skews that put the crossing at code 0, 32,   chosen code within 2 codes of the eye
+                    64, 96 or 127                                centre, margin >= 0.3 UI
+offsets             offsets 0, +-30 and +-80 mV, eye centre      16 lanes trained, each threshold within
+                    at code 64                                   12 mV of the vertical eye centre
+clock_error_trim    clock 20 ps late while STATUS shows the      as offsets, and margin >= 0.3 UI
+                    trim step
+drift_retrain       trained with the clock path 4 % fast, then   after retraining: 16 lanes trained,
+                    4 % slow with even offsets +10 mV and odd    margin >= 0.3 UI, no error in 10^5 bits
+                    offsets -10 mV, then a retrain write
+==================  ===========================================  ============================================
+
+``failures`` counts the cases that miss a check, and each failed case is
+listed with its first misses. ``unreachable_lanes_flagged`` counts the flagged
+lanes among the three that cannot train.
+
+Assumptions
+-----------
+
+- The front end is linear, so pulse responses superpose. Compression at the
+  full swing is not modelled.
+- CLKB follows the CLK fall by the delay measured at code 64 at every code.
+- Supply noise and deterministic jitter of the clock path are not modelled
+  beyond what the parameter file holds.
+- The random numbers come from ``std::mt19937_64`` and the standard library's
+  normal distribution, so results repeat with the same compiler library.
