@@ -171,17 +171,22 @@ stuck_one           lane 9 offset -200 mV                        lane 9 flagged,
 clock_absent        ``clock_present`` low, ``logic_clk`` and     ``clock_lost`` asserted, every lane flagged
                     the lanes stopped
 word_offsets        frame offset of lane l is l bits             16 lanes trained, every rx_word equal to a
-                                                                 frame sent, all lanes on the same frame
+                                                                 frame sent
 crossing_codes      skews that put the crossing at code 0, 32,   chosen code within 2 codes of the eye
                     64, 96 or 127                                centre, margin >= 0.3 UI
 offsets             offsets 0, +-30 and +-80 mV, eye centre      16 lanes trained, each threshold within
                     at code 64                                   12 mV of the vertical eye centre
 clock_error_trim    clock 20 ps late while STATUS shows the      as offsets, and margin >= 0.3 UI
                     trim step
-drift_retrain       trained with the clock path 4 % fast, then   after retraining: 16 lanes trained,
-                    4 % slow with even offsets +10 mV and odd    margin >= 0.3 UI, no error in 10^5 bits
-                    offsets -10 mV, then a retrain write
+drift_retrain       trained with the clock path delay 12 %       after retraining: 16 lanes trained,
+                    short, then 12 % long with even offsets      margin >= 0.3 UI, no error in 10^5 bits
+                    +10 mV and odd offsets -10 mV, then a
+                    retrain write
 ==================  ===========================================  ============================================
+
+A marker repeated in every frame cannot tell frames apart, so lanes may hand
+over words a whole frame apart. The bench prints that spread
+(``word_frame_spread``) beside the word check and does not judge it.
 
 ``failures`` counts the cases that miss a check, and each failed case is
 listed with its first misses. ``unreachable_lanes_flagged`` counts the flagged

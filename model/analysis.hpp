@@ -5,6 +5,7 @@
 #include <vector>
 
 #include "eye.hpp"
+#include "harness.hpp"
 #include "lane.hpp"
 
 namespace reef {
@@ -46,12 +47,8 @@ double eye_width_at(const Params &params, const std::vector<LaneSetup> &lanes, C
 
 double slicer_phase_ps(const Params &params, const Conditions &conditions, int code, int slicer);
 
-struct ErrorCount {
-    long bits = 0;
-    long errors = 0;
-};
-
-// runs the link on from where training left it, decisions against the bits sent
+// Runs the lanes on alone from where training left them, decisions against the bits sent.
+// The logic is left behind, so this comes last.
 std::vector<ErrorCount> count_errors(Link &link, long bits_per_lane);
 
 }  // namespace reef

@@ -151,6 +151,12 @@ void Harness::lane_cycle(int lane) {
     Sample even_sample{}, odd_sample{};
     if (!link.next_cycle(lane, even_sample, odd_sample))
         return;
+    if (counting) {
+        for (const Sample &sample : {even_sample, odd_sample}) {
+            error_counts[lane].bits += 1;
+            error_counts[lane].errors += sample.decision != link.sent_bit(lane, sample.bit_index);
+        }
+    }
     Divider &divider = dividers[lane];
     if (divider.held)
         return;

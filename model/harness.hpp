@@ -32,10 +32,17 @@ struct Registers {
     static constexpr int step_shift = 4;
     static constexpr std::uint32_t step_mask = 7;
     static constexpr std::uint32_t trim_step = 3;
+    static constexpr std::uint8_t lane_enable = 0x02;
+    static constexpr std::uint32_t all_lanes = 0xffff;
     static constexpr std::uint8_t lane_eye = 0x42;        // lane l at 0x42 + 4l, failed step in 26:24
 };
 
 constexpr std::uint16_t marker_word = 0xED14;   // far_pattern 2, bit 0 first
+
+struct ErrorCount {
+    long bits = 0;
+    long errors = 0;
+};
 
 struct ReceivedWord {
     double time_ps;
@@ -72,6 +79,8 @@ class Harness {
     int far_pattern() const;
 
     void record_words(bool on) { recording = on; }
+    void count_errors(bool on) { counting = on; }
+    const std::vector<ErrorCount> &errors() const { return error_counts; }
     std::function<void(Harness &)> observer;     // called after every evaluation
     const std::vector<ReceivedWord> &received() const { return words_seen; }
 
@@ -116,6 +125,8 @@ class Harness {
     double start_ps = 0;
     double done_ps = 0;
     bool recording = false;
+    bool counting = false;
+    std::vector<ErrorCount> error_counts = std::vector<ErrorCount>(lane_count);
     std::vector<ReceivedWord> words_seen;
 };
 
