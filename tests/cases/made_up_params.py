@@ -8,9 +8,9 @@ STEP_POINTS = 6501
 # Made-up shapes: a delayed first-order step for the victim and a short bipolar
 # far-end coupling pulse for a neighbour.
 VICTIM_DELAY_PS = 250
-VICTIM_TAU_PS = 120
+VICTIM_TAU_PS = 190
 VICTIM_SWING_MV = 160
-NEIGHBOUR_PEAK_MV = 8
+NEIGHBOUR_PEAK_MV = 12
 LOW_LEVEL_MV = -80
 NOISE_RMS_MV = 1.0
 TRIM_LSB_MV = 4.0
