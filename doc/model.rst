@@ -95,7 +95,7 @@ Eye and margin
 
 The eye and margin of a lane are taken from a separate run of the same lanes
 with no jitter and no noise, at the codes the logic left, over 508 bits after
-40 bits of settling, sampled every picosecond. The crossings of each slicer's
+40 bits of settling, sampled every 2 ps with the crossings interpolated. The crossings of each slicer's
 trimmed threshold (table value plus the lane's offset) are folded modulo one
 UI. The eye width is the widest empty arc between them.
 

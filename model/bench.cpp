@@ -68,7 +68,7 @@ void expect_margin(Case &result, Scenario &scenario) {
     for (int lane = 0; lane < lane_count; ++lane) {
         if (!trained[lane])
             continue;
-        const LaneView view = scenario.view(lane, EyeSettings{40, 508, 1});
+        const LaneView view = scenario.view(lane, EyeSettings{40, 508, 2});
         result.expect(view.margin_ui() >= margin_limit_ui,
                       text("lane %.0f margin %.3f UI", lane, view.margin_ui()));
     }
@@ -172,7 +172,7 @@ Case crossing_codes(const Params &params) {
     for (int lane = 0; lane < lane_count; ++lane) {
         if (!trained[lane])
             continue;
-        const LaneView view = scenario.view(lane, EyeSettings{40, 508, 1});
+        const LaneView view = scenario.view(lane, EyeSettings{40, 508, 2});
         const int chosen = scenario.codes(lane).deskew;
         result.expect(std::abs(chosen - view.best_deskew) <= code_limit,
                       text("lane %.0f chose code %.0f against the eye centre at %.0f", lane, chosen, view.best_deskew));
@@ -186,7 +186,7 @@ void expect_thresholds(Case &result, Scenario &scenario) {
     for (int lane = 0; lane < lane_count; ++lane) {
         if (!trained[lane])
             continue;
-        const LaneView view = scenario.view(lane, EyeSettings{40, 508, 1});
+        const LaneView view = scenario.view(lane, EyeSettings{40, 508, 2});
         for (int slicer : {even, odd}) {
             const double miss = view.slicer[slicer].threshold_mv - view.slicer[slicer].vertical_centre_mv;
             result.expect(std::fabs(miss) <= threshold_limit_mv,
