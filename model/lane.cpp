@@ -157,13 +157,6 @@ int Link::sent_bit(int lane, long index) {
     return streams[lane].bits[index - streams[lane].first];
 }
 
-double Link::bit_start_ps(int lane, long index) {
-    extend(lane, index);
-    if (index < streams[lane].first)
-        throw std::out_of_range("far-die bit no longer held");
-    return streams[lane].starts[index - streams[lane].first];
-}
-
 long Link::bit_at(int lane, double sample_ps) const {
     return std::lround((sample_ps - setup[lane].skew_ps - cursor) / unit_interval_ps);
 }

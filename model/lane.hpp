@@ -82,7 +82,6 @@ class Link {
     Link(const Params &params, std::vector<LaneSetup> lanes, Conditions conditions);
 
     int lanes() const { return static_cast<int>(setup.size()); }
-    const Params &parameters() const { return params; }
     const LaneSetup &lane(int index) const { return setup[index]; }
     LaneSetup &lane(int index) { return setup[index]; }
     Conditions &conditions() { return cond; }
@@ -99,13 +98,11 @@ class Link {
     double threshold_mv(int lane, int slicer, int code) const;
 
     int sent_bit(int lane, long index);
-    double bit_start_ps(int lane, long index);
     double input_mv(int lane, double time_ps);
 
     // the lane's next clock cycle: even sample on CLK, odd on CLKB; false when the edge is lost
     bool next_cycle(int lane, Sample &even_sample, Sample &odd_sample);
     long cycle(int lane) const { return state[lane].cycle; }
-    void set_cycle(int lane, long cycle) { state[lane].cycle = cycle; }
 
     double cursor_ps() const { return cursor; }   // eye centre after the bit starts
     long bit_at(int lane, double sample_ps) const;
@@ -127,7 +124,6 @@ class Link {
     };
 
     void extend(int lane, long index);
-    void trim_history(int lane, double time_ps);
     int decide(int lane, int slicer, double time_ps);
 
     Params params;

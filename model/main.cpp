@@ -1,9 +1,8 @@
 // Command line of the REEF link model.
 #include <cmath>
 #include <cstdio>
-#include <cstring>
 #include <ctime>
-#include <iostream>
+#include <limits>
 #include <map>
 #include <string>
 
