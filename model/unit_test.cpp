@@ -333,6 +333,73 @@ void test_lane() {
     near(counts[1].errors, 1280, 1, "ones missed under a high threshold (64 ones in 127)");
 }
 
+// FAR DIE AND CLOCKS
+
+void test_far_die_and_clocks() {
+    const Params params = parse_params(params_text(), "case.txt");
+    std::vector<LaneSetup> lanes(2);
+    lanes[0].seed = 0x01;
+    lanes[1].seed = 0x01;
+    lanes[1].frame_offset_bits = 5;
+    lanes[1].skew_ps = 100;
+    Conditions conditions;
+    conditions.marker = 0xED14;
+    conditions.data_jitter_ps = 0;
+    conditions.clock_jitter_ps = 0;
+    conditions.noise = false;
+    Link link(params, lanes, conditions);
+
+    // marker from the first frame that starts 100 ns after the request
+    link.set_far_pattern(10000, 2);
+    const std::vector<int> prbs = prbs7(1, 127);
+    const long first_marker = 224;   // 16-bit frames, 110 ns is bit 220
+    bool prbs_before = true;
+    for (long n = 0; n < first_marker; ++n)
+        prbs_before &= link.sent_bit(0, n) == prbs[n % 127];
+    check(prbs_before, "PRBS7 until the marker frame");
+    int word = 0;
+    for (int bit = 0; bit < 16; ++bit)
+        word |= link.sent_bit(0, first_marker + bit) << bit;
+    check(word == 0xED14, "marker word bit 0 first");
+
+    // a lane whose frames start 5 bits later, with its bits 100 ps late
+    const long lane_marker = 229;
+    check(link.sent_bit(1, lane_marker - 1) == prbs[(lane_marker - 1) % 127], "second lane PRBS7 before its frame");
+    word = 0;
+    for (int bit = 0; bit < 16; ++bit)
+        word |= link.sent_bit(1, lane_marker + bit) << bit;
+    check(word == 0xED14, "second lane marker on its own frame");
+
+    // back to PRBS7 on the frame after the next request plus 100 ns
+    link.set_far_pattern(300000, 0);
+    const long back = 800;   // 400 ns is bit 800, itself a frame boundary
+    check(link.far_pattern_at(399999) == 2 && link.far_pattern_at(400000) == 0, "sideband latency 100 ns");
+    bool marker_until = true;
+    for (long n = 784; n < back; ++n)
+        marker_until &= link.sent_bit(0, n) == ((0xED14 >> (n % 16)) & 1);
+    check(marker_until && link.sent_bit(0, back + 3) == prbs[(back + 3) % 127], "PRBS7 again from a frame boundary");
+
+    // clock edges follow the code at the far edge, and CLKB a high time later
+    Sample even_sample{}, odd_sample{};
+    link.set_deskew(0, 2500, 10);
+    link.next_cycle(0, even_sample, odd_sample);
+    near(even_sample.time_ps, 1000 + 1640, 1e-9, "CLK at the reset code 64");
+    near(odd_sample.time_ps - even_sample.time_ps, 500, 1e-9, "CLKB half a period later");
+    link.next_cycle(0, even_sample, odd_sample);
+    near(even_sample.time_ps, 2000 + 1640, 1e-9, "code not yet applied");
+    link.next_cycle(0, even_sample, odd_sample);
+    check(link.next_cycle(0, even_sample, odd_sample), "edge after a 540 ps step kept");
+    near(even_sample.time_ps, 4000 + 1100, 1e-9, "CLK at code 10");
+
+    // a step that pulls the edge in by more than half a period swallows it
+    Link swallow(params, lanes, conditions);
+    swallow.set_deskew(0, 1500, 0);
+    check(swallow.next_cycle(0, even_sample, odd_sample), "first edge");
+    check(!swallow.next_cycle(0, even_sample, odd_sample), "edge lost after a 640 ps step back");
+    check(swallow.next_cycle(0, even_sample, odd_sample) && even_sample.time_ps == 4000,
+          "next edge at the new code");
+}
+
 }  // namespace
 
 int main() {
@@ -342,6 +409,7 @@ int main() {
     test_eye();
     test_bathtub();
     test_lane();
+    test_far_die_and_clocks();
     std::printf("%d checks, %d failures\n", checks, failures);
     return failures ? 1 : 0;
 }
