@@ -148,6 +148,12 @@ edges on the far-die grid, over 340 bits after 60 bits of settling.
 ``--clock-phase-ps`` moves the far-end clock as the deck's ``clock_phase_ps``
 does, and ``--threshold-mv`` adds the width at a given threshold.
 
+``reef_model deck PARAMS`` gives the codes for the transistor lane. Lanes 0 to 2
+of the link carry the deck's three patterns with no skew and no offset, the
+other 13 lanes come from the nominal draw, and the logic trains all 16. It
+prints lane 1's codes (``deskew``, ``trim_even``, ``trim_odd``) and the model's
+eye width of the deck pattern at those codes.
+
 Benches
 -------
 

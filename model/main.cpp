@@ -44,7 +44,7 @@ struct Arguments {
 
 Arguments parse(int argc, char **argv) {
     if (argc < 3)
-        throw std::invalid_argument("usage: reef_model run|eye|bench PARAMS [--name value ...]");
+        throw std::invalid_argument("usage: reef_model run|deck|eye|bench PARAMS [--name value ...]");
     Arguments arguments{argv[1], argv[2], {}};
     for (int index = 3; index < argc; ++index) {
         const std::string word = argv[index];
@@ -134,11 +134,51 @@ int run(const Arguments &arguments, const Params &params) {
 // EYE OF ONE LANE
 // The lane deck's pattern: victim PRBS7 from 0x01 between neighbours from 0x2A and 0x55.
 
-int eye(const Arguments &arguments, const Params &params) {
+std::vector<LaneSetup> deck_lanes() {
     std::vector<LaneSetup> lanes(3);
     lanes[0].seed = 0x2A;
     lanes[1].seed = 0x01;
     lanes[2].seed = 0x55;
+    return lanes;
+}
+
+void print_deck_eye(const Params &params, const Conditions &conditions, const Codes &codes,
+                    const EyeSettings &settings) {
+    const LaneView view = view_lane(params, deck_lanes(), conditions, 1, codes, settings);
+    std::printf("eye_width_even_ui = %.4f\neye_width_odd_ui = %.4f\n", view.slicer[even].eye.width_ps / unit_interval_ps,
+                view.slicer[odd].eye.width_ps / unit_interval_ps);
+    std::printf("eye_width_ui = %.4f\n", view.eye_width_ui());
+    std::printf("threshold_even_mv = %.3f\nthreshold_odd_mv = %.3f\n", view.slicer[even].threshold_mv,
+                view.slicer[odd].threshold_mv);
+}
+
+// The lane deck's three lanes take lanes 0 to 2 of the link, with no skew and no offset, and the
+// logic trains all 16. The codes of lane 1 are the ones the transistor lane runs on.
+int deck(const Arguments &arguments, const Params &params) {
+    std::vector<LaneSetup> lanes = draw_lanes(LaneDraw{});
+    const std::vector<LaneSetup> deck = deck_lanes();
+    for (int lane = 0; lane < 3; ++lane) {
+        lanes[lane] = deck[lane];
+        for (int other = 3; other < lane_count; ++other)
+            if (lanes[other].seed == deck[lane].seed)
+                lanes[other].seed = 0x7F - lane;
+    }
+    Conditions conditions;
+    conditions.marker = marker_word;
+    conditions.clock_phase_ps = arguments.number("clock-phase-ps", 0);
+
+    Scenario scenario(params, lanes, conditions);
+    scenario.train();
+    std::printf("train_done = %d\n", scenario.done ? 1 : 0);
+    std::printf("lane_trained = %d\n", scenario.trained_lanes()[1] ? 1 : 0);
+    const Codes codes = scenario.codes(1);
+    std::printf("deskew = %d\ntrim_even = %d\ntrim_odd = %d\n", codes.deskew, codes.trim[even], codes.trim[odd]);
+    print_deck_eye(params, conditions, codes, EyeSettings{});
+    return scenario.done && scenario.trained_lanes()[1] ? 0 : 3;
+}
+
+int eye(const Arguments &arguments, const Params &params) {
+    const std::vector<LaneSetup> lanes = deck_lanes();
     Conditions conditions;
     conditions.clock_phase_ps = arguments.number("clock-phase-ps", 0);
     const Codes codes{arguments.code("deskew", deskew_codes),
@@ -148,12 +188,7 @@ int eye(const Arguments &arguments, const Params &params) {
     if (settings.settle_bits < 0 || settings.bits < 16)
         throw std::invalid_argument("--bits must be at least 16 and --settle-bits not negative");
 
-    const LaneView view = view_lane(params, lanes, conditions, 1, codes, settings);
-    std::printf("eye_width_even_ui = %.4f\neye_width_odd_ui = %.4f\n", view.slicer[even].eye.width_ps / unit_interval_ps,
-                view.slicer[odd].eye.width_ps / unit_interval_ps);
-    std::printf("eye_width_ui = %.4f\n", view.eye_width_ui());
-    std::printf("threshold_even_mv = %.3f\nthreshold_odd_mv = %.3f\n", view.slicer[even].threshold_mv,
-                view.slicer[odd].threshold_mv);
+    print_deck_eye(params, conditions, codes, settings);
     if (arguments.has("threshold-mv")) {
         const double threshold = arguments.number("threshold-mv", 0);
         std::printf("eye_width_at_threshold_ui = %.4f\n", eye_width_at(params, lanes, conditions, 1, threshold, settings));
@@ -171,6 +206,8 @@ int main(int argc, char **argv) {
         int status = 0;
         if (arguments.mode == "run")
             status = run(arguments, params);
+        else if (arguments.mode == "deck")
+            status = deck(arguments, params);
         else if (arguments.mode == "eye")
             status = eye(arguments, params);
         else if (arguments.mode == "bench")
