@@ -206,5 +206,5 @@ Assumptions
 - CLKB follows the CLK fall by the delay measured at code 64 at every code.
 - Supply noise and deterministic jitter of the clock path are not modelled
   beyond what the parameter file holds.
-- The random numbers come from ``std::mt19937_64`` and the standard library's
-  normal distribution, so results repeat with the same compiler library.
+- The random numbers come from seeded xoshiro256** generators, with Gaussians
+  by the polar method, so a run repeats exactly on the same build.

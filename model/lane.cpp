@@ -20,12 +20,60 @@ std::vector<int> prbs7(int seed, int count) {
     return bits;
 }
 
+// RANDOM NUMBERS
+
+Random::Random(std::uint64_t seed) {
+    for (std::uint64_t &word : state) {
+        seed += 0x9e3779b97f4a7c15ull;
+        std::uint64_t z = seed;
+        z = (z ^ (z >> 30)) * 0xbf58476d1ce4e5b9ull;
+        z = (z ^ (z >> 27)) * 0x94d049bb133111ebull;
+        word = z ^ (z >> 31);
+    }
+}
+
+static std::uint64_t rotate(std::uint64_t value, int bits) { return (value << bits) | (value >> (64 - bits)); }
+
+std::uint64_t Random::next() {
+    const std::uint64_t result = rotate(state[1] * 5, 7) * 9;
+    const std::uint64_t shifted = state[1] << 17;
+    state[2] ^= state[0];
+    state[3] ^= state[1];
+    state[1] ^= state[2];
+    state[0] ^= state[3];
+    state[2] ^= shifted;
+    state[3] = rotate(state[3], 45);
+    return result;
+}
+
+double Random::normal() {
+    if (has_spare) {
+        has_spare = false;
+        return spare;
+    }
+    double x, y, radius;
+    do {
+        x = 2 * uniform() - 1;
+        y = 2 * uniform() - 1;
+        radius = x * x + y * y;
+    } while (radius >= 1 || radius == 0);
+    const double scale = std::sqrt(-2 * std::log(radius) / radius);
+    spare = y * scale;
+    has_spare = true;
+    return x * scale;
+}
+
 // RESPONSES
 
 Response::Response(std::vector<double> step, double dt_ps)
     : samples(std::move(step)), dt(dt_ps), per_dt(1 / dt_ps) {
     if (samples.size() < 2 || dt <= 0)
         throw std::invalid_argument("a step response needs two points and a positive step");
+    constexpr double settled_mv = 1e-3;
+    std::size_t last = samples.size() - 1;
+    while (last > 1 && std::fabs(samples[last - 1] - samples.back()) < settled_mv)
+        --last;
+    samples.resize(last + 1);
 }
 
 double Response::half_time_ps() const {
@@ -79,7 +127,7 @@ Link::Link(const Params &parameters, std::vector<LaneSetup> lanes, Conditions co
     state.resize(setup.size());
     for (std::size_t lane = 0; lane < setup.size(); ++lane) {
         streams[lane].prbs = prbs7(setup[lane].seed, 127);
-        streams[lane].jitter.seed(conditions.seed + 7919 * (lane + 1));
+        streams[lane].jitter = Random(conditions.seed + 7919 * (lane + 1));
     }
 }
 
@@ -126,7 +174,6 @@ double Link::threshold_mv(int lane, int slicer, int code) const {
 void Link::extend(int lane, long index) {
     Stream &stream = streams[lane];
     const LaneSetup &lane_setup = setup[lane];
-    std::normal_distribution<double> gaussian(0.0, 1.0);
     while (stream.first + static_cast<long>(stream.bits.size()) <= index) {
         const long n = stream.first + static_cast<long>(stream.bits.size());
         const double nominal = n * unit_interval_ps + lane_setup.skew_ps;
@@ -140,7 +187,7 @@ void Link::extend(int lane, long index) {
         if (lane_setup.dead)
             bit = 0;
         stream.bits.push_back(static_cast<std::uint8_t>(bit));
-        stream.starts.push_back(nominal + cond.data_jitter_ps * gaussian(stream.jitter));
+        stream.starts.push_back(nominal + cond.data_jitter_ps * stream.jitter.normal());
     }
     // keep 16 to 32 us of bits, enough to compare the received words afterwards
     if (stream.bits.size() > 65536) {
@@ -207,13 +254,13 @@ double Link::input_mv(int lane, double time_ps) {
 int Link::decide(int lane, int slicer, double time_ps) {
     double v = input_mv(lane, time_ps);
     if (cond.noise && params.noise_rms_mv > 0)
-        v += params.noise_rms_mv * normal(noise_random);
+        v += params.noise_rms_mv * noise_random.normal();
     if (setup[lane].extra_noise_mv > 0)
-        v += setup[lane].extra_noise_mv * normal(noise_random);
+        v += setup[lane].extra_noise_mv * noise_random.normal();
 
     const double difference = v - threshold_mv(lane, slicer, trim_at(lane, slicer, time_ps));
     if (interpolate_decision_time(params.decision_time, difference) > unit_interval_ps)
-        return static_cast<int>(noise_random() & 1);
+        return static_cast<int>(noise_random.next() >> 63);
     return difference > 0 ? 1 : 0;
 }
 
@@ -223,14 +270,14 @@ bool Link::next_cycle(int lane, Sample &even_sample, Sample &odd_sample) {
     const double far_edge = k * clock_period_ps + cond.clock_phase_ps;
     const int code = deskew_at(lane, far_edge);
     const double clk = far_edge + cond.clock_delay_scale * params.deskew_delay_ps[code] +
-                       cond.clock_error_ps + cond.clock_jitter_ps * normal(clock_random);
+                       cond.clock_error_ps + cond.clock_jitter_ps * clock_random.normal();
 
     // A code step that pulls the edge in by more than half a period swallows the edge.
     if (clk <= clock.last_clk_ps + clock_period_ps / 2)
         return false;
     clock.last_clk_ps = clk;
     const double clkb = clk + params.clk_high_ps[code] + params.clkb_rise_after_clk_fall_ps +
-                        cond.clock_jitter_ps * normal(clock_random);
+                        cond.clock_jitter_ps * clock_random.normal();
 
     even_sample = {clk, even, decide(lane, even, clk), bit_at(lane, clk)};
     odd_sample = {clkb, odd, decide(lane, odd, clkb), bit_at(lane, clkb)};

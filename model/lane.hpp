@@ -3,7 +3,6 @@
 
 #include <array>
 #include <cstdint>
-#include <random>
 #include <utility>
 #include <vector>
 
@@ -21,6 +20,21 @@ enum Slicer { even = 0, odd = 1 };
 std::vector<int> prbs7(int seed, int count);
 
 // Step response sampled every dt, zero before t = 0 and held after its last point.
+// xoshiro256** with the polar method for Gaussians, faster than the standard library's pair
+class Random {
+  public:
+    explicit Random(std::uint64_t seed = 1);
+    std::uint64_t next();
+    double uniform() { return (next() >> 11) * 0x1.0p-53; }
+    double normal();
+
+  private:
+    std::uint64_t state[4];
+    double spare = 0;
+    bool has_spare = false;
+};
+
+// The table is cut where it stays within 1 uV of its final value, which shortens the sums.
 class Response {
   public:
     Response() = default;
@@ -35,7 +49,7 @@ class Response {
         return samples[index] + (position - index) * (samples[index + 1] - samples[index]);
     }
     double pulse(double t_ps) const { return step(t_ps) - step(t_ps - unit_interval_ps); }
-    double span_ps() const { return (samples.size() - 1) * dt + unit_interval_ps; }
+    double span_ps() const { return settled_ps() + unit_interval_ps; }
     double settled_ps() const { return (samples.size() - 1) * dt; }
     double final_mv() const { return samples.back(); }
     double half_time_ps() const;      // first reaches half its final value
@@ -114,7 +128,7 @@ class Link {
         std::vector<double> starts;
         long first = 0;               // index of bits.front()
         bool marker_frame = false;
-        std::mt19937_64 jitter;
+        Random jitter;
     };
     struct ClockState {
         long cycle = 0;
@@ -134,9 +148,8 @@ class Link {
     std::vector<Stream> streams;
     std::vector<ClockState> state;
     std::vector<std::pair<double, int>> patterns{{-1e18, 0}};
-    std::mt19937_64 noise_random;
-    std::mt19937_64 clock_random;
-    std::normal_distribution<double> normal{0.0, 1.0};
+    Random noise_random;
+    Random clock_random;
 };
 
 }  // namespace reef

@@ -2,29 +2,27 @@
 #include "scenario.hpp"
 
 #include <algorithm>
-#include <random>
 
 namespace reef {
 
 std::vector<LaneSetup> draw_lanes(const LaneDraw &draw) {
-    std::mt19937_64 random(draw.seed);
-    std::uniform_real_distribution<double> skew(-draw.skew_limit_ps, draw.skew_limit_ps);
-    std::normal_distribution<double> offset(0.0, draw.offset_limit_mv / 3);
+    Random random(draw.seed);
     std::vector<int> seeds;
     std::vector<LaneSetup> lanes(lane_count);
     for (int lane = 0; lane < lane_count; ++lane) {
         // distinct nonzero PRBS7 seeds
         int seed = 0;
         do
-            seed = static_cast<int>(random() % 127) + 1;
+            seed = static_cast<int>(random.next() % 127) + 1;
         while (std::find(seeds.begin(), seeds.end(), seed) != seeds.end());
         seeds.push_back(seed);
 
         lanes[lane].seed = seed;
-        lanes[lane].skew_ps = skew(random);
-        lanes[lane].frame_offset_bits = static_cast<int>(random() % frame_bits);
+        lanes[lane].skew_ps = draw.skew_limit_ps * (2 * random.uniform() - 1);
+        lanes[lane].frame_offset_bits = static_cast<int>(random.next() % frame_bits);
         for (double &value : lanes[lane].offset_mv)
-            value = std::clamp(offset(random), -draw.offset_limit_mv, draw.offset_limit_mv);
+            value = std::clamp(draw.offset_limit_mv / 3 * random.normal(), -draw.offset_limit_mv,
+                               draw.offset_limit_mv);
     }
     return lanes;
 }
