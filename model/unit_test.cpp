@@ -190,6 +190,24 @@ void test_superposition() {
     check(link.sent_bit(1, 5) == 1 && link.sent_bit(1, 4) == 0, "far-die bits follow PRBS7");
 }
 
+// RANDOM NUMBERS
+
+void test_random() {
+    Random random(7);
+    double sum = 0, squares = 0, uniform_sum = 0;
+    const int count = 200000;
+    for (int index = 0; index < count; ++index) {
+        const double value = random.normal();
+        sum += value;
+        squares += value * value;
+        uniform_sum += random.uniform();
+    }
+    near(sum / count, 0, 0.01, "Gaussian mean");
+    near(std::sqrt(squares / count), 1, 0.01, "Gaussian sigma");
+    near(uniform_sum / count, 0.5, 0.005, "uniform mean");
+    check(Random(7).next() == Random(7).next() && Random(7).next() != Random(8).next(), "seeded streams");
+}
+
 // SLICER TABLES
 
 void test_slicer() {
@@ -405,6 +423,7 @@ void test_far_die_and_clocks() {
 int main() {
     test_params();
     test_superposition();
+    test_random();
     test_slicer();
     test_eye();
     test_bathtub();
