@@ -172,8 +172,10 @@ nominal             the nominal draw                             16 lanes traine
                                                                  rx_word against the frames sent, no error
                                                                  in 10^5 bits a lane
 closed_eye          lane 5 with 150 mV rms extra noise           lane 5 flagged, the other 15 trained
-stuck_zero          lane 3 offset +200 mV                        lane 3 flagged, the other 15 trained
-stuck_one           lane 9 offset -200 mV                        lane 9 flagged, the other 15 trained
+stuck_zero          lane 3 offset past the trim range by more    lane 3 flagged, the other 15 trained
+                    than the whole signal, so every decision
+                    is 0
+stuck_one           the same on lane 9 with the opposite sign    lane 9 flagged, the other 15 trained
 clock_absent        ``clock_present`` low, ``logic_clk`` and     ``clock_lost`` asserted, every lane flagged
                     the lanes stopped
 word_offsets        frame offset of lane l is l bits             16 lanes trained, every rx_word equal to a

@@ -130,6 +130,17 @@ Case unreachable(const Params &params, const std::string &name, int lane, double
     return result;
 }
 
+// An offset past the trim range by more than the whole signal leaves the slicer stuck.
+double stuck_offset_mv(const Params &params) {
+    double reach = 0;
+    for (double threshold : params.slicer_threshold_mv)
+        reach = std::max(reach, std::fabs(threshold));
+    double swing = 0;
+    for (double value : params.victim_step)
+        swing = std::max(swing, std::fabs(value));
+    return reach + swing + std::fabs(params.low_level_mv) + 100;
+}
+
 Case clock_absent(const Params &params) {
     Case result{"clock_absent"};
     HarnessOptions options;
@@ -274,8 +285,8 @@ int logic_bench(const Params &params) {
 
     cases.push_back(nominal(params, lanes_trained));
     cases.push_back(unreachable(params, "closed_eye", 5, 0, 150, flagged));
-    cases.push_back(unreachable(params, "stuck_zero", 3, 200, 0, flagged));
-    cases.push_back(unreachable(params, "stuck_one", 9, -200, 0, flagged));
+    cases.push_back(unreachable(params, "stuck_zero", 3, stuck_offset_mv(params), 0, flagged));
+    cases.push_back(unreachable(params, "stuck_one", 9, -stuck_offset_mv(params), 0, flagged));
     cases.push_back(clock_absent(params));
     cases.push_back(word_offsets(params));
     cases.push_back(crossing_codes(params));
