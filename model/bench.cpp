@@ -193,16 +193,19 @@ Case crossing_codes(const Params &params) {
 
 void expect_thresholds(Case &result, Scenario &scenario) {
     const std::vector<bool> trained = scenario.trained_lanes();
+    double worst = 0;
     for (int lane = 0; lane < lane_count; ++lane) {
         if (!trained[lane])
             continue;
         const LaneView view = scenario.view(lane, EyeSettings{40, 508, 2});
         for (int slicer : {even, odd}) {
             const double miss = view.slicer[slicer].threshold_mv - view.slicer[slicer].vertical_centre_mv;
+            worst = std::max(worst, std::fabs(miss));
             result.expect(std::fabs(miss) <= threshold_limit_mv,
                           text("lane %.0f slicer %.0f threshold %.1f mV from the eye centre", lane, slicer, miss));
         }
     }
+    std::printf("%s_threshold_miss_mv = %.2f\n", result.name.c_str(), worst);
 }
 
 Case offsets(const Params &params) {
