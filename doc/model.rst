@@ -200,6 +200,50 @@ over words a whole frame apart. The bench prints that spread
 listed with its first misses. ``unreachable_lanes_flagged`` counts the flagged
 lanes among the three that cannot train.
 
+Results
+-------
+
+The figures below come from the model on block parameters measured on the
+schematic. The ``model`` row is from ``signoff sim signoff/reef.toml model
+--corner tt``, which characterised the blocks afresh. The logic bench and the
+eye figure are from the committed typical parameters (``make params``).
+
+======================================  =============  ==========================
+Figure                                  tt             Limit
+======================================  =============  ==========================
+``margin_ui``, worst lane and slicer    0.657 UI       >= 0.3 UI
+``training_us``                         8.78 us        <= 20 us (stretch)
+``lanes_trained``                       16
+``eye_width_ui``, narrowest lane        0.839 UI
+``error_estimate_bits``                 0 in 10^6 bits a lane
+``rx_word_bit_errors``                  0 in 4000 words
+model CPU time                          7.1 s
+======================================  =============  ==========================
+
+At ss and ff the model gave no figure because the characterisation did not
+finish. At ss it stopped on an unsettled deskew delay at code 4, and at ff its
+clock-path deck was still running after 15 minutes and was stopped.
+
+The logic bench (``signoff sim signoff/reef.toml logic``) trains 16 lanes in the
+nominal case and flags all three unreachable lanes. Two cases miss, and both
+stay in the count:
+
+- offsets: thresholds end up to 19.0 mV from the vertical eye centre against
+  12 mV.
+- clock_error_trim: thresholds end up to 18.1 mV from it.
+
+The trim search centres each threshold on the crossing level. On this channel
+the crossing level that gives the widest eye (-35 mV) sits 6 mV above the
+vertical eye centre at the sampling instant (-41 mV), because the step rises
+quickly to 87 % and then creeps to its final value. The measured trim step
+near the trained codes is about 9 mV, so rounding adds up to another 5 mV.
+
+With the transistor lane's typical codes (deskew 47, trim 0, threshold
+-0.61 mV) the eye mode gives 0.790 UI, against 0.842 UI from the transistor
+lane in the README, a difference of 6 %. The deck mode trains the lane deck's
+pattern to deskew 44, trim_even 37 and trim_odd 36, where the model's eye is
+0.868 UI.
+
 Assumptions
 -----------
 
