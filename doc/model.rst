@@ -109,7 +109,10 @@ sides:
    BER_right(x) = 1/N sum_i Q((d_i + UI - x) / sigma_i)
    sigma_i^2    = 4^2 + 4^2 + (noise_rms_mv / |dv/dt|_i)^2     (ps)
 
-with N the number of UIs in the run. The edges are where each side falls to
+with N the number of UIs in the run. The slope is the chord over the span in
+which the waveform stays within three noise sigmas of the threshold. On a
+straight edge that is the edge's own slope, and a crossing that only grazes the
+threshold keeps the width of its excursion instead of an unbounded spread. The edges are where each side falls to
 1e-12, and the margin of a slicer is twice the smaller distance from its
 sampling instant to them. ``margin_ui`` is the worst over lanes and slicers,
 including a lane that failed training.

@@ -46,6 +46,9 @@ double eye_width_at(const Params &params, const std::vector<LaneSetup> &lanes, C
            unit_interval_ps;
 }
 
+// slopes for the noise term are taken over +-3 sigma of the voltage noise
+constexpr double noise_chord = 3;
+
 LaneView view_lane(const Params &params, const std::vector<LaneSetup> &lanes, Conditions conditions,
                    int lane, const Codes &codes, const EyeSettings &settings) {
     const Conditions clean = quiet(conditions);
@@ -59,7 +62,8 @@ LaneView view_lane(const Params &params, const std::vector<LaneSetup> &lanes, Co
         SlicerView &side = view.slicer[slicer];
         side.threshold_mv = link.threshold_mv(lane, slicer, codes.trim[slicer]);
         side.sample_phase_ps = slicer_phase_ps(params, clean, codes.deskew, slicer);
-        const std::vector<Crossing> crossings = find_crossings(wave, start, settings.grid_ps, side.threshold_mv);
+        const std::vector<Crossing> crossings =
+            find_crossings(wave, start, settings.grid_ps, side.threshold_mv, noise_chord * params.noise_rms_mv);
         side.eye = largest_gap(crossings, unit_interval_ps);
         side.tub = bathtub(crossings, side.sample_phase_ps, settings.bits, combined_jitter, params.noise_rms_mv,
                            target_ber, unit_interval_ps);

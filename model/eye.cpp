@@ -8,15 +8,26 @@
 namespace reef {
 
 std::vector<Crossing> find_crossings(const std::vector<double> &wave, double t0_ps, double dt_ps,
-                                     double threshold_mv) {
+                                     double threshold_mv, double chord_mv) {
     std::vector<Crossing> crossings;
     for (std::size_t index = 0; index + 1 < wave.size(); ++index) {
         const double a = wave[index] - threshold_mv;
         const double b = wave[index + 1] - threshold_mv;
-        if ((a < 0 && b >= 0) || (a >= 0 && b < 0)) {
-            const double fraction = a / (a - b);
-            crossings.push_back({t0_ps + (index + fraction) * dt_ps, (b - a) / dt_ps});
+        if (!((a < 0 && b >= 0) || (a >= 0 && b < 0)))
+            continue;
+        const double fraction = a / (a - b);
+        double slope = (b - a) / dt_ps;
+
+        if (chord_mv > 0) {
+            std::size_t before = index, after = index + 1;
+            while (before > 0 && std::fabs(wave[before] - threshold_mv) < chord_mv)
+                --before;
+            while (after + 1 < wave.size() && std::fabs(wave[after] - threshold_mv) < chord_mv)
+                ++after;
+            const double rise = std::fabs(wave[before] - threshold_mv) + std::fabs(wave[after] - threshold_mv);
+            slope = std::copysign(rise / ((after - before) * dt_ps), b - a);
         }
+        crossings.push_back({t0_ps + (index + fraction) * dt_ps, slope});
     }
     return crossings;
 }

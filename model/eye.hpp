@@ -22,9 +22,11 @@ struct Bathtub {
     double margin_ui;       // twice the smaller distance, in UI
 };
 
-// crossings of a waveform sampled every dt from t0
+// Crossings of a waveform sampled every dt from t0. With a chord, the slope is taken over the
+// span where the waveform stays within the chord of the threshold, so a crossing that only
+// grazes the threshold keeps a finite slope.
 std::vector<Crossing> find_crossings(const std::vector<double> &wave, double t0_ps, double dt_ps,
-                                     double threshold_mv);
+                                     double threshold_mv, double chord_mv = 0);
 double fold(double time_ps, double period_ps);
 double wrap(double time_ps, double period_ps);
 Eye largest_gap(const std::vector<Crossing> &crossings, double period_ps);

@@ -257,6 +257,24 @@ void test_eye() {
         near(found[1].time_ps, 650, 1e-6, "falling crossing time");
         near(found[1].slope_mv_per_ps, -0.2, 1e-9, "falling slope sign");
     }
+
+    // a chord on a straight edge gives the same slope
+    const std::vector<Crossing> chord = find_crossings(wave, 0, 1, 20, 6);
+    check(chord.size() == 4, "triangle crossings with a chord");
+    if (chord.size() == 4)
+        near(chord[0].slope_mv_per_ps, 0.2, 1e-9, "chord slope on a straight edge");
+
+    // a bump that rises 1 mV over the threshold for 100 ps keeps a finite slope
+    std::vector<double> bump(1000, -10.0);
+    for (int index = 400; index <= 600; ++index)
+        bump[index] = -10 + 11.0 * (1 - std::fabs(index - 500) / 100.0);
+    const std::vector<Crossing> grazing = find_crossings(bump, 0, 1, 0, 6);
+    check(grazing.size() == 2, "grazing bump crossings");
+    if (grazing.size() == 2) {
+        // 6 mV or more below the threshold at 436 and 564 ps: 12.08 mV over 128 ps
+        near(grazing[0].slope_mv_per_ps, 12.08 / 128, 1e-6, "chord slope of a grazing bump");
+        near(find_crossings(bump, 0, 1, 0)[0].slope_mv_per_ps, 0.11, 1e-9, "local slope of the bump");
+    }
 }
 
 // BATHTUB
