@@ -235,6 +235,9 @@ stay in the count:
   12 mV.
 - clock_error_trim: thresholds end up to 18.1 mV from it.
 
+In the drift case the drift alone leaves a worst margin of 0.490 UI and no
+error in 10 us, and the retraining passes.
+
 The trim search centres each threshold on the crossing level. On this channel
 the crossing level that gives the widest eye (-35 mV) sits 6 mV above the
 vertical eye centre at the sampling instant (-41 mV), because the step rises

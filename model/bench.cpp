@@ -270,6 +270,10 @@ Case drift(const Params &params) {
     for (const ErrorCount &count : scenario.harness->errors())
         drift_errors += count.errors;
     std::printf("drift_errors_before_retraining = %ld\n", drift_errors);
+    double drift_margin = 1;
+    for (int lane = 0; lane < lane_count; ++lane)
+        drift_margin = std::min(drift_margin, scenario.view(lane, EyeSettings{40, 508, 2}).margin_ui());
+    std::printf("drift_margin_before_retraining_ui = %.4f\n", drift_margin);
 
     const bool retrained = scenario.train(Registers::retrain);
     result.expect(retrained, "retraining did not finish");
