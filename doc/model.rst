@@ -214,14 +214,17 @@ eye figure are from the committed typical parameters (``make params``).
 ======================================  =====================  =====================  ==========================
 Figure                                  tt                     ss                     Limit
 ======================================  =====================  =====================  ==========================
-``margin_ui``, worst lane and slicer    0.657 UI               0.548 UI               >= 0.3 UI
+``margin_ui``, worst lane and slicer    0.658 UI               0.548 UI               >= 0.3 UI
 ``training_us``                         8.78 us                8.50 us                <= 20 us (stretch)
 ``lanes_trained``                       16                     16
-``eye_width_ui``, narrowest lane        0.839 UI               0.835 UI
+``eye_width_ui``, narrowest lane        0.847 UI               0.835 UI
 ``error_estimate_bits``                 0 in 10^6 bits a lane  0 in 10^6 bits a lane
 ``rx_word_bit_errors``                  0 in 4000 words        0 in 4000 words
-model CPU time                          7.1 s                  10.1 s
+model CPU time                          9.0 s                  10.1 s
 ======================================  =====================  =====================  ==========================
+
+At ff the characterisation's clock-path deck was still running after 8 minutes
+and was stopped, so the model has no ff figure yet.
 
 The logic bench (``signoff sim signoff/reef.toml logic``) trains 16 lanes in the
 nominal case and flags all three unreachable lanes. Two cases miss, and both
