@@ -1,0 +1,323 @@
+// Self-checking logic bench closed around the link model.
+#include "bench.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <string>
+#include <vector>
+
+#include "scenario.hpp"
+
+namespace reef {
+
+namespace {
+
+constexpr double margin_limit_ui = 0.3;
+constexpr double threshold_limit_mv = 12;
+constexpr int code_limit = 2;
+constexpr long bench_bits_per_lane = 100000;
+constexpr double word_check_ps = 2e6;
+
+struct Case {
+    std::string name;
+    std::vector<std::string> misses;
+    std::string stage;               // prefix while a case has more than one training
+
+    void expect(bool condition, const std::string &what) {
+        if (!condition)
+            misses.push_back(stage + what);
+    }
+};
+
+std::string text(const char *format, double a, double b = 0, double c = 0) {
+    char buffer[160];
+    std::snprintf(buffer, sizeof buffer, format, a, b, c);
+    return buffer;
+}
+
+Conditions base_conditions() {
+    Conditions conditions;
+    conditions.marker = marker_word;
+    return conditions;
+}
+
+std::vector<LaneSetup> nominal_lanes() { return draw_lanes(LaneDraw{}); }
+
+// TRAINED LANES
+
+void expect_trained(Case &result, Scenario &scenario, const std::vector<int> &unreachable = {}) {
+    result.expect(scenario.done, "train_done never rose");
+    for (int lane = 0; lane < lane_count; ++lane) {
+        const bool flagged = scenario.harness->lane_failed(lane);
+        const bool trained = scenario.harness->lane_trained(lane);
+        const bool should_fail = std::find(unreachable.begin(), unreachable.end(), lane) != unreachable.end();
+        if (should_fail)
+            result.expect(flagged && !trained, text("lane %.0f not flagged", lane));
+        else
+            result.expect(trained && !flagged,
+                          text("lane %.0f not trained (failed step %.0f)", lane,
+                               (scenario.harness->read_register(Registers::lane_eye + 4 * lane) >> 24) & 7));
+    }
+}
+
+// Figures of a lane that did not train are not judged again: its flag already counts.
+void expect_margin(Case &result, Scenario &scenario) {
+    const std::vector<bool> trained = scenario.trained_lanes();
+    for (int lane = 0; lane < lane_count; ++lane) {
+        if (!trained[lane])
+            continue;
+        const LaneView view = scenario.view(lane, EyeSettings{40, 508, 2});
+        result.expect(view.margin_ui() >= margin_limit_ui,
+                      text("lane %.0f margin %.3f UI", lane, view.margin_ui()));
+    }
+}
+
+void expect_no_errors(Case &result, Scenario &scenario) {
+    const std::vector<bool> trained = scenario.trained_lanes();
+    const std::vector<ErrorCount> counts = count_errors(*scenario.link, bench_bits_per_lane);
+    for (int lane = 0; lane < lane_count; ++lane)
+        result.expect(!trained[lane] || counts[lane].errors == 0,
+                      text("lane %.0f made %.0f errors in %.0f bits", lane, counts[lane].errors, counts[lane].bits));
+}
+
+void expect_words(Case &result, Scenario &scenario) {
+    const std::vector<bool> trained = scenario.trained_lanes();
+    const WordCheck check = scenario.compare_words(word_check_ps);
+    for (int lane = 0; lane < lane_count; ++lane) {
+        if (!trained[lane])
+            continue;
+        result.expect(check.locked[lane], text("lane %.0f rx_word matches no frame sent", lane));
+        if (check.locked[lane])
+            result.expect(check.bit_errors[lane] == 0 && check.words[lane] >= 100,
+                          text("lane %.0f rx_word %.0f bit errors in %.0f words", lane, check.bit_errors[lane],
+                               check.words[lane]));
+    }
+    // A repeated marker cannot tell frames apart, so lanes may sit whole frames apart.
+    std::printf("%s_word_frame_spread = %ld\n", result.name.c_str(), check.frame_spread);
+}
+
+// skew that puts the far die's eye centre (or, with half a UI added, its crossing) at a code
+double skew_for(const Params &params, const Link &link, int code, double shift_ps) {
+    return wrap(params.deskew_delay_ps[code] - link.cursor_ps() + shift_ps, unit_interval_ps);
+}
+
+// CASES
+
+Case nominal(const Params &params, int &lanes_trained) {
+    Case result{"nominal"};
+    Scenario scenario(params, nominal_lanes(), base_conditions());
+    scenario.train();
+    lanes_trained = scenario.trained_count();
+    expect_trained(result, scenario);
+    expect_margin(result, scenario);
+    expect_words(result, scenario);
+    expect_no_errors(result, scenario);
+    std::printf("nominal_training_us = %.4g\n", scenario.training_us);
+    return result;
+}
+
+Case unreachable(const Params &params, const std::string &name, int lane, double offset_mv, double noise_mv,
+                 int &flagged) {
+    Case result{name};
+    std::vector<LaneSetup> lanes = nominal_lanes();
+    lanes[lane].offset_mv = {offset_mv, offset_mv};
+    lanes[lane].extra_noise_mv = noise_mv;
+    Scenario scenario(params, lanes, base_conditions());
+    scenario.train();
+    expect_trained(result, scenario, {lane});
+    flagged += scenario.harness->lane_failed(lane) ? 1 : 0;
+    return result;
+}
+
+// An offset past the trim range by more than the whole signal leaves the slicer stuck.
+double stuck_offset_mv(const Params &params) {
+    double reach = 0;
+    for (double threshold : params.slicer_threshold_mv)
+        reach = std::max(reach, std::fabs(threshold));
+    double swing = 0;
+    for (double value : params.victim_step)
+        swing = std::max(swing, std::fabs(value));
+    return reach + swing + std::fabs(params.low_level_mv) + 100;
+}
+
+Case clock_absent(const Params &params) {
+    Case result{"clock_absent"};
+    HarnessOptions options;
+    options.clock_present = false;
+    Scenario scenario(params, nominal_lanes(), base_conditions(), options);
+    scenario.train();
+    result.expect(scenario.harness->clock_lost(), "clock_lost not asserted");
+    result.expect(scenario.harness->read_register(Registers::lane_enable) == Registers::all_lanes,
+                  "the register block does not answer");
+    for (int lane = 0; lane < lane_count; ++lane)
+        result.expect(scenario.harness->lane_failed(lane) && !scenario.harness->lane_trained(lane),
+                      text("lane %.0f not flagged", lane));
+    return result;
+}
+
+Case word_offsets(const Params &params) {
+    Case result{"word_offsets"};
+    std::vector<LaneSetup> lanes = nominal_lanes();
+    for (int lane = 0; lane < lane_count; ++lane)
+        lanes[lane].frame_offset_bits = lane;
+    Scenario scenario(params, lanes, base_conditions());
+    scenario.train();
+    expect_trained(result, scenario);
+    expect_words(result, scenario);
+    return result;
+}
+
+Case crossing_codes(const Params &params) {
+    Case result{"crossing_codes"};
+    const int targets[] = {0, 32, 64, 96, 127};
+    std::vector<LaneSetup> lanes = nominal_lanes();
+    Link probe(params, lanes, base_conditions());
+    for (int lane = 0; lane < lane_count; ++lane)
+        lanes[lane].skew_ps = skew_for(params, probe, targets[lane % 5], unit_interval_ps / 2);
+    Scenario scenario(params, lanes, base_conditions());
+    scenario.train();
+    expect_trained(result, scenario);
+    const std::vector<bool> trained = scenario.trained_lanes();
+    for (int lane = 0; lane < lane_count; ++lane) {
+        if (!trained[lane])
+            continue;
+        const LaneView view = scenario.view(lane, EyeSettings{40, 508, 2});
+        const int chosen = scenario.codes(lane).deskew;
+        result.expect(std::abs(chosen - view.best_deskew) <= code_limit,
+                      text("lane %.0f chose code %.0f against the eye centre at %.0f", lane, chosen, view.best_deskew));
+        result.expect(view.margin_ui() >= margin_limit_ui, text("lane %.0f margin %.3f UI", lane, view.margin_ui()));
+    }
+    return result;
+}
+
+void expect_thresholds(Case &result, Scenario &scenario) {
+    const std::vector<bool> trained = scenario.trained_lanes();
+    double worst = 0;
+    for (int lane = 0; lane < lane_count; ++lane) {
+        if (!trained[lane])
+            continue;
+        const LaneView view = scenario.view(lane, EyeSettings{40, 508, 2});
+        for (int slicer : {even, odd}) {
+            const double miss = view.slicer[slicer].threshold_mv - view.slicer[slicer].vertical_centre_mv;
+            worst = std::max(worst, std::fabs(miss));
+            result.expect(std::fabs(miss) <= threshold_limit_mv,
+                          text("lane %.0f slicer %.0f threshold %.1f mV from the eye centre", lane, slicer, miss));
+        }
+    }
+    std::printf("%s_threshold_miss_mv = %.2f\n", result.name.c_str(), worst);
+}
+
+Case offsets(const Params &params) {
+    Case result{"offsets"};
+    const double values[] = {0, 30, -30, 80, -80};
+    std::vector<LaneSetup> lanes = nominal_lanes();
+    Link probe(params, lanes, base_conditions());
+    for (int lane = 0; lane < lane_count; ++lane) {
+        lanes[lane].offset_mv = {values[lane % 5], values[lane % 5]};
+        lanes[lane].skew_ps = skew_for(params, probe, 64, 0);
+    }
+    Scenario scenario(params, lanes, base_conditions());
+    scenario.train();
+    expect_trained(result, scenario);
+    expect_thresholds(result, scenario);
+    return result;
+}
+
+// The clock sits 20 ps late while the sequencer is in its trim step.
+Case clock_error_trim(const Params &params) {
+    Case result{"clock_error_trim"};
+    Scenario scenario(params, nominal_lanes(), base_conditions());
+    bool seen = false;
+    scenario.harness->observer = [&](Harness &harness) {
+        const bool trimming = harness.training_step() == static_cast<int>(Registers::trim_step);
+        seen |= trimming;
+        scenario.link->conditions().clock_error_ps = trimming ? 20 : 0;
+    };
+    scenario.train();
+    scenario.harness->observer = nullptr;
+    scenario.link->conditions().clock_error_ps = 0;
+    result.expect(seen, "the trim step was never seen");
+    expect_trained(result, scenario);
+    expect_thresholds(result, scenario);
+    expect_margin(result, scenario);
+    return result;
+}
+
+// Drift from the cold end at high supply to the hot end at low supply. The clock path delay is
+// 12 % short of nominal at training and 12 % long after the drift, about the spread of inverter
+// delay over supply and temperature alone, and every even slicer offset moves up by 10 mV and
+// every odd one down by 10 mV.
+Case drift(const Params &params) {
+    Case result{"drift_retrain"};
+    Conditions conditions = base_conditions();
+    conditions.clock_delay_scale = 0.88;
+    Scenario scenario(params, nominal_lanes(), conditions);
+    scenario.train();
+    result.stage = "first training: ";
+    expect_trained(result, scenario);
+    result.stage = "after retraining: ";
+
+    scenario.link->conditions().clock_delay_scale = 1.12;
+    for (int lane = 0; lane < lane_count; ++lane) {
+        scenario.link->lane(lane).offset_mv[even] += 10;
+        scenario.link->lane(lane).offset_mv[odd] -= 10;
+    }
+    scenario.harness->count_errors(true);
+    scenario.harness->run_for(10e6);
+    scenario.harness->count_errors(false);
+    long drift_errors = 0;
+    for (const ErrorCount &count : scenario.harness->errors())
+        drift_errors += count.errors;
+    std::printf("drift_errors_before_retraining = %ld\n", drift_errors);
+    double drift_margin = 1;
+    for (int lane = 0; lane < lane_count; ++lane)
+        drift_margin = std::min(drift_margin, scenario.view(lane, EyeSettings{40, 508, 2}).margin_ui());
+    std::printf("drift_margin_before_retraining_ui = %.4f\n", drift_margin);
+
+    const bool retrained = scenario.train(Registers::retrain);
+    result.expect(retrained, "retraining did not finish");
+    expect_trained(result, scenario);
+    expect_margin(result, scenario);
+    expect_no_errors(result, scenario);
+    return result;
+}
+
+}  // namespace
+
+int logic_bench(const Params &params) {
+    std::vector<Case> cases;
+    int lanes_trained = 0;
+    int flagged = 0;
+
+    cases.push_back(nominal(params, lanes_trained));
+    cases.push_back(unreachable(params, "closed_eye", 5, 0, 150, flagged));
+    cases.push_back(unreachable(params, "stuck_zero", 3, stuck_offset_mv(params), 0, flagged));
+    cases.push_back(unreachable(params, "stuck_one", 9, -stuck_offset_mv(params), 0, flagged));
+    cases.push_back(clock_absent(params));
+    cases.push_back(word_offsets(params));
+    cases.push_back(crossing_codes(params));
+    cases.push_back(offsets(params));
+    cases.push_back(clock_error_trim(params));
+    cases.push_back(drift(params));
+
+    int failures = 0;
+    for (const Case &result : cases) {
+        if (result.misses.empty()) {
+            std::printf("case %s: pass\n", result.name.c_str());
+            continue;
+        }
+        ++failures;
+        std::printf("case %s: FAIL (%zu checks)\n", result.name.c_str(), result.misses.size());
+        const std::size_t shown = std::min<std::size_t>(result.misses.size(), 6);
+        for (std::size_t index = 0; index < shown; ++index)
+            std::printf("case %s:   %s\n", result.name.c_str(), result.misses[index].c_str());
+    }
+    std::printf("cases = %zu\n", cases.size());
+    std::printf("failures = %d\n", failures);
+    std::printf("lanes_trained = %d\n", lanes_trained);
+    std::printf("unreachable_lanes_flagged = %d\n", flagged);
+    return 0;
+}
+
+}  // namespace reef
