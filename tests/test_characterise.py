@@ -1,0 +1,272 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+
+import characterise as ch  # noqa: E402
+from characterise import CharacterisationError  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+VDD = 1.8
+
+
+def square(time, rises, high, vdd=VDD, edge=20e-12):
+    """A clock that rises at each time in rises and stays high for high, with linear edges."""
+    values = np.zeros_like(time)
+    for rise in rises:
+        up = np.clip((time - rise) / edge + 0.5, 0, 1)
+        down = np.clip((time - rise - high) / edge + 0.5, 0, 1)
+        values += vdd * (up - down)
+    return values
+
+
+# LOGS
+
+def test_results_are_read_by_name():
+    text = (CASES / "characterise_results_log.txt").read_text()
+    values = ch.read_results(text, ["idle_output", "noise_rms"], "noise.sp")
+    assert values == {"idle_output": -0.00135872, "noise_rms": 0.00188722}
+
+
+def test_missing_measure_fails():
+    text = (CASES / "characterise_results_log.txt").read_text()
+    with pytest.raises(CharacterisationError, match="low_level is missing"):
+        ch.read_results(text, ["low_level"], "front.sp")
+
+
+@pytest.mark.parametrize("name, reason", [("common_mode", "not a number"),
+                                          ("noise_rms", "not finite")])
+def test_garbled_measure_fails(name, reason):
+    text = (CASES / "characterise_garbled_log.txt").read_text()
+    with pytest.raises(CharacterisationError, match=reason):
+        ch.read_results(text, [name], "noise.sp")
+
+
+def test_measure_printed_twice_fails():
+    with pytest.raises(CharacterisationError, match="twice"):
+        ch.read_results("result a 1\nresult a 2\n", ["a"], "x.sp")
+
+
+def test_error_line_or_exit_code_fails():
+    text = (CASES / "characterise_error_log.txt").read_text()
+    with pytest.raises(CharacterisationError, match="no such vector"):
+        ch.check_log(text, 0, "threshold0.sp")
+    with pytest.raises(CharacterisationError, match="exited with 1"):
+        ch.check_log((CASES / "characterise_results_log.txt").read_text(), 1, "noise.sp")
+    ch.check_log((CASES / "characterise_results_log.txt").read_text(), 0, "noise.sp")
+
+
+# WAVEFORMS
+
+def test_waveform_short_of_its_stop_fails():
+    with pytest.raises(CharacterisationError, match="before 2.000 ns"):
+        ch.read_waves(CASES / "characterise_short_waves.txt", ["dist", "clk"], 2e-9, "deskew.sp")
+
+
+def test_waveform_with_missing_column_or_file_fails():
+    with pytest.raises(CharacterisationError, match="columns"):
+        ch.read_waves(CASES / "characterise_narrow_waves.txt", ["dist", "clk"], 1e-9, "deskew.sp")
+    with pytest.raises(CharacterisationError, match="missing"):
+        ch.read_waves(CASES / "no_such_waves.txt", ["dist"], 1e-9, "deskew.sp")
+
+
+# STEP AND PULSE RESPONSES
+
+def test_step_response_samples_from_the_step_less_its_start():
+    time = np.linspace(0, 10e-9, 1001)
+    values = 5.0 + 2e9 * time             # 2 mV/ps
+    step = ch.step_response(time, values, 1e-9, 3e-9, 1e-12)
+    assert len(step) == 3000
+    assert step[0] == 0.0
+    assert step[100] == pytest.approx(0.2)
+    assert step[2999] == pytest.approx(5.998)
+
+
+def test_step_response_needs_its_whole_span():
+    time = np.linspace(0, 3e-9, 301)
+    with pytest.raises(CharacterisationError, match="waveform covers"):
+        ch.step_response(time, time, 1e-9, 7e-9, 1e-12)
+
+
+def test_pulse_peak_of_an_exponential_step():
+    tau = 200.0
+    samples = np.arange(4000)
+    step = 1 - np.exp(-samples / tau)
+    assert ch.pulse_peak(step, 500) == pytest.approx(1 - np.exp(-500 / tau), rel=1e-6)
+    assert ch.pulse_peak(step, 250) == pytest.approx(1 - np.exp(-250 / tau), rel=1e-6)
+
+
+# SLICER TRIM
+
+def test_signed_trim_code():
+    assert [ch.signed_trim(code) for code in (0, 5, 31, 32, 37, 63)] == [0, 5, 31, 0, -5, -31]
+    with pytest.raises(ValueError):
+        ch.signed_trim(64)
+
+
+def linear_table(zero, up, down):
+    return [zero + (up if ch.signed_trim(code) > 0 else down) * ch.signed_trim(code)
+            for code in range(64)]
+
+
+def test_trim_summary_takes_the_smaller_side_either_way():
+    lsb, span = ch.trim_summary(linear_table(2.0, 4.0, 4.0))
+    assert lsb == pytest.approx(4.0)
+    assert span == pytest.approx(124.0)
+    for up, down in ((3.0, 5.0), (5.0, 3.0)):
+        lsb, span = ch.trim_summary(linear_table(0.0, up, down))
+        assert lsb == pytest.approx(4.0)
+        assert span == pytest.approx(93.0)
+
+
+def test_mirrored_thresholds():
+    measured = {code: 1.0 + 4.0 * code for code in range(32)}
+    measured[48] = 1.0 - 64.0
+    measured[63] = 1.0 - 124.0
+    table, worst = ch.mirrored_thresholds(measured, 800.0, 11, 2.0)
+    assert table[33] == pytest.approx(-3.0)
+    assert table[32] == pytest.approx(1.0)
+    assert table[48] == pytest.approx(-63.0)
+    assert worst == pytest.approx(0.0)
+
+
+def test_mirror_mismatch_and_search_limit_fail():
+    measured = {code: 1.0 + 4.0 * code for code in range(32)}
+    measured[48] = 1.0 - 64.0 + 3.0
+    with pytest.raises(CharacterisationError, match="code 48"):
+        ch.mirrored_thresholds(measured, 800.0, 11, 2.0)
+    measured = {code: 30.0 * code for code in range(32)}
+    with pytest.raises(CharacterisationError, match="search limit"):
+        ch.mirrored_thresholds(measured, 800.0, 11, 2.0)
+    with pytest.raises(CharacterisationError, match="code 1 was not measured"):
+        ch.mirrored_thresholds({0: 0.0}, 800.0, 11, 2.0)
+
+
+# DECISION TIME
+
+def test_decision_time_after_the_chosen_edge():
+    time = np.linspace(0, 2e-9, 20001)
+    clock = square(time, [0.2e-9, 1.2e-9], 0.5e-9)
+    output = square(time, [0.38e-9], 0.95e-9)        # low again at 1.33 ns
+    assert ch.decision_time(time, clock, output, VDD / 2, 0, +1, 0.6e-9) == \
+        pytest.approx(180e-12, abs=1e-13)
+    assert ch.decision_time(time, clock, output, VDD / 2, 1, -1, 0.6e-9) == \
+        pytest.approx(130e-12, abs=1e-13)
+    assert ch.decision_time(time, clock, output, VDD / 2, 1, +1, 0.6e-9) is None
+    with pytest.raises(CharacterisationError, match="rising edges"):
+        ch.decision_time(time, clock, output, VDD / 2, 2, +1, 0.6e-9)
+
+
+# CLOCK PATH
+
+def test_latest_before_and_settled():
+    events = np.array([1.0, 2.0, 3.0])
+    assert np.allclose(ch.latest_before(events, np.array([2.5, 3.0, 9.0])), [2.0, 3.0, 3.0])
+    assert np.isnan(ch.latest_before(events, np.array([0.5]))[0])
+    assert ch.settled([5.0, 1.0, 1.2, 1.1], 3, 0.25, "x") == pytest.approx(1.1)
+    with pytest.raises(CharacterisationError, match="not settled"):
+        ch.settled([1.0, 1.5, 1.0], 3, 0.25, "x")
+    with pytest.raises(CharacterisationError, match="needs 3"):
+        ch.settled([1.0, 1.0], 3, 0.25, "x")
+
+
+def test_unwrap_codes_rises_with_code():
+    period = 1e-9
+    truth = {0: 0.9e-9, 7: 0.97e-9, 64: 1.6e-9, 120: 2.05e-9, 127: 2.12e-9}
+    modulo = {code: delay % period for code, delay in truth.items()}
+    result = ch.unwrap_codes(modulo, period, -0.25 * period)
+    assert result == pytest.approx(truth)
+
+
+def test_deskew_table_and_its_checks():
+    def delay(code):
+        return 1e-9 + (code // 8) * 100e-12 + (code % 8) * 12e-12
+    measured = {code: delay(code) for code in (0, 4, 7, 64, 120, 127)}
+    table, worst = ch.deskew_table(measured, (0, 8, 15), 7, (4, 127), 3e-12, "delay")
+    assert table == pytest.approx([delay(code) for code in range(128)])
+    assert worst == pytest.approx(0.0, abs=1e-18)
+
+    measured[127] += 5e-12
+    with pytest.raises(CharacterisationError, match="code 127"):
+        ch.deskew_table(measured, (0, 8, 15), 7, (4, 127), 3e-12, "delay")
+    del measured[64]
+    with pytest.raises(CharacterisationError, match="code 64 was not measured"):
+        ch.deskew_table(measured, (0, 8, 15), 7, (4, 127), 3e-12, "delay")
+
+
+def deskew_waves(delay, high, late_delay=None):
+    time = np.linspace(0, 8e-9, 16001)
+    inputs = 0.05e-9 + np.arange(8) * 1e-9
+    outputs = inputs + delay
+    outputs = outputs[outputs < 7.6e-9]
+    if late_delay is not None:
+        outputs[-1] += late_delay - delay
+    return {"time": time, "dist": square(time, inputs, 0.5e-9),
+            "clk": square(time, outputs, high), "clkb": square(time, outputs + high + 3e-12, 0.5e-9)}
+
+
+def test_measure_deskew_reads_delay_high_time_and_clkb():
+    result = ch.measure_deskew(deskew_waves(2.3e-9, 0.48e-9), VDD)
+    assert result["delay"] == pytest.approx(0.3e-9, abs=1e-13)
+    assert result["high"] == pytest.approx(0.48e-9, abs=1e-13)
+    assert result["input_high"] == pytest.approx(0.5e-9, abs=1e-13)
+    assert result["clkb_after"] == pytest.approx(3e-12, abs=1e-13)
+
+
+def test_measure_deskew_fails_when_not_settled():
+    with pytest.raises(CharacterisationError, match="not settled"):
+        ch.measure_deskew(deskew_waves(2.3e-9, 0.48e-9, late_delay=2.31e-9), VDD)
+
+
+def test_whole_delay_counts_from_the_chosen_input_edge():
+    time = np.linspace(0, 10e-9, 20001)
+    inputs = 0.05e-9 + np.arange(5) * 2e-9
+    waves = {"time": time, "dist": square(time, inputs, 0.5e-9),
+             "clk": square(time, inputs + 1.1e-9, 0.5e-9)}
+    assert ch.whole_delay(waves, VDD, 4) == pytest.approx(1.1e-9, abs=1e-13)
+    with pytest.raises(CharacterisationError, match="needs 6"):
+        ch.whole_delay(waves, VDD, 5)
+
+
+def test_measure_clock_front_adds_both_hops():
+    time = np.linspace(0, 20e-9, 40001)
+    source_rises = 0.3e-9 + np.arange(20) * 1e-9
+    source = square(time, source_rises, 0.5e-9, vdd=0.2) - 0.1
+    front = square(time, source_rises + 0.35e-9, 0.5e-9, vdd=0.3) - 0.15
+    dist = square(time, source_rises + 1.25e-9, 0.49e-9, edge=60e-12)
+    result = ch.measure_clock_front({"time": time, "source": source, "front": front,
+                                     "clk_dist": dist}, VDD)
+    assert result["delay"] == pytest.approx(1.25e-9, abs=1e-13)
+    assert result["high"] == pytest.approx(0.49e-9, abs=1e-13)
+    assert result["rise_time"] == pytest.approx(36e-12, abs=1e-13)
+
+
+def test_edge_time_of_a_ramp():
+    time = np.linspace(0, 1e-9, 1001)
+    values = np.clip((time - 0.2e-9) / 100e-12, 0, 1) * VDD
+    assert ch.edge_time(time, values, VDD, 0.25e-9, +1) == pytest.approx(60e-12, abs=1e-14)
+
+
+# PARAMETER FILE
+
+def test_parameter_file_layout(tmp_path):
+    figures = {"victim_step": [0.0, 1.5], "neighbour_step": [0.0, -0.25],
+               "idle_output_mv": -1.25, "low_level_mv": -290.0, "noise_rms_mv": 1.9,
+               "slicer_threshold_mv": [float(code) for code in range(64)],
+               "decision_time": [(0.5, 190.0), (50.0, 160.0)],
+               "deskew_delay_ps": [float(code) for code in range(128)],
+               "clk_high_ps": [500.0] * 128, "clkb_rise_after_clk_fall_ps": 2.5}
+    path = tmp_path / "params.txt"
+    ch.write_params(path, "tt", figures)
+    lines = {line.split()[0]: line.split()[1:] for line in path.read_text().splitlines()}
+    assert lines["format"] == ["reef-params", "1"]
+    assert lines["corner"] == ["tt"]
+    assert lines["victim_step"] == ["2", "0.0000", "1.5000"]
+    assert lines["neighbour_step"][2] == "-0.2500"
+    assert lines["decision_time"] == ["2", "0.5", "190.00", "50", "160.00"]
+    assert len(lines["slicer_threshold_mv"]) == 65
+    assert len(lines["deskew_delay_ps"]) == 129 and lines["deskew_delay_ps"][-1] == "127.00"
