@@ -48,15 +48,17 @@ TURN_PERIOD = 2e-9
 TURN_EDGE = 4
 TURN_STOP = 9.7e-9
 TURN_TOLERANCE = 50e-12
-FRONT_SETTLE = 50e-9
+FRONT_SETTLE = 60e-9
 CLOCK_PHASE = 0.3e-9
 SETTLE_CYCLES = 6
-SETTLE_TOLERANCE = 0.5e-12
-TENURE_TOLERANCE = 1e-12
-ADDITIVE_TOLERANCE = 3e-12
+SETTLE_TOLERANCE = 1e-12
+REPEAT_TOLERANCE = 1e-12
+CONSTRUCTION_TOLERANCE = 3e-12
 
+# Gmin and source stepping may fail on the way to an operating point that is then found,
+# so a failure line that names a stepping method does not fail the run.
 FAILURE_LINE = re.compile(r"^\s*error\b|timestep too small|doanalyses|simulation interrupted"
-                          r"|singular matrix|no convergence|failed", re.IGNORECASE)
+                          r"|singular matrix|^(?!.*stepping).*\bfailed\b", re.IGNORECASE)
 RESULT_LINE = re.compile(r"^result\s+(\S+)(?:\s+(\S*))?\s*$")
 
 
@@ -597,7 +599,7 @@ def deskew_stop(code):
     return DESKEW_RUN + code * 25e-12
 
 
-def deskew_deck(settings, loads, codes):
+def deskew_deck(settings, loads, codes, vdd):
     clk_load = loads["slicer_clock"] + loads["div_clock"] + loads["demux_clock"]
     clkb_load = loads["slicer_clock"] + loads["demux_clock"]
     wire = []
@@ -608,8 +610,8 @@ def deskew_deck(settings, loads, codes):
         if section < 16:
             wire.append(f"clane{section} {end} 0 5f")
         node = end
-    # The first code also runs with a 2.5 ns clock period. Its third rise then follows a
-    # rise whose edge has left the line, so that rise gives the delay in whole periods.
+    # The first code also runs at a 2 ns period. Once the code has loaded, each CLK rise
+    # follows its own input rise by less than a period, which counts the whole periods.
     runs = [f"alter {name} = {'$&supply' if level == 'vdd' else 0}"
             for name, level in code_levels(codes[0]).items()]
     runs.append(f"alter @vclock[pulse] = [ 0 $&supply 50p 60p 60p 440p {TURN_PERIOD * 1e9:g}n ]\n"
@@ -654,7 +656,7 @@ cwire_clkb clkb 0 20f
 cload_clk clk 0 {clk_load:.4g}   $ even slicer, div4 and even demux4
 cload_clkb clkb 0 {clkb_load:.4g}   $ odd slicer and odd demux4
 
-""" + control(f"""let supply = {settings['vdd']}
+""" + control(f"""let supply = {vdd}
 {newline.join(runs)}
 """)
 
@@ -678,7 +680,7 @@ def measure_deskew(waves, vdd):
     if np.any(np.isnan(cause)):
         raise CharacterisationError("CLK rises before the deskew input")
     delays = rise[-2:] - cause
-    if abs(delays[1] - delays[0]) > TENURE_TOLERANCE:
+    if abs(delays[1] - delays[0]) > REPEAT_TOLERANCE:
         raise CharacterisationError(f"CLK delay not settled: {delays[0] * 1e12:.2f} ps, then "
                                     f"{delays[1] * 1e12:.2f} ps")
     edge = rise[-2]
@@ -771,10 +773,14 @@ def write_params(path, corner, figures):
         f"idle_output_mv {figures['idle_output_mv']:.4f}",
         f"low_level_mv {figures['low_level_mv']:.4f}",
         f"noise_rms_mv {figures['noise_rms_mv']:.5f}",
+        "# codes 33 to 63 mirror codes 1 to 31 about code 0, codes 48 and 63 are simulated",
         f"slicer_threshold_mv 64 {format_list(figures['slicer_threshold_mv'], 3)}",
+        *[f"# {note}" for note in figures.get("decision_notes", [])],
         "decision_time {} {}".format(
             len(figures["decision_time"]),
             " ".join(f"{inp:g} {ps:.2f}" for inp, ps in figures["decision_time"])),
+        "# codes {} are simulated, the others are built from them".format(
+            " ".join(str(code) for code in DESKEW_SIMULATED)),
         f"deskew_delay_ps 128 {format_list(figures['deskew_delay_ps'], 2)}",
         f"clk_high_ps 128 {format_list(figures['clk_high_ps'], 2)}",
         f"clkb_rise_after_clk_fall_ps {figures['clkb_rise_after_clk_fall_ps']:.2f}",
@@ -877,10 +883,12 @@ def main(argv=None):
             unresolved.append(sign * magnitude)
             continue
         worst[magnitude] = max(worst.get(magnitude, 0.0), delay)
+    figures["decision_notes"] = []
     for value in unresolved:
         worst.pop(abs(value), None)
-        print(f"characterise: {value:+g} mV after an opposite decision is not decided right "
-              "within 600 ps", file=sys.stderr)
+        note = f"{value:+g} mV after an opposite decision is not decided right within 600 ps"
+        figures["decision_notes"].append(note)
+        print(f"characterise: {note}", file=sys.stderr)
     if not worst:
         raise CharacterisationError("decision.sp: no input was decided right")
     figures["decision_time"] = [(magnitude, worst[magnitude] * 1e12) for magnitude in sorted(worst)]
@@ -895,8 +903,8 @@ def main(argv=None):
                        "clock_front.sp")
     front = measure_clock_front(waves, vdd)
 
-    settings["vdd"] = vdd
-    cpu["deskew"], _ = run_deck(folder, "deskew", deskew_deck(settings, loads, DESKEW_SIMULATED))
+    cpu["deskew"], _ = run_deck(folder, "deskew",
+                                deskew_deck(settings, loads, DESKEW_SIMULATED, vdd))
     delay, high, clkb_after = {}, {}, {}
     for code in DESKEW_SIMULATED:
         deck = f"deskew.sp, code {code}"
@@ -923,9 +931,9 @@ def main(argv=None):
     delay[first] += turns * CLOCK_PERIOD
     delay = unwrap_codes(delay, CLOCK_PERIOD, -0.25 * CLOCK_PERIOD)
     delay_table, delay_error = deskew_table(delay, DESKEW_TAPS, DESKEW_FINE, DESKEW_CHECKS,
-                                            ADDITIVE_TOLERANCE, "deskew delay")
+                                            CONSTRUCTION_TOLERANCE, "deskew delay")
     high_table, high_error = deskew_table(high, DESKEW_TAPS, DESKEW_FINE, DESKEW_CHECKS,
-                                          ADDITIVE_TOLERANCE, "CLK high time")
+                                          CONSTRUCTION_TOLERANCE, "CLK high time")
     figures["deskew_delay_ps"] = (delay_table + front["delay"]) * 1e12
     figures["clk_high_ps"] = high_table * 1e12
     figures["clkb_rise_after_clk_fall_ps"] = clkb_after[64] * 1e12

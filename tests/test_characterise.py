@@ -60,6 +60,12 @@ def test_error_line_or_exit_code_fails():
     ch.check_log((CASES / "characterise_results_log.txt").read_text(), 0, "noise.sp")
 
 
+def test_stepping_failure_alone_passes_but_a_failed_measure_does_not():
+    ch.check_log("Warning: gmin stepping failed\nNote: source stepping completed\n", 0, "clock.sp")
+    with pytest.raises(CharacterisationError, match="failed"):
+        ch.check_log("meas tran slicer_rise failed!\n", 0, "loads.sp")
+
+
 # WAVEFORMS
 
 def test_waveform_short_of_its_stop_fails():
@@ -259,7 +265,8 @@ def test_parameter_file_layout(tmp_path):
                "slicer_threshold_mv": [float(code) for code in range(64)],
                "decision_time": [(0.5, 190.0), (50.0, 160.0)],
                "deskew_delay_ps": [float(code) for code in range(128)],
-               "clk_high_ps": [500.0] * 128, "clkb_rise_after_clk_fall_ps": 2.5}
+               "clk_high_ps": [500.0] * 128, "clkb_rise_after_clk_fall_ps": 2.5,
+               "decision_notes": ["+0.5 mV is not decided right"]}
     path = tmp_path / "params.txt"
     ch.write_params(path, "tt", figures)
     lines = {line.split()[0]: line.split()[1:] for line in path.read_text().splitlines()}
@@ -270,3 +277,4 @@ def test_parameter_file_layout(tmp_path):
     assert lines["decision_time"] == ["2", "0.5", "190.00", "50", "160.00"]
     assert len(lines["slicer_threshold_mv"]) == 65
     assert len(lines["deskew_delay_ps"]) == 129 and lines["deskew_delay_ps"][-1] == "127.00"
+    assert "# +0.5 mV is not decided right" in path.read_text().splitlines()

@@ -1,0 +1,156 @@
+Block characterisation
+======================
+
+The C++ model takes its block figures from ``model/characterise.py``. The script runs a
+handful of small ngspice decks on the schematic at one corner and writes the parameter file
+(``params.txt``, format ``reef-params 1``). It runs as the command bench ``characterise``,
+which no row reads, so ``signoff run`` leaves it out:
+
+::
+
+    signoff sim signoff/reef.toml characterise --corner tt     # one corner
+    make params                                                 # tt, copied to model/params/tt.txt
+
+Every deck includes ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, so the cells are the ones
+that signoff hands over and changes to a block flow through. The decks also include
+``circuits/clkslice.spice`` and ``benches/channel.spice`` where they need them. Every deck
+starts from a true DC operating point. A run fails, naming the deck, the measure and the
+reason, when ngspice exits non-zero or logs an error, when a measure is missing or not
+finite, or when a waveform stops short of its run.
+
+Decks
+-----
+
+We split the lane where a signal is a full-swing CMOS edge or a static level, so that each
+deck stays small. The lane's estimated wires (15 fF on each preamplifier output, 5 fF after
+the deskew line, 20 fF on CLK and CLKB) are copied into the decks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Circuit
+     - Gives
+   * - ``noise``
+     - Driver resistors, channel3, pad, replica, preamplifier and both slicers (clocks low), every driver at VDD/2
+     - ``idle_output_mv``, the output common mode, ``noise_rms_mv`` from ``.noise`` of ``v(outp, outn)``, 100 kHz to 5 GHz
+   * - ``front``
+     - Two copies of the same front end, one stepping the victim and one stepping the left neighbour, 7 ns at 1 ps
+     - ``victim_step``, ``neighbour_step``, ``low_level_mv``
+   * - ``loads``
+     - One slicer, div4 and demux4 clocked by a bench buffer through ammeters
+     - Input charge over VDD of the slicer, div4 and demux4 clock pins and the demux4 data pin
+   * - ``threshold0`` to ``threshold4``
+     - Eight slicers a deck, each at its own trim code, behind kit resistors of about 1.2 kohm and the 15 fF wire
+     - ``slicer_threshold_mv``
+   * - ``decision``
+     - Ten slicers at trim code 0
+     - ``decision_time``
+   * - ``clock_front``
+     - Clock driver, channel3 with quiet neighbours, the whole clock slice, 60 ns
+     - Delay from the far-end clock edge to ``clk_dist`` and its high time, settled
+   * - ``deskew``
+     - A bench copy of the clkrx wire driver and the distribution wire, deskew, clkbuf and the measured loads
+     - Delay from ``clk_dist`` to CLK, CLK high time and CLKB lag at the simulated codes
+
+Notes on each figure
+--------------------
+
+- The step responses start at the midpoint of the driver edge (60 ps, full 200 mV swing).
+  The channel is symmetric, so one neighbour is stepped and stands for both.
+- The slicer threshold is found by eleven bisection steps over +-800 mV on a static input.
+  Each step starts from its own operating point with the clock low and reads q against qb
+  after one rising clock edge. The bench source resistance is close to the preamplifier's own
+  output resistance, because the kickback through it moves the threshold of every trim code.
+- The sign bit swaps the two trim taps between the legs of a symmetric latch. Codes 0 to 31
+  are therefore measured and codes 33 to 63 are mirrored about code 0. Codes 48 and 63 are
+  measured as well and must agree with their mirror within 2 mV, or the run fails.
+- The decision time is measured at 0.5, 2, 5, 20 and 50 mV past the code-0 threshold, on
+  the clock edge that follows a 150 mV decision of the opposite sign. The input moves while
+  the clock is low. Each entry is the slower of the two signs. An input that is not decided
+  right within 600 ps is left out of the table and reported, and the run still writes the file.
+- The clock path is split at ``clk_dist``. The far-end delay comes from ``clock_front`` once
+  the clkrx duty-cycle loop has settled (the last six cycles within 1 ps). The deskew deck
+  adds the delay from its own ``clk_dist`` copy to CLK. CLK high time is the deck's own pulse
+  width corrected by the difference between the settled ``clk_dist`` high time and the high
+  time at the deck's deskew input.
+- The deskew deck runs each simulated code from its own operating point, because a code
+  change on a running line passes through intermediate codes for a few cycles. A code takes a
+  few clock cycles to load after the operating point, so the second-last CLK rise is used and
+  the last rise must repeat its delay within 1 ps. The delay is known modulo the 1 ns period,
+  so code 0 also runs with a 2 ns period to count whole periods, and higher codes are placed
+  above the code before.
+- Codes 0, 4, 7, 64, 120 and 127 are simulated. The others are built from them: the coarse
+  part is linear between taps 0, 8 and 15, and the fine part is linear up to fine code 7.
+  Codes 4 and 127 must agree with the construction within 3 ps, or the run fails. Every
+  simulated code keeps its own value in the file.
+
+CPU time
+--------
+
+The whole characterisation must stay within 3 CPU minutes at tt. One run at tt on the
+schematic (``signoff sim ... --corner tt``, the machine shared by other simulations) took:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - CPU seconds
+   * - noise
+     - 1.4
+   * - front
+     - 6.2
+   * - loads
+     - 3.1
+   * - threshold, five decks
+     - 40.2
+   * - decision
+     - 5.3
+   * - clock_front
+     - 19.2
+   * - deskew
+     - 94.1
+   * - total
+     - 169.5
+
+Most of the time goes to the deskew line, whose 700 devices cost about 1.6 CPU seconds a
+simulated nanosecond. A deck with more than eight slicers, or two deskew instances, is not
+used, because ngspice takes far longer to expand several copies of these cells than to
+simulate them.
+
+Results
+-------
+
+Figures from ``signoff sim signoff/reef.toml characterise`` on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+   * - Victim step, largest value
+     - 503.7 mV
+   * - One-UI pulse, peak
+     - 427.0 mV
+   * - Neighbour step, largest magnitude
+     - 26.4 mV
+   * - Output noise, 100 kHz to 5 GHz
+     - 1.89 mV rms
+   * - Idle and low output levels
+     - -1.36 mV and -293.4 mV
+   * - Trim LSB and smaller one-sided range
+     - 10.4 mV and 322.7 mV
+   * - Decision time at 5 mV after an opposite decision
+     - 190.7 ps
+   * - Far-end clock edge to ``clk_dist``
+     - 658.3 ps
+   * - Deskew range and largest step
+     - 1466 ps and 12.9 ps
+   * - CLK high time over all codes
+     - 493.0 to 494.0 ps
+   * - Slicer, div4 and demux4 clock input
+     - 23.0, 15.2 and 20.4 fF
+
+Note that the trim LSB here is about twice the slicer bench's figure, which drives the slicer
+from about 400 ohm. The lane drives it from the preamplifier outputs, so the model takes the
+figure from this bench.
