@@ -75,11 +75,12 @@ Notes on each figure
   width corrected by the difference between the settled ``clk_dist`` high time and the high
   time at the deck's deskew input.
 - The deskew deck runs each simulated code from its own operating point, because a code
-  change on a running line passes through intermediate codes for a few cycles. A code takes a
-  few clock cycles to load after the operating point, so the second-last CLK rise is used and
-  the last rise must repeat its delay within 1 ps. The delay is known modulo the 1 ns period,
-  so code 0 also runs with a 2 ns period to count whole periods, and higher codes are placed
-  above the code before.
+  change on a running line passes through intermediate codes for a few cycles. A code takes
+  a few clock cycles to load after the operating point. The bench clock then leaves out one
+  pulse, and the CLK rise that ends the gap at the output belongs to the input rise after the
+  gap. That rise gives the whole delay, and the next rise must repeat it within 1 ps. Each run
+  is sized from a guess of 1.3 ns at code 0 plus 16 ps a code, and a run that ends before
+  both rises fails.
 - Codes 0, 4, 7, 64, 120 and 127 are simulated. The others are built from them: the coarse
   part is linear between taps 0, 8 and 15, and the fine part is linear up to fine code 7.
   Codes 4 and 127 must agree with the construction within 3 ps, or the run fails. Every

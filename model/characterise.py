@@ -43,11 +43,9 @@ DESKEW_TAPS = (0, 8, 15)
 DESKEW_FINE = 7
 DESKEW_CHECKS = (4, 127)
 DESKEW_SIMULATED = (0, 4, 7, 64, 120, 127)
-DESKEW_RUN = 6.5e-9         # run for code 0, and 25 ps more for each code step
-TURN_PERIOD = 2e-9
-TURN_EDGE = 4
-TURN_STOP = 9.7e-9
-TURN_TOLERANCE = 50e-12
+DESKEW_RISES = 8            # input rises at 50 ps + n ns, with rise GAP_RISE left out
+GAP_RISE = 5
+DESKEW_DELAY_GUESS = 1.3e-9  # code 0, and 16 ps more for each code step, to size each run
 FRONT_SETTLE = 60e-9
 CLOCK_PHASE = 0.3e-9
 SETTLE_CYCLES = 6
@@ -221,17 +219,6 @@ def latest_before(events, times):
     valid = index >= 0
     result[valid] = events[index[valid]]
     return result
-
-
-def unwrap(delays, period):
-    """Delays known modulo period, made continuous from the first one."""
-    result = []
-    for delay in delays:
-        if result:
-            turns = round((result[-1] - delay) / period)
-            delay = delay + turns * period
-        result.append(delay)
-    return np.array(result)
 
 
 def settled(values, count, tolerance, what):
@@ -595,8 +582,22 @@ def code_levels(code):
     return {f"vd{bit}": "vdd" if (code >> bit) & 1 else "0" for bit in range(7)}
 
 
+def deskew_input_rises():
+    return [50e-12 + index * CLOCK_PERIOD for index in range(DESKEW_RISES) if index != GAP_RISE]
+
+
 def deskew_stop(code):
-    return DESKEW_RUN + code * 25e-12
+    return deskew_input_rises()[-1] + DESKEW_DELAY_GUESS + code * 16e-12 + 0.6e-9
+
+
+def deskew_stimulus(vdd):
+    """PWL points of the bench clock, which the two bench inverters pass on unchanged."""
+    points = [(0.0, 0.0)]
+    for rise in deskew_input_rises():
+        fall = rise + CLOCK_PERIOD / 2
+        points += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, vdd),
+                   (fall - EDGE / 2, vdd), (fall + EDGE / 2, 0.0)]
+    return points
 
 
 def deskew_deck(settings, loads, codes, vdd):
@@ -610,14 +611,7 @@ def deskew_deck(settings, loads, codes, vdd):
         if section < 16:
             wire.append(f"clane{section} {end} 0 5f")
         node = end
-    # The first code also runs at a 2 ns period. Once the code has loaded, each CLK rise
-    # follows its own input rise by less than a period, which counts the whole periods.
-    runs = [f"alter {name} = {'$&supply' if level == 'vdd' else 0}"
-            for name, level in code_levels(codes[0]).items()]
-    runs.append(f"alter @vclock[pulse] = [ 0 $&supply 50p 60p 60p 440p {TURN_PERIOD * 1e9:g}n ]\n"
-                f"tran 10p {TURN_STOP * 1e9:g}n 0 10p\n"
-                f"wrdata deskew_turn_waves.txt v(dist) v(clk)\ndestroy all\n"
-                f"alter @vclock[pulse] = [ 0 $&supply 50p 60p 60p 440p 1n ]")
+    runs = []
     for code in codes:
         levels = code_levels(code)
         runs.append("\n".join(f"alter {name} = {'$&supply' if level == 'vdd' else 0}"
@@ -634,8 +628,11 @@ vdd vdd 0 {{vdd}}
 
 * DISTRIBUTION
 * A bench copy of the clkrx wire driver and of the distribution wire in clkslice.spice, so
-* the deskew input sees the edge of clk_dist. The clock starts low and rises at 50 ps.
-vclock clock_source 0 pulse(0 {{vdd}} 50p 60p 60p 440p 1n)
+* the deskew input sees the edge of clk_dist. One clock pulse is left out after the code has
+* loaded. The CLK rise after the gap then follows its own input rise, which gives the delay
+* in whole periods.
+vclock clock_source 0 PWL(
+{format_pwl(deskew_stimulus(vdd))})
 xpre_n pre clock_source 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 m=1 mult=1
 xpre_p pre clock_source vdd vdd sky130_fd_pr__pfet_01v8 w=34.4 l=0.15 m=1 mult=1
 xdrive_n wire0 pre 0 0 sky130_fd_pr__nfet_01v8 w=24 l=0.15 m=1 mult=1
@@ -662,10 +659,10 @@ cload_clkb clkb 0 {clkb_load:.4g}   $ odd slicer and odd demux4
 
 
 def measure_deskew(waves, vdd):
-    """Delay (modulo the clock period), CLK high time and CLKB lag at one static code.
+    """Delay, CLK high time and CLKB lag at one static code.
 
-    The code takes a few cycles to load after the operating point, so the second-last
-    CLK rise is measured and the last one must repeat its delay.
+    The input leaves out one pulse. The CLK rise that ends the matching gap at the output
+    belongs to the input rise after the gap, and the next CLK rise must repeat its delay.
     """
     time = waves["time"]
     level = vdd / 2
@@ -674,49 +671,25 @@ def measure_deskew(waves, vdd):
     rise = crossings(time, waves["clk"], level, +1)
     fall = crossings(time, waves["clk"], level, -1)
     clkb = crossings(time, waves["clkb"], level, +1)
-    if len(rise) < 2:
-        raise CharacterisationError(f"CLK has {len(rise)} rising edges, needs 2")
-    cause = latest_before(source, rise[-2:])
-    if np.any(np.isnan(cause)):
-        raise CharacterisationError("CLK rises before the deskew input")
-    delays = rise[-2:] - cause
-    if abs(delays[1] - delays[0]) > REPEAT_TOLERANCE:
-        raise CharacterisationError(f"CLK delay not settled: {delays[0] * 1e12:.2f} ps, then "
-                                    f"{delays[1] * 1e12:.2f} ps")
-    edge = rise[-2]
+    gaps = np.nonzero(np.diff(source) > 1.5 * CLOCK_PERIOD)[0]
+    if len(gaps) != 1:
+        raise CharacterisationError(f"deskew input has {len(gaps)} gaps, expected 1")
+    after_gap = source[gaps[0] + 1]
+    output_gaps = np.nonzero(np.diff(rise) > 1.5 * CLOCK_PERIOD)[0]
+    if not len(output_gaps) or output_gaps[-1] + 2 >= len(rise):
+        raise CharacterisationError("CLK shows no gap followed by two rises")
+    edge = rise[output_gaps[-1] + 1]
+    delay = edge - after_gap
+    repeat = rise[output_gaps[-1] + 2] - edge - CLOCK_PERIOD
+    if delay <= 0 or abs(repeat) > REPEAT_TOLERANCE:
+        raise CharacterisationError(f"CLK delay not settled: {delay * 1e12:.2f} ps, then "
+                                    f"{(delay + repeat) * 1e12:.2f} ps")
     clk_fall = first_after(fall, edge)
-    if clk_fall > rise[-1]:
+    if clk_fall > rise[output_gaps[-1] + 2]:
         raise CharacterisationError("CLK has no fall between its last two rises")
-    input_high = first_after(source_fall, cause[0]) - cause[0]
-    return {"delay": float(delays[0]), "high": float(clk_fall - edge),
+    input_high = first_after(source_fall, after_gap) - after_gap
+    return {"delay": float(delay), "high": float(clk_fall - edge),
             "input_high": float(input_high), "clkb_after": nearest(clkb, clk_fall) - clk_fall}
-
-
-def whole_delay(waves, vdd, edge_index):
-    """Delay from input rise number edge_index to the next CLK rise."""
-    level = vdd / 2
-    source = crossings(waves["time"], waves["dist"], level, +1)
-    rise = crossings(waves["time"], waves["clk"], level, +1)
-    if len(source) <= edge_index:
-        raise CharacterisationError(f"deskew input has {len(source)} rising edges, "
-                                    f"needs {edge_index + 1}")
-    return first_after(rise, source[edge_index]) - source[edge_index]
-
-
-def unwrap_codes(delays, period, lowest_step):
-    """Delays known modulo period, made to rise with code from the first code.
-
-    Each code takes the turn that places it at least lowest_step above the previous one.
-    """
-    result = {}
-    previous = None
-    for code in sorted(delays):
-        delay = delays[code]
-        if previous is not None:
-            delay += math.ceil((previous + lowest_step - delay) / period) * period
-        result[code] = delay
-        previous = delay
-    return result
 
 
 def deskew_table(measured, taps, fine_code, checks, tolerance, what):
@@ -919,17 +892,6 @@ def main(argv=None):
         clkb_after[code] = result["clkb_after"]
         if code == 0:
             summary["deskew_input_high_ps"] = result["input_high"] * 1e12
-    waves = read_waves(folder / "deskew_turn_waves.txt", ["dist", "clk"], TURN_STOP,
-                       "deskew.sp, whole periods")
-    first = DESKEW_SIMULATED[0]
-    whole = whole_delay(waves, vdd, TURN_EDGE)
-    turns = round((whole - delay[first]) / CLOCK_PERIOD)
-    if abs(whole - delay[first] - turns * CLOCK_PERIOD) > TURN_TOLERANCE:
-        raise CharacterisationError(f"deskew.sp: code {first} delay is {whole * 1e12:.2f} ps at "
-                                    f"{TURN_PERIOD * 1e9:g} ns period and "
-                                    f"{delay[first] * 1e12:.2f} ps modulo 1 ns")
-    delay[first] += turns * CLOCK_PERIOD
-    delay = unwrap_codes(delay, CLOCK_PERIOD, -0.25 * CLOCK_PERIOD)
     delay_table, delay_error = deskew_table(delay, DESKEW_TAPS, DESKEW_FINE, DESKEW_CHECKS,
                                             CONSTRUCTION_TOLERANCE, "deskew delay")
     high_table, high_error = deskew_table(high, DESKEW_TAPS, DESKEW_FINE, DESKEW_CHECKS,

@@ -180,14 +180,6 @@ def test_latest_before_and_settled():
         ch.settled([1.0, 1.0], 3, 0.25, "x")
 
 
-def test_unwrap_codes_rises_with_code():
-    period = 1e-9
-    truth = {0: 0.9e-9, 7: 0.97e-9, 64: 1.6e-9, 120: 2.05e-9, 127: 2.12e-9}
-    modulo = {code: delay % period for code, delay in truth.items()}
-    result = ch.unwrap_codes(modulo, period, -0.25 * period)
-    assert result == pytest.approx(truth)
-
-
 def test_deskew_table_and_its_checks():
     def delay(code):
         return 1e-9 + (code // 8) * 100e-12 + (code % 8) * 12e-12
@@ -204,38 +196,37 @@ def test_deskew_table_and_its_checks():
         ch.deskew_table(measured, (0, 8, 15), 7, (4, 127), 3e-12, "delay")
 
 
-def deskew_waves(delay, high, late_delay=None):
-    time = np.linspace(0, 8e-9, 16001)
-    inputs = 0.05e-9 + np.arange(8) * 1e-9
+def deskew_waves(delay, high, late=0.0, drop_last=False):
+    time = np.linspace(0, 12e-9, 24001)
+    inputs = np.array(ch.deskew_input_rises())
     outputs = inputs + delay
-    outputs = outputs[outputs < 7.6e-9]
-    if late_delay is not None:
-        outputs[-1] += late_delay - delay
+    outputs[-1] += late
+    if drop_last:
+        outputs = outputs[:-1]
     return {"time": time, "dist": square(time, inputs, 0.5e-9),
             "clk": square(time, outputs, high), "clkb": square(time, outputs + high + 3e-12, 0.5e-9)}
 
 
-def test_measure_deskew_reads_delay_high_time_and_clkb():
-    result = ch.measure_deskew(deskew_waves(2.3e-9, 0.48e-9), VDD)
-    assert result["delay"] == pytest.approx(0.3e-9, abs=1e-13)
+def test_deskew_input_leaves_out_one_pulse():
+    rises = np.array(ch.deskew_input_rises())
+    assert np.count_nonzero(np.diff(rises) > 1.5e-9) == 1
+    assert ch.deskew_stop(127) > rises[-1] + 3e-9
+
+
+@pytest.mark.parametrize("delay", [0.9e-9, 2.3e-9, 3.1e-9])
+def test_measure_deskew_reads_delay_high_time_and_clkb(delay):
+    result = ch.measure_deskew(deskew_waves(delay, 0.48e-9), VDD)
+    assert result["delay"] == pytest.approx(delay, abs=1e-13)
     assert result["high"] == pytest.approx(0.48e-9, abs=1e-13)
     assert result["input_high"] == pytest.approx(0.5e-9, abs=1e-13)
     assert result["clkb_after"] == pytest.approx(3e-12, abs=1e-13)
 
 
-def test_measure_deskew_fails_when_not_settled():
+def test_measure_deskew_fails_when_not_settled_or_short():
     with pytest.raises(CharacterisationError, match="not settled"):
-        ch.measure_deskew(deskew_waves(2.3e-9, 0.48e-9, late_delay=2.31e-9), VDD)
-
-
-def test_whole_delay_counts_from_the_chosen_input_edge():
-    time = np.linspace(0, 10e-9, 20001)
-    inputs = 0.05e-9 + np.arange(5) * 2e-9
-    waves = {"time": time, "dist": square(time, inputs, 0.5e-9),
-             "clk": square(time, inputs + 1.1e-9, 0.5e-9)}
-    assert ch.whole_delay(waves, VDD, 4) == pytest.approx(1.1e-9, abs=1e-13)
-    with pytest.raises(CharacterisationError, match="needs 6"):
-        ch.whole_delay(waves, VDD, 5)
+        ch.measure_deskew(deskew_waves(2.3e-9, 0.48e-9, late=10e-12), VDD)
+    with pytest.raises(CharacterisationError, match="two rises"):
+        ch.measure_deskew(deskew_waves(2.3e-9, 0.48e-9, drop_last=True), VDD)
 
 
 def test_measure_clock_front_adds_both_hops():
