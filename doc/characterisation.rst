@@ -77,10 +77,11 @@ Notes on each figure
 - The deskew deck runs each simulated code from its own operating point, because a code
   change on a running line passes through intermediate codes for a few cycles. A code takes
   a few clock cycles to load after the operating point. The bench clock then leaves out one
-  pulse, and the CLK rise that ends the gap at the output belongs to the input rise after the
-  gap. That rise gives the whole delay, and the next rise must repeat it within 1 ps. Each run
-  is sized from a guess of 1.3 ns at code 0 plus 16 ps a code, and a run that ends before
-  both rises fails.
+  pulse, and CLK rises are counted from the matching gap at the output, which gives the whole
+  delay. The first rise after the gap is slower (by 21 ps at code 0 in an ss run of this
+  bench on the schematic), so the second
+  one is measured and the third must repeat its delay within 1 ps. Each run is sized from a
+  guess of 1.3 ns at code 0 plus 16 ps a code, and a run that ends before those rises fails.
 - Codes 0, 4, 7, 64, 120 and 127 are simulated. The others are built from them: the coarse
   part is linear between taps 0, 8 and 15, and the fine part is linear up to fine code 7.
   Codes 4 and 127 must agree with the construction within 3 ps, or the run fails. Every

@@ -43,8 +43,9 @@ DESKEW_TAPS = (0, 8, 15)
 DESKEW_FINE = 7
 DESKEW_CHECKS = (4, 127)
 DESKEW_SIMULATED = (0, 4, 7, 64, 120, 127)
-DESKEW_RISES = 8            # input rises at 50 ps + n ns, with rise GAP_RISE left out
+DESKEW_RISES = 9            # input rises at 50 ps + n ns, with rise GAP_RISE left out
 GAP_RISE = 5
+AFTER_GAP = 1               # the first rise after the gap is slower, so the next one is used
 DESKEW_DELAY_GUESS = 1.3e-9  # code 0, and 16 ps more for each code step, to size each run
 FRONT_SETTLE = 60e-9
 CLOCK_PHASE = 0.3e-9
@@ -373,7 +374,7 @@ xslicer common common slicer_clock q qb 0 0 0 0 0 0 vdd 0 slicer
 xdiv div_clock vdd div2 word_clk load vdd 0 div4
 xdemux demux_data demux_clock 0 q0 q1 q2 q3 vdd 0 demux4
 
-""" + control("""tran 5p 2.2n 0 5p
+""" + control("""tran 10p 2.2n 0 10p
 meas tran slicer_rise integ i(vslicer_pin) from=1.1n to=1.6n
 meas tran slicer_fall integ i(vslicer_pin) from=1.6n to=2.1n
 meas tran div_rise integ i(vdiv_pin) from=1.1n to=1.6n
@@ -661,8 +662,10 @@ cload_clkb clkb 0 {clkb_load:.4g}   $ odd slicer and odd demux4
 def measure_deskew(waves, vdd):
     """Delay, CLK high time and CLKB lag at one static code.
 
-    The input leaves out one pulse. The CLK rise that ends the matching gap at the output
-    belongs to the input rise after the gap, and the next CLK rise must repeat its delay.
+    The input leaves out one pulse, and CLK rises are counted from the matching gap at the
+    output. The rise AFTER_GAP rises after the gap is measured, and the next one must repeat
+    its delay. The CLK rise intervals from the gap on must all be one period, so that no
+    edge was lost or added on the way.
     """
     time = waves["time"]
     level = vdd / 2
@@ -672,22 +675,28 @@ def measure_deskew(waves, vdd):
     fall = crossings(time, waves["clk"], level, -1)
     clkb = crossings(time, waves["clkb"], level, +1)
     gaps = np.nonzero(np.diff(source) > 1.5 * CLOCK_PERIOD)[0]
-    if len(gaps) != 1:
-        raise CharacterisationError(f"deskew input has {len(gaps)} gaps, expected 1")
-    after_gap = source[gaps[0] + 1]
+    if len(gaps) != 1 or gaps[0] + AFTER_GAP + 2 >= len(source):
+        raise CharacterisationError(f"deskew input has {len(gaps)} gaps, expected 1 with "
+                                    f"{AFTER_GAP + 2} rises after it")
     output_gaps = np.nonzero(np.diff(rise) > 1.5 * CLOCK_PERIOD)[0]
-    if not len(output_gaps) or output_gaps[-1] + 2 >= len(rise):
-        raise CharacterisationError("CLK shows no gap followed by two rises")
-    edge = rise[output_gaps[-1] + 1]
-    delay = edge - after_gap
-    repeat = rise[output_gaps[-1] + 2] - edge - CLOCK_PERIOD
+    if not len(output_gaps) or output_gaps[-1] + AFTER_GAP + 2 >= len(rise):
+        raise CharacterisationError(f"CLK shows no gap followed by {AFTER_GAP + 2} rises")
+    first = output_gaps[-1] + 1
+    intervals = np.diff(rise[first:first + AFTER_GAP + 2])
+    if np.any(np.abs(intervals - CLOCK_PERIOD) > 0.1 * CLOCK_PERIOD):
+        raise CharacterisationError("CLK lost or gained an edge after the gap")
+    measured = first + AFTER_GAP
+    cause = source[gaps[0] + 1 + AFTER_GAP]
+    edge = rise[measured]
+    delay = edge - cause
+    repeat = rise[measured + 1] - edge - (source[gaps[0] + 2 + AFTER_GAP] - cause)
     if delay <= 0 or abs(repeat) > REPEAT_TOLERANCE:
         raise CharacterisationError(f"CLK delay not settled: {delay * 1e12:.2f} ps, then "
                                     f"{(delay + repeat) * 1e12:.2f} ps")
     clk_fall = first_after(fall, edge)
-    if clk_fall > rise[output_gaps[-1] + 2]:
-        raise CharacterisationError("CLK has no fall between its last two rises")
-    input_high = first_after(source_fall, after_gap) - after_gap
+    if clk_fall > rise[measured + 1]:
+        raise CharacterisationError("CLK has no fall between the measured rises")
+    input_high = first_after(source_fall, cause) - cause
     return {"delay": float(delay), "high": float(clk_fall - edge),
             "input_high": float(input_high), "clkb_after": nearest(clkb, clk_fall) - clk_fall}
 

@@ -196,13 +196,15 @@ def test_deskew_table_and_its_checks():
         ch.deskew_table(measured, (0, 8, 15), 7, (4, 127), 3e-12, "delay")
 
 
-def deskew_waves(delay, high, late=0.0, drop_last=False):
-    time = np.linspace(0, 12e-9, 24001)
+def deskew_waves(delay, high, late=0.0, drop_last=False, extra=None):
+    time = np.linspace(0, 13e-9, 26001)
     inputs = np.array(ch.deskew_input_rises())
     outputs = inputs + delay
     outputs[-1] += late
     if drop_last:
         outputs = outputs[:-1]
+    if extra is not None:
+        outputs = np.sort(np.append(outputs, extra))
     return {"time": time, "dist": square(time, inputs, 0.5e-9),
             "clk": square(time, outputs, high), "clkb": square(time, outputs + high + 3e-12, 0.5e-9)}
 
@@ -225,8 +227,13 @@ def test_measure_deskew_reads_delay_high_time_and_clkb(delay):
 def test_measure_deskew_fails_when_not_settled_or_short():
     with pytest.raises(CharacterisationError, match="not settled"):
         ch.measure_deskew(deskew_waves(2.3e-9, 0.48e-9, late=10e-12), VDD)
-    with pytest.raises(CharacterisationError, match="two rises"):
+    with pytest.raises(CharacterisationError, match="3 rises"):
         ch.measure_deskew(deskew_waves(2.3e-9, 0.48e-9, drop_last=True), VDD)
+
+
+def test_measure_deskew_fails_on_an_extra_edge_after_the_gap():
+    with pytest.raises(CharacterisationError, match="lost or gained"):
+        ch.measure_deskew(deskew_waves(1.0e-9, 0.3e-9, extra=7.55e-9), VDD)
 
 
 def test_measure_clock_front_adds_both_hops():
