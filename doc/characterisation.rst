@@ -14,7 +14,10 @@ which no row reads, so ``signoff run`` leaves it out:
 Every deck includes ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, so the cells are the ones
 that signoff hands over and changes to a block flow through. The decks also include
 ``circuits/clkslice.spice`` and ``benches/channel.spice`` where they need them. Every deck
-starts from a true DC operating point. A run fails, naming the deck, the measure and the
+starts from a true DC operating point. ngspice's fallback to a transient operating point is
+switched off (``.options optran 0 0 0``), because it hides a deck without one. At ff the
+clock deck then finds its operating point by source stepping, which failed with the fallback
+on. A run fails, naming the deck, the measure and the
 reason, when ngspice exits non-zero or logs an error, when a measure is missing or not
 finite, or when a waveform stops short of its run.
 
@@ -79,9 +82,9 @@ Notes on each figure
   a few clock cycles to load after the operating point. The bench clock then leaves out one
   pulse, and CLK rises are counted from the matching gap at the output, which gives the whole
   delay. The first rise after the gap is slower (by 21 ps at code 0 in an ss run of this
-  bench on the schematic), so the second
-  one is measured and the third must repeat its delay within 1 ps. Each run is sized from a
-  guess of 1.3 ns at code 0 plus 16 ps a code, and a run that ends before those rises fails.
+  bench on the schematic), so the second one is measured and the third must repeat its
+  delay within 1 ps. Each run is sized from a guess of 1.3 ns at code 0 plus 16 ps a code,
+  and a run that ends before those rises fails.
 - Codes 0, 4, 7, 64, 120 and 127 are simulated. The others are built from them: the coarse
   part is linear between taps 0, 8 and 15, and the fine part is linear up to fine code 7.
   Codes 4 and 127 must agree with the construction within 3 ps, or the run fails. Every

@@ -57,7 +57,7 @@ CONSTRUCTION_TOLERANCE = 3e-12
 # Gmin and source stepping may fail on the way to an operating point that is then found,
 # so a failure line that names a stepping method does not fail the run.
 FAILURE_LINE = re.compile(r"^\s*error\b|timestep too small|doanalyses|simulation interrupted"
-                          r"|singular matrix|^(?!.*stepping).*\bfailed\b", re.IGNORECASE)
+                          r"|singular matrix|transient op|^(?!.*stepping).*\bfailed\b", re.IGNORECASE)
 RESULT_LINE = re.compile(r"^result\s+(\S+)(?:\s+(\S*))?\s*$")
 
 
@@ -243,7 +243,9 @@ def include_lines(settings, *extra):
 
 
 def control(body):
-    return f".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n" \
+    # ngspice falls back to a transient operating point when stepping fails. Switch that off,
+    # so every deck starts from a true DC operating point or fails.
+    return f".options optran 0 0 0 100p 2n 0\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n" \
            f"option numdgt=10\n{body}\n.endc\n.end\n"
 
 
@@ -786,7 +788,6 @@ def main(argv=None):
 
     corner = environment("SIGNOFF_CORNER")
     vdd = float(environment("SIGNOFF_VDD"))
-    environment("SIGNOFF_TEMP")
     folder = Path(environment("SIGNOFF_DIR")).absolute()
     settings = {"header": Path(environment("SIGNOFF_HEADER")).absolute(),
                 "netlist": Path(environment("SIGNOFF_NETLIST")).absolute()}

@@ -66,6 +66,11 @@ def test_stepping_failure_alone_passes_but_a_failed_measure_does_not():
         ch.check_log("meas tran slicer_rise failed!\n", 0, "loads.sp")
 
 
+def test_transient_operating_point_fails():
+    with pytest.raises(CharacterisationError, match="Transient op"):
+        ch.check_log("Warning: source stepping failed\nNote: Transient op started\n", 0, "clock.sp")
+
+
 # WAVEFORMS
 
 def test_waveform_short_of_its_stop_fails():
