@@ -58,6 +58,7 @@ CONSTRUCTION_TOLERANCE = 3e-12
 # so a failure line that names a stepping method does not fail the run.
 FAILURE_LINE = re.compile(r"^\s*error\b|timestep too small|doanalyses|simulation interrupted"
                           r"|singular matrix|transient op|^(?!.*stepping).*\bfailed\b", re.IGNORECASE)
+TRANSIENT_OP = "Transient op started"
 RESULT_LINE = re.compile(r"^result\s+(\S+)(?:\s+(\S*))?\s*$")
 
 
@@ -74,12 +75,21 @@ def run_deck(folder, name, text):
     deck.write_text(text)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                                stdout=log, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder,
+                                   stdout=log, stderr=subprocess.STDOUT)
+        # A transient operating point can run for many minutes and is refused anyway,
+        # so stop ngspice as soon as it starts one.
+        while process.poll() is None:
+            try:
+                process.wait(timeout=1)
+            except subprocess.TimeoutExpired:
+                if TRANSIENT_OP in log_path.read_text(errors="replace"):
+                    process.kill()
+                    process.wait()
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     log_text = log_path.read_text(errors="replace")
-    check_log(log_text, result.returncode, deck)
+    check_log(log_text, process.returncode, deck)
     print(f"characterise: {deck.name} took {cpu:.1f} CPU seconds", file=sys.stderr)
     return cpu, log_text
 
