@@ -38,11 +38,11 @@ SYMMETRY_TOLERANCE_MV = 2.0
 BISECTION_SPAN = 0.8
 
 # Deskew codes simulated, each from its own operating point: taps 0, 8 and 15 at fine 0,
-# fine 7 at tap 0, and two codes that check the construction of the others.
+# fine 4 at tap 0, and code 127, which checks both the taps and the fine slope.
 DESKEW_TAPS = (0, 8, 15)
-DESKEW_FINE = 7
-DESKEW_CHECKS = (4, 127)
-DESKEW_SIMULATED = (0, 4, 7, 64, 120, 127)
+DESKEW_FINE = 4
+DESKEW_CHECKS = (127,)
+DESKEW_SIMULATED = (0, 4, 64, 120, 127)
 DESKEW_RISES = 9            # input rises at 50 ps + n ns, with rise GAP_RISE left out
 GAP_RISE = 5
 AFTER_GAP = 1               # the first rise after the gap is slower, so the next one is used
@@ -600,7 +600,7 @@ def deskew_input_rises():
 
 
 def deskew_stop(code):
-    return deskew_input_rises()[-1] + DESKEW_DELAY_GUESS + code * 16e-12 + 0.6e-9
+    return deskew_input_rises()[-1] + DESKEW_DELAY_GUESS + code * 16e-12 + 0.4e-9
 
 
 def deskew_stimulus(vdd):
@@ -715,7 +715,7 @@ def measure_deskew(waves, vdd):
 
 def deskew_table(measured, taps, fine_code, checks, tolerance, what):
     """All 128 codes from the measured codes: coarse taps linear between measured taps and
-    fine codes linear up to fine_code at tap 0, checked at the codes in checks."""
+    fine codes linear through fine_code at tap 0, checked at the codes in checks."""
     needed = [8 * tap for tap in taps] + [fine_code]
     for code in needed + list(checks):
         if code not in measured:

@@ -188,17 +188,17 @@ def test_latest_before_and_settled():
 def test_deskew_table_and_its_checks():
     def delay(code):
         return 1e-9 + (code // 8) * 100e-12 + (code % 8) * 12e-12
-    measured = {code: delay(code) for code in (0, 4, 7, 64, 120, 127)}
-    table, worst = ch.deskew_table(measured, (0, 8, 15), 7, (4, 127), 3e-12, "delay")
+    measured = {code: delay(code) for code in (0, 4, 64, 120, 127)}
+    table, worst = ch.deskew_table(measured, (0, 8, 15), 4, (127,), 3e-12, "delay")
     assert table == pytest.approx([delay(code) for code in range(128)])
     assert worst == pytest.approx(0.0, abs=1e-18)
 
     measured[127] += 5e-12
     with pytest.raises(CharacterisationError, match="code 127"):
-        ch.deskew_table(measured, (0, 8, 15), 7, (4, 127), 3e-12, "delay")
+        ch.deskew_table(measured, (0, 8, 15), 4, (127,), 3e-12, "delay")
     del measured[64]
     with pytest.raises(CharacterisationError, match="code 64 was not measured"):
-        ch.deskew_table(measured, (0, 8, 15), 7, (4, 127), 3e-12, "delay")
+        ch.deskew_table(measured, (0, 8, 15), 4, (127,), 3e-12, "delay")
 
 
 def deskew_waves(delay, high, late=0.0, drop_last=False, extra=None):
