@@ -85,77 +85,109 @@ Notes on each figure
   bench on the schematic), so the second one is measured and the third must repeat its
   delay within 1 ps. Each run is sized from a guess of 1.3 ns at code 0 plus 16 ps a code,
   and a run that ends before those rises fails.
-- Codes 0, 4, 7, 64, 120 and 127 are simulated. The others are built from them: the coarse
-  part is linear between taps 0, 8 and 15, and the fine part is linear up to fine code 7.
-  Codes 4 and 127 must agree with the construction within 3 ps, or the run fails. Every
-  simulated code keeps its own value in the file.
+- Codes 0, 4, 64, 120 and 127 are simulated. The others are built from them: the coarse
+  part is linear between taps 0, 8 and 15, and the fine part is linear through fine code 4.
+  Code 127 must agree with the construction within 3 ps, or the run fails, so it checks both
+  the last taps and the fine slope. Every simulated code keeps its own value in the file,
+  and comment lines in the file name the constructed parts.
 
 CPU time
 --------
 
-The whole characterisation must stay within 3 CPU minutes at tt. One run at tt on the
-schematic (``signoff sim ... --corner tt``, the machine shared by other simulations) took:
+The whole characterisation must stay within 3 CPU minutes at tt. The table gives the CPU
+seconds of each deck in the run that wrote ``model/params/tt.txt`` (``make params``, schematic,
+the machine shared with other simulations at a load average near 10 on 8 cores), and in the
+ss run on the schematic at a load average near 6. CPU seconds grow by about a fifth under
+the heavier load.
 
 .. list-table::
    :header-rows: 1
 
    * - Deck
-     - CPU seconds
+     - tt
+     - ss
    * - noise
      - 1.4
+     - 1.2
    * - front
-     - 6.2
+     - 7.4
+     - 7.1
    * - loads
-     - 3.1
+     - 1.9
+     - 1.9
    * - threshold, five decks
-     - 40.2
+     - 50.6
+     - 34.8
    * - decision
-     - 5.3
+     - 6.9
+     - 3.8
    * - clock_front
-     - 19.2
+     - 25.7
+     - 16.6
    * - deskew
-     - 94.1
+     - 94.8
+     - 91.6
    * - total
-     - 169.5
+     - 188.6
+     - 157.0
 
-Most of the time goes to the deskew line, whose 700 devices cost about 1.6 CPU seconds a
-simulated nanosecond. A deck with more than eight slicers, or two deskew instances, is not
-used, because ngspice takes far longer to expand several copies of these cells than to
-simulate them.
+The ss run simulated code 7 as a sixth deskew code, which the deck no longer does. Most of
+the time goes to the deskew line, whose 700 devices cost 1.5 to 1.8 CPU seconds a simulated
+nanosecond. A deck with more than eight slicers, or two deskew instances, is not used,
+because ngspice takes far longer to expand several copies of these cells than to simulate
+them (41 s to expand two deskew instances, 47 s for 32 slicers, in trial decks at tt).
 
 Results
 -------
 
-Figures from ``signoff sim signoff/reef.toml characterise`` on the schematic.
+Figures from ``signoff sim signoff/reef.toml characterise`` on the schematic, in the two runs
+of the CPU table.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - tt
+     - ss
    * - Victim step, largest value
      - 503.7 mV
+     - 541.6 mV
    * - One-UI pulse, peak
      - 427.0 mV
+     - 457.5 mV
    * - Neighbour step, largest magnitude
      - 26.4 mV
+     - 24.4 mV
    * - Output noise, 100 kHz to 5 GHz
      - 1.89 mV rms
+     - 1.99 mV rms
    * - Idle and low output levels
-     - -1.36 mV and -293.4 mV
+     - -1.36 and -293.4 mV
+     - -1.60 and -314.8 mV
    * - Trim LSB and smaller one-sided range
-     - 10.4 mV and 322.7 mV
+     - 10.4 and 322.7 mV
+     - 7.1 and 218.8 mV
    * - Decision time at 5 mV after an opposite decision
      - 190.7 ps
+     - 237.0 ps
    * - Far-end clock edge to ``clk_dist``
      - 658.3 ps
+     - 764.3 ps
    * - Deskew range and largest step
-     - 1466 ps and 12.9 ps
+     - 1466 and 13.2 ps
+     - 2006 and 20.9 ps
    * - CLK high time over all codes
-     - 493.0 to 494.0 ps
+     - 493.7 to 494.5 ps
+     - 453.3 to 460.0 ps
    * - Slicer, div4 and demux4 clock input
-     - 23.0, 15.2 and 20.4 fF
+     - 23.1, 15.2 and 20.4 fF
+     - 21.9, 14.5 and 19.6 fF
 
-Note that the trim LSB here is about twice the slicer bench's figure, which drives the slicer
-from about 400 ohm. The lane drives it from the preamplifier outputs, so the model takes the
-figure from this bench.
+The ff corner gives no parameter file yet. The clock deck finds no DC operating point there
+(gmin and source stepping both fail inside ``signoff sim``), and the bench refuses the
+transient operating point that ngspice would start instead. This is the clock receiver's
+mid-rail idle state of design review finding R12.
+
+Note that the trim LSB here is about twice the slicer bench's figure at tt, which drives the
+slicer from about 400 ohm. The lane drives it from the preamplifier outputs, so the model
+takes the figure from this bench.
