@@ -15,9 +15,9 @@ Every deck includes ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, so the cells a
 that signoff hands over and changes to a block flow through. The decks also include
 ``circuits/clkslice.spice`` and ``benches/channel.spice`` where they need them. Every deck
 starts from a true DC operating point. ngspice's fallback to a transient operating point is
-switched off (``.options optran 0 0 0``), because it hides a deck without one. At ff the
-clock deck then finds its operating point by source stepping, which failed with the fallback
-on. A run fails, naming the deck, the measure and the
+switched off (``.options optran 0 0 0``), because it hides a deck without one. ngspice still
+starts one under signoff's settings, so the bench stops ngspice as soon as the log shows it.
+A run fails, naming the deck, the measure and the
 reason, when ngspice exits non-zero or logs an error, when a measure is missing or not
 finite, or when a waveform stops short of its run.
 
@@ -183,10 +183,11 @@ of the CPU table.
      - 23.1, 15.2 and 20.4 fF
      - 21.9, 14.5 and 19.6 fF
 
-The ff corner gives no parameter file yet. The clock deck finds no DC operating point there
-(gmin and source stepping both fail inside ``signoff sim``), and the bench refuses the
-transient operating point that ngspice would start instead. This is the clock receiver's
-mid-rail idle state of design review finding R12.
+The ff corner gives no parameter file yet. The clock deck finds no DC operating point there:
+gmin and source stepping both fail under the ngspice settings that signoff applies
+(``ngbehavior=hsa``), and the bench refuses the transient operating point that ngspice starts
+instead. The same deck without those settings finds its operating point by source stepping.
+The clock receiver's mid-rail idle state (design review finding R12) is the likely cause.
 
 Note that the trim LSB here is about twice the slicer bench's figure at tt, which drives the
 slicer from about 400 ohm. The lane drives it from the preamplifier outputs, so the model

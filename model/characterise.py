@@ -95,6 +95,9 @@ def run_deck(folder, name, text):
 
 
 def check_log(text, returncode, deck):
+    if TRANSIENT_OP in text:
+        raise CharacterisationError(f"{deck}: no DC operating point, ngspice started a "
+                                    "transient one")
     failures = [line.strip() for line in text.splitlines() if FAILURE_LINE.search(line)]
     if returncode != 0 or failures:
         first = f": {failures[0]}" if failures else ""

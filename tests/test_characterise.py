@@ -67,7 +67,7 @@ def test_stepping_failure_alone_passes_but_a_failed_measure_does_not():
 
 
 def test_transient_operating_point_fails():
-    with pytest.raises(CharacterisationError, match="Transient op"):
+    with pytest.raises(CharacterisationError, match="no DC operating point"):
         ch.check_log("Warning: source stepping failed\nNote: Transient op started\n", 0, "clock.sp")
 
 
