@@ -490,6 +490,7 @@ def decision_deck(settings, common_mode, threshold, data_load, stop):
                      + "\n")
         parts.append(slicer_source(f"rp{index}", f"inp{index}", f"level_p{index}"))
         parts.append(slicer_source(f"rn{index}", f"inn{index}", f"level_n{index}"))
+        parts.append(f"cwire_p{index} inp{index} 0 15f\ncwire_n{index} inn{index} 0 15f\n")
         parts.append(f"xslicer{index} inp{index} inn{index} clock{index} q{index} qb{index} "
                      f"0 0 0 0 0 0 vdd 0 slicer\n")
         parts.append(f"cq{index} q{index} 0 {data_load:.4g}\n")
