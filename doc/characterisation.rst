@@ -114,25 +114,24 @@ load average near 10 took 188.6 s, so the margin under the limit is small on a b
      - 7.1
    * - loads
      - 2.2
-     - 1.9
+     - 2.5
    * - threshold, five decks
      - 47.2
-     - 34.8
+     - 44.3
    * - decision
      - 6.6
-     - 3.8
+     - 6.5
    * - clock_front
      - 23.5
-     - 16.6
+     - 21.3
    * - deskew
      - 69.3
-     - 91.6
+     - 79.7
    * - total
      - 156.9
-     - 157.0
+     - 162.6
 
-The ss run simulated code 7 as a sixth deskew code, which the deck no longer does, and its
-decision deck had no input wire. Most of
+Most of
 the time goes to the deskew line, whose 700 devices cost 1.5 to 1.8 CPU seconds a simulated
 nanosecond. A deck with more than eight slicers, or two deskew instances, is not used,
 because ngspice takes far longer to expand several copies of these cells than to simulate
@@ -170,13 +169,13 @@ of the CPU table.
      - 7.1 and 218.8 mV
    * - Decision time at 5 mV after an opposite decision
      - 187.1 ps
-     - 237.0 ps
+     - 233.6 ps
    * - Far-end clock edge to ``clk_dist``
      - 658.3 ps
      - 764.3 ps
    * - Deskew range and largest step
      - 1466 and 13.2 ps
-     - 2006 and 20.9 ps
+     - 2006 and 22.4 ps
    * - CLK high time over all codes
      - 493.7 to 494.5 ps
      - 453.3 to 460.0 ps
