@@ -17,9 +17,9 @@ that signoff hands over and changes to a block flow through. The decks also incl
 starts from a true DC operating point. ngspice's fallback to a transient operating point is
 switched off (``.options optran 0 0 0``), because it hides a deck without one. ngspice still
 starts one under signoff's settings, so the bench stops ngspice as soon as the log shows it.
-A run fails, naming the deck, the measure and the
-reason, when ngspice exits non-zero or logs an error, when a measure is missing or not
-finite, or when a waveform stops short of its run.
+A run fails, naming the deck, the measure and the reason, when ngspice exits non-zero or
+logs an error, when a measure is missing or not finite, or when a waveform stops short of
+its run.
 
 Decks
 -----
