@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: check unit signoff pending lane bench codes cells params plots clean model model-test
+.PHONY: check unit signoff pending lane bench cells params plots clean model model-test
 
 # CI
 check: unit signoff pending
@@ -27,9 +27,6 @@ lane:
 
 bench:
 	signoff sim signoff/reef.toml $(BENCH) --corner $(CORNER)
-
-codes:
-	$(PYTHON) tools/find_codes.py
 
 cells:
 	$(PYTHON) tools/make_deskew.py

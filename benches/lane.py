@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import os
 import re
 import resource
 import subprocess
@@ -11,7 +10,6 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).absolute().parent))
 
 from reef_bench.bits import LOCK_BITS, check_words, sample_words
-from reef_bench.codes import load_codes
 from reef_bench.deck import (PROBES, SETTLE_NODES, UNIT_INTERVAL, WORD_BITS, DeckSettings,
                              front_end_deck, write_deck)
 from reef_bench.energy import energy_per_bit
@@ -111,7 +109,8 @@ def settling(waves, levels, start, stop):
     return settled, max(errors)
 
 
-def measure(waves, vdd, threshold, stop, levels):
+def measure(waves, vdd, thresholds, stop, levels):
+    """Figures of one lane run. thresholds are the trimmed even and odd slicer thresholds in volts."""
     time = waves["time"]
     if time[-1] < stop - 1e-12:
         raise WaveformError(f"waveform stops at {time[-1] * 1e9:.3f} ns, "
@@ -151,15 +150,18 @@ def measure(waves, vdd, threshold, stop, levels):
     odd_phase = circular_mean(fold(odd_edges[odd_edges >= settle], even_edges, UNIT_INTERVAL),
                               UNIT_INTERVAL)
 
-    trimmed = eye_at(crossings(time[after], differential[after], threshold), even_edges,
-                     UNIT_INTERVAL)
+    eyes = [eye_at(crossings(time[after], differential[after], level), even_edges, UNIT_INTERVAL)
+            for level in thresholds]
     zero = eye_at(crossings(time[after], differential[after], 0.0), even_edges, UNIT_INTERVAL)
-    figures["eye_width_ui"] = trimmed.width / UNIT_INTERVAL
+    figures["eye_width_even_ui"] = eyes[0].width / UNIT_INTERVAL
+    figures["eye_width_odd_ui"] = eyes[1].width / UNIT_INTERVAL
+    figures["eye_width_ui"] = min(eye.width for eye in eyes) / UNIT_INTERVAL
     figures["eye_width_zero_ui"] = zero.width / UNIT_INTERVAL
 
-    if trimmed.count and np.isfinite(odd_phase):
-        even = centre_offset(trimmed, 0.0, UNIT_INTERVAL)
-        odd = centre_offset(trimmed, odd_phase, UNIT_INTERVAL)
+    # Each slicer's clock edge against the centre of the eye at its own threshold
+    if all(eye.count for eye in eyes) and np.isfinite(odd_phase):
+        even = centre_offset(eyes[0], 0.0, UNIT_INTERVAL)
+        odd = centre_offset(eyes[1], odd_phase, UNIT_INTERVAL)
         figures["even_centre_offset_ps"] = even * 1e12
         figures["odd_centre_offset_ps"] = odd * 1e12
         figures["centre_skew_ps"] = abs(even - odd) * 1e12
@@ -177,19 +179,11 @@ def measure(waves, vdd, threshold, stop, levels):
     return figures
 
 
-def main():
-    corner = environment("SIGNOFF_CORNER")
-    vdd = float(environment("SIGNOFF_VDD"))
-    folder = Path(environment("SIGNOFF_DIR"))
-    header = Path(environment("SIGNOFF_HEADER")).absolute()
-    netlist = Path(environment("SIGNOFF_NETLIST")).absolute()
+def run_lane(folder, vdd, header, netlist, codes):
+    """The transistor lane on the given codes. Returns its figures."""
     for path in (header, netlist):
-        if not path.is_file():
+        if not Path(path).is_file():
             raise BenchError(f"{path} is missing")
-
-    # tools/find_codes.py points this at its own reference codes while it sweeps
-    codes_path = Path(os.environ.get("REEF_LANE_CODES", ROOT / "benches" / "lane_codes.toml"))
-    codes = load_codes(codes_path, corner)
 
     settings = DeckSettings(
         root=str(ROOT), header=str(header), netlist=str(netlist), waveform="lane_waves.txt",
@@ -199,6 +193,7 @@ def main():
         deskew=codes.deskew, trim_even=codes.trim_even, trim_odd=codes.trim_odd,
         clock_phase=codes.clock_phase_ps * 1e-12)
 
+    folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "front_end.spice").write_text(front_end_deck(settings))
     cpu = run_ngspice(folder, "front_end.spice", "front_end_ngspice.log")
@@ -208,16 +203,7 @@ def main():
     cpu += run_ngspice(folder, "lane.spice", "lane_ngspice.log")
 
     waves = read_wrdata(folder / settings.waveform, PROBES)
-    figures = {"bits_simulated": BITS_SIMULATED, "cpu_seconds": cpu}
-    figures.update(measure(waves, vdd, codes.threshold_mv * 1e-3, settings.stop, levels))
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, WaveformError, ValueError) as error:
-        print(f"lane: {error}", file=sys.stderr)
-        sys.exit(1)
+    thresholds = (codes.threshold_even_mv * 1e-3, codes.threshold_odd_mv * 1e-3)
+    figures = {"bits_simulated": BITS_SIMULATED, "lane_cpu_seconds": cpu}
+    figures.update(measure(waves, vdd, thresholds, settings.stop, levels))
+    return figures

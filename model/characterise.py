@@ -130,9 +130,13 @@ def read_results(text, names, deck):
     return values
 
 
-def read_waves(path, names, stop, deck):
+def read_waves(path, probes, stop, deck):
+    """Waveforms of a wrdata file whose header must name exactly the vectors of probes
+    (a mapping of names to vectors, or a list of vectors that serve as their own names)."""
+    if not isinstance(probes, dict):
+        probes = {vector: vector for vector in probes}
     try:
-        waves = read_wrdata(path, names)
+        waves = read_wrdata(path, probes)
     except WaveformError as error:
         raise CharacterisationError(f"{deck}: {error}") from None
     if waves["time"][-1] < stop * (1 - 1e-6):
@@ -142,6 +146,10 @@ def read_waves(path, names, stop, deck):
 
 
 # MEASUREMENTS
+
+CLOCK_FRONT_PROBES = {"source": "v(clock_source,mid)", "front": "v(xclk.outp,xclk.outn)",
+                      "clk_dist": "v(clk_dist)"}
+DESKEW_PROBES = {"dist": "v(dist)", "clk": "v(clk)", "clkb": "v(clkb)"}
 
 def step_response(time, values, step_at, span, dt):
     """Samples from step_at to step_at + span at dt, less the value at step_at."""
@@ -825,7 +833,8 @@ def main(argv=None):
     # STEP RESPONSES
     stop = STEP_AT + STEP_SPAN + 0.2e-9
     cpu["front"], _ = run_deck(folder, "front", front_deck(settings, stop))
-    names = ["victim_outp", "victim_outn", "neighbour_outp", "neighbour_outn"]
+    names = {name: f"v({name})" for name in ("victim_outp", "victim_outn", "neighbour_outp",
+                                             "neighbour_outn")}
     waves = read_waves(folder / "front_waves.txt", names, stop, "front.sp")
     time = waves["time"]
     victim = (waves["victim_outp"] - waves["victim_outn"]) * 1e3
@@ -896,7 +905,7 @@ def main(argv=None):
     # CLOCK PATH
     stop = FRONT_SETTLE
     cpu["clock_front"], _ = run_deck(folder, "clock_front", clock_front_deck(settings, stop))
-    waves = read_waves(folder / "clock_front_waves.txt", ["source", "front", "clk_dist"], stop,
+    waves = read_waves(folder / "clock_front_waves.txt", CLOCK_FRONT_PROBES, stop,
                        "clock_front.sp")
     front = measure_clock_front(waves, vdd)
 
@@ -905,7 +914,7 @@ def main(argv=None):
     delay, high, clkb_after = {}, {}, {}
     for code in DESKEW_SIMULATED:
         deck = f"deskew.sp, code {code}"
-        waves = read_waves(folder / f"deskew{code}_waves.txt", ["dist", "clk", "clkb"],
+        waves = read_waves(folder / f"deskew{code}_waves.txt", DESKEW_PROBES,
                            deskew_stop(code), deck)
         try:
             result = measure_deskew(waves, vdd)

@@ -75,14 +75,16 @@ def test_transient_operating_point_fails():
 
 def test_waveform_short_of_its_stop_fails():
     with pytest.raises(CharacterisationError, match="before 2.000 ns"):
-        ch.read_waves(CASES / "characterise_short_waves.txt", ["dist", "clk"], 2e-9, "deskew.sp")
+        ch.read_waves(CASES / "characterise_short_waves.txt", ["v(dist)", "v(clk)"], 2e-9, "deskew.sp")
 
 
 def test_waveform_with_missing_column_or_file_fails():
-    with pytest.raises(CharacterisationError, match="columns"):
-        ch.read_waves(CASES / "characterise_narrow_waves.txt", ["dist", "clk"], 1e-9, "deskew.sp")
+    with pytest.raises(CharacterisationError, match="header"):
+        ch.read_waves(CASES / "characterise_narrow_waves.txt", ["v(dist)", "v(clk)"], 1e-9, "deskew.sp")
+    with pytest.raises(CharacterisationError, match="header"):
+        ch.read_waves(CASES / "characterise_short_waves.txt", ["v(clk)", "v(dist)"], 2e-9, "deskew.sp")
     with pytest.raises(CharacterisationError, match="missing"):
-        ch.read_waves(CASES / "no_such_waves.txt", ["dist"], 1e-9, "deskew.sp")
+        ch.read_waves(CASES / "no_such_waves.txt", ["v(dist)"], 1e-9, "deskew.sp")
 
 
 # STEP AND PULSE RESPONSES

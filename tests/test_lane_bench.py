@@ -1,5 +1,4 @@
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,6 +10,7 @@ sys.path.insert(0, str(BENCHES))
 
 import lane
 from reef_bench.bits import PORT_ORDER
+from reef_bench.codes import check_codes
 from reef_bench.deck import PROBES
 from reef_bench.prbs import PERIOD, prbs7
 
@@ -60,7 +60,7 @@ def synthetic_waves(flip_word=None, clock_edge=130e-12, odd_skew=10e-12):
 # MEASUREMENT ON SYNTHETIC WAVEFORMS
 
 def test_measure_clean_lane():
-    figures = lane.measure(synthetic_waves(), VDD, 0.0, STOP, LEVELS)
+    figures = lane.measure(synthetic_waves(), VDD, (0.0, 0.0), STOP, LEVELS)
     assert figures["locked"] == 1
     assert figures["bit_errors"] == 0
     assert figures["bits_checked"] >= 254
@@ -69,7 +69,7 @@ def test_measure_clean_lane():
 
 
 def test_measure_one_error_and_trimmed_eye():
-    figures = lane.measure(synthetic_waves(flip_word=30), VDD, 0.05, STOP, LEVELS)
+    figures = lane.measure(synthetic_waves(flip_word=30), VDD, (0.05, 0.05), STOP, LEVELS)
     assert figures["bit_errors"] == 1
     # 50 mV on a 200 mV edge of 100 ps moves rising and falling crossings 25 ps apart each way
     assert figures["eye_width_ui"] == pytest.approx(0.9, abs=0.01)
@@ -79,11 +79,21 @@ def test_measure_one_error_and_trimmed_eye():
     assert figures["centre_skew_ps"] == pytest.approx(10, abs=2)
 
 
+def test_measure_takes_the_narrower_eye_of_the_two_thresholds():
+    for thresholds in ((0.05, 0.0), (0.0, 0.05)):
+        figures = lane.measure(synthetic_waves(), VDD, thresholds, STOP, LEVELS)
+        assert figures["eye_width_ui"] == pytest.approx(0.9, abs=0.01)
+        widths = sorted((figures["eye_width_even_ui"], figures["eye_width_odd_ui"]))
+        assert widths == pytest.approx([0.9, 1.0], abs=0.01)
+    figures = lane.measure(synthetic_waves(), VDD, (0.05, 0.0), STOP, LEVELS)
+    assert figures["eye_width_even_ui"] < figures["eye_width_odd_ui"]
+
+
 def test_measure_stuck_words_count_every_bit_received():
     waves = synthetic_waves()
     for index in range(8):
         waves[f"w{index}"] = np.zeros_like(waves["time"])
-    figures = lane.measure(waves, VDD, 0.0, STOP, LEVELS)
+    figures = lane.measure(waves, VDD, (0.0, 0.0), STOP, LEVELS)
     assert figures["locked"] == 0 and figures["bits_checked"] == 0
     # words at 2 + 4k ns from the 30 ns settling floor to the end
     assert figures["bit_errors"] == 8 * len(np.arange(2e-9, STOP, 4e-9)[np.arange(2e-9, STOP, 4e-9) >= 30e-9])
@@ -92,7 +102,7 @@ def test_measure_stuck_words_count_every_bit_received():
 def test_measure_dead_word_clock_counts_every_bit_sent():
     waves = synthetic_waves()
     waves["word_clk"] = np.zeros_like(waves["time"])
-    figures = lane.measure(waves, VDD, 0.0, STOP, LEVELS)
+    figures = lane.measure(waves, VDD, (0.0, 0.0), STOP, LEVELS)
     assert figures["locked"] == 0
     assert figures["bit_errors"] == lane.BITS_SIMULATED - lane.SETTLE_BITS
     assert figures["energy_pj_per_bit"] == pytest.approx(9.0)
@@ -103,13 +113,13 @@ def test_measure_rejects_short_waveform():
     keep = waves["time"] < STOP / 2
     waves = {name: values[keep] for name, values in waves.items()}
     with pytest.raises(lane.WaveformError, match="stops at"):
-        lane.measure(waves, VDD, 0.0, STOP, LEVELS)
+        lane.measure(waves, VDD, (0.0, 0.0), STOP, LEVELS)
 
 
 # SETTLING
 
 def test_settled_lane_counts_from_the_settling_floor():
-    figures = lane.measure(synthetic_waves(), VDD, 0.0, STOP, LEVELS)
+    figures = lane.measure(synthetic_waves(), VDD, (0.0, 0.0), STOP, LEVELS)
     assert figures["settle_ns"] == pytest.approx(lane.SETTLE_BITS * 0.5)
     assert figures["settle_error_pct"] < 20
 
@@ -118,23 +128,23 @@ def test_slow_servo_delays_the_first_counted_bit():
     waves = synthetic_waves()
     # servo 20 mV high until 70 ns, then settled
     waves["servo"] = np.where(waves["time"] < 70e-9, LEVELS["servo"] + 0.02, LEVELS["servo"])
-    figures = lane.measure(waves, VDD, 0.0, STOP, LEVELS)
+    figures = lane.measure(waves, VDD, (0.0, 0.0), STOP, LEVELS)
     assert figures["settle_ns"] == pytest.approx(70.0, abs=0.01)
-    early = lane.measure(synthetic_waves(), VDD, 0.0, STOP, LEVELS)
+    early = lane.measure(synthetic_waves(), VDD, (0.0, 0.0), STOP, LEVELS)
     assert 0 < figures["bits_checked"] < early["bits_checked"]
 
 
 def test_ref_ripple_about_its_level_is_settled():
     waves = synthetic_waves()
     waves["ref"] = waves["ref"] + 0.04 * (waves["outp"] - waves["outn"])
-    figures = lane.measure(waves, VDD, 0.0, STOP, LEVELS)
+    figures = lane.measure(waves, VDD, (0.0, 0.0), STOP, LEVELS)
     assert figures["settle_ns"] == pytest.approx(lane.SETTLE_BITS * 0.5)
 
 
 def test_second_state_counts_no_bit():
     waves = synthetic_waves()
     waves["pad"] = waves["pad"] - 0.28
-    figures = lane.measure(waves, VDD, 0.0, STOP, LEVELS)
+    figures = lane.measure(waves, VDD, (0.0, 0.0), STOP, LEVELS)
     assert figures["settle_error_pct"] == pytest.approx(2800, rel=0.02)
     assert figures["settle_ns"] == pytest.approx(STOP * 1e9)
     assert figures["bits_checked"] == 0
@@ -144,11 +154,11 @@ def test_second_state_counts_no_bit():
 def test_ref_off_by_more_than_its_tolerance_counts_no_bit():
     waves = synthetic_waves()
     waves["ref"] = waves["ref"] + 0.012
-    figures = lane.measure(waves, VDD, 0.0, STOP, LEVELS)
+    figures = lane.measure(waves, VDD, (0.0, 0.0), STOP, LEVELS)
     assert figures["settle_error_pct"] == pytest.approx(120, abs=1)
     assert figures["bits_checked"] == 0
     waves["ref"] = waves["ref"] - 0.004
-    assert lane.measure(waves, VDD, 0.0, STOP, LEVELS)["bits_checked"] > 0
+    assert lane.measure(waves, VDD, (0.0, 0.0), STOP, LEVELS)["bits_checked"] > 0
 
 
 def test_operating_point_log_must_hold_every_node(tmp_path):
@@ -165,7 +175,11 @@ def test_operating_point_log_must_hold_every_node(tmp_path):
 
 # THE COMMAND WITH A FAKE SIMULATOR
 
-def run_bench(tmp_path, script):
+CODES = check_codes({"deskew": 64, "trim_even": 0, "trim_odd": 0, "clock_phase_ps": 0.0,
+                     "threshold_even_mv": 0.0, "threshold_odd_mv": 0.0}, "test")
+
+
+def run_bench(tmp_path, script, monkeypatch):
     tools = tmp_path / "tools"
     tools.mkdir()
     fake = tools / "ngspice"
@@ -177,16 +191,8 @@ def run_bench(tmp_path, script):
     fake.chmod(0o755)
     header = tmp_path / "header.spice"
     header.write_text(".param vdd=1.8\n")
-    codes = tmp_path / "lane_codes.toml"
-    codes.write_text("[tt]\ndeskew = 64\ntrim_even = 0\ntrim_odd = 0\n"
-                     "clock_phase_ps = 0\nthreshold_mv = 0\n")
-    environment = dict(os.environ, REEF_LANE_CODES=str(codes),
-                       PATH=f"{tools}:{os.environ['PATH']}",
-                       SIGNOFF_CORNER="tt", SIGNOFF_PROCESS="tt", SIGNOFF_VDD="1.8",
-                       SIGNOFF_TEMP="27", SIGNOFF_SEED="", SIGNOFF_DIR=str(tmp_path / "run"),
-                       SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(header))
-    return subprocess.run([sys.executable, str(BENCHES / "lane.py")], env=environment,
-                          capture_output=True, text=True)
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    return lane.run_lane(tmp_path / "run", 1.8, header, header, CODES)
 
 
 HEADER_LINE = "time " + " ".join(PROBES.values())
@@ -205,9 +211,8 @@ ONES = " ".join(["1"] * len(PROBES))
      f"printf '0 {ONES}\\n' >> lane_waves.txt\n"
      f"printf '1e-9 {ONES}\\n' >> lane_waves.txt\n", "stops at"),
 ])
-def test_bench_fails_clearly(tmp_path, script, message):
-    result = run_bench(tmp_path, script)
-    assert result.returncode != 0
-    assert message in result.stderr
-    assert " = " not in result.stdout
+def test_bench_fails_clearly(tmp_path, script, message, monkeypatch):
+    with pytest.raises((lane.BenchError, lane.WaveformError)) as caught:
+        run_bench(tmp_path, script, monkeypatch)
+    assert message in str(caught.value)
     assert (tmp_path / "run" / "lane.spice").read_text().startswith("REEF lane")

@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).parent.parent / "benches"))
 
-from reef_bench.codes import load_codes
+from reef_bench.codes import check_codes
 from reef_bench.deck import PROBES, DeckSettings, write_deck
 from reef_bench.stimulus import clock_pwl, code_bits, data_pwl
 from reef_bench.waveform import WaveformError, read_wrdata
@@ -71,38 +71,42 @@ def test_nan_value(tmp_path):
 
 # CODES
 
-def test_codes_missing_file_fails(tmp_path):
-    with pytest.raises(ValueError, match="missing"):
-        load_codes(tmp_path / "lane_codes.toml", "tt")
+FULL = {"deskew": 70, "trim_even": 35, "trim_odd": 4, "clock_phase_ps": -120,
+        "threshold_even_mv": 6.5, "threshold_odd_mv": -2.0}
 
 
-FULL = "deskew = 70\ntrim_even = 35\ntrim_odd = 4\nclock_phase_ps = -120\nthreshold_mv = 6.5\n"
-
-
-def test_codes_for_one_corner(tmp_path):
-    path = write(tmp_path / "c.toml", "[tt]\n" + FULL + "[ss]\n" + FULL.replace("70", "3"))
-    codes = load_codes(path, "tt")
+def test_codes_checked_and_typed():
+    codes = check_codes(dict(FULL), "test")
     assert (codes.deskew, codes.trim_even, codes.trim_odd) == (70, 35, 4)
-    assert codes.clock_phase_ps == -120.0 and codes.threshold_mv == 6.5
-    assert load_codes(path, "ss").deskew == 3
+    assert codes.clock_phase_ps == -120.0 and isinstance(codes.clock_phase_ps, float)
+    assert (codes.threshold_even_mv, codes.threshold_odd_mv) == (6.5, -2.0)
 
 
-@pytest.mark.parametrize("text, message", [
-    ("[tt]\n" + FULL.replace("70", "128"), "deskew"),
-    ("[tt]\n" + FULL.replace("trim_odd = 4", "trim_odd = -1"), "trim_odd"),
-    ("[tt]\n" + FULL.replace("trim_odd = 4", "trim_odd = true"), "trim_odd"),
-    ("[tt]\n" + FULL.replace("= -120", "= nan"), "clock_phase_ps"),
-    ("[tt]\n" + FULL.replace("= -120", "= true"), "clock_phase_ps"),
-    ("[tt]\n" + FULL.replace("= -120", '= "-120"'), "clock_phase_ps"),
-    ("[tt]\n" + FULL + "deskw = 3\n", "unknown"),
-    ("[tt]\n" + FULL.replace("threshold_mv = 6.5\n", ""), "missing keys threshold_mv"),
-    ("[tt]\n", "missing keys"),
-    ("[ff]\n" + FULL, r"no table \[tt\]"),
-    ("[tt\n", "c.toml"),
+@pytest.mark.parametrize("change, message", [
+    ({"deskew": 128}, "deskew"),
+    ({"trim_odd": -1}, "trim_odd"),
+    ({"trim_odd": True}, "trim_odd"),
+    ({"trim_even": 3.0}, "trim_even"),
+    ({"clock_phase_ps": float("nan")}, "clock_phase_ps"),
+    ({"clock_phase_ps": True}, "clock_phase_ps"),
+    ({"clock_phase_ps": "-120"}, "clock_phase_ps"),
+    ({"threshold_odd_mv": 1e6}, "threshold_odd_mv"),
+    ({"deskw": 3}, "unknown"),
+    ({"threshold_even_mv": None}, "missing keys threshold_even_mv"),
 ])
-def test_codes_rejected(tmp_path, text, message):
+def test_codes_rejected(change, message):
+    entry = dict(FULL)
+    entry.update(change)
+    entry = {key: value for key, value in entry.items() if value is not None}
     with pytest.raises(ValueError, match=message):
-        load_codes(write(tmp_path / "c.toml", text), "tt")
+        check_codes(entry, "test")
+
+
+def test_codes_must_be_a_table():
+    with pytest.raises(ValueError, match="not a table"):
+        check_codes([70, 35], "test")
+    with pytest.raises(ValueError, match="missing keys"):
+        check_codes({}, "test")
 
 
 # STIMULUS AND DECK

@@ -155,3 +155,39 @@ def test_logic_mode_needs_committed_params(monkeypatch, tmp_path):
     monkeypatch.setattr(link, "COMMITTED_PARAMS", tmp_path / "absent.txt")
     with pytest.raises(link.BenchError, match="absent.txt is missing"):
         link.main(["logic"])
+
+
+# LANE MODE
+
+DECK = {"train_done": 1, "lane_trained": 1, "deskew": 44, "trim_even": 37, "trim_odd": 4,
+        "eye_width_ui": 0.87, "threshold_even_mv": -38.7, "threshold_odd_mv": 12.5}
+
+
+def test_deck_codes_keep_each_slicer_apart():
+    codes = link.deck_codes(dict(DECK))
+    assert (codes.deskew, codes.trim_even, codes.trim_odd) == (44, 37, 4)
+    assert (codes.threshold_even_mv, codes.threshold_odd_mv) == (-38.7, 12.5)
+    assert codes.clock_phase_ps == link.CLOCK_PHASE_PS
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"train_done": 0}, "did not train"),
+    ({"lane_trained": 0}, "did not train"),
+    ({"deskew": 44.5}, "not a whole code"),
+    ({"deskew": 128}, "deskew"),
+    ({"trim_odd": 64}, "trim_odd"),
+])
+def test_deck_codes_rejected(change, message):
+    figures = dict(DECK)
+    figures.update(change)
+    with pytest.raises(link.BenchError, match=message):
+        link.deck_codes(figures)
+
+
+def test_agreement_is_a_share_of_the_transistor_eye():
+    assert link.agreement_pct(0.8, 0.5) == pytest.approx(60.0)
+    assert link.agreement_pct(0.5, 0.8) == pytest.approx(37.5)
+    assert link.agreement_pct(0.0, 0.0) == 0.0
+    assert link.agreement_pct(0.4, 0.0) == 100.0
+    with pytest.raises(link.BenchError, match="negative"):
+        link.agreement_pct(-0.1, 0.5)

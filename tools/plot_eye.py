@@ -26,7 +26,7 @@ def main():
     parser.add_argument("--output", default=str(ROOT / "doc" / "img" / "eye_tt.png"))
     arguments = parser.parse_args()
 
-    waves = read_wrdata(Path(arguments.run) / "lane_waves.txt", list(PROBES))
+    waves = read_wrdata(Path(arguments.run) / "lane_waves.txt", PROBES)
     time = waves["time"]
     vdd = float(np.max(waves["clk"]))
     differential = (waves["outp"] - waves["outn"]) * 1e3

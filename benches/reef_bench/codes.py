@@ -1,7 +1,5 @@
 import math
-import tomllib
 from dataclasses import dataclass
-from pathlib import Path
 
 
 @dataclass
@@ -9,12 +7,13 @@ class LaneCodes:
     deskew: int             # 7-bit, 8 * coarse + fine
     trim_even: int          # 6-bit, bit 5 the sign
     trim_odd: int
-    clock_phase_ps: float   # far-end rising clock edge after a data edge
-    threshold_mv: float     # trimmed slicer threshold at the slicer input
+    clock_phase_ps: float       # far-end rising clock edge after a data edge
+    threshold_even_mv: float    # trimmed thresholds at the slicer input
+    threshold_odd_mv: float
 
 
 INTEGERS = {"deskew": 128, "trim_even": 64, "trim_odd": 64}
-REALS = {"clock_phase_ps": 1000.0, "threshold_mv": 200.0}
+REALS = {"clock_phase_ps": 1000.0, "threshold_even_mv": 400.0, "threshold_odd_mv": 400.0}
 
 
 def check_codes(entry, where):
@@ -43,17 +42,3 @@ def check_codes(entry, where):
             raise ValueError(f"{where}: {key} = {value!r} must be finite and within +-{bound:g}")
         values[key] = float(value)
     return LaneCodes(**values)
-
-
-def load_codes(path, corner):
-    """Codes for one corner from a TOML file. A missing file, table or key is an error."""
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"{path} is missing")
-    try:
-        table = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise ValueError(f"{path}: {error}")
-    if corner not in table:
-        raise ValueError(f"{path} has no table [{corner}]")
-    return check_codes(table[corner], f"{path} [{corner}]")
