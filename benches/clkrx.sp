@@ -69,7 +69,7 @@ vdd1 vdd1 0 {vdd}
 vsrc1 src1 0 pulse(0.800 1.100 0.2n 60p 60p 440p 1n)
 rpre1 src1 in1 500
 cpre1 in1 0 227f
-xdut1 in1 near1 vdd1 0 clkrx
+xdut1 in1 near1 present1 vdd1 0 clkrx
 xwire1 near1 far1 0 clock_wire
 
 * CASE 2, 75 mV, 0.8 V
@@ -77,7 +77,7 @@ vdd2 vdd2 0 {vdd}
 vsrc2 src2 0 pulse(0.725 0.875 0.2n 60p 60p 440p 1n)
 rpre2 src2 in2 500
 cpre2 in2 0 227f
-xdut2 in2 near2 vdd2 0 clkrx
+xdut2 in2 near2 present2 vdd2 0 clkrx
 xwire2 near2 far2 0 clock_wire
 
 * CASE 3, 75 mV, 1.1 V
@@ -85,7 +85,7 @@ vdd3 vdd3 0 {vdd}
 vsrc3 src3 0 pulse(1.025 1.175 0.2n 60p 60p 440p 1n)
 rpre3 src3 in3 500
 cpre3 in3 0 227f
-xdut3 in3 near3 vdd3 0 clkrx
+xdut3 in3 near3 present3 vdd3 0 clkrx
 xwire3 near3 far3 0 clock_wire
 
 * CASE 4, 250 mV, 0.8 V
@@ -93,7 +93,7 @@ vdd4 vdd4 0 {vdd}
 vsrc4 src4 0 pulse(0.550 1.050 0.2n 60p 60p 440p 1n)
 rpre4 src4 in4 500
 cpre4 in4 0 227f
-xdut4 in4 near4 vdd4 0 clkrx
+xdut4 in4 near4 present4 vdd4 0 clkrx
 xwire4 near4 far4 0 clock_wire
 
 * CASE 5, 250 mV, 1.1 V
@@ -101,7 +101,7 @@ vdd5 vdd5 0 {vdd}
 vsrc5 src5 0 pulse(0.850 1.350 0.2n 60p 60p 440p 1n)
 rpre5 src5 in5 500
 cpre5 in5 0 227f
-xdut5 in5 near5 vdd5 0 clkrx
+xdut5 in5 near5 present5 vdd5 0 clkrx
 xwire5 near5 far5 0 clock_wire
 
 .control

@@ -1,4 +1,4 @@
-.subckt clkslice pad_clk ibias clk_dist logic_clk logic_reset vdd vss
+.subckt clkslice pad_clk ibias clk_dist logic_clk logic_reset clock_present vdd vss
 
 * FRONT END
 xpad pad_clk vdd vss pad
@@ -9,7 +9,8 @@ cwire_outn outn vss 15f   $ estimated wire, kept equal to outp
 cdummy_outn outn vss 20f   $ estimated load, matches the clkrx input at 1 GHz
 
 * RECEIVER
-xclkrx outp clk_near vdd vss clkrx
+xclkrx outp clk_near clock_present vdd vss clkrx
+cwire_present clock_present vss 20f   $ estimated wire, clkrx to the logic
 
 * DIVIDER
 * Taken at the receiver output, ahead of the wire and every deskew line.

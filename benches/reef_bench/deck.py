@@ -112,12 +112,13 @@ vdiv_reset div_reset 0 PWL(0 {{vdd}} {release * 1e9:g}n {{vdd}} {(release + EDGE
 vlogic_reset logic_reset 0 PWL(0 {{vdd}} {release * 1e9:g}n {{vdd}} {(release + EDGE) * 1e9:g}n 0)
 
 * IP
-xclk pad_clk ibias_clk clk_dist logic_clk logic_reset vdd_ip vss clkslice
+xclk pad_clk ibias_clk clk_dist logic_clk logic_reset clock_present vdd_ip vss clkslice
 xlane pad_data clk_dist ibias_data d0 d1 d2 d3 d4 d5 d6 te0 te1 te2 te3 te4 te5
 + to0 to1 to2 to3 to4 to5 div_reset w0 w1 w2 w3 w4 w5 w6 w7 word_clk vdd_ip vss lane
 
 * LOGIC INPUT LOADS
 cload_logic_clk logic_clk 0 5f
+cload_clock_present clock_present 0 5f
 cload_word_clk word_clk 0 5f
 {chr(10).join(f"cload_{name} {name} 0 5f" for name in WORD_BITS)}
 
