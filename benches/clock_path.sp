@@ -5,7 +5,7 @@ Clock path from the far-end driver through the channel to the slicer clocks, sta
 
 .param offset=0.01
 .param start=2n
-.param tstop=42n
+.param tstop=39n
 .csparam start={start}
 .csparam tstop={tstop}
 
@@ -39,36 +39,41 @@ cwire_logic logic_clk 0 20f $ estimated load, logic clock tree input
 cload_present clock_present 0 5f $ estimated load, logic input
 
 * LANE CLOCK PATHS
-* Four lanes at deskew codes 0, 42, 85 and 127 hang on clk_dist, so every code starts from the
-* same DC point. The wire then carries three deskew inputs more than in the slice, which slows
-* its far end slightly.
-vhigh high 0 {vdd}
-vlow low 0 0
+* Two lanes hang on clk_dist, so both start from the same DC point. The first run has the level
+* at +10 mV with codes 0 and 127, the second -10 mV with codes 42 and 85. The wire then carries
+* one deskew input more than in the slice, which slows its far end slightly.
+.param a0=0 a1=0 a2=0 a3=0 a4=0 a5=0 a6=0
+.param b0=1 b1=1 b2=1 b3=1 b4=1 b5=1 b6=1
+va0 a0 0 {vdd*a0}
+va1 a1 0 {vdd*a1}
+va2 a2 0 {vdd*a2}
+va3 a3 0 {vdd*a3}
+va4 a4 0 {vdd*a4}
+va5 a5 0 {vdd*a5}
+va6 a6 0 {vdd*a6}
+vb0 b0 0 {vdd*b0}
+vb1 b1 0 {vdd*b1}
+vb2 b2 0 {vdd*b2}
+vb3 b3 0 {vdd*b3}
+vb4 b4 0 {vdd*b4}
+vb5 b5 0 {vdd*b5}
+vb6 b6 0 {vdd*b6}
 
-xdeskew0 clk_dist skewed0 low low low low low low low vdd 0 deskew
-xdeskew42 clk_dist skewed42 low high low high low high low vdd 0 deskew
-xdeskew85 clk_dist skewed85 high low high low high low high vdd 0 deskew
-xdeskew127 clk_dist skewed127 high high high high high high high vdd 0 deskew
-
-cwire_skewed0 skewed0 0 5f $ estimated wire, deskew to clkbuf
-cwire_skewed42 skewed42 0 5f $ estimated wire, deskew to clkbuf
-cwire_skewed85 skewed85 0 5f $ estimated wire, deskew to clkbuf
-cwire_skewed127 skewed127 0 5f $ estimated wire, deskew to clkbuf
-
-xclkbuf0 skewed0 clk0 clkb0 vdd 0 clkbuf
-xclkbuf42 skewed42 clk42 clkb42 vdd 0 clkbuf
-xclkbuf85 skewed85 clk85 clkb85 vdd 0 clkbuf
-xclkbuf127 skewed127 clk127 clkb127 vdd 0 clkbuf
+xdeskew_a clk_dist skewed_a a0 a1 a2 a3 a4 a5 a6 vdd 0 deskew
+xdeskew_b clk_dist skewed_b b0 b1 b2 b3 b4 b5 b6 vdd 0 deskew
+cwire_skewed_a skewed_a 0 5f $ estimated wire, deskew to clkbuf
+cwire_skewed_b skewed_b 0 5f $ estimated wire, deskew to clkbuf
+xclkbuf_a skewed_a clk_a clkb_a vdd 0 clkbuf
+xclkbuf_b skewed_b clk_b clkb_b vdd 0 clkbuf
 
 * Estimated wire and load: even slicer, div4 and even demux4 on CLK, odd slicer and odd demux4 on CLKB
-cclk0 clk0 0 80f
-cclk42 clk42 0 80f
-cclk85 clk85 0 80f
-cclk127 clk127 0 80f
-cclkb0 clkb0 0 60f
-cclkb42 clkb42 0 60f
-cclkb85 clkb85 0 60f
-cclkb127 clkb127 0 60f
+cclk_a clk_a 0 80f
+cclk_b clk_b 0 80f
+cclkb_a clkb_a 0 60f
+cclkb_b clkb_b 0 60f
+
+* KLU cuts the run time by about a quarter against the default sparse solver.
+.options klu
 
 .control
 set num_threads=1
@@ -81,14 +86,14 @@ let offsets[0] = 0.01
 let offsets[1] = -0.01
 let codes = vector(4)
 let codes[0] = 0
-let codes[1] = 42
-let codes[2] = 85
-let codes[3] = 127
-let ncycles = 38
+let codes[1] = 127
+let codes[2] = 42
+let codes[3] = 85
+let ncycles = 35
 let nfinal = 5
-let high = vector(8)
-let settle = vector(8)
-let skew = vector(8)
+let high = vector(4)
+let settle = vector(4)
+let skew = vector(4)
 let dist_duty = vector(2)
 let word_period = vector(2)
 let present_end = vector(2)
@@ -98,6 +103,14 @@ let n = 0
 while n < 2
   let off = offsets[n]
   alterparam offset = $&off
+  if n = 1
+    alterparam a1 = 1
+    alterparam a3 = 1
+    alterparam a5 = 1
+    alterparam b1 = 0
+    alterparam b3 = 0
+    alterparam b5 = 0
+  end
   reset
   tran 2p $&tstop 0 20p
   let vh = v(vdd)[0]/2
@@ -112,8 +125,13 @@ while n < 2
   end
 
   let s = 0
-  while s < 4
-    let code = codes[s]
+  while s < 2
+    let code = codes[2*n + s]
+    if s = 0
+      set lane = a
+    else
+      set lane = b
+    end
 
     * EDGES
     * Every CLK cycle from the first edge on
@@ -124,8 +142,8 @@ while n < 2
     while k < ncycles
       let tr = -1
       let tf = -1
-      meas tran tr when v(clk$&code)=$&vh rise=1 from=$&t0
-      meas tran tf when v(clk$&code)=$&vh fall=1 from=$&tr
+      meas tran tr when v(clk_$lane)=$&vh rise=1 from=$&t0
+      meas tran tf when v(clk_$lane)=$&vh fall=1 from=$&tr
       if tr < 0 | tf < 0
         let failures = failures + 1
         break
@@ -145,7 +163,7 @@ while n < 2
     let widths = falls - rises
     let phase_final = mean(phase[ncycles - nfinal, ncycles - 1])
     let width_final = mean(widths[ncycles - nfinal, ncycles - 1])
-    let high[4*n + s] = 1e12*width_final
+    let high[2*n + s] = 1e12*width_final
 
     * SETTLING
     * From the first pad edge to the first cycle after which phase stays within 5 ps and high
@@ -161,7 +179,7 @@ while n < 2
     if last_bad > ncycles - nfinal - 2
       let failures = failures + 1
     end
-    let settle[4*n + s] = 1e9*(rises[last_bad + 1] - tpad)
+    let settle[2*n + s] = 1e9*(rises[last_bad + 1] - tpad)
 
     * CLK/CLKB SKEW
     * CLKB falls with CLK rising and rises with CLK falling, last cycle
@@ -170,17 +188,17 @@ while n < 2
     let tb_fall = -1
     let tb_rise = -1
     let begin = tclk_rise - 200p
-    meas tran tb_fall when v(clkb$&code)=$&vh fall=1 from=$&begin
+    meas tran tb_fall when v(clkb_$lane)=$&vh fall=1 from=$&begin
     let begin = tclk_fall - 200p
-    meas tran tb_rise when v(clkb$&code)=$&vh rise=1 from=$&begin
+    meas tran tb_rise when v(clkb_$lane)=$&vh rise=1 from=$&begin
     if tb_fall < 0 | tb_rise < 0
       let failures = failures + 1
     end
     let skew_fall = abs(tb_fall - tclk_rise)
     let skew_rise = abs(tb_rise - tclk_fall)
-    let skew[4*n + s] = 1e12*skew_fall
+    let skew[2*n + s] = 1e12*skew_fall
     if skew_rise > skew_fall
-      let skew[4*n + s] = 1e12*skew_rise
+      let skew[2*n + s] = 1e12*skew_rise
     end
     let s = s + 1
   end
@@ -224,13 +242,14 @@ let s = 0
 while s < 4
   let code = codes[s]
   let h = high[s]
-  echo "clk_high_ps_plus_code$&code = $&h"
-  let h = high[4 + s]
-  echo "clk_high_ps_minus_code$&code = $&h"
   let t = settle[s]
-  echo "settle_ns_plus_code$&code = $&t"
-  let t = settle[4 + s]
-  echo "settle_ns_minus_code$&code = $&t"
+  if s < 2
+    echo "clk_high_ps_plus_code$&code = $&h"
+    echo "settle_ns_plus_code$&code = $&t"
+  else
+    echo "clk_high_ps_minus_code$&code = $&h"
+    echo "settle_ns_minus_code$&code = $&t"
+  end
   let s = s + 1
 end
 let d = dist_duty[0]

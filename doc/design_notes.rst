@@ -138,6 +138,34 @@ Deskew line and clock buffer
   now have p/n = 2.8 and stronger cross-coupling.
 - Start-up artefact in the delay bench. Code 0 gave a false delay. The bench
   has a 4 ns lead-in and 5 ns for each code.
+- No duty-cycle correction after the receiver. The pulse width lost along the
+  deskew line and in clkbuf turned into even/odd skew one for one. clkbuf now
+  has its own loop: the mean of CLK, taken through a 1.1 ns RC filter, is
+  compared with a VDD/2 divider, and the difference is integrated on
+  ``control``, which sets the balance of a starved inverter in parallel with
+  a weak fixed one. It needs no training and keeps the ports of clkbuf.
+- CLK/CLKB skew from slow edges. With the starved stage driving both branches
+  directly, CLK and CLKB were 16 to 19 ps apart at ss (scratch deck of clkbuf
+  behind an inverter, schematic). A plain inverter now sharpens its output
+  before the split, which gives 8 ps at ss in the same deck.
+- Ripple in the duty detector. With the 1.1 ns filter the pair switches fully
+  every half cycle, so it acts as a charge pump whose current is the tail
+  current times the duty error, and a large error winds back slowly. A second
+  filter section with a narrow strong-inversion pair kept the pair linear but
+  moved ``control`` at 40 mV/ns against 60 mV/ns (scratch deck at tt), and was
+  dropped.
+- Wind-up while the receiver is parked. With CLK held low the integrator ran
+  ``control`` to a rail, and the first 0.4 to 0.5 V of the way back no longer
+  moved the duty cycle. Two clamps were tried and dropped: a follower from the
+  bias node clamped only at 1.67 V, and a resistor under the mirror left the
+  output devices near triode with 28 ps of static error. The loop polarity is
+  now such that parking winds ``control`` down, where a wide follower from a
+  0.6 VDD tap stops it at about 0.4 V. In the scratch deck at tt, a CLK that
+  starts at 554 ps high settles within 10 ps of 500 ps by 14 ns after the
+  first edge, against 20 ns without the follower.
+- Parking the receiver high instead would let the clkbuf loop start at the
+  fast end without a follower, but see the deskew line operating point in the
+  next section.
 
 Clock receiver and clock slice
 ------------------------------
@@ -164,6 +192,38 @@ Clock receiver and clock slice
   500 +-20 ps. The receiver accounts for about 6 ps of it, and the rest is
   lost in the deskew line and clkbuf from the slow edges of the distribution
   wire, growing with the code. This stays open.
+- Receiver idling at mid-rail with the clock absent. The duty-cycle loop holds
+  the mean of the output at VDD/2, which without a clock is the output itself,
+  so the wire, every deskew line and clkbuf sat at mid-rail. A clock detector
+  now parks the output low. A switched-capacitor pump fed from ``second``
+  charges ``detect`` only when ``second`` swings past both about 0.25 VDD and
+  0.75 VDD in turn, so a static level pumps nothing. ``present`` then opens a
+  NAND in the third stage and releases the duty loop. The ``clock_absent``
+  bench gives the output within 1e-4 % of ground and 7.51 mA for the whole
+  slice and one lane path at ff, of which the parked receiver takes 0.40 mA
+  (the same deck at ff with the receiver on its own supply, schematic).
+- Loop switched off by its tail. With the tail cut, the tail and mirror nodes
+  floated, and in a Newton-only deck at ff Newton ran ``x`` to 2.9 V. The mirror is now pulled to VDD
+  while the clock is absent and the tail keeps running.
+- Floating pump node. With ``second`` static both pump switches are off and
+  ``bucket`` had no DC path. A long bleed device from the loop bias defines it
+  and loses about 1 % of the charge a half cycle.
+- Parking high. A clk held high would wind the clkbuf loop to the end of its
+  range where it recovers fastest, but the deskew line at code 127 with its
+  input high found no DC point at ff, even with gmin and source stepping. The
+  output parks low.
+- Silent transient operating point. ngspice 45 falls back to a transient
+  operating point after the stepping methods fail, even with ``gminsteps=0``
+  and ``srcsteps=0``, and reports it only as a note. The clock benches run
+  ``optran 1 1 1 0 1n 0``, which turns the fallback off, so a run without a
+  DC point stops.
+- Newton alone. The whole clock slice finds no DC point by Newton without
+  stepping at tt, ss or ff, because the clock preamplifier and its replica
+  diverge (replica ``o1`` at 74 V in the last iteration at ss). With the
+  preamplifier replaced by a source at VDD/2, clkrx, the deskew line and
+  clkbuf converge by Newton alone at tt and ss, and at ff the deskew line
+  does not (210 of its nodes unsettled). The benches keep
+  gmin and source stepping, which converge at every corner.
 
 Lane bench
 ----------
