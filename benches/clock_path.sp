@@ -89,7 +89,7 @@ let codes[0] = 0
 let codes[1] = 127
 let codes[2] = 42
 let codes[3] = 85
-let ncycles = 35
+let maxcycles = 40
 let nfinal = 5
 let high = vector(4)
 let settle = vector(4)
@@ -134,40 +134,48 @@ while n < 2
     end
 
     * EDGES
-    * Every CLK cycle from the first edge on
-    let rises = vector(ncycles)
-    let falls = vector(ncycles)
+    * Every CLK cycle from the first edge on, until 1.2 ns before the end of the run
+    let rises = vector(maxcycles)
+    let falls = vector(maxcycles)
     let t0 = tpad
+    let last = tstop - 1.2n
     let k = 0
-    while k < ncycles
-      let tr = -1
+    while k < maxcycles
+      let trise = -1
       let tf = -1
-      meas tran tr when v(clk_$lane)=$&vh rise=1 from=$&t0
-      meas tran tf when v(clk_$lane)=$&vh fall=1 from=$&tr
-      if tr < 0 | tf < 0
+      meas tran trise when v(clk_$lane)=$&vh rise=1 from=$&t0 to=$&last
+      if trise < 0
+        break
+      end
+      meas tran tf when v(clk_$lane)=$&vh fall=1 from=$&trise
+      if tf < 0
         let failures = failures + 1
         break
       end
-      let rises[k] = tr
+      let rises[k] = trise
       let falls[k] = tf
       let t0 = tf
       let k = k + 1
     end
-    if k < ncycles
+    let ncycles = k
+    if ncycles < 2*nfinal
+      echo "error: code $&code gives $&ncycles CLK cycles"
+      let failures = failures + 1
       break
     end
 
     * FINAL PHASE AND HIGH TIME
     * Phase is the rise time less whole periods, the final values are means of the last cycles.
-    let phase = rises - 1n*vector(ncycles)
-    let widths = falls - rises
+    let phase = rises[0, ncycles - 1] - 1n*vector(ncycles)
+    let widths = falls[0, ncycles - 1] - rises[0, ncycles - 1]
     let phase_final = mean(phase[ncycles - nfinal, ncycles - 1])
     let width_final = mean(widths[ncycles - nfinal, ncycles - 1])
     let high[2*n + s] = 1e12*width_final
 
     * SETTLING
     * From the first pad edge to the first cycle after which phase stays within 5 ps and high
-    * time within 10 ps (1 % duty cycle) of their final values
+    * time within 10 ps (1 % duty cycle) of their final values. A lane still outside them in the
+    * cycle before the final ones has not settled within the run.
     let last_bad = -1
     let k = 0
     while k < ncycles
@@ -177,6 +185,7 @@ while n < 2
       let k = k + 1
     end
     if last_bad > ncycles - nfinal - 2
+      echo "error: code $&code still settling at the end of the run"
       let failures = failures + 1
     end
     let settle[2*n + s] = 1e9*(rises[last_bad + 1] - tpad)

@@ -12,6 +12,14 @@ Xbias_resistor trip x vss sky130_fd_pr__res_high_po w=0.35 l=50 m=1 mult=1   $ 5
 Xtrip_nmos trip trip vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ copy of Xfirst_nmos
 Xtrip_pmos trip trip vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=7 m=1 mult=1 ad=2.03 as=2.03 pd=14.58 ps=14.58   $ copy of Xfirst_pmos
 
+* Short the bias resistor while no clock is present. A step in the input mean when the clock
+* starts, as from a clock that starts at its low level, would otherwise hold x off the trip point
+* for the 100 ns of the coupling time constant, and the chain would not swing far enough to be
+* detected. The gate is about 1 kohm, and against the 80 ohm of the coupling capacitor at 1 GHz
+* it still passes the clock.
+Xcentre_nmos x absent trip vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xcentre_pmos x present trip vdd sky130_fd_pr__pfet_01v8 l=0.15 w=8 m=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
 * RECEIVER
 Xfirst_nmos first x vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 60 uA at the trip point, first swings 1.6 V for 150 mV
 Xfirst_pmos first x vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=7 m=1 mult=1 ad=2.03 as=2.03 pd=14.58 ps=14.58   $ 3.5x puts the trip point near VDD/2
@@ -33,12 +41,12 @@ Xdriver_pmos out third vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=84 m=1 mult=1 ad
 * CLOCK DETECTOR
 * A switched-capacitor pump that moves charge into detect only when second swings past both
 * thresholds in turn. A static second at any level, the trip point included, pumps nothing.
-Xhigh_nmos high_seen second vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=0.42 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ weak, trip point near 0.75 VDD
-Xhigh_pmos high_seen second vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=3 m=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xlow_nmos low_seen second vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ trip point near 0.25 VDD
-Xlow_pmos low_seen second vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=0.42 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ weak
-Xdump_gate_nmos dump_gate low_seen vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xdump_gate_pmos dump_gate low_seen vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xhigh_nmos high_seen second vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ p/n of 10, trip point near 0.6 VDD
+Xhigh_pmos high_seen second vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xlow_nmos low_seen second vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ p/n of 0.2, trip point near 0.3 VDD
+Xlow_pmos low_seen second vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdump_gate_nmos dump_gate low_seen vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdump_gate_pmos dump_gate low_seen vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=3 m=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xcharge_pmos bucket high_seen vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ fills the bucket while second is high
 Xdump_pmos detect dump_gate bucket vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ empties it into detect while second is low
 Xbucket_bleed bucket bias vss vss sky130_fd_pr__nfet_01v8 l=4 w=0.5 m=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ defines bucket at DC, loses about 1 % of its charge a half cycle

@@ -202,6 +202,20 @@ Clock receiver and clock slice
   bench gives the output within 1e-4 % of ground and 7.51 mA for the whole
   slice and one lane path at ff, of which the parked receiver takes 0.40 mA
   (the same deck at ff with the receiver on its own supply, schematic).
+- Detector too slow at 1 GHz. The first threshold inverters used 0.42 um
+  devices at L = 0.5 and 1 um, which could not swing their outputs within a
+  half period, so the pump moved almost no charge. At ss the clock path bench
+  saw no CLK edge at all. The inverters now use minimum length, with p/n of 10
+  and 0.2 for the two thresholds.
+- Detection held off by an input step. The clkrx bench starts each clock at
+  its low level, so the mean at ``x`` steps up by the amplitude. ``x`` then
+  swung between the trip point and twice the amplitude above it, ``second``
+  never crossed the low threshold, and with the loop parked ``x`` could
+  recover only through 51 kohm and 2 pF. None of the five cases gave an edge
+  within 130 ns. A transmission gate now shorts the bias resistor while no
+  clock is present, and the bench gives a duty cycle of 50.08 % and a worst
+  error of 0.16 % at tt, with the last case settled 46.8 ns after the first
+  edge (clkrx bench, tt, schematic).
 - Loop switched off by its tail. With the tail cut, the tail and mirror nodes
   floated, and in a Newton-only deck at ff Newton ran ``x`` to 2.9 V. The mirror is now pulled to VDD
   while the clock is absent and the tail keeps running.
