@@ -53,8 +53,7 @@ Xcross2_pmos c b2 vdd vdd sky130_fd_pr__pfet_01v8 w=3.53 l=0.15 m=1 mult=1 ad=1.
 * rises while clk is high too long.
 Xmean_resistor clk mean vss sky130_fd_pr__res_high_po w=0.35 l=19.5 m=1 mult=1   $ 20 kohm
 Xmean_capacitor mean vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=1 mf=1   $ about 55 fF, 1.1 ns
-Xhalf_top vdd floor_gate vss sky130_fd_pr__res_high_po w=0.69 l=240 m=1 mult=1   $ 114 kohm, with Xhalf_upper 200 um2 for 0.1 % matching
-Xhalf_upper floor_gate half vss sky130_fd_pr__res_high_po w=0.69 l=60 m=1 mult=1   $ 28 kohm, floor_gate at 0.6 VDD
+Xhalf_top vdd half vss sky130_fd_pr__res_high_po w=0.69 l=300 m=1 mult=1   $ 142 kohm, 200 um2 for 0.1 % matching
 Xhalf_bottom half vss vss sky130_fd_pr__res_high_po w=0.69 l=300 m=1 mult=1   $ 142 kohm
 Xbias_source vdd bias vss sky130_fd_pr__res_high_po w=0.35 l=50 m=1 mult=1   $ 51 kohm, about 20 uA
 Xbias_nmos bias bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -66,9 +65,13 @@ Xout_pmos control mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=1 mult=1 ad=1
 Xcontrol_capacitor control vss sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 m=1 mf=1   $ about 100 fF, sets the loop bandwidth and the slew
 
 * CONTROL FLOOR
-* While the receiver is parked clk is low and the loop drives control down. Below about 0.45 V
-* Xdown_control is off and control no longer moves the duty cycle, so the follower stops it at
-* about 0.4 V and the loop starts near the end of its useful range once the clock runs.
-Xfloor vdd floor_gate control vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 m=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ wide, so it holds the whole tail current near its threshold
+* While the receiver is parked clk is low and the loop drives control down. Below the threshold
+* of Xdown_control, control no longer moves the duty cycle, so a follower from two stacked
+* thresholds stops it just below there and the loop starts near the end of its useful range once
+* the clock runs.
+Xfloor_source vdd floor_gate vss sky130_fd_pr__res_high_po w=0.35 l=100 m=1 mult=1   $ 100 kohm, about 5 uA
+Xfloor_diode_top floor_gate floor_gate floor_middle vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ two thresholds, so the floor tracks the threshold of Xdown_control
+Xfloor_diode_bottom floor_middle floor_middle vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xfloor vdd floor_gate control vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 m=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58   $ holds the whole tail current about 0.1 V below the threshold of Xdown_control
 
 .ends clkbuf

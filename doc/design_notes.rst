@@ -159,10 +159,15 @@ Deskew line and clock buffer
   moved the duty cycle. Two clamps were tried and dropped: a follower from the
   bias node clamped only at 1.67 V, and a resistor under the mirror left the
   output devices near triode with 28 ps of static error. The loop polarity is
-  now such that parking winds ``control`` down, where a wide follower from a
-  0.6 VDD tap stops it at about 0.4 V. In the scratch deck at tt, a CLK that
-  starts at 554 ps high settles within 10 ps of 500 ps by 14 ns after the
-  first edge, against 20 ns without the follower.
+  now such that parking winds ``control`` down, onto a follower.
+- Fixed floor under ``control``. A follower from a 0.6 VDD tap held
+  ``control`` at 0.40 V at tt but at 0.35 V at ss, where ``Xdown_control`` is
+  still off. At ss the code 42 lane then took 31.7 ns to settle (clock path
+  bench, ss, schematic). The follower gate now comes from two stacked
+  thresholds, so the floor follows the threshold of ``Xdown_control``. With
+  it the code 42 lane at ss settles in 28.7 ns (clock path bench, ss,
+  schematic). The floor is highest at ff, where it leaves the least range for
+  adding high time.
 - Parking the receiver high instead would let the clkbuf loop start at the
   fast end without a follower, but see the deskew line operating point in the
   next section.
