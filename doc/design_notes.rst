@@ -196,7 +196,8 @@ Clock receiver and clock slice
 - CLK high time at ss. The clock path bench gives 451 to 460 ps at ss against
   500 +-20 ps. The receiver accounts for about 6 ps of it, and the rest is
   lost in the deskew line and clkbuf from the slow edges of the distribution
-  wire, growing with the code. This stays open.
+  wire, growing with the code. The duty loop in clkbuf now corrects it, and
+  the bench gives 501.5 to 503.8 ps at ss.
 - Receiver idling at mid-rail with the clock absent. The duty-cycle loop holds
   the mean of the output at VDD/2, which without a clock is the output itself,
   so the wire, every deskew line and clkbuf sat at mid-rail. A clock detector
@@ -236,6 +237,12 @@ Clock receiver and clock slice
   and ``srcsteps=0``, and reports it only as a note. The clock benches run
   ``optran 1 1 1 0 1n 0``, which turns the fallback off, so a run without a
   DC point stops.
+- Slow clock path bench. One lane stepping through the codes at a 5 ps step
+  limit took more than 13 CPU minutes at tt. The bench now hangs two lanes on
+  ``clk_dist`` in each of two 39 ns runs from a DC start, with KLU and a 20 ps
+  step limit, and takes 4.8 CPU minutes at tt, 3.7 at ss and 5.0 at ff. A
+  40 ps limit moved the settling figure of one lane by 5 ns, so the limit
+  stays at 20 ps.
 - Newton alone. The whole clock slice finds no DC point by Newton without
   stepping at tt, ss or ff, because the clock preamplifier and its replica
   diverge (replica ``o1`` at 74 V in the last iteration at ss). With the
