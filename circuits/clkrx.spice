@@ -41,9 +41,9 @@ Xdriver_pmos out third vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=84 m=1 mult=1 ad
 * CLOCK DETECTOR
 * A switched-capacitor pump that moves charge into detect only when second swings past both
 * thresholds in turn. A static second at any level, the trip point included, pumps nothing.
-Xhigh_nmos high_seen second vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ p/n of 10, trip point near 0.6 VDD
+Xhigh_nmos high_seen second vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ p/n of 10, trips at 0.51 to 0.58 VDD over the corners
 Xhigh_pmos high_seen second vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xlow_nmos low_seen second vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ p/n of 0.2, trip point near 0.3 VDD
+Xlow_nmos low_seen second vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ p/n of 0.2, trips at 0.39 to 0.41 VDD
 Xlow_pmos low_seen second vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xdump_gate_nmos dump_gate low_seen vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xdump_gate_pmos dump_gate low_seen vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=3 m=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58

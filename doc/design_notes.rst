@@ -202,11 +202,13 @@ Clock receiver and clock slice
   the mean of the output at VDD/2, which without a clock is the output itself,
   so the wire, every deskew line and clkbuf sat at mid-rail. A clock detector
   now parks the output low. A switched-capacitor pump fed from ``second``
-  charges ``detect`` only when ``second`` swings past both about 0.25 VDD and
-  0.75 VDD in turn, so a static level pumps nothing. ``present`` then opens a
+  charges ``detect`` only when ``second`` swings past both about 0.4 VDD and
+  0.55 VDD in turn. A static sweep of ``second`` over the whole supply raised
+  ``detect`` by at most 0.6 mV at any corner (scratch deck of the detector,
+  schematic), so a static level pumps nothing. ``present`` then opens a
   NAND in the third stage and releases the duty loop. The ``clock_absent``
-  bench gives the output within 1e-4 % of ground and 7.51 mA for the whole
-  slice and one lane path at ff, of which the parked receiver takes 0.40 mA
+  bench gives the output within 1e-4 % of ground and 7.54 mA for the whole
+  slice and one lane path at ff, of which the parked receiver takes 0.43 mA
   (the same deck at ff with the receiver on its own supply, schematic).
 - Detector too slow at 1 GHz. The first threshold inverters used 0.42 um
   devices at L = 0.5 and 1 um, which could not swing their outputs within a
@@ -223,8 +225,9 @@ Clock receiver and clock slice
   error of 0.16 % at tt, with the last case settled 46.8 ns after the first
   edge (clkrx bench, tt, schematic).
 - Loop switched off by its tail. With the tail cut, the tail and mirror nodes
-  floated, and in a Newton-only deck at ff Newton ran ``x`` to 2.9 V. The mirror is now pulled to VDD
-  while the clock is absent and the tail keeps running.
+  floated, and in a Newton-only deck at ff Newton ran ``x`` to 2.9 V. The
+  mirror is now pulled to VDD while the clock is absent and the tail keeps
+  running.
 - Floating pump node. With ``second`` static both pump switches are off and
   ``bucket`` had no DC path. A long bleed device from the loop bias defines it
   and loses about 1 % of the charge a half cycle.
@@ -248,8 +251,8 @@ Clock receiver and clock slice
   diverge (replica ``o1`` at 74 V in the last iteration at ss). With the
   preamplifier replaced by a source at VDD/2, clkrx, the deskew line and
   clkbuf converge by Newton alone at tt and ss, and at ff the deskew line
-  does not (210 of its nodes unsettled). The benches keep
-  gmin and source stepping, which converge at every corner.
+  does not (227 of its nodes unsettled). The benches keep gmin and source
+  stepping, which converge at every corner.
 
 Lane bench
 ----------
