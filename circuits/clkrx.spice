@@ -29,9 +29,9 @@ Xsecond_pmos second first vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=10.5 m=1 mult
 * PARKING GATE
 * A NAND of second and present. While no clock is detected it holds third high and out low, so
 * the wire and every deskew line rest at a rail instead of at the trip point of the chain.
-Xgate_nmos third second stack vss sky130_fd_pr__nfet_01v8 l=0.15 w=16 m=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ twice the old inverter, for the series pair
+Xgate_nmos third second stack vss sky130_fd_pr__nfet_01v8 l=0.15 w=16 m=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ twice the NMOS of the old inverter, for the series pair
 Xenable_nmos stack present vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=16 m=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ static while the clock runs
-Xgate_pmos third second vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=34.4 m=1 mult=1 ad=9.976 as=9.976 pd=69.38 ps=69.38   $ 4.3x of the old inverter, the duty loop takes the rest
+Xgate_pmos third second vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=34.4 m=1 mult=1 ad=9.976 as=9.976 pd=69.38 ps=69.38   $ as in the old inverter, 4.3x centres the open-loop duty cycle
 Xpark_pmos third present vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ only holds a static gate
 
 * WIRE DRIVER
@@ -51,8 +51,8 @@ Xcharge_pmos bucket high_seen vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 m=1 mul
 Xdump_pmos detect dump_gate bucket vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 m=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ empties it into detect while second is low
 Xbucket_bleed bucket bias vss vss sky130_fd_pr__nfet_01v8 l=4 w=0.5 m=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ defines bucket at DC, loses about 1 % of its charge a half cycle
 Xbucket bucket vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=1 mf=1   $ about 20 fF
-Xhold detect vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 m=1 mf=1   $ about 40 fF, detect reaches the threshold in two cycles
-Xleak_nmos detect bias vss vss sky130_fd_pr__nfet_01v8 l=4 w=0.5 m=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ about 0.7 uA, detect falls in about 50 ns once the clock stops
+Xhold detect vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 m=1 mf=1   $ about 40 fF, twice the bucket
+Xleak_nmos detect bias vss vss sky130_fd_pr__nfet_01v8 l=4 w=0.5 m=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ 1/8 of the 6 uA bias, detect falls in about 50 ns once the clock stops
 Xabsent_nmos absent detect vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xabsent_pmos absent detect vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=6 m=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xpresent_nmos present absent vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ drives the parking gate, the loop park and the logic
