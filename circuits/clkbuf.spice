@@ -72,6 +72,6 @@ Xcontrol_capacitor control vss sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 m=1 mf=1  
 Xfloor_source vdd floor_gate vss sky130_fd_pr__res_high_po w=0.35 l=100 m=1 mult=1   $ 100 kohm, about 5 uA
 Xfloor_diode_top floor_gate floor_gate floor_middle vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ two thresholds, so the floor tracks the threshold of Xdown_control
 Xfloor_diode_bottom floor_middle floor_middle vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xfloor vdd floor_gate control vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 m=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58   $ holds the whole tail current about 0.1 V below the threshold of Xdown_control
+Xfloor vdd floor_gate control vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 m=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58   $ wide enough to hold the whole tail current
 
 .ends clkbuf
