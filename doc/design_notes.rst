@@ -168,6 +168,13 @@ Deskew line and clock buffer
   it the code 42 lane at ss settles in 28.7 ns (clock path bench, ss,
   schematic). The floor is highest at ff, where it leaves the least range for
   adding high time.
+- Little margin in mismatch. Five mismatch samples of the clock path bench at
+  tt give CLK high times of 481.7 to 506.3 ps, settling within 28.1 ns and
+  CLK/CLKB skew of at most 4.0 ps (the decks of ``signoff sim --samples 5``
+  run one after another, schematic). One lane of sample 3 (code 85, -10 mV)
+  sits 1.7 ps above the 480 ps limit. The cause is not checked yet. The floor
+  under ``control`` limits how much high time the loop can add, and it is the
+  first suspect. This stays open.
 - Parking the receiver high instead would let the clkbuf loop start at the
   fast end without a follower, but see the deskew line operating point in the
   next section.
