@@ -30,7 +30,8 @@ VICTIM_SEED = 0x01
 LEFT_SEED = 0x2A
 RIGHT_SEED = 0x55
 
-FAILURE_LINE = re.compile(r"^\s*error\b|timestep too small|doanalyses|simulation interrupted",
+FAILURE_LINE = re.compile(r"^\s*error\b|timestep too small|doanalyses|simulation interrupted|"
+                          r"transient op started",
                           re.IGNORECASE)
 
 

@@ -557,9 +557,10 @@ cterm_quiet_right quiet_right_far 0 200f
 * The lane's own deskew input is the same 5 fF estimate that clkslice puts on every other tap.
 ibias vdd ibias {BIAS}
 vlogic_reset logic_reset 0 {{vdd}}
-xclk pad_clk ibias clk_dist logic_clk logic_reset vdd 0 clkslice
+xclk pad_clk ibias clk_dist logic_clk logic_reset clock_present vdd 0 clkslice
 cload_deskew clk_dist 0 5f
 cload_logic_clk logic_clk 0 5f
+cload_clock_present clock_present 0 5f
 
 """ + control(f"""tran 10p {stop * 1e9:g}n 0 10p
 wrdata clock_front_waves.txt v(clock_source,mid) v(xclk.outp,xclk.outn) v(clk_dist)
