@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: check unit signoff pending lane bench codes cells plots clean
+.PHONY: check unit signoff pending lane bench codes plots clean
 
 # CI
 check: unit signoff pending
@@ -30,12 +30,6 @@ bench:
 
 codes:
 	$(PYTHON) tools/find_codes.py
-
-cells:
-	$(PYTHON) tools/make_deskew.py
-	$(PYTHON) tools/make_div4.py
-	$(PYTHON) tools/make_demux4.py
-	$(PYTHON) tools/make_demux_bench.py
 
 plots:
 	$(PYTHON) tools/plot_channel.py
