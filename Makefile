@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: check unit signoff pending lane bench cells params plots clean model model-test
+.PHONY: check unit signoff pending lane bench params plots clean model model-test
 
 # CI
 check: unit signoff pending
@@ -27,12 +27,6 @@ lane:
 
 bench:
 	signoff sim signoff/reef.toml $(BENCH) --corner $(CORNER)
-
-cells:
-	$(PYTHON) tools/make_deskew.py
-	$(PYTHON) tools/make_div4.py
-	$(PYTHON) tools/make_demux4.py
-	$(PYTHON) tools/make_demux_bench.py
 
 PARAMS_RUN := build/signoff/reef.sim.characterise/spec/characterise/tt/params.txt
 
