@@ -254,9 +254,23 @@ Deskew line and clock buffer
   the clock is taken from the first buffer after the multiplexer. At ss the
   select still changes 330 to 380 ps after the fall, against a window that
   closes at about 373 ps for a down step, and the switching bench loses one
-  CLK edge in 4 of 240 steps there. This stays open. A flat one-hot
-  multiplexer decoded from the Gray register would take the tree delay out of
-  the select path.
+  CLK edge in 4 of 240 steps there. This stays open.
+- Flat one-hot multiplexer, tried for the late select. Sixteen pass gates on
+  one node delayed the passed tap by 190 ps at ss, and the select changed
+  840 ps after the tap fell (deck of deskew and clkbuf at ss, taps 3 and 4,
+  schematic). A select path through the retiming clock, a flop and a decoder
+  must land within half a period less two taps after the tap falls at ss,
+  and still more than one tap after it at ff. Gate delays double from ff to
+  ss, so no sizing meets both. Not kept.
+- Two multiplexer banks, tried for the late select. The taps were split into
+  an even and an odd pass-gate tree, a coarse step always moved to the other
+  bank, and the handover was make-before-break with each enable clocked by
+  its own bank's output. The switching bench still lost 1 CLK edge at tt and
+  3 CLK edges and 1 word_clk edge at ss, and the deskew bench cost 912 CPU
+  seconds at tt against 754 (plain ngspice runs of both benches, schematic).
+  The cause was not found. The loads of the passed bank's register are the
+  first suspect. Not kept, so the line keeps the Gray-indexed tree and R5
+  stays open after this attempt and the one above.
 - Mixed code sample. The code comes from another clock domain, and sampling
   it while it changed gave a mixed code, which lost 2 CLK edges in 480 steps
   at ss. The registers now load only when two successive samples agree.
