@@ -65,9 +65,9 @@ Notes on each figure
   Each step starts from its own operating point with the clock low and reads q against qb
   after one rising clock edge. The bench source resistance is close to the preamplifier's own
   output resistance, because the kickback through it moves the threshold of every trim code.
-- The sign bit swaps the two trim taps between the legs of a symmetric latch. Codes 0 to 31
-  are therefore measured and codes 33 to 63 are mirrored about code 0. Codes 48 and 63 are
-  measured as well and must agree with their mirror within 2 mV, or the run fails.
+- Every one of the 64 codes is measured. The sign bit swaps the two trim taps between the
+  legs of the latch, but the trim is not symmetric about code 0 at every corner (at ss
+  code 48 lay 13 mV inside the mirror of code 16), so no code is taken from its mirror.
 - The decision time is measured at 0.5, 2, 5, 20 and 50 mV past the code-0 threshold, on
   the clock edge that follows a 150 mV decision of the opposite sign. The input moves while
   the clock is low. Each entry is the slower of the two signs. An input that is not decided

@@ -32,9 +32,8 @@ SLICER_SOURCE_L = 6.9      # res_high_po w=2, about 1.2 kohm like the preamplifi
 OPPOSITE_MV = 150.0
 DECISION_INPUTS_MV = (0.5, 2.0, 5.0, 20.0, 50.0)
 BISECTION_STEPS = 11
-THRESHOLD_SIMULATED = tuple(range(32)) + (48, 63)
+THRESHOLD_SIMULATED = tuple(range(64))
 THRESHOLD_BATCH = 8
-SYMMETRY_TOLERANCE_MV = 2.0
 BISECTION_SPAN = 0.8
 
 # Deskew codes simulated, each from its own operating point: taps 0, 8 and 15 at fine 0,
@@ -43,8 +42,8 @@ DESKEW_TAPS = (0, 8, 15)
 DESKEW_FINE = 4
 DESKEW_CHECKS = (127,)
 DESKEW_SIMULATED = (0, 4, 64, 120, 127)
-DESKEW_RISES = 9            # input rises at 50 ps + n ns, with rise GAP_RISE left out
-GAP_RISE = 5
+DESKEW_RISES = 17           # input rises at 50 ps + n ns, with rise GAP_RISE left out
+GAP_RISE = 13              # late enough for the clkbuf duty loop to settle from its DC point
 AFTER_GAP = 1               # the first rise after the gap is slower, so the next one is used
 DESKEW_DELAY_GUESS = 1.3e-9  # code 0, and 16 ps more for each code step, to size each run
 FRONT_SETTLE = 60e-9
@@ -187,35 +186,20 @@ def trim_summary(thresholds):
     return lsb, span
 
 
-def mirrored_thresholds(measured, span, steps, tolerance):
-    """The 64-code table from codes 0 to 31, mirrored about code 0 for negative trim.
+def threshold_table(measured, span, steps):
+    """The 64-code table, every code measured and none at the end of its search.
 
-    The sign bit swaps the two trim taps between the legs of a symmetric latch, so a
-    negative code sits as far below the code-0 threshold as its positive twin sits above.
-    Every negative code that was measured must agree within tolerance.
+    The trim is not symmetric about code 0 at every corner (code 48 lay 13 mV inside the
+    mirror of code 16 at ss), so negative codes are measured, not mirrored.
     """
     limit = span * (1 - 2.0 ** -steps)
-    for code, value in measured.items():
-        if abs(value) >= limit:
-            raise CharacterisationError(f"threshold of code {code} lies at the search limit "
-                                        f"of {span:g} mV")
-    for code in range(32):
+    for code in range(64):
         if code not in measured:
             raise CharacterisationError(f"threshold of code {code} was not measured")
-    zero = measured[0]
-    table = [measured[code] if code < 32 else 2 * zero - measured[code - 32]
-             for code in range(64)]
-    worst = 0.0
-    for code in measured:
-        if code >= 32:
-            error = abs(measured[code] - table[code])
-            worst = max(worst, error)
-            if error > tolerance:
-                raise CharacterisationError(
-                    f"threshold of code {code} measures {measured[code]:.2f} mV but the mirror "
-                    f"of code {code - 32} gives {table[code]:.2f} mV")
-            table[code] = measured[code]
-    return table, worst
+        if abs(measured[code]) >= limit:
+            raise CharacterisationError(f"threshold of code {code} lies at the search limit "
+                                        f"of {span:g} mV")
+    return [measured[code] for code in range(64)]
 
 
 def decision_time(time, clock, output, level, edge_index, direction, limit):
@@ -780,7 +764,6 @@ def write_params(path, corner, figures):
         f"idle_output_mv {figures['idle_output_mv']:.4f}",
         f"low_level_mv {figures['low_level_mv']:.4f}",
         f"noise_rms_mv {figures['noise_rms_mv']:.5f}",
-        "# codes 33 to 63 mirror codes 1 to 31 about code 0, codes 48 and 63 are simulated",
         f"slicer_threshold_mv 64 {format_list(figures['slicer_threshold_mv'], 3)}",
         *[f"# {note}" for note in figures.get("decision_notes", [])],
         "decision_time {} {}".format(
@@ -869,11 +852,9 @@ def main(argv=None):
         cpu["threshold"] += seconds
         values = read_results(log, [f"threshold{code}" for code in codes], f"{name}.sp")
         measured.update({code: values[f"threshold{code}"] * 1e3 for code in codes})
-    thresholds, mirror_error = mirrored_thresholds(measured, BISECTION_SPAN * 1e3,
-                                                   BISECTION_STEPS, SYMMETRY_TOLERANCE_MV)
+    thresholds = threshold_table(measured, BISECTION_SPAN * 1e3, BISECTION_STEPS)
     figures["slicer_threshold_mv"] = thresholds
     summary["trim_lsb_mv"], summary["trim_range_mv"] = trim_summary(thresholds)
-    summary["trim_mirror_error_mv"] = mirror_error
 
     # DECISION TIME
     stop = 1.9e-9

@@ -136,27 +136,22 @@ def test_trim_summary_takes_the_smaller_side_either_way():
         assert span == pytest.approx(93.0)
 
 
-def test_mirrored_thresholds():
-    measured = {code: 1.0 + 4.0 * code for code in range(32)}
-    measured[48] = 1.0 - 64.0
-    measured[63] = 1.0 - 124.0
-    table, worst = ch.mirrored_thresholds(measured, 800.0, 11, 2.0)
-    assert table[33] == pytest.approx(-3.0)
-    assert table[32] == pytest.approx(1.0)
-    assert table[48] == pytest.approx(-63.0)
-    assert worst == pytest.approx(0.0)
+def test_threshold_table_takes_every_code_as_measured():
+    measured = {code: 3.0 * (code if code < 32 else 32 - code) + 0.5 for code in range(64)}
+    measured[48] = -40.0
+    table = ch.threshold_table(measured, 800.0, 11)
+    assert len(table) == 64
+    assert table[5] == pytest.approx(15.5) and table[48] == -40.0 and table[37] == pytest.approx(-14.5)
 
 
-def test_mirror_mismatch_and_search_limit_fail():
-    measured = {code: 1.0 + 4.0 * code for code in range(32)}
-    measured[48] = 1.0 - 64.0 + 3.0
-    with pytest.raises(CharacterisationError, match="code 48"):
-        ch.mirrored_thresholds(measured, 800.0, 11, 2.0)
-    measured = {code: 30.0 * code for code in range(32)}
-    with pytest.raises(CharacterisationError, match="search limit"):
-        ch.mirrored_thresholds(measured, 800.0, 11, 2.0)
-    with pytest.raises(CharacterisationError, match="code 1 was not measured"):
-        ch.mirrored_thresholds({0: 0.0}, 800.0, 11, 2.0)
+def test_threshold_table_fails_on_a_missing_code_or_the_search_limit():
+    measured = {code: 1.0 for code in range(64)}
+    del measured[40]
+    with pytest.raises(CharacterisationError, match="code 40 was not measured"):
+        ch.threshold_table(measured, 800.0, 11)
+    measured[40] = -799.9
+    with pytest.raises(CharacterisationError, match="code 40 lies at the search limit"):
+        ch.threshold_table(measured, 800.0, 11)
 
 
 # DECISION TIME
