@@ -199,8 +199,9 @@ def test_deskew_table_and_its_checks():
 
 
 def deskew_waves(delay, high, late=0.0, drop_last=False, extra=None):
-    time = np.linspace(0, 13e-9, 26001)
     inputs = np.array(ch.deskew_input_rises())
+    stop = inputs[-1] + 5e-9
+    time = np.linspace(0, stop, int(round(stop / 0.5e-12)) + 1)
     outputs = inputs + delay
     outputs[-1] += late
     if drop_last:
