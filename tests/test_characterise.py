@@ -236,7 +236,7 @@ def test_measure_deskew_fails_when_not_settled_or_short():
 
 def test_measure_deskew_fails_on_an_extra_edge_after_the_gap():
     with pytest.raises(CharacterisationError, match="lost or gained"):
-        ch.measure_deskew(deskew_waves(1.0e-9, 0.3e-9, extra=7.55e-9), VDD)
+        ch.measure_deskew(deskew_waves(1.0e-9, 0.3e-9, extra=(ch.GAP_RISE + 2.5) * 1e-9 + 0.05e-9), VDD)
 
 
 def test_measure_clock_front_adds_both_hops():
