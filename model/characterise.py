@@ -42,9 +42,7 @@ DESKEW_TAPS = (0, 8, 15)
 DESKEW_FINE = 4
 DESKEW_CHECKS = (127,)
 DESKEW_SIMULATED = (0, 4, 64, 120, 127)
-DESKEW_RISES = 17           # input rises at 50 ps + n ns, with rise GAP_RISE left out
-GAP_RISE = 13              # late enough for the clkbuf duty loop to settle from its DC point
-AFTER_GAP = 1               # the first rise after the gap is slower, so the next one is used
+DESKEW_RISES = 20           # input rises at 50 ps + n ns, enough for the clkbuf duty loop to settle
 DESKEW_DELAY_GUESS = 1.3e-9  # code 0, and 16 ps more for each code step, to size each run
 FRONT_SETTLE = 60e-9
 CLOCK_PHASE = 0.3e-9
@@ -593,7 +591,7 @@ def code_levels(code):
 
 
 def deskew_input_rises():
-    return [50e-12 + index * CLOCK_PERIOD for index in range(DESKEW_RISES) if index != GAP_RISE]
+    return [50e-12 + index * CLOCK_PERIOD for index in range(DESKEW_RISES)]
 
 
 def deskew_stop(code):
@@ -638,9 +636,8 @@ vdd vdd 0 {{vdd}}
 
 * DISTRIBUTION
 * A bench copy of the clkrx wire driver and of the distribution wire in clkslice.spice, so
-* the deskew input sees the edge of clk_dist. One clock pulse is left out after the code has
-* loaded. The CLK rise after the gap then follows its own input rise, which gives the delay
-* in whole periods.
+* the deskew input sees the edge of clk_dist. The clock starts low, so CLK rise n follows
+* input rise n, which gives the delay in whole periods.
 vclock clock_source 0 PWL(
 {format_pwl(deskew_stimulus(vdd))})
 xpre_n pre clock_source 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 m=1 mult=1
@@ -671,10 +668,11 @@ cload_clkb clkb 0 {clkb_load:.4g}   $ odd slicer and odd demux4
 def measure_deskew(waves, vdd):
     """Delay, CLK high time and CLKB lag at one static code.
 
-    The input leaves out one pulse, and CLK rises are counted from the matching gap at the
-    output. The rise AFTER_GAP rises after the gap is measured, and the next one must repeat
-    its delay. The CLK rise intervals from the gap on must all be one period, so that no
-    edge was lost or added on the way.
+    The line starts from its DC point with the clock low, so CLK rise n follows input rise n.
+    Every input rise must have its CLK rise, one period apart, so that no edge was lost or
+    added on the way. The second-last rise is measured, and the last must repeat its delay.
+    A gap in the input would mark the rise as well, but it upsets the clkbuf duty loop for
+    several cycles (4 ps at ss).
     """
     time = waves["time"]
     level = vdd / 2
@@ -683,22 +681,18 @@ def measure_deskew(waves, vdd):
     rise = crossings(time, waves["clk"], level, +1)
     fall = crossings(time, waves["clk"], level, -1)
     clkb = crossings(time, waves["clkb"], level, +1)
-    gaps = np.nonzero(np.diff(source) > 1.5 * CLOCK_PERIOD)[0]
-    if len(gaps) != 1 or gaps[0] + AFTER_GAP + 2 >= len(source):
-        raise CharacterisationError(f"deskew input has {len(gaps)} gaps, expected 1 with "
-                                    f"{AFTER_GAP + 2} rises after it")
-    output_gaps = np.nonzero(np.diff(rise) > 1.5 * CLOCK_PERIOD)[0]
-    if not len(output_gaps) or output_gaps[-1] + AFTER_GAP + 2 >= len(rise):
-        raise CharacterisationError(f"CLK shows no gap followed by {AFTER_GAP + 2} rises")
-    first = output_gaps[-1] + 1
-    intervals = np.diff(rise[first:first + AFTER_GAP + 2])
+    if len(source) < 3:
+        raise CharacterisationError(f"deskew input has {len(source)} rises, needs at least 3")
+    if len(rise) != len(source):
+        raise CharacterisationError(f"CLK has {len(rise)} rises for {len(source)} input rises")
+    intervals = np.diff(rise)
     if np.any(np.abs(intervals - CLOCK_PERIOD) > 0.1 * CLOCK_PERIOD):
-        raise CharacterisationError("CLK lost or gained an edge after the gap")
-    measured = first + AFTER_GAP
-    cause = source[gaps[0] + 1 + AFTER_GAP]
+        raise CharacterisationError("CLK lost or gained an edge")
+    measured = len(rise) - 2
+    cause = source[measured]
     edge = rise[measured]
     delay = edge - cause
-    repeat = rise[measured + 1] - edge - (source[gaps[0] + 2 + AFTER_GAP] - cause)
+    repeat = rise[measured + 1] - edge - (source[measured + 1] - cause)
     if delay <= 0 or abs(repeat) > REPEAT_TOLERANCE:
         raise CharacterisationError(f"CLK delay not settled: {delay * 1e12:.2f} ps, then "
                                     f"{(delay + repeat) * 1e12:.2f} ps")

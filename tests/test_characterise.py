@@ -212,9 +212,10 @@ def deskew_waves(delay, high, late=0.0, drop_last=False, extra=None):
             "clk": square(time, outputs, high), "clkb": square(time, outputs + high + 3e-12, 0.5e-9)}
 
 
-def test_deskew_input_leaves_out_one_pulse():
+def test_deskew_input_is_a_plain_clock():
     rises = np.array(ch.deskew_input_rises())
-    assert np.count_nonzero(np.diff(rises) > 1.5e-9) == 1
+    assert len(rises) == ch.DESKEW_RISES
+    assert np.allclose(np.diff(rises), 1e-9)
     assert ch.deskew_stop(127) > rises[-1] + 3e-9
 
 
@@ -230,13 +231,20 @@ def test_measure_deskew_reads_delay_high_time_and_clkb(delay):
 def test_measure_deskew_fails_when_not_settled_or_short():
     with pytest.raises(CharacterisationError, match="not settled"):
         ch.measure_deskew(deskew_waves(2.3e-9, 0.48e-9, late=10e-12), VDD)
-    with pytest.raises(CharacterisationError, match="3 rises"):
+    with pytest.raises(CharacterisationError, match="19 rises for 20 input rises"):
         ch.measure_deskew(deskew_waves(2.3e-9, 0.48e-9, drop_last=True), VDD)
 
 
-def test_measure_deskew_fails_on_an_extra_edge_after_the_gap():
+def test_measure_deskew_fails_on_an_extra_or_moved_edge():
+    with pytest.raises(CharacterisationError, match="21 rises for 20"):
+        ch.measure_deskew(deskew_waves(1.0e-9, 0.3e-9, extra=10.55e-9), VDD)
+    waves = deskew_waves(1.0e-9, 0.3e-9)
+    inputs = np.array(ch.deskew_input_rises())
+    outputs = inputs + 1.0e-9
+    outputs[8] += 0.4e-9
+    waves["clk"] = square(waves["time"], outputs, 0.3e-9)
     with pytest.raises(CharacterisationError, match="lost or gained"):
-        ch.measure_deskew(deskew_waves(1.0e-9, 0.3e-9, extra=(ch.GAP_RISE + 2.5) * 1e-9 + 0.05e-9), VDD)
+        ch.measure_deskew(waves, VDD)
 
 
 def test_measure_clock_front_adds_both_hops():
