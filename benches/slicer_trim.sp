@@ -6,8 +6,9 @@ Ibias vdd ibias dc 100u
 
 * LINE
 * The far-end driver idles at VDD/2 behind 40 ohm, and the trace adds 5 ohm. Inull moves the line
-* current to find a threshold. A trial holds one current until the even slicer has decided at
-* 0.8 ns and then another for the odd slicer's decision at 2.3 ns, so that one run serves both.
+* current to find a threshold. A threshold trial holds one current until the even slicer has
+* decided at 0.8 ns and then another for the odd slicer's decision at 2.3 ns, so that one run
+* serves both.
 * The front end has not fully settled after that step, so a threshold is the slicer input read
 * at the clock edge, not the current times the transimpedance.
 Vline line 0 dc {vdd/2}
@@ -85,8 +86,8 @@ echo transimpedance_ohm = $&transimpedance
 * TRIALS
 * One loop serves three searches, each on both slicers at once:
 *   trials 0 to 11   the trim search of the logic at the idle input
-*   trials 12 to 18  untrimmed thresholds, code 0 on both slicers
-*   trials 19 to 25  thresholds at the trained codes
+*   trials 12 to 17  untrimmed thresholds, code 0 on both slicers
+*   trials 18 to 23  thresholds at the trained codes
 * The trim search follows the logic. For each slicer s_low is the smallest signed code whose ones
 * density is at most 1/2 + 1/8, and s_high the largest whose density is at least 1/2 - 1/8. With a
 * static input every decision is the same, so a single decision a slicer gives the density of a
@@ -121,7 +122,7 @@ let untrimmed_seen = vector(2)
 let trimmed_seen = vector(2)
 let early = 0.2 * $supply
 let trial = 0
-while trial lt 26
+while trial lt 24
 
   * codes and currents of this trial
   if trial lt 6
@@ -135,14 +136,14 @@ while trial lt 26
   if trial eq 12
     let codes = 0 * codes
   end
-  if trial eq 19
+  if trial eq 18
     let codes = trained
   end
   if trial eq 12
     let current_lo = 0 * current_lo - 0.15 / abs(transimpedance)
     let current_hi = 0 * current_hi + 0.15 / abs(transimpedance)
   end
-  if trial eq 19
+  if trial eq 18
     let current_lo = 0 * current_lo - 0.02 / abs(transimpedance)
     let current_hi = 0 * current_hi + 0.02 / abs(transimpedance)
   end
@@ -150,7 +151,7 @@ while trial lt 26
     let seen_lo = 0 * seen_lo
     let seen_hi = 0 * seen_hi
   end
-  if trial eq 19
+  if trial eq 18
     let seen_lo = 0 * seen_lo
     let seen_hi = 0 * seen_hi
   end
@@ -178,16 +179,26 @@ while trial lt 26
   let current_odd = current[1]
   alter @Inull[pwl] = [ 0 $&current_even 1.3n $&current_even 1.4n $&current_odd ]
 
-  * one decision a slicer, the even one at 0.8 ns and the odd one at 2.3 ns
-  tran 5p 3.2n
-  meas tran q_even_level find v(q_even) at=1.65n
-  meas tran q_odd_level find v(q_odd) at=3.15n
-  meas tran even_p find v(outp) when v(clk)=$&early rise=1
-  meas tran even_n find v(outn) when v(clk)=$&early rise=1
-  meas tran odd_p find v(outp) when v(clkb)=$&early rise=2
-  meas tran odd_n find v(outn) when v(clkb)=$&early rise=2
-  let input_mv[0] = 1000 * (even_p - even_n)
-  let input_mv[1] = 1000 * (odd_p - odd_n)
+  * one decision a slicer
+  * The trim search holds the line at idle, so the odd slicer decides on its first edge at
+  * 1.3 ns and the run stops there. A threshold trial waits for the edge at 2.3 ns, 0.9 ns after
+  * the current step. The time step is capped at 10 ps because a coarser step moves the
+  * threshold of a slowly settling input by several millivolts.
+  if trial lt 12
+    tran 5p 1.75n 0 10p
+    meas tran q_even_level find v(q_even) at=1.65n
+    meas tran q_odd_level find v(q_odd) at=1.7n
+  else
+    tran 5p 2.75n 0 10p
+    meas tran q_even_level find v(q_even) at=1.65n
+    meas tran q_odd_level find v(q_odd) at=2.7n
+    meas tran even_p find v(outp) when v(clk)=$&early rise=1
+    meas tran even_n find v(outn) when v(clk)=$&early rise=1
+    meas tran odd_p find v(outp) when v(clkb)=$&early rise=2
+    meas tran odd_n find v(outn) when v(clkb)=$&early rise=2
+    let input_mv[0] = 1000 * (even_p - even_n)
+    let input_mv[1] = 1000 * (odd_p - odd_n)
+  end
   let one[0] = q_even_level gt half
   let one[1] = q_odd_level gt half
   destroy all
@@ -230,11 +241,11 @@ while trial lt 26
     let total = low_hi + high_lo
     let trained = floor(abs(total) / 2) * (1 - 2 * (total lt 0))
   end
-  if trial eq 18
+  if trial eq 17
     let untrimmed_mv = (input_lo + input_hi) / 2 - idle_mv
     let untrimmed_seen = seen_lo * seen_hi
   end
-  if trial eq 25
+  if trial eq 23
     let trimmed_mv = (input_lo + input_hi) / 2 - idle_mv
     let trimmed_seen = seen_lo * seen_hi
   end
