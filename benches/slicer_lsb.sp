@@ -143,9 +143,10 @@ while trial lt 21
   let current_odd = current[1]
   alter @Inull[pwl] = [ 0 $&current_even 1.3n $&current_even 1.4n $&current_odd ]
 
-  tran 5p 3.2n
+  * A coarser step than 10 ps moves the threshold of the settling input by several millivolts.
+  tran 5p 2.75n 0 10p
   meas tran q_even_level find v(q_even) at=1.65n
-  meas tran q_odd_level find v(q_odd) at=3.15n
+  meas tran q_odd_level find v(q_odd) at=2.7n
   meas tran even_p find v(outp) when v(clk)=$&early rise=1
   meas tran even_n find v(outn) when v(clk)=$&early rise=1
   meas tran odd_p find v(outp) when v(clkb)=$&early rise=2

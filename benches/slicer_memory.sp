@@ -86,7 +86,9 @@ while step lt trials
   let level_n = -trial / 2
   alter @vsource_p[pwl] = [ 0 $&swing_n 1n $&swing_n 1.06n $&level_p 9n $&level_p 9.06n $&swing_p 10n $&swing_p 10.06n $&level_n 20n $&level_n ]
   alter @vsource_n[pwl] = [ 0 $&swing_p 1n $&swing_p 1.06n $&level_n 9n $&level_n 9.06n $&swing_n 10n $&swing_n 10.06n $&level_p 20n $&level_p ]
-  tran 5p 18.5n
+  * Cap the time step at 10 ps. The default cap equals the print step (5 ps) and doubles the run
+  * time, and 20 ps moves the smallest passing level by a bisection step.
+  tran 5p 18.5n 0 10p
   let supply = v(vdd)[0]
   let half = supply / 2
   let wrong = 0
