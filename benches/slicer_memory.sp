@@ -57,7 +57,8 @@ set num_threads=1
 * One run holds both signs, with a 200 mV swing. q of cycle k is read 1.4 ns after the start of
 * cycle k, before the next CLK edge. A level passes when all 18 cycles decide right. The first
 * trial is 5 mV, where the decision time is read. The search then halves [0, 5] mV five times, or
-* [5, 40] mV after a check that 40 mV passes.
+* [5, 40] mV after a check that 40 mV passes. A last run repeats the smallest passing level with
+* a 5 ps step, and the q levels are read there.
 let swing = 0.2
 let low = 0
 let high = 0.005
@@ -69,8 +70,13 @@ let q_low_max = 0
 let decision_found = 0
 let trials = 6
 let step = 0
-while step lt trials
+while step le trials
   let trial = (low + high) / 2
+  set step_cap = 10p
+  if step eq trials
+    let trial = high
+    set step_cap = 5p
+  end
   if step eq 0
     let trial = 0.005
   end
@@ -86,9 +92,10 @@ while step lt trials
   let level_n = -trial / 2
   alter @vsource_p[pwl] = [ 0 $&swing_n 1n $&swing_n 1.06n $&level_p 9n $&level_p 9.06n $&swing_p 10n $&swing_p 10.06n $&level_n 20n $&level_n ]
   alter @vsource_n[pwl] = [ 0 $&swing_p 1n $&swing_p 1.06n $&level_n 9n $&level_n 9.06n $&swing_n 10n $&swing_n 10.06n $&level_p 20n $&level_p ]
-  * Cap the time step at 10 ps. The default cap equals the print step (5 ps) and doubles the run
-  * time, and 20 ps moves the smallest passing level by a bisection step.
-  tran 5p 18.5n 0 10p
+  * The search runs with a 10 ps step cap, which halves the run time and leaves the passing
+  * levels as they are with 5 ps. The q level of the slow first decision after an opposite one
+  * reads up to 30 mV high with 10 ps, so the q levels come from the last run at 5 ps.
+  tran 5p 18.5n 0 $step_cap
   let supply = v(vdd)[0]
   let half = supply / 2
   let wrong = 0
@@ -143,6 +150,12 @@ while step lt trials
         echo "slicer_memory: 40 mV is not decided right on every cycle"
         quit 1
       end
+    end
+  end
+  if step eq trials
+    if wrong gt 0
+      echo "slicer_memory: the smallest passing level fails with a 5 ps step"
+      quit 1
     end
   end
   if wrong eq 0
