@@ -92,7 +92,7 @@ while step le trials
   let level_n = -trial / 2
   alter @vsource_p[pwl] = [ 0 $&swing_n 1n $&swing_n 1.06n $&level_p 9n $&level_p 9.06n $&swing_p 10n $&swing_p 10.06n $&level_n 20n $&level_n ]
   alter @vsource_n[pwl] = [ 0 $&swing_p 1n $&swing_p 1.06n $&level_n 9n $&level_n 9.06n $&swing_n 10n $&swing_n 10.06n $&level_p 20n $&level_p ]
-  * The search runs with a 10 ps step cap, which halves the run time and leaves the passing
+  * The search runs with a 10 ps step cap, which saves about 40 % and leaves the passing
   * levels as they are with 5 ps. The q level of the slow first decision after an opposite one
   * reads up to 30 mV high with 10 ps, so the q levels come from the last run at 5 ps.
   tran 5p 18.5n 0 $step_cap

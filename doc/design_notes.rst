@@ -230,6 +230,18 @@ Slicer, divider and demultiplexer
 - Slow memory bench. With a demux4 behind each slicer one transient of 20 ns
   took 20 s. The odd slicer's demux4 is now its input capacitance, and the
   bisection stops at 0.16 mV.
+- Time step of the slicer benches. Without a cap of its own ngspice limits
+  the step to the print step, so the slicer benches ran at 5 ps from start to
+  end. A coarser cap is not safe here, because the step is then chosen for
+  the error on the common mode and a millivolt of difference input is lost.
+  In slicer_trim (schematic, tt, sample 1) a 40 ps cap moved the even
+  residual from 2.7 to -1.2 mV, and 20 ps moved the odd code-0 threshold by
+  8 mV. With 10 ps every figure of that sample stayed within its bisection
+  step, and slicer_trim and slicer_lsb now cap the step there. In
+  slicer_memory 10 ps leaves the smallest passing level as it was at tt, ss
+  and ff, but the slow first decision after an opposite one reads 1.613 V on
+  q at ss against 1.585 V at 5 ps. The search therefore runs at 10 ps and
+  the q levels come from a last run of the passing level at 5 ps.
 
 Deskew line and clock buffer
 ----------------------------
