@@ -6,9 +6,8 @@ Ibias vdd ibias dc 100u
 
 * LINE
 * The far-end driver idles at VDD/2 behind 40 ohm, and the trace adds 5 ohm. Inull moves the line
-* current to find a threshold. A threshold trial holds one current until the even slicer has
-* decided at 0.8 ns and then another for the odd slicer's decision at 2.3 ns, so that one run
-* serves both.
+* current to find a threshold. A trial holds one current until the even slicer has decided at
+* 0.8 ns and then another for the odd slicer's decision at 2.3 ns, so that one run serves both.
 * The front end has not fully settled after that step, so a threshold is the slicer input read
 * at the clock edge, not the current times the transimpedance.
 Vline line 0 dc {vdd/2}
@@ -179,26 +178,20 @@ while trial lt 24
   let current_odd = current[1]
   alter @Inull[pwl] = [ 0 $&current_even 1.3n $&current_even 1.4n $&current_odd ]
 
-  * one decision a slicer
-  * The trim search holds the line at idle, so the odd slicer decides on its first edge at
-  * 1.3 ns and the run stops there. A threshold trial waits for the edge at 2.3 ns, 0.9 ns after
-  * the current step. The time step is capped at 10 ps because a coarser step moves the
-  * threshold of a slowly settling input by several millivolts.
-  if trial lt 12
-    tran 5p 1.75n 0 10p
-    meas tran q_even_level find v(q_even) at=1.65n
-    meas tran q_odd_level find v(q_odd) at=1.7n
-  else
-    tran 5p 2.75n 0 10p
-    meas tran q_even_level find v(q_even) at=1.65n
-    meas tran q_odd_level find v(q_odd) at=2.7n
-    meas tran even_p find v(outp) when v(clk)=$&early rise=1
-    meas tran even_n find v(outn) when v(clk)=$&early rise=1
-    meas tran odd_p find v(outp) when v(clkb)=$&early rise=2
-    meas tran odd_n find v(outn) when v(clkb)=$&early rise=2
-    let input_mv[0] = 1000 * (even_p - even_n)
-    let input_mv[1] = 1000 * (odd_p - odd_n)
-  end
+  * one decision a slicer, the even one at 0.8 ns and the odd one at 2.3 ns
+  * The odd slicer is left to its second edge also in the trim search, because at t = 0 it is
+  * clocked and its first decision after the DC operating point came out wrong at ss. The time
+  * step is capped at 10 ps, since a coarser step moves the threshold of a slowly settling input
+  * by several millivolts.
+  tran 5p 2.75n 0 10p
+  meas tran q_even_level find v(q_even) at=1.65n
+  meas tran q_odd_level find v(q_odd) at=2.7n
+  meas tran even_p find v(outp) when v(clk)=$&early rise=1
+  meas tran even_n find v(outn) when v(clk)=$&early rise=1
+  meas tran odd_p find v(outp) when v(clkb)=$&early rise=2
+  meas tran odd_n find v(outn) when v(clkb)=$&early rise=2
+  let input_mv[0] = 1000 * (even_p - even_n)
+  let input_mv[1] = 1000 * (odd_p - odd_n)
   let one[0] = q_even_level gt half
   let one[1] = q_odd_level gt half
   destroy all
