@@ -242,6 +242,13 @@ Slicer, divider and demultiplexer
   and ff, but the slow first decision after an opposite one reads 1.613 V on
   q at ss against 1.585 V at 5 ps. The search therefore runs at 10 ps and
   the q levels come from a last run of the passing level at 5 ps.
+- Odd slicer's first edge in the trim search. To shorten the trim search we
+  let the odd slicer decide on its first CLKB edge at 1.3 ns. CLKB is high
+  at t = 0, so the DC operating point holds the odd slicer in its evaluation
+  phase, and at ss that first decision still leaned on it. Sample 7 trained
+  the odd slicer to code 10 instead of 6 and left 14.4 mV of residual offset
+  (slicer_trim, schematic, ss). The odd slicer again decides on its second
+  edge at 2.3 ns in every trial.
 
 Deskew line and clock buffer
 ----------------------------
