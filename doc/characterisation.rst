@@ -78,14 +78,15 @@ Notes on each figure
   width corrected by the difference between the settled ``clk_dist`` high time and the high
   time at the deck's deskew input.
 - The deskew deck runs each simulated code from its own operating point, because a code
-  change on a running line passes through intermediate codes for a few cycles. The bench
-  clock starts low, so CLK rise n follows input rise n, which gives the whole delay. Every
-  input rise must have its CLK rise one period after the last. The run lasts 20 clock
-  periods so that the clkbuf duty loop settles from its DC point, the second-last rise is
-  measured, and the last must repeat its delay within 1 ps. An earlier version marked the
+  change on a running line passes through intermediate codes for a few cycles. The code
+  register loads on the line's own clock after the operating point and may drop or add an
+  edge while it does, so rises are paired from the end. The run lasts 1.5 ns past the
+  guessed delay of the last input rise, so the last CLK rise follows the last input rise,
+  which gives the whole delay. The last eight CLK rises must be one period apart. The run
+  lasts 20 clock periods so that the clkbuf duty loop settles from its DC point, the
+  second-last rise is measured, and the last must repeat its delay within 1 ps. An earlier version marked the
   rise with a gap in the clock, but the gap upsets the clkbuf duty loop for several cycles
-  (4.4 ps at ss). Each run is sized from a guess of 1.3 ns at code 0 plus 16 ps a code,
-  and a run that ends before the last CLK rise fails.
+  (4.4 ps at ss). The guess is 1.3 ns at code 0 plus 16 ps a code.
 - Codes 0, 4, 64, 120 and 127 are simulated. The others are built from them: the coarse
   part is linear between taps 0, 8 and 15, and the fine part is linear through fine code 4.
   Code 127 must agree with the construction within 3 ps, or the run fails, so it checks both

@@ -43,6 +43,8 @@ DESKEW_FINE = 4
 DESKEW_CHECKS = (127,)
 DESKEW_SIMULATED = (0, 4, 64, 120, 127)
 DESKEW_RISES = 20           # input rises at 50 ps + n ns, enough for the clkbuf duty loop to settle
+LOADED_RISES = 8            # CLK rises at the end of a run that must be one period apart
+STOP_MARGIN = 1.5e-9        # past the guessed delay of the last rise, so that its CLK rise is in the run
 DESKEW_DELAY_GUESS = 1.3e-9  # code 0, and 16 ps more for each code step, to size each run
 FRONT_SETTLE = 60e-9
 CLOCK_PHASE = 0.3e-9
@@ -595,7 +597,7 @@ def deskew_input_rises():
 
 
 def deskew_stop(code):
-    return deskew_input_rises()[-1] + DESKEW_DELAY_GUESS + code * 16e-12 + 0.4e-9
+    return deskew_input_rises()[-1] + DESKEW_DELAY_GUESS + code * 16e-12 + STOP_MARGIN
 
 
 def deskew_stimulus(vdd):
@@ -636,8 +638,8 @@ vdd vdd 0 {{vdd}}
 
 * DISTRIBUTION
 * A bench copy of the clkrx wire driver and of the distribution wire in clkslice.spice, so
-* the deskew input sees the edge of clk_dist. The clock starts low, so CLK rise n follows
-* input rise n, which gives the delay in whole periods.
+* the deskew input sees the edge of clk_dist. The run ends well after the last CLK rise, which
+* pairs it with the last input rise and gives the delay in whole periods.
 vclock clock_source 0 PWL(
 {format_pwl(deskew_stimulus(vdd))})
 xpre_n pre clock_source 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 m=1 mult=1
@@ -668,11 +670,12 @@ cload_clkb clkb 0 {clkb_load:.4g}   $ odd slicer and odd demux4
 def measure_deskew(waves, vdd):
     """Delay, CLK high time and CLKB lag at one static code.
 
-    The line starts from its DC point with the clock low, so CLK rise n follows input rise n.
-    Every input rise must have its CLK rise, one period apart, so that no edge was lost or
-    added on the way. The second-last rise is measured, and the last must repeat its delay.
-    A gap in the input would mark the rise as well, but it upsets the clkbuf duty loop for
-    several cycles (4 ps at ss).
+    The code register loads on the line's own clock after the DC point and may drop or add
+    an edge while it does, so rises are paired from the end: the last CLK rise follows the
+    last input rise, because the run lasts well past the longest delay. The last LOADED_RISES
+    CLK rises must be one period apart, the second-last is measured, and the last must repeat
+    its delay. A gap in the input would mark a rise as well, but it upsets the clkbuf duty
+    loop for several cycles (4.4 ps at ss).
     """
     time = waves["time"]
     level = vdd / 2
@@ -681,23 +684,23 @@ def measure_deskew(waves, vdd):
     rise = crossings(time, waves["clk"], level, +1)
     fall = crossings(time, waves["clk"], level, -1)
     clkb = crossings(time, waves["clkb"], level, +1)
-    if len(source) < 3:
-        raise CharacterisationError(f"deskew input has {len(source)} rises, needs at least 3")
-    if len(rise) != len(source):
-        raise CharacterisationError(f"CLK has {len(rise)} rises for {len(source)} input rises")
-    intervals = np.diff(rise)
+    if len(source) < LOADED_RISES or len(rise) < LOADED_RISES:
+        raise CharacterisationError(f"deskew input has {len(source)} rises and CLK {len(rise)}, "
+                                    f"needs {LOADED_RISES} of each")
+    intervals = np.diff(rise[-LOADED_RISES:])
     if np.any(np.abs(intervals - CLOCK_PERIOD) > 0.1 * CLOCK_PERIOD):
-        raise CharacterisationError("CLK lost or gained an edge")
-    measured = len(rise) - 2
-    cause = source[measured]
-    edge = rise[measured]
+        raise CharacterisationError("CLK lost or gained an edge after the code loaded")
+    if rise[-1] < source[-1]:
+        raise CharacterisationError("the last CLK rise comes before the last input rise")
+    cause = source[-2]
+    edge = rise[-2]
     delay = edge - cause
-    repeat = rise[measured + 1] - edge - (source[measured + 1] - cause)
+    repeat = rise[-1] - edge - (source[-1] - cause)
     if delay <= 0 or abs(repeat) > REPEAT_TOLERANCE:
         raise CharacterisationError(f"CLK delay not settled: {delay * 1e12:.2f} ps, then "
                                     f"{(delay + repeat) * 1e12:.2f} ps")
     clk_fall = first_after(fall, edge)
-    if clk_fall > rise[measured + 1]:
+    if clk_fall > rise[-1]:
         raise CharacterisationError("CLK has no fall between the measured rises")
     input_high = first_after(source_fall, cause) - cause
     return {"delay": float(delay), "high": float(clk_fall - edge),

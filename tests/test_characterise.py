@@ -198,14 +198,12 @@ def test_deskew_table_and_its_checks():
         ch.deskew_table(measured, (0, 8, 15), 4, (127,), 3e-12, "delay")
 
 
-def deskew_waves(delay, high, late=0.0, drop_last=False, extra=None):
+def deskew_waves(delay, high, late=0.0, extra=None):
     inputs = np.array(ch.deskew_input_rises())
     stop = inputs[-1] + 5e-9
     time = np.linspace(0, stop, int(round(stop / 0.5e-12)) + 1)
     outputs = inputs + delay
     outputs[-1] += late
-    if drop_last:
-        outputs = outputs[:-1]
     if extra is not None:
         outputs = np.sort(np.append(outputs, extra))
     return {"time": time, "dist": square(time, inputs, 0.5e-9),
@@ -216,7 +214,7 @@ def test_deskew_input_is_a_plain_clock():
     rises = np.array(ch.deskew_input_rises())
     assert len(rises) == ch.DESKEW_RISES
     assert np.allclose(np.diff(rises), 1e-9)
-    assert ch.deskew_stop(127) > rises[-1] + 3e-9
+    assert ch.deskew_stop(127) > rises[-1] + 1.3e-9 + 127 * 16e-12 + 1.4e-9
 
 
 @pytest.mark.parametrize("delay", [0.9e-9, 2.3e-9, 3.1e-9])
@@ -231,17 +229,26 @@ def test_measure_deskew_reads_delay_high_time_and_clkb(delay):
 def test_measure_deskew_fails_when_not_settled_or_short():
     with pytest.raises(CharacterisationError, match="not settled"):
         ch.measure_deskew(deskew_waves(2.3e-9, 0.48e-9, late=10e-12), VDD)
-    with pytest.raises(CharacterisationError, match="19 rises for 20 input rises"):
-        ch.measure_deskew(deskew_waves(2.3e-9, 0.48e-9, drop_last=True), VDD)
+    with pytest.raises(CharacterisationError, match="needs 8 of each"):
+        ch.measure_deskew({name: values[:16000] for name, values in
+                           deskew_waves(2.3e-9, 0.48e-9).items()}, VDD)
 
 
-def test_measure_deskew_fails_on_an_extra_or_moved_edge():
-    with pytest.raises(CharacterisationError, match="21 rises for 20"):
-        ch.measure_deskew(deskew_waves(1.0e-9, 0.3e-9, extra=10.55e-9), VDD)
+def test_measure_deskew_pairs_rises_from_the_end():
+    # an edge lost while the code loads does not move the measured delay
+    waves = deskew_waves(2.3e-9, 0.48e-9)
+    inputs = np.array(ch.deskew_input_rises())
+    waves["clk"] = square(waves["time"], np.delete(inputs + 2.3e-9, 1), 0.48e-9)
+    assert ch.measure_deskew(waves, VDD)["delay"] == pytest.approx(2.3e-9, abs=1e-13)
+
+
+def test_measure_deskew_fails_on_a_late_extra_or_moved_edge():
+    with pytest.raises(CharacterisationError, match="lost or gained"):
+        ch.measure_deskew(deskew_waves(1.0e-9, 0.3e-9, extra=17.55e-9), VDD)
     waves = deskew_waves(1.0e-9, 0.3e-9)
     inputs = np.array(ch.deskew_input_rises())
     outputs = inputs + 1.0e-9
-    outputs[8] += 0.4e-9
+    outputs[-4] += 0.4e-9
     waves["clk"] = square(waves["time"], outputs, 0.3e-9)
     with pytest.raises(CharacterisationError, match="lost or gained"):
         ch.measure_deskew(waves, VDD)
