@@ -1,13 +1,12 @@
 Design review table
 ===================
 
-Two rounds of review of the plan, before design work, worked concrete cases
-through it by hand from the specification and the plan. Nothing was
-simulated in either round. The first review gave R1 to R11, and the plan carries each fix.
-The second gave S1 to S6, and each case that held is entered here with the fix
-that was made or planned. The last column says which test or run covers the
-finding and whether it exists yet. Its figures come from ``signoff run`` of
-this tree on the schematic.
+Three rounds of review found the faults below. The first two worked concrete
+cases through the plan by hand, before design work, and gave R1 to R11 and S1
+to S6. The third read the first lane that landed, with short simulations
+behind each claim, and gave R12 to R20. The last column names the test or run
+that covers each finding and says whether it exists and is met. The figures
+of the rows are in the results table of the README, each with its run.
 
 First review
 ------------
@@ -26,77 +25,86 @@ First review
        edge by about 50 ps, so the odd slicer samples far off centre.
      - serious
      - Clock AC-coupled through a kit MIM capacitor into a self-biased
-       receiver. Even and odd errors are counted apart in training.
-     - ``benches/clock_path.sp`` with the clock level forced +-10 mV, rows
-       clock_high_time_min and _max (exist; 455 ps at ss, open). The lane
-       bench prints the even and odd eye-centre offsets, row lane_centre_skew
-       (exists; 2.7 ps at tt, 37.5 ps at ss, open). The mismatch run of the
-       clock path does not exist yet.
+       receiver, a duty-cycle loop in clkbuf, even and odd errors counted
+       apart in training.
+     - ``benches/clock_path.sp`` through the channel with the clock level
+       forced +-10 mV, rows clock_high_time_min and _max (exist, met). The
+       lane bench row lane_centre_skew (exists). A five-sample mismatch run
+       of the clock path at tt was made outside CI (481.7 ps at worst, design
+       notes).
    * - R2
      - Trim by ones density inside the eye gets no signal and stops at the
        eye edge.
      - serious
-     - Deskew first at trim zero, then trim with the clock on the crossings.
-     - Logic bench on the model with offsets 0, +-30 and +-80 mV (not built).
+     - Deskew first at trim zero (again at +-h/2 if no run is found), then
+       trim with the clock on the crossings.
+     - Logic bench cases ``offsets`` and ``crossing_codes`` on the model
+       (exist). All lanes train, but ``offsets`` misses the 12 mV threshold
+       check, so row logic_failures is open.
    * - R3
      - The self-synchronising PRBS7 checker passes an all-zero stream.
      - serious
      - Local generator after sync, and a ones-count window of 64 +-8.
-     - reef_prbs7 unit test and the logic bench unreachable cases (not built).
+     - ``tests/rtl/prbs7_tb.sv`` with all-zero and all-one input, logic bench
+       cases ``stuck_zero``, ``stuck_one`` and ``closed_eye`` (exist, met),
+       and the logic fault ``logic_prbs_window``.
    * - R4
      - A deskew range of 1.2 UI cannot show a whole eye run at ff.
      - serious
-     - 7-bit code, range >= 900 ps at ff, only runs with errors on both
-       sides are chosen.
-     - ``benches/deskew.sp`` prints the range at every corner (exists).
-       Model and logic bench with far-die skews at five codes (not built).
+     - 7-bit code, range >= 900 ps at ff, only runs with errors on both sides
+       are chosen.
+     - ``benches/deskew.sp`` at every corner (exists). Logic bench case
+       ``crossing_codes`` with the crossing at codes 0, 32, 64, 96 and 127
+       (exists, met).
    * - R5
      - A coarse tap change on a running clock makes runt pulses that div4
        counts.
      - serious
      - Code retimed on the deskewed clock, tap changed only while both taps
        are low, divider released again after deskew.
-     - ``benches/deskew_switching.sp`` counts CLK and word_clk edges across
-       every coarse boundary at 16 phases (exists; one edge lost at tt and
-       at ss, none at ff, open).
+     - ``benches/deskew_switching.sp`` (exists). Still open: edges are lost
+       at tt and ss. Two recorded attempts (a flat one-hot multiplexer and
+       two multiplexer banks) are in the design notes.
    * - R6
      - Input-level movement with bias moves the lane offset, and a divider
        replica cannot follow it.
      - serious
      - Reference side fed through 45 ohm from a low-impedance copy of VDD/2.
-     - ``benches/preamp_offset.sp`` at 80, 100 and 120 uA, nominal and in
-       the 20-sample mismatch row (exists; 0.07 uA at tt, 10.5 uA worst
-       sample, met).
+     - ``benches/preamp_offset.sp`` at 80, 100 and 120 uA, nominal and in the
+       20-sample mismatch row (exist, met).
    * - R7
      - Trim range cannot reach both eye edges, and a 12 mV residual costs
        0.10 UI.
      - moderate
-     - Crossing-phase trim, range >= +-100 mV at LSB <= 3.5 mV.
-     - ``benches/slicer.sp`` prints range and LSB (exists). The model's trim
-       with offsets up to +-84 mV is not built.
+     - Crossing-phase trim, range sized from the measured untrimmed offset,
+       LSB <= 3.5 mV.
+     - ``benches/slicer_trim.sp`` (rows slicer_residual_offset and
+       slicer_trim_range_use) and ``benches/slicer_lsb.sp`` (exist). The LSB
+       budget is open for the odd slicer.
    * - R8
      - Eye width at zero differential is cut by untrimmed offset.
      - moderate
      - Eye width at the slicer's trimmed threshold in model and transistors.
-     - The lane bench prints the eye at zero and at the trimmed threshold
-       (exists). eye_agreement waits for the model.
+     - The lane bench prints the eye at zero and at each slicer's trimmed
+       threshold, and eye_agreement compares the model at the same thresholds
+       (exist).
    * - R9
      - Training takes about 21 us, not 12.
      - moderate
      - Both slicers trim together, coarse-then-fine sweep.
-     - The model's training_us (not built).
+     - The model's training_us at every corner (exists, stretch row).
    * - R10
      - Steps at coarse boundaries exceed the row at ss.
      - moderate
      - Fine range 8/7 of a coarse tap at every corner.
-     - ``benches/deskew.sp`` prints the step at every coarse boundary
-       (exists; largest step 23.5 ps at ss, met). The mismatch run on the
-       load switches does not exist yet.
+     - ``benches/deskew.sp`` prints the largest step (exists, met). The
+       mismatch run on the load switches does not exist yet.
    * - R11
      - A 0 to 7 bit slip reaches only 8 of the 16 positions.
      - moderate
      - Bit slip 0 to 7 and a word-pair select.
-     - Logic bench with every word offset 0 to 15 (not built).
+     - ``tests/rtl/gearbox_tb.sv`` and the logic bench case ``word_offsets``
+       with every offset 0 to 15 (exist, met).
 
 Second review
 -------------
@@ -114,17 +122,16 @@ Second review
      - PRBS7 is a valid stream at all 16 slips, so word alignment on PRBS7
        accepts any slip and lanes disagree with each other.
      - serious
-     - Align to a marker sent in the same word on every lane, including
-       whole-word offsets between lanes.
-     - Logic bench comparing words with those sent (not built; listed as
-       ``word-align-marker``).
+     - Align to a marker sent in the same frame on every lane.
+     - Logic bench case ``word_offsets``, words compared with those sent
+       (exists, met). Lanes a whole 16-bit frame apart are not told apart,
+       and stand in the pending list.
    * - S2
-     - Codes trained at one extreme of supply and temperature are used at
-       the other, and the clock path drifts by more than the eye margin.
+     - Codes trained at one extreme of supply and temperature are used at the
+       other, and the clock path drifts by more than the eye margin.
      - serious
      - Retrain command and a stated drift that one training covers.
-     - Model case that trains, drifts and retrains (not built; listed as
-       ``drift-retrain``).
+     - Logic bench case ``drift_retrain`` (exists, met).
    * - S3
      - Sixteen lanes with their own clock pad input would share one clock
        pad, or one clock receiver would drive 16 lanes with no budget.
@@ -134,12 +141,15 @@ Second review
      - The lane bench loads the distribution wire with 16 deskew inputs and
        charges the clock slice to the lane (exists).
    * - S4
-     - With 2 % duty-cycle error, trim by ones density has an 18 mV dead band.
+     - With 2 % duty-cycle error, trim by ones density has an 18 mV dead
+       band.
      - moderate
      - Search both edges of the half-density band for each slicer and take
        the midpoint.
-     - Residual-offset check with a 20 ps clock error (not built; listed as
-       ``trim-dead-band``).
+     - ``rtl/reef_trim.sv`` and ``tests/rtl/trim_tb.sv`` (exist). Logic bench
+       case ``clock_error_trim`` with a 20 ps clock error (exists, missed:
+       thresholds end up to 18 mV from the eye centre, row logic_failures
+       open).
    * - S5
      - An offset bench that reports the line current at the null misses
        input-level movement, or fails a design whose movement cancels.
@@ -151,6 +161,93 @@ Second review
      - With no forwarded clock there is no logic_clk, so no time-out counts
        and the registers do not answer.
      - serious
-     - Registers and time-outs on a host clock independent of the link.
-     - Logic bench case with the clock absent (not built; listed as
-       ``clock-absent``).
+     - Registers and time-outs on a host clock independent of the link, and a
+       clock detector in clkrx.
+     - Logic bench case ``clock_absent`` and the Icarus reset test with the
+       clock absent (exist, met). ``benches/clock_absent.sp`` (exists, met).
+
+Review of the first lane
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 25 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - The clock receiver idles at mid-rail with no clock, and the whole lane
+       finds no DC operating point at ff.
+     - serious
+     - A clock detector parks the receiver output low and tells the logic
+       (clock_present). Every lane and clock-path deck starts from a DC
+       operating point, with the transient operating point turned off.
+     - ``benches/clock_absent.sp`` (rows clock_absent_*),
+       ``benches/clock_path.sp`` (row clock_settle_time) and the lane bench,
+       which fails on a transient operating point (exist). Newton alone still
+       fails on the clock slice; gmin and source stepping find the point.
+   * - R13
+     - The preamplifier can start in a second state (pad 0.62 V after a 3 us
+       transient start at ff).
+     - serious
+     - No second DC solution was found by sweeps, nodesets or an opened servo
+       loop. The slow part was the servo start, and the servo capacitor is
+       now split between the rails so that the servo node starts near its
+       operating point.
+     - ``benches/preamp_powerup.sp`` with a 1 us supply and bias ramp (row
+       preamp_powerup_settle, exists, met). The lane bench counts no bit
+       before the servo node and the mean levels of pad and ref match the
+       stand-alone operating point (row lane_settle, exists).
+   * - R14
+     - The untrimmed front-end offset is wider than the trim range.
+     - serious
+     - ``mult`` on every device, more area in the preamplifier's mirrors, and
+       a trim range sized from the measured offset of front end and slicer
+       together.
+     - ``benches/slicer_trim.sp`` with 20 mismatch samples and the front end
+       ahead of both slicers (rows slicer_residual_offset and
+       slicer_trim_range_use, exist).
+   * - R15
+     - Nothing corrects the duty cycle after the clock receiver.
+     - serious
+     - A duty-cycle loop in clkbuf that needs no training.
+     - Rows clock_high_time_min, clock_high_time_max and lane_centre_skew
+       (exist).
+   * - R16
+     - The slicer has memory: a static input near threshold flips every
+       cycle.
+     - serious
+     - Strong resets and equalisers on the integrating and latch nodes.
+     - ``benches/slicer_memory.sp`` (rows slicer_memory_min_input and
+       slicer_memory_q_swing, exist, met). The decision time measured there
+       is 347 ps at ss against the 250 ps budget, which stays open.
+   * - R17
+     - The lane check accepts either interleaving of even and odd bits.
+     - moderate
+     - One order, the port table's.
+     - ``tests/test_lane_bits.py::test_pair_swapped_stream_never_locks``
+       (exists).
+   * - R18
+     - Measurement inputs that pass silently.
+     - moderate
+     - Every input read is checked, and a bad one fails with the file, key
+       and reason. The code sweep is gone: the lane runs on the codes that
+       the logic finds on the model.
+     - ``tests/test_lane_files.py``, ``tests/test_lane_bench.py``,
+       ``tests/test_characterise.py`` and ``tests/test_model.py`` (exist).
+   * - R19
+     - The deskew line, div4 and demux4 are written by a generator library.
+     - moderate
+     - Hand-written hierarchical netlists, unit cells in each block's own
+       file.
+     - The deskew and demux benches gave the same figures before and after at
+       tt (design notes).
+   * - R20
+     - The preamplifier takes 10.2 mW against a 7 mW budget.
+     - moderate
+     - The reference half's second stage and output run at reduced current.
+     - ``benches/preamp_ac.sp`` prints the power of each half (exists). 8.6
+       mW at tt, still open.
