@@ -11,7 +11,9 @@ check: unit signoff pending
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# The model is built once here, because the lane, model and logic benches run side by side
+# and would otherwise each start the same build.
+signoff: model
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
