@@ -50,7 +50,7 @@ Cell       Ports                                        Function
 pad        pad vdd vss                                  ESD diodes and pad capacitance
 preamp     in ref outp outn ibias vdd vss               current-mode current-mirror preamplifier
 replica    ref vdd vss                                  VDD/2 reference and 45 ohm replica branch
-clkrx      in out vdd vss                               AC-coupled self-biased clock receiver
+clkrx      in out present vdd vss                       AC-coupled self-biased clock receiver
 deskew     in out d0 .. d6 vdd vss                      7-bit delay line (4 coarse, 3 fine)
 clkbuf     in clk clkb vdd vss                          CLK and CLKB for slicers and dividers
 slicer     inp inn clk q qb t0 .. t5 vdd vss            StrongARM latch, SR latch, 6-bit trim
@@ -58,12 +58,13 @@ div4       clk rst div2 word_clk load vdd vss           divide by 2 and 4, load 
 demux4     d clk load q0 q1 q2 q3 vdd vss               1:4 shift-and-load demultiplexer
 =========  ===========================================  ===================================
 
-Logic and model (not built yet)
--------------------------------
+Logic and model
+---------------
 
-The logic and the model are planned as in the table below and are listed in
-``signoff/pending`` until they exist. The rules in this section come from the
-design review and bind the logic when it is written.
+The logic is described in ``doc/logic.rst`` and the model in
+``doc/model.rst``, with the block characterisation that feeds it in
+``doc/characterisation.rst``. The rules in this section come from the design
+review and bind the logic.
 
 =============  =============================================================
 Module         Function
@@ -95,4 +96,5 @@ reef_top       16 lanes, registers and sequencer
 - The registers and the step time-outs run from a host clock that does not
   depend on the link. With no forwarded clock there is no ``logic_clk``, and
   training must still time out and flag every lane. The logic bench has a
-  case with the forwarded clock absent.
+  case with the forwarded clock absent, and the clock detector in clkrx
+  gives the logic ``clock_present``.

@@ -434,30 +434,43 @@ Lane bench
 - Resistor overflow at ff. Newton and gmin stepping from zero overflowed the
   voltage-coefficient term of a ``res_xhigh_po`` body in the slicer trim
   divider, and ngspice voided the run. The divider and the input averaging
-  resistors of the slicer are now ``res_high_po`` of the same values. The
-  lane at ff still finds no operating point by Newton or stepping (the open
-  item below), so the deck falls back to a transient operating point
-  (``optran``).
+  resistors of the slicer are now ``res_high_po`` of the same values.
 - ngspice exits 0 after "no such vector" and after an aborted transient. The
   bench scans the log for error lines and checks that the waveform reaches
   the stop time.
-- Whole lane at ff, -40 C, still open. Newton, gmin stepping and source
-  stepping all fail on the whole lane (clock slice, lane and channels), while
-  each half converges on its own through a transient operating point. The
-  bench falls back to a transient operating point of 300 ns with the
-  supplies on. With it the ff lane at the reference code locks but makes 5
-  errors in 106 compared bits, with a 0.16 UI eye. A separate transient
-  operating point of 3 us ended with the pad at 0.62 V and ``outp`` at
-  0.09 V, far from the point that the preamplifier finds alone at ff with
-  gmin stepping. With the codes of the sweep the ff lane makes no error in
-  ``signoff run`` but locks late and compares 233 bits against 254. The cause
-  is not found yet.
+- Whole lane at ff with no DC operating point. Newton and stepping failed on
+  the whole lane at ff, -40 C, and the bench fell back to a 300 ns transient
+  operating point, after which the ff lane locked late (233 compared bits
+  against 254). The receiver idling at mid-rail without a clock was one
+  cause, and the clock detector in clkrx removed it. The deck now starts
+  from a DC operating point found by Newton, gmin and source stepping, with
+  ngspice's transient operating point turned off, and a log line that says
+  a transient operating point started fails the run.
+- Transient start hiding the cost. The old deck spent a 300 ns transient
+  operating point and 400 bits at a 5 ps step, 1379 CPU seconds at tt on a
+  loaded machine. From a DC start, 368 bits at a 20 ps largest step took
+  583 CPU seconds on the same machine, with the eye at 0.866 UI against
+  0.842 UI (lane bench at tt, schematic, the old codes). The clock path
+  edges keep the step near 15 ps anyway.
+- Reference ripple read as settling. ``ref`` moves by about 8 mV with the
+  data and its mean sits 5 to 6 mV above the stand-alone operating point
+  while data runs, so a sample-by-sample check of ``ref`` never settled.
+  The check now takes the servo node sample by sample (within 5 mV) and the
+  means of pad and ref over the compared bits (within 10 mV).
+- A lane that never settled passed. With no bit counted, the bench reported
+  0 errors in 0 bits and lane_prbs read as met. Every bit after the settling
+  floor now counts as an error when the lane does not lock.
+- Codes from a sweep. The lane ran on codes that a separate sweep wrote into
+  a file, and a failed sweep could leave stale codes behind. The lane bench
+  now characterises the blocks at its corner, lets the logic train on the
+  model and runs the transistors on the codes that the logic found, in one
+  command, so no code file remains.
 
 Kit facts met
 -------------
 
 - The kit scales threshold mismatch by the subcircuit parameter ``mult``,
   not by ``m``. A device written with ``m`` alone is treated as one finger
-  in a mismatch run, which overstates its mismatch. The preamplifier, the
-  replica and the slicer pass ``mult`` equal to ``m``. The other cells do
-  not yet, which matters once their mismatch runs exist.
+  in a mismatch run, which overstates its mismatch. Every device of every
+  cell now passes ``mult`` equal to ``m``. The MIM capacitor model has no
+  ``mult`` and takes ``mf``.
