@@ -466,6 +466,33 @@ Lane bench
   model and runs the transistors on the codes that the logic found, in one
   command, so no code file remains.
 
+Characterisation and model
+--------------------------
+
+- Mirrored trim codes. The first characterisation measured trim codes 0 to
+  31 and mirrored the negative codes about code 0. With the reworked slicer
+  code 48 lay 13 mV inside the mirror of code 16 at ss, and the run stopped
+  on its own check. Every code is now measured, which costs about 35 CPU
+  seconds more.
+- Clock gap against the duty loop. The deskew delay was marked by leaving
+  one input pulse out. The clkbuf duty loop sees the missing pulse, and the
+  delay of the two rises after the gap differed by 1.3 ps at ff and 4.4 ps
+  at ss (characterise bench, schematic). The clock now runs without a gap
+  for 20 periods, and rises are paired from the end of the run.
+- Code loading from the DC point. The code register loads on the line's own
+  clock after the operating point, and at ss code 64 one CLK edge was lost
+  while it did, so pairing rises from the start failed. Pairing from the end
+  of a run that lasts 1.5 ns past the guessed delay does not depend on it.
+- Clock slice without a DC point at ff. Under signoff's ngspice settings the
+  clock-slice deck found no operating point at ff and ngspice fell back to
+  a transient one, which the script refuses. The clock detector in clkrx
+  removed the mid-rail state, and the deck now converges at every corner.
+- Sweep that steps over the crossing. The logic's first deskew sweep visits
+  the 16 coarse codes only. At ss they lie 125 ps apart, and the error run
+  of a wide eye is about 70 ps, so three of 16 lanes in the model bench at
+  ss saw no failing code, found no run with errors on both sides, and were
+  flagged failed (model bench, ss, schematic parameters). This stays open.
+
 Kit facts met
 -------------
 

@@ -2,85 +2,145 @@
 
 REEF is the receive slice of a die-to-die link in the style of UCIe, for chiplets on an organic package. A slice has 16 single-ended data lanes at 2 Gb/s and one forwarded 1 GHz clock, in SKY130 at 1.8 V +-5 % from -40 to 105 C. It is IP for a chip team to integrate.
 
-The front end of every lane is a current-mode current-mirror preamplifier with current-current feedback and balanced NMOS/PMOS stages. It terminates the line, holds the input at VDD/2 and turns the line current into the slicer input voltage. Two StrongARM slicers on opposite edges of the deskewed forwarded clock sample each lane, and two 1:4 demultiplexers hand an 8-bit word at 250 MHz to the logic.
+The front end of every lane is a current-mode current-mirror preamplifier with current-current feedback and balanced NMOS/PMOS stages. It terminates the line, holds the input at VDD/2 and turns the line current into the slicer input voltage. Two StrongARM slicers on opposite edges of the deskewed forwarded clock sample each lane, and two 1:4 demultiplexers hand an 8-bit word at 250 MHz to the logic. The logic trains each lane itself: it finds the deskew code and both slicers' trim codes, aligns the words to a marker and checks PRBS7.
 
 ```
- far die (bench)           package (bench)             REEF lane (transistors)
+ far die (bench)           package (bench)             REEF lane (transistors)                    logic (RTL)
  PRBS7 --40R--[25 mm coupled RLGC]--pad--preamp--+--slicer even (CLK)---demux4--+
- neighbours (other seeds)  FEXT -25 dB     replica  +--slicer odd (CLKB)--demux4--+--word[7:0], word_clk
-                                                           ^                ^
-                                                           |  div4 ---------+
- 1 GHz clock --40R--[same trace]--pad--preamp--MIM--clkrx--+--(16 lanes)--deskew--clkbuf
-                        REEF clock slice (shared)           \--div4--logic_clk
+ neighbours (other seeds)  FEXT -25 dB     replica  +--slicer odd (CLKB)--demux4--+--word[7:0]--> reef_top: elastic buffer,
+                                                           ^                ^                    PRBS7 check, deskew and trim
+                                                           |  div4 ---------+                    search, word align, registers
+ 1 GHz clock --40R--[same trace]--pad--preamp--MIM--clkrx--+--(16 lanes)--deskew--clkbuf (duty loop)   on a host clock
+                        REEF clock slice (shared)      |    \--div4--logic_clk            ^ deskew[6:0], trim[5:0] x2
+                                                       \--clock_present
 ```
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet) and from the run named with it. `signoff run` is the whole sign-off run of this tree (`make check`), with the lane codes of benches/lane_codes.toml. `make codes` is the sweep that wrote those codes.
+Only SIGNOFF PASS, the last line of `signoff run`, means signed off. This tree ends SIGNOFF OPEN: every failure stands in signoff/pending with its reason.
+
+Every transistor figure below comes from the schematic (no layout is drawn yet), and every model figure from the C++ model on block parameters that the same bench characterised at that corner from the schematic. All come from one whole `signoff run signoff/reef.toml` of this tree, on a loaded 8-core machine, unless the Run column says otherwise. Unmet rows are marked **open**.
+
+Transistor lane and model (bench `lane` runs the characterisation, lets the logic train on the model, then runs the transistor lane on the codes it found; bench `model` trains all 16 lanes on the model):
+
+| Row | Limit | tt | ss | ff | Source |
+|---|---|---|---|---|---|
+| PRBS7 bit errors | 0 | 0 | 0 | 0 | schematic, lane |
+| PRBS7 bits compared after lock (368 simulated) | >= 254 | 280 | 280 | 280 | schematic, lane |
+| Eye width at the slicer input, trimmed thresholds | >= 0.6 UI at ss | 0.877 UI | 0.831 UI | 0.892 UI | schematic, lane |
+| The same eye from the model, same lane, pattern and codes | | 0.874 UI | 0.864 UI | 0.889 UI | model, lane |
+| Model against transistors, eye width | <= 20 % | 0.33 % | 3.90 % | 0.39 % | lane |
+| Energy, one lane and the whole clock slice | <= 25 pJ/bit at tt | 13.69 pJ/bit | 12.24 pJ/bit | 15.73 pJ/bit | schematic, lane |
+| Even and odd clock edges against the eye centre | <= 20 ps | 6.8 ps | 5.3 ps | 13.5 ps | schematic, lane |
+| Front end settled against its stand-alone operating point | <= 100 % of tolerance | 31.5 % | 33.1 % | 28.4 % | schematic, lane |
+| Codes the logic found (deskew, trim even, trim odd) | | 33, 33, 34 | 30, 6, 5 | 74, 35, 35 | model, lane |
+| Horizontal margin at an estimated 1e-12, 4 ps rms jitter on data and clock | >= 0.3 UI | 0.627 UI | **-0.054 UI, open** | 0.674 UI | model, model |
+| Lanes trained of 16 | | 16 | **13, open** | 16 | model, model |
+| Training time (stretch) | <= 20 us | 8.78 us | 8.64 us | 8.78 us | model, model |
+| Bit errors in 10^6 bits a lane after training (estimate) | | 0 | 0 | 0 | model, model |
+
+At ss three lanes of the model fail the deskew step: their crossings are about 70 ps wide and fall between two of the 16 coarse codes that the first sweep visits (125 ps apart at ss), so no run with errors on both sides is seen. The margin row then reads the failed lane. The transistor lane's own lane (lane 1 of the deck pattern) trains at every corner.
+
+Logic (no corner bears on these; the logic bench runs on model/params/tt.txt):
+
+| Row | Limit | Figure | Source |
+|---|---|---|---|
+| Logic bench failures | 0 | **2, open** (cases offsets and clock_error_trim) | logic bench on the model |
+| Lanes trained, nominal case | 16 | 16 | logic bench on the model |
+| Unreachable lanes flagged | >= 1 | 3 | logic bench on the model |
+| Unknown output bits after reset, Icarus | 0 | 0 | reset |
+
+Blocks (schematic):
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| PRBS7 bit errors, transistor lane through the channel | 0 | 0 | 0 | 0 | signoff run, lane |
-| PRBS7 bits compared after lock | >= 254 | 312 | 312 | 233 (open) | signoff run, lane |
-| Eye width at the slicer input, trimmed threshold | >= 0.6 UI at ss | 0.842 UI | 0.815 UI | 0.658 UI | signoff run, lane |
-| Energy, one lane and the whole clock slice | <= 25 pJ/bit at tt | 14.98 pJ/bit | 13.24 pJ/bit | 17.29 pJ/bit | signoff run, lane |
-| Even and odd clock edges against the eye centre (R1) | <= 20 ps | 2.7 ps | 37.5 ps | 20.0 ps | signoff run, lane |
-| Preamplifier input impedance, DC to 1 GHz, with pad | <= 80 ohm | 45.5 ohm | 56.3 ohm | 39.0 ohm | signoff run, preamp_zin |
-| Preamplifier offset shift over bias +-20 % | <= 20 uA | 0.07 uA | 0.70 uA | 0.43 uA | signoff run, preamp_offset |
-| The same, 20 mismatch samples at tt, worst | <= 20 uA | 10.54 uA | | | signoff run, preamp_offset |
-| Deskew range over 128 codes | >= 500 ps | 1466 ps | 2007 ps | 1154 ps | signoff run, deskew |
-| Deskew largest step | <= 31 ps | 12.6 ps | 23.5 ps | 9.9 ps | signoff run, deskew |
-| Deskew smallest signed step (stretch) | >= 0 ps | 9.1 ps | 12.6 ps | 6.6 ps | signoff run, deskew |
-| CLK high time at the slicers, clock level +-10 mV (R1) | 480 to 520 ps | 487 to 491 ps | 455 to 499 ps | 493 to 500 ps | signoff run, clock_path |
-| CLK and word_clk edges lost in coarse steps (R5) | 0 | 1 and 1 | 1 and 1 | 0 and 0 | signoff run, deskew_switching |
+| Preamplifier input impedance, DC to 1 GHz, with pad | <= 80 ohm | 40.7 ohm | 51.4 ohm | 32.4 ohm | preamp_zin |
+| Preamplifier offset shift over bias +-20 % | <= 20 uA | 5.7 uA | 3.5 uA | 6.9 uA | preamp_offset |
+| The same, 20 mismatch samples at tt, worst | <= 20 uA | 12.6 uA | | | preamp_offset |
+| Slicer residual offset after the logic's trim search, 20 samples, worst | <= 12 mV | 7.4 mV | see below | see below | slicer_trim |
+| CLK high time at the slicers, clock level +-10 mV | 480 to 520 ps | 502.1 to 502.6 ps | 501.8 to 503.9 ps | 499.6 to 501.9 ps | clock_path |
+| CLK settling from a DC start with the clock absent | <= 30 ns | 18.1 ns | 27.7 ns | 14.4 ns | clock_path |
+| CLK/CLKB skew | <= 10 ps | 1.6 ps | 8.2 ps | 6.6 ps | clock_path |
+| Clock slice supply with the clock absent, outputs parked | <= 8.5 mA | 5.77 mA | 5.32 mA | 6.54 mA | clock_absent |
 
-The lane run takes 576 CPU seconds at tt for 400 simulated bits (60 of them settling), on one thread of an idle machine, and 715 to 818 s when the whole sign-off runs beside it.
+The deskew, deskew_switching, slicer_memory, preamp_powerup and slicer_trim rows at ss and ff are judged by the same run. Their figures from the design runs are in doc/design_notes.rst, and the pending list names the rows that stay open: the coarse-step edge counts (R5), the slicer trim range at ff and the model rows above.
 
-At ff (-40 C) the whole lane finds no operating point by Newton iteration or stepping, although each half does. The bench falls back to a 300 ns transient operating point, from which the ff lane locks late: it makes no error but compares 233 bits against the 254 of the row. The ff bit count stays open in signoff/pending until this is mended.
-
-Block figures from the `make codes` sweep (signoff sim at tt and ss):
-
-| Figure | tt | ss |
-|---|---|---|
-| Preamplifier -3 dB bandwidth with pad | 1.98 GHz | 1.61 GHz |
-| Preamplifier transimpedance at DC | 260 ohm | 302 ohm |
-| Preamplifier output at 1 GHz, 0.75 mA in the line | 184 mV | 204 mV |
-| Preamplifier power, both halves | 10.2 mW | 9.1 mW |
-| Preamplifier smallest Vds - Vdsat | 153 mV | 85 mV |
-| Slicer trim LSB | 4.98 mV | 3.29 mV |
-| Slicer trim range | +-154 mV | +-102 mV |
-| Slicer decision time, 5 mV input | 180 ps | 220 ps |
-
-Rows and parts that are not met or not built yet stand in signoff/pending with their reasons, and `make check` prints that list. The largest open items are the lane at ff, the slow-corner duty-cycle loss in the deskew line, the model, the logic and the preamplifier layout.
-
-The channel plot comes from an AC run of the channel model (tools/plot_channel.py). The eye comes from the lane bench at tt with the committed codes (`make lane`, schematic), drawn by tools/plot_eye.py.
+The eye plot comes from the lane bench at tt (`make lane`, schematic), drawn by tools/plot_eye.py, and the channel plot from an AC run of the channel model (tools/plot_channel.py).
 
 ![Channel loss and far-end coupling](doc/img/channel_loss.png)
 
 ![Eye at the slicer input at tt](doc/img/eye_tt.png)
 
+## Pins
+
+A slice is one clock slice and 16 lanes. The clock slice receives the forwarded clock once and drives `clk_dist`, a 1.5 mm wire that reaches the deskew input of every lane, and `logic_clk`, taken ahead of the wire. The lane bench loads `clk_dist` with 15 more deskew inputs and the wire, and charges the whole clock slice to the one lane in its energy figure.
+
+Clock slice (`circuits/clkslice.spice`):
+
+| Pin | Direction | Meaning |
+|---|---|---|
+| pad_clk | in | forwarded clock line, terminated by the clock preamplifier |
+| ibias | in | 100 uA bias current from the chip |
+| clk_dist | out | CMOS clock to the 16 deskew lines, parked low while no clock is present |
+| logic_clk | out | 250 MHz from div4 at the receiver output, ahead of the wire |
+| logic_reset | in | holds the logic_clk divider, high is reset |
+| clock_present | out | high while the forwarded clock runs, from the clock detector in clkrx |
+| vdd, vss | supply | 1.71 to 1.89 V |
+
+Lane (`circuits/lane.spice`):
+
+| Pin | Direction | Meaning |
+|---|---|---|
+| pad_data | in | data line, terminated by the data preamplifier |
+| clk_dist | in | clock from the clock slice |
+| ibias | in | 100 uA bias current from the chip |
+| d0 .. d6 | in | deskew code, 8 * coarse + fine, a larger code is later |
+| te0 .. te5, to0 .. to5 | in | even and odd slicer trim, bit 5 the sign (set lowers the threshold) |
+| div_reset | in | holds div4, high is reset |
+| w0 .. w7 | out | word bits in arrival order, w0 first; w0, w2, w4, w6 from the odd slicer |
+| word_clk | out | 250 MHz clock the word is launched on |
+| vdd, vss | supply | 1.71 to 1.89 V |
+
+Bias and reset of each instance:
+
+| Instance | Bias | Reset or start-up |
+|---|---|---|
+| pad | none | none |
+| replica | its own resistor reference from vdd | none |
+| preamp | ibias (100 uA), plus a resistor reference for the level shifts | servo capacitor split between the rails, so the servo node starts near its operating point |
+| clkrx | its own resistor references | the clock detector parks the output low and the duty loop while no clock runs |
+| deskew | none | the code register loads on the deskewed clock once it runs |
+| clkbuf | its own resistor reference | the duty loop winds onto a floor while CLK is parked |
+| slicer | its own trim divider | precharged every cycle |
+| div4 | none | div_reset (lane) or logic_reset (clock slice) |
+| demux4 | none | none; words are valid one word_clk period after div_reset is released |
+
+The logic (rtl/, doc/logic.rst) drives the codes and div_reset of every lane, reads the words in the logic_clk domain through an elastic buffer, and keeps its registers and every step time-out on a host clock that does not depend on the link.
+
 ## Commands
 
-Two commands serve most work. The first runs the transistor lane at the typical corner and prints its figures. The second is the project's test command, which CI calls: it runs the unit tests, then `signoff run` on every configuration in signoff/, then prints the open rows.
+Two commands serve most work. The first runs the whole lane flow at the typical corner: it characterises the blocks, trains on the model and runs the transistor lane on the logic's codes. The second is the project's test command, which CI calls: it runs the unit tests, builds the model, runs `signoff run` on every configuration in signoff/, then prints the open rows.
 
 ```
 make lane          # signoff sim signoff/reef.toml lane --corner tt
-make check         # unit tests, signoff run, pending list
+make check         # unit tests, model build, signoff run, pending list
 ```
 
-`make bench BENCH=deskew CORNER=ss` runs one bench at one corner. `make codes` repeats the sweep that finds the deskew and trim codes of the lane bench, `make cells` rewrites the generated netlists (deskew, div4, demux4 and the demux bench) from their generators in tools/, and `make plots` redraws the PNG plots.
+`make bench BENCH=deskew CORNER=ss` runs one bench at one corner. `make params` rewrites model/params/tt.txt, the block parameters of the logic bench, from the characterisation at tt. `make model` builds the model with Verilator, `make rtl-test` runs the Icarus unit benches of the logic and `make rtl-lint` lints and synthesises it. `make plots` redraws the PNG plots.
 
 ## Tools
 
-The project needs these tools on the PATH: ngspice 45, Python 3 with NumPy and pytest, GNU make, and `signoff`, the sign-off command installed on this machine. `signoff run` judges every row of signoff/reef.limits.toml (a locked copy of the specification's rows) at the tt, ss and ff corners. Only SIGNOFF PASS, its last line, means signed off. SIGNOFF OPEN means that every failure stands in signoff/pending, the list of rows and parts that are not met or not built yet, with the reason for each.
+The project needs these tools on the PATH: ngspice 45, Python 3 with NumPy and pytest, GNU make, a C++17 compiler, Verilator 5, Icarus Verilog with `-g2012`, Yosys with read_slang, and `signoff`, the sign-off command installed on this machine. `signoff run` judges every row of signoff/reef.limits.toml (a locked copy of the specification's rows) and the project's own rows at the tt, ss and ff corners. Only SIGNOFF PASS, its last line, means signed off. SIGNOFF OPEN means that every failure stands in signoff/pending, the list of rows and parts that are not met or not built yet, with the reason for each.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
-| circuits/ | one SPICE subcircuit for each leaf cell, and the levels lane.spice and clkslice.spice |
-| benches/ | ngspice decks, the lane bench and the channel model |
-| tools/ | the channel fit and check, the code sweep and the plot scripts |
-| tests/ | unit tests of the measurements and the channel |
+| circuits/ | one SPICE subcircuit file for each leaf block, and the levels lane.spice and clkslice.spice |
+| benches/ | ngspice decks, the lane and link bench scripts and the channel model |
+| rtl/ | the training logic in SystemVerilog (doc/logic.rst) |
+| model/ | the C++ link model around the Verilated logic, its characterisation script and the tt parameters (doc/model.rst, doc/characterisation.rst) |
+| tools/ | the channel fit and check and the plot scripts |
+| tests/ | unit tests of the measurements, the logic benches in tests/rtl, test inputs in tests/cases and the planted faults in tests/faults |
 | signoff/ | the signoff configuration, the locked limits and the pending list |
-| doc/ | architecture, design review table, design notes, plots |
+| doc/ | architecture, logic, model, design review table, design notes, plots |
