@@ -7,12 +7,25 @@ Vdd vdd 0 {vdd}
 Vddload vddload 0 {vdd}
 
 * CLOCK
-* 1 GHz with 60 ps edges through the lane's clock buffer. CLK clocks the slicer under test and CLKB
-* the odd slicer beside it, which loads the inputs and the buffer as in the lane.
+* 1 GHz with 60 ps edges through a bench buffer of kit inverters sized like the stages of clkbuf.
+* The lane's clkbuf carries a duty loop that needs up to 28 ns from a DC start at ss, longer than
+* the whole bench, and its first cycles would be judged as the slicer's. CLK clocks the slicer
+* under test and CLKB the odd slicer beside it, which loads the inputs as in the lane.
 Vclk clk_src 0 pulse(0 {vdd} 0.5n 60p 60p 440p 1n)
 Xrclk clk_src clk_in 0 sky130_fd_pr__res_high_po w=0.69 l=2.2 mult=1 m=1 ; 1 kohm, the deskew line's last stage
 Cclkin clk_in 0 5f  ; estimated wire
-Xclkbuf clk_in clk clkb vdd 0 clkbuf
+Xinput_nmos first clk_in 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xinput_pmos first clk_in vdd vdd sky130_fd_pr__pfet_01v8 w=2.35 l=0.15 m=1 mult=1 ad=0.6815 as=0.6815 pd=5.28 ps=5.28
+Xsecond_nmos second first 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xsecond_pmos second first vdd vdd sky130_fd_pr__pfet_01v8 w=2.35 l=0.15 m=1 mult=1 ad=0.6815 as=0.6815 pd=5.28 ps=5.28
+Xclk1_nmos clk_mid second 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xclk1_pmos clk_mid second vdd vdd sky130_fd_pr__pfet_01v8 w=5.6 l=0.15 m=1 mult=1 ad=1.624 as=1.624 pd=11.78 ps=11.78
+Xclk2_nmos clk clk_mid 0 0 sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 m=1 mult=1 ad=1.218 as=1.218 pd=8.98 ps=8.98
+Xclk2_pmos clk clk_mid vdd vdd sky130_fd_pr__pfet_01v8 w=11.76 l=0.15 m=1 mult=1 ad=3.41 as=3.41 pd=24.1 ps=24.1
+Xclkb1_nmos clkb_mid first 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xclkb1_pmos clkb_mid first vdd vdd sky130_fd_pr__pfet_01v8 w=5.6 l=0.15 m=1 mult=1 ad=1.624 as=1.624 pd=11.78 ps=11.78
+Xclkb2_nmos clkb clkb_mid 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 m=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xclkb2_pmos clkb clkb_mid vdd vdd sky130_fd_pr__pfet_01v8 w=8.4 l=0.15 m=1 mult=1 ad=2.436 as=2.436 pd=17.38 ps=17.38
 Cclk clk 0 20f   ; estimated wire, as in the lane
 Cclkb clkb 0 20f  ; estimated wire, as in the lane
 Cdiv clk 0 3f    ; div4 clock input

@@ -250,6 +250,14 @@ Slicer, divider and demultiplexer
   (slicer_trim, schematic, ss). The odd slicer again decides on its second
   edge at 2.3 ns in every trial.
 
+- Memory bench behind the clkbuf duty loop. Once clkbuf carried its duty
+  loop, the slicer_memory bench at ss read 2.03 mV and a q swing of 57 %
+  (whole sign-off run, ss, schematic), because the loop needs up to 28 ns
+  from a DC start and the bench is shorter, so the distorted first cycles
+  were judged as the slicer's. The bench now clocks the slicers through kit
+  inverters sized like the clkbuf stages, and gives 0.31, 1.88 and 0.16 mV
+  and 93.9, 96.2 and 95.7 % at tt, ss and ff (signoff sim, schematic).
+
 Deskew line and clock buffer
 ----------------------------
 
