@@ -62,8 +62,15 @@ Blocks (schematic):
 | CLK settling from a DC start with the clock absent | <= 30 ns | 18.1 ns | 27.7 ns | 14.4 ns | clock_path |
 | CLK/CLKB skew | <= 10 ps | 1.6 ps | 8.2 ps | 6.6 ps | clock_path |
 | Clock slice supply with the clock absent, outputs parked | <= 8.5 mA | 5.77 mA | 5.32 mA | 6.54 mA | clock_absent |
+| Deskew range over 128 codes | >= 500 ps | 1466 ps | 2004 ps | not recorded | deskew |
+| Deskew largest step | <= 31 ps | 12.7 ps | 23.5 ps | not recorded | deskew |
+| Deskew smallest signed step (stretch) | >= 0 ps | 9.1 ps | 12.7 ps | not recorded | deskew |
+| Preamplifier settling after a 1 us supply ramp | <= 5 mV | 0.35 mV | 0.50 mV | 0.21 mV | preamp_powerup |
+| Slicer static input decided right after an opposite decision | <= 2 mV | 0.31 mV | 1.88 mV | 0.16 mV | slicer_memory, signoff sim |
+| Slicer q level, worse side, as a share of the rails | >= 90 % | 93.9 % | 96.2 % | 95.7 % | slicer_memory, signoff sim |
+| Untrimmed offset of front end and slicer against the trim range, mean +-3 sigma | within +-80 % | -57 to 62 % | | **87 % at ff, open** | slicer_trim, tt from the whole run, ff from a signoff sim run |
 
-The deskew, deskew_switching, slicer_memory, preamp_powerup and slicer_trim rows at ss and ff are judged by the same run. Their figures from the design runs are in doc/design_notes.rst, and the pending list names the rows that stay open: the coarse-step edge counts (R5), the slicer trim range at ff and the model rows above.
+The whole run was stopped before the deskew bench at ff, the deskew_switching bench and the slicer_trim samples at ss and ff had finished, so those figures are not recorded here. The CI run of this tree judges them. The coarse-step edge counts (R5) stay open from the design runs in doc/design_notes.rst. The slicer_memory figures come from `signoff sim` runs after its bench was given a clock buffer of kit inverters.
 
 The eye plot comes from the lane bench at tt (`make lane`, schematic), drawn by tools/plot_eye.py, and the channel plot from an AC run of the channel model (tools/plot_channel.py).
 
