@@ -57,7 +57,7 @@ Blocks (schematic):
 | Preamplifier input impedance, DC to 1 GHz, with pad | <= 80 ohm | 40.7 ohm | 51.4 ohm | 32.4 ohm | preamp_zin |
 | Preamplifier offset shift over bias +-20 % | <= 20 uA | 5.7 uA | 3.5 uA | 6.9 uA | preamp_offset |
 | The same, 20 mismatch samples at tt, worst | <= 20 uA | 12.6 uA | | | preamp_offset |
-| Slicer residual offset after the logic's trim search, 20 samples, worst | <= 12 mV | 7.4 mV | see below | see below | slicer_trim |
+| Slicer residual offset after the logic's trim search, 20 samples, worst | <= 12 mV | 7.4 mV | not recorded | not recorded | slicer_trim |
 | CLK high time at the slicers, clock level +-10 mV | 480 to 520 ps | 502.1 to 502.6 ps | 501.8 to 503.9 ps | 499.6 to 501.9 ps | clock_path |
 | CLK settling from a DC start with the clock absent | <= 30 ns | 18.1 ns | 27.7 ns | 14.4 ns | clock_path |
 | CLK/CLKB skew | <= 10 ps | 1.6 ps | 8.2 ps | 6.6 ps | clock_path |
