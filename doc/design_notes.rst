@@ -499,7 +499,14 @@ Characterisation and model
   the 16 coarse codes only. At ss they lie 125 ps apart, and the error run
   of a wide eye is about 70 ps, so three of 16 lanes in the model bench at
   ss saw no failing code, found no run with errors on both sides, and were
-  flagged failed (model bench, ss, schematic parameters). This stays open.
+  flagged failed (model bench, ss, schematic parameters). A first sweep of
+  every second code (64 codes, at most 31 ps apart at ss) trained 16 of 16
+  lanes at ss with a 0.619 UI margin and 0.637 UI at tt (model bench,
+  schematic parameters), but its combinational search for the widest run
+  over 64 results in 16 lanes kept Yosys's technology mapping busy for more
+  than 12 minutes without an end, and a retry sweep took training past
+  20 us. It was not kept. A sequential scan of the sweep results is the next
+  step. This stays open.
 
 Kit facts met
 -------------
