@@ -30,6 +30,8 @@ VICTIM_SEED = 0x01
 LEFT_SEED = 0x2A
 RIGHT_SEED = 0x55
 
+# ngspice falls back to a transient operating point when Newton and stepping fail, and says so
+# in its log. The lane must start from a true DC point, so that line fails the run.
 FAILURE_LINE = re.compile(r"^\s*error\b|timestep too small|doanalyses|simulation interrupted|"
                           r"transient op started",
                           re.IGNORECASE)

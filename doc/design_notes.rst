@@ -451,9 +451,10 @@ Lane bench
   operating point, after which the ff lane locked late (233 compared bits
   against 254). The receiver idling at mid-rail without a clock was one
   cause, and the clock detector in clkrx removed it. The deck now starts
-  from a DC operating point found by Newton, gmin and source stepping, with
-  ngspice's transient operating point turned off, and a log line that says
-  a transient operating point started fails the run.
+  from a DC operating point found by Newton, gmin and source stepping, and
+  the log line with which ngspice announces its fallback to a transient
+  operating point fails the run. The ff lane then compares 280 bits with no
+  error (whole sign-off run, ff, schematic).
 - Transient start hiding the cost. The old deck spent a 300 ns transient
   operating point and 400 bits at a 5 ps step, 1379 CPU seconds at tt on a
   loaded machine. From a DC start, 368 bits at a 20 ps largest step took

@@ -135,8 +135,6 @@ cload_word_clk word_clk 0 5f
 
 .control
 set num_threads=1
-* The transient operating point is turned off, so the run stops unless it finds a true DC point.
-optran 1 1 1 0 1n 0
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
@@ -175,7 +173,6 @@ xpreamp pad_data ref outp outn ibias vdd 0 preamp
 
 .control
 set num_threads=1
-optran 1 1 1 0 1n 0
 op
 let pad_level = v(pad_data)
 let ref_level = v(ref)
