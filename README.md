@@ -19,7 +19,7 @@ The front end of every lane is a current-mode current-mirror preamplifier with c
 
 Only SIGNOFF PASS, the last line of `signoff run`, means signed off. This tree ends SIGNOFF OPEN: every failure stands in signoff/pending with its reason.
 
-Every transistor figure below comes from the schematic (no layout is drawn yet), and every model figure from the C++ model on block parameters that the same bench characterised at that corner from the schematic. All come from one whole `signoff run signoff/reef.toml` of this tree, on a loaded 8-core machine, unless the Run column says otherwise. Unmet rows are marked **open**.
+Every transistor figure below comes from the schematic (no layout is drawn yet), and every model figure from the C++ model on block parameters that the same bench characterised at that corner from the schematic. All come from the `signoff run signoff/reef.toml` inside a clean-clone `.ci/run` of this tree's sign-off files (commit 868d5bc, which differs from this tree only in documents and the pending list) on an 8-core machine, unless the Run column says otherwise. Unmet rows are marked **open**.
 
 Transistor lane and model (bench `lane` runs the characterisation, lets the logic train on the model, then runs the transistor lane on the codes it found; bench `model` trains all 16 lanes on the model):
 
@@ -57,20 +57,21 @@ Blocks (schematic):
 | Preamplifier input impedance, DC to 1 GHz, with pad | <= 80 ohm | 40.7 ohm | 51.4 ohm | 32.4 ohm | preamp_zin |
 | Preamplifier offset shift over bias +-20 % | <= 20 uA | 5.7 uA | 3.5 uA | 6.9 uA | preamp_offset |
 | The same, 20 mismatch samples at tt, worst | <= 20 uA | 12.6 uA | | | preamp_offset |
-| Slicer residual offset after the logic's trim search, 20 samples, worst | <= 12 mV | 7.4 mV | not recorded | not recorded | slicer_trim |
+| Slicer residual offset after the logic's trim search, 20 samples at tt, worst | <= 12 mV | 7.4 mV | | | slicer_trim |
 | CLK high time at the slicers, clock level +-10 mV | 480 to 520 ps | 502.1 to 502.6 ps | 501.8 to 503.9 ps | 499.6 to 501.9 ps | clock_path |
 | CLK settling from a DC start with the clock absent | <= 30 ns | 18.1 ns | 27.7 ns | 14.4 ns | clock_path |
 | CLK/CLKB skew | <= 10 ps | 1.6 ps | 8.2 ps | 6.6 ps | clock_path |
 | Clock slice supply with the clock absent, outputs parked | <= 8.5 mA | 5.77 mA | 5.32 mA | 6.54 mA | clock_absent |
-| Deskew range over 128 codes | >= 500 ps | 1466 ps | 2004 ps | not recorded | deskew |
-| Deskew largest step | <= 31 ps | 12.7 ps | 23.5 ps | not recorded | deskew |
-| Deskew smallest signed step (stretch) | >= 0 ps | 9.1 ps | 12.7 ps | not recorded | deskew |
+| Deskew range over 128 codes | >= 500 ps | 1466 ps | 2004 ps | 1179 ps | deskew |
+| Deskew largest step | <= 31 ps | 12.7 ps | 23.5 ps | 10.6 ps | deskew |
+| Deskew smallest signed step (stretch) | >= 0 ps | 9.1 ps | 12.7 ps | 7.9 ps | deskew |
 | Preamplifier settling after a 1 us supply ramp | <= 5 mV | 0.35 mV | 0.50 mV | 0.21 mV | preamp_powerup |
-| Slicer static input decided right after an opposite decision | <= 2 mV | 0.31 mV | 1.88 mV | 0.16 mV | slicer_memory, signoff sim |
-| Slicer q level, worse side, as a share of the rails | >= 90 % | 93.9 % | 96.2 % | 95.7 % | slicer_memory, signoff sim |
-| Untrimmed offset of front end and slicer against the trim range, mean +-3 sigma | within +-80 % | -57 to 62 % | | **87 % at ff, open** | slicer_trim, tt from the whole run, ff from a signoff sim run |
+| Slicer static input decided right after an opposite decision | <= 2 mV | 0.31 mV | 1.88 mV | 0.16 mV | slicer_memory |
+| Slicer q level, worse side, as a share of the rails | >= 90 % | 93.9 % | 96.2 % | 95.7 % | slicer_memory |
+| Slicer decision time for 5 mV after an opposite decision (budget 250 ps) | | 241 ps | **351 ps, open** | 172 ps | slicer_memory |
+| Untrimmed offset of front end and slicer against the trim range, 20 samples, mean +-3 sigma | within +-80 % | -57 to 62 % | | **87 %, open** | slicer_trim; the row draws its samples at tt, and ff comes from `signoff sim --corner ff --samples 20` |
 
-The whole run was stopped before the deskew bench at ff, the deskew_switching bench and the slicer_trim samples at ss and ff had finished, so those figures are not recorded here. The CI run of this tree judges them. The coarse-step edge counts (R5) stay open from the design runs in doc/design_notes.rst. The slicer_memory figures come from `signoff sim` runs after its bench was given a clock buffer of kit inverters.
+The deskew_switching bench had not finished when these figures were taken, and the coarse-step edge counts (R5) stay open from the design runs in doc/design_notes.rst.
 
 The eye plot comes from the lane bench at tt (`make lane`, schematic), drawn by tools/plot_eye.py, and the channel plot from an AC run of the channel model (tools/plot_channel.py).
 
