@@ -17,7 +17,7 @@ The front end of every lane is a current-mode current-mirror preamplifier with c
 
 ## Results
 
-Only SIGNOFF PASS, the last line of `signoff run`, means signed off. This tree ends SIGNOFF OPEN: every failure stands in signoff/pending with its reason.
+Only SIGNOFF PASS, the last line of `signoff run`, means signed off. This tree is not signed off: the rows and parts in signoff/pending are open, each with its reason.
 
 Every transistor figure below comes from the schematic (no layout is drawn yet), and every model figure from the C++ model on block parameters that the same bench characterised at that corner from the schematic. All come from the `signoff run signoff/reef.toml` inside a clean-clone `.ci/run` of this tree's sign-off files (commit 868d5bc, which differs from this tree only in documents and the pending list) on an 8-core machine, unless the Run column says otherwise. Unmet rows are marked **open**.
 
