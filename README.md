@@ -71,7 +71,7 @@ Blocks (schematic):
 | Slicer decision time for 5 mV after an opposite decision (budget 250 ps) | | 241 ps | **351 ps, open** | 172 ps | slicer_memory |
 | Untrimmed offset of front end and slicer against the trim range, 20 samples, mean +-3 sigma | within +-80 % | -57 to 62 % | | **87 %, open** | slicer_trim; the row draws its samples at tt, and ff comes from `signoff sim --corner ff --samples 20` |
 
-The deskew_switching bench had not finished when these figures were taken, and the coarse-step edge counts (R5) stay open from the design runs in doc/design_notes.rst.
+The deskew_switching bench loses one CLK edge and one word_clk edge in coarse steps at tt and at ss (R5, open), and only 7 of the 16 steps at its worst boundary move the CLK phase there against the 16 that its coverage row asks (open). Its ff figures had not come in when these were taken.
 
 The eye plot comes from the lane bench at tt (`make lane`, schematic), drawn by tools/plot_eye.py, and the channel plot from an AC run of the channel model (tools/plot_channel.py).
 
