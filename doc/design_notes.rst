@@ -331,6 +331,13 @@ Deskew line and clock buffer
   bias node clamped only at 1.67 V, and a resistor under the mirror left the
   output devices near triode with 28 ps of static error. The loop polarity is
   now such that parking winds ``control`` down, onto a follower.
+- Switching coverage lost behind the duty loop. With the loop in clkbuf,
+  the switching bench saw the CLK phase move in only 7 of the 16 code steps
+  at its worst boundary at tt and at ss, against 16 before (clean-clone
+  sign-off run, schematic), while it still lost one CLK and one word_clk
+  edge there. The cause is not found yet. The loop moves the CLK edges while
+  it settles after each step, which may hide a phase move from the bench's
+  measure. This stays open.
 - Fixed floor under ``control``. A follower from a 0.6 VDD tap held
   ``control`` at 0.40 V at tt but at 0.35 V at ss, where ``Xdown_control`` is
   still off. At ss the code 42 lane then took 31.7 ns to settle (clock path
