@@ -25,6 +25,8 @@ module reef_lane (
   output logic signed [6:0] high_even,
   output logic signed [6:0] low_odd,
   output logic signed [6:0] high_odd,
+  output logic [27:0]       band_near_edges,
+  output logic [27:0]       band_far_edges,
   output logic [15:0]       errors_even,
   output logic [15:0]       errors_odd
 );
@@ -34,6 +36,7 @@ module reef_lane (
   localparam logic [7:0] RESET_CYCLES = 8'd8;
   localparam logic [7:0] CHECK_DELAY  = 8'd64;    // far die switches 100 ns after the request, on a frame
   localparam logic [2:0] CHECK_WINDOWS = 3'd4;
+  localparam logic [2:0] BAND_WINDOWS = 3'd2;     // a 127-bit window shows each slicer half the PRBS7 phases
   localparam logic [5:0] TRIM_PLUS  = 6'b010000;  // +16, half the trim range
   localparam logic [5:0] TRIM_MINUS = 6'b110000;  // -16
   localparam logic [6:0] DENSITY_LEAST = 7'd24;   // 3/8 of a slicer's bits in a window
@@ -41,11 +44,13 @@ module reef_lane (
   localparam logic [6:0] ODD_MOST  = 7'd40;       // 5/8 of 64
 
   typedef enum logic [3:0] {
-    IDLE, DIVIDER_RESET, BUFFER_HOLD, BUFFER_START, DESKEW_RUN, TRIM_RUN, REFINE_RUN,
+    IDLE, DIVIDER_RESET, BUFFER_HOLD, BUFFER_START, DESKEW_RUN, TRIM_RUN, REFINE_RUN, BAND_RUN,
     ALIGN_RUN, CHECK_DELAY_WAIT, CHECK_RUN, REPORT_FAIL, REPORT, HOLD
   } state_t;
 
-  typedef enum logic [1:0] {DESKEW_ENGINE, DESKEW_ZERO, DESKEW_CROSSING, DESKEW_CENTRE} deskew_source_t;
+  typedef enum logic [2:0] {
+    DESKEW_ENGINE, DESKEW_ZERO, DESKEW_CROSSING, DESKEW_CENTRE, DESKEW_BAND
+  } deskew_source_t;
 
   state_t         state;
   deskew_source_t deskew_source;
@@ -93,7 +98,7 @@ module reef_lane (
   reef_prbs7 prbs_checker (
     .clk(clk), .reset_n(reset_n), .cancel(cancel),
     .start(deskew_measure | trim_measure | check_start), .settle(settle_held),
-    .windows(state == CHECK_RUN ? CHECK_WINDOWS : 3'd1), .data(checked_byte),
+    .windows(state == CHECK_RUN ? CHECK_WINDOWS : state == BAND_RUN ? BAND_WINDOWS : 3'd1), .data(checked_byte),
     .done(measure_done), .errors_even(window_errors_even), .errors_odd(window_errors_odd),
     .ones_even(ones_even), .ones_odd(ones_odd), .window_fail(window_fail)
   );
@@ -112,10 +117,16 @@ module reef_lane (
   logic       seen_even, seen_odd;
   logic       dense_even, dense_odd;
   logic       start_trim;
+  logic       start_band;
   logic [5:0] trim_even_code;
   logic [5:0] trim_odd_code;
   logic       trim_done;
   logic       trim_fail;
+  logic       band_far;
+  logic [6:0] half_ui;
+  logic [6:0] band_offset;
+  logic [7:0] band_near_code, band_far_code;
+  logic [6:0] band_code;
 
   reef_deskew deskew_search (
     .clk(clk), .reset_n(reset_n), .cancel(cancel),
@@ -128,11 +139,22 @@ module reef_lane (
   );
 
   reef_trim trim_search (
-    .clk(clk), .reset_n(reset_n), .cancel(cancel), .start(start_trim),
+    .clk(clk), .reset_n(reset_n), .cancel(cancel), .start(start_trim), .start_band(start_band),
     .measure(trim_measure), .measure_done(measure_done), .ones_even(ones_even), .ones_odd(ones_odd),
+    .errors_even(window_errors_even), .errors_odd(window_errors_odd),
     .trim_even(trim_even_code), .trim_odd(trim_odd_code), .done(trim_done), .fail(trim_fail),
-    .low_even(low_even), .high_even(high_even), .low_odd(low_odd), .high_odd(high_odd)
+    .low_even(low_even), .high_even(high_even), .low_odd(low_odd), .high_odd(high_odd),
+    .band_far(band_far), .band_near_edges(band_near_edges), .band_far_edges(band_far_edges)
   );
+
+  // The band phases lie 3/8 UI either side of the eye centre, with half a UI taken as the distance
+  // from the centre to the crossing. The near phase, toward the crossing, is always in range. The far
+  // phase falls back to the near one where it would leave the range.
+  assign half_ui        = (crossing > centre) ? crossing - centre : centre - crossing;
+  assign band_offset    = half_ui - (half_ui >> 2);
+  assign band_near_code = (crossing > centre) ? 8'(centre) + 8'(band_offset) : 8'(centre) - 8'(band_offset);
+  assign band_far_code  = (crossing > centre) ? 8'(centre) - 8'(band_offset) : 8'(centre) + 8'(band_offset);
+  assign band_code      = (band_far && !band_far_code[7]) ? band_far_code[6:0] : band_near_code[6:0];
 
   // OUTPUT CODES
   always_ff @(posedge clk or negedge reset_n)
@@ -145,6 +167,7 @@ module reef_lane (
         DESKEW_ZERO:     deskew <= '0;
         DESKEW_CROSSING: deskew <= crossing;
         DESKEW_CENTRE:   deskew <= centre;
+        DESKEW_BAND:     deskew <= band_code;
         default:         deskew <= deskew_code;
       endcase
       if (trim_from_search) begin
@@ -180,6 +203,7 @@ module reef_lane (
       start_sweep      <= 1'b0;
       start_refine     <= 1'b0;
       start_trim       <= 1'b0;
+      start_band       <= 1'b0;
       check_start      <= 1'b0;
       step_done        <= 1'b0;
       step_fail        <= 1'b0;
@@ -190,6 +214,7 @@ module reef_lane (
       start_sweep   <= 1'b0;
       start_refine  <= 1'b0;
       start_trim    <= 1'b0;
+      start_band    <= 1'b0;
       check_start   <= 1'b0;
 
       if (cancel) begin
@@ -305,10 +330,23 @@ module reef_lane (
               else           state <= REPORT;
             end
 
+          // The density search centres the threshold on the crossing level, which need not be the
+          // middle of the open eye, so the band search near the refined edges moves it there.
           REFINE_RUN:
             if (deskew_done) begin
-              if (deskew_found) state <= REPORT;
-              else              state <= REPORT_FAIL;
+              if (deskew_found) begin
+                deskew_source <= DESKEW_BAND;
+                start_band    <= 1'b1;
+                state         <= BAND_RUN;
+              end else begin
+                state <= REPORT_FAIL;
+              end
+            end
+
+          BAND_RUN:
+            if (trim_done) begin
+              deskew_source <= DESKEW_CENTRE;
+              state         <= REPORT;
             end
 
           // ALIGNMENT AND CHECK

@@ -30,7 +30,9 @@ module reef_regs #(parameter int LANES = 16) (
   input  logic [LANES*32-1:0]  lane_codes,     // held by the lanes while captured
   input  logic [LANES*32-1:0]  lane_errors,
   input  logic [LANES*32-1:0]  lane_eye,
-  input  logic [LANES*32-1:0]  lane_trim
+  input  logic [LANES*32-1:0]  lane_trim,
+  input  logic [LANES*32-1:0]  lane_band_near,
+  input  logic [LANES*32-1:0]  lane_band_far
 );
 
   localparam logic [7:0] CONTROL      = 8'h00;
@@ -42,12 +44,13 @@ module reef_regs #(parameter int LANES = 16) (
   localparam logic [7:0] SETTLE       = 8'h06;
   localparam logic [7:0] TIMEOUT_BASE = 8'h08;
   localparam logic [7:0] LANE_BASE    = 8'h40;
+  localparam logic [7:0] BAND_BASE    = 8'h80;
 
   localparam logic [7*16-1:0] TIMEOUT_RESET = {
     16'd200,    // check
     16'd200,    // align
     16'd100,    // recentre
-    16'd400,    // refine
+    16'd1000,   // refine and band search
     16'd400,    // trim
     16'd1500,   // deskew
     16'd100     // release
@@ -83,6 +86,8 @@ module reef_regs #(parameter int LANES = 16) (
   logic [LANES*32-1:0] errors_copy;
   logic [LANES*32-1:0] eye_copy;
   logic [LANES*32-1:0] trim_copy;
+  logic [LANES*32-1:0] band_near_copy;
+  logic [LANES*32-1:0] band_far_copy;
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
@@ -90,11 +95,15 @@ module reef_regs #(parameter int LANES = 16) (
       errors_copy <= '0;
       eye_copy    <= '0;
       trim_copy   <= '0;
+      band_near_copy  <= '0;
+      band_far_copy <= '0;
     end else if (capture) begin
       codes_copy  <= lane_codes;
       errors_copy <= lane_errors;
       eye_copy    <= lane_eye;
       trim_copy   <= lane_trim;
+      band_near_copy  <= lane_band_near;
+      band_far_copy <= lane_band_far;
     end
 
   // READS
@@ -120,6 +129,10 @@ module reef_regs #(parameter int LANES = 16) (
             read_data = eye_copy[32*l +: 32] | {5'd0, failed_step[3*l +: 3], 24'd0};
           if (address == LANE_BASE + 8'(4 * l + 3))
             read_data = trim_copy[32*l +: 32];
+          if (address == BAND_BASE + 8'(2 * l))
+            read_data = band_near_copy[32*l +: 32];
+          if (address == BAND_BASE + 8'(2 * l + 1))
+            read_data = band_far_copy[32*l +: 32];
         end
       end
     endcase

@@ -217,13 +217,14 @@ module top_tb;
   endtask
 
   task automatic check_lane(input int lane);
-    logic [31:0] codes, eye, trim, errors;
+    logic [31:0] codes, eye, trim, errors, band;
     int          deskew_code, even_code, odd_code;
     real         residual_even, residual_odd, phase_error;
     read_register(8'h40 + 8'(4 * lane), codes);
     read_register(8'h41 + 8'(4 * lane), errors);
     read_register(8'h42 + 8'(4 * lane), eye);
     read_register(8'h43 + 8'(4 * lane), trim);
+    read_register(8'h80 + 8'(lane), band);
     deskew_code   = int'(codes[6:0]);
     even_code     = signed_code(codes[13:8]);
     odd_code      = signed_code(codes[21:16]);
@@ -231,10 +232,11 @@ module top_tb;
     residual_odd  = offset_odd_mv[lane] + LSB_MV * odd_code;
     phase_error   = real'(deskew_code) * step_ps + skew_ps[lane] - 250.0;
     phase_error   = phase_error - 500.0 * $floor(phase_error / 500.0 + 0.5);
-    $display("lane %2d: %s, deskew %3d (eye %3d..%3d, crossing %3d, %6.1f ps off centre), slip %0d pair %0d, trim %3d %3d (residual %5.1f %5.1f mV), errors %0d %0d, failed step %0d",
+    $display("lane %2d: %s, deskew %3d (eye %3d..%3d, crossing %3d, %6.1f ps off centre), slip %0d pair %0d, trim %3d %3d (band %0d..%0d %0d..%0d, residual %5.1f %5.1f mV), errors %0d %0d, failed step %0d",
              lane, lane_trained[lane] ? "trained" : lane_failed[lane] ? "failed " : "neither",
              deskew_code, eye[6:0], eye[14:8], eye[22:16], phase_error, codes[26:24], codes[28],
-             even_code, odd_code, residual_even, residual_odd, errors[15:0], errors[31:16], eye[26:24]);
+             even_code, odd_code, $signed(band[6:0]), $signed(band[14:8]), $signed(band[22:16]),
+             $signed(band[30:24]), residual_even, residual_odd, errors[15:0], errors[31:16], eye[26:24]);
     if (expect_fail[lane]) begin
       if (!lane_failed[lane] || lane_trained[lane]) fail_check($sformatf("lane %0d was not flagged failed", lane));
       else unreachable_flagged++;
