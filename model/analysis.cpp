@@ -65,8 +65,9 @@ LaneView view_lane(const Params &params, const std::vector<LaneSetup> &lanes, Co
         const std::vector<Crossing> crossings =
             find_crossings(wave, start, settings.grid_ps, side.threshold_mv, noise_chord * params.noise_rms_mv);
         side.eye = largest_gap(crossings, unit_interval_ps);
-        side.tub = bathtub(crossings, side.sample_phase_ps, settings.bits, combined_jitter, params.noise_rms_mv,
-                           target_ber, unit_interval_ps);
+        side.curves = BathtubCurves(crossings, side.sample_phase_ps, settings.bits, combined_jitter,
+                                    params.noise_rms_mv, unit_interval_ps);
+        side.tub = bathtub(side.curves, target_ber);
 
         // vertical eye at the sampling instant
         double lowest_one = std::numeric_limits<double>::infinity();

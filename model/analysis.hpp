@@ -22,6 +22,7 @@ struct SlicerView {
     double sample_phase_ps = 0;
     Eye eye;
     Bathtub tub{0, 0, 0};
+    BathtubCurves curves;
     double vertical_centre_mv = 0;
 };
 

@@ -70,55 +70,65 @@ double q_function(double x) { return 0.5 * std::erfc(x / std::sqrt(2.0)); }
 // from the left with Q((x - d) / sigma) and from the right with Q((d + UI - x) / sigma), where
 // sigma combines the random jitter with the voltage noise through the crossing's slope.
 
-Bathtub bathtub(const std::vector<Crossing> &crossings, double sample_ps, double unit_intervals,
-                double jitter_rms_ps, double noise_rms_mv, double target_ber, double period_ps) {
-    const double closed = -period_ps;
-    if (crossings.empty() || unit_intervals <= 0)
-        return {closed, closed, 2 * closed / period_ps};
-
-    std::vector<double> before, sigma;
+BathtubCurves::BathtubCurves(const std::vector<Crossing> &crossings, double sample_ps, double intervals,
+                             double jitter_rms_ps, double noise_rms_mv, double period)
+    : unit_intervals(intervals), period_ps(period) {
     for (const Crossing &crossing : crossings) {
         before.push_back(fold(crossing.time_ps - sample_ps, period_ps) - period_ps);
         const double slope = std::max(std::fabs(crossing.slope_mv_per_ps), 1e-9);
         const double voltage = noise_rms_mv / slope;
         sigma.push_back(std::sqrt(jitter_rms_ps * jitter_rms_ps + voltage * voltage));
     }
+}
 
-    auto left_ber = [&](double x) {
-        double sum = 0;
-        for (std::size_t index = 0; index < before.size(); ++index)
-            sum += q_function((x - before[index]) / sigma[index]);
-        return sum / unit_intervals;
-    };
-    auto right_ber = [&](double x) {
-        double sum = 0;
-        for (std::size_t index = 0; index < before.size(); ++index)
-            sum += q_function((before[index] + period_ps - x) / sigma[index]);
-        return sum / unit_intervals;
-    };
+double BathtubCurves::left(double x) const {
+    double sum = 0;
+    for (std::size_t index = 0; index < before.size(); ++index)
+        sum += q_function((x - before[index]) / sigma[index]);
+    return sum / unit_intervals;
+}
+
+double BathtubCurves::right(double x) const {
+    double sum = 0;
+    for (std::size_t index = 0; index < before.size(); ++index)
+        sum += q_function((before[index] + period_ps - x) / sigma[index]);
+    return sum / unit_intervals;
+}
+
+Bathtub bathtub(const BathtubCurves &curves, double target_ber) {
+    const double period_ps = curves.period();
+    const double closed = -period_ps;
+    if (curves.empty())
+        return {closed, closed, 2 * closed / period_ps};
 
     // left edge: where the falling left bathtub meets the target
     double low = -period_ps, high = period_ps;
-    if (left_ber(high) > target_ber)
+    if (curves.left(high) > target_ber)
         return {period_ps, -period_ps, 2 * closed / period_ps};
     for (int step = 0; step < 60; ++step) {
         const double middle = (low + high) / 2;
-        (left_ber(middle) > target_ber ? low : high) = middle;
+        (curves.left(middle) > target_ber ? low : high) = middle;
     }
     const double left = high;
 
     low = -period_ps;
     high = 2 * period_ps;
-    if (right_ber(low) > target_ber)
+    if (curves.right(low) > target_ber)
         return {left, -period_ps, 2 * closed / period_ps};
     for (int step = 0; step < 60; ++step) {
         const double middle = (low + high) / 2;
-        (right_ber(middle) > target_ber ? high : low) = middle;
+        (curves.right(middle) > target_ber ? high : low) = middle;
     }
     const double right = low;
 
     const double distance = std::min(-left, right);
     return {left, right, 2 * distance / period_ps};
+}
+
+Bathtub bathtub(const std::vector<Crossing> &crossings, double sample_ps, double unit_intervals,
+                double jitter_rms_ps, double noise_rms_mv, double target_ber, double period_ps) {
+    return bathtub(BathtubCurves(crossings, sample_ps, unit_intervals, jitter_rms_ps, noise_rms_mv, period_ps),
+                   target_ber);
 }
 
 }  // namespace reef

@@ -31,6 +31,25 @@ double fold(double time_ps, double period_ps);
 double wrap(double time_ps, double period_ps);
 Eye largest_gap(const std::vector<Crossing> &crossings, double period_ps);
 double q_function(double x);
+
+// BER on each side of the sampling instant, x in ps from it
+class BathtubCurves {
+  public:
+    BathtubCurves() = default;
+    BathtubCurves(const std::vector<Crossing> &crossings, double sample_ps, double unit_intervals,
+                  double jitter_rms_ps, double noise_rms_mv, double period_ps);
+    bool empty() const { return before.empty() || unit_intervals <= 0; }
+    double period() const { return period_ps; }
+    double left(double x_ps) const;
+    double right(double x_ps) const;
+
+  private:
+    std::vector<double> before, sigma;
+    double unit_intervals = 0;
+    double period_ps = 0;
+};
+
+Bathtub bathtub(const BathtubCurves &curves, double target_ber);
 Bathtub bathtub(const std::vector<Crossing> &crossings, double sample_ps, double unit_intervals,
                 double jitter_rms_ps, double noise_rms_mv, double target_ber, double period_ps);
 

@@ -68,6 +68,7 @@ class Harness {
     // runs until train_done rises; returns false on the time limit
     bool train(double limit_ps, std::uint32_t command = Registers::start);
     double training_ps() const { return done_ps - start_ps; }
+    double training_start_ps() const { return start_ps; }
 
     bool train_done() const;
     int training_step();

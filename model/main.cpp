@@ -1,10 +1,13 @@
 // Command line of the REEF link model.
+#include <array>
 #include <cmath>
 #include <cstdio>
 #include <ctime>
 #include <limits>
 #include <map>
+#include <stdexcept>
 #include <string>
+#include <vector>
 
 #include "bench.hpp"
 #include "scenario.hpp"
@@ -62,6 +65,82 @@ void print_assumptions(const Params &params) {
                 params.noise_rms_mv);
 }
 
+// PLOT OUTPUTS
+
+constexpr double bathtub_step_ps = 2;
+
+struct CodeChange {
+    double time_ps;
+    int lane;
+    Codes codes;
+};
+
+std::FILE *open_output(const std::string &path) {
+    std::FILE *file = std::fopen(path.c_str(), "w");
+    if (!file)
+        throw std::runtime_error(path + ": cannot be written");
+    return file;
+}
+
+void describe_run(std::FILE *file, const Arguments &arguments, const Params &params, std::uint64_t seed) {
+    std::fprintf(file, "run reef_model %s %s seed %llu\n", arguments.mode.c_str(), arguments.params.c_str(),
+                 static_cast<unsigned long long>(seed));
+    std::fprintf(file, "corner %s\nsource %s\n", params.corner.c_str(), params.source.c_str());
+}
+
+void close_output(std::FILE *file, const std::string &path) {
+    const bool failed = std::ferror(file);
+    if (std::fclose(file) != 0 || failed)
+        throw std::runtime_error(path + ": write failed");
+}
+
+// Keeps every change of the codes reef_top drives, as it drives them.
+void follow_codes(Harness &harness, std::vector<CodeChange> &changes) {
+    std::array<Codes, lane_count> last;
+    for (Codes &codes : last)
+        codes = {-1, {-1, -1}};
+    harness.observer = [&changes, last](Harness &logic) mutable {
+        for (int lane = 0; lane < lane_count; ++lane) {
+            const Codes now{logic.deskew(lane), {logic.trim(lane, even), logic.trim(lane, odd)}};
+            if (now.deskew == last[lane].deskew && now.trim == last[lane].trim)
+                continue;
+            last[lane] = now;
+            changes.push_back({logic.now(), lane, now});
+        }
+    };
+}
+
+void write_trace(const std::string &path, const std::vector<CodeChange> &changes, double start_ps,
+                 double training_us, const Arguments &arguments, const Params &params, std::uint64_t seed) {
+    std::FILE *file = open_output(path);
+    std::fprintf(file, "# codes driven by reef_top, time from the host_clk edge that takes the start write\n");
+    describe_run(file, arguments, params, seed);
+    std::fprintf(file, "training_us %.6f\n", training_us);
+    std::fprintf(file, "# code time_us lane deskew trim_even trim_odd\n");
+    for (const CodeChange &change : changes)
+        std::fprintf(file, "code %.6f %d %d %d %d\n", (change.time_ps - start_ps) * 1e-6, change.lane,
+                     change.codes.deskew, change.codes.trim[even], change.codes.trim[odd]);
+    close_output(file, path);
+}
+
+void write_bathtub(std::FILE *file, int lane, const LaneView &view) {
+    const char *names[] = {"even", "odd"};
+    for (int slicer : {even, odd}) {
+        const SlicerView &side = view.slicer[slicer];
+        std::fprintf(file, "margin %d %s %.4f %.4f %.6f\n", lane, names[slicer], side.tub.left_ps,
+                     side.tub.right_ps, side.tub.margin_ui);
+    }
+    for (int slicer : {even, odd}) {
+        const BathtubCurves &curves = view.slicer[slicer].curves;
+        const int points = static_cast<int>(2 * unit_interval_ps / bathtub_step_ps);
+        for (int index = 0; index <= points; ++index) {
+            const double phase = -unit_interval_ps + index * bathtub_step_ps;
+            std::fprintf(file, "point %d %s %.1f %.6e %.6e\n", lane, names[slicer], phase, curves.left(phase),
+                         curves.right(phase));
+        }
+    }
+}
+
 // LINK AT ONE CORNER
 
 int run(const Arguments &arguments, const Params &params) {
@@ -73,7 +152,11 @@ int run(const Arguments &arguments, const Params &params) {
 
     print_assumptions(params);
     Scenario scenario(params, draw_lanes(draw), conditions);
+    std::vector<CodeChange> changes;
+    if (arguments.has("trace"))
+        follow_codes(*scenario.harness, changes);
     scenario.train();
+    scenario.harness->observer = nullptr;
     std::printf("train_done = %d\n", scenario.done ? 1 : 0);
     std::printf("training_us = %.4g\n", scenario.training_us);
     std::printf("lanes_trained = %d\n", scenario.trained_count());
@@ -83,6 +166,9 @@ int run(const Arguments &arguments, const Params &params) {
         std::fprintf(stderr, "reef_model: training did not finish within %.0f us\n", training_limit_ps * 1e-6);
         return 3;
     }
+    if (arguments.has("trace"))
+        write_trace(arguments.options.at("trace"), changes, scenario.harness->training_start_ps(),
+                    scenario.training_us, arguments, params, draw.seed);
 
     const std::vector<bool> trained = scenario.trained_lanes();
     for (int lane = 0; lane < lane_count; ++lane)
@@ -94,9 +180,20 @@ int run(const Arguments &arguments, const Params &params) {
     double margin = std::numeric_limits<double>::infinity();
     double eye = std::numeric_limits<double>::infinity();
     const EyeSettings settings{40, 508, 1};
+    std::FILE *tub = nullptr;
+    if (arguments.has("bathtub")) {
+        tub = open_output(arguments.options.at("bathtub"));
+        std::fprintf(tub, "# BER either side of each slicer's sampling instant at the trained codes, phase in ps\n");
+        describe_run(tub, arguments, params, draw.seed);
+        std::fprintf(tub, "target %.3g\n", target_ber);
+        std::fprintf(tub, "# margin lane slicer left_ps right_ps margin_ui\n");
+        std::fprintf(tub, "# point lane slicer phase_ps ber_left ber_right\n");
+    }
     for (int lane = 0; lane < lane_count; ++lane) {
         const Codes codes = scenario.codes(lane);
         const LaneView view = scenario.view(lane, settings);
+        if (tub)
+            write_bathtub(tub, lane, view);
         std::printf("lane%d_deskew = %d\nlane%d_trim_even = %d\nlane%d_trim_odd = %d\n", lane, codes.deskew, lane,
                     codes.trim[even], lane, codes.trim[odd]);
         std::printf("lane%d_eye_width_ui = %.4f\nlane%d_margin_ui = %.4f\n", lane, view.eye_width_ui(), lane,
@@ -104,6 +201,8 @@ int run(const Arguments &arguments, const Params &params) {
         margin = std::min(margin, view.margin_ui());
         eye = std::min(eye, view.eye_width_ui());
     }
+    if (tub)
+        close_output(tub, arguments.options.at("bathtub"));
     std::printf("eye_width_ui = %.4f\n", eye);
     std::printf("margin_ui = %.4f\n", margin);
 

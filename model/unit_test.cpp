@@ -309,6 +309,15 @@ void test_bathtub() {
     Bathtub noisy = bathtub(sloped, 250, 100, jitter, 3, 1e-12, 500);
     near(noisy.right_ps, 250 - 7.034483825 * std::sqrt(41.0), 0.05, "noise through the edge slope");
 
+    // the curves written for the plots meet the target at the edges, half a crossing's share at each crossing
+    const BathtubCurves curves(crossings, 200, 100, jitter, 0, 500);
+    near(curves.left(-200), 0.5, 1e-12, "left curve at the crossing before the sample");
+    near(curves.right(300), 0.5, 1e-12, "right curve at the crossing after the sample");
+    near(curves.left(tub.left_ps), 1e-12, 1e-14, "left curve at the left edge");
+    near(curves.right(tub.right_ps), 1e-12, 1e-14, "right curve at the right edge");
+    check(curves.left(-100) > curves.left(0) && curves.right(0) < curves.right(100), "curves fall towards the sample");
+    near(bathtub(curves, 1e-12).margin_ui, tub.margin_ui, 0, "margin from the curves");
+
     // sampling inside the crossings gives a negative margin
     Bathtub inside = bathtub(crossings, 10, 100, jitter, 0, 1e-12, 500);
     check(inside.margin_ui < 0, "negative margin inside the crossings");
