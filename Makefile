@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: check unit signoff pending lane bench params plots clean model model-test
+.PHONY: check unit signoff pending lane bench params plots model-plots clean model model-test
 
 # CI
 check: unit signoff pending
@@ -40,9 +40,12 @@ params:
 
 PLOT_RUN := build/plots
 
-plots: model
+plots: model-plots
 	$(PYTHON) tools/plot_channel.py
 	$(PYTHON) tools/plot_eye.py
+
+# The model plots have their own target because the eye plot needs a lane run at tt.
+model-plots: model
 	mkdir -p $(PLOT_RUN)
 	build/model/reef_model run model/params/tt.txt --bathtub $(PLOT_RUN)/bathtub_tt.txt \
 	  --trace $(PLOT_RUN)/training_tt.txt > $(PLOT_RUN)/run_tt.txt

@@ -144,6 +144,14 @@ The error count is an estimate from a model. It proves no error rate below
 about one in ``bits_per_lane``, and the margin is the figure that speaks for
 1e-12.
 
+Two options of ``run`` write plain text for the plots, one keyword a row:
+
+- ``--bathtub FILE`` writes each slicer's edges and margin as printed, and its
+  left and right BER curves, evaluated by the same code as the margin, from one
+  UI before to one UI after the sampling instant in 2 ps steps.
+- ``--trace FILE`` writes every change of the deskew and trim codes that
+  ``reef_top`` drives during training, timed from the start write.
+
 ``reef_model eye PARAMS --deskew C --trim-even A --trim-odd B`` gives the eye
 width of one lane with the transistor lane deck's pattern: the victim sends
 PRBS7 from seed 0x01 between neighbours from 0x2A and 0x55, all with their
