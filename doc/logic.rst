@@ -141,15 +141,24 @@ check step as well.
 Deskew
 ~~~~~~
 
-The sweep measures the 16 coarse codes (0, 8, ... 120). Among the runs of
-passing coarse codes we pick the widest that has a failing code on both sides,
-the lowest one on a tie. Its two edges are found to one code by a three-step
-binary search among the fine codes next to them, and the eye centre is the
-mean of the edges, rounded down.
+The sweep measures every even code (0, 2, ... 126), 64 codes in all. The
+codes are at most 31 ps apart at every corner, so an error run of 50 ps or
+more around a crossing always contains a swept code. We sweep this densely
+because a wide eye leaves a narrow error run (about 70 ps at ss), which a
+sweep of every eighth code (up to 125 ps apart) can step over. No run then has
+a failing code on both sides and the lane fails.
+
+Among the runs of passing swept codes we pick the widest that has a failing
+code on both sides, the lowest one on a tie. Each edge is then settled by one
+measurement of the odd code between the last failing and the first passing
+swept code, and the eye centre is the mean of the edges, rounded down. The
+run is tracked as each result arrives (its start, its length, the last passing
+code before it and the first after it), so the logic holds no search across
+the whole sweep.
 
 The crossing is the centre of the error run next to the chosen eye. We take
-the run to the right of the eye when a passing coarse code follows it, and
-otherwise the run to the left when a passing coarse code precedes it. The far
+the run to the right of the eye when a passing swept code follows it, and
+otherwise the run to the left when a passing swept code precedes it. The far
 edge of that run is found to one code in the same way. When neither run is
 bounded inside the range, the crossing is the centre of the longer one, taken
 up to the end of the range.
@@ -209,7 +218,7 @@ step, with SETTLE at 16.
 Step      Measurements                         Estimate      Time-out (reset)
 ========  ===================================  ============  ================
 release   none                                 0.1 us        100 (1 us)
-deskew    16 coarse, 6 edge, 3 crossing        3.3 us        1500 (15 us)
+deskew    64 swept, 2 edge, 1 crossing         8.8 us        3000 (30 us)
 trim      12                                   1.6 us        400 (4 us)
 refine    up to 15                             2.0 us        400 (4 us)
 recentre  none                                 0.1 us        100 (1 us)
@@ -219,7 +228,8 @@ check     4 windows after 256 ns               0.6 us        200 (2 us)
 
 Time-outs are in ``host_clk`` cycles and the times in brackets assume a
 100 MHz host clock. A deskew that needs a retry takes two or three sweeps of
-about 3.3 us each.
+about 8.8 us each, so a lane with a large slicer offset takes training beyond
+20 us.
 
 Verification
 ------------
@@ -262,11 +272,13 @@ Bench              Cases
                    start that must end in every case
 =================  =========================================================
 
-In ``top_tb`` (behavioural lanes, not the model) the training takes 11.1 us of
+In ``top_tb`` (behavioural lanes, not the model) the training takes 24.1 us of
 host time in the nominal case, because the lanes at +-80 mV need a second
-sweep, 12.1 us in case ``faults``, where the lanes that cannot train take three
-sweeps, and 8.8 us in case ``fast``, where no lane needs a retry. The residual
-thresholds are within 7 mV and the phases within 12 ps of the eye centre.
+sweep, 32.8 us in case ``faults``, where the lanes that cannot train take three
+sweeps, and 14.8 us in case ``fast``, where no lane needs a retry. Only case
+``fast`` is held to 20 us. The nominal case must end within 25 us and case
+``faults`` within 35 us. In the nominal and ``faults`` cases the residual
+thresholds are within 7 mV and the phases within 13 ps of the eye centre.
 These figures come from the bench's own lane model and say nothing about the
 transistor lane.
 
@@ -295,7 +307,7 @@ Address    Name              Access  Reset        Fields
 0x05       TRAIN_TIME        R       0            31:0 host cycles of the last training
 0x06       SETTLE            RW      16           7:0 logic_clk cycles after a code change
 0x08       TIMEOUT_RELEASE   RW      100          15:0 host cycles
-0x09       TIMEOUT_DESKEW    RW      1500         15:0 host cycles
+0x09       TIMEOUT_DESKEW    RW      3000         15:0 host cycles
 0x0A       TIMEOUT_TRIM      RW      400          15:0 host cycles
 0x0B       TIMEOUT_REFINE    RW      400          15:0 host cycles
 0x0C       TIMEOUT_RECENTRE  RW      100          15:0 host cycles

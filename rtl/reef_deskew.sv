@@ -19,9 +19,9 @@ module reef_deskew (
   output logic [6:0] crossing,
   output logic       done,
   output logic       found,
-  output logic       seen_even,       // the even slicer passed at some coarse code
+  output logic       seen_even,       // the even slicer passed at some swept code
   output logic       seen_odd,
-  output logic       dense_even,      // more ones than zeros over the coarse sweep
+  output logic       dense_even,      // more ones than zeros over the sweep
   output logic       dense_odd
 );
 
@@ -35,67 +35,36 @@ module reef_deskew (
 
   state_t      state;
   target_t     target;
-  logic [15:0] coarse_pass;
-  logic [3:0]  coarse_index;
+  logic [5:0]  coarse_index;
   logic [6:0]  low;
   logic [6:0]  high;
   logic        last_pass;         // search for the last passing code, else the first
-  logic [10:0] even_ones_total;
-  logic [10:0] odd_ones_total;
+  logic [12:0] even_ones_total;
+  logic [12:0] odd_ones_total;
 
-  assign dense_even = even_ones_total > 11'd504;   // 16 windows of 63 even bits
-  assign dense_odd  = odd_ones_total > 11'd512;    // 16 windows of 64 odd bits
+  assign dense_even = even_ones_total > 13'd2016;  // 64 windows of 63 even bits
+  assign dense_odd  = odd_ones_total > 13'd2048;   // 64 windows of 64 odd bits
 
   // RUN SELECTION
-  // Widest run of passing coarse codes with a failing code on both sides, the lowest on a tie,
-  // and the nearest passing coarse code beyond each of its ends.
+  // Widest run of passing swept codes with a failing code on both sides, the lowest on a tie,
+  // and the nearest passing swept code beyond each of its ends. Tracked as each result arrives,
+  // so no search spans the whole sweep.
   logic       run_found;
-  logic [3:0] run_start, run_end;
+  logic [5:0] run_start, run_end;
   logic       next_found, previous_found;
-  logic [3:0] next_index, previous_index;
+  logic [5:0] next_index, previous_index;
 
   logic       in_run;
-  logic [3:0] start_here;
-  logic [4:0] best_length;
+  logic [5:0] start_here;
+  logic [6:0] best_length;
+  logic [6:0] length_here;
+  logic       last_pass_found;    // some swept code has passed so far
+  logic [5:0] last_pass_index;
+  logic       before_found;       // a passing code lies before the run in progress
+  logic [5:0] before_index;
+  logic       awaiting_next;      // the best run has ended and no code has passed since
 
-  always_comb begin
-    run_found   = 1'b0;
-    run_start   = '0;
-    run_end     = '0;
-    in_run      = 1'b0;
-    start_here  = '0;
-    best_length = '0;
-    for (int k = 0; k < 16; k++) begin
-      if (coarse_pass[k] && !in_run) begin
-        in_run     = 1'b1;
-        start_here = 4'(k);
-      end
-      if (!coarse_pass[k] && in_run) begin
-        in_run = 1'b0;
-        if (start_here != 4'd0 && 5'(k) - 5'(start_here) > best_length) begin
-          run_found   = 1'b1;
-          run_start   = start_here;
-          run_end     = 4'(k - 1);
-          best_length = 5'(k) - 5'(start_here);
-        end
-      end
-    end
-
-    next_found     = 1'b0;
-    next_index     = '0;
-    previous_found = 1'b0;
-    previous_index = '0;
-    for (int k = 15; k >= 0; k--)
-      if (coarse_pass[k] && 4'(k) > run_end) begin
-        next_found = 1'b1;
-        next_index = 4'(k);
-      end
-    for (int k = 0; k < 16; k++)
-      if (coarse_pass[k] && 4'(k) < run_start) begin
-        previous_found = 1'b1;
-        previous_index = 4'(k);
-      end
-  end
+  assign length_here = 7'(coarse_index) - 7'(start_here);
 
   // SEARCH ARITHMETIC
   logic [7:0] middle_sum;
@@ -121,7 +90,6 @@ module reef_deskew (
     if (!reset_n) begin
       state           <= IDLE;
       target          <= EYE_LEFT;
-      coarse_pass     <= '0;
       coarse_index    <= '0;
       low             <= '0;
       high            <= '0;
@@ -138,6 +106,21 @@ module reef_deskew (
       crossing        <= '0;
       done            <= 1'b0;
       found           <= 1'b0;
+      run_found       <= 1'b0;
+      run_start       <= '0;
+      run_end         <= '0;
+      next_found      <= 1'b0;
+      next_index      <= '0;
+      previous_found  <= 1'b0;
+      previous_index  <= '0;
+      in_run          <= 1'b0;
+      start_here      <= '0;
+      best_length     <= '0;
+      last_pass_found <= 1'b0;
+      last_pass_index <= '0;
+      before_found    <= 1'b0;
+      before_index    <= '0;
+      awaiting_next   <= 1'b0;
     end else begin
       measure <= 1'b0;
       done    <= 1'b0;
@@ -148,12 +131,18 @@ module reef_deskew (
           IDLE:
             if (start_sweep) begin
               coarse_index    <= '0;
-              coarse_pass     <= '0;
               even_ones_total <= '0;
               odd_ones_total  <= '0;
               seen_even       <= 1'b0;
               seen_odd        <= 1'b0;
               found           <= 1'b0;
+              run_found       <= 1'b0;
+              next_found      <= 1'b0;
+              previous_found  <= 1'b0;
+              in_run          <= 1'b0;
+              best_length     <= '0;
+              last_pass_found <= 1'b0;
+              awaiting_next   <= 1'b0;
               state           <= COARSE_SET;
             end else if (start_refine) begin
               target    <= REFINE_LEFT;
@@ -164,22 +153,50 @@ module reef_deskew (
               state     <= SEARCH;
             end
 
-          // COARSE SWEEP
+          // SWEEP OF EVEN CODES
           COARSE_SET: begin
-            code    <= {coarse_index, 3'd0};
+            code    <= {coarse_index, 1'b0};
             measure <= 1'b1;
             state   <= COARSE_WAIT;
           end
 
           COARSE_WAIT:
             if (measure_done) begin
-              coarse_pass[coarse_index] <= pass;
-              even_ones_total           <= even_ones_total + 11'(ones_even);
-              odd_ones_total            <= odd_ones_total + 11'(ones_odd);
+              even_ones_total <= even_ones_total + 13'(ones_even);
+              odd_ones_total  <= odd_ones_total + 13'(ones_odd);
               if (pass_even) seen_even <= 1'b1;
               if (pass_odd)  seen_odd  <= 1'b1;
-              coarse_index <= coarse_index + 4'd1;
-              if (coarse_index == 4'd15) state <= PICK;
+
+              if (pass) begin
+                last_pass_found <= 1'b1;
+                last_pass_index <= coarse_index;
+                if (!in_run) begin
+                  in_run       <= 1'b1;
+                  start_here   <= coarse_index;
+                  before_found <= last_pass_found;
+                  before_index <= last_pass_index;
+                end
+                if (awaiting_next) begin
+                  next_found    <= 1'b1;
+                  next_index    <= coarse_index;
+                  awaiting_next <= 1'b0;
+                end
+              end else if (in_run) begin
+                in_run <= 1'b0;
+                if (start_here != 6'd0 && length_here > best_length) begin
+                  run_found      <= 1'b1;
+                  run_start      <= start_here;
+                  run_end        <= coarse_index - 6'd1;
+                  best_length    <= length_here;
+                  previous_found <= before_found;
+                  previous_index <= before_index;
+                  next_found     <= 1'b0;
+                  awaiting_next  <= 1'b1;
+                end
+              end
+
+              coarse_index <= coarse_index + 6'd1;
+              if (coarse_index == 6'd63) state <= PICK;
               else                       state <= COARSE_SET;
             end
 
@@ -189,8 +206,8 @@ module reef_deskew (
               state <= IDLE;
             end else begin
               target    <= EYE_LEFT;
-              low       <= {run_start - 4'd1, 3'd1};
-              high      <= {run_start, 3'd0};
+              low       <= {run_start - 6'd1, 1'b1};
+              high      <= {run_start, 1'b0};
               last_pass <= 1'b0;
               state     <= SEARCH;
             end
@@ -223,8 +240,8 @@ module reef_deskew (
               EYE_LEFT: begin
                 left      <= low;
                 target    <= EYE_RIGHT;
-                low       <= {run_end, 3'd0};
-                high      <= {run_end, 3'd7};
+                low       <= {run_end, 1'b0};
+                high      <= {run_end, 1'b1};
                 last_pass <= 1'b1;
               end
 
@@ -233,13 +250,13 @@ module reef_deskew (
                 centre <= 7'(edge_sum >> 1);
                 if (next_found) begin
                   target    <= CROSS_RIGHT;
-                  low       <= {next_index - 4'd1, 3'd1};
-                  high      <= {next_index, 3'd0};
+                  low       <= {next_index - 6'd1, 1'b1};
+                  high      <= {next_index, 1'b0};
                   last_pass <= 1'b0;
                 end else if (previous_found) begin
                   target    <= CROSS_LEFT;
-                  low       <= {previous_index, 3'd0};
-                  high      <= {previous_index, 3'd7};
+                  low       <= {previous_index, 1'b0};
+                  high      <= {previous_index, 1'b1};
                   last_pass <= 1'b1;
                 end else begin
                   // Neither error run ends inside the range: take the longer one up to the range end.

@@ -49,7 +49,7 @@ module reef_regs #(parameter int LANES = 16) (
     16'd100,    // recentre
     16'd400,    // refine
     16'd400,    // trim
-    16'd1500,   // deskew
+    16'd3000,   // deskew
     16'd100     // release
   };
 
