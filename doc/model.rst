@@ -257,6 +257,23 @@ lane in the README, a difference of 6 %. The deck mode trains the lane deck's
 pattern to deskew 44, trim_even 37 and trim_odd 36, where the model's eye is
 0.868 UI.
 
+Plots
+-----
+
+``make plots`` runs ``reef_model run`` once on the committed ``model/params/tt.txt``
+with both text outputs and draws them with ``tools/plot_bathtub.py`` and
+``tools/plot_training.py``. The trim codes are drawn as signed steps.
+
+.. image:: img/bathtub_tt.png
+
+The bathtub of every slicer from ``make plots`` (model at tt on
+``model/params/tt.txt``) has its worst margin of 0.660 UI on lane 13's even slicer.
+
+.. image:: img/training_tt.png
+
+The training trace from ``make plots`` (model at tt on ``model/params/tt.txt``)
+shows the codes of lanes 0, 5, 10 and 15 until train_done at 14.84 us.
+
 Assumptions
 -----------
 
