@@ -144,6 +144,14 @@ The error count is an estimate from a model. It proves no error rate below
 about one in ``bits_per_lane``, and the margin is the figure that speaks for
 1e-12.
 
+Two options of ``run`` write plain text for the plots, one keyword a row:
+
+- ``--bathtub FILE`` writes each slicer's edges and margin as printed, and its
+  left and right BER curves, evaluated by the same code as the margin, from one
+  UI before to one UI after the sampling instant in 2 ps steps.
+- ``--trace FILE`` writes every change of the deskew and trim codes that
+  ``reef_top`` drives during training, timed from the start write.
+
 ``reef_model eye PARAMS --deskew C --trim-even A --trim-odd B`` gives the eye
 width of one lane with the transistor lane deck's pattern: the victim sends
 PRBS7 from seed 0x01 between neighbours from 0x2A and 0x55, all with their
@@ -248,6 +256,23 @@ With the transistor lane's typical codes (deskew 47, trim 0, threshold
 lane in the README, a difference of 6 %. The deck mode trains the lane deck's
 pattern to deskew 44, trim_even 37 and trim_odd 36, where the model's eye is
 0.868 UI.
+
+Plots
+-----
+
+``make plots`` runs ``reef_model run`` once on the committed ``model/params/tt.txt``
+with both text outputs and draws them with ``tools/plot_bathtub.py`` and
+``tools/plot_training.py``. The trim codes are drawn as signed steps.
+
+.. image:: img/bathtub_tt.png
+
+The bathtub of every slicer from ``make plots`` (model at tt on
+``model/params/tt.txt``) has its worst margin of 0.660 UI on lane 13's even slicer.
+
+.. image:: img/training_tt.png
+
+The training trace from ``make plots`` (model at tt on ``model/params/tt.txt``)
+shows the codes of lanes 0, 5, 10 and 15 until train_done at 14.84 us.
 
 Assumptions
 -----------
