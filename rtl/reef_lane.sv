@@ -25,8 +25,8 @@ module reef_lane (
   output logic signed [6:0] high_even,
   output logic signed [6:0] low_odd,
   output logic signed [6:0] high_odd,
-  output logic [27:0]       band_near_edges,
-  output logic [27:0]       band_far_edges,
+  input  logic [319:0]      dac_table,
+  output logic [27:0]       band_edges,
   output logic [15:0]       errors_even,
   output logic [15:0]       errors_odd
 );
@@ -48,9 +48,7 @@ module reef_lane (
     ALIGN_RUN, CHECK_DELAY_WAIT, CHECK_RUN, REPORT_FAIL, REPORT, HOLD
   } state_t;
 
-  typedef enum logic [2:0] {
-    DESKEW_ENGINE, DESKEW_ZERO, DESKEW_CROSSING, DESKEW_CENTRE, DESKEW_BAND
-  } deskew_source_t;
+  typedef enum logic [1:0] {DESKEW_ENGINE, DESKEW_ZERO, DESKEW_CROSSING, DESKEW_CENTRE} deskew_source_t;
 
   state_t         state;
   deskew_source_t deskew_source;
@@ -122,11 +120,6 @@ module reef_lane (
   logic [5:0] trim_odd_code;
   logic       trim_done;
   logic       trim_fail;
-  logic       band_far;
-  logic [6:0] half_ui;
-  logic [6:0] band_offset;
-  logic [7:0] band_near_code, band_far_code;
-  logic [6:0] band_code;
 
   reef_deskew deskew_search (
     .clk(clk), .reset_n(reset_n), .cancel(cancel),
@@ -140,21 +133,12 @@ module reef_lane (
 
   reef_trim trim_search (
     .clk(clk), .reset_n(reset_n), .cancel(cancel), .start(start_trim), .start_band(start_band),
-    .measure(trim_measure), .measure_done(measure_done), .ones_even(ones_even), .ones_odd(ones_odd),
-    .errors_even(window_errors_even), .errors_odd(window_errors_odd),
+    .dac_table(dac_table), .measure(trim_measure), .measure_done(measure_done),
+    .ones_even(ones_even), .ones_odd(ones_odd), .pass_even(even_pass), .pass_odd(odd_pass),
     .trim_even(trim_even_code), .trim_odd(trim_odd_code), .done(trim_done), .fail(trim_fail),
     .low_even(low_even), .high_even(high_even), .low_odd(low_odd), .high_odd(high_odd),
-    .band_far(band_far), .band_near_edges(band_near_edges), .band_far_edges(band_far_edges)
+    .band_edges(band_edges)
   );
-
-  // The band phases lie 3/8 UI either side of the eye centre, with half a UI taken as the distance
-  // from the centre to the crossing. The near phase, toward the crossing, is always in range. The far
-  // phase falls back to the near one where it would leave the range.
-  assign half_ui        = (crossing > centre) ? crossing - centre : centre - crossing;
-  assign band_offset    = half_ui - (half_ui >> 2);
-  assign band_near_code = (crossing > centre) ? 8'(centre) + 8'(band_offset) : 8'(centre) - 8'(band_offset);
-  assign band_far_code  = (crossing > centre) ? 8'(centre) - 8'(band_offset) : 8'(centre) + 8'(band_offset);
-  assign band_code      = (band_far && !band_far_code[7]) ? band_far_code[6:0] : band_near_code[6:0];
 
   // OUTPUT CODES
   always_ff @(posedge clk or negedge reset_n)
@@ -167,7 +151,6 @@ module reef_lane (
         DESKEW_ZERO:     deskew <= '0;
         DESKEW_CROSSING: deskew <= crossing;
         DESKEW_CENTRE:   deskew <= centre;
-        DESKEW_BAND:     deskew <= band_code;
         default:         deskew <= deskew_code;
       endcase
       if (trim_from_search) begin
@@ -331,23 +314,20 @@ module reef_lane (
             end
 
           // The density search centres the threshold on the crossing level, which need not be the
-          // middle of the open eye, so the band search near the refined edges moves it there.
+          // middle of the open eye, so the band search at the refined centre moves it there.
           REFINE_RUN:
             if (deskew_done) begin
               if (deskew_found) begin
-                deskew_source <= DESKEW_BAND;
-                start_band    <= 1'b1;
-                state         <= BAND_RUN;
+                start_band <= 1'b1;
+                state      <= BAND_RUN;
               end else begin
                 state <= REPORT_FAIL;
               end
             end
 
           BAND_RUN:
-            if (trim_done) begin
-              deskew_source <= DESKEW_CENTRE;
-              state         <= REPORT;
-            end
+            if (trim_done)
+              state <= REPORT;
 
           // ALIGNMENT AND CHECK
           ALIGN_RUN:

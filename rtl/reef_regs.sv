@@ -31,8 +31,8 @@ module reef_regs #(parameter int LANES = 16) (
   input  logic [LANES*32-1:0]  lane_errors,
   input  logic [LANES*32-1:0]  lane_eye,
   input  logic [LANES*32-1:0]  lane_trim,
-  input  logic [LANES*32-1:0]  lane_band_near,
-  input  logic [LANES*32-1:0]  lane_band_far
+  input  logic [LANES*32-1:0]  lane_band,
+  output logic [319:0]         dac_table       // held while a training runs
 );
 
   localparam logic [7:0] CONTROL      = 8'h00;
@@ -44,7 +44,17 @@ module reef_regs #(parameter int LANES = 16) (
   localparam logic [7:0] SETTLE       = 8'h06;
   localparam logic [7:0] TIMEOUT_BASE = 8'h08;
   localparam logic [7:0] LANE_BASE    = 8'h40;
+  localparam logic [7:0] DAC_BASE     = 8'h20;
   localparam logic [7:0] BAND_BASE    = 8'h80;
+
+  // Threshold step of each trim magnitude in 0.5 mV, the mean of both signs, from the slicer
+  // characterised on the schematic at tt (model/params/tt.txt). Entry 0 is not used.
+  localparam logic [319:0] DAC_RESET = {
+    10'd645, 10'd617, 10'd594, 10'd563, 10'd552, 10'd523, 10'd500, 10'd470,
+    10'd452, 10'd423, 10'd400, 10'd373, 10'd361, 10'd336, 10'd313, 10'd291,
+    10'd264, 10'd241, 10'd220, 10'd198, 10'd189, 10'd169, 10'd148, 10'd128,
+    10'd116, 10'd97,  10'd78,  10'd59,  10'd53,  10'd34,  10'd17,  10'd0
+  };
 
   localparam logic [7*16-1:0] TIMEOUT_RESET = {
     16'd200,    // check
@@ -66,7 +76,8 @@ module reef_regs #(parameter int LANES = 16) (
       retrain  <= 1'b0;
       enable   <= '1;
       settle   <= 8'd16;
-      timeouts <= TIMEOUT_RESET;
+      timeouts  <= TIMEOUT_RESET;
+      dac_table <= DAC_RESET;
     end else begin
       start   <= write && address == CONTROL && write_data[0];
       retrain <= write && address == CONTROL && write_data[1];
@@ -78,6 +89,9 @@ module reef_regs #(parameter int LANES = 16) (
         for (int n = 0; n < 7; n++)
           if (address == TIMEOUT_BASE + 8'(n))
             timeouts[16*n +: 16] <= write_data[15:0];
+        for (int m = 1; m < 32; m++)
+          if (address == DAC_BASE + 8'(m))
+            dac_table[10*m +: 10] <= write_data[9:0];
       end
     end
 
@@ -86,8 +100,7 @@ module reef_regs #(parameter int LANES = 16) (
   logic [LANES*32-1:0] errors_copy;
   logic [LANES*32-1:0] eye_copy;
   logic [LANES*32-1:0] trim_copy;
-  logic [LANES*32-1:0] band_near_copy;
-  logic [LANES*32-1:0] band_far_copy;
+  logic [LANES*32-1:0] band_copy;
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
@@ -95,15 +108,13 @@ module reef_regs #(parameter int LANES = 16) (
       errors_copy <= '0;
       eye_copy    <= '0;
       trim_copy   <= '0;
-      band_near_copy  <= '0;
-      band_far_copy <= '0;
+      band_copy   <= '0;
     end else if (capture) begin
       codes_copy  <= lane_codes;
       errors_copy <= lane_errors;
       eye_copy    <= lane_eye;
       trim_copy   <= lane_trim;
-      band_near_copy  <= lane_band_near;
-      band_far_copy <= lane_band_far;
+      band_copy   <= lane_band;
     end
 
   // READS
@@ -120,6 +131,9 @@ module reef_regs #(parameter int LANES = 16) (
         for (int n = 0; n < 7; n++)
           if (address == TIMEOUT_BASE + 8'(n))
             read_data[15:0] = timeouts[16*n +: 16];
+        for (int m = 1; m < 32; m++)
+          if (address == DAC_BASE + 8'(m))
+            read_data[9:0] = dac_table[10*m +: 10];
         for (int l = 0; l < LANES; l++) begin
           if (address == LANE_BASE + 8'(4 * l))
             read_data = codes_copy[32*l +: 32];
@@ -129,10 +143,8 @@ module reef_regs #(parameter int LANES = 16) (
             read_data = eye_copy[32*l +: 32] | {5'd0, failed_step[3*l +: 3], 24'd0};
           if (address == LANE_BASE + 8'(4 * l + 3))
             read_data = trim_copy[32*l +: 32];
-          if (address == BAND_BASE + 8'(2 * l))
-            read_data = band_near_copy[32*l +: 32];
-          if (address == BAND_BASE + 8'(2 * l + 1))
-            read_data = band_far_copy[32*l +: 32];
+          if (address == BAND_BASE + 8'(l))
+            read_data = band_copy[32*l +: 32];
         end
       end
     endcase

@@ -71,7 +71,8 @@ module reef_top #(parameter int LANES = 16) (
   logic [2:0]          step;
   logic [31:0]         train_time;
   logic [LANES*3-1:0]  failed_step;
-  logic [LANES*32-1:0] lane_codes, lane_errors, lane_eye, lane_trim, lane_band_near, lane_band_far;
+  logic [LANES*32-1:0] lane_codes, lane_errors, lane_eye, lane_trim, lane_band;
+  logic [319:0]        dac_table;
 
   reef_regs #(.LANES(LANES)) registers (
     .clk(host_clk), .reset_n(host_reset_n),
@@ -81,7 +82,7 @@ module reef_top #(parameter int LANES = 16) (
     .step(step), .lane_trained(lane_trained), .lane_failed(lane_failed), .train_time(train_time),
     .failed_step(failed_step), .capture(capture),
     .lane_codes(lane_codes), .lane_errors(lane_errors), .lane_eye(lane_eye), .lane_trim(lane_trim),
-    .lane_band_near(lane_band_near), .lane_band_far(lane_band_far)
+    .lane_band(lane_band), .dac_table(dac_table)
   );
 
   reef_train #(.LANES(LANES)) sequencer (
@@ -125,7 +126,7 @@ module reef_top #(parameter int LANES = 16) (
     logic              pair;
     logic [6:0]        eye_left, eye_right, crossing;
     logic signed [6:0] low_even, high_even, low_odd, high_odd;
-    logic [27:0]       band_near_edges, band_far_edges;
+    logic [27:0]       band_edges;
     logic [15:0]       errors_even, errors_odd;
 
     reef_lane lane (
@@ -137,7 +138,7 @@ module reef_top #(parameter int LANES = 16) (
       .div_reset(lane_div_reset[l]), .rx_word(rx_word[16*l +: 16]),
       .eye_left(eye_left), .eye_right(eye_right), .crossing(crossing), .slip(slip), .pair(pair),
       .low_even(low_even), .high_even(high_even), .low_odd(low_odd), .high_odd(high_odd),
-      .band_near_edges(band_near_edges), .band_far_edges(band_far_edges),
+      .dac_table(dac_table), .band_edges(band_edges),
       .errors_even(errors_even), .errors_odd(errors_odd)
     );
 
@@ -146,10 +147,8 @@ module reef_top #(parameter int LANES = 16) (
     assign lane_errors[32*l +: 32] = {errors_odd, errors_even};
     assign lane_eye[32*l +: 32]    = {9'd0, crossing, 1'b0, eye_right, 1'b0, eye_left};
     assign lane_trim[32*l +: 32]   = {1'b0, high_odd, 1'b0, low_odd, 1'b0, high_even, 1'b0, low_even};
-    assign lane_band_near[32*l +: 32] = {1'b0, band_near_edges[27:21], 1'b0, band_near_edges[20:14],
-                                         1'b0, band_near_edges[13:7], 1'b0, band_near_edges[6:0]};
-    assign lane_band_far[32*l +: 32]  = {1'b0, band_far_edges[27:21], 1'b0, band_far_edges[20:14],
-                                         1'b0, band_far_edges[13:7], 1'b0, band_far_edges[6:0]};
+    assign lane_band[32*l +: 32]   = {1'b0, band_edges[27:21], 1'b0, band_edges[20:14], 1'b0, band_edges[13:7],
+                                      1'b0, band_edges[6:0]};
   end
 
 endmodule

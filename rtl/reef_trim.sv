@@ -1,16 +1,17 @@
-// Offset trim of a lane's two slicers: ones density on the crossing, then the open band near the eye edges.
+// Offset trim of a lane's two slicers: ones density on the crossing, then the open band at the eye centre.
 module reef_trim (
   input  logic              clk,
   input  logic              reset_n,
   input  logic              cancel,
   input  logic              start,          // density search, clock on the crossing
-  input  logic              start_band,     // band search, clock near the eye edges
+  input  logic              start_band,     // band search, clock at the eye centre
+  input  logic [319:0]      dac_table,      // trim step m at bits 10m+9 .. 10m, in 0.5 mV
   output logic              measure,        // start of one measurement
   input  logic              measure_done,
   input  logic [6:0]        ones_even,      // of 63
   input  logic [6:0]        ones_odd,       // of 64
-  input  logic [15:0]       errors_even,
-  input  logic [15:0]       errors_odd,
+  input  logic              pass_even,
+  input  logic              pass_odd,
   output logic [5:0]        trim_even,
   output logic [5:0]        trim_odd,
   output logic              done,
@@ -19,9 +20,7 @@ module reef_trim (
   output logic signed [6:0] high_even,
   output logic signed [6:0] low_odd,
   output logic signed [6:0] high_odd,
-  output logic              band_far,       // clock on the far side of the eye centre from the crossing
-  output logic [27:0]       band_near_edges,    // {high odd, low odd, high even, low even}
-  output logic [27:0]       band_far_edges
+  output logic [27:0]       band_edges      // {high odd, low odd, high even, low even}
 );
 
   // DENSITY LIMITS
@@ -31,8 +30,10 @@ module reef_trim (
   localparam logic [6:0] LEAST      = 7'd24;
   localparam logic [2:0] STEPS      = 3'd6;
 
+  localparam logic signed [6:0] BRACKET = 7'sd4;   // odd slicer's edges searched this far either side
+
   typedef enum logic [3:0] {
-    IDLE, SET, WAIT, FINISH, RESULT, BAND_START, BAND_SET, BAND_WAIT, BAND_EDGE, BAND_RESULT
+    IDLE, SET, WAIT, FINISH, RESULT, BAND_START, BAND_SET, BAND_WAIT, BAND_EDGE, BAND_NEAREST, BAND_RESULT
   } state_t;
 
   state_t            state;
@@ -69,41 +70,57 @@ module reef_trim (
   assign odd_middle  = middle(odd_low_bound, odd_high_bound, upper);
 
   // BAND SEARCH
-  // The open band is searched at two phases near the eye edges, where it is a few codes wide,
-  // because its centre there stays within a few mV of the centre at the sampling phase, and a
-  // narrow band keeps the trim DAC's nonlinearity out of the midpoint. One slicer searches while
-  // the other stays at its value, because a slicer outside its band can corrupt the checker's
-  // seed and with it the other slicer's count.
-  localparam logic signed [6:0] BAND_REACH = 7'sd15;
-  localparam logic [15:0]       BAND_ERRORS = 16'd3;
-
-  logic [2:0]        band_index;              // {far phase, odd slicer, upper edge}
-  logic [55:0]       band_edges;
+  // At the eye centre every code inside the open band passes and the band is about 35 codes wide.
+  // Its centre is taken in mV through the trim DAC's table, because a midpoint in codes carries the
+  // DAC's nonlinearity over that span (12 mV at tt). One slicer searches while the other stays at
+  // its value, because a slicer outside its band can corrupt the checker's seed and with it the
+  // other slicer's count.
+  logic [1:0]        band_index;              // {odd slicer, upper edge}
   logic signed [6:0] even_value, odd_value;   // trained values
   logic signed [6:0] band_low, band_high;
-  logic signed [6:0] band_start_value;
+  logic signed [6:0] band_value;
   logic signed [6:0] band_probe;
   logic              band_pass;
+  logic signed [6:0] band_guess;              // odd edge expected from the even one
+  logic signed [7:0] guess_sum;
 
-  assign band_start_value = band_index[1] ? odd_value : even_value;
-  assign band_probe       = middle(band_low, band_high, band_index[0]);
-  assign band_pass        = band_index[1] ? (errors_odd <= BAND_ERRORS && ones_odd >= LEAST && ones_odd <= ODD_MOST)
-                                          : (errors_even <= BAND_ERRORS && ones_even >= LEAST && ones_even <= EVEN_MOST);
-  assign band_far        = band_index[2];
-  assign band_near_edges  = band_edges[27:0];
-  assign band_far_edges   = band_edges[55:28];
+  assign band_value = band_index[1] ? odd_value : even_value;
+  assign band_probe = middle(band_low, band_high, band_index[0]);
+  assign band_pass  = band_index[1] ? pass_odd : pass_even;
+  assign guess_sum  = 8'(signed'(band_index[0] ? band_edges[13:7] : band_edges[6:0])) + 8'(odd_value)
+                    - 8'(even_value);
+  assign band_guess = (guess_sum > 8'sd31) ? 7'sd31 : (guess_sum < -8'sd31) ? -7'sd31 : 7'(guess_sum);
 
-  function automatic logic signed [8:0] edge_at(input logic [55:0] edges, input int index);
-    return 9'(signed'(edges[7*index +: 7]));
+  function automatic logic signed [6:0] larger(input logic signed [6:0] a, input logic signed [6:0] b);
+    return (a > b) ? a : b;
   endfunction
 
-  // mean of the four edges of a slicer, rounded to the nearest code
-  function automatic logic signed [6:0] band_centre(input logic [55:0] edges, input int first);
-    logic signed [8:0] sum;
-    sum = edge_at(edges, first) + edge_at(edges, first + 1) + edge_at(edges, first + 4)
-        + edge_at(edges, first + 5) + 9'sd2;
-    return 7'(sum >>> 2);
+  function automatic logic signed [6:0] smaller(input logic signed [6:0] a, input logic signed [6:0] b);
+    return (a < b) ? a : b;
   endfunction
+
+  // threshold step of a signed value in 0.5 mV, odd about 0
+  function automatic logic signed [11:0] step_of(input logic [319:0] table_bits, input logic signed [6:0] value);
+    logic [4:0]        magnitude;
+    logic signed [11:0] entry;
+    magnitude = value[6] ? 5'(-value) : value[4:0];
+    entry     = 12'(table_bits[10 * magnitude +: 10]);
+    return value[6] ? -entry : entry;
+  endfunction
+
+  // NEAREST CODE
+  // walk holds the code being moved toward twice the band centre, one step a cycle
+  logic signed [6:0]  walk;
+  logic signed [11:0] walk_step, next_step;
+  logic signed [12:0] band_sum;               // sum of the two edge steps
+  logic signed [6:0]  walk_next;
+  logic signed [6:0]  walk_nearer;            // of walk and walk_next, once they bracket the centre
+  logic signed [6:0]  even_centre;
+
+  assign walk_next   = (walk == 7'sd31) ? walk : walk + 7'sd1;
+  assign walk_step   = step_of(dac_table, walk);
+  assign next_step   = step_of(dac_table, walk_next);
+  assign walk_nearer = (band_sum - 13'(walk_step) * 13'sd2 > 13'(next_step) * 13'sd2 - band_sum) ? walk_next : walk;
 
   // SEARCH
   logic even_found;
@@ -136,6 +153,9 @@ module reef_trim (
       odd_value       <= '0;
       band_low        <= '0;
       band_high       <= '0;
+      band_sum        <= '0;
+      walk            <= '0;
+      even_centre     <= '0;
     end else begin
       measure <= 1'b0;
       done    <= 1'b0;
@@ -155,7 +175,6 @@ module reef_trim (
               state           <= SET;
             end else if (start_band) begin
               band_index <= '0;
-              fail       <= 1'b0;
               state      <= BAND_START;
             end
 
@@ -212,21 +231,34 @@ module reef_trim (
           end
 
           // BAND EDGES
-          // Each edge is the last passing code, found by bisection from the trained value, which
-          // passes inside the eye, toward BAND_REACH codes away.
+          // Each edge is the last passing code. The trained value passes at the eye centre, so the
+          // even edges are searched between it and the range end. The odd edges are searched within
+          // BRACKET of the even ones moved by the difference of the trained values, because both
+          // slicers see the same eye.
           BAND_START: begin
-            if (band_index[0]) begin
-              band_low  <= band_start_value;
-              band_high <= (band_start_value > 7'sd31 - BAND_REACH) ? 7'sd31 : band_start_value + BAND_REACH;
-            end else begin
-              band_low  <= (band_start_value < BAND_REACH - 7'sd31) ? -7'sd31 : band_start_value - BAND_REACH;
-              band_high <= band_start_value;
-            end
+            case (band_index)
+              2'b00: begin
+                band_low  <= -7'sd31;
+                band_high <= even_value;
+              end
+              2'b01: begin
+                band_low  <= even_value;
+                band_high <= 7'sd31;
+              end
+              2'b10: begin
+                band_low  <= smaller(larger(band_guess - BRACKET, -7'sd31), odd_value);
+                band_high <= smaller(band_guess + BRACKET - 7'sd1, odd_value);
+              end
+              default: begin
+                band_low  <= larger(band_guess - BRACKET + 7'sd1, odd_value);
+                band_high <= larger(smaller(band_guess + BRACKET, 7'sd31), odd_value);
+              end
+            endcase
             state <= BAND_SET;
           end
 
           BAND_SET:
-            if (band_low == band_high) begin
+            if (band_low >= band_high) begin
               state <= BAND_EDGE;
             end else begin
               trim_even <= to_code(band_index[1] ? even_value : band_probe);
@@ -248,16 +280,37 @@ module reef_trim (
             end
 
           BAND_EDGE: begin
-            band_edges[7 * band_index +: 7] <= band_low;
-            band_index                      <= band_index + 3'd1;
-            state                           <= (band_index == 3'd7) ? BAND_RESULT : BAND_START;
+            band_edges[7 * band_index +: 7] <= band_index[0] ? band_low : band_high;
+            band_index                      <= band_index + 2'd1;
+            if (band_index[0]) begin
+              // both edges of one slicer known: walk from its trained value toward the centre
+              band_sum <= 13'(step_of(dac_table, band_index[1] ? band_edges[20:14] : band_edges[6:0]))
+                        + 13'(step_of(dac_table, band_low));
+              walk     <= band_value;
+              state    <= BAND_NEAREST;
+            end else begin
+              state <= BAND_START;
+            end
           end
 
+          BAND_NEAREST:
+            if (13'(walk_step) * 13'sd2 > band_sum && walk != -7'sd31) begin
+              walk <= walk - 7'sd1;
+            end else if (13'(next_step) * 13'sd2 <= band_sum && walk != 7'sd31) begin
+              walk <= walk_next;
+            end else if (band_index == 2'd2) begin
+              even_centre <= walk_nearer;
+              state       <= BAND_START;
+            end else begin
+              walk  <= walk_nearer;
+              state <= BAND_RESULT;
+            end
+
           BAND_RESULT: begin
-            even_value <= band_centre(band_edges, 0);
-            odd_value  <= band_centre(band_edges, 2);
-            trim_even  <= to_code(band_centre(band_edges, 0));
-            trim_odd   <= to_code(band_centre(band_edges, 2));
+            even_value <= even_centre;
+            odd_value  <= walk;
+            trim_even  <= to_code(even_centre);
+            trim_odd   <= to_code(walk);
             done       <= 1'b1;
             state      <= IDLE;
           end
