@@ -116,6 +116,10 @@ module reef_trim (
   logic signed [6:0]  walk_next;
   logic signed [6:0]  walk_nearer;            // of walk and walk_next, once they bracket the centre
   logic signed [6:0]  even_centre;
+  logic               even_at_end;            // an even edge lay at a range end
+  logic signed [6:0]  lower_edge;             // of the slicer whose upper edge was just found
+
+  assign lower_edge = band_index[1] ? 7'(signed'(band_edges[20:14])) : 7'(signed'(band_edges[6:0]));
 
   assign walk_next   = (walk == 7'sd31) ? walk : walk + 7'sd1;
   assign walk_step   = step_of(dac_table, walk);
@@ -156,6 +160,7 @@ module reef_trim (
       band_sum        <= '0;
       walk            <= '0;
       even_centre     <= '0;
+      even_at_end     <= 1'b0;
     end else begin
       measure <= 1'b0;
       done    <= 1'b0;
@@ -232,26 +237,26 @@ module reef_trim (
 
           // BAND EDGES
           // Each edge is the last passing code. The trained value passes at the eye centre, so the
-          // even edges are searched between it and the range end. The odd edges are searched within
+          // even edges are searched between it and the range end, at most 31 codes away. The odd edges are searched within
           // BRACKET of the even ones moved by the difference of the trained values, because both
           // slicers see the same eye.
           BAND_START: begin
             case (band_index)
               2'b00: begin
-                band_low  <= -7'sd31;
+                band_low  <= larger(even_value - 7'sd31, -7'sd31);
                 band_high <= even_value;
               end
               2'b01: begin
                 band_low  <= even_value;
-                band_high <= 7'sd31;
+                band_high <= smaller(even_value + 7'sd31, 7'sd31);
               end
               2'b10: begin
-                band_low  <= smaller(larger(band_guess - BRACKET, -7'sd31), odd_value);
-                band_high <= smaller(band_guess + BRACKET - 7'sd1, odd_value);
+                band_low  <= even_at_end ? -7'sd31 : smaller(larger(band_guess - BRACKET, -7'sd31), odd_value);
+                band_high <= even_at_end ? odd_value : smaller(band_guess + BRACKET - 7'sd1, odd_value);
               end
               default: begin
-                band_low  <= larger(band_guess - BRACKET + 7'sd1, odd_value);
-                band_high <= larger(smaller(band_guess + BRACKET, 7'sd31), odd_value);
+                band_low  <= even_at_end ? odd_value : larger(band_guess - BRACKET + 7'sd1, odd_value);
+                band_high <= even_at_end ? 7'sd31 : larger(smaller(band_guess + BRACKET, 7'sd31), odd_value);
               end
             endcase
             state <= BAND_SET;
@@ -282,14 +287,25 @@ module reef_trim (
           BAND_EDGE: begin
             band_edges[7 * band_index +: 7] <= band_index[0] ? band_low : band_high;
             band_index                      <= band_index + 2'd1;
-            if (band_index[0]) begin
-              // both edges of one slicer known: walk from its trained value toward the centre
-              band_sum <= 13'(step_of(dac_table, band_index[1] ? band_edges[20:14] : band_edges[6:0]))
-                        + 13'(step_of(dac_table, band_low));
-              walk     <= band_value;
-              state    <= BAND_NEAREST;
-            end else begin
+            if (!band_index[0]) begin
               state <= BAND_START;
+            end else if (lower_edge == -7'sd31 || band_low == 7'sd31) begin
+              // An edge at a range end is no edge of the eye, so the slicer keeps its trained value.
+              if (!band_index[1]) begin
+                even_centre <= even_value;
+                even_at_end <= 1'b1;
+                state       <= BAND_START;
+              end else begin
+                walk  <= odd_value;
+                state <= BAND_RESULT;
+              end
+            end else begin
+              // both edges known: walk from the trained value toward the centre
+              band_sum <= 13'(step_of(dac_table, lower_edge)) + 13'(step_of(dac_table, band_low));
+              walk     <= band_value;
+              if (!band_index[1])
+                even_at_end <= 1'b0;
+              state    <= BAND_NEAREST;
             end
           end
 

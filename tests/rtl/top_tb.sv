@@ -323,6 +323,10 @@ module top_tb;
     #53 host_reset_n = 1'b1;
     repeat (10) @(negedge host_clk);
 
+    // The behavioural slicers step LSB_MV a code, in 0.5 mV units.
+    for (int m = 1; m < 32; m++)
+      write_register(8'h20 + 8'(m), 32'($rtoi(2.0 * LSB_MV * m + 0.5)));
+
     train(32'h1);
     for (int l = 0; l < LANES; l++) check_lane(l);
 
