@@ -93,7 +93,8 @@ void expect_words(Case &result, Scenario &scenario) {
                           text("lane %.0f rx_word %.0f bit errors in %.0f words", lane, check.bit_errors[lane],
                                check.words[lane]));
     }
-    // A repeated marker cannot tell frames apart, so lanes may sit whole frames apart.
+    result.expect(check.frame_spread == 0,
+                  text("lanes hand over frames up to %.0f frames apart", check.frame_spread));
     std::printf("%s_word_frame_spread = %ld\n", result.name.c_str(), check.frame_spread);
 }
 
@@ -165,6 +166,23 @@ Case word_offsets(const Params &params) {
     scenario.train();
     expect_trained(result, scenario);
     expect_words(result, scenario);
+    return result;
+}
+
+// Lanes whose framing at the far die differs by zero to two whole frames and some bits.
+Case frame_offsets(const Params &params) {
+    Case result{"frame_offsets"};
+    std::vector<LaneSetup> lanes = nominal_lanes();
+    for (int lane = 0; lane < lane_count; ++lane)
+        lanes[lane].frame_offset_bits = frame_bits * (lane % 3) + (5 * lane) % frame_bits;
+    Scenario scenario(params, lanes, base_conditions());
+    scenario.train();
+    expect_trained(result, scenario);
+    expect_words(result, scenario);
+    long largest_delay = 0;
+    for (int lane = 0; lane < lane_count; ++lane)
+        largest_delay = std::max<long>(largest_delay, (scenario.harness->read_register(Registers::lane_codes + 4 * lane) >> 29) & 3);
+    std::printf("frame_offsets_largest_frame_delay = %ld\n", largest_delay);
     return result;
 }
 
@@ -296,6 +314,7 @@ int logic_bench(const Params &params) {
     cases.push_back(unreachable(params, "stuck_one", 9, -stuck_offset_mv(params), 0, flagged));
     cases.push_back(clock_absent(params));
     cases.push_back(word_offsets(params));
+    cases.push_back(frame_offsets(params));
     cases.push_back(crossing_codes(params));
     cases.push_back(offsets(params));
     cases.push_back(clock_error_trim(params));

@@ -178,8 +178,11 @@ void Link::extend(int lane, long index) {
         const long n = stream.first + static_cast<long>(stream.bits.size());
         const double nominal = n * unit_interval_ps + lane_setup.skew_ps;
         const long position = ((n - lane_setup.frame_offset_bits) % frame_bits + frame_bits) % frame_bits;
-        if (position == 0)
-            stream.marker_frame = far_pattern_at(nominal) == 2;
+        // The far die sends the marker in every 16th frame of its own count, PRBS7 in the others.
+        if (position == 0) {
+            const long frame = (n - lane_setup.frame_offset_bits) / frame_bits;
+            stream.marker_frame = far_pattern_at(nominal) == 2 && frame % marker_period_frames == 0;
+        }
 
         int bit = stream.prbs[n % 127];
         if (stream.marker_frame)

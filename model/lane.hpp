@@ -13,6 +13,7 @@ namespace reef {
 constexpr double unit_interval_ps = 500;
 constexpr double clock_period_ps = 1000;
 constexpr int frame_bits = 16;
+constexpr int marker_period_frames = 16;   // far_pattern 2 sends the marker in frames 0, 16, 32 ...
 constexpr double sideband_latency_ps = 100000;
 
 enum Slicer { even = 0, odd = 1 };
@@ -67,7 +68,7 @@ int trim_code(int value);
 struct LaneSetup {
     int seed = 1;
     double skew_ps = 0;               // far-die data edge after its clock edge
-    int frame_offset_bits = 0;        // far-die frame start, 0 to 15
+    int frame_offset_bits = 0;        // far-die frame start; each 16 bits moves the frame count by one
     std::array<double, 2> offset_mv{0, 0};   // per slicer, adds to the threshold
     double extra_noise_mv = 0;
     bool dead = false;                // no driver: the line stays low

@@ -394,10 +394,10 @@ void test_far_die_and_clocks() {
     conditions.noise = false;
     Link link(params, lanes, conditions);
 
-    // marker from the first frame that starts 100 ns after the request
+    // marker in the first frame of the far die's count of 16 that starts 100 ns after the request
     link.set_far_pattern(10000, 2);
     const std::vector<int> prbs = prbs7(1, 127);
-    const long first_marker = 224;   // 16-bit frames, 110 ns is bit 220
+    const long first_marker = 256;   // 110 ns is bit 220, and frame 16 starts at bit 256
     bool prbs_before = true;
     for (long n = 0; n < first_marker; ++n)
         prbs_before &= link.sent_bit(0, n) == prbs[n % 127];
@@ -406,9 +406,16 @@ void test_far_die_and_clocks() {
     for (int bit = 0; bit < 16; ++bit)
         word |= link.sent_bit(0, first_marker + bit) << bit;
     check(word == 0xED14, "marker word bit 0 first");
+    bool prbs_between = true;
+    for (long n = first_marker + 16; n < first_marker + 256; ++n)
+        prbs_between &= link.sent_bit(0, n) == prbs[n % 127];
+    word = 0;
+    for (int bit = 0; bit < 16; ++bit)
+        word |= link.sent_bit(0, first_marker + 256 + bit) << bit;
+    check(prbs_between && word == 0xED14, "PRBS7 in the 15 frames between markers");
 
     // a lane whose frames start 5 bits later, with its bits 100 ps late
-    const long lane_marker = 229;
+    const long lane_marker = 261;
     check(link.sent_bit(1, lane_marker - 1) == prbs[(lane_marker - 1) % 127], "second lane PRBS7 before its frame");
     word = 0;
     for (int bit = 0; bit < 16; ++bit)
@@ -417,12 +424,15 @@ void test_far_die_and_clocks() {
 
     // back to PRBS7 on the frame after the next request plus 100 ns
     link.set_far_pattern(300000, 0);
-    const long back = 800;   // 400 ns is bit 800, itself a frame boundary
+    // 400 ns is bit 800, inside frame 50, so frame 49 is the last one sent with far_pattern 2
     check(link.far_pattern_at(399999) == 2 && link.far_pattern_at(400000) == 0, "sideband latency 100 ns");
-    bool marker_until = true;
-    for (long n = 784; n < back; ++n)
-        marker_until &= link.sent_bit(0, n) == ((0xED14 >> (n % 16)) & 1);
-    check(marker_until && link.sent_bit(0, back + 3) == prbs[(back + 3) % 127], "PRBS7 again from a frame boundary");
+    bool marker_last = true;
+    for (long n = 768; n < 784; ++n)
+        marker_last &= link.sent_bit(0, n) == ((0xED14 >> (n % 16)) & 1);
+    bool prbs_after = true;
+    for (long n = 784; n < 1100; ++n)
+        prbs_after &= link.sent_bit(0, n) == prbs[n % 127];
+    check(marker_last && prbs_after, "last marker in frame 48, PRBS7 from frame 49 on");
 
     // clock edges follow the code at the far edge, and CLKB a high time later
     Sample even_sample{}, odd_sample{};

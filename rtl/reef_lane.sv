@@ -5,6 +5,9 @@ module reef_lane (
   input  logic              word_clk,
   input  logic [7:0]        word_in,
   input  logic              phase,
+  input  logic [3:0]        frame_count,
+  input  logic [3:0]        frame_target,   // marker phase of the latest lane
+  input  logic              target_valid,
   input  logic              request,        // synchronised, step data held while high
   input  logic [2:0]        step,
   input  logic              active,
@@ -21,6 +24,10 @@ module reef_lane (
   output logic [6:0]        crossing,
   output logic [2:0]        slip,
   output logic              pair,
+  output logic [1:0]        frame_delay,
+  output logic              align_ready,    // marker phase taken, or no marker found
+  output logic              align_found,
+  output logic [3:0]        marker_phase,
   output logic signed [6:0] low_even,
   output logic signed [6:0] high_even,
   output logic signed [6:0] low_odd,
@@ -45,7 +52,7 @@ module reef_lane (
 
   typedef enum logic [3:0] {
     IDLE, DIVIDER_RESET, BUFFER_HOLD, BUFFER_START, DESKEW_RUN, TRIM_RUN, REFINE_RUN, BAND_RUN,
-    ALIGN_RUN, CHECK_DELAY_WAIT, CHECK_RUN, REPORT_FAIL, REPORT, HOLD
+    ALIGN_RUN, ALIGN_WAIT, CHECK_DELAY_WAIT, CHECK_RUN, REPORT_FAIL, REPORT, HOLD
   } state_t;
 
   typedef enum logic [1:0] {DESKEW_ENGINE, DESKEW_ZERO, DESKEW_CROSSING, DESKEW_CENTRE} deskew_source_t;
@@ -67,6 +74,9 @@ module reef_lane (
   logic [7:0] checked_byte;
   logic       gearbox_clear;
   logic       gearbox_found;
+  logic       gearbox_lost;
+  logic [3:0] frame_lag;        // frames this lane is ahead of the latest one
+  logic       delay_load;
 
   reef_elastic buffer (
     .word_clk(word_clk), .logic_clk(clk), .reset_n(reset_n), .hold(buffer_hold),
@@ -74,10 +84,20 @@ module reef_lane (
   );
 
   reef_gearbox gearbox (
-    .clk(clk), .reset_n(reset_n), .word_in(buffered_word), .phase(phase),
-    .clear(gearbox_clear), .search(state == ALIGN_RUN), .found(gearbox_found),
-    .slip(slip), .pair(pair), .byte_out(checked_byte), .word_out(rx_word)
+    .clk(clk), .reset_n(reset_n), .word_in(buffered_word), .phase(phase), .frame_count(frame_count),
+    .clear(gearbox_clear), .search(state == ALIGN_RUN), .delay_load(delay_load), .delay(frame_lag[1:0]),
+    .found(gearbox_found), .lost(gearbox_lost), .marker_phase(marker_phase),
+    .slip(slip), .pair(pair), .frame_delay(frame_delay), .byte_out(checked_byte), .word_out(rx_word)
   );
+
+  // FRAME ALIGNMENT
+  // A lane whose marker reaches the output before the latest lane's is held back by the difference,
+  // up to MAX_FRAME_DELAY frames.
+  localparam logic [3:0] MAX_FRAME_DELAY = 4'd3;
+
+  assign frame_lag   = frame_target - marker_phase;
+  assign align_ready = state == ALIGN_WAIT;
+  assign align_found = gearbox_found;
 
   // CHECKER
   logic        check_start;
@@ -188,6 +208,7 @@ module reef_lane (
       start_trim       <= 1'b0;
       start_band       <= 1'b0;
       check_start      <= 1'b0;
+      delay_load       <= 1'b0;
       step_done        <= 1'b0;
       step_fail        <= 1'b0;
       errors_even      <= '0;
@@ -199,6 +220,7 @@ module reef_lane (
       start_trim    <= 1'b0;
       start_band    <= 1'b0;
       check_start   <= 1'b0;
+      delay_load    <= 1'b0;
 
       if (cancel) begin
         state     <= IDLE;
@@ -331,8 +353,18 @@ module reef_lane (
 
           // ALIGNMENT AND CHECK
           ALIGN_RUN:
-            if (gearbox_found)
-              state <= REPORT;
+            if (gearbox_found || gearbox_lost)
+              state <= ALIGN_WAIT;
+
+          ALIGN_WAIT:
+            if (target_valid) begin
+              if (gearbox_lost || frame_lag > MAX_FRAME_DELAY) begin
+                state <= REPORT_FAIL;
+              end else begin
+                delay_load <= 1'b1;
+                state      <= REPORT;
+              end
+            end
 
           CHECK_DELAY_WAIT: begin
             count <= count + 8'd1;

@@ -120,10 +120,68 @@ module reef_top #(parameter int LANES = 16) (
       rx_valid <= phase;
     end
 
+  // FRAME ALIGNMENT
+  // Each lane notes frame_count when the marker frame is on its output. Once every lane in the
+  // align step has done so or given up, the lanes are scanned one a cycle for the latest marker,
+  // taken relative to the first lane found so that the count may wrap, and every lane then holds
+  // its words back to that frame.
+  localparam int LANE_BITS = $clog2(LANES);
+
+  logic [3:0]           frame_count;
+  logic [LANES-1:0]     align_ready, align_found;
+  logic [LANES*4-1:0]   marker_phase;
+  logic                 aligning, all_ready, scanning, target_valid, have_reference;
+  logic [LANE_BITS-1:0] scan_lane;
+  logic [3:0]           reference, scanned_phase, frame_target;
+  logic signed [3:0]    latest, relative;
+
+  assign aligning      = request_logic && step == reef_pkg::STEP_ALIGN;
+  assign all_ready     = (active & ~align_ready) == '0;
+  assign scanned_phase = marker_phase[4*scan_lane +: 4];
+  assign relative      = signed'(scanned_phase - reference);
+  assign frame_target  = reference + unsigned'(latest);
+
+  always_ff @(posedge logic_clk or negedge logic_reset_n)
+    if (!logic_reset_n) frame_count <= '0;
+    else if (phase)     frame_count <= frame_count + 4'd1;
+
+  always_ff @(posedge logic_clk or negedge logic_reset_n)
+    if (!logic_reset_n) begin
+      scanning       <= 1'b0;
+      target_valid   <= 1'b0;
+      have_reference <= 1'b0;
+      scan_lane      <= '0;
+      reference      <= '0;
+      latest         <= '0;
+    end else if (!aligning) begin
+      scanning       <= 1'b0;
+      target_valid   <= 1'b0;
+      have_reference <= 1'b0;
+      scan_lane      <= '0;
+    end else if (!scanning) begin
+      scanning <= all_ready && !target_valid;
+    end else begin
+      if (active[scan_lane] && align_found[scan_lane]) begin
+        if (!have_reference) begin
+          reference      <= scanned_phase;
+          latest         <= '0;
+          have_reference <= 1'b1;
+        end else if (relative > latest) begin
+          latest <= relative;
+        end
+      end
+      scan_lane <= scan_lane + 1'b1;
+      if (scan_lane == LANE_BITS'(LANES - 1)) begin
+        scanning     <= 1'b0;
+        target_valid <= 1'b1;
+      end
+    end
+
   // LANES
   for (genvar l = 0; l < LANES; l++) begin : lanes
     logic [2:0]        slip;
     logic              pair;
+    logic [1:0]        frame_delay;
     logic [6:0]        eye_left, eye_right, crossing;
     logic signed [6:0] low_even, high_even, low_odd, high_odd;
     logic [27:0]       band_edges;
@@ -132,17 +190,20 @@ module reef_top #(parameter int LANES = 16) (
     reef_lane lane (
       .clk(logic_clk), .reset_n(logic_reset_n),
       .word_clk(lane_word_clk[l]), .word_in(lane_word[8*l +: 8]), .phase(phase),
+      .frame_count(frame_count), .frame_target(frame_target), .target_valid(target_valid),
       .request(request_logic), .step(step), .active(active[l]), .settle(settle),
       .step_done(lane_done_logic[l]), .step_fail(lane_fail_logic[l]),
       .deskew(lane_deskew[7*l +: 7]), .trim_even(lane_trim_even[6*l +: 6]), .trim_odd(lane_trim_odd[6*l +: 6]),
       .div_reset(lane_div_reset[l]), .rx_word(rx_word[16*l +: 16]),
       .eye_left(eye_left), .eye_right(eye_right), .crossing(crossing), .slip(slip), .pair(pair),
+      .frame_delay(frame_delay), .align_ready(align_ready[l]), .align_found(align_found[l]),
+      .marker_phase(marker_phase[4*l +: 4]),
       .low_even(low_even), .high_even(high_even), .low_odd(low_odd), .high_odd(high_odd),
       .dac_table(dac_table), .band_edges(band_edges),
       .errors_even(errors_even), .errors_odd(errors_odd)
     );
 
-    assign lane_codes[32*l +: 32] = {3'd0, pair, 1'b0, slip, 2'd0, lane_trim_odd[6*l +: 6],
+    assign lane_codes[32*l +: 32] = {1'b0, frame_delay, pair, 1'b0, slip, 2'd0, lane_trim_odd[6*l +: 6],
                                      2'd0, lane_trim_even[6*l +: 6], 1'b0, lane_deskew[7*l +: 7]};
     assign lane_errors[32*l +: 32] = {errors_odd, errors_even};
     assign lane_eye[32*l +: 32]    = {9'd0, crossing, 1'b0, eye_right, 1'b0, eye_left};
