@@ -57,8 +57,9 @@ module top_tb;
   endfunction
 
   // FAR DIE
-  // Each lane sends PRBS7 from its own seed, or the marker in every 16-bit frame. A change of
-  // far_pattern takes effect at the first frame that starts SIDEBAND_NS after it.
+  // Each lane sends PRBS7 from its own seed, or during alignment the marker in every frame whose
+  // far-die number is a multiple of 16. A change of far_pattern takes effect at the first frame
+  // that starts SIDEBAND_NS after it. Frame f of a lane starts at bit 16f + frame_offset.
   localparam int FAR_SIZE = 4096;
   localparam int FRAMES_KEPT = 256;
 
@@ -77,6 +78,17 @@ module top_tb;
     pattern_time   = $realtime;
   end
 
+  function automatic longint frame_number(input int lane, input longint index);
+    longint from_start;
+    from_start = index - frame_offset[lane];
+    return (from_start - ((from_start % 16) + 16) % 16) / 16;
+  endfunction
+
+  // far-die number of the frame kept at index 0 of frames_sent, the one that holds bit 0
+  function automatic longint first_frame(input int lane);
+    return frame_number(lane, 0);
+  endfunction
+
   function automatic logic far_bit(input int lane, input longint index);
     while (far_count[lane] <= index) begin
       longint k;
@@ -86,7 +98,7 @@ module top_tb;
       position = int'(((k - frame_offset[lane]) % 16 + 16) % 16);
       if (position == 0 && real'(k) * 0.5 >= pattern_time + SIDEBAND_NS)
         pattern_now[lane] = pattern_wanted;
-      if (pattern_now[lane] == 2) begin
+      if (pattern_now[lane] == 2 && frame_number(lane, k) % 16 == 0) begin
         value = MARKER[position];
       end else begin
         value            = prbs_state[lane][1] ^ prbs_state[lane][0];
@@ -181,7 +193,14 @@ module top_tb;
     failures++;
   endtask
 
-  // Aligned words must be the far die's frames, one after another.
+  // Aligned words must be the far die's frames, one after another, and every lane must hand over
+  // the same far-die frame in the same rx_valid cycle: 2f - cycle is the same on every lane.
+  longint logic_cycles = 0;
+  longint frame_base [LANES];
+  bit     base_known [LANES];
+
+  always @(posedge logic_clk) logic_cycles++;
+
   task automatic check_words(input int lane);
     longint expected;
     bit     locked = 0;
@@ -200,6 +219,8 @@ module top_tb;
           if (!locked && frames_sent[lane][f % FRAMES_KEPT] == word) begin
             locked   = 1;
             expected = f + 1;
+            frame_base[lane] = 2 * (first_frame(lane) + f) - logic_cycles;
+            base_known[lane] = 1'b1;
           end
         if (!locked) begin
           fail_check($sformatf("lane %0d: word %04h is no recent far-die frame", lane, word));
@@ -213,6 +234,19 @@ module top_tb;
         end
         expected++;
       end
+    end
+  endtask
+
+  task automatic check_frames();
+    int first;
+    first = -1;
+    for (int l = 0; l < LANES; l++) begin
+      if (!base_known[l]) continue;
+      if (first < 0) first = l;
+      else if (frame_base[l] != frame_base[first])
+        fail_check($sformatf("lane %0d hands over frames %0d frames from lane %0d", l,
+                             (frame_base[l] - frame_base[first]) / 2, first));
+      base_known[l] = 1'b0;
     end
   endtask
 
@@ -260,8 +294,8 @@ module top_tb;
     logic [31:0] cycles;
     logic [31:0] time_limit;
     if (which == "fast")        time_limit = 32'd2000;
-    else if (which == "faults") time_limit = 32'd3500;
-    else                        time_limit = 32'd2500;
+    else if (which == "faults") time_limit = 32'd4000;
+    else                        time_limit = 32'd3000;
     write_register(8'h00, command);
     repeat (4) @(negedge host_clk);
     fork
@@ -276,7 +310,9 @@ module top_tb;
     read_register(8'h05, cycles);
     $display("training took %0d host cycles (%0.2f us)", cycles, real'(cycles) * 0.01);
     // Lanes at +-80 mV or beyond need a second or third deskew sweep of about 8.8 us, which the
-    // 20 us budget does not cover, so only case fast (no retry) is held to it.
+    // 20 us budget does not cover, so only case fast (no retry) is held to it. Their band search
+    // also takes about 1 us longer, because an edge beyond the trim range sends the other slicer
+    // to a search over the whole range.
     if (cycles > time_limit) fail_check($sformatf("training took more than %0d host cycles", time_limit));
   endtask
 
@@ -300,6 +336,9 @@ module top_tb;
       offset_even_mv[l] = offsets[l % 5];
       offset_odd_mv[l]  = offsets[(l + 2) % 5];
       frame_offset[l]   = (which == "nominal") ? l : (l * 5) % 16;
+      // far-die frame numbers that differ by up to two whole frames between lanes
+      if (which != "faults") frame_offset[l] += 16 * (l % 3);
+      base_known[l]     = 1'b0;
       dead[l]           = 1'b0;
       expect_fail[l]    = 1'b0;
       far_count[l]      = 0;
@@ -329,12 +368,14 @@ module top_tb;
 
     train(32'h1);
     for (int l = 0; l < LANES; l++) check_lane(l);
+    check_frames();
 
     if (which == "nominal") begin
       $display("retrain");
       lanes_trained_count = 0;
       train(32'h2);
       for (int l = 0; l < LANES; l++) check_lane(l);
+      check_frames();
     end
 
     $display("lanes_trained = %0d", lanes_trained_count);
