@@ -90,10 +90,12 @@ Step    Name        Action in each lane                                       fa
 3       trim        Clock onto the crossing, binary search of both slicers,   1
                     clock back to the eye centre
 4       refine      Eye edges searched again with the trained trim, new       1
-                    centre, one measurement at the centre must be clean
+                    centre, one measurement at the centre must be clean,
+                    then the band search of each slicer's threshold
 5       recentre    Divider reset pulse and elastic buffer restart            1
-6       align       Marker search over the 16 alignments, four frames in a    2
-                    row at the same alignment
+6       align       Marker search over the 16 alignments, three markers 16    2
+                    frames apart at the same alignment, then the frame
+                    delay that lines the lane up with the latest lane
 7       check       256 ns wait, then four PRBS7 windows on the aligned       0
                     words, which must be clean
 ======  ==========  ========================================================  ================
@@ -129,9 +131,14 @@ cycles, 132 ns at reset.
 A window fails its ones check when it holds fewer than 56 or more than 72
 ones. A stuck or dead lane therefore never passes, even though an all-zero
 stream follows the PRBS7 recursion. A code passes when the window has no even
-error, no odd error and a good ones count. For the retry below, each slicer
-also passes on its own when it has no error and between 3/8 and 5/8 ones
-(24 to 39 of its 63 even bits, 24 to 40 of its 64 odd bits).
+error, no odd error and a good ones count. For the retry and the band search
+below, each slicer also passes on its own when it has no error and between 3/8
+and 5/8 ones (24 to 39 of its 63 even bits, 24 to 40 of its 64 odd bits).
+
+A band-search measurement counts two windows. Because 127 is odd, the second
+window shows each slicer the PRBS7 phases that the first one showed the other
+slicer, so each slicer sees 126 of the 127 phases. One window shows it only
+half of them and can miss the pattern that sets an edge of the eye.
 
 Without the ones check an all-zero lane would pass at every code, and the
 deskew sweep below would still reject it, because such a run has no failing
@@ -191,19 +198,80 @@ Each bound is a six-step binary search, and both slicers search together, so
 trim takes 12 measurements. A slicer whose density is still above 5/8 at +31,
 or still below 3/8 at -31, has no trim code and its lane fails.
 
+This places each threshold near the crossing level, inside the eye but not at
+its centre. The band search at the end of the refine step moves it there.
+
+Band search
+~~~~~~~~~~~
+
+After refine the clock sits at the eye centre, where every threshold inside the
+open band passes and the band is about 35 codes wide at tt. For each slicer we
+find its two edges, the lowest and the highest passing code, and take the code
+whose threshold lies nearest the middle of the two edge thresholds:
+
+- the even slicer's edges are each a five-step binary search between the
+  value from the trim step and 31 codes away from it, clipped to the range;
+- the odd slicer's edges are each a three-step search within 4 codes of the
+  even edge moved by the difference of the two trim-step values, because both
+  slicers see the same eye;
+- the middle is taken in mV through the trim DAC table (DAC_TABLE), and the
+  code nearest to it is found by stepping one code a cycle from the trim-step
+  value.
+
+One slicer searches while the other stays at its trim-step value. A slicer
+outside its band makes errors in the word that seeds the checker, and that
+corrupts the other slicer's count as well. A slicer whose edge search ends at
+-31 or +31 keeps its trim-step value, because that end is not an edge of the
+eye, and the odd slicer then searches that edge over the whole range.
+
+The table is needed because the trim DAC is far from linear over the band.
+At tt the threshold steps 3.1 mV from magnitude 3 to 4 and 14 mV from 15 to
+16. With band edges at -21 and +14 (-199.6 mV and +120.7 mV) the middle in
+codes is -3.5, whose threshold is about -28 mV, while the middle in mV is
+-39.5 mV. The reset values of DAC_TABLE are the mean step of both signs of
+the slicer characterised on the schematic at tt (``make params``). A
+different corner scales the steps but hardly changes their shape, and a scale
+does not move the middle.
+
+The band search takes 16 measurements of two windows, about 3.3 us.
+
 Word alignment
 ~~~~~~~~~~~~~~
 
-During the align step the far die sends the marker word 0xED14 in every frame,
-bit 0 first. Its 16 cyclic rotations all differ, in at least 8 bits from one
-another. The gearbox compares all eight bit slips of its 24-bit history with
-the marker in every ``logic_clk`` cycle and notes the phase of the cycle
-(``rx_valid`` high or low) as the word-pair select. An alignment is taken
-after it has matched in four frames in a row. A lane aligned on the low phase
-is delayed by one cycle, so every lane presents its frame in the same
-``rx_valid`` cycle, including lanes whose framing is a whole 8-bit word apart.
-Lanes whose framing differs by a whole 16-bit frame cannot be told apart by a
-repeated marker.
+While ``far_pattern`` is 2 the far die must send:
+
+- the marker word 0xED14, bit 0 first, in every frame whose number in the far
+  die's own frame count is a multiple of 16;
+- PRBS7 in the other 15 frames;
+- with one frame count for all lanes, so that frame n of every lane leaves in
+  the same 8 ns slot, whatever the lane's own framing within it.
+
+The far die changes pattern only on a frame boundary. The marker's 16 cyclic
+rotations all differ, in at least 8 bits from one another. No 16-bit window of
+PRBS7, and no window that spans a marker and PRBS7 at any PRBS7 phase, equals
+the marker, so every match is a marker. The nearest PRBS7 window differs from
+it in 3 bits.
+
+The gearbox compares all eight bit slips of its 24-bit history with the marker
+in every ``logic_clk`` cycle and notes the phase of the cycle (``rx_valid``
+high or low) as the word-pair select. An alignment is taken when the marker
+has come back at the same slip and pair exactly 16 frames later, twice. A lane
+aligned on the low phase is delayed by one cycle, so every lane presents its
+frame in the same ``rx_valid`` cycle, including lanes whose framing is a whole
+8-bit word apart. A lane that finds no alignment within 160 frames (1.28 us)
+gives up and fails the step.
+
+Lanes whose framing differs by whole frames are lined up next. A 4-bit frame
+count in ``reef_top`` steps with every frame, and each lane notes the count at
+which its aligned marker reaches ``rx_word`` (its marker phase). When every
+lane in the step has noted its phase or given up, ``reef_top`` scans the
+lanes one a cycle and finds the latest phase, counted from the first aligned
+lane so that the count may wrap. Each lane then delays ``rx_word`` by the
+number of frames by which its phase leads the latest one, up to 3 frames
+(48 bits), and a lane that leads by more fails the step. Every lane then hands
+over the same far-die frame in the same ``rx_valid`` cycle. The marker period
+of 16 frames tells apart differences of up to 7 frames, more than the delay
+reaches.
 
 ``rx_valid`` is high in one ``logic_clk`` cycle in two. ``rx_word`` changes
 with it and holds for two cycles.
@@ -220,9 +288,10 @@ Step      Measurements                         Estimate      Time-out (reset)
 release   none                                 0.1 us        100 (1 us)
 deskew    64 swept, 2 edge, 1 crossing         8.8 us        3000 (30 us)
 trim      12                                   1.6 us        400 (4 us)
-refine    up to 15                             2.0 us        400 (4 us)
+refine    up to 15, band search 16 of 2        5.3 us        1000 (10 us)
+          windows
 recentre  none                                 0.1 us        100 (1 us)
-align     none, four frames                    0.4 us        200 (2 us)
+align     none, three markers and a scan       0.6 us        200 (2 us)
 check     4 windows after 256 ns               0.6 us        200 (2 us)
 ========  ===================================  ============  ================
 
@@ -246,22 +315,29 @@ Bench              Cases
                    and one flipped odd bit (exactly one error each), the
                    last bit inside and the first bit outside the window,
                    all-zero and all-one input (both fail the window)
-``gearbox_tb``     Marker frames at every offset from 0 to 15 bits, each
-                   reaching its own slip and pair and the marker on
-                   ``rx_valid``
+``gearbox_tb``     The marker once every 16 frames at every offset from 0
+                   to 15 bits, each reaching its own slip and pair, with the
+                   marker on ``rx_word`` at the noted marker phase; frame
+                   delays of 0 to 3 moving the marker by as many frames; a
+                   stream without the marker given up
 ``trim_tb``        Behavioural slicers on the crossing with offsets of both
                    signs and a 20 mV spread of the transition samples, codes
                    within one step of the offset, and offsets of +-130 mV
-                   beyond the range flagged
+                   beyond the range flagged. Band search at an eye centre of
+                   -45 to +25 mV with the slicer's DAC steps at tt, offsets
+                   up to +-80 mV: each code within one of the code nearest
+                   the centre
 ``top_tb``         ``reef_top`` with 16 behavioural lanes (PRBS7 far die,
                    250 ps transitions, 15 mV of ISI, +-30 ps jitter, a
                    9 ps deskew step, codes reaching the slicers 8 ns late,
                    word clocks that follow the deskew code, slicer offsets
-                   of 0, +-30 and +-80 mV, frame offsets of 0 to 15 bits).
-                   Every lane must train with both thresholds within 12 mV
-                   of the eye centre and the sampling phase within two
-                   steps and 10 ps of it, and its words must be the far
-                   die's frames in order. A retrain must give the same.
+                   of 0, +-30 and +-80 mV, frame offsets of 0 to 15 bits
+                   plus 0, 1 or 2 whole frames). Every lane must train with
+                   both thresholds within 12 mV of the eye centre and the
+                   sampling phase within two steps and 10 ps of it, its
+                   words must be the far die's frames in order, and every
+                   lane must hand over the same frame in the same
+                   ``rx_valid`` cycle. A retrain must give the same.
                    Case ``faults`` has a dead lane and lanes at +200 mV and
                    -200 mV, which must be flagged failed. Case ``fast`` has
                    a 7 ps step, skews that put the crossing at codes 0,
@@ -272,19 +348,81 @@ Bench              Cases
                    start that must end in every case
 =================  =========================================================
 
-In ``top_tb`` (behavioural lanes, not the model) the training takes 24.1 us of
+In ``top_tb`` (behavioural lanes, not the model) the training takes 28.5 us of
 host time in the nominal case, because the lanes at +-80 mV need a second
-sweep, 32.8 us in case ``faults``, where the lanes that cannot train take three
-sweeps, and 14.8 us in case ``fast``, where no lane needs a retry. Only case
-``fast`` is held to 20 us. The nominal case must end within 25 us and case
-``faults`` within 35 us. In the nominal and ``faults`` cases the residual
-thresholds are within 7 mV and the phases within 13 ps of the eye centre.
+sweep, 37.2 us in case ``faults``, where the lanes that cannot train take three
+sweeps, and 18.7 us in case ``fast``, where no lane needs a retry. Only case
+``fast`` is held to 20 us. The nominal case must end within 30 us and case
+``faults`` within 40 us. In the lanes at +-80 mV one edge of the band lies
+beyond the trim range, so the other slicer searches both its edges over the
+whole range, which adds about 1 us. The residual thresholds are within 7.4 mV
+and the phases within 17 ps of the eye centre in every trained lane.
 These figures come from the bench's own lane model and say nothing about the
 transistor lane.
 
 The reset bench ``benches/reset.py`` runs ``reset_tb`` in the three cases and
 prints ``unknown_output_bits``, which the specification holds at 0, with each
 case's count and whether its training ended.
+
+Threshold centring on the model
+-------------------------------
+
+The logic bench (``signoff sim signoff/reef.toml logic``) judges each trained
+threshold against the vertical eye centre, the mean of the lowest one and the
+highest zero at the slicer's own sampling instant, within 12 mV. The figures
+below come from the model on the committed typical parameters (schematic,
+``model/params/tt.txt``).
+
+==========================================  =======  =============  ===========
+Figure                                      Density  Density trim,  Band search
+                                            trim     64-code sweep
+==========================================  =======  =============  ===========
+``failures``                                2        2              0
+``lanes_trained``                           16       16             16
+``unreachable_lanes_flagged``               3        3              3
+``nominal_training_us``                     8.78     14.84          18.68
+``offsets_threshold_miss_mv``               18.87    25.76          6.76
+``clock_error_trim_threshold_miss_mv``      18.15    24.45          8.46
+``nominal_word_frame_spread``               1        1              0
+==========================================  =======  =============  ===========
+
+The first column is the logic before this change with the 16-code sweep, the
+second the same trim with the 64-code deskew sweep, the third this design.
+
+The miss has two causes, both in the trim step:
+
+- The density search runs with both slicers clocked at the crossing code,
+  half a UI from the eye centre, and centres each threshold between the
+  5/8 and 3/8 points of the crossing levels. On this channel that middle lies
+  up to 11 mV either side of the vertical eye centre at the sampling instant,
+  lane by lane. In case ``offsets`` the even slicer of lane 15 has
+  s_low -6 (-48.0 mV) and s_high -3 (-26.2 mV), a middle of -37.1 mV against
+  an eye centre of -48.2 mV.
+- The middle is taken in codes, and the trim DAC's steps run from 3.1 mV to
+  14 mV, so rounding adds up to 7 mV.
+
+We tried three ways to move the threshold to the eye centre after refine:
+
+- Band at the eye centre with the middle taken in codes. The band is about 35
+  codes wide, and the DAC's nonlinearity over it put thresholds up to 31.9 mV
+  off (20 misses in case ``offsets``). A band searched within 15 codes of the
+  trim value hit both limits and changed nothing. With one window a
+  measurement the edges came out up to a code too wide, because a window shows
+  each slicer only half of the PRBS7 phases.
+- Bands at two phases near the eye edges, where the band is 10 to 20 codes
+  wide, with the middle taken in codes as the mean of four edges. Phases set
+  from the refined edges failed on the lanes at +80 mV, whose refined eye is
+  27 codes wide against 36 elsewhere, because refine looks only four codes
+  beyond the sweep's edges. Phases at 3/8 UI either side of the centre, with
+  half a UI taken from the crossing, gave 5 misses, at worst 16.2 mV, and the
+  two bands of one slicer had middles up to 16 mV apart. At 5/16 UI the bands
+  were wider and the DAC's nonlinearity gave 14 misses. At 7/16 UI the trim
+  value no longer passed and the bands collapsed.
+- Band at the eye centre with the middle taken in mV through the DAC table,
+  as described above. No threshold misses. This is kept.
+
+The band search costs 3.3 us of the 20 us training budget, and the nominal
+training ends at 18.68 us.
 
 Register map
 ------------
@@ -309,22 +447,38 @@ Address    Name              Access  Reset        Fields
 0x08       TIMEOUT_RELEASE   RW      100          15:0 host cycles
 0x09       TIMEOUT_DESKEW    RW      3000         15:0 host cycles
 0x0A       TIMEOUT_TRIM      RW      400          15:0 host cycles
-0x0B       TIMEOUT_REFINE    RW      400          15:0 host cycles
+0x0B       TIMEOUT_REFINE    RW      1000         15:0 host cycles
 0x0C       TIMEOUT_RECENTRE  RW      100          15:0 host cycles
 0x0D       TIMEOUT_ALIGN     RW      200          15:0 host cycles
 0x0E       TIMEOUT_CHECK     RW      200          15:0 host cycles
+0x20+m     DAC_TABLE         RW      see below    9:0 threshold step of trim magnitude m
+                                                  (1 to 31) in 0.5 mV
 0x40+4l    LANE_CODES        R       0            6:0 deskew, 13:8 trim_even, 21:16 trim_odd,
-                                                  26:24 bit slip, 28 word-pair select
+                                                  26:24 bit slip, 28 word-pair select,
+                                                  30:29 frame delay
 0x41+4l    LANE_ERRORS       R       0            15:0 even errors, 31:16 odd errors
 0x42+4l    LANE_EYE          R       0            6:0 left edge, 14:8 right edge,
                                                   22:16 crossing, 26:24 failed step
 0x43+4l    LANE_TRIM         R       0            6:0 s_low even, 14:8 s_high even,
                                                   22:16 s_low odd, 30:24 s_high odd
+0x80+l     LANE_BAND         R       0            6:0 lowest even, 14:8 highest even,
+                                                  22:16 lowest odd, 30:24 highest odd
 =========  ================  ======  ===========  ==========================================
 
-Lane l (0 to 15) has its four registers at 0x40 + 4l. The per-lane registers
-are copied from the lane at the end of every step. LANE_ERRORS holds the
-errors of the check step's four windows, saturating at 0xFFFF. The search
-results in LANE_TRIM are 7-bit two's complement. An s_low of +32 or an s_high
-of -32 means that the bound was not found. SETTLE and the time-outs must only
-be written while no training runs.
+Lane l (0 to 15) has four registers at 0x40 + 4l and LANE_BAND at 0x80 + l.
+The per-lane registers are copied from the lane at the end of every step.
+LANE_ERRORS holds the errors of the check step's four windows, saturating at
+0xFFFF. The search results in LANE_TRIM and LANE_BAND are 7-bit two's
+complement. An s_low of +32 or an s_high of -32 means that the bound was not
+found. SETTLE, the time-outs and DAC_TABLE must only be written while no
+training runs, because the lanes read them in the ``logic_clk`` domain.
+
+DAC_TABLE resets to the steps below (entries 1 to 31, in 0.5 mV). They are the
+mean of the positive and negative thresholds of each magnitude in
+``model/params/tt.txt``, typed in by hand, and must be written again when the
+slicer's trim is characterised afresh.
+
+.. code-block:: text
+
+   17  34  53  59  78  97 116 128 148 169 189 198 220 241 264 291
+  313 336 361 373 400 423 452 470 500 523 552 563 594 617 645
