@@ -13,7 +13,8 @@ Modules
 =================  ==========================================================
 Module             Function
 =================  ==========================================================
-``reef_top``       Registers, sequencer, clock monitor and 16 lanes
+``reef_top``       Registers, sequencer, clock monitor, frame alignment
+                   across lanes and 16 lanes
 ``reef_regs``      Register block on ``host_clk``
 ``reef_train``     Step sequencer on ``host_clk`` with a time-out on each step
 ``reef_lane``      One lane in the ``logic_clk`` domain: runs the steps that
@@ -21,11 +22,13 @@ Module             Function
 ``reef_elastic``   Eight-entry elastic buffer from ``lane_word_clk`` into
                    ``logic_clk``
 ``reef_gearbox``   Bit slip 0 to 7 and word-pair select, marker search over
-                   all 16 alignments, 16-bit output word
+                   all 16 alignments, frame delay of 0 to 3 frames, 16-bit
+                   output word
 ``reef_prbs7``     PRBS7 checker: self-synchronising seed, local generator,
                    even and odd error counts, ones-count window check
 ``reef_deskew``    Deskew sweep, eye and crossing search, refine
-``reef_trim``      Binary search of both slicers' trim codes
+``reef_trim``      Density search of both slicers' trim codes on the
+                   crossing, band search at the eye centre
 ``reef_sync``      Two-flop synchroniser
 ``reef_pkg``       PRBS7 step function, marker word, step numbers
 =================  ==========================================================
@@ -63,8 +66,9 @@ Every crossing is explicit:
 
 For timing, ``host_clk``, ``logic_clk`` and every ``lane_word_clk`` are
 asynchronous clock groups. The paths into the first flop of each
-synchroniser, the held step data, the lane results copied by the register
-block and the buffer entries read by ``logic_clk`` are not timed.
+synchroniser, the held step data, SETTLE and DAC_TABLE, the lane results
+copied by the register block and the buffer entries read by ``logic_clk`` are
+not timed.
 
 The elastic buffer holds eight words. The read side starts six ``logic_clk``
 cycles after its hold is released, and the write side starts two to three
