@@ -181,7 +181,8 @@ Case frame_offsets(const Params &params) {
     expect_words(result, scenario);
     long largest_delay = 0;
     for (int lane = 0; lane < lane_count; ++lane)
-        largest_delay = std::max<long>(largest_delay, (scenario.harness->read_register(Registers::lane_codes + 4 * lane) >> 29) & 3);
+        largest_delay = std::max<long>(
+            largest_delay, (scenario.harness->read_register(Registers::lane_codes + 4 * lane) >> 29) & 3);
     std::printf("frame_offsets_largest_frame_delay = %ld\n", largest_delay);
     return result;
 }

@@ -1,4 +1,4 @@
-// Offset trim of a lane's two slicers: ones density on the crossing, then the open band at the eye centre.
+// Offset trim of a lane's two slicers, by ones density on the crossing and by the open band at the eye centre.
 module reef_trim (
   input  logic              clk,
   input  logic              reset_n,
@@ -100,7 +100,8 @@ module reef_trim (
   endfunction
 
   // threshold step of a signed value in 0.5 mV, odd about 0
-  function automatic logic signed [11:0] step_of(input logic [319:0] table_bits, input logic signed [6:0] value);
+  function automatic logic signed [11:0] step_of(input logic [319:0] table_bits,
+                                                  input logic signed [6:0] value);
     logic [4:0]        magnitude;
     logic signed [11:0] entry;
     magnitude = value[6] ? 5'(-value) : value[4:0];
@@ -109,7 +110,7 @@ module reef_trim (
   endfunction
 
   // NEAREST CODE
-  // walk holds the code being moved toward twice the band centre, one step a cycle
+  // walk moves one code a cycle until its step and the next bracket half of band_sum.
   logic signed [6:0]  walk;
   logic signed [11:0] walk_step, next_step;
   logic signed [12:0] band_sum;               // sum of the two edge steps
@@ -124,7 +125,8 @@ module reef_trim (
   assign walk_next   = (walk == 7'sd31) ? walk : walk + 7'sd1;
   assign walk_step   = step_of(dac_table, walk);
   assign next_step   = step_of(dac_table, walk_next);
-  assign walk_nearer = (band_sum - 13'(walk_step) * 13'sd2 > 13'(next_step) * 13'sd2 - band_sum) ? walk_next : walk;
+  assign walk_nearer = (band_sum - 13'(walk_step) * 13'sd2 > 13'(next_step) * 13'sd2 - band_sum)
+                     ? walk_next : walk;
 
   // SEARCH
   logic even_found;
@@ -237,9 +239,9 @@ module reef_trim (
 
           // BAND EDGES
           // Each edge is the last passing code. The trained value passes at the eye centre, so the
-          // even edges are searched between it and the range end, at most 31 codes away. The odd edges are searched within
-          // BRACKET of the even ones moved by the difference of the trained values, because both
-          // slicers see the same eye.
+          // even edges are searched between it and the range end, at most 31 codes away. The odd
+          // edges are searched within BRACKET of the even ones moved by the difference of the
+          // trained values, because both slicers see the same eye.
           BAND_START: begin
             case (band_index)
               2'b00: begin
