@@ -512,9 +512,14 @@ Characterisation and model
   lanes at ss with a 0.619 UI margin and 0.637 UI at tt (model bench,
   schematic parameters), but its combinational search for the widest run
   over 64 results in 16 lanes kept Yosys's technology mapping busy for more
-  than 12 minutes without an end, and a retry sweep took training past
-  20 us. It was not kept. A sequential scan of the sweep results is the next
-  step. This stays open.
+  than 12 minutes without an end. The sweep of every second code is now kept
+  with the run tracked as each result arrives (start, length, the passing
+  code before it and the first after it), so no search spans the sweep and
+  Yosys synthesises the logic in about 80 s (``make rtl-lint``). The model
+  bench trains 16 of 16 lanes at tt, ss and ff, with margins of 0.637, 0.619
+  and 0.672 UI and training in 14.8, 14.7 and 14.8 us (model bench at each
+  corner, schematic parameters). A lane that needs a retry sweep takes
+  training beyond 20 us (``top_tb`` nominal case, 24.1 us).
 
 Kit facts met
 -------------
