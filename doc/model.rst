@@ -216,23 +216,25 @@ Results
 
 The figures below come from the model on block parameters measured on the
 schematic. Each column is one run of ``signoff sim signoff/reef.toml model``
-at its corner, which characterised the blocks afresh. The logic bench and the
-eye figure are from the committed typical parameters (``make params``).
+at its corner on commit 4a0ac19 (the logic with the sweep of every second
+deskew code), which characterised the blocks afresh. The logic bench and the
+plots are from the committed typical parameters (``make params``).
 
-======================================  =====================  =====================  ==========================
-Figure                                  tt                     ss                     Limit
-======================================  =====================  =====================  ==========================
-``margin_ui``, worst lane and slicer    0.658 UI               0.548 UI               >= 0.3 UI
-``training_us``                         8.78 us                8.50 us                <= 20 us (stretch)
-``lanes_trained``                       16                     16
-``eye_width_ui``, narrowest lane        0.847 UI               0.835 UI
-``error_estimate_bits``                 0 in 10^6 bits a lane  0 in 10^6 bits a lane
-``rx_word_bit_errors``                  0 in 4000 words        0 in 4000 words
-model CPU time                          9.0 s                  10.1 s
-======================================  =====================  =====================  ==========================
+======================================  =====================  =====================  =====================  ==================
+Figure                                  tt                     ss                     ff                     Limit
+======================================  =====================  =====================  =====================  ==================
+``margin_ui``, worst lane and slicer    0.637 UI               0.619 UI               0.672 UI               >= 0.3 UI
+``training_us``                         14.84 us               14.70 us               14.84 us               <= 20 us (stretch)
+``lanes_trained``                       16                     16                     16
+``eye_width_ui``, narrowest lane        0.852 UI               0.828 UI               0.861 UI
+``error_estimate_bits``                 0 in 10^6 bits a lane  0 in 10^6 bits a lane  0 in 10^6 bits a lane
+``rx_word_bit_errors``                  0 in 4000 words        0 in 4000 words        0 in 4000 words
+model CPU time                          9.5 s                  9.1 s                  9.1 s
+characterisation CPU time               414 s                  398 s                  454 s
+======================================  =====================  =====================  =====================  ==================
 
-At ff the characterisation's clock-path deck was still running after 8 minutes
-and was stopped, so the model has no ff figure yet.
+These runs were made one at a time beside other work on the same machine, not
+inside a whole sign-off run.
 
 The logic bench (``signoff sim signoff/reef.toml logic``) trains 16 lanes in the
 nominal case and flags all three unreachable lanes. Two cases miss, and both
