@@ -33,7 +33,8 @@ module reef_trim (
   localparam logic signed [6:0] BRACKET = 7'sd4;   // odd slicer's edges searched this far either side
 
   typedef enum logic [3:0] {
-    IDLE, SET, WAIT, FINISH, RESULT, BAND_START, BAND_SET, BAND_WAIT, BAND_EDGE, BAND_NEAREST, BAND_RESULT
+    IDLE, SET, WAIT, FINISH, RESULT, BAND_START, BAND_SET, BAND_WAIT, BAND_EDGE, SUM_LOW, SUM_HIGH,
+    NEAREST_DOWN, NEAREST_UP, BAND_RESULT
   } state_t;
 
   state_t            state;
@@ -110,23 +111,33 @@ module reef_trim (
   endfunction
 
   // NEAREST CODE
-  // walk moves one code a cycle until its step and the next bracket half of band_sum.
+  // The table is read through one port, a code a cycle: the two edge steps are summed, then walk
+  // moves down until its step is at most half the sum and up until the next step is above it.
   logic signed [6:0]  walk;
-  logic signed [11:0] walk_step, next_step;
-  logic signed [12:0] band_sum;               // sum of the two edge steps
   logic signed [6:0]  walk_next;
-  logic signed [6:0]  walk_nearer;            // of walk and walk_next, once they bracket the centre
+  logic signed [6:0]  lookup;
+  logic signed [11:0] looked_up;
+  logic signed [11:0] walk_step;              // step of walk while walking up
+  logic signed [12:0] band_sum;               // sum of the two edge steps
   logic signed [6:0]  even_centre;
   logic               even_at_end;            // an even edge lay at a range end
   logic signed [6:0]  lower_edge;             // of the slicer whose upper edge was just found
+  logic               odd_done;               // both odd edges found, once band_index has moved on
 
   assign lower_edge = band_index[1] ? 7'(signed'(band_edges[20:14])) : 7'(signed'(band_edges[6:0]));
+  assign odd_done   = band_index == 2'd0;
+  assign walk_next  = (walk == 7'sd31) ? walk : walk + 7'sd1;
 
-  assign walk_next   = (walk == 7'sd31) ? walk : walk + 7'sd1;
-  assign walk_step   = step_of(dac_table, walk);
-  assign next_step   = step_of(dac_table, walk_next);
-  assign walk_nearer = (band_sum - 13'(walk_step) * 13'sd2 > 13'(next_step) * 13'sd2 - band_sum)
-                     ? walk_next : walk;
+  logic [6:0]        low_edge_bits, high_edge_bits;
+  logic signed [6:0] sum_edge;
+
+  assign low_edge_bits  = odd_done ? band_edges[20:14] : band_edges[6:0];
+  assign high_edge_bits = odd_done ? band_edges[27:21] : band_edges[13:7];
+  assign sum_edge       = signed'(state == SUM_LOW ? low_edge_bits : high_edge_bits);
+  assign lookup   = (state == SUM_LOW || state == SUM_HIGH) ? sum_edge
+                  : (state == NEAREST_UP) ? walk_next : walk;
+
+  assign looked_up = step_of(dac_table, lookup);
 
   // SEARCH
   logic even_found;
@@ -161,6 +172,7 @@ module reef_trim (
       band_high       <= '0;
       band_sum        <= '0;
       walk            <= '0;
+      walk_step       <= '0;
       even_centre     <= '0;
       even_at_end     <= 1'b0;
     end else begin
@@ -303,25 +315,45 @@ module reef_trim (
               end
             end else begin
               // both edges known: walk from the trained value toward the centre
-              band_sum <= 13'(step_of(dac_table, lower_edge)) + 13'(step_of(dac_table, band_low));
-              walk     <= band_value;
+              walk <= band_value;
               if (!band_index[1])
                 even_at_end <= 1'b0;
-              state    <= BAND_NEAREST;
+              state <= SUM_LOW;
             end
           end
 
-          BAND_NEAREST:
-            if (13'(walk_step) * 13'sd2 > band_sum && walk != -7'sd31) begin
+          SUM_LOW: begin
+            band_sum <= 13'(looked_up);
+            state    <= SUM_HIGH;
+          end
+
+          SUM_HIGH: begin
+            band_sum <= band_sum + 13'(looked_up);
+            state    <= NEAREST_DOWN;
+          end
+
+          NEAREST_DOWN:
+            if (13'(looked_up) * 13'sd2 > band_sum && walk != -7'sd31) begin
               walk <= walk - 7'sd1;
-            end else if (13'(next_step) * 13'sd2 <= band_sum && walk != 7'sd31) begin
-              walk <= walk_next;
-            end else if (band_index == 2'd2) begin
-              even_centre <= walk_nearer;
-              state       <= BAND_START;
             end else begin
-              walk  <= walk_nearer;
-              state <= BAND_RESULT;
+              walk_step <= looked_up;
+              state     <= NEAREST_UP;
+            end
+
+          // walk and walk_next now bracket the centre unless the walk has to go further up
+          NEAREST_UP:
+            if (13'(looked_up) * 13'sd2 <= band_sum && walk != 7'sd31) begin
+              walk      <= walk_next;
+              walk_step <= looked_up;
+            end else begin
+              if (band_sum - 13'(walk_step) * 13'sd2 > 13'(looked_up) * 13'sd2 - band_sum) begin
+                if (odd_done) walk        <= walk_next;
+                else          even_centre <= walk_next;
+              end else if (!odd_done) begin
+                even_centre <= walk;
+              end
+              if (odd_done) state <= BAND_RESULT;
+              else          state <= BAND_START;
             end
 
           BAND_RESULT: begin
