@@ -237,7 +237,10 @@ the slicer characterised on the schematic at tt (``make params``). A
 different corner scales the steps but hardly changes their shape, and a scale
 does not move the middle.
 
-The band search takes 16 measurements of two windows, about 3.3 us.
+The band search takes 16 measurements of two windows, about 3.3 us. Each
+lane reads the table through one 32-way multiplexer, and in Yosys's generic
+synthesis ``reef_trim`` grows from 562 to 2693 cells, so ``reef_top`` grows
+from 53.8k to 92.7k cells with the frame alignment and the new registers.
 
 Word alignment
 ~~~~~~~~~~~~~~
