@@ -39,8 +39,9 @@ First review
      - Deskew first at trim zero (again at +-h/2 if no run is found), then
        trim with the clock on the crossings.
      - Logic bench cases ``offsets`` and ``crossing_codes`` on the model
-       (exist). All lanes train, but ``offsets`` misses the 12 mV threshold
-       check, so row logic_failures is open.
+       (exist, met). After refine a band search at the eye centre moves each
+       threshold to the middle of the open band, within 6.8 mV of the
+       vertical eye centre against 12 mV (logic bench, commit 0f883a0).
    * - R3
      - The self-synchronising PRBS7 checker passes an all-zero stream.
      - serious
@@ -123,9 +124,11 @@ Second review
        accepts any slip and lanes disagree with each other.
      - serious
      - Align to a marker sent in the same frame on every lane.
-     - Logic bench case ``word_offsets``, words compared with those sent
-       (exists, met). Lanes a whole 16-bit frame apart are not told apart,
-       and stand in the pending list.
+     - Logic bench cases ``word_offsets`` and ``frame_offsets``, words
+       compared with those sent and the same frame required on every lane
+       (exist, met). The marker comes once every 16 frames, so lanes up to
+       7 frames apart are told apart, and ``tests/rtl/gearbox_tb.sv`` and
+       ``top_tb.sv`` cover whole-frame offsets.
    * - S2
      - Codes trained at one extreme of supply and temperature are used at the
        other, and the clock path drifts by more than the eye margin.
@@ -147,9 +150,8 @@ Second review
      - Search both edges of the half-density band for each slicer and take
        the midpoint.
      - ``rtl/reef_trim.sv`` and ``tests/rtl/trim_tb.sv`` (exist). Logic bench
-       case ``clock_error_trim`` with a 20 ps clock error (exists, missed:
-       thresholds end up to 18 mV from the eye centre, row logic_failures
-       open).
+       case ``clock_error_trim`` with a 20 ps clock error (exists, met:
+       thresholds within 8.5 mV of the eye centre against 12 mV).
    * - S5
      - An offset bench that reports the line current at the null misses
        input-level movement, or fails a design whose movement cancels.

@@ -84,8 +84,9 @@ codes               reach the lane 16 bits (8 ns) after the logic drives them
 
 A deskew step that brings the CLK edge forward by more than half a clock
 period swallows that edge, so the divider and the word framing move as they
-would in the circuit. The marker during ``far_pattern = 2`` is 0xED14, bit 0
-first, from the logic notes. Training is started by writing CONTROL bit 0 and
+would in the circuit. During ``far_pattern = 2`` the far die sends the marker
+0xED14, bit 0 first, in every frame whose number is a multiple of 16 and PRBS7
+in the other 15, with one frame count for all lanes, as the logic notes ask. Training is started by writing CONTROL bit 0 and
 ends when STATUS shows the sequencer idle with ``train_done`` high.
 ``training_us`` is the link time from the host_clk edge that takes the write to
 that point.
@@ -190,7 +191,9 @@ stuck_one           the same on lane 9 with the opposite sign    lane 9 flagged,
 clock_absent        ``clock_present`` low, ``logic_clk`` and     ``clock_lost`` asserted, every lane flagged
                     the lanes stopped
 word_offsets        frame offset of lane l is l bits             16 lanes trained, every rx_word equal to a
-                                                                 frame sent
+                                                                 frame sent, the same frame on every lane
+frame_offsets       lanes 0 to 2 whole frames and some bits      as word_offsets
+                    apart at the far die
 crossing_codes      skews that put the crossing at code 0, 32,   chosen code within 2 codes of the eye
                     64, 96 or 127                                centre, margin >= 0.3 UI
 offsets             offsets 0, +-30 and +-80 mV, eye centre      16 lanes trained, each threshold within
@@ -202,10 +205,6 @@ drift_retrain       trained with the clock path delay 12 %       after retrainin
                     +10 mV and odd offsets -10 mV, then a
                     retrain write
 ==================  ===========================================  ============================================
-
-A marker repeated in every frame cannot tell frames apart, so lanes may hand
-over words a whole frame apart. The bench prints that spread
-(``word_frame_spread``) beside the word check and does not judge it.
 
 ``failures`` counts the cases that miss a check, and each failed case is
 listed with its first misses. ``unreachable_lanes_flagged`` counts the flagged
@@ -236,22 +235,19 @@ characterisation CPU time               414 s                  398 s            
 These runs were made one at a time beside other work on the same machine, not
 inside a whole sign-off run.
 
-The logic bench (``signoff sim signoff/reef.toml logic``) trains 16 lanes in the
-nominal case and flags all three unreachable lanes. Two cases miss, and both
-stay in the count:
+The logic bench (``signoff sim signoff/reef.toml logic``, commit 0f883a0)
+trains 16 lanes in the nominal case in 18.68 us, flags all three unreachable
+lanes and counts no failure. In cases offsets and clock_error_trim the
+thresholds end within 6.8 and 8.5 mV of the vertical eye centre against
+12 mV. The trim first centres each threshold on the crossing level, which on
+this channel sits up to 11 mV from the vertical eye centre at the sampling
+instant, and the band search at the eye centre that follows refine moves it
+to the middle of the open band (logic notes).
 
-- offsets: thresholds end up to 19.0 mV from the vertical eye centre against
-  12 mV.
-- clock_error_trim: thresholds end up to 18.1 mV from it.
-
-In the drift case the drift alone leaves a worst margin of 0.490 UI and no
-error in 10 us, and the retraining passes.
-
-The trim search centres each threshold on the crossing level. On this channel
-the crossing level that gives the widest eye (-35 mV) sits 6 mV above the
-vertical eye centre at the sampling instant (-41 mV), because the step rises
-quickly to 87 % and then creeps to its final value. The measured trim step
-near the trained codes is about 9 mV, so rounding adds up to another 5 mV.
+In the drift case the drift alone leaves a worst margin of 0.169 UI before
+retraining (0.490 UI with the first sweep of 16 coarse codes), with no error in
+10 us, and the retraining passes. The bench prints this margin and does not
+judge it. Why the denser sweep lowers it was not looked into.
 
 With the transistor lane's typical codes (deskew 47, trim 0, threshold
 -0.61 mV) the eye mode gives 0.790 UI, against 0.842 UI from the transistor
