@@ -215,23 +215,26 @@ Results
 
 The figures below come from the model on block parameters measured on the
 schematic. Each column is one run of ``signoff sim signoff/reef.toml model``
-at its corner on commit 4a0ac19 (the logic with the sweep of every second
-deskew code), which characterised the blocks afresh. The logic bench and the
-plots are from the committed typical parameters (``make params``).
+at its corner on commit 0f883a0 (the logic with the sweep of every second
+deskew code and the band search at the eye centre), which characterised the
+blocks afresh. The logic bench and the plots are from the committed typical
+parameters (``make params``).
 
 ======================================  =====================  =====================  =====================  ==================
 Figure                                  tt                     ss                     ff                     Limit
 ======================================  =====================  =====================  =====================  ==================
-``margin_ui``, worst lane and slicer    0.637 UI               0.619 UI               0.672 UI               >= 0.3 UI
-``training_us``                         14.84 us               14.70 us               14.84 us               <= 20 us (stretch)
+``margin_ui``, worst lane and slicer    0.637 UI               0.619 UI               0.674 UI               >= 0.3 UI
+``training_us``                         19.70 us               19.44 us               19.70 us               <= 20 us (stretch)
 ``lanes_trained``                       16                     16                     16
-``eye_width_ui``, narrowest lane        0.852 UI               0.828 UI               0.861 UI
+``eye_width_ui``, narrowest lane        0.852 UI               0.828 UI               0.875 UI
 ``error_estimate_bits``                 0 in 10^6 bits a lane  0 in 10^6 bits a lane  0 in 10^6 bits a lane
 ``rx_word_bit_errors``                  0 in 4000 words        0 in 4000 words        0 in 4000 words
-model CPU time                          9.5 s                  9.1 s                  9.1 s
-characterisation CPU time               414 s                  398 s                  454 s
+model CPU time                          9.8 s                  9.9 s                  10.4 s
+characterisation CPU time               252 s                  242 s                  326 s
 ======================================  =====================  =====================  =====================  ==================
 
+With the sweep of every second code alone (commit 4a0ac19, before the band
+search) training took 14.84, 14.70 and 14.84 us with the same margins.
 These runs were made one at a time beside other work on the same machine, not
 inside a whole sign-off run.
 
