@@ -268,12 +268,13 @@ with both text outputs and draws them with ``tools/plot_bathtub.py`` and
 .. image:: img/bathtub_tt.png
 
 The bathtub of every slicer from ``make plots`` (model at tt on
-``model/params/tt.txt``) has its worst margin of 0.660 UI on lane 13's even slicer.
+``model/params/tt.txt``, commit 0f883a0) has its worst margin of 0.650 UI on lane 13's odd slicer.
 
 .. image:: img/training_tt.png
 
 The training trace from ``make plots`` (model at tt on ``model/params/tt.txt``)
-shows the codes of lanes 0, 5, 10 and 15 until train_done at 14.84 us.
+shows the codes of lanes 0, 5, 10 and 15 until train_done at 18.68 us
+(commit 0f883a0).
 
 Assumptions
 -----------
