@@ -73,11 +73,13 @@ Cwire_div2 div2 0 5f $ estimated wire
 set num_threads=1
 save v(vdd) v(clk) v(de) v(do) v(word_clk) v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7) vcells#branch
 tran 2p 92n
-let failures = 0
 meas tran i_cells avg i(Vcells) from=20n to=84n
 let cells_power_uw = -1e6 * i_cells * v(vdd)[0]
 echo cells_power_uw = $&cells_power_uw
 linearize v(vdd) v(clk) v(de) v(do) v(word_clk) v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7)
+
+* The count starts after linearize, which makes a new current plot that would hide it.
+let failures = 0
 let vh = v(vdd)[0] / 2
 let dt = time[1] - time[0]
 let t0 = time[0]
