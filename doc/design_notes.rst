@@ -139,6 +139,13 @@ Preamplifier, replica and pad
   to 86 uA but the ss bandwidth to 1.29 GHz. Neither is taken, and the
   offset stays open.
 
+- Bandwidth at ss and -40 C, still open. preamp_ac gives 1.38 GHz at ss
+  with 1.71 V and -40 C against the 1.4 GHz budget, and 1.64 to 1.95 GHz at
+  the other crossed corners (signoff sim, schematic). No row reads it, and
+  the lane has not been run at that corner. The circuit is left as it is,
+  because a change to the preamplifier must go through the mismatch runs of
+  the offset and trim rows again.
+
 Slicer, divider and demultiplexer
 ---------------------------------
 
@@ -217,16 +224,29 @@ Slicer, divider and demultiplexer
   capacitance. A 5 mV input after an opposite decision now takes 239 ps at tt
   and 347 ps at ss in slicer_memory, against 250 ps. A tail 1.5 times wider
   gave 333 ps at ss. Smaller junctions from shared diffusions, or a smaller
-  input pair at the cost of offset, are the next things to try.
-- Memory at crossed conditions, still open. slicer_memory gives 1.41 mV at
-  ss and -40 C, but 2.66 mV at ff with 1.71 V and 105 C, above the 2 mV of
-  the other corners' row. The cause is not found yet.
+  input pair at the cost of offset, are the next things to try. At the
+  crossed corners it takes 319 ps at ss and -40 C and 348 ps at ss with
+  low-value passives (signoff sim, schematic).
+- Memory at crossed conditions. An earlier version of slicer_memory gave
+  1.41 mV at ss and -40 C, but 2.66 mV at ff with 1.71 V and 105 C, above
+  the 2 mV of the row. That version clocked the slicers through clkbuf and
+  ran without the 10 ps step cap. With the present bench and the same
+  slicer the figures are 1.25 mV and 0.63 mV, and 0.16 mV and 0.31 mV with
+  the passives crossed against the transistors (signoff sim, schematic,
+  see the crossed corners note). The row is met at all four crossings, and
+  the earlier figure was not traced further.
 - Threshold read from the line current. In slicer_trim one trial holds one
   line current for the even slicer and another for the odd one, 1 ns apart,
   and the front end has not settled by the odd decision. Scaled by the DC
   transimpedance, the current gave odd residuals of up to 5.3 mV at tt. The
   bench now reads the slicer input at each clock edge and takes the threshold
   from those readings.
+- Demultiplexer bench voided at every corner. The failure count was set
+  before ``linearize``, which makes a new current plot, so the final check
+  could not find it. ngspice warned that the vector was missing, and the
+  warning voided the run although every word was right. The count now
+  starts after ``linearize``, and the bench passes with no word error in
+  18 words (signoff sim, schematic, at tt and at ss with -40 C).
 - Slow memory bench. With a demux4 behind each slicer one transient of 20 ns
   took 20 s. The odd slicer's demux4 is now its input capacitance, and the
   bisection stops at 0.16 mV.
@@ -357,6 +377,30 @@ Deskew line and clock buffer
   fast end without a follower, but see the deskew line operating point in the
   next section.
 
+- Deskew step at ss and -40 C. The largest step there is 28.0 ps, inside
+  the 31 ps row but above the 25 ps budget at ss (deskew bench, signoff sim,
+  schematic). No change was made.
+- Slow start and skew at ss and -40 C, still open. The clock path bench at
+  ss with 1.71 V and -40 C ended its 39 ns runs with every lane still
+  settling, so it printed no figure (signoff sim, schematic). A copy of the
+  deck run to 80 ns (scratch deck, schematic) settles in 34.2, 38.1, 35.8 and
+  37.5 ns at codes 0, 127, 42 and 85 against 30 ns, with CLK high times of
+  488.9 to 496.0 ps, and its CLK/CLKB skew at codes 42 and 85 is 11.6 and
+  11.1 ps against 10 ps. ``clk_dist`` itself settles in 26.8 ns. The detector
+  releases the receiver's duty loop about 7 ns after the first edge. The
+  receiver's mean filter then starts from 0 V, because the parked output was
+  low, and needs about 10 ns to come within 20 mV of its final 0.82 V.
+  Meanwhile the loop drives ``x`` up, the high time of ``clk_dist``
+  overshoots to 549 ps and comes back within 10 ps only about 27 ns after
+  the first edge, and each clkbuf loop follows with a swing of its own
+  (``control`` from 0.62 to 0.95 V, CLK high time up to 566 ps). Delaying
+  the release of the receiver loop by 2.5 and 4.6 ns through an RC and two
+  inverters cut the overshoot to
+  529 and 518 ps, but the lanes then settled later (35.2 and 39.1 ns, and
+  36.2 and 41.1 ns, at codes 0 and 127), because the slow recovery of the
+  loops sets the time and not the peak. Not kept. The skew grows as the
+  edges slow, since CLKB has one inversion fewer than CLK.
+
 Clock receiver and clock slice
 ------------------------------
 
@@ -438,6 +482,21 @@ Clock receiver and clock slice
   clkbuf converge by Newton alone at tt and ss, and at ff the deskew line
   does not (227 of its nodes unsettled). The benches keep gmin and source
   stepping, which converge at every corner.
+
+- No clock detected at ss and -40 C, still open. At ss with 1.71 V and
+  -40 C the clkrx bench saw no edge at the wire end within its 130 ns in any
+  of its five cases, each of which starts at its low level (signoff sim,
+  schematic). ``x`` and ``trip`` both sit near 0.78 V there, so neither
+  device of the recentring gate has much drive, and the mean of ``x`` came
+  back toward the trip point with a time constant of about 50 ns. Until it
+  does, ``second`` does not swing past both detector thresholds. Low-threshold
+  gate devices of 2, 4 and 8 times the width brought ``x`` back within 10 to
+  20 ns, but ``second`` still had not swung past both thresholds after 27 to
+  40 ns, because the stronger gate loads the swing at ``x`` and the first
+  inverter has little gain at 1 GHz in that corner (scratch copies of the
+  clkrx deck, schematic). None is kept. The clock path bench, whose driver
+  rests at its mean level before the clock starts, sees ``clock_present``
+  rise about 7 ns after the first edge at the same corner.
 
 Lane bench
 ----------
