@@ -209,7 +209,7 @@ architecture, not a locked row.
      - clock_path
      - CLK/CLKB skew
      - <= 10 ps
-     - 11.6 ps (80 ns deck)
+     - 11.8 ps (80 ns deck)
      - 4.6 ps
      - 8.4 ps
      - 6.8 ps
@@ -300,7 +300,7 @@ clock receiver and the clock buffer.
   recentres ``x`` while no clock is present barely conducts there, so ``x``
   returns to the trip point with a time constant of about 50 ns.
 - The clock path settles in 34.2 to 38.1 ns against 30 ns, and CLK/CLKB skew
-  is 11.1 to 11.6 ps at codes 42 and 85 against 10 ps (80 ns deck, schematic).
+  is 11.1 to 11.8 ps against 10 ps (80 ns deck, schematic).
 - The preamplifier bandwidth, the deskew step and the slicer decision time
   miss their budgets, but no row.
 

@@ -227,6 +227,13 @@ Slicer, divider and demultiplexer
   input pair at the cost of offset, are the next things to try. At the
   crossed corners it takes 319 ps at ss and -40 C and 348 ps at ss with
   low-value passives (signoff sim, schematic).
+- Trim step of the slicer bench at the crossed corners. It reads 3.59,
+  3.85, 3.22 and 5.51 mV at ss with -40 C, ff with 1.71 V and 105 C, and ss
+  and ff with the passives crossed, against the 3.5 mV budget, and the
+  smaller side of the range is 99.6 mV at ss with low-value passives against
+  100 mV (signoff sim, schematic). The bench drives the slicer from a kit
+  resistor, so its step is not the one behind the front end, and slicer_lsb
+  was not run at the crossed corners. No change was made.
 - Memory at crossed conditions. An earlier version of slicer_memory gave
   1.41 mV at ss and -40 C, but 2.66 mV at ff with 1.71 V and 105 C, above
   the 2 mV of the row. That version clocked the slicers through clkbuf and
@@ -385,8 +392,8 @@ Deskew line and clock buffer
   settling, so it printed no figure (signoff sim, schematic). A copy of the
   deck run to 80 ns (scratch deck, schematic) settles in 34.2, 38.1, 35.8 and
   37.5 ns at codes 0, 127, 42 and 85 against 30 ns, with CLK high times of
-  488.9 to 496.0 ps, and its CLK/CLKB skew at codes 42 and 85 is 11.6 and
-  11.1 ps against 10 ps. ``clk_dist`` itself settles in 26.8 ns. The detector
+  488.9 to 496.0 ps, and CLK/CLKB skew of 11.8, 11.8, 11.6 and 11.1 ps
+  against 10 ps. ``clk_dist`` itself settles in 26.8 ns. The detector
   releases the receiver's duty loop about 7 ns after the first edge. The
   receiver's mean filter then starts from 0 V, because the parked output was
   low, and needs about 10 ns to come within 20 mV of its final 0.82 V.
