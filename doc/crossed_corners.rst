@@ -271,22 +271,24 @@ architecture, not a locked row.
 
 The slicer bench drives the slicer from a kit resistor, and the trim step it
 gives is larger than the step behind the real front end (slicer_lsb), so its
-two trim figures stand against the budget for reference only. The demux figures
-come from the runs made before the bench's failure count was moved (see the
-design notes), in which ngspice voided the run after printing them.
+two trim figures stand against the budget for reference only. The demux bench
+was voided at every corner by a slip in its failure count, which is mended
+(see the design notes). Its figures come from the runs after the mend.
 
 Observations
 ------------
 
-- The deskew line holds no kit resistor or capacitor, and the deskew bench
-  gives the same range and steps with the passives crossed as at the locked
-  corner with the same transistors.
-- Passives crossed against the transistors move the clock path most. With
-  high-value passives at ff the clock path settles in 29.4 ns, 0.6 ns inside
-  its row, because the receiver's and clkbuf's loop filters are kit resistors
-  and capacitors.
-- The clock slice draws 7.37 mA with the clock absent at ff hot, the most of
-  any corner or crossing, 1.1 mA inside its row.
+- The deskew line, div4 and demux4 hold no kit resistor or capacitor. The
+  deskew and demux benches give the same figures with the passives crossed
+  as at the locked corner with the same transistors.
+- The clock path is the block that the passives move most. With high-value
+  passives at ff it settles in 29.4 ns, 0.6 ns inside its row, against
+  14.4 ns at the locked ff corner in the last whole sign-off run
+  (schematic). The loop filters of the receiver and of clkbuf are kit
+  resistors and capacitors.
+- The clock slice draws 7.37 mA with the clock absent at ff hot, 1.1 mA
+  inside its row and more than the 6.54 mA of the locked ff corner in the
+  last whole sign-off run (schematic).
 
 Misses
 ------
@@ -302,7 +304,8 @@ clock receiver and the clock buffer.
 - The clock path settles in 34.2 to 38.1 ns against 30 ns, and CLK/CLKB skew
   is 11.1 to 11.8 ps against 10 ps (80 ns deck, schematic).
 - The preamplifier bandwidth, the deskew step and the slicer decision time
-  miss their budgets, but no row.
+  miss their budgets at ss cold, and the slicer bench's trim figures miss
+  theirs at three crossings. No row reads them.
 
 The clock_path, clkrx and clock_absent benches start from a true DC operating
 point at every crossing. No circuit was changed for these misses.

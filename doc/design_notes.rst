@@ -253,7 +253,8 @@ Slicer, divider and demultiplexer
   could not find it. ngspice warned that the vector was missing, and the
   warning voided the run although every word was right. The count now
   starts after ``linearize``, and the bench passes with no word error in
-  18 words (signoff sim, schematic, at tt and at ss with -40 C).
+  18 words at tt, ss, ff and the four crossed corners (signoff sim,
+  schematic).
 - Slow memory bench. With a demux4 behind each slicer one transient of 20 ns
   took 20 s. The odd slicer's demux4 is now its input capacitance, and the
   bisection stops at 0.16 mV.
