@@ -128,7 +128,7 @@ architecture, not a locked row.
      - clkrx
      - Worst duty-cycle error, five cases
      - budget <= 1 %
-     - no edge in 130 ns
+     - no edge
      - 0.20 %
      - 0.24 %
      - 0.22 %
@@ -137,7 +137,7 @@ architecture, not a locked row.
      - clkrx
      - Settling within 1 % from the first edge
      - bench <= 100 ns
-     - no edge in 130 ns
+     - no edge
      - 39.6 ns
      - 52.9 ns
      - 51.6 ns
@@ -297,10 +297,12 @@ Every row missed is at ss cold, where the slow, cold transistors meet the low
 supply. The causes and the attempts made are in the design notes, under the
 clock receiver and the clock buffer.
 
-- The clock receiver detects no clock within the 130 ns of the clkrx bench
-  when the clock starts from its low level. The transmission gate that
-  recentres ``x`` while no clock is present barely conducts there, so ``x``
-  returns to the trip point with a time constant of about 50 ns.
+- The clock receiver detects no clock in the clkrx bench, in any of its five
+  cases, each of which starts from its low level. The gate that recentres
+  ``x`` while no clock is present rectifies the clock there and holds ``x``
+  above the trip point, and copies of the deck run to 200 and 400 ns never
+  detect it either. The clock path bench, whose clock starts from its mean
+  level through the real preamplifier, does detect it.
 - The clock path settles in 34.2 to 38.1 ns against 30 ns, and CLK/CLKB skew
   is 11.1 to 11.8 ps against 10 ps (80 ns deck, schematic).
 - The preamplifier bandwidth, the deskew step and the slicer decision time

@@ -494,17 +494,24 @@ Clock receiver and clock slice
 - No clock detected at ss and -40 C, still open. At ss with 1.71 V and
   -40 C the clkrx bench saw no edge at the wire end within its 130 ns in any
   of its five cases, each of which starts at its low level (signoff sim,
-  schematic). ``x`` and ``trip`` both sit near 0.78 V there, so neither
-  device of the recentring gate has much drive, and the mean of ``x`` came
-  back toward the trip point with a time constant of about 50 ns. Until it
-  does, ``second`` does not swing past both detector thresholds. Low-threshold
-  gate devices of 2, 4 and 8 times the width brought ``x`` back within 10 to
-  20 ns, but ``second`` still had not swung past both thresholds after 27 to
-  40 ns, because the stronger gate loads the swing at ``x`` and the first
+  schematic). A copy of the deck run to 400 ns with a 20 ps step cap gave no
+  edge either. In a copy run to 200 ns with a 5 ps cap, ``x`` and ``trip``
+  settle into a state in which the mean of ``x`` sits 60 mV (150 mV case)
+  and 115 mV (250 mV case) above the mean of ``trip``, ``first`` swings only
+  from 0 to 0.61 V, and the detector never fires. Both ends of the
+  recentring gate sit near 0.78 V, where its NMOS has more drive while ``x``
+  is below ``trip`` than its PMOS has while ``x`` is above, so the gate
+  rectifies the clock and holds ``x`` high. Low-threshold gate devices of 2,
+  4 and 8 times the width brought ``x`` back to the trip point, but the
+  stronger gate loaded the swing at ``x`` and ``second`` still had not swung
+  past both thresholds after 27 to 40 ns. The 4 times wider gate with 2.5 or
+  5 kohm of kit poly in series let the 250 mV cases start and settle, but
+  the 75 mV cases still gave no edge within 130 ns, because the first
   inverter has little gain at 1 GHz in that corner (scratch copies of the
   clkrx deck, schematic). None is kept. The clock path bench, whose driver
-  rests at its mean level before the clock starts, sees ``clock_present``
-  rise about 7 ns after the first edge at the same corner.
+  rests at its mean level before the clock starts and whose preamplifier
+  gives about 180 mV, sees ``clock_present`` rise about 7 ns after the first
+  edge at the same corner.
 
 Lane bench
 ----------
