@@ -390,8 +390,8 @@ Deskew line and clock buffer
   schematic). No change was made.
 - Slow start and skew at ss and -40 C, still open. The clock path bench at
   ss with 1.71 V and -40 C ended its 39 ns runs with every lane still
-  settling, so it printed no figure (signoff sim, schematic). A copy of the
-  deck run to 80 ns (scratch deck, schematic) settles in 34.2, 38.1, 35.8 and
+  settling, so it printed no figure (signoff sim, schematic). Copies of the
+  deck run to 80 ns (scratch decks, schematic) settle in 34.2, 38.1, 35.8 and
   37.5 ns at codes 0, 127, 42 and 85 against 30 ns, with CLK high times of
   488.9 to 496.0 ps, and CLK/CLKB skew of 11.8, 11.8, 11.6 and 11.1 ps
   against 10 ps. ``clk_dist`` itself settles in 26.8 ns. The detector
@@ -403,10 +403,9 @@ Deskew line and clock buffer
   the first edge, and each clkbuf loop follows with a swing of its own
   (``control`` from 0.62 to 0.95 V, CLK high time up to 566 ps). Delaying
   the release of the receiver loop by 2.5 and 4.6 ns through an RC and two
-  inverters cut the overshoot to
-  529 and 518 ps, but the lanes then settled later (35.2 and 39.1 ns, and
-  36.2 and 41.1 ns, at codes 0 and 127), because the slow recovery of the
-  loops sets the time and not the peak. Not kept. The skew grows as the
+  inverters cut the overshoot to 529 and 518 ps, but the lanes then settled
+  later (35.2 and 39.1 ns, and 36.2 and 41.1 ns, at codes 0 and 127),
+  because the slow recovery of the loops sets the time and not the peak. Not kept. The skew grows as the
   edges slow, since CLKB has one inversion fewer than CLK.
 
 Clock receiver and clock slice
@@ -505,7 +504,7 @@ Clock receiver and clock slice
   4 and 8 times the width brought ``x`` back to the trip point, but the
   stronger gate loaded the swing at ``x`` and ``second`` still had not swung
   past both thresholds after 27 to 40 ns. The 4 times wider gate with 2.5 or
-  5 kohm of kit poly in series let the 250 mV cases start and settle, but
+  5 kohm of kit poly in series let the 150 mV and 250 mV cases start, but
   the 75 mV cases still gave no edge within 130 ns, because the first
   inverter has little gain at 1 GHz in that corner (scratch copies of the
   clkrx deck, schematic). None is kept. The clock path bench, whose driver
