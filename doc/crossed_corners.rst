@@ -55,8 +55,8 @@ Every figure below is from the schematic, in one ``signoff sim`` run of the
 bench named, except the three clock path figures at ss cold. That bench stops
 at 39 ns, and at ss cold its lanes were still settling then, so it printed no
 figure. Those three come from two copies of the same deck, one for each of its
-runs, taken to 80 ns (scratch decks, schematic). A limit marked "budget" is a block budget of the
-architecture, not a locked row.
+runs, taken to 80 ns (scratch decks, schematic). A limit marked "budget" is
+a block budget of the architecture, not a locked row.
 
 .. list-table::
    :header-rows: 1
