@@ -39,8 +39,6 @@ Transistor lane and model (bench `lane` runs the characterisation, lets the logi
 | Training time (stretch) | <= 20 us | 8.78 us | 8.64 us | 8.78 us | model, model |
 | Bit errors in 10^6 bits a lane after training (estimate) | | 0 | 0 | 0 | model, model |
 
-At ss three lanes of the model fail the deskew step: their crossings are about 70 ps wide and fall between two of the 16 coarse codes that the first sweep visits (125 ps apart at ss), so no run with errors on both sides is seen. The margin row then reads the failed lane. The transistor lane's own lane (lane 1 of the deck pattern) trains at every corner.
-
 Logic (no corner bears on these; the logic bench runs on model/params/tt.txt):
 
 | Row | Limit | Figure | Source |
@@ -73,11 +71,25 @@ Blocks (schematic):
 
 The deskew_switching bench loses one CLK edge and one word_clk edge in coarse steps at tt and at ss (R5, open), and only 7 of the 16 steps at its worst boundary move the CLK phase there against the 16 that its coverage row asks (open). Its ff figures had not come in when these were taken.
 
-The eye plot comes from the lane bench at tt (`make lane`, schematic), drawn by tools/plot_eye.py, and the channel plot from an AC run of the channel model (tools/plot_channel.py).
+Faults planted in a copy of the tree (tests/faults, each a patch whose first lines say that it is a deliberate test bug):
+
+| Fault | Slip | Row that must fail | Figure with the fault |
+|---|---|---|---|
+| preamp_feedback_to_ref | the data half's feedback copies return their current to the reference input | preamp_zin | FAULT_ZIN |
+| preamp_level_shift_bypass | both level-shift bypass capacitors of the data half drawn at 2.2 um a side instead of 22 um | model_margin | FAULT_MARGIN |
+| logic_prbs_window | the PRBS7 checker no longer clears its window-fail flag when a measurement starts | logic_lanes_trained | FAULT_LOGIC |
+
+Crossed corners (slow and cold, fast and hot at low supply, passives against transistors) are run by hand outside CI with crossed/reef_crossed.toml and `signoff sim --at`, and reported in doc/crossed_corners.rst. Every block's short bench passes there except at ss, 1.71 V, -40 C, where the clock path settles in 38.1 ns against 30 ns with 11.8 ps of CLK/CLKB skew against 10 ps, and the clkrx bench sees no edge from a low start. Both stand in signoff/pending.
+
+The eye plot comes from the lane bench at tt (`make lane`, schematic), drawn by tools/plot_eye.py, and the channel plot from an AC run of the channel model (tools/plot_channel.py). The bathtub and the training trace come from the model at tt on model/params/tt.txt (`make model-plots`, commit 0f883a0, model on schematic parameters).
 
 ![Channel loss and far-end coupling](doc/img/channel_loss.png)
 
 ![Eye at the slicer input at tt](doc/img/eye_tt.png)
+
+![Bathtub of every slicer, model at tt](doc/img/bathtub_tt.png)
+
+![Training codes of four lanes, model at tt](doc/img/training_tt.png)
 
 ## Pins
 
