@@ -1,8 +1,8 @@
 Deskew line and clock buffer, delay and duty cycle over all 128 codes
 
-.param slot=5n
+.param slot=4n
 .param lead=4n
-.param tstop={lead+128*slot+1n}
+.param tstop={lead+128*slot+4n}
 .csparam slot={slot}
 .csparam lead={lead}
 .csparam tstop={tstop}
@@ -22,7 +22,9 @@ Cwire in 0 350f $ estimated wire, distribution to 16 lanes
 Clanes in 0 30f $ estimated load, inputs of the other 15 deskew lines
 
 * CODE
-* Binary count with 60 ps edges, one code every slot after a lead-in at code 0.
+* Binary count with 60 ps edges, one code every slot after a lead-in at code 0. A code takes 0.7
+* to 2.9 ns to load, so with four periods a slot each code stays in the registers for two periods
+* or more. The count wraps to code 0 after code 127, which closes the last code's window.
 vd0 d0 0 pulse(0 {vdd} {lead+slot*1} 60p 60p {slot*1-60p} {slot*2})
 vd1 d1 0 pulse(0 {vdd} {lead+slot*2} 60p 60p {slot*2-60p} {slot*4})
 vd2 d2 0 pulse(0 {vdd} {lead+slot*4} 60p 60p {slot*4-60p} {slot*8})
@@ -40,9 +42,14 @@ Cwclkb clkb 0 20f $ estimated wire, clkbuf to slicer and demux
 Cclk clk 0 60f $ estimated load, even slicer, div4 and even demux4 clock inputs
 Cclkb clkb 0 40f $ estimated load, odd slicer and odd demux4 clock inputs
 
+* A 25 ps step limit moved the delays by up to 15 ps against a 5 ps limit, and 10 ps by under 2 ps,
+* so the limit stays at 10 ps.
+.options klu bypass=1
+
 .control
 set num_threads=1
 let ncodes = 128
+save v(vdd) v(in) v(out) v(clk) v(clkb) v(xdsk.fine_on0) i(vdsk) i(vbuf)
 tran 10p $&tstop
 
 let vh = v(vdd)[0]/2
@@ -53,27 +60,56 @@ let clkduty = vector(ncodes)
 let skew = vector(ncodes)
 let failures = 0
 
+* REGISTER LOADS
+* Bit 0 of the fine register changes with every code, so its crossings mark the periods in which
+* each code is in force. Each code must load within one slot of its edge and stay two periods.
+let loaded = vector(ncodes+1)
+let c = 1
+while c <= ncodes
+  let tcode = lead + c*slot
+  let tload = -1
+  meas tran tload when v(xdsk.fine_on0)=$&vh cross=1 from=$&tcode
+  if tload < tcode | tload > tcode + slot
+    let failures = failures + 1
+  end
+  let loaded[c] = tload
+  let c = c + 1
+end
+let holds = loaded[2,ncodes] - loaded[1,ncodes-1]
+if vecmin(holds) < 1.8n
+  let failures = failures + 1
+end
+
 * PER CODE
-* The last output rise of each slot is used. A new code reaches the output within 4.5 ns at ss.
+* The last output rise before the next code loads is used, the second rise of its code or a later
+* one. The duty cycle is taken from the low time before it, because the edges after it meet the
+* next register change.
+let loaded[0] = 0
 let c = 0
 while c < ncodes
-  let tend = lead + (c+1)*slot - 0.1n
-  let tbeg = tend - 1.5n
+  let tend = loaded[c+1]
+  let tbeg = tend - 1.2n
   let tout = -1
   meas tran tout when v(out)=$&vh rise=last from=$&tbeg to=$&tend
+  let tperiod = tout - period
+  if tperiod < loaded[c]
+    let failures = failures + 1
+  end
   let tinb = tout - 1.2n
   let tin = -1
   meas tran tin when v(in)=$&vh rise=last from=$&tinb to=$&tout
   let tfall = -1
-  meas tran tfall when v(out)=$&vh fall=1 from=$&tout
+  meas tran tfall when v(out)=$&vh fall=last from=$&tperiod to=$&tout
   let tck = -1
   meas tran tck when v(clk)=$&vh rise=1 from=$&tout
+  let tckb = tck - period
   let tckf = -1
-  meas tran tckf when v(clk)=$&vh fall=1 from=$&tck
+  meas tran tckf when v(clk)=$&vh fall=last from=$&tckb to=$&tck
   let tcbf = -1
   meas tran tcbf when v(clkb)=$&vh fall=1 from=$&tout
+  let tcbb = tcbf - period
   let tcbr = -1
-  meas tran tcbr when v(clkb)=$&vh rise=1 from=$&tcbf
+  meas tran tcbr when v(clkb)=$&vh rise=last from=$&tcbb to=$&tcbf
   if tout < 0 | tin < 0 | tfall < 0 | tck < 0 | tckf < 0 | tcbf < 0 | tcbr < 0
     let failures = failures + 1
   end
@@ -85,8 +121,8 @@ while c < ncodes
     let wraps = floor((delay[c-1] - dmod)/period + 0.5)
     let delay[c] = dmod + wraps*period
   end
-  let duty[c] = 100*(tfall - tout)/period
-  let clkduty[c] = 100*(tckf - tck)/period
+  let duty[c] = 100 - 100*(tout - tfall)/period
+  let clkduty[c] = 100 - 100*(tck - tckf)/period
   let skew[c] = abs(tcbf - tck)
   if abs(tcbr - tckf) > skew[c]
     let skew[c] = abs(tcbr - tckf)
@@ -116,13 +152,19 @@ if tinr < 0 | tinf < 0
   let failures = failures + 1
 end
 
-let pin = -1
-meas tran pin avg i(vdsk) from=10n to=$&tstop
-let pbuf = -1
-meas tran pbuf avg i(vbuf) from=10n to=$&tstop
+* Power over whole periods from the first code load to the last, code changes included.
+let pbeg = loaded[1]
+let pend = pbeg + floor((loaded[ncodes] - pbeg)/period)*period
+let pin = 1
+meas tran pin avg i(vdsk) from=$&pbeg to=$&pend
+let pbuf = 1
+meas tran pbuf avg i(vbuf) from=$&pbeg to=$&pend
+if pin > 0 | pbuf > 0
+  let failures = failures + 1
+end
 
 if failures > 0
-  echo "error: $&failures codes with a failed edge measurement"
+  echo "error: $&failures failed code loads or edge measurements"
   quit 1
 end
 
@@ -181,7 +223,7 @@ echo "deskew_power_uw = $&pdsk"
 echo "clkbuf_power_uw = $&pb"
 
 * DELAY TABLE
-* One line for each code (code, delay in ps, duty cycle in %), read by tools/find_codes.py.
+* One line for each code (code, delay in ps, duty cycle in %).
 let dps = delay*1e12
 let code = 0
 while code < 128
@@ -190,5 +232,6 @@ while code < 128
   echo "$&code $&table_delay $&table_duty" >> deskew_delay.txt
   let code = code + 1
 end
+rusage cputime
 .endc
 .end

@@ -1,13 +1,15 @@
 Deskew coarse boundary switching, CLK and word_clk edge counts
 
 .param tfirst=20n
-.param tblock=80n
+.param tblock=72n
+.param tlead=4.5n
 .param tstep=4.0625n
 .param toggles=16
 .param blocks=15
-.param window=72n
+.param window=68n
 .csparam tfirst={tfirst}
 .csparam tblock={tblock}
+.csparam tlead={tlead}
 .csparam window={window}
 .csparam tstep={tstep}
 .csparam toggles={toggles}
@@ -27,11 +29,11 @@ Clanes in 0 30f $ estimated load, inputs of the other 15 deskew lines
 
 * CODE SEQUENCE
 * Block k holds code 8k+7 and then toggles 16 times between 8k+7 and 8k+8. The toggle interval is
-* 4 ns plus 1/16 ns, so the up steps fall at 8 phases of the clock and the down steps at 8 others,
-* and each code is held longer than the retiming latency of the deskew line (about 3.5 ns).
+* 4 ns plus 1/16 ns, so the up steps fall at 8 phases of the clock and the down steps at 8 others.
+* A code loads 0.7 to 2.9 ns after it changes at tt, and one period later after a lost CLK edge.
 * Between blocks the code moves from 8k+7 to 8k+15, a single coarse step with the fine code unchanged.
 .func blk(t) {min(max(floor((t-tfirst)/tblock), 0), blocks)}
-.func tog(t) {min(max(floor((t-tfirst-blk(t)*tblock-6n)/tstep)+1, 0), toggles)}
+.func tog(t) {min(max(floor((t-tfirst-blk(t)*tblock-tlead)/tstep)+1, 0), toggles)}
 .func code(t) {min(8*blk(t)+7+(tog(t)-2*floor(tog(t)/2)), 127)}
 .func bit(t, w) {floor(code(t)/w)-2*floor(code(t)/(2*w))}
 Bc0 c0 0 v={vdd*bit(time, 1)}
@@ -71,8 +73,11 @@ Cclkb clkb 0 40f $ estimated load, odd slicer and odd demux4 clock inputs
 Xdiv clk rst div2 word_clk load vdd 0 div4
 Cwc word_clk 0 40f $ estimated load, word outputs of both demux4 and the logic
 
+.options klu bypass=1
+
 .control
 set num_threads=1
+save v(vdd) v(in) v(skewed) v(clk) v(word_clk) v(xdsk.fine_on0)
 tran 20p $&tstop
 
 let vh = v(vdd)[0]/2
@@ -86,15 +91,14 @@ let wcup = (wc[1,npts-1] - wc[0,npts-2]) gt 0.5
 * EDGE COUNTS PER BLOCK
 * The window starts half a period before a CLK rise with the code settled at 8k+7 and lasts a whole
 * number of word_clk periods, so the code and the clock phase are the same at both ends.
-* Each toggle must also move the CLK phase, or the count proves nothing. The phase of every code
-* is taken from the last CLK rise before the next toggle takes effect.
 let clk_err = 0
 let wc_err = 0
 let moves_min = toggles
 let failures = 0
 let k = 0
 while k < blocks
-  let tref = tfirst + k*tblock + 3.5n
+  let tstart = tfirst + k*tblock
+  let tref = tstart + 3.5n
   let tck = -1
   meas tran tck when v(clk)=$&vh rise=1 from=$&tref
   if tck < 0
@@ -114,39 +118,64 @@ while k < blocks
     let wc_err = ewc
   end
 
+  * PHASE MOVES
+  * Bit 0 of the fine register changes at every toggle and marks when the next code loads. The
+  * phase of a code is taken at the last deskew output rise before then, the second rise of that
+  * code or a later one. Each toggle must move that phase, or the edge counts prove nothing. The
+  * CLK phase is printed beside it but not counted, because the clkbuf duty loop moves the CLK
+  * edges for several periods after every step.
   let moves = 0
-  let i = -1
-  while i < toggles
-    let tsamp = tfirst + k*tblock + 6n + i*tstep + 4.9n
-    let tsbeg = tsamp - 1.3n
+  let clk_moves = 0
+  let i = 0
+  while i <= toggles
+    if i < toggles
+      let ttoggle = tstart + tlead + i*tstep
+      let tnext = -1
+      meas tran tnext when v(xdsk.fine_on0)=$&vh cross=1 from=$&ttoggle
+      if tnext < ttoggle | tnext > ttoggle + tstep
+        let failures = failures + 1
+      end
+    else
+      let tnext = tstart + tblock
+    end
+    let tsbeg = tnext - 1.2n
+    let ts = -1
+    meas tran ts when v(skewed)=$&vh rise=last from=$&tsbeg to=$&tnext
     let tc = -1
-    meas tran tc when v(clk)=$&vh rise=last from=$&tsbeg to=$&tsamp
-    let tib = tc - 1.2n
+    meas tran tc when v(clk)=$&vh rise=1 from=$&ts
+    let tib = ts - 1.2n
     let ti = -1
-    meas tran ti when v(in)=$&vh rise=last from=$&tib to=$&tc
-    if tc < 0 | ti < 0
+    meas tran ti when v(in)=$&vh rise=last from=$&tib to=$&ts
+    if ts < 0 | tc < 0 | ti < 0
       let failures = failures + 1
     end
-    let phase = tc - ti
-    if i > -1
+    let phase = ts - ti
+    let clk_phase = tc - ti
+    if i > 0
       let jump = phase - last_phase
       let jump = jump - 1n*floor(jump/1n + 0.5)
       if abs(jump) > 2p
         let moves = moves + 1
       end
+      let jump = clk_phase - last_clk_phase
+      let jump = jump - 1n*floor(jump/1n + 0.5)
+      if abs(jump) > 2p
+        let clk_moves = clk_moves + 1
+      end
     end
     let last_phase = phase
+    let last_clk_phase = clk_phase
     let i = i + 1
   end
   if moves < moves_min
     let moves_min = moves
   end
-  echo "block $&k clk_edges $&nclk word_clk_edges $&nwc phase_moves $&moves"
+  echo "block $&k clk_edges $&nclk word_clk_edges $&nwc phase_moves $&moves clk_phase_moves $&clk_moves"
   let k = k + 1
 end
 
 if failures > 0
-  echo "error: $&failures edge measurements failed"
+  echo "error: $&failures failed code loads or edge measurements"
   quit 1
 end
 let cases = blocks*toggles
@@ -154,5 +183,6 @@ echo "switching_cases = $&cases"
 echo "phase_moves_min = $&moves_min"
 echo "clk_edge_error = $&clk_err"
 echo "word_clk_edge_error = $&wc_err"
+rusage cputime
 .endc
 .end
