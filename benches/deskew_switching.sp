@@ -14,7 +14,7 @@ Deskew coarse boundary switching, CLK and word_clk edge counts
 .csparam tstep={tstep}
 .csparam toggles={toggles}
 .csparam blocks={blocks}
-.csparam tstop={tfirst+blocks*tblock}
+.csparam tstop={tfirst+blocks*tblock+2n}
 
 * SUPPLY
 vdd vdd 0 {vdd}

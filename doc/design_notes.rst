@@ -304,11 +304,11 @@ Deskew line and clock buffer
 - Switching bench passing by mistake. At ss the code compare was slow, the
   code never took effect and the bench passed without testing anything. The
   compare gates are larger, the toggle interval longer, and the bench checks
-  that every step moved the CLK phase.
+  that every step moved the phase.
 - CLK/CLKB skew of 20 ps, because CLKB has one inversion fewer. The inverters
   now have p/n = 2.8 and stronger cross-coupling.
 - Start-up artefact in the delay bench. Code 0 gave a false delay. The bench
-  has a 4 ns lead-in and 5 ns for each code.
+  has a 4 ns lead-in.
 - No duty-cycle correction after the receiver. The pulse width lost along the
   deskew line and in clkbuf turned into even/odd skew one for one. clkbuf now
   has its own loop: the mean of CLK, taken through a 1.1 ns RC filter, is
