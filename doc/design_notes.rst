@@ -334,10 +334,62 @@ Deskew line and clock buffer
 - Switching coverage lost behind the duty loop. With the loop in clkbuf,
   the switching bench saw the CLK phase move in only 7 of the 16 code steps
   at its worst boundary at tt and at ss, against 16 before (clean-clone
-  sign-off run, schematic), while it still lost one CLK and one word_clk
-  edge there. The cause is not found yet. The loop moves the CLK edges while
-  it settles after each step, which may hide a phase move from the bench's
-  measure. This stays open.
+  sign-off run, schematic). The steps did move the line, and the measure
+  was wrong. In a deck of one switching block at tt (codes 23 and 24,
+  schematic) the deskew output sat 12 ps later at code 24 than at code 23,
+  but the first output rise after every step already carried the new fine
+  code with the old coarse tap, 73 ps early after an up step and 100 ps late
+  after a down step. The duty loop answered that one odd pulse and moved
+  the CLK rise by up to 30 ps over the next three or four periods. The bench
+  took CLK at a fixed time after each toggle, which at some boundaries was
+  the first rise after the odd pulse, where both codes gave the same phase
+  within 2 ps. The bench now finds each code load from bit 0 of the fine
+  register and takes the phase at the deskew output, at its last rise
+  before the next load, which is the second rise of the code or a later one.
+  It sees all 16 steps at every boundary at tt and at ss (switching bench,
+  schematic). The CLK phase at the same rise moved in 15 or 16 steps at tt,
+  and it is still printed for each block.
+- Odd pulse after a coarse step. The odd first pulse above shows that the
+  tap select lands at the tap edge even at tt, where no edge is lost yet.
+  This is the late select of R5 and stays open with it.
+- Early code load. In the delay bench at tt codes 42, 46, 122, 124 and 126
+  loaded 0.7 to 0.8 ns after their edge, while the two-sample check needs
+  1.5 periods at least. The sample point lies on the code edge there. The
+  cause is not checked. A latch sample that resolves late could reach the
+  registers while ``load`` is still high from the last compare, and would
+  load a mixed code for one period.
+- Slow delay and switching benches. In the whole sign-off run the delay
+  bench took 17 to 19 minutes a corner and the switching bench 32 to 40.
+  Both benches now use KLU and device bypass, save only the nets they
+  measure and find each code's periods from the fine register. The delay
+  bench holds a code for 4 ns against 5, because a code loads 0.7 to 2.9 ns
+  after its edge at tt, ss and ff and two whole periods of it are then left.
+  Its duty cycle comes from the low time before the measured rise, since the
+  edges after it meet the next register change. The switching blocks are
+  72 ns long against 80. The results at tt are in the table below (ngspice
+  runs on a loaded machine, schematic).
+
+  ============================  ===========  ===========
+  Bench at tt                   Before       After
+  ============================  ===========  ===========
+  Delay bench, CPU seconds      1306         576
+  Switching bench, CPU seconds  2876         1351
+  Range                         1465.7 ps    1466.0 ps
+  Largest step                  12.7 ps      12.9 ps
+  Smallest signed step          9.1 ps       9.2 ps
+  Switching coverage            7            16
+  ============================  ===========  ===========
+
+  Every delay lies within 1.1 ps of the old deck and every step within
+  0.8 ps, and the output duty cycle within 0.3 %. The CLK duty cycle, which
+  the loop moves after every code change, reads 43.9 to 51.6 % against 44.0
+  to 52.3 %, and the deskew power reads 1.5 % higher because codes change
+  every 4 ns. At ss and ff the range and steps lie within 1 ps of the
+  clean-clone run. In a deck of the first 24 codes at tt, device bypass
+  moved no delay by more than 0.05 ps, and a 25 ps step limit moved them by
+  up to 16 ps against a 5 ps limit, where 10 ps moves them by under 2 ps.
+  The step limits therefore stay at 10 ps and 20 ps. The two benches still
+  cost about 45 % of what they did, not the quarter that was the aim.
 - Fixed floor under ``control``. A follower from a 0.6 VDD tap held
   ``control`` at 0.40 V at tt but at 0.35 V at ss, where ``Xdown_control`` is
   still off. At ss the code 42 lane then took 31.7 ns to settle (clock path
