@@ -346,11 +346,13 @@ Deskew line and clock buffer
   within 2 ps. The bench now finds each code load from bit 0 of the fine
   register and takes the phase at the deskew output, at its last rise
   before the next load, which is the second rise of the code or a later one.
-  It sees all 16 steps at every boundary at tt and at ss (switching bench,
+  It sees all 16 steps at every boundary at tt, ss and ff (switching bench,
   schematic). The CLK phase at the same rise moved in 15 or 16 steps at tt,
   and it is still printed for each block.
 - Odd pulse after a coarse step. The odd first pulse above shows that the
-  tap select lands at the tap edge even at tt, where no edge is lost yet.
+  tap select lands at the tap edge even at tt. With the new measure the
+  switching bench loses one CLK edge at 3 of the 15 boundaries at tt and at
+  5 at ss, and one word_clk edge at 1 and at 2 of them, and none at ff.
   This is the late select of R5 and stays open with it.
 - Early code load. In the delay bench at tt codes 42, 46, 122, 124 and 126
   loaded 0.7 to 0.8 ns after their edge, while the two-sample check needs
