@@ -374,7 +374,7 @@ Deskew line and clock buffer
   ============================  ===========  ===========
   Bench at tt                   Before       After
   ============================  ===========  ===========
-  Delay bench, CPU seconds      1306         576
+  Delay bench, CPU seconds      1306         538
   Switching bench, CPU seconds  2876         1351
   Range                         1465.7 ps    1466.0 ps
   Largest step                  12.7 ps      12.9 ps
