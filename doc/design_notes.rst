@@ -375,7 +375,7 @@ Deskew line and clock buffer
   Bench at tt                   Before       After
   ============================  ===========  ===========
   Delay bench, CPU seconds      1306         538
-  Switching bench, CPU seconds  2876         1351
+  Switching bench, CPU seconds  2876         1084
   Range                         1465.7 ps    1466.0 ps
   Largest step                  12.7 ps      12.9 ps
   Smallest signed step          9.1 ps       9.2 ps
@@ -391,7 +391,7 @@ Deskew line and clock buffer
   moved no delay by more than 0.05 ps, and a 25 ps step limit moved them by
   up to 16 ps against a 5 ps limit, where 10 ps moves them by under 2 ps.
   The step limits therefore stay at 10 ps and 20 ps. The two benches still
-  cost about 45 % of what they did, not the quarter that was the aim.
+  cost about 40 % of what they did, not the quarter that was the aim.
 - Fixed floor under ``control``. A follower from a 0.6 VDD tap held
   ``control`` at 0.40 V at tt but at 0.35 V at ss, where ``Xdown_control`` is
   still off. At ss the code 42 lane then took 31.7 ns to settle (clock path
