@@ -63,9 +63,13 @@ First review
      - serious
      - Code retimed on the deskewed clock, tap changed only while both taps
        are low, divider released again after deskew.
-     - ``benches/deskew_switching.sp`` (exists). Still open: edges are lost
-       at tt and ss. Two recorded attempts (a flat one-hot multiplexer and
-       two multiplexer banks) are in the design notes.
+     - ``benches/deskew_switching.sp`` (exists). Its coverage row is met at
+       tt, ss and ff since the bench takes the phase at the deskew output
+       after each code load. Still open: one CLK edge is lost at 3 of 15
+       coarse boundaries at tt and 5 at ss, none at ff. Two recorded attempts
+       (a flat one-hot multiplexer and two multiplexer banks) are in the
+       design notes; a third, a select retimed from the tap chain, was not
+       made.
    * - R6
      - Input-level movement with bias moves the lane offset, and a divider
        replica cannot follow it.
@@ -191,6 +195,10 @@ Review of the first lane
        ``benches/clock_path.sp`` (row clock_settle_time) and the lane bench,
        which fails on a transient operating point (exist). Newton alone still
        fails on the clock slice; gmin and source stepping find the point.
+       At the crossing ss, 1.71 V, -40 C, run by hand outside CI
+       (doc/crossed_corners.rst), the clkrx bench sees no edge from a low
+       start and the clock path settles in 38.1 ns against 30 ns. Both are
+       listed in signoff/pending.
    * - R13
      - The preamplifier can start in a second state (pad 0.62 V after a 3 us
        transient start at ff).
@@ -217,7 +225,9 @@ Review of the first lane
      - serious
      - A duty-cycle loop in clkbuf that needs no training.
      - Rows clock_high_time_min, clock_high_time_max and lane_centre_skew
-       (exist).
+       (exist, met at tt, ss and ff). At the crossing ss, 1.71 V, -40 C the
+       CLK/CLKB skew reaches 11.8 ps against 10 ps (clock_path copy run by
+       hand, schematic), listed in signoff/pending.
    * - R16
      - The slicer has memory: a static input near threshold flips every
        cycle.
