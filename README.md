@@ -19,7 +19,7 @@ The front end of every lane is a current-mode current-mirror preamplifier with c
 
 Only SIGNOFF PASS, the last line of `signoff run`, means signed off. This tree is not signed off: the rows and parts in signoff/pending are open, each with its reason.
 
-Every transistor figure below comes from the schematic (no layout is drawn yet), and every model figure from the C++ model on block parameters that the same bench characterised at that corner from the schematic. All come from the `signoff run signoff/reef.toml` inside a clean-clone `.ci/run` of this tree's sign-off files (commit 868d5bc, which differs from this tree only in documents and the pending list) on an 8-core machine, unless the Run column says otherwise. Unmet rows are marked **open**.
+Every transistor figure below comes from the schematic (no layout is drawn yet), and every model figure from the C++ model on block parameters that the same bench characterised at that corner from the schematic. All come from the `signoff run signoff/reef.toml` inside a clean-clone `.ci/run` of commit 1b70a75 on an 8-core machine, unless the Run column says otherwise. This tree differs from it in documents, the pending list and the patch of the fault preamp_level_shift_bypass, and the faults come from a second clean-clone run named below. Unmet rows are marked **open**.
 
 Transistor lane and model (bench `lane` runs the characterisation, lets the logic train on the model, then runs the transistor lane on the codes it found; bench `model` trains all 16 lanes on the model):
 
@@ -27,23 +27,23 @@ Transistor lane and model (bench `lane` runs the characterisation, lets the logi
 |---|---|---|---|---|---|
 | PRBS7 bit errors | 0 | 0 | 0 | 0 | schematic, lane |
 | PRBS7 bits compared after lock (368 simulated) | >= 254 | 280 | 280 | 280 | schematic, lane |
-| Eye width at the slicer input, trimmed thresholds | >= 0.6 UI at ss | 0.877 UI | 0.831 UI | 0.892 UI | schematic, lane |
-| The same eye from the model, same lane, pattern and codes | | 0.874 UI | 0.864 UI | 0.889 UI | model, lane |
-| Model against transistors, eye width | <= 20 % | 0.33 % | 3.90 % | 0.39 % | lane |
-| Energy, one lane and the whole clock slice | <= 25 pJ/bit at tt | 13.69 pJ/bit | 12.24 pJ/bit | 15.73 pJ/bit | schematic, lane |
-| Even and odd clock edges against the eye centre | <= 20 ps | 6.8 ps | 5.3 ps | 13.5 ps | schematic, lane |
+| Eye width at the slicer input, trimmed thresholds | >= 0.6 UI at ss | 0.876 UI | 0.825 UI | 0.901 UI | schematic, lane |
+| The same eye from the model, same lane, pattern and codes | | 0.874 UI | 0.864 UI | 0.891 UI | model, lane |
+| Model against transistors, eye width | <= 20 % | 0.28 % | 4.65 % | 1.13 % | lane |
+| Energy, one lane and the whole clock slice | <= 25 pJ/bit at tt | 13.69 pJ/bit | 12.22 pJ/bit | 15.73 pJ/bit | schematic, lane |
+| Even and odd clock edges against the eye centre | <= 20 ps | 12.1 ps | 5.5 ps | 12.8 ps | schematic, lane |
 | Front end settled against its stand-alone operating point | <= 100 % of tolerance | 31.5 % | 33.1 % | 28.4 % | schematic, lane |
-| Codes the logic found (deskew, trim even, trim odd) | | 33, 33, 34 | 30, 6, 5 | 74, 35, 35 | model, lane |
-| Horizontal margin at an estimated 1e-12, 4 ps rms jitter on data and clock | >= 0.3 UI | 0.627 UI | **-0.054 UI, open** | 0.674 UI | model, model |
-| Lanes trained of 16 | | 16 | **13, open** | 16 | model, model |
-| Training time (stretch) | <= 20 us | 8.78 us | 8.64 us | 8.78 us | model, model |
+| Codes the logic found (deskew, trim even, trim odd) | | 33, 34, 33 | 29, 4, 4 | 75, 0, 0 | model, lane |
+| Horizontal margin at an estimated 1e-12, 4 ps rms jitter on data and clock | >= 0.3 UI | 0.637 UI | 0.619 UI | 0.674 UI | model, model |
+| Lanes trained of 16 | | 16 | 16 | 16 | model, model |
+| Training time (stretch) | <= 20 us | 19.70 us | 19.44 us | 19.70 us | model, model |
 | Bit errors in 10^6 bits a lane after training (estimate) | | 0 | 0 | 0 | model, model |
 
 Logic (no corner bears on these; the logic bench runs on model/params/tt.txt):
 
 | Row | Limit | Figure | Source |
 |---|---|---|---|
-| Logic bench failures | 0 | **2, open** (cases offsets and clock_error_trim) | logic bench on the model |
+| Logic bench failures | 0 | 0 | logic bench on the model |
 | Lanes trained, nominal case | 16 | 16 | logic bench on the model |
 | Unreachable lanes flagged | >= 1 | 3 | logic bench on the model |
 | Unknown output bits after reset, Icarus | 0 | 0 | reset |
@@ -60,16 +60,19 @@ Blocks (schematic):
 | CLK settling from a DC start with the clock absent | <= 30 ns | 18.1 ns | 27.7 ns | 14.4 ns | clock_path |
 | CLK/CLKB skew | <= 10 ps | 1.6 ps | 8.2 ps | 6.6 ps | clock_path |
 | Clock slice supply with the clock absent, outputs parked | <= 8.5 mA | 5.77 mA | 5.32 mA | 6.54 mA | clock_absent |
-| Deskew range over 128 codes | >= 500 ps | 1466 ps | 2004 ps | 1179 ps | deskew |
-| Deskew largest step | <= 31 ps | 12.7 ps | 23.5 ps | 10.6 ps | deskew |
-| Deskew smallest signed step (stretch) | >= 0 ps | 9.1 ps | 12.7 ps | 7.9 ps | deskew |
+| Deskew range over 128 codes | >= 500 ps | 1466 ps | 2003 ps | 1179 ps | deskew |
+| Deskew largest step | <= 31 ps | 12.9 ps | 23.9 ps | 10.6 ps | deskew |
+| Deskew smallest signed step (stretch) | >= 0 ps | 9.2 ps | 12.3 ps | 7.6 ps | deskew |
 | Preamplifier settling after a 1 us supply ramp | <= 5 mV | 0.35 mV | 0.50 mV | 0.21 mV | preamp_powerup |
 | Slicer static input decided right after an opposite decision | <= 2 mV | 0.31 mV | 1.88 mV | 0.16 mV | slicer_memory |
 | Slicer q level, worse side, as a share of the rails | >= 90 % | 93.9 % | 96.2 % | 95.7 % | slicer_memory |
 | Slicer decision time for 5 mV after an opposite decision (budget 250 ps) | | 241 ps | **351 ps, open** | 172 ps | slicer_memory |
-| Untrimmed offset of front end and slicer against the trim range, 20 samples, mean +-3 sigma | within +-80 % | -57 to 62 % | | **87 %, open** | slicer_trim; the row draws its samples at tt, and ff comes from `signoff sim --corner ff --samples 20` |
+| Untrimmed offset of front end and slicer against the trim range, 20 samples, mean +-3 sigma | within +-80 % | -59 to 64 % | | **87 %, open** | slicer_trim; the row draws its samples at tt, and ff comes from `signoff sim --corner ff --samples 20` |
+| Coarse steps that lose a CLK edge, worst boundary | 0 | **1, open** | **1, open** | 0 | deskew_switching |
+| The same for word_clk | 0 | **1, open** | **1, open** | 0 | deskew_switching |
+| Code steps that move the deskew output phase, fewest at any boundary | >= 16 | 16 | 16 | 16 | deskew_switching |
 
-The deskew_switching bench loses one CLK edge and one word_clk edge in coarse steps at tt and at ss (R5, open), and only 7 of the 16 steps at its worst boundary move the CLK phase there against the 16 that its coverage row asks (open). Its ff figures had not come in when these were taken.
+The switching bench loses one CLK edge at 3 of the 15 coarse boundaries at tt and at 5 at ss, and one word_clk edge at 1 and at 2 of them (R5, open, design notes).
 
 Faults planted in a copy of the tree (tests/faults, each a patch whose first lines say that it is a deliberate test bug):
 
