@@ -647,6 +647,19 @@ Characterisation and model
   and 0.672 UI and training in 14.8, 14.7 and 14.8 us (model bench at each
   corner, schematic parameters). A lane that needs a retry sweep takes
   training beyond 20 us (``top_tb`` nominal case, 24.1 us).
+- Model fault that stopped the characterisation. With the sweep of every
+  second code, the level-shift fault of one bypass capacitor (10 fF for 1 pF,
+  upper mirror only) left 0.395 UI of margin at ss and was not caught. With
+  both capacitors at 10 fF the margin fell to -0.147 UI at tt, but at ss the
+  clock slice's preamplifier, the same cell, no longer settled within the
+  characterisation's clock deck, so the row had no value and signoff did not
+  count the fault as caught (clean-clone run of 1b70a75). Both at 100 fF left
+  0.640 / 0.569 / 0.659 UI, and the lower one alone at 10 fF 0.564 UI at ss.
+  Both at about 20 fF (3 um a side) give 0.197 / 0.228 / 0.402 UI at tt / ss /
+  ff with every corner measured, so that is the planted slip (model bench on a
+  patched copy at each corner, schematic). A slicer input pair at 2 um length
+  and a lower output resistor ten times long stopped the characterisation at
+  every corner and were not used.
 
 Kit facts met
 -------------

@@ -74,13 +74,13 @@ Blocks (schematic):
 
 The switching bench loses one CLK edge at 3 of the 15 coarse boundaries at tt and at 5 at ss, and one word_clk edge at 1 and at 2 of them (R5, open, design notes).
 
-Faults planted in a copy of the tree (tests/faults, each a patch whose first lines say that it is a deliberate test bug):
+Faults planted in a copy of the tree (tests/faults, each a patch whose first lines say that it is a deliberate test bug). The first and the last come from the faults stage of the clean-clone run of 1b70a75, the level-shift figures from `signoff sim signoff/reef.toml model` at each corner on a patched copy of 1b70a75; the clean-clone run of this tree judges all three:
 
 | Fault | Slip | Row that must fail | Figure with the fault |
 |---|---|---|---|
-| preamp_feedback_to_ref | the data half's feedback copies return their current to the reference input | preamp_zin | FAULT_ZIN |
-| preamp_level_shift_bypass | both level-shift bypass capacitors of the data half drawn at 2.2 um a side instead of 22 um | model_margin | FAULT_MARGIN |
-| logic_prbs_window | the PRBS7 checker no longer clears its window-fail flag when a measurement starts | logic_lanes_trained | FAULT_LOGIC |
+| preamp_feedback_to_ref | the data half's feedback copies return their current to the reference input | preamp_zin | 131.6 to 159.1 ohm against 80 ohm, caught |
+| preamp_level_shift_bypass | both level-shift bypass capacitors of the data half drawn at 3 um a side instead of 22 um | model_margin | 0.197 / 0.228 / 0.402 UI at tt / ss / ff against 0.3 UI, caught at tt and ss |
+| logic_prbs_window | the PRBS7 checker no longer clears its window-fail flag when a measurement starts | logic_lanes_trained | 0 lanes against 16, caught |
 
 Crossed corners (slow and cold, fast and hot at low supply, passives against transistors) are run by hand outside CI with crossed/reef_crossed.toml and `signoff sim --at`, and reported in doc/crossed_corners.rst. Every block's short bench passes there except at ss, 1.71 V, -40 C, where the clock path settles in 38.1 ns against 30 ns with 11.8 ps of CLK/CLKB skew against 10 ps, and the clkrx bench sees no edge from a low start. Both stand in signoff/pending.
 
