@@ -51,8 +51,9 @@ passives change against that corner.
 Results
 -------
 
-Every figure below is from the schematic, in one ``signoff sim`` run of the
-bench named, except the three clock path figures at ss cold. That bench stops
+Every figure below is from the schematic of commit 1ae9e6c, whose circuits the
+later commits keep, in one ``signoff sim`` run of the bench named (the deskew
+bench as it stood then, before its cost cut), except the three clock path figures at ss cold. That bench stops
 at 39 ns, and at ss cold its lanes were still settling then, so it printed no
 figure. Those three come from two copies of the same deck, one for each of its
 runs, taken to 80 ns (scratch decks, schematic). A limit marked "budget" is
