@@ -19,7 +19,7 @@ The front end of every lane is a current-mode current-mirror preamplifier with c
 
 Only SIGNOFF PASS, the last line of `signoff run`, means signed off. This tree is not signed off: the rows and parts in signoff/pending are open, each with its reason.
 
-Every transistor figure below comes from the schematic (no layout is drawn yet), and every model figure from the C++ model on block parameters that the same bench characterised at that corner from the schematic. All come from the `signoff run signoff/reef.toml` inside a clean-clone `.ci/run` of commit 1b70a75 on an 8-core machine, unless the Run column says otherwise. This tree differs from it in documents, the pending list and the patch of the fault preamp_level_shift_bypass, and the faults come from a second clean-clone run named below. Unmet rows are marked **open**.
+Every transistor figure below comes from the schematic (no layout is drawn yet), and every model figure from the C++ model on block parameters that the same bench characterised at that corner from the schematic. All come from the `signoff run signoff/reef.toml` inside a clean-clone `.ci/run` of commit 1b70a75 on an 8-core machine, unless the Run column says otherwise. This tree differs from it in documents, the pending list and the patch of the fault preamp_level_shift_bypass. A second clean-clone run, of commit 878182d, which has the same circuits, benches and logic, gave the same rows and caught all three faults. Unmet rows are marked **open**.
 
 Transistor lane and model (bench `lane` runs the characterisation, lets the logic train on the model, then runs the transistor lane on the codes it found; bench `model` trains all 16 lanes on the model):
 
@@ -74,7 +74,7 @@ Blocks (schematic):
 
 The switching bench loses one CLK edge at 3 of the 15 coarse boundaries at tt and at 5 at ss, and one word_clk edge at 1 and at 2 of them (R5, open, design notes).
 
-Faults planted in a copy of the tree (tests/faults, each a patch whose first lines say that it is a deliberate test bug). The first and the last come from the faults stage of the clean-clone run of 1b70a75, the level-shift figures from `signoff sim signoff/reef.toml model` at each corner on a patched copy of 1b70a75; the clean-clone run of this tree judges all three:
+Faults planted in a copy of the tree (tests/faults, each a patch whose first lines say that it is a deliberate test bug). All three figures come from the faults stage of a clean-clone `.ci/run` of commit 878182d, which caught all three and ended SIGNOFF OPEN with every open row in signoff/pending:
 
 | Fault | Slip | Row that must fail | Figure with the fault |
 |---|---|---|---|
