@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: check unit signoff pending lane bench params plots model-plots clean model model-test
+.PHONY: check unit signoff pending lane bench params plots model-plots clean model model-test layout extracted layout-plot
 
 # CI
 check: unit signoff pending
@@ -13,7 +13,7 @@ unit:
 
 # The model is built once here, because the lane, model and logic benches run side by side
 # and would otherwise each start the same build.
-signoff: model
+signoff: model layout extracted
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -22,6 +22,27 @@ signoff: model
 pending:
 	@echo "== signoff/pending (open rows and parts)"
 	@grep -vE '^[[:space:]]*(#|$$)' signoff/pending
+
+# LAYOUT
+PDK_ROOT ?= /opt/pdk
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/preamp.gds
+
+build/layout/preamp.gds: layout/preamp.tcl layout/lib.tcl
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/preamp.tcl > build/layout/preamp.log 2>&1 || { tail -20 build/layout/preamp.log; exit 1; }
+	test -s $@
+
+# The slice's benches simulate the extraction with its parallel fingers merged, which ngspice
+# solves several times faster than one device a finger.
+extracted: build/extracted/preamp_merged.spice
+
+build/extracted/preamp_merged.spice: build/layout/preamp.gds circuits/preamp.spice tools/merge_fingers.py
+	rm -f $@ build/extracted/preamp.spice
+	signoff extract signoff/preamp.toml preamp
+	$(PYTHON) tools/merge_fingers.py build/extracted/preamp.spice --output $@
 
 # WHILE DESIGNING
 lane:
@@ -40,9 +61,13 @@ params:
 
 PLOT_RUN := build/plots
 
-plots: model-plots
+plots: model-plots layout-plot
 	$(PYTHON) tools/plot_channel.py
 	$(PYTHON) tools/plot_eye.py
+
+# KLayout's Python module draws the layout; $(PYTHON_EXE) is the interpreter that has it.
+layout-plot: layout
+	$(PYTHON_EXE) tools/plot_layout.py --gds build/layout/preamp.gds --output doc/img/layout_preamp.png --width 700
 
 # The model plots have their own target because the eye plot needs a lane run at tt.
 model-plots: model

@@ -10,14 +10,12 @@ XNB2 nbs nbs vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=1 mult=1 ad=1.16 as=1.16 
 * COMMON-GATE BIAS STACK
 * The stack holds one sixth of each common-gate device at the same current density, so
 * both inputs idle near node x. The servo moves x until the reference input sits at VDD/2.
-XPS vgn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 m=4 mult=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 80 uA, sets about 440 uA in each input pair
+XPS vgn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 m=8 mult=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 80 uA, sets about 440 uA in each input pair, in fingers of XPB0's width
 XNREP vgn vgn x x sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=8 mult=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1/6 of XNCGD, body on source as in XNCGD
 XPREP vgp vgp x x sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 m=6 mult=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 1/6 of XPCGD
 XNSV vgp vsv vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=2 mult=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ servo-controlled sink
-CWNREP x vdd 15f $ estimated junction of the isolated p-well to its deep n-well
-CWPREP x vss 12f $ estimated n-well junction
-XCGN vgn vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38 m=1 mult=1 $ 3 pF, because the reference output no longer cancels what the data input couples onto the gates
-XCGP vgp vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38 m=1 mult=1 $ 3 pF
+XCGN vgn vss sky130_fd_pr__cap_mim_m3_1 w=26.8 l=26.8 m=2 mult=2 $ 3 pF, two units under the kit's 30 um, because the reference output no longer cancels what the data input couples onto the gates
+XCGP vgp vss sky130_fd_pr__cap_mim_m3_1 w=26.8 l=26.8 m=2 mult=2 $ 3 pF
 
 * INPUT LEVEL SERVO
 * It compares the reference input itself with VDD/2, so an imbalance of the half circuits
@@ -33,7 +31,7 @@ XRTAIL vdd tail vss sky130_fd_pr__res_high_po w=0.35 l=70 m=1 mult=1 $ about 4 u
 * The 4 pF servo capacitor is split between the rails, so vsv rises with the supply to about
 * 0.45 VDD, close to its operating point of 0.76 to 0.81 V. From 0 V the 4 uA tail would need
 * up to 3 us to slew there, while the stack and both inputs sit far off.
-XCSV vsv vss sky130_fd_pr__cap_mim_m3_1 w=33 l=33 m=1 mult=1 $ 2.2 pF
+XCSV vsv vss sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3 m=2 mult=2 $ 2.2 pF
 XCSVT vdd vsv sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=1 mult=1 $ 1.8 pF
 
 * DATA HALF
@@ -47,8 +45,6 @@ XCSVT vdd vsv sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=1 mult=1 $ 1.8 pF
 * near 30 ohm at DC, rising toward 1 GHz as the mirror poles take the feedback away.
 XNCGD fd vgn in in sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=48 mult=48 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2 uA/um, a low Vgs keeps vgn below XPS
 XPCGD bd vgp in in sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 m=36 mult=36 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 2 uA/um, for gm within the headroom
-CWND in vdd 80f $ estimated junction of the isolated p-well to its deep n-well
-CWPD in vss 65f $ estimated n-well junction
 
 * Upper mirror input. XRSDT drops about 0.6 V from drain to gate, so fd sits high enough
 * for XNCGD at ss cold while XPFD still acts as a diode. XCSDT carries the signal across.
@@ -90,8 +86,6 @@ XRBD outp vss vss sky130_fd_pr__res_high_po w=2 l=16.4 m=1 mult=1 $ 2.9 kohm, co
 * half can afford because it carries no signal.
 XNCGR fr vgn ref ref sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=48 mult=48 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XPCGR br vgp ref ref sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 m=36 mult=36 ad=1.74 as=1.74 pd=12.58 ps=12.58
-CWNR ref vdd 80f
-CWPR ref vss 65f
 XPFR fr gr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.2 m=10 mult=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRSRT fr gr vss sky130_fd_pr__res_high_po w=0.5 l=50 m=1 mult=1
 XCSRT fr gr sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=1 mult=1

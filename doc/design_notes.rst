@@ -661,6 +661,45 @@ Characterisation and model
   and a lower output resistor ten times long stopped the characterisation at
   every corner and were not used.
 
+Preamplifier layout
+-------------------
+
+- MIM arrays from the generator. A 2 x 2 array of 19 um units extracted as
+  12 capacitors where the schematic had 9, because the upper units' plates
+  did not reach the straps of the lower ones (``signoff extract``, first
+  layout). Every MIM capacitor is now single units of at most 30 um, each
+  with its own straps.
+- Mixed thresholds in one row. The first centre row held XNB0 and XNB1, which
+  are low-threshold devices, with XNSV, which is not, all drawn as
+  ``nfet_01v8``, and LVS counted two devices too many of one type. XNSV has
+  its own row beside them.
+- Tracks of one band at different heights. Two centre rows with different
+  numbers of lower tracks put the vss track of one at the height of the vbp
+  track of the other, and the vss track crossed its neighbour on its way to
+  the centre spine. The rows of a band now share the height of their lower
+  tracks, and the script refuses two metal2 or metal3 shapes of different
+  nets closer than the spacing rule.
+- N-well spacing in the centre. The servo pair's n-well came within 1.2 um of
+  the reference half's second-stage n-well (rule 1.27 um, both decks). The
+  centre column is now 50 um wide.
+- Latch-up distance. The middle of the servo pair's 16 um fingers lay
+  16.8 um from the nearest tap (Magic LU.3, 15 um). A tap now sits between
+  the two halves of the pair.
+- Capacitor stubs on spines. A bottom-plate stub of XCSVT fell on the spine
+  of gr. Stubs are now placed clear of every other net's spine.
+- Magic goes on after a script error. A failed check left the previous GDS in
+  place, and ``make layout`` passed on it. The target now deletes the GDS
+  first, and the script writes it only at the end.
+- Small MIM units. The 3 um units of the level-shift fault put a bottom-plate
+  stub 1.3 um from the MIM layer (Magic capm.11, 1.34 um). A stub that falls
+  outside a unit now keeps 2.1 um from its edge and turns into the plate
+  halfway up.
+- One transistor a finger. Magic extracts the 471 fingers as separate
+  devices, against 55 in the schematic, and ngspice solves each. The
+  extraction with its parallel fingers merged gives the same input impedance
+  to 0.1 mohm at tt (46.0584 ohm, preamp_zin in both configurations), and
+  the slice's benches simulate it.
+
 Kit facts met
 -------------
 

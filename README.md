@@ -149,21 +149,22 @@ make lane          # signoff sim signoff/reef.toml lane --corner tt
 make check         # unit tests, model build, signoff run, pending list
 ```
 
-`make bench BENCH=deskew CORNER=ss` runs one bench at one corner. `make params` rewrites model/params/tt.txt, the block parameters of the logic bench, from the characterisation at tt. `make model` builds the model with Verilator, `make rtl-test` runs the Icarus unit benches of the logic and `make rtl-lint` lints and synthesises it. `make plots` redraws the PNG plots.
+`make layout` draws the preamplifier (build/layout/preamp.gds) and `make extracted` extracts it and merges its parallel fingers into the netlist that the slice's benches simulate (doc/layout.rst). `make bench BENCH=deskew CORNER=ss` runs one bench at one corner. `make params` rewrites model/params/tt.txt, the block parameters of the logic bench, from the characterisation at tt. `make model` builds the model with Verilator, `make rtl-test` runs the Icarus unit benches of the logic and `make rtl-lint` lints and synthesises it. `make plots` redraws the PNG plots.
 
 ## Tools
 
-The project needs these tools on the PATH: ngspice 45, Python 3 with NumPy and pytest, GNU make, a C++17 compiler, Verilator 5, Icarus Verilog with `-g2012`, Yosys with read_slang, and `signoff`, the sign-off command installed on this machine. `signoff run` judges every row of signoff/reef.limits.toml (a locked copy of the specification's rows) and the project's own rows at the tt, ss and ff corners. Only SIGNOFF PASS, its last line, means signed off. SIGNOFF OPEN means that every failure stands in signoff/pending, the list of rows and parts that are not met or not built yet, with the reason for each.
+The project needs these tools on the PATH: ngspice 45, Python 3 with NumPy and pytest, GNU make, a C++17 compiler, Verilator 5, Icarus Verilog with `-g2012`, Yosys with read_slang, Magic with the kit's sky130A setup under PDK_ROOT, netgen and KLayout, and `signoff`, the sign-off command installed on this machine. The layout plot also needs KLayout's Python module, in the interpreter that PYTHON_EXE names. `signoff run signoff/reef.toml` judges every row of signoff/reef.limits.toml (a locked copy of the specification's rows) and the project's own rows at the tt, ss and ff corners, and `signoff run signoff/preamp.toml` judges the drawn preamplifier (DRC, LVS, extraction and the row of signoff/preamp.limits.toml). Only SIGNOFF PASS, its last line, means signed off. SIGNOFF OPEN means that every failure stands in signoff/pending, the list of rows and parts that are not met or not built yet, with the reason for each.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit file for each leaf block, and the levels lane.spice and clkslice.spice |
+| layout/ | the Magic script that draws the preamplifier and its placement and wiring procedures (doc/layout.rst) |
 | benches/ | ngspice decks, the lane and link bench scripts and the channel model |
 | rtl/ | the training logic in SystemVerilog (doc/logic.rst) |
 | model/ | the C++ link model around the Verilated logic, its characterisation script and the tt parameters (doc/model.rst, doc/characterisation.rst) |
-| tools/ | the channel fit and check and the plot scripts |
+| tools/ | the channel fit and check, the finger merge of the extraction and the plot scripts |
 | tests/ | unit tests of the measurements, the logic benches in tests/rtl, test inputs in tests/cases and the planted faults in tests/faults |
-| signoff/ | the signoff configuration, the locked limits and the pending list |
-| doc/ | architecture, logic, model, design review table, design notes, plots |
+| signoff/ | the signoff configurations (reef.toml for the slice, preamp.toml for the drawn preamplifier), the locked limits and the pending list |
+| doc/ | architecture, logic, model, layout, design review table, design notes, plots |
