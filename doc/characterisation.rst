@@ -2,7 +2,8 @@ Block characterisation
 ======================
 
 The C++ model takes its block figures from ``model/characterise.py``. The script runs a
-handful of small ngspice decks on the schematic at one corner and writes the parameter file
+handful of small ngspice decks at one corner, on the netlists that signoff hands over (the
+preamplifier's extraction, every other block's schematic), and writes the parameter file
 (``params.txt``, format ``reef-params 1``). It runs as the command bench ``characterise``,
 which no row reads, so ``signoff run`` leaves it out:
 

@@ -661,6 +661,18 @@ Characterisation and model
   and a lower output resistor ten times long stopped the characterisation at
   every corner and were not used.
 
+- Stale parameter file of the logic bench. ``model/params/tt.txt`` and the
+  trim DAC table that the registers reset to were written before every trim
+  code was measured, and their trim steps are about twice those of the slicer
+  as it stands. A fresh characterisation at tt on the schematic makes the
+  logic bench's clock_error_trim case put one slicer threshold 17.5 mV from
+  the eye centre (limit 12 mV), and with the extracted preamplifier the
+  offsets and clock_error_trim cases reach 13.8 and 19.7 mV (logic bench on
+  scratch copies with those files). A DAC table rebuilt from the fresh file
+  gave the same figures, because the band search takes its centre through
+  the table and a uniform scale cancels. The file is not renewed yet, and the
+  item stands in signoff/pending.
+
 Preamplifier layout
 -------------------
 

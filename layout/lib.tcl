@@ -1,9 +1,4 @@
-# Placement and wiring procedures for the preamplifier layout. Coordinates are in um.
-#
-# A row is a line of single-finger units of one device type. Every source and drain goes down
-# on metal1 to the row's metal2 tracks below it, every gate goes up to its metal2 tracks above.
-# A net that reaches more than one track has a metal3 spine at a chosen x, with a via2 on each
-# of its tracks. Supplies have several spines, and each track joins the nearest.
+# Coordinates are in um, on the kit's 5 nm grid.
 
 set grid 200
 

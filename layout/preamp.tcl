@@ -1,6 +1,3 @@
-# Run from the project root: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/preamp.tcl
-# Writes build/layout/preamp.gds.
-
 source [file join [file dirname [info script]] lib.tcl]
 drc off
 snap internal
@@ -281,7 +278,10 @@ foreach {net rail} [list vss $rail_vss vdd $rail_vdd] {
 }
 
 # PORTS
-foreach net {in ref outp outn ibias} { port_label $net }
+# inputs at the foot of their spines, on the pad side
+port_label in 0 0.0
+port_label ref 0 0.0
+foreach net {outp outn ibias} { port_label $net }
 foreach {net rail} [list vdd $rail_vdd vss $rail_vss] {
     box values [i 0] [i $rail] [i 0] [i $rail]
     label $net c metal4
