@@ -712,6 +712,21 @@ Preamplifier layout
   to 0.1 mohm at tt (46.0584 ohm, preamp_zin in both configurations), and
   the slice's benches simulate it.
 
+- Level-shift fault with the drawn preamplifier. Both data-half bypass
+  capacitors at 3 um leave 0.159 UI of model margin at tt and 0.297 UI at ff
+  (row 0.3 UI), but at ss the characterisation's clock deck stops with the
+  clk_dist delay moving 1.56 ps over its last 6 cycles, because the clock
+  slice's preamplifier is the same cell. The row then has no value at ss and
+  signoff does not count the fault as caught (clean-clone run of c42f46d).
+  Other slips were tried on patched copies with the model bench at each
+  corner: both capacitors at 4 um (0.362 UI at tt, 0.441 UI at ff, no value
+  at ss) and at 5 um (0.435 and 0.372 UI at tt and ss), the upper one alone
+  at 3 um (0.429 / 0.408 / 0.482 UI at tt / ss / ff), the lower one alone
+  (0.544 / 0.446 / 0.595 UI), XCGN on vgp instead of vgn (0.523 / 0.536 /
+  0.611 UI), and the output pull-up or pull-down resistor four times too high
+  (no characterisation at any corner). None is caught. The fault stays
+  listed, as a miss, in signoff/pending.
+
 Kit facts met
 -------------
 

@@ -22,7 +22,7 @@ def main():
     parser = argparse.ArgumentParser(description="Eye at the slicer input from a lane run")
     parser.add_argument("--run", default=str(ROOT / "build/signoff/reef.sim.lane/spec/lane/tt"),
                         help="run folder of the lane bench, holding lane_waves.txt")
-    parser.add_argument("--title", default="lane bench at tt, schematic")
+    parser.add_argument("--title", default="lane bench at tt, extracted preamplifier")
     parser.add_argument("--output", default=str(ROOT / "doc" / "img" / "eye_tt.png"))
     arguments = parser.parse_args()
 

@@ -19,27 +19,28 @@ The front end of every lane is a current-mode current-mirror preamplifier with c
 
 Only SIGNOFF PASS, the last line of `signoff run`, means signed off. This tree is not signed off: the rows and parts in signoff/pending are open, each with its reason.
 
-Every transistor figure below comes from the schematic (no layout is drawn yet), and every model figure from the C++ model on block parameters that the same bench characterised at that corner from the schematic. All come from the `signoff run signoff/reef.toml` inside a clean-clone `.ci/run` of commit 1b70a75 on an 8-core machine, unless the Run column says otherwise. This tree differs from it in documents, the pending list and the patch of the fault preamp_level_shift_bypass. A second clean-clone run, of commit 878182d, which has the same circuits, benches and logic, gave the same rows and caught all three faults. Unmet rows are marked **open**.
+The preamplifier is drawn (doc/layout.rst), and every transistor figure below comes from its extracted layout, in the data lane and in the clock slice alike, with every other block as schematic. Every model figure comes from the C++ model on block parameters that the same bench characterised at that corner from those netlists. All come from the `signoff run signoff/reef.toml` inside a clean-clone `.ci/run` of commit c42f46d on an 8-core machine, unless the Run column says otherwise. That run ended SIGNOFF FAIL only because the fault preamp_level_shift_bypass was not caught (see Faults). This tree differs from it in documents, the pending list, the eye plot and its default title. Unmet rows are marked **open**. The schematic figures of the earlier run (clean-clone `.ci/run` of commit 1b70a75) stand beside them where the layout moved them.
 
 Transistor lane and model (bench `lane` runs the characterisation, lets the logic train on the model, then runs the transistor lane on the codes it found; bench `model` trains all 16 lanes on the model):
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| PRBS7 bit errors | 0 | 0 | 0 | 0 | schematic, lane |
-| PRBS7 bits compared after lock (368 simulated) | >= 254 | 280 | 280 | 280 | schematic, lane |
-| Eye width at the slicer input, trimmed thresholds | >= 0.6 UI at ss | 0.876 UI | 0.825 UI | 0.901 UI | schematic, lane |
-| The same eye from the model, same lane, pattern and codes | | 0.874 UI | 0.864 UI | 0.891 UI | model, lane |
-| Model against transistors, eye width | <= 20 % | 0.28 % | 4.65 % | 1.13 % | lane |
-| Energy, one lane and the whole clock slice | <= 25 pJ/bit at tt | 13.69 pJ/bit | 12.22 pJ/bit | 15.73 pJ/bit | schematic, lane |
-| Even and odd clock edges against the eye centre | <= 20 ps | 12.1 ps | 5.5 ps | 12.8 ps | schematic, lane |
-| Front end settled against its stand-alone operating point | <= 100 % of tolerance | 31.5 % | 33.1 % | 28.4 % | schematic, lane |
-| Codes the logic found (deskew, trim even, trim odd) | | 33, 34, 33 | 29, 4, 4 | 75, 0, 0 | model, lane |
-| Horizontal margin at an estimated 1e-12, 4 ps rms jitter on data and clock | >= 0.3 UI | 0.637 UI | 0.619 UI | 0.674 UI | model, model |
+| PRBS7 bit errors | 0 | 0 | 0 | 0 | extracted preamplifier, lane |
+| PRBS7 bits compared after lock (368 simulated) | >= 254 | 280 | 280 | 280 | extracted preamplifier, lane |
+| Eye width at the slicer input, trimmed thresholds | >= 0.6 UI at ss | 0.826 UI | 0.769 UI | 0.868 UI | extracted preamplifier, lane |
+| The same on the schematic (run of 1b70a75) | | 0.876 UI | 0.825 UI | 0.901 UI | schematic, lane |
+| The same eye from the model, same lane, pattern and codes | | 0.836 UI | 0.801 UI | 0.863 UI | model, lane |
+| Model against transistors, eye width | <= 20 % | 1.24 % | 4.13 % | 0.65 % | lane |
+| Energy, one lane and the whole clock slice | <= 25 pJ/bit at tt | 13.68 pJ/bit | 12.19 pJ/bit | 15.75 pJ/bit | extracted preamplifier, lane |
+| Even and odd clock edges against the eye centre | <= 20 ps | 12.6 ps | 6.1 ps | 12.7 ps | extracted preamplifier, lane |
+| Front end settled against its stand-alone operating point | <= 100 % of tolerance | 34.4 % | 35.7 % | 30.8 % | extracted preamplifier, lane |
+| Codes the logic found (deskew, trim even, trim odd) | | 32, 34, 33 | 29, 4, 3 | 74, 0, 0 | model, lane |
+| Horizontal margin at an estimated 1e-12, 4 ps rms jitter on data and clock | >= 0.3 UI | 0.609 UI | 0.575 UI | 0.654 UI | model, model |
 | Lanes trained of 16 | | 16 | 16 | 16 | model, model |
-| Training time (stretch) | <= 20 us | 19.70 us | 19.44 us | 19.70 us | model, model |
+| Training time (stretch) | <= 20 us | 19.44 us | 19.32 us | 18.68 us | model, model |
 | Bit errors in 10^6 bits a lane after training (estimate) | | 0 | 0 | 0 | model, model |
 
-Logic (no corner bears on these; the logic bench runs on model/params/tt.txt):
+Logic (no corner bears on these; the logic bench runs on model/params/tt.txt, written from an earlier characterisation of the schematic, see signoff/pending):
 
 | Row | Limit | Figure | Source |
 |---|---|---|---|
@@ -48,47 +49,53 @@ Logic (no corner bears on these; the logic bench runs on model/params/tt.txt):
 | Unreachable lanes flagged | >= 1 | 3 | logic bench on the model |
 | Unknown output bits after reset, Icarus | 0 | 0 | reset |
 
-Blocks (schematic):
+Blocks (extracted preamplifier, every other block schematic; the slicer and deskew benches hold no preamplifier):
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Preamplifier input impedance, DC to 1 GHz, with pad | <= 80 ohm | 40.7 ohm | 51.4 ohm | 32.4 ohm | preamp_zin |
-| Preamplifier offset shift over bias +-20 % | <= 20 uA | 5.7 uA | 3.5 uA | 6.9 uA | preamp_offset |
+| Preamplifier input impedance, DC to 1 GHz, with pad | <= 80 ohm | 46.1 ohm | 59.2 ohm | 35.5 ohm | preamp_zin, in both configurations |
+| The same on the schematic (run of 1b70a75) | | 40.7 ohm | 51.4 ohm | 32.4 ohm | preamp_zin |
+| Preamplifier offset shift over bias +-20 % | <= 20 uA | 3.0 uA | 1.1 uA | 3.9 uA | preamp_offset |
 | The same, 20 mismatch samples at tt, worst | <= 20 uA | 12.6 uA | | | preamp_offset |
-| Slicer residual offset after the logic's trim search, 20 samples at tt, worst | <= 12 mV | 7.4 mV | | | slicer_trim |
-| CLK high time at the slicers, clock level +-10 mV | 480 to 520 ps | 502.1 to 502.6 ps | 501.8 to 503.9 ps | 499.6 to 501.9 ps | clock_path |
-| CLK settling from a DC start with the clock absent | <= 30 ns | 18.1 ns | 27.7 ns | 14.4 ns | clock_path |
-| CLK/CLKB skew | <= 10 ps | 1.6 ps | 8.2 ps | 6.6 ps | clock_path |
-| Clock slice supply with the clock absent, outputs parked | <= 8.5 mA | 5.77 mA | 5.32 mA | 6.54 mA | clock_absent |
+| Slicer residual offset after the logic's trim search, 20 samples at tt, worst | <= 12 mV | 8.6 mV | | | slicer_trim |
+| CLK high time at the slicers, clock level +-10 mV | 480 to 520 ps | 501.2 to 502.4 ps | 498.6 to 501.3 ps | 498.6 to 500.3 ps | clock_path |
+| CLK settling from a DC start with the clock absent | <= 30 ns | 19.1 ns | 26.1 ns | 25.4 ns | clock_path |
+| CLK/CLKB skew | <= 10 ps | 1.7 ps | 8.3 ps | 6.5 ps | clock_path |
+| Clock slice supply with the clock absent, outputs parked | <= 8.5 mA | 5.74 mA | 5.27 mA | 6.53 mA | clock_absent |
 | Deskew range over 128 codes | >= 500 ps | 1466 ps | 2003 ps | 1179 ps | deskew |
 | Deskew largest step | <= 31 ps | 12.9 ps | 23.9 ps | 10.6 ps | deskew |
 | Deskew smallest signed step (stretch) | >= 0 ps | 9.2 ps | 12.3 ps | 7.6 ps | deskew |
-| Preamplifier settling after a 1 us supply ramp | <= 5 mV | 0.35 mV | 0.50 mV | 0.21 mV | preamp_powerup |
+| Preamplifier settling after a 1 us supply ramp | <= 5 mV | 0.28 mV | 0.76 mV | 0.29 mV | preamp_powerup |
 | Slicer static input decided right after an opposite decision | <= 2 mV | 0.31 mV | 1.88 mV | 0.16 mV | slicer_memory |
 | Slicer q level, worse side, as a share of the rails | >= 90 % | 93.9 % | 96.2 % | 95.7 % | slicer_memory |
 | Slicer decision time for 5 mV after an opposite decision (budget 250 ps) | | 241 ps | **351 ps, open** | 172 ps | slicer_memory |
-| Untrimmed offset of front end and slicer against the trim range, 20 samples, mean +-3 sigma | within +-80 % | -59 to 64 % | | **87 %, open** | slicer_trim; the row draws its samples at tt, and ff comes from `signoff sim --corner ff --samples 20` |
+| Untrimmed offset of front end and slicer against the trim range, 20 samples, mean +-3 sigma | within +-80 % | -50 to 68 % | | **87 %, open** | slicer_trim; the row draws its samples at tt, and ff comes from `signoff sim --corner ff --samples 20` on the schematic |
 | Coarse steps that lose a CLK edge, worst boundary | 0 | **1, open** | **1, open** | 0 | deskew_switching |
 | The same for word_clk | 0 | **1, open** | **1, open** | 0 | deskew_switching |
 | Code steps that move the deskew output phase, fewest at any boundary | >= 16 | 16 | 16 | 16 | deskew_switching |
 
-The switching bench loses one CLK edge at 3 of the 15 coarse boundaries at tt and at 5 at ss, and one word_clk edge at 1 and at 2 of them (R5, open, design notes).
+The switching bench loses one CLK edge at some of the 15 coarse boundaries at tt and ss, and one word_clk edge (R5, open, design notes).
 
-Faults planted in a copy of the tree (tests/faults, each a patch whose first lines say that it is a deliberate test bug). All three figures come from the faults stage of a clean-clone `.ci/run` of commit 878182d, which caught all three and ended SIGNOFF OPEN with every open row in signoff/pending:
+The drawn preamplifier (`signoff run signoff/preamp.toml`, kind analog, clean-clone run of c42f46d): SIGNOFF PASS, with no DRC error in Magic's or KLayout's deck, an LVS match against circuits/preamp.spice, preamp_zin on the drawn block alone at 46.1 / 59.2 / 35.5 ohm (tt / ss / ff, limit 80 ohm) and its layout fault caught. The block measures 210 by 239 um (50213 um2) and its capacitance-only extraction holds 2963 fF of wiring capacitance.
 
-| Fault | Slip | Row that must fail | Figure with the fault |
+Faults planted in a copy of the tree (tests/faults, each a patch whose first lines say that it is a deliberate test bug). The preamplifier slips are made in the schematic and in the layout script alike, so LVS still matches and the row must catch them. All figures come from the faults stages of the clean-clone `.ci/run` of commit c42f46d:
+
+| Fault | Slip | Item that must fail | Figure with the fault |
 |---|---|---|---|
-| preamp_feedback_to_ref | the data half's feedback copies return their current to the reference input | preamp_zin | 131.6 to 159.1 ohm against 80 ohm, caught |
-| preamp_level_shift_bypass | both level-shift bypass capacitors of the data half drawn at 3 um a side instead of 22 um | model_margin | 0.197 / 0.228 / 0.402 UI at tt / ss / ff against 0.3 UI, caught at tt and ss |
+| preamp_feedback_to_ref | the data half's feedback copies return their current to the reference input | preamp_zin | 131.6 to 159.9 ohm against 80 ohm, caught |
+| preamp_level_shift_bypass | both level-shift bypass capacitors of the data half drawn at 3 um a side instead of 22 um | model_margin | 0.159 / no value / 0.297 UI at tt / ss / ff against 0.3 UI, **not caught, open**: at ss the characterisation's clock deck does not settle, so the row has no value there |
 | logic_prbs_window | the PRBS7 checker no longer clears its window-fail flag when a measurement starts | logic_lanes_trained | 0 lanes against 16, caught |
+| layout_feedback_finger (signoff/preamp.toml) | XNFBD drawn with 23 fingers where the schematic has 24 | lvs | XNFBD W=115 um in the layout against 120 um, caught |
 
-Crossed corners (slow and cold, fast and hot at low supply, passives against transistors) are run by hand outside CI with crossed/reef_crossed.toml and `signoff sim --at`, and reported in doc/crossed_corners.rst. Every block's short bench passes there except at ss, 1.71 V, -40 C, where the clock path settles in 38.1 ns against 30 ns with 11.8 ps of CLK/CLKB skew against 10 ps, and the clkrx bench sees no edge from a low start. Both stand in signoff/pending.
+Crossed corners (slow and cold, fast and hot at low supply, passives against transistors) are run by hand outside CI with crossed/reef_crossed.toml and `signoff sim --at`, and reported in doc/crossed_corners.rst, on the schematic before the layout. Every block's short bench passes there except at ss, 1.71 V, -40 C, where the clock path settles in 38.1 ns against 30 ns with 11.8 ps of CLK/CLKB skew against 10 ps, and the clkrx bench sees no edge from a low start. Both stand in signoff/pending.
 
-The eye plot comes from the lane bench at tt (`make lane`, schematic), drawn by tools/plot_eye.py, and the channel plot from an AC run of the channel model (tools/plot_channel.py). The bathtub and the training trace come from the model at tt on model/params/tt.txt (`make model-plots`, commit 0f883a0, model on schematic parameters).
+The eye plot comes from the lane bench at tt inside the clean-clone run of c42f46d (extracted preamplifier), drawn by tools/plot_eye.py, and the layout plot from build/layout/preamp.gds by tools/plot_layout.py (`make layout-plot`). The channel plot from an AC run of the channel model (tools/plot_channel.py). The bathtub and the training trace come from the model at tt on model/params/tt.txt (`make model-plots`, commit 0f883a0, model on schematic parameters).
 
 ![Channel loss and far-end coupling](doc/img/channel_loss.png)
 
 ![Eye at the slicer input at tt](doc/img/eye_tt.png)
+
+![The preamplifier layout, data half left, reference half right, pad side at the bottom](doc/img/layout_preamp.png)
 
 ![Bathtub of every slicer, model at tt](doc/img/bathtub_tt.png)
 
