@@ -35,8 +35,8 @@ build/layout/preamp.gds: layout/preamp.tcl layout/lib.tcl
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/preamp.tcl > build/layout/preamp.log 2>&1 || { tail -20 build/layout/preamp.log; exit 1; }
 	test -s $@
 
-# The slice's benches simulate the extraction with its parallel fingers merged, which ngspice
-# solves several times faster than one device a finger.
+# The slice's benches simulate the extraction with its parallel fingers merged, which costs
+# ngspice less than one device a finger (doc/layout.rst).
 extracted: build/extracted/preamp_merged.spice
 
 build/extracted/preamp_merged.spice: build/layout/preamp.gds circuits/preamp.spice tools/merge_fingers.py

@@ -86,7 +86,7 @@ front-end figures from it. Magic extracts each finger as its own transistor, 471
 ``tools/merge_fingers.py`` merges fingers with the same terminals, width and length into one
 device with ``m`` and ``mult`` equal to their count (55 devices), and ``make extracted``
 writes that netlist, which reef.toml names as the preamplifier's ``extracted`` netlist.
-signoff matches it against the schematic too. preamp_zin is the same to 0.1 mohm on both
+signoff asks of such a netlist that it matches the schematic and holds at least half of Magic's capacitance, and this one holds all of it. preamp_zin is the same to 0.1 mohm on both
 netlists at tt (46.0584 ohm).
 
 Results

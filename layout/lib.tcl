@@ -234,7 +234,7 @@ proc spine_x {net {k 0}} {
 #   units: one entry a finger, {gate drain source ?w?}, or {dummy net}, or {tap net}
 # A finger's source is the diffusion on the side of x0. A dummy has gate, source and drain on
 # net, so the extraction sees a shorted device. A tap is a body contact to net.
-# Returns {x_first x_last y_bottom y_top diffusion_bottom diffusion_top}.
+# Returns {x_left x_right y_bottom y_top diffusion_bottom diffusion_top}, the row's extent.
 
 set track_space 0.2
 

@@ -19,7 +19,7 @@ The front end of every lane is a current-mode current-mirror preamplifier with c
 
 Only SIGNOFF PASS, the last line of `signoff run`, means signed off. This tree is not signed off: the rows and parts in signoff/pending are open, each with its reason.
 
-The preamplifier is drawn (doc/layout.rst), and every transistor figure below comes from its extracted layout, in the data lane and in the clock slice alike, with every other block as schematic. Every model figure comes from the C++ model on block parameters that the same bench characterised at that corner from those netlists. All come from the `signoff run signoff/reef.toml` inside a clean-clone `.ci/run` of commit c42f46d on an 8-core machine, unless the Run column says otherwise. That run ended SIGNOFF FAIL only because the fault preamp_level_shift_bypass was not caught (see Faults). This tree differs from it in documents, the pending list, the eye plot and its default title. Unmet rows are marked **open**. The schematic figures of the earlier run (clean-clone `.ci/run` of commit 1b70a75) stand beside them where the layout moved them.
+The preamplifier is drawn (doc/layout.rst), and every transistor figure below comes from its extracted layout, in the data lane and in the clock slice alike, with every other block as schematic. Every model figure comes from the C++ model on block parameters that the same bench characterised at that corner from those netlists. All come from the `signoff run signoff/reef.toml` inside a clean-clone `.ci/run` of commit c42f46d on an 8-core machine, unless the Run column says otherwise. That run ended SIGNOFF FAIL only because the fault preamp_level_shift_bypass was not caught (see Faults). The fault was then listed as a miss in signoff/pending, and a second clean-clone `.ci/run`, of commit 07c85d2, gave the same rows and ended SIGNOFF PASS for signoff/preamp.toml and SIGNOFF OPEN for signoff/reef.toml, with exit code 0. This tree differs from 07c85d2 in documents and comments only. Unmet rows are marked **open**. The schematic figures of the earlier run (clean-clone `.ci/run` of commit 1b70a75) stand beside them where the layout moved them.
 
 Transistor lane and model (bench `lane` runs the characterisation, lets the logic train on the model, then runs the transistor lane on the codes it found; bench `model` trains all 16 lanes on the model):
 
@@ -78,7 +78,7 @@ The switching bench loses one CLK edge at some of the 15 coarse boundaries at tt
 
 The drawn preamplifier (`signoff run signoff/preamp.toml`, kind analog, clean-clone run of c42f46d): SIGNOFF PASS, with no DRC error in Magic's or KLayout's deck, an LVS match against circuits/preamp.spice, preamp_zin on the drawn block alone at 46.1 / 59.2 / 35.5 ohm (tt / ss / ff, limit 80 ohm) and its layout fault caught. The block measures 210 by 239 um (50213 um2) and its capacitance-only extraction holds 2963 fF of wiring capacitance.
 
-Faults planted in a copy of the tree (tests/faults, each a patch whose first lines say that it is a deliberate test bug). The preamplifier slips are made in the schematic and in the layout script alike, so LVS still matches and the row must catch them. All figures come from the faults stages of the clean-clone `.ci/run` of commit c42f46d:
+Faults planted in a copy of the tree (tests/faults, each a patch whose first lines say that it is a deliberate test bug). The preamplifier slips are made in the schematic and in the layout script alike, so LVS still matches and the row must catch them. All figures come from the faults stages of the clean-clone `.ci/run` of commit c42f46d, and the run of 07c85d2 gave the same verdicts:
 
 | Fault | Slip | Item that must fail | Figure with the fault |
 |---|---|---|---|
