@@ -263,11 +263,9 @@ proc row {device w l x0 direction ybase pitch below above units} {
 
     # tracks below, then the unit origin
     global band_below
-    set height $band_below
-    foreach net $below { set height [expr {max($height, $height + 0)}] }
     set own 0
     foreach net $below { set own [expr {$own + [width_of $net] + 0.2}] }
-    set height [expr {max($height, $own)}]
+    set height [expr {max($band_below, $own)}]
     set wmax $w
     foreach u $units {
         if {[llength $u] == 4} { set wmax [expr {max($wmax, [lindex $u 3])}] }
@@ -371,8 +369,6 @@ proc tap {device x y1 y2} {
 # every device has about the same centroid, and puts a dummy at each end.
 #   devices: {count gate drain source ...}, dummy: net of the end dummies
 proc interleave {devices dummy} {
-    set total 0
-    foreach {count g d s} $devices { incr total $count }
     set slots {}
     foreach {count g d s} $devices {
         for {set k 0} {$k < $count} {incr k} {
@@ -404,12 +400,13 @@ proc with_taps {units net {every 12}} {
 
 # RESISTORS
 #
-# resistors x0 ybase entries
+# resistors x0 ybase below above entries
+#   below, above: nets of the tracks under and over the bank, nearest first
 #   entries: {w l segments net_a net_b}; each resistor is drawn as segments in series, side by
 #   side, joined head to head on metal1. net_a is the bottom head of its first segment.
 # The bottom heads of every segment are level; tracks under them carry the bottom terminals,
 # tracks over the tallest carry the top terminals.
-# Returns {x_right y_top}.
+# Returns {x_right y_top y_bottom}.
 
 proc resistors {x0 ybase below above entries} {
     set height 0
