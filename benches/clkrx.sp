@@ -104,6 +104,7 @@ cpre5 in5 0 227f
 xdut5 in5 near5 present5 vdd5 0 clkrx
 xwire5 near5 far5 0 clock_wire
 
+.options noinit
 .control
 set num_threads=1
 tran 1p $&tstop

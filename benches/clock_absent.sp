@@ -29,6 +29,7 @@ cwire_clkb clkb 0 20f $ estimated wire, clkbuf to slicer and demux
 cload_clk clk 0 60f $ estimated load, even slicer, div4 and even demux4 clock inputs
 cload_clkb clkb 0 40f $ estimated load, odd slicer and odd demux4 clock inputs
 
+.options noinit
 .control
 set num_threads=1
 

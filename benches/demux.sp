@@ -69,6 +69,7 @@ Xeven de clk load w1 w3 w5 w7 vcells 0 demux4
 Xodd do clkb load w0 w2 w4 w6 vcells 0 demux4
 Cwire_div2 div2 0 5f $ estimated wire
 
+.options noinit
 .control
 set num_threads=1
 save v(vdd) v(clk) v(de) v(do) v(word_clk) v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7) vcells#branch

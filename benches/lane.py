@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
 import re
-import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -9,6 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).absolute().parent))
 
+from reef_bench import ngspice
 from reef_bench.bits import LOCK_BITS, check_words, sample_words
 from reef_bench.deck import (PROBES, SETTLE_NODES, UNIT_INTERVAL, WORD_BITS, DeckSettings,
                              front_end_deck, write_deck)
@@ -30,37 +29,16 @@ VICTIM_SEED = 0x01
 LEFT_SEED = 0x2A
 RIGHT_SEED = 0x55
 
-# ngspice falls back to a transient operating point when Newton and stepping fail, and says so
-# in its log. The lane must start from a true DC point, so that line fails the run.
-FAILURE_LINE = re.compile(r"^\s*error\b|timestep too small|doanalyses|simulation interrupted|"
-                          r"transient op started",
-                          re.IGNORECASE)
-
 
 class BenchError(Exception):
     pass
 
 
-def environment(name):
-    value = os.environ.get(name, "")
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
-
-
 def run_ngspice(folder, deck_name, log_name):
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(folder / log_name, "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder,
-                                stdout=log, stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-
-    text = (folder / log_name).read_text(errors="replace")
-    failures = [line.strip() for line in text.splitlines() if FAILURE_LINE.search(line)]
-    if result.returncode != 0 or failures:
-        first = f" ({failures[0]})" if failures else ""
-        raise BenchError(f"ngspice exited with {result.returncode}{first}, see {folder / log_name}")
+    try:
+        cpu, _ = ngspice.run(folder, deck_name, log_name)
+    except ngspice.NgspiceError as error:
+        raise BenchError(str(error)) from None
     return cpu
 
 

@@ -18,6 +18,7 @@ XDUT inp ref outp outn ibias vddpre 0 preamp
 CLP outp 0 40f $ estimated slicer inputs and wire
 CLN outn 0 40f $ estimated slicer inputs and wire
 
+.options noinit
 .control
 set num_threads=1
 

@@ -20,6 +20,7 @@ XDUT inp ref outp outn ibias vdd 0 preamp
 CLP outp 0 40f $ estimated slicer inputs and wire
 CLN outn 0 40f $ estimated slicer inputs and wire
 
+.options noinit
 .control
 set num_threads=1
 foreach ua 80 100 120

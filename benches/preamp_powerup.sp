@@ -27,6 +27,7 @@ VTRIM trim 0 0
 XSLICER_EVEN outp outn clk q_even qb_even trim trim trim trim trim trim vdd 0 slicer
 XSLICER_ODD outp outn clkb q_odd qb_odd trim trim trim trim trim trim vdd 0 slicer
 
+.options noinit
 .control
 set num_threads=1
 

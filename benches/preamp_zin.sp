@@ -15,6 +15,7 @@ CLN outn 0 40f $ estimated slicer inputs and wire
 VPAD padnode 0 dc {vdd/2} ac 1
 XPADC padnode vdd 0 pad
 
+.options noinit
 .control
 set num_threads=1
 ac dec 50 1e6 1.2e9

@@ -51,6 +51,7 @@ Xnext q clk_src 0 w0 w1 w2 w3 vddload 0 demux4
 Cqw q 0 5f  ; estimated wire
 Cqbw qb 0 5f  ; estimated wire
 
+.options noinit
 .control
 set num_threads=1
 

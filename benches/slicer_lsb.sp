@@ -57,6 +57,7 @@ Cq_odd q_odd 0 8f
 Cqb_even qb_even 0 5f
 Cqb_odd qb_odd 0 5f
 
+.options noinit
 .control
 set num_threads=1
 

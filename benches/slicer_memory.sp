@@ -63,6 +63,7 @@ Cqb qb 0 5f
 Cq_odd q_odd 0 5f
 Cqb_odd qb_odd 0 5f
 
+.options noinit
 .control
 set num_threads=1
 

@@ -3,8 +3,6 @@ import argparse
 import math
 import os
 import re
-import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,6 +11,7 @@ import numpy as np
 ROOT = Path(__file__).absolute().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
+from reef_bench import ngspice  # noqa: E402
 from reef_bench.signals import crossings  # noqa: E402
 from reef_bench.stimulus import clock_pwl, format_pwl  # noqa: E402
 from reef_bench.waveform import WaveformError, read_wrdata  # noqa: E402
@@ -31,10 +30,12 @@ NOISE_STOP = "5g"
 SLICER_SOURCE_L = 6.9      # res_high_po w=2, about 1.2 kohm like the preamplifier outputs
 OPPOSITE_MV = 150.0
 DECISION_INPUTS_MV = (0.5, 2.0, 5.0, 20.0, 50.0)
-BISECTION_STEPS = 11
+# Every threshold lies within +-0.2 V, so 9 halvings reach the same 0.78 mV grid that 11 reached
+# from +-0.8 V, and a threshold at the limit fails the run.
+BISECTION_STEPS = 9
 THRESHOLD_SIMULATED = tuple(range(64))
 THRESHOLD_BATCH = 8
-BISECTION_SPAN = 0.8
+BISECTION_SPAN = 0.2
 
 # Deskew codes simulated, each from its own operating point: taps 0, 8 and 15 at fine 0,
 # fine 4 at tap 0, and code 127, which checks both the taps and the fine slope.
@@ -42,22 +43,18 @@ DESKEW_TAPS = (0, 8, 15)
 DESKEW_FINE = 4
 DESKEW_CHECKS = (127,)
 DESKEW_SIMULATED = (0, 4, 64, 120, 127)
-DESKEW_RISES = 20           # input rises at 50 ps + n ns, enough for the clkbuf duty loop to settle
+DESKEW_RISES = 14           # input rises at 50 ps + n ns, enough for the clkbuf duty loop to settle
 LOADED_RISES = 8            # CLK rises at the end of a run that must be one period apart
 STOP_MARGIN = 1.5e-9        # past the guessed delay of the last rise, so that its CLK rise is in the run
 DESKEW_DELAY_GUESS = 1.3e-9  # code 0, and 16 ps more for each code step, to size each run
 FRONT_SETTLE = 60e-9
+CLOCK_OPTIONS = "klu bypass=1"   # the long clock decks, where KLU and device bypass pay
 CLOCK_PHASE = 0.3e-9
 SETTLE_CYCLES = 6
 SETTLE_TOLERANCE = 1e-12
 REPEAT_TOLERANCE = 1e-12
 CONSTRUCTION_TOLERANCE = 3e-12
 
-# Gmin and source stepping may fail on the way to an operating point that is then found,
-# so a failure line that names a stepping method does not fail the run.
-FAILURE_LINE = re.compile(r"^\s*error\b|timestep too small|doanalyses|simulation interrupted"
-                          r"|singular matrix|transient op|^(?!.*stepping).*\bfailed\b", re.IGNORECASE)
-TRANSIENT_OP = "Transient op started"
 RESULT_LINE = re.compile(r"^result\s+(\S+)(?:\s+(\S*))?\s*$")
 
 
@@ -69,38 +66,20 @@ class CharacterisationError(Exception):
 
 def run_deck(folder, name, text):
     """Write name.sp, run it, return (cpu seconds, log text) or raise with the reason."""
-    deck = folder / f"{name}.sp"
-    log_path = folder / f"{name}.log"
-    deck.write_text(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log_path, "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder,
-                                   stdout=log, stderr=subprocess.STDOUT)
-        # A transient operating point can run for many minutes and is refused anyway,
-        # so stop ngspice as soon as it starts one.
-        while process.poll() is None:
-            try:
-                process.wait(timeout=1)
-            except subprocess.TimeoutExpired:
-                if TRANSIENT_OP in log_path.read_text(errors="replace"):
-                    process.kill()
-                    process.wait()
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    log_text = log_path.read_text(errors="replace")
-    check_log(log_text, process.returncode, deck)
-    print(f"characterise: {deck.name} took {cpu:.1f} CPU seconds", file=sys.stderr)
+    (folder / f"{name}.sp").write_text(text)
+    try:
+        cpu, log_text = ngspice.run(folder, f"{name}.sp", f"{name}.log")
+    except ngspice.NgspiceError as error:
+        raise CharacterisationError(str(error)) from None
+    print(f"characterise: {name}.sp took {cpu:.1f} CPU seconds", file=sys.stderr)
     return cpu, log_text
 
 
 def check_log(text, returncode, deck):
-    if TRANSIENT_OP in text:
-        raise CharacterisationError(f"{deck}: no DC operating point, ngspice started a "
-                                    "transient one")
-    failures = [line.strip() for line in text.splitlines() if FAILURE_LINE.search(line)]
-    if returncode != 0 or failures:
-        first = f": {failures[0]}" if failures else ""
-        raise CharacterisationError(f"{deck}: ngspice exited with {returncode}{first}")
+    try:
+        ngspice.check_log(text, returncode, deck)
+    except ngspice.NgspiceError as error:
+        raise CharacterisationError(str(error)) from None
 
 
 def read_results(text, names, deck):
@@ -247,11 +226,14 @@ def include_lines(settings, *extra):
     return "\n".join(lines)
 
 
-def control(body):
-    # ngspice falls back to a transient operating point when stepping fails. Switch that off,
-    # so every deck starts from a true DC operating point or fails.
-    return f".options optran 0 0 0 100p 2n 0\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n" \
-           f"option numdgt=10\n{body}\n.endc\n.end\n"
+def control(body, options=""):
+    # ngspice falls back to a transient operating point when stepping fails. The zero step of
+    # optran switches that off, so every deck starts from a true DC operating point or fails.
+    # noinit keeps the initial solution out of the log.
+    lines = [f".options noinit{' ' + options if options else ''}", ".control",
+             "set num_threads=1", "optran 1 1 1 0 1n 0", "set wr_singlescale", "set wr_vecnames",
+             "option numdgt=10", body, ".endc", ".end", ""]
+    return "\n".join(lines)
 
 
 def step_pwl(at, low, high):
@@ -548,7 +530,7 @@ cload_clock_present clock_present 0 5f
 
 """ + control(f"""tran 10p {stop * 1e9:g}n 0 10p
 wrdata clock_front_waves.txt v(clock_source,mid) v(xclk.outp,xclk.outn) v(clk_dist)
-""")
+""", CLOCK_OPTIONS)
 
 
 def measure_clock_front(waves, vdd):
@@ -664,7 +646,7 @@ cload_clkb clkb 0 {clkb_load:.4g}   $ odd slicer and odd demux4
 
 """ + control(f"""let supply = {vdd}
 {newline.join(runs)}
-""")
+""", CLOCK_OPTIONS)
 
 
 def measure_deskew(waves, vdd):
@@ -749,11 +731,27 @@ def format_list(values, digits):
     return " ".join(f"{value:.{digits}f}" for value in values)
 
 
-def write_params(path, corner, figures):
+EXTRACTED_CELL = re.compile(r"^\*\s*(\w+), extracted\b")
+
+
+def netlist_source(path):
+    """'extracted' when the cells netlist that signoff wrote holds an extracted cell, else
+    'schematic', with the names of the extracted cells."""
+    cells = []
+    for line in Path(path).read_text(errors="replace").splitlines():
+        match = EXTRACTED_CELL.match(line)
+        if match:
+            cells.append(match.group(1))
+    return ("extracted" if cells else "schematic"), cells
+
+
+def write_params(path, corner, source, figures):
+    kind, extracted = source
     lines = [
         "format reef-params 1",
         f"corner {corner}",
-        "source schematic",
+        f"source {kind}",
+        *([f"# extracted: {' '.join(extracted)}, every other cell schematic"] if extracted else []),
         f"step_dt_ps {STEP_DT * 1e12:g}",
         f"victim_step {len(figures['victim_step'])} {format_list(figures['victim_step'], 4)}",
         f"neighbour_step {len(figures['neighbour_step'])} "
@@ -923,7 +921,7 @@ def main(argv=None):
     summary["clk_high_ps_max"] = float(np.max(figures["clk_high_ps"]))
     summary["deskew_check_error_ps"] = max(delay_error, high_error) * 1e12
 
-    write_params(out, corner, figures)
+    write_params(out, corner, netlist_source(settings["netlist"]), figures)
 
     summary["noise_rms_mv"] = figures["noise_rms_mv"]
     summary["idle_output_mv"] = figures["idle_output_mv"]

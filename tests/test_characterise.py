@@ -284,13 +284,37 @@ def test_parameter_file_layout(tmp_path):
                "clk_high_ps": [500.0] * 128, "clkb_rise_after_clk_fall_ps": 2.5,
                "decision_notes": ["+0.5 mV is not decided right"]}
     path = tmp_path / "params.txt"
-    ch.write_params(path, "tt", figures)
+    ch.write_params(path, "tt", ("extracted", ["preamp"]), figures)
     lines = {line.split()[0]: line.split()[1:] for line in path.read_text().splitlines()}
     assert lines["format"] == ["reef-params", "1"]
     assert lines["corner"] == ["tt"]
+    assert lines["source"] == ["extracted"]
+    assert "# extracted: preamp, every other cell schematic" in path.read_text().splitlines()
     assert lines["victim_step"] == ["2", "0.0000", "1.5000"]
     assert lines["neighbour_step"][2] == "-0.2500"
     assert lines["decision_time"] == ["2", "0.5", "190.00", "50", "160.00"]
     assert len(lines["slicer_threshold_mv"]) == 65
     assert len(lines["deskew_delay_ps"]) == 129 and lines["deskew_delay_ps"][-1] == "127.00"
     assert "# +0.5 mV is not decided right" in path.read_text().splitlines()
+
+
+# NETLIST SOURCE
+
+def test_source_names_the_extracted_cells(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* The cells of bench model\n* preamp, extracted by the project\n* preamp\n"
+                       ".subckt preamp in ref outp outn ibias vdd vss\n.ends\n* pad\n"
+                       ".subckt pad pad vdd vss\n.ends\n")
+    assert ch.netlist_source(netlist) == ("extracted", ["preamp"])
+
+
+def test_source_of_an_all_schematic_netlist(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* The cells of bench model\n* preamp\n.subckt preamp in ref outp outn ibias vdd vss\n"
+                       "* a comment that says extracted\n.ends\n")
+    assert ch.netlist_source(netlist) == ("schematic", [])
+
+
+def test_source_of_a_missing_netlist_fails(tmp_path):
+    with pytest.raises(OSError):
+        ch.netlist_source(tmp_path / "absent.spice")
