@@ -201,9 +201,9 @@ ONES = " ".join(["1"] * len(PROBES))
 
 @pytest.mark.parametrize("script, message", [
     ("exit 1\n", "ngspice exited with 1"),
-    ("echo 'doAnalyses: TRAN:  Timestep too small'\n", "exited with 0 (doAnalyses"),
-    ("echo 'Transient op started'\n", "exited with 0 (Transient op started"),
-    ("echo 'Error: Could not find include file x.spice'; exit 1\n", "exited with 1 (Error: Could"),
+    ("echo 'doAnalyses: TRAN:  Timestep too small'\n", "exited with 0: doAnalyses"),
+    ("echo 'Transient op started'\n", "no DC operating point"),
+    ("echo 'Error: Could not find include file x.spice'; exit 1\n", "exited with 1: Error: Could"),
     ("exit 0\n", "lane_waves.txt is missing"),
     (f"printf '{HEADER_LINE}\\n' > lane_waves.txt\n"
      f"printf '0 {ONES}\\n' >> lane_waves.txt\n"
