@@ -30,12 +30,12 @@ NOISE_STOP = "5g"
 SLICER_SOURCE_L = 6.9      # res_high_po w=2, about 1.2 kohm like the preamplifier outputs
 OPPOSITE_MV = 150.0
 DECISION_INPUTS_MV = (0.5, 2.0, 5.0, 20.0, 50.0)
-# Every threshold lies within +-0.2 V, so 9 halvings reach the same 0.78 mV grid that 11 reached
+# Every threshold lies within +-0.4 V, so 10 halvings reach the same 0.78 mV grid that 11 reached
 # from +-0.8 V, and a threshold at the limit fails the run.
-BISECTION_STEPS = 9
+BISECTION_STEPS = 10
 THRESHOLD_SIMULATED = tuple(range(64))
 THRESHOLD_BATCH = 8
-BISECTION_SPAN = 0.2
+BISECTION_SPAN = 0.4
 
 # Deskew codes simulated, each from its own operating point: taps 0, 8 and 15 at fine 0,
 # fine 4 at tap 0, and code 127, which checks both the taps and the fine slope.
