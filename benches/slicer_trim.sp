@@ -56,7 +56,9 @@ Cq_odd q_odd 0 8f
 Cqb_even qb_even 0 5f
 Cqb_odd qb_odd 0 5f
 
-.options noinit
+* With the default sparse solver some mismatch samples crawl through every trial at a tiny step
+* (one sample of the draw with seed 424242 took over 10 minutes against 55 s with KLU).
+.options noinit klu
 .control
 set num_threads=1
 
