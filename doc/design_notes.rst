@@ -727,6 +727,50 @@ Preamplifier layout
   (no characterisation at any corner). None is caught. The fault stays
   listed, as a miss, in signoff/pending.
 
+Sign-off cost and CI
+--------------------
+
+- Package missing on a new machine. ``.ci/run`` installed pytest and NumPy,
+  but tests/test_model.py imports the bathtub plot script, which imports
+  matplotlib, so a clean-clone run on a new machine stopped at test
+  collection and no bench ran. ``.ci/run`` now installs every package that a
+  test, bench, tool or plot of the run imports and stops when one cannot be
+  imported.
+- Transient operating point left on. The characterisation wrote optran after
+  ``.options``, where ngspice does not read it as the command, so the
+  transient operating point stayed on as a fallback (the log check refused it
+  anyway). Every characterisation deck now gives optran in its control
+  section, as the block benches do.
+- Logs of hundreds of kB. In batch mode ngspice prints the whole initial
+  transient solution before every ``tran``, about 290 kB a slicer_trim sample
+  and 177 kB a threshold deck. Every deck now sets ``noinit``, which also cut
+  the threshold decks by about 15 % of their CPU time.
+- A mismatch sample that crawls. Sample 10 of the slicer_trim draw with seed
+  424242 did not finish within the bench's 10 minutes inside a busy run. Run
+  alone under signoff's ngspice settings it took about 20 CPU s a trial with
+  the default sparse solver, against 2 s for an ordinary sample, and with KLU
+  or Gear integration the whole sample took 55 s. slicer_trim now solves with
+  KLU. The solver moves the bench's figures by about a millivolt a sample
+  (sample 1 of that draw: residual 3.88 mV sparse, 4.46 mV KLU), so the row
+  figures moved: the worst residual of the default draw from 8.6 to 7.4 mV,
+  and its 3 sigma trim range use from -50 to 68 % to -51 to 71 %.
+- Characterisation cost. At ff it took 701 CPU s, of which 430 s went to the
+  deskew deck (five codes, each from its own operating point and 20 clock
+  periods long) and 171 s to the 64 trim thresholds. The threshold search now
+  starts from +-0.4 V, where every threshold lies, and reaches the same
+  0.78 mV grid in 10 halvings instead of 11, so every threshold is unchanged.
+  The clkbuf duty loop settles to within 0.05 ps of its last value by the
+  14th rise of a deskew run (characterisation waveforms at ff), so a run now
+  has 14 rises instead of 20. The deskew and clock-receiver decks solve with
+  KLU and device bypass. These moved the built CLK high times by up to
+  1.2 ps and the deskew delays by up to 6.7 ps, and the model margin at ff
+  from 0.6539 to 0.6512 UI with the same training time (model bench at ff
+  against the run of e60a67a). The characterisation then takes 392 CPU s at
+  ff.
+- Smaller threshold batches. Two slicers a deck instead of eight cost 10 %
+  less CPU, but moved the large-code thresholds by up to 3.1 mV, because the
+  time step follows every device in the deck. The batch stays at eight.
+
 Kit facts met
 -------------
 

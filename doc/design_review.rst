@@ -1,10 +1,12 @@
 Design review table
 ===================
 
-Three rounds of review found the faults below. The first two worked concrete
+Four rounds of review found the faults below. The first two worked concrete
 cases through the plan by hand, before design work, and gave R1 to R11 and S1
 to S6. The third read the first lane that landed, with short simulations
-behind each claim, and gave R12 to R20. The last column names the test or run
+behind each claim, and gave R12 to R20. The fourth read the trained lane
+against its netlists, logic and model, and started a clean-clone run on a new
+machine, and gave R21 to R32. The last column names the test or run
 that covers each finding and says whether it exists and is met. The figures
 of the rows are in the results table of the README, each with its run.
 
@@ -263,3 +265,107 @@ Review of the first lane
      - The reference half's second stage and output run at reduced current.
      - ``benches/preamp_ac.sp`` prints the power of each half (exists). 8.6
        mW at tt, still open.
+
+Review of the trained lane
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 25 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R21
+     - CI stops at test collection on a new machine, because
+       tests/test_model.py imports a plot script that needs matplotlib,
+       which ``.ci/run`` did not install.
+     - serious
+     - ``.ci/run`` installs every package that a test, bench, tool or plot
+       of the run imports (pytest, NumPy, matplotlib) and stops when one of
+       them cannot be imported.
+     - The final clean-clone ``.ci/run``, made after all three packages were
+       uninstalled (exists, see the README).
+   * - R22
+     - Training jumps the deskew code by many coarse taps, which the deskew
+       line forbids.
+     - serious
+     - Not taken up yet.
+     - Does not exist yet.
+   * - R23
+     - The front end passes supply ripple to the slicer, with a peak of
+       6.6 V/V at 4.3 MHz.
+     - serious
+     - Not taken up yet.
+     - Does not exist yet.
+   * - R24
+     - The trim DAC is far from linear and the logic carries a table from
+       the typical corner.
+     - serious
+     - Not taken up yet.
+     - Does not exist yet (logic-params-fresh stays in signoff/pending).
+   * - R25
+     - The model's trim is characterised on a resistor fixture, and the
+       transistor eye is measured at the model's threshold.
+     - serious
+     - Not taken up yet.
+     - Does not exist yet.
+   * - R26
+     - The slicers' averaging resistors make the reference input follow the
+       data, so long runs meet a drooping reference.
+     - serious
+     - Not taken up yet.
+     - Does not exist yet.
+   * - R27
+     - The forwarded clock's neighbour lines are quiet in every deck and in
+       the model.
+     - moderate
+     - Not taken up yet.
+     - Does not exist yet.
+   * - R28
+     - characterise.py put optran after ``.options``, where ngspice does not
+       read it; lane.py kept an unused environment() without its import;
+       the Makefile stamped "preamplifier extracted" over a file that says
+       schematic.
+     - minor
+     - optran is a command in every characterisation deck's control
+       section, and the log check stays. The bench scripts share one ngspice
+       runner and one failure pattern (benches/reef_bench/ngspice.py). The
+       source line of a parameter file is the characterisation's own record
+       of the netlist it simulated, and the Makefile's header points to it.
+     - ``tests/test_ngspice.py`` and the source tests in
+       ``tests/test_characterise.py`` (exist, pass). The diff was read once
+       more.
+   * - R29
+     - A whole run costs 3.5 to 3.9 CPU hours on the older machines and 7.8
+       on a new one, past what two cores give within CI's time.
+     - serious
+     - See the design notes (Sign-off cost) for each cut and the figures
+       before and after it.
+     - The final clean-clone ``.ci/run`` confined to two cores (exists; its
+       CPU and wall time are in the README, and an unmet bound stays in
+       signoff/pending).
+   * - R30
+     - Bad inputs that pass in the model binary and the bench scripts.
+     - moderate
+     - Not taken up yet.
+     - Does not exist yet.
+   * - R31
+     - A slicer_trim mismatch sample outruns its 10-minute limit inside a
+       whole run, and every search step prints the whole operating point.
+     - serious
+     - Every deck has ``.options noinit``. The slow sample came from the
+       sparse solver, which crawled through every trial of some samples
+       (sample 10 of the draw with seed 424242: about 20 CPU s a trial
+       against 2 with KLU), so slicer_trim solves with KLU. Every bench's
+       limit is at least twice its wall time in the two-core run.
+     - The two-core clean-clone run and a second draw of samples
+       (``--seed 424242``), both in the README (exist).
+   * - R32
+     - The training logic maps to about 82,400 cells, as large as the
+       analog it trains.
+     - serious
+     - Not taken up yet.
+     - Does not exist yet.
