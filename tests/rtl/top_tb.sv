@@ -51,7 +51,7 @@ module top_tb;
   // RANDOM NUMBERS
   int unsigned random_state = 32'd20261220;
 
-  function automatic real uniform(input real half_width);
+  function real uniform(input real half_width);
     random_state = random_state * 32'd1664525 + 32'd1013904223;
     return half_width * (2.0 * real'(random_state >> 8) / 16777216.0 - 1.0);
   endfunction
@@ -63,15 +63,17 @@ module top_tb;
   localparam int FAR_SIZE = 4096;
   localparam int FRAMES_KEPT = 256;
 
-  logic [FAR_SIZE-1:0] far_bits [LANES];
-  longint              far_count [LANES];
-  logic [6:0]          prbs_state [LANES];
-  logic [15:0]         frame_build [LANES];
-  logic [15:0]         frames_sent [LANES][FRAMES_KEPT];
-  longint              frames_done [LANES];
-  int                  pattern_now [LANES];
-  int                  pattern_wanted = 0;
-  realtime             pattern_time = 0;
+  logic        far_bits [LANES*FAR_SIZE];
+  longint      far_count [LANES];
+  int          far_position [LANES];     // place of bit far_count in its frame
+  longint      far_frame [LANES];        // far-die number of that frame
+  logic [6:0]  prbs_state [LANES];
+  logic [15:0] frame_build [LANES];
+  logic [15:0] frames_sent [LANES][FRAMES_KEPT];
+  longint      frames_done [LANES];
+  int          pattern_now [LANES];
+  int          pattern_wanted = 0;
+  realtime     pattern_time = 0;
 
   always @(far_pattern) begin
     pattern_wanted = int'(far_pattern);
@@ -89,30 +91,38 @@ module top_tb;
     return frame_number(lane, 0);
   endfunction
 
-  function automatic logic far_bit(input int lane, input longint index);
+  // These functions run for every bit of every lane. They are static and keep the frame place and
+  // number as counts, and each bit is an array word of its own, because Icarus spends far longer on
+  // automatic storage, modulo arithmetic and bit selects of a 4096-bit vector.
+  function void far_extend(input int lane, input longint index);
+    logic value;
     while (far_count[lane] <= index) begin
-      longint k;
-      int     position;
-      logic   value;
-      k        = far_count[lane];
-      position = int'(((k - frame_offset[lane]) % 16 + 16) % 16);
-      if (position == 0 && real'(k) * 0.5 >= pattern_time + SIDEBAND_NS)
+      if (far_position[lane] == 0 && real'(far_count[lane]) * 0.5 >= pattern_time + SIDEBAND_NS)
         pattern_now[lane] = pattern_wanted;
-      if (pattern_now[lane] == 2 && frame_number(lane, k) % 16 == 0) begin
-        value = MARKER[position];
+      if (pattern_now[lane] == 2 && far_frame[lane][3:0] == 4'd0) begin
+        value = MARKER[far_position[lane]];
       end else begin
         value            = prbs_state[lane][1] ^ prbs_state[lane][0];
         prbs_state[lane] = {value, prbs_state[lane][6:1]};
       end
-      far_bits[lane][k % FAR_SIZE] = value;
-      frame_build[lane][position]  = value;
-      if (position == 15) begin
-        frames_sent[lane][frames_done[lane] % FRAMES_KEPT] = frame_build[lane];
+      far_bits[lane * FAR_SIZE + int'(far_count[lane][11:0])] = value;
+      frame_build[lane][far_position[lane]] = value;
+      if (far_position[lane] == 15) begin
+        frames_sent[lane][frames_done[lane][7:0]] = frame_build[lane];
         frames_done[lane]++;
+        far_position[lane] = 0;
+        far_frame[lane]++;
+      end else begin
+        far_position[lane]++;
       end
       far_count[lane]++;
     end
-    return far_bits[lane][index % FAR_SIZE];
+  endfunction
+
+  // Bits before the first are unknown.
+  function logic far_bit(input int lane, input longint index);
+    if (index < 0) return 1'bx;
+    return far_bits[lane * FAR_SIZE + int'(index[11:0])];
   endfunction
 
   // SLICERS
@@ -127,44 +137,48 @@ module top_tb;
     return code[5] ? -int'(code[4:0]) : int'(code[4:0]);
   endfunction
 
-  function automatic logic sample(input int lane, input longint n, input logic even_slicer);
-    real    time_ps, x, level_before, level_after, voltage, threshold, fraction;
-    longint boundary;
-    logic   bit_before, bit_after;
-    time_ps  = real'(n) * 500.0 + real'(deskew_at_lane[7*lane +: 7]) * step_ps + skew_ps[lane] + uniform(JITTER_PS);
-    boundary = longint'($floor(time_ps / 500.0 + 0.5));
-    x        = time_ps - real'(boundary) * 500.0;
-    bit_before = far_bit(lane, boundary - 1);
-    bit_after  = far_bit(lane, boundary);
-    level_before = bit_before ? LEVEL_MV : -LEVEL_MV;
-    level_after  = bit_after ? LEVEL_MV : -LEVEL_MV;
-    fraction = (x + RISE_PS / 2.0) / RISE_PS;
-    if (fraction < 0.0) fraction = 0.0;
-    if (fraction > 1.0) fraction = 1.0;
-    voltage = level_before + (level_after - level_before) * fraction + uniform(NOISE_MV)
-            + (far_bit(lane, boundary - 2) ? ISI_MV : -ISI_MV);
-    if (even_slicer)
-      threshold = offset_even_mv[lane] + LSB_MV * signed_code(trim_even_at_lane[6*lane +: 6]);
-    else
-      threshold = offset_odd_mv[lane] + LSB_MV * signed_code(trim_odd_at_lane[6*lane +: 6]);
-    return !dead[lane] && voltage > threshold;
+  // The odd bits of a word go to the even slicer. Codes are held over a word, so the deskew and
+  // threshold terms are worked out once a word, in the same order of operations as a bit at a time.
+  longint sample_count [LANES];
+
+  function logic [7:0] sample_word(input int lane);
+    logic [7:0] word;
+    real        deskew_ps, threshold_even, threshold_odd;
+    real        time_ps, x, level_before, level_after, voltage, fraction;
+    longint     boundary;
+    logic       bit_before, bit_after, bit_earlier;
+    deskew_ps      = real'(deskew_at_lane[7*lane +: 7]) * step_ps;
+    threshold_even = offset_even_mv[lane] + LSB_MV * signed_code(trim_even_at_lane[6*lane +: 6]);
+    threshold_odd  = offset_odd_mv[lane] + LSB_MV * signed_code(trim_odd_at_lane[6*lane +: 6]);
+    for (int b = 0; b < 8; b++) begin
+      time_ps  = real'(sample_count[lane] + b) * 500.0 + deskew_ps + skew_ps[lane] + uniform(JITTER_PS);
+      boundary = longint'($floor(time_ps / 500.0 + 0.5));
+      x        = time_ps - real'(boundary) * 500.0;
+      far_extend(lane, boundary);
+      bit_before  = far_bit(lane, boundary - 1);
+      bit_after   = far_bit(lane, boundary);
+      bit_earlier = far_bit(lane, boundary - 2);
+      level_before = bit_before ? LEVEL_MV : -LEVEL_MV;
+      level_after  = bit_after ? LEVEL_MV : -LEVEL_MV;
+      fraction = (x + RISE_PS / 2.0) / RISE_PS;
+      if (fraction < 0.0) fraction = 0.0;
+      if (fraction > 1.0) fraction = 1.0;
+      voltage = level_before + (level_after - level_before) * fraction + uniform(NOISE_MV)
+              + (bit_earlier ? ISI_MV : -ISI_MV);
+      word[b] = !dead[lane] && voltage > (b % 2 == 1 ? threshold_even : threshold_odd);
+    end
+    sample_count[lane] += 8;
+    return word;
   endfunction
 
   // WORD CLOCKS AND WORDS
   // Each word clock follows its own lane's deskew code, as the lane dividers do.
-  longint sample_count [LANES];
-
   for (genvar l = 0; l < LANES; l++) begin : lanes
     always @(logic_clk)
       lane_word_clk[l] <= #(0.15 + 0.1 * l + real'(deskew_at_lane[7*l +: 7]) * step_ps / 1000.0) logic_clk;
 
-    always @(posedge lane_word_clk[l]) begin
-      logic [7:0] word;
-      for (int b = 0; b < 8; b++)
-        word[b] = sample(l, sample_count[l] + b, b % 2 == 1);
-      sample_count[l] += 8;
-      lane_word[8*l +: 8] <= word;
-    end
+    always @(posedge lane_word_clk[l])
+      lane_word[8*l +: 8] <= sample_word(l);
   end
 
   // REGISTER ACCESS
@@ -342,6 +356,8 @@ module top_tb;
       dead[l]           = 1'b0;
       expect_fail[l]    = 1'b0;
       far_count[l]      = 0;
+      far_position[l]   = int'(((0 - frame_offset[l]) % 16 + 16) % 16);
+      far_frame[l]      = first_frame(l);
       prbs_state[l]     = 7'(l * 9 + 1);
       frames_done[l]    = 0;
       pattern_now[l]    = 0;
