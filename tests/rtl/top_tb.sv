@@ -5,7 +5,6 @@ module top_tb;
   import reef_pkg::MARKER;
 
   localparam int  LANES    = 16;
-  localparam real CODE_DELAY_NS = 8.0; // codes reach the slicers 16 bits after the logic drives them
   localparam real LEVEL_MV = 75.0;     // half the eye height at the slicer
   localparam real RISE_PS  = 250.0;    // transition time
   localparam real ISI_MV   = 15.0;     // from the bit before the transition
@@ -22,8 +21,8 @@ module top_tb;
   logic [31:0]         reg_read_data;
   logic                logic_clk = 1'b0;
   logic                clock_present = 1'b1;
-  logic [LANES-1:0]    lane_word_clk = '0;
-  logic [LANES*8-1:0]  lane_word = '0;
+  logic [LANES-1:0]    lane_word_clk;
+  logic [LANES*8-1:0]  lane_word;
   logic [LANES*7-1:0]  lane_deskew;
   logic [LANES*6-1:0]  lane_trim_even, lane_trim_odd;
   logic [LANES-1:0]    lane_div_reset;
@@ -75,7 +74,10 @@ module top_tb;
   int          pattern_wanted = 0;
   realtime     pattern_time = 0;
 
-  always @(far_pattern) begin
+  // An always block with this event list is taken by Verilator for combinational logic, which
+  // sets pattern_time only once, so the process waits for each change itself.
+  initial forever begin
+    @(far_pattern);
     pattern_wanted = int'(far_pattern);
     pattern_time   = $realtime;
   end
@@ -129,9 +131,20 @@ module top_tb;
   logic [LANES*7-1:0] deskew_at_lane;
   logic [LANES*6-1:0] trim_even_at_lane, trim_odd_at_lane;
 
-  always @(lane_deskew) deskew_at_lane <= #(CODE_DELAY_NS) lane_deskew;
-  always @(lane_trim_even) trim_even_at_lane <= #(CODE_DELAY_NS) lane_trim_even;
-  always @(lane_trim_odd) trim_odd_at_lane <= #(CODE_DELAY_NS) lane_trim_odd;
+  // Codes reach the slicers 16 bits after the logic drives them on the rising edge of logic_clk,
+  // which a two-stage pipeline on that edge gives. A delayed nonblocking assignment is not used,
+  // because Verilator takes its right-hand side when the delay ends.
+  logic [LANES*7-1:0] deskew_sent;
+  logic [LANES*6-1:0] trim_even_sent, trim_odd_sent;
+
+  always @(posedge logic_clk) begin
+    deskew_sent       <= lane_deskew;
+    trim_even_sent    <= lane_trim_even;
+    trim_odd_sent     <= lane_trim_odd;
+    deskew_at_lane    <= deskew_sent;
+    trim_even_at_lane <= trim_even_sent;
+    trim_odd_at_lane  <= trim_odd_sent;
+  end
 
   function automatic int signed_code(input logic [5:0] code);
     return code[5] ? -int'(code[4:0]) : int'(code[4:0]);
@@ -173,12 +186,24 @@ module top_tb;
 
   // WORD CLOCKS AND WORDS
   // Each word clock follows its own lane's deskew code, as the lane dividers do.
+  // Each lane drives its own clock and word, which Verilator would otherwise report as one signal
+  // driven from several clocked blocks. Each edge has its own delayed assignment of a constant,
+  // because Verilator takes the right-hand side of a delayed nonblocking assignment when the delay
+  // ends.
   for (genvar l = 0; l < LANES; l++) begin : lanes
-    always @(logic_clk)
-      lane_word_clk[l] <= #(0.15 + 0.1 * l + real'(deskew_at_lane[7*l +: 7]) * step_ps / 1000.0) logic_clk;
+    logic       word_clock = 1'b0;
+    logic [7:0] word = '0;
 
-    always @(posedge lane_word_clk[l])
-      lane_word[8*l +: 8] <= sample_word(l);
+    always @(posedge logic_clk)
+      word_clock <= #(0.15 + 0.1 * l + real'(deskew_at_lane[7*l +: 7]) * step_ps / 1000.0) 1'b1;
+    always @(negedge logic_clk)
+      word_clock <= #(0.15 + 0.1 * l + real'(deskew_at_lane[7*l +: 7]) * step_ps / 1000.0) 1'b0;
+
+    always @(posedge word_clock)
+      word <= sample_word(l);
+
+    assign lane_word_clk[l]    = word_clock;
+    assign lane_word[8*l +: 8] = word;
   end
 
   // REGISTER ACCESS
