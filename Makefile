@@ -103,8 +103,11 @@ clean:
 .PHONY: rtl-test rtl-lint
 
 RTL := rtl/reef_pkg.sv $(filter-out rtl/reef_pkg.sv,$(sort $(wildcard rtl/*.sv)))
-RTL_BENCHES := prbs7 gearbox trim top
+RTL_BENCHES := prbs7 gearbox trim
 
+# top_tb samples every lane bit by bit, which Verilator runs in seconds where Icarus takes minutes.
+# Its printed results are the same under both. The reset bench stays on Icarus because it counts
+# unknown output bits.
 rtl-test:
 	@mkdir -p build/rtl
 	@for bench in $(RTL_BENCHES); do \
@@ -112,8 +115,13 @@ rtl-test:
 	  iverilog -g2012 -o build/rtl/$$bench.vvp $(RTL) tests/rtl/$${bench}_tb.sv || exit 1; \
 	  vvp -N build/rtl/$$bench.vvp || exit 1; \
 	done
-	vvp -N build/rtl/top.vvp +case=faults
-	vvp -N build/rtl/top.vvp +case=fast
+	@echo "== top"
+	@verilator --binary --timing -j 2 --timescale 1ns/1ps -Wno-WIDTH -Wno-ZERODLY --top-module top_tb \
+	  --Mdir build/rtl/top -o top_tb $(RTL) tests/rtl/top_tb.sv > build/rtl/top_build.log 2>&1 \
+	  || { tail -30 build/rtl/top_build.log; exit 1; }
+	build/rtl/top/top_tb
+	build/rtl/top/top_tb +case=faults
+	build/rtl/top/top_tb +case=fast
 	@echo "== reset"
 	SIGNOFF_DIR=build/rtl/reset $(PYTHON) benches/reset.py
 
