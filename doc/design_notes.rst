@@ -744,7 +744,7 @@ Sign-off cost and CI
 - Logs of hundreds of kB. In batch mode ngspice prints the whole initial
   transient solution before every ``tran``, about 290 kB a slicer_trim sample
   and 177 kB a threshold deck. Every deck now sets ``noinit``, which also cut
-  the threshold decks by about 15 % of their CPU time.
+  a threshold deck's CPU time by about 13 %.
 - A mismatch sample that crawls. Sample 10 of the slicer_trim draw with seed
   424242 did not finish within the bench's 10 minutes inside a busy run. Run
   alone under signoff's ngspice settings it took about 20 CPU s a trial with
@@ -767,6 +767,20 @@ Sign-off cost and CI
   from 0.6539 to 0.6512 UI with the same training time (model bench at ff
   against the run of e60a67a). The characterisation then takes 392 CPU s at
   ff.
+- Logic benches in Icarus. ``top_tb`` cost 178, 109 and 64 CPU s for its
+  nominal, faults and fast cases, about 90 % of it in the bench's bit-level
+  stand-in for the lanes. The far die's bits and the slicer samples are now
+  computed a word at a time, and the bench runs under Verilator with
+  ``--timing``, so ``make rtl-test`` costs 73 CPU s instead of 321, of which
+  about 60 s is the Verilator build. Verilator 5 at first gave other results,
+  because it reads the right-hand side of a delayed nonblocking assignment
+  when the delay ends and took ``always @(far_pattern)`` for combinational
+  logic. The codes now pass a two-stage pipeline on ``logic_clk`` (still
+  8 ns), each word clock edge is its own delayed assignment, and an
+  ``initial forever`` process watches the pattern, after which every case
+  prints the same lines under Icarus and Verilator. ``make rtl-lint`` still
+  costs about 180 CPU s, most of it Yosys on the 92,728 cells that
+  read_slang flattens the 16 lanes into.
 - Smaller threshold batches. Two slicers a deck instead of eight cost 10 %
   less CPU, but moved the large-code thresholds by up to 3.1 mV, because the
   time step follows every device in the deck. The batch stays at eight.

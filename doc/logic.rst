@@ -310,8 +310,10 @@ about 8.8 us each, so a lane with a large slicer offset takes training beyond
 Verification
 ------------
 
-The benches in ``tests/rtl`` run in Icarus and stop with an error on the first
-failed check. ``make rtl-test`` runs them all, ``make rtl-lint`` runs Verilator
+The benches in ``tests/rtl`` stop with an error on the first failed check.
+``top_tb`` runs under Verilator with ``--timing``, where it takes seconds
+instead of minutes, and the others run in Icarus. ``top_tb`` prints the same
+lines under both. ``make rtl-test`` runs them all, ``make rtl-lint`` runs Verilator
 lint and a Yosys synthesis of ``reef_top``, and ``tests/test_rtl.py`` calls
 both.
 

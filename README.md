@@ -156,7 +156,7 @@ make lane          # signoff sim signoff/reef.toml lane --corner tt
 make check         # unit tests, model build, signoff run, pending list
 ```
 
-`make layout` draws the preamplifier (build/layout/preamp.gds) and `make extracted` extracts it and merges its parallel fingers into the netlist that the slice's benches simulate (doc/layout.rst). `make bench BENCH=deskew CORNER=ss` runs one bench at one corner. `make params` rewrites model/params/tt.txt, the block parameters of the logic bench, from the characterisation at tt. `make model` builds the model with Verilator, `make rtl-test` runs the Icarus unit benches of the logic and `make rtl-lint` lints and synthesises it. `make plots` redraws the PNG plots.
+`make layout` draws the preamplifier (build/layout/preamp.gds) and `make extracted` extracts it and merges its parallel fingers into the netlist that the slice's benches simulate (doc/layout.rst). `make bench BENCH=deskew CORNER=ss` runs one bench at one corner. `make params` rewrites model/params/tt.txt, the block parameters of the logic bench, from the characterisation at tt. `make model` builds the model with Verilator, `make rtl-test` runs the unit benches of the logic (top_tb under Verilator, the others and the reset test under Icarus) and `make rtl-lint` lints and synthesises it. `make plots` redraws the PNG plots.
 
 ## Tools
 
