@@ -14,8 +14,11 @@ vdsk vdd_dsk 0 {vdd}
 vbuf vdd_buf 0 {vdd}
 
 * CLOCK DRIVER
-* 1 GHz with 60 ps edges through a kit inverter the size of the clkrx output stage.
-vsrc src 0 pulse(0 {vdd} 0.5n 60p 60p 440p 1n)
+* 1 GHz with 60 ps edges through a kit inverter the size of the clkrx output stage. The source is
+* behavioural because a pulse source sets a breakpoint at each of its four corners, and ngspice
+* cuts the time step to a tenth after every breakpoint.
+.func clock_phase(t) {t - 0.5n - 1n*floor((t - 0.5n)/1n)}
+Bsrc src 0 v={time < 0.5n ? 0 : vdd*max(0, min(1, min(clock_phase(time), 560p - clock_phase(time))/60p))}
 Xdrvn in src 0 0 sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 Xdrvp in src vdd vdd sky130_fd_pr__pfet_01v8 w=84 l=0.15 ad=24.36 as=24.36 pd=168.58 ps=168.58
 Cwire in 0 350f $ estimated wire, distribution to 16 lanes
@@ -43,8 +46,10 @@ Cclk clk 0 60f $ estimated load, even slicer, div4 and even demux4 clock inputs
 Cclkb clkb 0 40f $ estimated load, odd slicer and odd demux4 clock inputs
 
 * A 25 ps step limit moved the delays by up to 15 ps against a 5 ps limit, and 10 ps by under 2 ps,
-* so the limit stays at 10 ps.
-.options klu bypass=1
+* so the limit stays at 10 ps. Newton stops at 0.2 % or 1 mV. Together with the behavioural clock
+* source this cut the CPU time at ff by 27 % against a pulse source at the default 0.1 % and 1 uV,
+* and moved no step between codes by more than 0.8 ps (signoff sim at ff against commit e60a67a).
+.options klu bypass=1 noinit reltol=2e-3 vntol=1e-3
 
 .control
 set num_threads=1
