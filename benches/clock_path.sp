@@ -72,8 +72,10 @@ cclk_b clk_b 0 80f
 cclkb_a clkb_a 0 60f
 cclkb_b clkb_b 0 60f
 
-* KLU cuts the run time by about a quarter against the default sparse solver.
-.options klu
+* KLU cuts the run time by about a quarter against the default sparse solver. The log holds no
+* initial solution, and only the nodes that the measures read are kept.
+.options klu noinit
+.save v(vdd) v(pad_clk) v(clk_dist) v(logic_clk) v(clock_present) v(clk_a) v(clkb_a) v(clk_b) v(clkb_b)
 
 .control
 set num_threads=1
@@ -102,16 +104,18 @@ let failures = 0
 let n = 0
 while n < 2
   let off = offsets[n]
-  alterparam offset = $&off
+
+  * The deck's own parameters are those of the first run, so only the second reloads the circuit.
   if n = 1
+    alterparam offset = $&off
     alterparam a1 = 1
     alterparam a3 = 1
     alterparam a5 = 1
     alterparam b1 = 0
     alterparam b3 = 0
     alterparam b5 = 0
+    reset
   end
-  reset
   tran 2p $&tstop 0 20p
   let vh = v(vdd)[0]/2
 

@@ -130,14 +130,16 @@ cload_clock_present clock_present 0 5f
 cload_word_clk word_clk 0 5f
 {chr(10).join(f"cload_{name} {name} 0 5f" for name in WORD_BITS)}
 
-* KLU cuts the run time by about a quarter against the default sparse solver.
-.options klu
+* KLU cuts the run time by about a quarter against the default sparse solver. The log holds no
+* initial solution, and only the probes are kept.
+.options klu noinit
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
+save {probes}
 tran 1p {settings.stop * 1e9:g}n 0 {MAX_STEP * 1e12:g}p
 wrdata {settings.waveform} {probes}
 .endc
