@@ -736,6 +736,12 @@ Sign-off cost and CI
   collection and no bench ran. ``.ci/run`` now installs every package that a
   test, bench, tool or plot of the run imports and stops when one cannot be
   imported.
+- NumPy shared with signoff. This machine's python3 also reads the
+  site-packages of /opt/eda, where the sign-off command keeps its own NumPy,
+  so ``python3 -m pip uninstall numpy`` removed signoff's copy and the next
+  ``signoff extract`` stopped on the import. The check of a clean install
+  therefore removes NumPy only from python3's own site-packages, as a new
+  machine has it, and ``.ci/run`` installs it there.
 - Transient operating point left on. The characterisation wrote optran after
   ``.options``, where ngspice does not read it as the command, so the
   transient operating point stayed on as a fallback (the log check refused it
