@@ -740,8 +740,9 @@ Sign-off cost and CI
   site-packages of /opt/eda, where the sign-off command keeps its own NumPy,
   so ``python3 -m pip uninstall numpy`` removed signoff's copy and the next
   ``signoff extract`` stopped on the import. The check of a clean install
-  therefore removes NumPy only from python3's own site-packages, as a new
-  machine has it, and ``.ci/run`` installs it there.
+  therefore removes NumPy only from python3's own site-packages. That is the
+  state of a new machine, where pip finds the image's copy when ``.ci/run``
+  asks for NumPy.
 - Transient operating point left on. The characterisation wrote optran after
   ``.options``, where ngspice does not read it as the command, so the
   transient operating point stayed on as a fallback (the log check refused it
