@@ -536,6 +536,18 @@ Clock receiver and clock slice
   step limit, and takes 4.8 CPU minutes at tt, 3.7 at ss and 5.0 at ff. A
   40 ps limit moved the settling figure of one lane by 5 ns, so the limit
   stays at 20 ps.
+- Clock path settling read from solver jitter. After the lanes settle, the
+  phase of each CLK rise still scatters by up to 6 ps from cycle to cycle
+  at ff, as wide as the 5 ps settling window, so the last cycle outside the
+  window falls late by chance. Three of the four lanes read 19.7 to 25.4 ns
+  at ff, and 14.1 to 15.4 ns with a 10 ps step limit, with Gear integration
+  or with ``trtol=14`` (clock_path deck at ff, schematic, e60a67a), and a
+  40 ps limit leaves one lane unsettled at the end of the run. Each change
+  to the integration moves the settling figure by 5 to 11 ns, so the bench
+  keeps its settings. It reloads the circuit only before the second
+  run and saves only the measured nodes, which leaves every figure
+  unchanged to the printed digit. The deck then took 493 CPU seconds at ff
+  against 529 for the old one, both run side by side on a loaded machine.
 - Newton alone. The whole clock slice finds no DC point by Newton without
   stepping at tt, ss or ff, because the clock preamplifier and its replica
   diverge (replica ``o1`` at 74 V in the last iteration at ss). With the
@@ -593,8 +605,20 @@ Lane bench
   operating point and 400 bits at a 5 ps step, 1379 CPU seconds at tt on a
   loaded machine. From a DC start, 368 bits at a 20 ps largest step took
   583 CPU seconds on the same machine, with the eye at 0.866 UI against
-  0.842 UI (lane bench at tt, schematic, the old codes). The clock path
-  edges keep the step near 15 ps anyway.
+  0.842 UI (lane bench at tt, schematic, the old codes).
+- Lane deck cost. The transient takes over 90 % of the deck's CPU time at
+  about seven Newton iterations a time point, and a third of its steps sit
+  at the 20 ps limit (lane deck alone at ff, extracted preamplifier,
+  e60a67a). Device bypass found another operating point, with the slicer
+  and demultiplexer latches in other states. A 40 ps limit took 14 % more
+  Newton iterations, because twice as many steps were rejected.
+  ``trtol=14`` and ``reltol=2e-3`` kept 5 to 6 % fewer time points but took
+  5 % more iterations or as many, and moved the centre skew by 0.8 and
+  0.5 ps. A shorter run moves the settling error, from 30.8 % at 368 bits
+  to 31.9 % at 360. The deck keeps its settings, saves only the probes and
+  prints no initial solution. Its waveform is unchanged to the last digit,
+  and the run took 1331 CPU seconds and 1.4 GB of memory against 1361
+  seconds and 2.0 GB, both run side by side on a loaded machine.
 - Reference ripple read as settling. ``ref`` moves by about 8 mV with the
   data and its mean sits 5 to 6 mV above the stand-alone operating point
   while data runs, so a sample-by-sample check of ``ref`` never settled.
