@@ -20,8 +20,11 @@ Deskew coarse boundary switching, CLK and word_clk edge counts
 vdd vdd 0 {vdd}
 
 * CLOCK DRIVER
-* 1 GHz with 60 ps edges through a kit inverter the size of the clkrx output stage.
-vsrc src 0 pulse(0 {vdd} 0.5n 60p 60p 440p 1n)
+* 1 GHz with 60 ps edges through a kit inverter the size of the clkrx output stage. The source is
+* behavioural because a pulse source sets a breakpoint at each of its four corners, and every
+* breakpoint restarts the time step from a tenth of its size.
+.func clock_phase(t) {t - 0.5n - 1n*floor((t - 0.5n)/1n)}
+Bsrc src 0 v={time < 0.5n ? 0 : vdd*max(0, min(1, min(clock_phase(time), 560p - clock_phase(time))/60p))}
 Xdrvn in src 0 0 sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 Xdrvp in src vdd vdd sky130_fd_pr__pfet_01v8 w=84 l=0.15 ad=24.36 as=24.36 pd=168.58 ps=168.58
 Cwire in 0 350f $ estimated wire, distribution to 16 lanes
@@ -73,7 +76,12 @@ Cclkb clkb 0 40f $ estimated load, odd slicer and odd demux4 clock inputs
 Xdiv clk rst div2 word_clk load vdd 0 div4
 Cwc word_clk 0 40f $ estimated load, word outputs of both demux4 and the logic
 
-.options klu bypass=1
+* Newton stops at 0.2 % or 1 mV. Together with the behavioural clock source this took 28 % less CPU
+* on the first two blocks at ff than a pulse source at the default 0.1 % and 1 uV, and left the CLK
+* and word_clk edge counts and the phase moves of every block unchanged at tt, ss and ff (signoff
+* sim against commit e60a67a). A 30 ps step limit took more Newton iterations than 20 ps, and one
+* toggle of block 0 no longer moved the phase.
+.options klu bypass=1 noinit reltol=2e-3 vntol=1e-3
 
 .control
 set num_threads=1
