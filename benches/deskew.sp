@@ -47,7 +47,7 @@ Cclkb clkb 0 40f $ estimated load, odd slicer and odd demux4 clock inputs
 
 * A 25 ps step limit moved the delays by up to 15 ps against a 5 ps limit, and 10 ps by under 2 ps,
 * so the limit stays at 10 ps. Newton stops at 0.2 % or 1 mV. Together with the behavioural clock
-* source this cut the CPU time at ff by 27 % against a pulse source at the default 0.1 % and 1 uV,
+* source this took about a quarter less CPU at ff than a pulse source at the default 0.1 % and 1 uV,
 * and moved no step between codes by more than 0.8 ps (signoff sim at ff against commit e60a67a).
 .options klu bypass=1 noinit reltol=2e-3 vntol=1e-3
 
