@@ -798,6 +798,18 @@ Sign-off cost and CI
   from 0.6539 to 0.6512 UI with the same training time (model bench at ff
   against the run of e60a67a). The characterisation then takes 392 CPU s at
   ff.
+- Breakpoints of the bench clock. The pulse source of the deskew and
+  switching benches set four breakpoints a period, and ngspice cuts the time
+  step to a tenth after each one. A behavioural source draws the same 1 GHz
+  clock with 60 ps edges and sets none, and Newton now stops at 0.2 % or
+  1 mV. On the first part of each deck at ff, run side by side, the deskew
+  bench took 24 % and the switching bench 28 % less CPU. Every deskew figure
+  moved by less than 1 % or 1 ps at tt, ss and ff (largest step 10.6 to
+  10.7 ps at ff, 12.9 to 13.2 at tt, 23.9 to 23.7 at ss), and every edge
+  count and phase-move count of the switching bench stayed the same at each
+  corner (signoff sim against e60a67a). A 20 ps step moved the deskew steps
+  by 3.2 ps and a 30 ps step changed a phase-move count, so the step limits
+  stay.
 - Logic benches in Icarus. ``top_tb`` cost 178, 109 and 64 CPU s for its
   nominal, faults and fast cases, about 90 % of it in the bench's bit-level
   stand-in for the lanes. The far die's bits and the slicer samples are now
