@@ -43,12 +43,11 @@ DESKEW_TAPS = (0, 8, 15)
 DESKEW_FINE = 4
 DESKEW_CHECKS = (127,)
 DESKEW_SIMULATED = (0, 4, 64, 120, 127)
-DESKEW_RISES = 14           # input rises at 50 ps + n ns, enough for the clkbuf duty loop to settle
+DESKEW_RISES = 20           # input rises at 50 ps + n ns, enough for the clkbuf duty loop to settle
 LOADED_RISES = 8            # CLK rises at the end of a run that must be one period apart
 STOP_MARGIN = 1.5e-9        # past the guessed delay of the last rise, so that its CLK rise is in the run
 DESKEW_DELAY_GUESS = 1.3e-9  # code 0, and 16 ps more for each code step, to size each run
 FRONT_SETTLE = 60e-9
-CLOCK_OPTIONS = "klu bypass=1"   # the long clock decks, where KLU and device bypass pay
 CLOCK_PHASE = 0.3e-9
 SETTLE_CYCLES = 6
 SETTLE_TOLERANCE = 1e-12
@@ -226,11 +225,11 @@ def include_lines(settings, *extra):
     return "\n".join(lines)
 
 
-def control(body, options=""):
+def control(body):
     # ngspice falls back to a transient operating point when stepping fails. The zero step of
     # optran switches that off, so every deck starts from a true DC operating point or fails.
     # noinit keeps the initial solution out of the log.
-    lines = [f".options noinit{' ' + options if options else ''}", ".control",
+    lines = [".options noinit", ".control",
              "set num_threads=1", "optran 1 1 1 0 1n 0", "set wr_singlescale", "set wr_vecnames",
              "option numdgt=10", body, ".endc", ".end", ""]
     return "\n".join(lines)
@@ -530,7 +529,7 @@ cload_clock_present clock_present 0 5f
 
 """ + control(f"""tran 10p {stop * 1e9:g}n 0 10p
 wrdata clock_front_waves.txt v(clock_source,mid) v(xclk.outp,xclk.outn) v(clk_dist)
-""", CLOCK_OPTIONS)
+""")
 
 
 def measure_clock_front(waves, vdd):
@@ -646,7 +645,7 @@ cload_clkb clkb 0 {clkb_load:.4g}   $ odd slicer and odd demux4
 
 """ + control(f"""let supply = {vdd}
 {newline.join(runs)}
-""", CLOCK_OPTIONS)
+""")
 
 
 def measure_deskew(waves, vdd):
