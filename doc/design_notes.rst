@@ -789,15 +789,18 @@ Sign-off cost and CI
   deskew deck (five codes, each from its own operating point and 20 clock
   periods long) and 171 s to the 64 trim thresholds. The threshold search now
   starts from +-0.4 V, where every threshold lies, and reaches the same
-  0.78 mV grid in 10 halvings instead of 11, so every threshold is unchanged.
-  The clkbuf duty loop settles to within 0.05 ps of its last value by the
-  14th rise of a deskew run (characterisation waveforms at ff), so a run now
-  has 14 rises instead of 20. The deskew and clock-receiver decks solve with
-  KLU and device bypass. These moved the built CLK high times by up to
-  1.2 ps and the deskew delays by up to 6.7 ps, and the model margin at ff
-  from 0.6539 to 0.6512 UI with the same training time (model bench at ff
-  against the run of e60a67a). The characterisation then takes 392 CPU s at
-  ff.
+  0.78 mV grid in 10 halvings instead of 11, so every threshold is unchanged,
+  and with ``noinit`` each deck prints only its results.
+- Deskew runs cut short. The clkbuf duty loop settles to within 0.05 ps of
+  its last value by the 14th rise of a deskew run at ff, so runs of 14 rises
+  were tried, with KLU and device bypass on the deskew and clock-receiver
+  decks. At ff that cut the characterisation to 392 CPU s and moved the model
+  margin from 0.6539 to 0.6512 UI, but at ss the CLK delay of code 0 still
+  moved from 1352.6 to 1354.9 ps between the last two rises, past the 1 ps
+  check, and the lane and model benches stopped there (clean-clone run on
+  six cores). With 20 rises and KLU the ss margin moved from 0.5747 to
+  0.5811 UI, against 0.5747 UI with 20 rises and the default solver (model
+  bench at ss). The runs keep 20 rises and the default solver.
 - Breakpoints of the bench clock. The pulse source of the deskew and
   switching benches set four breakpoints a period, and ngspice cuts the time
   step to a tenth after each one. A behavioural source draws the same 1 GHz
