@@ -286,8 +286,10 @@ Review of the trained lane
      - ``.ci/run`` installs every package that a test, bench, tool or plot
        of the run imports (pytest, NumPy, matplotlib) and stops when one of
        them cannot be imported.
-     - The final clean-clone ``.ci/run``, made after all three packages were
-       uninstalled (exists, see the README).
+     - A clean-clone ``.ci/run`` made after matplotlib and pytest were
+       uninstalled and NumPy removed from python3's own site-packages: its
+       install step and its 204 unit tests passed (README, Sign-off cost).
+       It was stopped before its end.
    * - R22
      - Training jumps the deskew code by many coarse taps, which the deskew
        line forbids.
@@ -344,9 +346,10 @@ Review of the trained lane
      - serious
      - See the design notes (Sign-off cost) for each cut and the figures
        before and after it.
-     - The final clean-clone ``.ci/run`` confined to two cores (exists; its
-       CPU and wall time are in the README, and an unmet bound stays in
-       signoff/pending).
+     - A clean-clone ``.ci/run`` confined to two cores, stopped after 99
+       minutes before the switching bench and the faults (README, Sign-off
+       cost). The bound is not met and stays in signoff/pending
+       (ci-two-cores, bench-cpu).
    * - R30
      - Bad inputs that pass in the model binary and the bench scripts.
      - moderate
@@ -361,8 +364,9 @@ Review of the trained lane
        (sample 10 of the draw with seed 424242: about 20 CPU s a trial
        against 2 with KLU), so slicer_trim solves with KLU. Every bench's
        limit is at least twice its wall time in the two-core run.
-     - The two-core clean-clone run and a second draw of samples
-       (``--seed 424242``), both in the README (exist).
+     - A second draw of samples (``--seed 424242``) inside the limits
+       (README, exists). The two-core run finished slicer_trim, whose
+       slowest sample took 6.1 minutes while another run shared its cores.
    * - R32
      - The training logic maps to about 82,400 cells, as large as the
        analog it trains.
