@@ -113,7 +113,8 @@ Each cut and what it did to the figures, at ff, the slowest corner, unless state
 | deskew | 1054 s | 767 s | range 1178.7 to 1177.9 ps, largest step 10.6 to 10.7 ps, smallest 7.6 ps; within 1 % or 1 ps at tt and ss too |
 | deskew_switching | 2310 s | 1594 s (run beside other jobs) | every edge and phase-move count unchanged at tt, ss and ff |
 | clock_path | 616 s | 504 s | unchanged to the printed digit at tt, ss and ff |
-| Characterisation in the lane and model benches and the two model faults, at ss | 555 s (model bench 584 s) | 425 s (model bench 454 s) | margin 0.5747 UI and training 19.32 us, both unchanged |
+| Characterisation in the lane and model benches and the two model faults | 701 s | 510 s (425 s at ss, 458 s at tt) | thresholds and deskew table unchanged |
+| model bench | 731 s | 540 s | margin 0.6539 UI and training 18.68 us unchanged, and at tt (0.6086 UI, 19.44 us) and ss (0.5747 UI, 19.32 us) |
 | `make rtl-test` in the unit tests | 321 s | 73 s | every case prints the same lines |
 
 The characterisation now reaches the same thresholds with one search step fewer and prints only its results. slicer_trim solves with KLU, because the default solver crawled through every trial of one sample of a second draw and outran the bench's 10 minutes. That moved the worst residual offset of the default draw from 8.6 to 7.4 mV and its trim range use from -50 to 68 % to -51 to 71 % (`signoff sim signoff/reef.toml slicer_trim --corner tt --samples 20`). The second draw (`--seed 424242`) gives a worst residual of 8.1 mV and a trim range use of -38 to 66 % with KLU, and a worst preamplifier offset shift of 13.3 uA against 20 uA, every sample inside its limit.
