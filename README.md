@@ -113,7 +113,7 @@ Each cut and what it did to the figures, at ff, the slowest corner, unless state
 | deskew | 1054 s | 767 s | range 1178.7 to 1177.9 ps, largest step 10.6 to 10.7 ps, smallest 7.6 ps; within 1 % or 1 ps at tt and ss too |
 | deskew_switching | 2310 s | 1594 s (run beside other jobs) | every edge and phase-move count unchanged at tt, ss and ff |
 | clock_path | 616 s | 504 s | unchanged to the printed digit at tt, ss and ff |
-| Characterisation in the lane and model benches and the two model faults | 701 s | 510 s (425 s at ss, 458 s at tt) | thresholds and deskew table unchanged |
+| Characterisation in the lane and model benches and the two model faults | 701 s | 510 s (425 s at ss, 458 s at tt) | the parameter file at ff is unchanged but for its source line, which now names the extracted preamplifier |
 | model bench | 731 s | 540 s | margin 0.6539 UI and training 18.68 us unchanged, and at tt (0.6086 UI, 19.44 us) and ss (0.5747 UI, 19.32 us) |
 | `make rtl-test` in the unit tests | 321 s | 73 s | every case prints the same lines |
 
