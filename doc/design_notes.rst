@@ -800,7 +800,10 @@ Sign-off cost and CI
   check, and the lane and model benches stopped there (clean-clone run on
   six cores). With 20 rises and KLU the ss margin moved from 0.5747 to
   0.5811 UI, against 0.5747 UI with 20 rises and the default solver (model
-  bench at ss). The runs keep 20 rises and the default solver.
+  bench at ss). The runs keep 20 rises and the default solver, and the
+  characterisation takes 510 CPU s at ff, 458 s at tt and 425 s at ss, with
+  the parameter file at ff unchanged but for its source line (model bench at
+  each corner).
 - Breakpoints of the bench clock. The pulse source of the deskew and
   switching benches set four breakpoints a period, and ngspice cuts the time
   step to a tenth after each one. A behavioural source draws the same 1 GHz
