@@ -117,7 +117,7 @@ Each cut and what it did to the figures, at ff, the slowest corner, unless state
 | model bench | 731 s | 540 s | margin 0.6539 UI and training 18.68 us unchanged, and at tt (0.6086 UI, 19.44 us) and ss (0.5747 UI, 19.32 us) |
 | `make rtl-test` in the unit tests | 321 s | 73 s | every case prints the same lines |
 
-The characterisation now reaches the same thresholds with one search step fewer and prints only its results. slicer_trim solves with KLU, because the default solver crawled through every trial of one sample of a second draw and outran the bench's 10 minutes. That moved the worst residual offset of the default draw from 8.6 to 7.4 mV and its trim range use from -50 to 68 % to -51 to 71 % (`signoff sim signoff/reef.toml slicer_trim --corner tt --samples 20`). The second draw (`--seed 424242`) gives a worst residual of 8.1 mV and a trim range use of -38 to 66 % with KLU, and a worst preamplifier offset shift of 13.3 uA against 20 uA, every sample inside its limit.
+The characterisation now reaches the same thresholds with one search step fewer and prints only its results. On the final tree the lane bench at tt gives the figures of the run of c42f46d (codes 32, 34, 33, 0 errors in 280 bits, eye 0.826 UI, centre skew 12.6 ps, agreement 1.24 %, 13.68 pJ/bit) in 1455 CPU s. slicer_trim solves with KLU, because the default solver crawled through every trial of one sample of a second draw and outran the bench's 10 minutes. That moved the worst residual offset of the default draw from 8.6 to 7.4 mV and its trim range use from -50 to 68 % to -51 to 71 % (`signoff sim signoff/reef.toml slicer_trim --corner tt --samples 20`). The second draw (`--seed 424242`) gives a worst residual of 8.1 mV and a trim range use of -38 to 66 % with KLU, and a worst preamplifier offset shift of 13.3 uA against 20 uA, every sample inside its limit.
 
 ## Pins
 
