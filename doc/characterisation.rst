@@ -16,8 +16,8 @@ Every deck includes ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, so the cells a
 that signoff hands over and changes to a block flow through. The decks also include
 ``circuits/clkslice.spice`` and ``benches/channel.spice`` where they need them. Every deck
 starts from a true DC operating point. ngspice's fallback to a transient operating point is
-switched off (``.options optran 0 0 0``), because it hides a deck without one. ngspice still
-starts one under signoff's settings, so the bench stops ngspice as soon as the log shows it.
+switched off by ``optran 1 1 1 0 1n 0`` in each deck's control section, because it hides a
+deck without one, and the bench also stops ngspice as soon as the log shows one starting.
 A run fails, naming the deck, the measure and the reason, when ngspice exits non-zero or
 logs an error, when a measure is missing or not finite, or when a waveform stops short of
 its run.
@@ -62,7 +62,7 @@ Notes on each figure
 
 - The step responses start at the midpoint of the driver edge (60 ps, full 200 mV swing).
   The channel is symmetric, so one neighbour is stepped and stands for both.
-- The slicer threshold is found by eleven bisection steps over +-800 mV on a static input.
+- The slicer threshold is found by ten bisection steps over +-400 mV on a static input.
   Each step starts from its own operating point with the clock low and reads q against qb
   after one rising clock edge. The bench source resistance is close to the preamplifier's own
   output resistance, because the kickback through it moves the threshold of every trim code.
