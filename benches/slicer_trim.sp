@@ -62,6 +62,10 @@ Cqb_odd qb_odd 0 5f
 .control
 set num_threads=1
 
+* A zero step leaves out ngspice's transient operating point.
+optran 1 1 1 0 1n 0
+save v(vdd) v(outp) v(outn) v(clk) v(clkb) v(q_even) v(q_odd)
+
 * IDLE OUTPUT AND TRANSIMPEDANCE
 * Each trial starts from its own DC operating point. The transimpedance only scales the search
 * windows.
@@ -90,23 +94,24 @@ echo transimpedance_ohm = $&transimpedance
 *   trials 0 to 11   the trim search of the logic at the idle input
 *   trials 12 to 17  untrimmed thresholds, code 0 on both slicers
 *   trials 18 to 23  thresholds at the trained codes
-* The trim search follows the logic. For each slicer s_low is the smallest signed code whose ones
-* density is at most 1/2 + 1/8, and s_high the largest whose density is at least 1/2 - 1/8. With a
-* static input every decision is the same, so a single decision a slicer gives the density of a
-* trial. Codes -32 and +32 stand for the ends of each search and are never run. A threshold is
-* found by bisection on the line current, and a slicer decides one when its input is above it.
+* The trim search follows the logic (rtl/reef_trim.sv) step for step. s_low is the smallest signed
+* code whose ones density is at most 1/2 + 1/8, found between -31 and +32, and s_high the largest
+* whose density is at least 1/2 - 1/8, found between -32 and +31. An end value means that no code
+* was found, and the logic then fails. With a static input every decision is the same, so a single
+* decision a slicer gives the density of a trial. A threshold is found by bisection on the line
+* current, and a slicer decides one when its input is above it.
 let low_lo = vector(2)
 let low_hi = vector(2)
 let high_lo = vector(2)
 let high_hi = vector(2)
-let low_lo[0] = -32
-let low_lo[1] = -32
-let low_hi[0] = 31
-let low_hi[1] = 31
-let high_lo[0] = -31
-let high_lo[1] = -31
-let high_hi[0] = 32
-let high_hi[1] = 32
+let low_lo[0] = -31
+let low_lo[1] = -31
+let low_hi[0] = 32
+let low_hi[1] = 32
+let high_lo[0] = -32
+let high_lo[1] = -32
+let high_hi[0] = 31
+let high_hi[1] = 31
 let codes = vector(2)
 let trained = vector(2)
 let current_lo = vector(2)
@@ -123,6 +128,22 @@ let trimmed_mv = vector(2)
 let untrimmed_seen = vector(2)
 let trimmed_seen = vector(2)
 let early = 0.2 * $supply
+
+* trials already run
+* A trial with the same codes and currents as an earlier one is the same simulation, so its
+* decisions and inputs are taken from the earlier one. With a static input the logic's s_high
+* search sets exactly the codes of its s_low search, and the first untrimmed trial repeats the
+* first trial of the trim search.
+let run_code_even = vector(24)
+let run_code_odd = vector(24)
+let run_current_even = vector(24)
+let run_current_odd = vector(24)
+let run_one_even = vector(24)
+let run_one_odd = vector(24)
+let run_input_even = vector(24)
+let run_input_odd = vector(24)
+let runs = 0
+
 let trial = 0
 while trial lt 24
 
@@ -132,7 +153,7 @@ while trial lt 24
   end
   if trial ge 6
     if trial lt 12
-      let codes = floor((high_lo + high_hi) / 2)
+      let codes = floor((high_lo + high_hi + 1) / 2)
     end
   end
   if trial eq 12
@@ -162,49 +183,79 @@ while trial lt 24
     let current = 0 * current
   end
 
-  * apply them
-  let index = 0
-  foreach side even odd
-    let rest = abs(codes[index])
-    foreach bit 0 1 2 3 4
-      let level = (rest % 2) * $supply
-      alter v$side$bit dc = $&level
-      let rest = floor(rest / 2)
+  * an earlier trial with the same codes and currents
+  let earlier = -1
+  let past = 0
+  while past lt runs
+    let same = (run_code_even[past] eq codes[0]) * (run_code_odd[past] eq codes[1])
+    let same = same * (run_current_even[past] eq current[0]) * (run_current_odd[past] eq current[1])
+    if same
+      let earlier = past
     end
-    let level = (codes[index] lt 0) * $supply
-    foreach bit 5
-      alter v$side$bit dc = $&level
-    end
-    let index = index + 1
+    let past = past + 1
   end
-  let current_even = current[0]
-  let current_odd = current[1]
-  alter @Inull[pwl] = [ 0 $&current_even 1.3n $&current_even 1.4n $&current_odd ]
 
-  * one decision a slicer, the even one at 0.8 ns and the odd one at 2.3 ns
-  * The odd slicer is left to its second edge also in the trim search, because at t = 0 it is
-  * clocked and its first decision after the DC operating point came out wrong at ss. The time
-  * step is capped at 10 ps, since a coarser step moves the threshold of a slowly settling input
-  * by several millivolts.
-  tran 5p 2.75n 0 10p
-  meas tran q_even_level find v(q_even) at=1.65n
-  meas tran q_odd_level find v(q_odd) at=2.7n
-  meas tran even_p find v(outp) when v(clk)=$&early rise=1
-  meas tran even_n find v(outn) when v(clk)=$&early rise=1
-  meas tran odd_p find v(outp) when v(clkb)=$&early rise=2
-  meas tran odd_n find v(outn) when v(clkb)=$&early rise=2
-  let input_mv[0] = 1000 * (even_p - even_n)
-  let input_mv[1] = 1000 * (odd_p - odd_n)
-  let one[0] = q_even_level gt half
-  let one[1] = q_odd_level gt half
-  destroy all
+  if earlier ge 0
+    let one[0] = run_one_even[earlier]
+    let one[1] = run_one_odd[earlier]
+    let input_mv[0] = run_input_even[earlier]
+    let input_mv[1] = run_input_odd[earlier]
+  else
+
+    * apply them
+    let index = 0
+    foreach side even odd
+      let rest = abs(codes[index])
+      foreach bit 0 1 2 3 4
+        let level = (rest % 2) * $supply
+        alter v$side$bit dc = $&level
+        let rest = floor(rest / 2)
+      end
+      let level = (codes[index] lt 0) * $supply
+      foreach bit 5
+        alter v$side$bit dc = $&level
+      end
+      let index = index + 1
+    end
+    let current_even = current[0]
+    let current_odd = current[1]
+    alter @Inull[pwl] = [ 0 $&current_even 1.3n $&current_even 1.4n $&current_odd ]
+
+    * one decision a slicer, the even one at 0.8 ns and the odd one at 2.3 ns
+    * The odd slicer is left to its second edge also in the trim search, because at t = 0 it is
+    * clocked and its first decision after the DC operating point came out wrong at ss. The time
+    * step is capped at 10 ps, since a coarser step moves the threshold of a slowly settling input
+    * by several millivolts.
+    tran 5p 2.75n 0 10p
+    meas tran q_even_level find v(q_even) at=1.65n
+    meas tran q_odd_level find v(q_odd) at=2.7n
+    meas tran even_p find v(outp) when v(clk)=$&early rise=1
+    meas tran even_n find v(outn) when v(clk)=$&early rise=1
+    meas tran odd_p find v(outp) when v(clkb)=$&early rise=2
+    meas tran odd_n find v(outn) when v(clkb)=$&early rise=2
+    let input_mv[0] = 1000 * (even_p - even_n)
+    let input_mv[1] = 1000 * (odd_p - odd_n)
+    let one[0] = q_even_level gt half
+    let one[1] = q_odd_level gt half
+    destroy all
+
+    let run_code_even[runs] = codes[0]
+    let run_code_odd[runs] = codes[1]
+    let run_current_even[runs] = current[0]
+    let run_current_odd[runs] = current[1]
+    let run_one_even[runs] = one[0]
+    let run_one_odd[runs] = one[1]
+    let run_input_even[runs] = input_mv[0]
+    let run_input_odd[runs] = input_mv[1]
+    let runs = runs + 1
+  end
 
   * steps of the searches
   let index = 0
   while index lt 2
     if trial lt 6
       if one[index]
-        let low_lo[index] = codes[index]
+        let low_lo[index] = codes[index] + 1
       else
         let low_hi[index] = codes[index]
       end
@@ -214,7 +265,7 @@ while trial lt 24
         if one[index]
           let high_lo[index] = codes[index]
         else
-          let high_hi[index] = codes[index]
+          let high_hi[index] = codes[index] - 1
         end
       end
     end
@@ -234,8 +285,14 @@ while trial lt 24
 
   * results at the end of each search
   if trial eq 11
-    let total = low_hi + high_lo
-    let trained = floor(abs(total) / 2) * (1 - 2 * (total lt 0))
+    let found = (low_lo[0] lt 32) * (low_lo[1] lt 32) * (high_lo[0] gt -32) * (high_lo[1] gt -32)
+    if found eq 0
+      echo "slicer_trim: the trim search of the logic found no code for a slicer"
+      quit 1
+    end
+    * the logic's midpoint, rounded toward zero (+ 0 drops the sign of a zero code)
+    let total = low_lo + high_lo
+    let trained = floor(abs(total) / 2) * (1 - 2 * (total lt 0)) + 0
   end
   if trial eq 17
     let untrimmed_mv = (input_lo + input_hi) / 2 - idle_mv
@@ -258,9 +315,9 @@ let trimmed_found = trimmed_seen[0] * trimmed_seen[1]
 * like the offset. The trim is linear within a step, so this share is good to one step (3 %), and a
 * code at the end of the range is caught by the residual offset.
 let residual_mv = trimmed_mv
-let s_low_even = low_hi[0]
+let s_low_even = low_lo[0]
 let s_high_even = high_lo[0]
-let s_low_odd = low_hi[1]
+let s_low_odd = low_lo[1]
 let s_high_odd = high_lo[1]
 let trained_even = trained[0]
 let trained_odd = trained[1]
