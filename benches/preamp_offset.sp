@@ -23,6 +23,10 @@ CLN outn 0 40f $ estimated slicer inputs and wire
 .options noinit
 .control
 set num_threads=1
+
+* A zero step leaves out ngspice's transient operating point.
+optran 1 1 1 0 1n 0
+
 foreach ua 80 100 120
   let ibval = $ua*1e-6
   alter ibias dc = $&ibval
@@ -39,23 +43,39 @@ foreach ua 80 100 120
   echo "line_current_ua_$ua = $&iline"
   echo "replica_current_ua_$ua = $&irep"
 
-* Slope from a small step, then a line through a short sweep around the estimated null.
-* The sweep can end one point early by rounding, so its last point is taken by count.
-  dc inull -20u 20u 20u
+* Slope from a step of +-20 uA, then a line through two points 50 uA apart around the estimated
+* null. Every one of these operating points needs gmin stepping from zero and none starts from its
+* neighbour, so they are solved alone and not as sweeps with unused points between them.
+  alter inull dc = -20e-6
+  op
   let vdiff = v(outp)-v(outn)
-  let slope = (vdiff[2]-vdiff[0])/40e-6
+  set slope_low = $&vdiff
+  alter inull dc = 20e-6
+  op
+  let vdiff = v(outp)-v(outn)
+  set slope_high = $&vdiff
+  let slope = ($slope_high - $slope_low)/40e-6
   let vd0v = $vd0
   let estimate = -vd0v/slope
   let low = estimate-25e-6
-  let high = estimate+25e-6
   set low_value = $&low
-  set high_value = $&high
-  dc inull $low_value $high_value 5u
-  let vdiff = v(outp)-v(outn)
   let lowv = $low_value
-  let last = length(vdiff) - 1
-  let highv = lowv + last*5e-6
-  let nullua = (lowv - vdiff[0]*(highv - lowv)/(vdiff[last] - vdiff[0]))*1e6
+  let highv = lowv + 10*5e-6
+  set high_value = $&highv
+  alter inull dc = $low_value
+  op
+  let vdiff = v(outp)-v(outn)
+  set null_low = $&vdiff
+  alter inull dc = $high_value
+  op
+  let vdiff = v(outp)-v(outn)
+  set null_high = $&vdiff
+  alter inull dc = 0
+  let lowv = $low_value
+  let highv = $high_value
+  let first = $null_low
+  let last = $null_high
+  let nullua = (lowv - first*(highv - lowv)/(last - first))*1e6
   set offset_$ua = $&nullua
   echo "offset_ua_$ua = $&nullua"
 end

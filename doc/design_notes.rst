@@ -277,6 +277,19 @@ Slicer, divider and demultiplexer
   the odd slicer to code 10 instead of 6 and left 14.4 mV of residual offset
   (slicer_trim, schematic, ss). The odd slicer again decides on its second
   edge at 2.3 ns in every trial.
+- Trim search order. The bench's s_low search ran from -32 to +31 with the
+  lower midpoint, so it set code -1 first where the logic sets 0, and each
+  later code one lower. Its s_high search followed the logic. The decision
+  at a code next to the threshold depends on the other slicer's code through
+  the shared inputs, so in 6 of the 20 samples of the default draw s_low and
+  s_high of a slicer were not one code apart (sample 2, even slicer: -17 and
+  -17). The bench now runs the logic's s_low search, which sets the same
+  codes as its s_high search, and the trained code moved by one step in
+  samples 2, 4, 12 and 14. The worst residual offset went from 7.44 mV
+  (sample 4) to 6.81 mV (sample 1) and the trim range use from -51 to 71 %
+  to -49 to 68 %. In sample 2 the odd residual moved from 4.37 to 3.02 mV
+  although only the even code changed (signoff sim, tt, 20 samples,
+  schematic).
 
 - Memory bench behind the clkbuf duty loop. Once clkbuf carried its duty
   loop, the slicer_memory bench at ss read 2.03 mV and a q swing of 57 %
@@ -833,6 +846,31 @@ Sign-off cost and CI
 - Smaller threshold batches. Two slicers a deck instead of eight cost 10 %
   less CPU, but moved the large-code thresholds by up to 3.1 mV, because the
   time step follows every device in the deck. The batch stays at eight.
+- slicer_trim cost. The default draw took 1462 CPU s, 447 s of it in
+  sample 1, where the trials at the idle input needed 600 to 700 time points
+  and about 20 Newton iterations a point, against 320 points and 3
+  iterations in other trials. With a static input the logic's s_high search
+  sets the codes of its s_low search, and the first untrimmed trial repeats
+  the first trim trial, so the bench takes those results from the earlier
+  trial and runs 17 trials a sample instead of 24. It also saves only the
+  vectors it reads. The draw now takes 712 CPU s (sample 1: 95 s), and the
+  16 samples whose codes stayed give every figure unchanged to the printed
+  digit. The second draw (seed 424242) takes 662 CPU s, with a worst
+  residual of 8.09 mV and a trim range use of -38 to 65 %. Skipping
+  ngspice's first Newton iteration at each operating point changed sample
+  16, whose operating points converge without gmin stepping, so the first
+  iteration stays.
+- preamp_offset cost. Every operating point of this bench needs gmin
+  stepping from zero, also each point of its two DC sweeps, so no point
+  gains from its neighbour, and the line fit read only the two ends of the
+  second sweep. The bench now solves only the points it uses at each bias
+  (the operating point, +-20 uA, and two points 50 uA apart around the
+  estimated null), and the nominal run and 20 samples at tt take 68 to
+  69 CPU s instead of 155 s. In 18 of the 63 second sweeps the last point
+  had been lost to rounding, so that line ran through a point 45 uA from the
+  first. The line now always spans 50 uA, which moved 20 of the 63 offsets
+  by at most 0.004 uA and 10 of the 21 shifts by at most 0.0037 uA (0.23 %),
+  and left the largest shift at 12.5979 uA (signoff sim, tt, 20 samples).
 
 Kit facts met
 -------------
