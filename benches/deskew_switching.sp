@@ -33,7 +33,10 @@ Clanes in 0 30f $ estimated load, inputs of the other 15 deskew lines
 * CODE SEQUENCE
 * Block k holds code 8k+7 and then toggles 16 times between 8k+7 and 8k+8. The toggle interval is
 * 4 ns plus 1/16 ns, so the up steps fall at 8 phases of the clock and the down steps at 8 others.
-* A code loads 0.7 to 2.9 ns after it changes at tt, and one period later after a lost CLK edge.
+* A code loads 0.7 to 2.9 ns after it changes at tt, and up to 3.37 ns when a CLK edge is lost
+* (block 3, run switching_base_tt). The interval stays, because at 3.0625 ns that late load fell
+* after the next step at tt, as did one at ss, and one step of each such block no longer moved the
+* phase (runs switching_tstep_tt and switching_tstep_ss).
 * Between blocks the code moves from 8k+7 to 8k+15, a single coarse step with the fine code unchanged.
 .func blk(t) {min(max(floor((t-tfirst)/tblock), 0), blocks)}
 .func tog(t) {min(max(floor((t-tfirst-blk(t)*tblock-tlead)/tstep)+1, 0), toggles)}
