@@ -83,7 +83,10 @@ Cwc word_clk 0 40f $ estimated load, word outputs of both demux4 and the logic
 * on the first two blocks at ff than a pulse source at the default 0.1 % and 1 uV, and left the CLK
 * and word_clk edge counts and the phase moves of every block unchanged at tt, ss and ff (signoff
 * sim against commit e60a67a). A 30 ps step limit took more Newton iterations than 20 ps, and one
-* toggle of block 0 no longer moved the phase.
+* toggle of block 0 no longer moved the phase. The run sits at the 20 ps limit (56210 time points
+* for 1102 ns at tt, run switching_save_tt). A 1 nA current tolerance (abstol=1e-9) left every count
+* unchanged at tt, ss and ff but took only 4 % less CPU at ss run side by side (runs
+* switching_pair_base_ss and switching_pair_abstol_ss), so it is not set.
 .options klu bypass=1 noinit reltol=2e-3 vntol=1e-3
 
 .control
