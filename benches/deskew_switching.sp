@@ -34,9 +34,7 @@ Clanes in 0 30f $ estimated load, inputs of the other 15 deskew lines
 * Block k holds code 8k+7 and then toggles 16 times between 8k+7 and 8k+8. The toggle interval is
 * 4 ns plus 1/16 ns, so the up steps fall at 8 phases of the clock and the down steps at 8 others.
 * A code loads 0.7 to 2.9 ns after it changes at tt, and up to 3.37 ns when a CLK edge is lost
-* (block 3, run switching_base_tt). The interval stays, because at 3.0625 ns that late load fell
-* after the next step at tt, as did one at ss, and one step of each such block no longer moved the
-* phase (runs switching_tstep_tt and switching_tstep_ss).
+* (block 3 at tt), so a 3.0625 ns interval would let a load fall after the next step.
 * Between blocks the code moves from 8k+7 to 8k+15, a single coarse step with the fine code unchanged.
 .func blk(t) {min(max(floor((t-tfirst)/tblock), 0), blocks)}
 .func tog(t) {min(max(floor((t-tfirst-blk(t)*tblock-tlead)/tstep)+1, 0), toggles)}
@@ -84,9 +82,7 @@ Cwc word_clk 0 40f $ estimated load, word outputs of both demux4 and the logic
 * and word_clk edge counts and the phase moves of every block unchanged at tt, ss and ff (signoff
 * sim against commit e60a67a). A 30 ps step limit took more Newton iterations than 20 ps, and one
 * toggle of block 0 no longer moved the phase. The run sits at the 20 ps limit (56210 time points
-* for 1102 ns at tt, run switching_save_tt). A 1 nA current tolerance (abstol=1e-9) left every count
-* unchanged at tt, ss and ff but took only 4 % less CPU at ss run side by side (runs
-* switching_pair_base_ss and switching_pair_abstol_ss), so it is not set.
+* for 1102 ns at tt).
 .options klu bypass=1 noinit reltol=2e-3 vntol=1e-3
 
 .control
