@@ -871,6 +871,40 @@ Sign-off cost and CI
   first. The line now always spans 50 uA, which moved 20 of the 63 offsets
   by at most 0.004 uA and 10 of the 21 shifts by at most 0.0037 uA (0.23 %),
   and left the largest shift at 12.5979 uA (signoff sim, tt, 20 samples).
+- Threshold search in two passes, not kept. Eight anchor codes were
+  searched over the whole +-0.4 V and every other code over 32 cells of the
+  same grid about the line through its anchors, in 5 halvings. That cut the
+  threshold decks by about a fifth, but six thresholds moved by one grid
+  step of 0.78 mV, codes 0 and 32 among them, whose threshold lies at 0 V
+  where the first halving decides by solver noise, and the model margin at
+  tt went from 0.6086 to 0.6254 UI (characterisation and model at tt, run
+  beside other jobs). A grid search only ends in the same cell while every
+  deck keeps its slicers and levels, because the time step follows all of
+  them.
+- Deskew runs joined, not kept. One run that settles code 0 and then steps
+  through 4, 64, 120 and 127 took a third fewer time points, but a coarse
+  step puts a runt or a long low phase into CLK, the clkbuf control voltage
+  falls from 0.78 V to 0.71 V at the step to code 64 and to 0.65 V at the
+  step to 120, and the CLK high time is still 1.3 to 2.5 ps off 16 rises
+  later. Three runs (codes 4 then 0, 64, 127 then 120)
+  saved 17 % and still moved code 120 by 1.0 ps in delay and 1.6 ps in high
+  time at tt, and pairing codes 4 and 0 moved code 0's high time by 2.5 ps
+  at ss. The last rises of a separate run also see the input stop, which
+  shifts codes 120 and 127 by 0.5 to 1.7 ps, so no code measured in the
+  middle of a run can stand in for them (deskew deck alone at tt, ss, ff).
+- Switching bench at its step limit. The run takes 56,210 time points for
+  1102 ns at tt against 55,100 at the 20 ps limit, so only a shorter run or
+  a longer step saves time. A 3.0625 ns toggle interval cut the bench by
+  about 40 %, but a code loads up to 3.37 ns after its step when a CLK edge
+  is lost (block 3 at tt, 3.12 ns in block 5 at ss), so that load fell after
+  the next step, the load check stopped the bench at tt and ss, and one step
+  of those blocks no longer moved the phase. A 1 nA current tolerance left
+  every count unchanged at tt, ss and ff and saved 4 % at ss, which is
+  within the spread of repeated runs on this machine, so it is not set.
+- No shared characterisation. The lane and model benches characterise the
+  same netlists at each corner, and each model fault does it again at every
+  corner, 12 characterisations a run. Benches share no results and keep no
+  cache, so each of them simulates every deck.
 
 Kit facts met
 -------------
