@@ -346,10 +346,10 @@ Review of the trained lane
      - serious
      - See the design notes (Sign-off cost) for each cut and the figures
        before and after it.
-     - A clean-clone ``.ci/run`` confined to two cores, stopped after 99
-       minutes before the switching bench and the faults (README, Sign-off
-       cost). The bound is not met and stays in signoff/pending
-       (ci-two-cores, bench-cpu).
+     - Clean-clone ``.ci/run`` of 0e16bf3 confined to two cores and of
+       3dfe3c3 on four, both with exit code 0 (README, Sign-off cost). The
+       bound is not met and stays in signoff/pending (ci-two-cores,
+       bench-cpu).
    * - R30
      - Bad inputs that pass in the model binary and the bench scripts.
      - moderate
@@ -365,8 +365,8 @@ Review of the trained lane
        against 2 with KLU), so slicer_trim solves with KLU. Every bench's
        limit is at least twice its wall time in the two-core run.
      - A second draw of samples (``--seed 424242``) inside the limits
-       (README, exists). The two-core run finished slicer_trim, whose
-       slowest sample took 6.1 minutes while another run shared its cores.
+       (README, exists). In the two-core run of 0e16bf3 every bench's limit
+       was at least twice its wall time (README, Sign-off cost).
    * - R32
      - The training logic maps to about 82,400 cells, as large as the
        analog it trains.

@@ -19,7 +19,7 @@ The front end of every lane is a current-mode current-mirror preamplifier with c
 
 Only SIGNOFF PASS, the last line of `signoff run`, means signed off. This tree is not signed off: the rows and parts in signoff/pending are open, each with its reason.
 
-The preamplifier is drawn (doc/layout.rst), and every transistor figure below comes from its extracted layout, in the data lane and in the clock slice alike, with every other block as schematic. Every model figure comes from the C++ model on block parameters that the same bench characterised at that corner from those netlists. All come from the `signoff run signoff/reef.toml` inside a clean-clone `.ci/run` of commit c42f46d on an 8-core machine, unless the Run column says otherwise. That run ended SIGNOFF FAIL only because the fault preamp_level_shift_bypass was not caught (see Faults). The fault was then listed as a miss in signoff/pending, and a second clean-clone `.ci/run`, of commit 07c85d2, gave the same rows and ended SIGNOFF PASS for signoff/preamp.toml and SIGNOFF OPEN for signoff/reef.toml, with exit code 0. A third clean-clone run, of commit a46e4cd, whose extraction equals that of 07c85d2 line for line, ended the same way with exit code 0. This tree differs from a46e4cd in documents only. Unmet rows are marked **open**. The cuts of this tree's sign-off cost and the rows they moved are under Sign-off cost, each with its run. The schematic figures of the earlier run (clean-clone `.ci/run` of commit 1b70a75) stand beside them where the layout moved them.
+The preamplifier is drawn (doc/layout.rst), and every transistor figure below comes from its extracted layout, in the data lane and in the clock slice alike, with every other block as schematic. Every model figure comes from the C++ model on block parameters that the same bench characterised at that corner from those netlists. All come from the `signoff run signoff/reef.toml` inside a clean-clone `.ci/run` of commit c42f46d on an 8-core machine, unless the Run column says otherwise. That run ended SIGNOFF FAIL only because the fault preamp_level_shift_bypass was not caught (see Faults). The fault was then listed as a miss in signoff/pending, and a second clean-clone `.ci/run`, of commit 07c85d2, gave the same rows and ended SIGNOFF PASS for signoff/preamp.toml and SIGNOFF OPEN for signoff/reef.toml, with exit code 0. A third clean-clone run, of commit a46e4cd, whose extraction equals that of 07c85d2 line for line, ended the same way with exit code 0. The clean-clone runs of 0e16bf3 and 3dfe3c3 under Sign-off cost gave the same rows but for the moves listed there, and this tree differs from 3dfe3c3 in documents only. Unmet rows are marked **open**. The cuts of this tree's sign-off cost and the rows they moved are under Sign-off cost, each with its run. The schematic figures of the earlier run (clean-clone `.ci/run` of commit 1b70a75) stand beside them where the layout moved them.
 
 Transistor lane and model (bench `lane` runs the characterisation, lets the logic train on the model, then runs the transistor lane on the codes it found; bench `model` trains all 16 lanes on the model):
 
@@ -78,13 +78,13 @@ The switching bench loses one CLK edge at some of the 15 coarse boundaries at tt
 
 The drawn preamplifier (`signoff run signoff/preamp.toml`, kind analog, clean-clone run of c42f46d): SIGNOFF PASS, with no DRC error in Magic's or KLayout's deck, an LVS match against circuits/preamp.spice, preamp_zin on the drawn block alone at 46.1 / 59.2 / 35.5 ohm (tt / ss / ff, limit 80 ohm) and its layout fault caught. The block measures 210 by 239 um (50213 um2) and its capacitance-only extraction holds 2963 fF of wiring capacitance.
 
-Faults planted in a copy of the tree (tests/faults, each a patch whose first lines say that it is a deliberate test bug). The preamplifier slips are made in the schematic and in the layout script alike, so LVS still matches and the row must catch them. All figures come from the faults stages of the clean-clone `.ci/run` of commit c42f46d, and the run of 07c85d2 gave the same verdicts:
+Faults planted in a copy of the tree (tests/faults, each a patch whose first lines say that it is a deliberate test bug). The preamplifier slips are made in the schematic and in the layout script alike, so LVS still matches and the row must catch them. All figures come from the faults stages of the clean-clone `.ci/run` of commit c42f46d unless the row says otherwise, and the runs of 07c85d2, 0e16bf3 and 3dfe3c3 gave the same verdicts:
 
 | Fault | Slip | Item that must fail | Figure with the fault |
 |---|---|---|---|
 | preamp_feedback_to_ref | the data half's feedback copies return their current to the reference input | preamp_zin | 131.6 to 159.9 ohm against 80 ohm, caught |
 | preamp_level_shift_bypass | both level-shift bypass capacitors of the data half drawn at 3 um a side instead of 22 um | model_margin | 0.159 / no value / 0.297 UI at tt / ss / ff against 0.3 UI, **not caught, open**: at ss the characterisation's clock deck does not settle, so the row has no value there |
-| deskew_root_half_repeated | the root of the deskew tap multiplexer takes the lower half of the tree on both inputs, so coarse codes 8 to 15 select taps 7 down to 0 | model_margin | 0.224 / 0.219 / 0.167 UI at tt / ss / ff against 0.3 UI, caught (model bench on a patched copy at each corner, extracted preamplifier; not yet through a whole `signoff run`) |
+| deskew_root_half_repeated | the root of the deskew tap multiplexer takes the lower half of the tree on both inputs, so coarse codes 8 to 15 select taps 7 down to 0 | model_margin | 0.224 / 0.219 / 0.167 UI at tt / ss / ff against 0.3 UI, caught (faults stages of the clean-clone runs of 0e16bf3 and 3dfe3c3) |
 | logic_prbs_window | the PRBS7 checker no longer clears its window-fail flag when a measurement starts | logic_lanes_trained | 0 lanes against 16, caught |
 | layout_feedback_finger (signoff/preamp.toml) | XNFBD drawn with 23 fingers where the schematic has 24 | lvs | XNFBD W=115 um in the layout against 120 um, caught |
 
@@ -104,20 +104,46 @@ The eye plot comes from the lane bench at tt inside the clean-clone run of c42f4
 
 ## Sign-off cost
 
-A whole `.ci/run` costs less than that of c42f46d, but it does not fit two cores yet (signoff/pending, ci-two-cores and bench-cpu). A clean-clone `.ci/run` of commit 79db68d confined to two cores (`taskset -c 0,1`, empty HOME, matplotlib and pytest uninstalled first) passed its 204 unit tests and signoff/preamp.toml, and after 99 minutes had finished the lane, model, preamp, slicer_trim, deskew, clock_path and clock_absent benches of signoff/reef.toml, with the switching bench and the faults still to run, so it was stopped. A clean-clone run of the same code on six cores showed that the lane and model benches stopped at ss on a deskew run cut to 14 clock rises (design notes, Deskew runs cut short), and the characterisation went back to 20 rises. No whole run of this tree has been made yet.
+A whole `.ci/run` does not fit two cores (signoff/pending, ci-two-cores and bench-cpu). Both runs below were made from a clean clone with an empty HOME, after matplotlib and pytest were uninstalled, with NumPy left only in the machine image's /opt/eda copy. Each ended with exit code 0, 204 unit tests passed, SIGNOFF PASS for signoff/preamp.toml and SIGNOFF OPEN for signoff/reef.toml, whose open items are all in signoff/pending.
 
-Each cut and what it did to the figures, at ff, the slowest corner, unless stated (CPU in user plus system seconds on this machine kind; design notes, Sign-off cost and CI):
-
-| Bench or step | CPU before (e60a67a) | CPU after | Figures against the run before |
+| Run | Cores | Wall | CPU, user plus system |
 |---|---|---|---|
-| deskew | 1054 s | 767 s | range 1178.7 to 1177.9 ps, largest step 10.6 to 10.7 ps, smallest 7.6 ps; within 1 % or 1 ps at tt and ss too |
-| deskew_switching | 2310 s | 1594 s (run beside other jobs) | every edge and phase-move count unchanged at tt, ss and ff |
-| clock_path | 616 s | 504 s | unchanged to the printed digit at tt, ss and ff |
-| Characterisation in the lane and model benches and the two model faults | 701 s | 510 s (425 s at ss, 458 s at tt) | the parameter file at ff is unchanged but for its source line, which now names the extracted preamplifier |
-| model bench | 731 s | 540 s | margin 0.6539 UI and training 18.68 us unchanged, and at tt (0.6086 UI, 19.44 us) and ss (0.5747 UI, 19.32 us) |
-| `make rtl-test` in the unit tests | 321 s | 73 s | every case prints the same lines |
+| commit 0e16bf3 | two (`taskset -c 6,7`) | 166.5 min | 18,083 s (5.02 h) |
+| commit 3dfe3c3, whose benches this tree runs | four (`taskset -c 2-5`) | 96.3 min | 17,571 s (4.88 h) |
 
-The characterisation now reaches the same thresholds with one search step fewer and prints only its results. On the final tree the lane bench at tt gives the figures of the run of c42f46d (codes 32, 34, 33, 0 errors in 280 bits, eye 0.826 UI, centre skew 12.6 ps, agreement 1.24 %, 13.68 pJ/bit) in 1455 CPU s. slicer_trim solves with KLU, because the default solver crawled through every trial of one sample of a second draw and outran the bench's 10 minutes. That moved the worst residual offset of the default draw from 8.6 to 7.4 mV and its trim range use from -50 to 68 % to -51 to 71 % (`signoff sim signoff/reef.toml slicer_trim --corner tt --samples 20`). The second draw (`--seed 424242`) gives a worst residual of 8.1 mV and a trim range use of -38 to 66 % with KLU, and a worst preamplifier offset shift of 13.3 uA against 20 uA, every sample inside its limit. The bench now runs the logic's own trim search order and does not rerun a trial that repeats an earlier one, which cut the default draw from 1462 to 712 CPU s. Four samples trained one code step apart, so the worst residual offset moved from 7.4 to 6.8 mV and the trim range use to -49 to 68 %, and the second draw gives 8.1 mV and -38 to 65 % in 662 CPU s (design notes, Trim search order and slicer_trim cost). preamp_offset solves only the operating points that its line fit reads and takes 68 to 69 CPU s at tt with its 20 samples instead of 155 s, with the worst shift still 12.6 uA, and 13.3 uA in the second draw (design notes, preamp_offset cost).
+Wall time of each bench in those runs, in minutes. Every bench ran on one core, so on two cores its CPU time is its wall time, within the spread of this machine. Each bench's limit is at least twice its wall time on two cores.
+
+| Bench | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| lane (characterisation, model, transistor deck) | 23.7 | 22.4 | 27.6 | 60 |
+| model (characterisation, model) | 8.7 | 7.7 | 7.9 | 20 |
+| deskew_switching | 20.6 | 19.1 | 29.2 | 80 |
+| deskew | 10.5 | 9.3 | 8.5 | 40 |
+| clock_path | 5.7 | 5.1 | 7.3 | 30 |
+| slicer_memory | 1.7 | 1.7 | 1.8 | 10 |
+| slicer_trim, 20 samples, two cores (0e16bf3) | 19.0 in all, 4.2 the slowest sample | | | 10 a sample |
+| slicer_trim, 20 samples, four cores (3dfe3c3) | 12.7 in all, 2.4 the slowest sample | | | 10 a sample |
+| preamp_offset, 20 samples and three corners | 2.1 in all on two cores, 1.1 on four | | | |
+| every other bench, each corner | 0.6 or less | | | |
+
+On two cores the unit tests took 5.6 minutes, signoff/preamp.toml about 2, the rows of signoff/reef.toml 132.6 and its faults stage 27.1, in which the two faults aimed at model_margin each ran the model bench at the three corners on one core.
+
+Each cut and what it did to the figures, at the slowest corner (CPU in user plus system seconds on this machine kind; design notes, Sign-off cost and CI):
+
+| Bench or step | CPU before | CPU after | Figures against the run before |
+|---|---|---|---|
+| deskew, ff | 1054 s (e60a67a) | 767 s | range 1178.7 to 1177.9 ps, largest step 10.6 to 10.7 ps, smallest 7.6 ps; within 1 % or 1 ps at tt and ss too |
+| deskew_switching, ff | 2310 s (e60a67a) | 1594 s (run beside other jobs) | every edge and phase-move count unchanged at tt, ss and ff |
+| clock_path, ff | 616 s (e60a67a) | 504 s | unchanged to the printed digit at tt, ss and ff |
+| Characterisation in the lane and model benches and the two model faults, ff | 701 s (e60a67a) | 510 s (425 s at ss, 458 s at tt) | the parameter file at ff is unchanged but for its source line, which now names the extracted preamplifier |
+| model bench, ff | 731 s (e60a67a) | 540 s | margin 0.6539 UI and training 18.68 us unchanged, and at tt (0.6086 UI, 19.44 us) and ss (0.5747 UI, 19.32 us) |
+| `make rtl-test` in the unit tests | 321 s (e60a67a) | 73 s | every case prints the same lines |
+| slicer_trim, 20 samples at tt | 1462 s (0e16bf3) | 702 to 712 s | four samples train one code step apart, because the bench now follows the logic's search order (below) |
+| preamp_offset, 20 samples at tt | 155 s (0e16bf3) | 68 to 69 s | worst shift 12.5979 uA unchanged, no shift moved by more than 0.0037 uA |
+
+The characterisation reaches the same thresholds with one search step fewer and prints only its results. On this tree the lane bench at tt gives the figures of the run of c42f46d (codes 32, 34, 33, 0 errors in 280 bits, eye 0.826 UI, centre skew 12.6 ps, agreement 1.24 %, 13.68 pJ/bit), and the clean-clone runs above give the figures of the tables above but for the deskew rows, which moved within 1 % or 1 ps as listed, and slicer_trim. slicer_trim solves with KLU, because the default solver crawled through every trial of one sample of a second draw and outran the bench's 10 minutes. That moved the worst residual offset of the default draw from 8.6 to 7.4 mV and its trim range use from -50 to 68 % to -51 to 71 %. The bench's s_low search then turned out to set each code one step below the logic's, so it now runs the logic's own order and does not rerun a trial that repeats an earlier one. Four samples trained one code step apart, and the worst residual offset is now 6.8 mV and the trim range use -49 to 68 % (clean-clone run of 3dfe3c3). The second draw (`--seed 424242`) gives a worst residual of 8.1 mV and a trim range use of -38 to 65 % in 662 CPU s, and a worst preamplifier offset shift of 13.3 uA against 20 uA, every sample inside its limit (`signoff sim signoff/reef.toml slicer_trim preamp_offset --corner tt --samples 20 --seed 424242`, run bench by bench).
+
+The cuts tried on the characterisation's threshold and deskew decks and on the switching bench moved a figure by more than 1 % or 1 ps, or a count, and were not kept (design notes). Three rows of cost stay above 2.5 CPU hours on this machine kind with every figure kept: the lane bench (about 74 CPU minutes over three corners), the switching bench (about 69, with 2 % more time points than its 20 ps step limit sets) and the two faults aimed at model_margin (about 50, a characterisation at each corner), 193 CPU minutes before any other bench.
 
 ## Pins
 
