@@ -289,7 +289,7 @@ Slicer, divider and demultiplexer
   (sample 4) to 6.81 mV (sample 1) and the trim range use from -51 to 71 %
   to -49 to 68 %. In sample 2 the odd residual moved from 4.37 to 3.02 mV
   although only the even code changed (signoff sim, tt, 20 samples,
-  schematic).
+  extracted preamplifier, every other block schematic).
 
 - Memory bench behind the clkbuf duty loop. Once clkbuf carried its duty
   loop, the slicer_memory bench at ss read 2.03 mV and a q swing of 57 %
@@ -870,17 +870,20 @@ Sign-off cost and CI
   had been lost to rounding, so that line ran through a point 45 uA from the
   first. The line now always spans 50 uA, which moved 20 of the 63 offsets
   by at most 0.004 uA and 10 of the 21 shifts by at most 0.0037 uA (0.23 %),
-  and left the largest shift at 12.5979 uA (signoff sim, tt, 20 samples).
+  and left the largest shift at 12.5979 uA (signoff sim, tt, 20 samples,
+  extracted preamplifier).
 - Threshold search in two passes, not kept. Eight anchor codes were
   searched over the whole +-0.4 V and every other code over 32 cells of the
   same grid about the line through its anchors, in 5 halvings. That cut the
   threshold decks by about a fifth, but six thresholds moved by one grid
   step of 0.78 mV, codes 0 and 32 among them, whose threshold lies at 0 V
   where the first halving decides by solver noise, and the model margin at
-  tt went from 0.6086 to 0.6254 UI (characterisation and model at tt, run
-  beside other jobs). A grid search only ends in the same cell while every
-  deck keeps its slicers and levels, because the time step follows all of
-  them.
+  tt went from 0.6086 to 0.6254 UI (characterisation at tt with the
+  extracted preamplifier and schematic slicers, then the model). A grid
+  search only ends in the same cell while every deck keeps its slicers and
+  levels, because the time step follows all of them. ngspice's ``compose``
+  also read the list of bracket ends ``-0.4 -0.0125`` as one difference,
+  so each value needs its own parentheses.
 - Deskew runs joined, not kept. One run that settles code 0 and then steps
   through 4, 64, 120 and 127 took a third fewer time points, but a coarse
   step puts a runt or a long low phase into CLK, the clkbuf control voltage
@@ -891,7 +894,8 @@ Sign-off cost and CI
   time at tt, and pairing codes 4 and 0 moved code 0's high time by 2.5 ps
   at ss. The last rises of a separate run also see the input stop, which
   shifts codes 120 and 127 by 0.5 to 1.7 ps, so no code measured in the
-  middle of a run can stand in for them (deskew deck alone at tt, ss, ff).
+  middle of a run can stand in for them (the characterisation's deskew
+  deck alone at tt, ss and ff, schematic).
 - Switching bench at its step limit. The run takes 56,210 time points for
   1102 ns at tt against 55,100 at the 20 ps limit, so only a shorter run or
   a longer step saves time. A 3.0625 ns toggle interval cut the bench by
@@ -900,7 +904,8 @@ Sign-off cost and CI
   the next step, the load check stopped the bench at tt and ss, and one step
   of those blocks no longer moved the phase. A 1 nA current tolerance left
   every count unchanged at tt, ss and ff and saved 4 % at ss, which is
-  within the spread of repeated runs on this machine, so it is not set.
+  within the spread of repeated runs on this machine, so it is not set
+  (deskew_switching, signoff sim at each corner, schematic).
 - No shared characterisation. The lane and model benches characterise the
   same netlists at each corner, and each model fault does it again at every
   corner, 12 characterisations a run. Benches share no results and keep no

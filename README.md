@@ -57,7 +57,7 @@ Blocks (extracted preamplifier, every other block schematic; the slicer and desk
 | The same on the schematic (run of 1b70a75) | | 40.7 ohm | 51.4 ohm | 32.4 ohm | preamp_zin |
 | Preamplifier offset shift over bias +-20 % | <= 20 uA | 3.0 uA | 1.1 uA | 3.9 uA | preamp_offset |
 | The same, 20 mismatch samples at tt, worst | <= 20 uA | 12.6 uA | | | preamp_offset |
-| Slicer residual offset after the logic's trim search, 20 samples at tt, worst | <= 12 mV | 6.8 mV | | | slicer_trim |
+| Slicer residual offset after the logic's trim search, 20 samples at tt, worst | <= 12 mV | 6.8 mV | | | slicer_trim, clean-clone run of 3dfe3c3 |
 | CLK high time at the slicers, clock level +-10 mV | 480 to 520 ps | 501.2 to 502.4 ps | 498.6 to 501.3 ps | 498.6 to 500.3 ps | clock_path |
 | CLK settling from a DC start with the clock absent | <= 30 ns | 19.1 ns | 26.1 ns | 25.4 ns | clock_path |
 | CLK/CLKB skew | <= 10 ps | 1.7 ps | 8.3 ps | 6.5 ps | clock_path |
@@ -69,7 +69,7 @@ Blocks (extracted preamplifier, every other block schematic; the slicer and desk
 | Slicer static input decided right after an opposite decision | <= 2 mV | 0.31 mV | 1.88 mV | 0.16 mV | slicer_memory |
 | Slicer q level, worse side, as a share of the rails | >= 90 % | 93.9 % | 96.2 % | 95.7 % | slicer_memory |
 | Slicer decision time for 5 mV after an opposite decision (budget 250 ps) | | 241 ps | **351 ps, open** | 172 ps | slicer_memory |
-| Untrimmed offset of front end and slicer against the trim range, 20 samples, mean +-3 sigma | within +-80 % | -49 to 68 % | | **87 %, open** | slicer_trim; the row draws its samples at tt, and ff comes from `signoff sim --corner ff --samples 20` on the schematic |
+| Untrimmed offset of front end and slicer against the trim range, 20 samples, mean +-3 sigma | within +-80 % | -49 to 68 % | | **87 %, open** | slicer_trim (tt: clean-clone run of 3dfe3c3); the row draws its samples at tt, and ff comes from `signoff sim --corner ff --samples 20` on the schematic |
 | Coarse steps that lose a CLK edge, worst boundary | 0 | **1, open** | **1, open** | 0 | deskew_switching |
 | The same for word_clk | 0 | **1, open** | **1, open** | 0 | deskew_switching |
 | Code steps that move the deskew output phase, fewest at any boundary | >= 16 | 16 | 16 | 16 | deskew_switching |
@@ -141,7 +141,7 @@ Each cut and what it did to the figures, at the slowest corner (CPU in user plus
 | slicer_trim, 20 samples at tt | 1462 s (0e16bf3) | 702 to 712 s | four samples train one code step apart, because the bench now follows the logic's search order (below) |
 | preamp_offset, 20 samples at tt | 155 s (0e16bf3) | 68 to 69 s | worst shift 12.5979 uA unchanged, no shift moved by more than 0.0037 uA |
 
-The characterisation reaches the same thresholds with one search step fewer and prints only its results. On this tree the lane bench at tt gives the figures of the run of c42f46d (codes 32, 34, 33, 0 errors in 280 bits, eye 0.826 UI, centre skew 12.6 ps, agreement 1.24 %, 13.68 pJ/bit), and the clean-clone runs above give the figures of the tables above but for the deskew rows, which moved within 1 % or 1 ps as listed, and slicer_trim. slicer_trim solves with KLU, because the default solver crawled through every trial of one sample of a second draw and outran the bench's 10 minutes. That moved the worst residual offset of the default draw from 8.6 to 7.4 mV and its trim range use from -50 to 68 % to -51 to 71 %. The bench's s_low search then turned out to set each code one step below the logic's, so it now runs the logic's own order and does not rerun a trial that repeats an earlier one. Four samples trained one code step apart, and the worst residual offset is now 6.8 mV and the trim range use -49 to 68 % (clean-clone run of 3dfe3c3). The second draw (`--seed 424242`) gives a worst residual of 8.1 mV and a trim range use of -38 to 65 % in 662 CPU s, and a worst preamplifier offset shift of 13.3 uA against 20 uA, every sample inside its limit (`signoff sim signoff/reef.toml slicer_trim preamp_offset --corner tt --samples 20 --seed 424242`, run bench by bench).
+The characterisation reaches the same thresholds with one search step fewer and prints only its results. On this tree the lane bench at tt gives the figures of the run of c42f46d (codes 32, 34, 33, 0 errors in 280 bits, eye 0.826 UI, centre skew 12.6 ps, agreement 1.24 %, 13.68 pJ/bit), and the clean-clone runs above give the figures of the tables above but for the deskew rows, which moved within 1 % or 1 ps as listed, and slicer_trim. slicer_trim solves with KLU, because the default solver crawled through every trial of one sample of a second draw and outran the bench's 10 minutes. That moved the worst residual offset of the default draw from 8.6 to 7.4 mV and its trim range use from -50 to 68 % to -51 to 71 %. The bench's s_low search then turned out to set each code one step below the logic's, so it now runs the logic's own order and does not rerun a trial that repeats an earlier one. Four samples trained one code step apart, and the worst residual offset is now 6.8 mV and the trim range use -49 to 68 % (clean-clone run of 3dfe3c3, extracted preamplifier, every other block schematic). The second draw (`--seed 424242`) gives a worst residual of 8.1 mV and a trim range use of -38 to 65 % in 662 CPU s, and a worst preamplifier offset shift of 13.3 uA against 20 uA, every sample inside its limit (`signoff sim signoff/reef.toml slicer_trim preamp_offset --corner tt --samples 20 --seed 424242`, run bench by bench, extracted preamplifier).
 
 The cuts tried on the characterisation's threshold and deskew decks and on the switching bench moved a figure by more than 1 % or 1 ps, or a count, and were not kept (design notes). Three rows of cost stay above 2.5 CPU hours on this machine kind with every figure kept: the lane bench (about 74 CPU minutes over three corners), the switching bench (about 69, with 2 % more time points than its 20 ps step limit sets) and the two faults aimed at model_margin (about 50, a characterisation at each corner), 193 CPU minutes before any other bench.
 
