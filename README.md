@@ -19,7 +19,7 @@ The front end of every lane is a current-mode current-mirror preamplifier with c
 
 Only SIGNOFF PASS, the last line of `signoff run`, means signed off. This tree is not signed off: the rows and parts in signoff/pending are open, each with its reason.
 
-The preamplifier is drawn (doc/layout.rst), and every transistor figure below comes from its extracted layout, in the data lane and in the clock slice alike, with every other block as schematic. Every model figure comes from the C++ model on block parameters that the same bench characterised at that corner from those netlists. All come from the `signoff run signoff/reef.toml` inside a clean-clone `.ci/run` of commit c42f46d on an 8-core machine, unless the Run column says otherwise. That run ended SIGNOFF FAIL only because the fault preamp_level_shift_bypass was not caught (see Faults). The fault was then listed as a miss in signoff/pending, and a second clean-clone `.ci/run`, of commit 07c85d2, gave the same rows and ended SIGNOFF PASS for signoff/preamp.toml and SIGNOFF OPEN for signoff/reef.toml, with exit code 0. A third clean-clone run, of commit a46e4cd, whose extraction equals that of 07c85d2 line for line, ended the same way with exit code 0. The clean-clone runs of 0e16bf3 and 3dfe3c3 under Sign-off cost gave the same rows but for the moves listed there, and this tree differs from 3dfe3c3 in documents only. Unmet rows are marked **open**. The cuts of this tree's sign-off cost and the rows they moved are under Sign-off cost, each with its run. The schematic figures of the earlier run (clean-clone `.ci/run` of commit 1b70a75) stand beside them where the layout moved them.
+The preamplifier is drawn (doc/layout.rst), and every transistor figure below comes from its extracted layout, in the data lane and in the clock slice alike, with every other block as schematic. Every model figure comes from the C++ model on block parameters that the same bench characterised at that corner from those netlists. All come from the `signoff run signoff/reef.toml` inside a clean-clone `.ci/run` of commit c42f46d on an 8-core machine, unless the Run column says otherwise. That run ended SIGNOFF FAIL only because the fault preamp_level_shift_bypass was not caught (see Faults). The fault was then listed as a miss in signoff/pending, and a second clean-clone `.ci/run`, of commit 07c85d2, gave the same rows and ended SIGNOFF PASS for signoff/preamp.toml and SIGNOFF OPEN for signoff/reef.toml, with exit code 0. A third clean-clone run, of commit a46e4cd, whose extraction equals that of 07c85d2 line for line, ended the same way with exit code 0. The clean-clone runs of 0e16bf3 and 3dfe3c3 under Sign-off cost gave the same rows but for the moves listed there, and this tree differs from 68c7c78, whose clean-clone run on six cores gave the rows of 3dfe3c3, in documents only. Unmet rows are marked **open**. The cuts of this tree's sign-off cost and the rows they moved are under Sign-off cost, each with its run. The schematic figures of the earlier run (clean-clone `.ci/run` of commit 1b70a75) stand beside them where the layout moved them.
 
 Transistor lane and model (bench `lane` runs the characterisation, lets the logic train on the model, then runs the transistor lane on the codes it found; bench `model` trains all 16 lanes on the model):
 
@@ -109,7 +109,8 @@ A whole `.ci/run` does not fit two cores (signoff/pending, ci-two-cores and benc
 | Run | Cores | Wall | CPU, user plus system |
 |---|---|---|---|
 | commit 0e16bf3 | two (`taskset -c 6,7`) | 166.5 min | 18,083 s (5.02 h) |
-| commit 3dfe3c3, whose benches this tree runs | four (`taskset -c 2-5`) | 96.3 min | 17,571 s (4.88 h) |
+| commit 3dfe3c3 | four (`taskset -c 2-5`) | 96.3 min | 17,571 s (4.88 h) |
+| commit 68c7c78, whose benches this tree runs, every row equal to the run of 3dfe3c3 | six (`taskset -c 2-7`) | 70.6 min | 14,931 s (4.15 h) |
 
 Wall time of each bench in those runs, in minutes. Every bench ran on one core, so on two cores its CPU time is its wall time, within the spread of this machine. Each bench's limit is at least twice its wall time on two cores.
 
