@@ -1,5 +1,5 @@
-// Eight-word elastic buffer from a lane word clock into logic_clk.
-module reef_elastic #(parameter int START_DELAY = 6) (
+// Four-word elastic buffer from a lane word clock into logic_clk.
+module reef_elastic #(parameter int START_DELAY = 4) (
   input  logic       word_clk,
   input  logic       logic_clk,
   input  logic       reset_n,       // asynchronous, shared with the host reset
@@ -11,8 +11,8 @@ module reef_elastic #(parameter int START_DELAY = 6) (
 
   // WRITE SIDE
   logic       write_enable;
-  logic [2:0] write_pointer;
-  logic [7:0] entry [8];
+  logic [1:0] write_pointer;
+  logic [7:0] entry [4];
 
   reef_sync #(.WIDTH(1)) write_enable_sync (
     .clk(word_clk), .reset_n(reset_n), .in(~hold), .out(write_enable)
@@ -21,20 +21,22 @@ module reef_elastic #(parameter int START_DELAY = 6) (
   always_ff @(posedge word_clk or negedge reset_n)
     if (!reset_n) begin
       write_pointer <= '0;
-      for (int i = 0; i < 8; i++)
+      for (int i = 0; i < 4; i++)
         entry[i] <= '0;
     end else if (!write_enable) begin
       write_pointer <= '0;
     end else begin
       entry[write_pointer] <= word_in;
-      write_pointer        <= write_pointer + 3'd1;
+      write_pointer        <= write_pointer + 2'd1;
     end
 
   // READ SIDE
-  // The reader starts START_DELAY cycles after hold falls, which puts it four to five
-  // entries behind the writer whatever the phase of word_clk.
-  logic [2:0] read_pointer;
-  logic [3:0] start_count;
+  // Entry k is written two to four logic_clk periods after hold falls, plus k periods, whatever the
+  // phase of word_clk and the synchroniser's outcome, and is overwritten four periods later. The reader
+  // takes it five periods after hold falls, plus k, one period clear of both, which leaves half a
+  // period for the word clock to move later with the deskew code.
+  logic [1:0] read_pointer;
+  logic [2:0] start_count;
 
   always_ff @(posedge logic_clk or negedge reset_n)
     if (!reset_n) begin
@@ -47,12 +49,12 @@ module reef_elastic #(parameter int START_DELAY = 6) (
       start_count  <= '0;
       running      <= 1'b0;
     end else if (!running) begin
-      start_count <= start_count + 4'd1;
-      if (start_count == 4'(START_DELAY - 1))
+      start_count <= start_count + 3'd1;
+      if (start_count == 3'(START_DELAY - 1))
         running <= 1'b1;
     end else begin
       word_out     <= entry[read_pointer];
-      read_pointer <= read_pointer + 3'd1;
+      read_pointer <= read_pointer + 2'd1;
     end
 
 endmodule

@@ -34,8 +34,8 @@ module reef_lane (
   output logic signed [6:0] high_odd,
   input  logic [319:0]      dac_table,
   output logic [27:0]       band_edges,
-  output logic [15:0]       errors_even,
-  output logic [15:0]       errors_odd
+  output logic [7:0]        errors_even,    // checker's counts, held after the check step
+  output logic [7:0]        errors_odd
 );
 
   import reef_pkg::*;
@@ -63,7 +63,6 @@ module reef_lane (
   logic [5:0]     retry_even;       // trims of the deskew sweep
   logic [5:0]     retry_odd;
   logic [7:0]     count;
-  logic [7:0]     settle_held;
   logic [1:0]     attempt;
   logic           buffer_hold;
   logic           cancel;
@@ -104,8 +103,6 @@ module reef_lane (
   logic        deskew_measure;
   logic        trim_measure;
   logic        measure_done;
-  logic [15:0] window_errors_even;
-  logic [15:0] window_errors_odd;
   logic [6:0]  ones_even;
   logic [6:0]  ones_odd;
   logic        window_fail;
@@ -115,15 +112,15 @@ module reef_lane (
 
   reef_prbs7 prbs_checker (
     .clk(clk), .reset_n(reset_n), .cancel(cancel),
-    .start(deskew_measure | trim_measure | check_start), .settle(settle_held),
+    .start(deskew_measure | trim_measure | check_start), .settle(settle),
     .windows(state == CHECK_RUN ? CHECK_WINDOWS : state == BAND_RUN ? BAND_WINDOWS : 3'd1), .data(checked_byte),
-    .done(measure_done), .errors_even(window_errors_even), .errors_odd(window_errors_odd),
+    .done(measure_done), .errors_even(errors_even), .errors_odd(errors_odd),
     .ones_even(ones_even), .ones_odd(ones_odd), .window_fail(window_fail)
   );
 
-  assign window_pass = (window_errors_even == 16'd0) && (window_errors_odd == 16'd0) && !window_fail;
-  assign even_pass   = (window_errors_even == 16'd0) && ones_even >= DENSITY_LEAST && ones_even <= EVEN_MOST;
-  assign odd_pass    = (window_errors_odd == 16'd0) && ones_odd >= DENSITY_LEAST && ones_odd <= ODD_MOST;
+  assign window_pass = (errors_even == 8'd0) && (errors_odd == 8'd0) && !window_fail;
+  assign even_pass   = (errors_even == 8'd0) && ones_even >= DENSITY_LEAST && ones_even <= EVEN_MOST;
+  assign odd_pass    = (errors_odd == 8'd0) && ones_odd >= DENSITY_LEAST && ones_odd <= ODD_MOST;
 
   // SEARCHES
   logic       start_sweep;
@@ -198,7 +195,6 @@ module reef_lane (
       retry_even       <= '0;
       retry_odd        <= '0;
       count            <= '0;
-      settle_held      <= '0;
       attempt          <= '0;
       buffer_hold      <= 1'b1;
       div_reset        <= 1'b1;
@@ -211,8 +207,6 @@ module reef_lane (
       delay_load       <= 1'b0;
       step_done        <= 1'b0;
       step_fail        <= 1'b0;
-      errors_even      <= '0;
-      errors_odd       <= '0;
     end else begin
       gearbox_clear <= 1'b0;
       start_sweep   <= 1'b0;
@@ -230,7 +224,6 @@ module reef_lane (
         case (state)
           IDLE:
             if (request) begin
-              settle_held <= settle;
               count       <= '0;
               if (!active) begin
                 state <= REPORT;
@@ -242,8 +235,6 @@ module reef_lane (
                     retry_even       <= '0;
                     retry_odd        <= '0;
                     gearbox_clear    <= 1'b1;
-                    errors_even      <= '0;
-                    errors_odd       <= '0;
                     div_reset        <= 1'b1;
                     buffer_hold      <= 1'b1;
                     state            <= DIVIDER_RESET;
@@ -307,7 +298,7 @@ module reef_lane (
           BUFFER_START:
             if (buffer_running) begin
               count <= count + 8'd1;
-              if (count == settle_held)
+              if (count == settle)
                 state <= REPORT;
             end
 
@@ -376,8 +367,6 @@ module reef_lane (
 
           CHECK_RUN:
             if (measure_done) begin
-              errors_even <= window_errors_even;
-              errors_odd  <= window_errors_odd;
               if (window_pass) state <= REPORT;
               else             state <= REPORT_FAIL;
             end

@@ -8,10 +8,10 @@ module reef_prbs7 (
   input  logic [2:0]  windows,      // 127-bit windows to count, 0 counts as 1
   input  logic [7:0]  data,         // bit 0 first in time
   output logic        done,
-  output logic [15:0] errors_even,
-  output logic [15:0] errors_odd,
-  output logic [6:0]  ones_even,    // last window, of 63 bits
-  output logic [6:0]  ones_odd,     // last window, of 64 bits
+  output logic [7:0]  errors_even,  // saturating
+  output logic [7:0]  errors_odd,
+  output logic [6:0]  ones_even,    // last window, of 63 bits, once done
+  output logic [6:0]  ones_odd,     // last window, of 64 bits, once done
   output logic        window_fail
 );
 
@@ -30,8 +30,6 @@ module reef_prbs7 (
   logic [3:0]  word_index;
   logic [2:0]  window_index;
   logic [2:0]  window_last;
-  logic [6:0]  ones_even_sum;
-  logic [6:0]  ones_odd_sum;
 
   function automatic logic [2:0] count4(input logic [7:0] value, input logic [7:0] mask);
     logic [7:0] masked;
@@ -40,10 +38,10 @@ module reef_prbs7 (
          + 3'(masked[4]) + 3'(masked[5]) + 3'(masked[6]) + 3'(masked[7]);
   endfunction
 
-  function automatic logic [15:0] add_saturating(input logic [15:0] total, input logic [2:0] increment);
-    logic [16:0] sum;
-    sum = {1'b0, total} + 17'(increment);
-    return sum[16] ? 16'hFFFF : sum[15:0];
+  function automatic logic [7:0] add_saturating(input logic [7:0] total, input logic [2:0] increment);
+    logic [8:0] sum;
+    sum = {1'b0, total} + 9'(increment);
+    return sum[8] ? 8'hFF : sum[7:0];
   endfunction
 
   // CURRENT WORD
@@ -61,8 +59,8 @@ module reef_prbs7 (
   assign difference       = (data ^ predicted) & word_mask;
   assign new_errors_even  = count4(difference, EVEN_BITS);
   assign new_errors_odd   = count4(difference, ODD_BITS);
-  assign window_ones_even = ones_even_sum + 7'(count4(data & word_mask, EVEN_BITS));
-  assign window_ones_odd  = ones_odd_sum + 7'(count4(data & word_mask, ODD_BITS));
+  assign window_ones_even = ones_even + 7'(count4(data & word_mask, EVEN_BITS));
+  assign window_ones_odd  = ones_odd + 7'(count4(data & word_mask, ODD_BITS));
   assign window_ones      = 8'(window_ones_even) + 8'(window_ones_odd);
 
   // SEQUENCE
@@ -74,8 +72,6 @@ module reef_prbs7 (
       word_index    <= '0;
       window_index  <= '0;
       window_last   <= '0;
-      ones_even_sum <= '0;
-      ones_odd_sum  <= '0;
       done          <= 1'b0;
       errors_even   <= '0;
       errors_odd    <= '0;
@@ -95,8 +91,8 @@ module reef_prbs7 (
               window_last   <= (windows == 3'd0) ? 3'd0 : windows - 3'd1;
               window_index  <= '0;
               word_index    <= '0;
-              ones_even_sum <= '0;
-              ones_odd_sum  <= '0;
+              ones_even     <= '0;
+              ones_odd      <= '0;
               errors_even   <= '0;
               errors_odd    <= '0;
               window_fail   <= 1'b0;
@@ -116,20 +112,21 @@ module reef_prbs7 (
             errors_odd  <= add_saturating(errors_odd, new_errors_odd);
             word_index  <= word_index + 4'd1;
             if (word_index == 4'd15) begin
-              ones_even     <= window_ones_even;
-              ones_odd      <= window_ones_odd;
-              ones_even_sum <= '0;
-              ones_odd_sum  <= '0;
               if (window_ones < 8'(ONES_MIN) || window_ones > 8'(ONES_MAX))
                 window_fail <= 1'b1;
               window_index <= window_index + 3'd1;
               if (window_index == window_last) begin
-                state <= IDLE;
-                done  <= 1'b1;
+                ones_even <= window_ones_even;
+                ones_odd  <= window_ones_odd;
+                state     <= IDLE;
+                done      <= 1'b1;
+              end else begin
+                ones_even <= '0;
+                ones_odd  <= '0;
               end
             end else begin
-              ones_even_sum <= window_ones_even;
-              ones_odd_sum  <= window_ones_odd;
+              ones_even <= window_ones_even;
+              ones_odd  <= window_ones_odd;
             end
           end
 

@@ -26,8 +26,7 @@ module reef_regs #(parameter int LANES = 16) (
   input  logic [LANES*3-1:0]   failed_step,
 
   // LANE RESULTS
-  input  logic                 capture,
-  input  logic [LANES*32-1:0]  lane_codes,     // held by the lanes while captured
+  input  logic [LANES*32-1:0]  lane_codes,     // logic_clk registers, static while busy is low
   input  logic [LANES*32-1:0]  lane_errors,
   input  logic [LANES*32-1:0]  lane_eye,
   input  logic [LANES*32-1:0]  lane_trim,
@@ -95,28 +94,6 @@ module reef_regs #(parameter int LANES = 16) (
       end
     end
 
-  // LANE COPIES
-  logic [LANES*32-1:0] codes_copy;
-  logic [LANES*32-1:0] errors_copy;
-  logic [LANES*32-1:0] eye_copy;
-  logic [LANES*32-1:0] trim_copy;
-  logic [LANES*32-1:0] band_copy;
-
-  always_ff @(posedge clk or negedge reset_n)
-    if (!reset_n) begin
-      codes_copy  <= '0;
-      errors_copy <= '0;
-      eye_copy    <= '0;
-      trim_copy   <= '0;
-      band_copy   <= '0;
-    end else if (capture) begin
-      codes_copy  <= lane_codes;
-      errors_copy <= lane_errors;
-      eye_copy    <= lane_eye;
-      trim_copy   <= lane_trim;
-      band_copy   <= lane_band;
-    end
-
   // READS
   always_comb begin
     read_data = '0;
@@ -136,15 +113,15 @@ module reef_regs #(parameter int LANES = 16) (
             read_data[9:0] = dac_table[10*m +: 10];
         for (int l = 0; l < LANES; l++) begin
           if (address == LANE_BASE + 8'(4 * l))
-            read_data = codes_copy[32*l +: 32];
+            read_data = lane_codes[32*l +: 32];
           if (address == LANE_BASE + 8'(4 * l + 1))
-            read_data = errors_copy[32*l +: 32];
+            read_data = lane_errors[32*l +: 32];
           if (address == LANE_BASE + 8'(4 * l + 2))
-            read_data = eye_copy[32*l +: 32] | {5'd0, failed_step[3*l +: 3], 24'd0};
+            read_data = lane_eye[32*l +: 32] | {5'd0, failed_step[3*l +: 3], 24'd0};
           if (address == LANE_BASE + 8'(4 * l + 3))
-            read_data = trim_copy[32*l +: 32];
+            read_data = lane_trim[32*l +: 32];
           if (address == BAND_BASE + 8'(l))
-            read_data = band_copy[32*l +: 32];
+            read_data = lane_band[32*l +: 32];
         end
       end
     endcase

@@ -64,7 +64,7 @@ module reef_top #(parameter int LANES = 16) (
   assign clock_lost = !present_host || quiet_cycles == HEARTBEAT_LIMIT;
 
   // REGISTERS AND SEQUENCER
-  logic                start, retrain, busy, capture, lost_in_training, request;
+  logic                start, retrain, busy, lost_in_training, request;
   logic [LANES-1:0]    enable, active, lane_done_host, lane_fail_host;
   logic [7:0]          settle;
   logic [7*16-1:0]     timeouts;
@@ -80,7 +80,7 @@ module reef_top #(parameter int LANES = 16) (
     .start(start), .retrain(retrain), .enable(enable), .settle(settle), .timeouts(timeouts),
     .busy(busy), .train_done(train_done), .clock_lost(clock_lost), .lost_in_training(lost_in_training),
     .step(step), .lane_trained(lane_trained), .lane_failed(lane_failed), .train_time(train_time),
-    .failed_step(failed_step), .capture(capture),
+    .failed_step(failed_step),
     .lane_codes(lane_codes), .lane_errors(lane_errors), .lane_eye(lane_eye), .lane_trim(lane_trim),
     .lane_band(lane_band), .dac_table(dac_table)
   );
@@ -89,7 +89,7 @@ module reef_top #(parameter int LANES = 16) (
     .clk(host_clk), .reset_n(host_reset_n),
     .start(start), .retrain(retrain), .enable(enable), .timeouts(timeouts), .clock_lost(clock_lost),
     .lane_done(lane_done_host), .lane_fail(lane_fail_host),
-    .request(request), .step(step), .active(active), .far_pattern(far_pattern), .capture(capture),
+    .request(request), .step(step), .active(active), .far_pattern(far_pattern),
     .busy(busy), .train_done(train_done), .lane_trained(lane_trained), .lane_failed(lane_failed),
     .failed_step(failed_step), .lost_in_training(lost_in_training), .train_time(train_time)
   );
@@ -185,7 +185,7 @@ module reef_top #(parameter int LANES = 16) (
     logic [6:0]        eye_left, eye_right, crossing;
     logic signed [6:0] low_even, high_even, low_odd, high_odd;
     logic [27:0]       band_edges;
-    logic [15:0]       errors_even, errors_odd;
+    logic [7:0]        errors_even, errors_odd;
 
     reef_lane lane (
       .clk(logic_clk), .reset_n(logic_reset_n),
@@ -205,7 +205,7 @@ module reef_top #(parameter int LANES = 16) (
 
     assign lane_codes[32*l +: 32] = {1'b0, frame_delay, pair, 1'b0, slip, 2'd0, lane_trim_odd[6*l +: 6],
                                      2'd0, lane_trim_even[6*l +: 6], 1'b0, lane_deskew[7*l +: 7]};
-    assign lane_errors[32*l +: 32] = {errors_odd, errors_even};
+    assign lane_errors[32*l +: 32] = {8'd0, errors_odd, 8'd0, errors_even};
     assign lane_eye[32*l +: 32]    = {9'd0, crossing, 1'b0, eye_right, 1'b0, eye_left};
     assign lane_trim[32*l +: 32]   = {1'b0, high_odd, 1'b0, low_odd, 1'b0, high_even, 1'b0, low_even};
     assign lane_band[32*l +: 32]   = {1'b0, band_edges[27:21], 1'b0, band_edges[20:14], 1'b0, band_edges[13:7],

@@ -13,7 +13,6 @@ module reef_train #(parameter int LANES = 16) (
   output logic [2:0]         step,
   output logic [LANES-1:0]   active,
   output logic [1:0]         far_pattern,
-  output logic               capture,
   output logic               busy,
   output logic               train_done,
   output logic [LANES-1:0]   lane_trained,
@@ -50,7 +49,6 @@ module reef_train #(parameter int LANES = 16) (
       step             <= STEP_NONE;
       active           <= '0;
       far_pattern      <= 2'd0;
-      capture          <= 1'b0;
       busy             <= 1'b0;
       train_done       <= 1'b0;
       lane_trained     <= '0;
@@ -59,7 +57,6 @@ module reef_train #(parameter int LANES = 16) (
       lost_in_training <= 1'b0;
       train_time       <= '0;
     end else begin
-      capture <= 1'b0;
       if (busy)
         train_time <= train_time + 32'd1;
 
@@ -119,7 +116,6 @@ module reef_train #(parameter int LANES = 16) (
             state <= COLLECT;
 
           COLLECT: begin
-            capture     <= 1'b1;
             request     <= 1'b0;
             timer       <= '0;
             lane_failed <= lane_failed | newly_failed;

@@ -10,7 +10,7 @@ module prbs7_tb;
   logic [2:0]  windows = 3'd1;
   logic [7:0]  data = '0;
   logic        done;
-  logic [15:0] errors_even, errors_odd;
+  logic [7:0]  errors_even, errors_odd;
   logic [6:0]  ones_even, ones_odd;
   logic        window_fail;
 
@@ -52,7 +52,7 @@ module prbs7_tb;
   endtask
 
   task automatic expect_counts(input string name, input int even, input int odd, input logic fail_expected);
-    if (errors_even != 16'(even) || errors_odd != 16'(odd) || window_fail != fail_expected) begin
+    if (errors_even != 8'(even) || errors_odd != 8'(odd) || window_fail != fail_expected) begin
       $display("FAIL %s: even %0d odd %0d window_fail %0d, expected %0d %0d %0d",
                name, errors_even, errors_odd, window_fail, even, odd, fail_expected);
       failures++;

@@ -16,7 +16,7 @@ module trim_tb;
   logic              start_band = 1'b0;
   logic [319:0]      dac_table = '0;
   logic [2:0]        windows = 3'd1;
-  logic [15:0]       errors_even, errors_odd;
+  logic [7:0]        errors_even, errors_odd;
   logic              pass_even, pass_odd;
   logic [27:0]       band_edges;
   logic [7:0]        data = '0;
@@ -32,8 +32,8 @@ module trim_tb;
     .ones_even(ones_even), .ones_odd(ones_odd), .window_fail()
   );
 
-  assign pass_even = errors_even == 16'd0 && ones_even >= 7'd24 && ones_even <= 7'd39;
-  assign pass_odd  = errors_odd == 16'd0 && ones_odd >= 7'd24 && ones_odd <= 7'd40;
+  assign pass_even = errors_even == 8'd0 && ones_even >= 7'd24 && ones_even <= 7'd39;
+  assign pass_odd  = errors_odd == 8'd0 && ones_odd >= 7'd24 && ones_odd <= 7'd40;
 
   reef_trim dut (
     .clk(clk), .reset_n(reset_n), .cancel(1'b0), .start(start), .start_band(start_band),
