@@ -8,7 +8,8 @@ behind each claim, and gave R12 to R20. The fourth read the trained lane
 against its netlists, logic and model, and started a clean-clone run on a new
 machine, and gave R21 to R32. The last column names the test or run
 that covers each finding and says whether it exists and is met. The figures
-of the rows are in the results table of the README, each with its run.
+of the rows are in the datasheet (``doc/datasheet.rst``, Results), each with
+its run.
 
 First review
 ------------
@@ -365,7 +366,7 @@ Review of the trained lane
        against 2 with KLU), so slicer_trim solves with KLU. Every bench's
        limit is at least twice its wall time in the two-core run.
      - A second draw of samples (``--seed 424242``) inside the limits
-       (README, exists). In the two-core run of 0e16bf3 every bench's limit
+       (README, Sign-off cost, exists). In the two-core run of 0e16bf3 every bench's limit
        was at least twice its wall time (README, Sign-off cost).
    * - R32
      - The training logic maps to about 82,400 cells, as large as the

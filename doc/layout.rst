@@ -92,72 +92,19 @@ netlists at tt (46.0584 ohm).
 Results
 -------
 
-The extracted figures come from the clean-clone ``.ci/run`` of commit c42f46d (both
-configurations), the schematic figures from the clean-clone ``.ci/run`` of commit 1b70a75,
-before the layout. Every other block is schematic in both. The model figures come from the
-model on parameters characterised at the same corner from the same netlists.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Limit
-     - tt extracted / schematic
-     - ss extracted / schematic
-     - ff extracted / schematic
-   * - Input impedance, DC to 1 GHz, with pad
-     - 80 ohm
-     - 46.1 / 40.7 ohm
-     - 59.2 / 51.4 ohm
-     - 35.5 / 32.4 ohm
-   * - PRBS7 errors in 280 compared bits, lane
-     - 0
-     - 0 / 0
-     - 0 / 0
-     - 0 / 0
-   * - Eye width at the slicer input, lane
-     - 0.6 UI at ss
-     - 0.826 / 0.876 UI
-     - 0.769 / 0.825 UI
-     - 0.868 / 0.901 UI
-   * - Model against transistors, eye width
-     - 20 %
-     - 1.24 / 0.28 %
-     - 4.13 / 4.65 %
-     - 0.65 / 1.13 %
-   * - Energy, one lane and the clock slice
-     - 25 pJ/bit at tt
-     - 13.68 / 13.69 pJ/bit
-     - 12.19 / 12.22 pJ/bit
-     - 15.75 / 15.73 pJ/bit
-   * - Model margin at an estimated 1e-12
-     - 0.3 UI
-     - 0.609 / 0.637 UI
-     - 0.575 / 0.619 UI
-     - 0.654 / 0.674 UI
-   * - Offset shift over bias +-20 %
-     - 20 uA
-     - 3.0 / 5.7 uA
-     - 1.1 / 3.5 uA
-     - 3.9 / 6.9 uA
-   * - CLK settling from a DC start, clock absent
-     - 30 ns
-     - 19.1 / 18.1 ns
-     - 26.1 / 27.7 ns
-     - 25.4 / 14.4 ns
-   * - Settling after a 1 us supply ramp
-     - 5 mV
-     - 0.28 / 0.35 mV
-     - 0.76 / 0.50 mV
-     - 0.29 / 0.21 mV
+The figures of the drawn block and of the slice around it are in the datasheet
+(``doc/datasheet.rst``, Results), with the extracted figures of the clean-clone
+``.ci/run`` of commit c42f46d beside the schematic figures of the clean-clone
+``.ci/run`` of commit 1b70a75, before the layout. Every other block is
+schematic in both.
 
 The wiring capacitance costs the lane about 0.05 UI of eye at every corner and the model
-about 0.02 to 0.04 UI of margin. The clock path's settling at ff grows from 14.4 to 25.4 ns
-with the extracted clock preamplifier, within the 30 ns row but with less room than before;
-its cause was not studied.
+about 0.02 to 0.04 UI of margin. The clock path's settling at ff grows with the extracted clock
+preamplifier (datasheet, Blocks), within the 30 ns row but with less room than before. Its
+cause was not studied.
 
-The block measures 210 by 239 um (50213 um2), and the extraction holds 2963 fF of wiring
-capacitance in all. DRC reports no error in either deck and LVS matches. Antenna and density
+The block's size and wiring capacitance are in the datasheet (Results, Area). DRC reports no
+error in either deck and LVS matches. Antenna and density
 rules were not run, and no resistance was extracted.
 
 The lane bench took 1176, 1083 and 1366 CPU seconds at tt, ss and ff inside that run (lane

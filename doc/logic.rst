@@ -436,58 +436,5 @@ training ends at 18.68 us.
 Register map
 ------------
 
-The register block decodes ``reg_address`` as a word address. A write takes
-effect on the ``host_clk`` edge with ``reg_write`` high, and
-``reg_read_data`` is a combinational read of ``reg_address``. Unlisted
-addresses and bits read 0.
-
-=========  ================  ======  ===========  ==========================================
-Address    Name              Access  Reset        Fields
-=========  ================  ======  ===========  ==========================================
-0x00       CONTROL           W       0            0 start, 1 retrain (write 1, reads 0)
-0x01       STATUS            R       0            0 busy, 1 train_done, 2 clock_lost,
-                                                  3 clock lost during the last training,
-                                                  6:4 current step
-0x02       LANE_ENABLE       RW      0xFFFF       15:0 lanes to train
-0x03       LANE_TRAINED      R       0            15:0
-0x04       LANE_FAILED       R       0            15:0
-0x05       TRAIN_TIME        R       0            31:0 host cycles of the last training
-0x06       SETTLE            RW      16           7:0 logic_clk cycles after a code change
-0x08       TIMEOUT_RELEASE   RW      100          15:0 host cycles
-0x09       TIMEOUT_DESKEW    RW      3000         15:0 host cycles
-0x0A       TIMEOUT_TRIM      RW      400          15:0 host cycles
-0x0B       TIMEOUT_REFINE    RW      1000         15:0 host cycles
-0x0C       TIMEOUT_RECENTRE  RW      100          15:0 host cycles
-0x0D       TIMEOUT_ALIGN     RW      200          15:0 host cycles
-0x0E       TIMEOUT_CHECK     RW      200          15:0 host cycles
-0x20+m     DAC_TABLE         RW      see below    9:0 threshold step of trim magnitude m
-                                                  (1 to 31) in 0.5 mV
-0x40+4l    LANE_CODES        R       0            6:0 deskew, 13:8 trim_even, 21:16 trim_odd,
-                                                  26:24 bit slip, 28 word-pair select,
-                                                  30:29 frame delay
-0x41+4l    LANE_ERRORS       R       0            15:0 even errors, 31:16 odd errors
-0x42+4l    LANE_EYE          R       0            6:0 left edge, 14:8 right edge,
-                                                  22:16 crossing, 26:24 failed step
-0x43+4l    LANE_TRIM         R       0            6:0 s_low even, 14:8 s_high even,
-                                                  22:16 s_low odd, 30:24 s_high odd
-0x80+l     LANE_BAND         R       0            6:0 lowest even, 14:8 highest even,
-                                                  22:16 lowest odd, 30:24 highest odd
-=========  ================  ======  ===========  ==========================================
-
-Lane l (0 to 15) has four registers at 0x40 + 4l and LANE_BAND at 0x80 + l.
-The per-lane registers are copied from the lane at the end of every step.
-LANE_ERRORS holds the errors of the check step's four windows, saturating at
-0xFFFF. The search results in LANE_TRIM and LANE_BAND are 7-bit two's
-complement. An s_low of +32 or an s_high of -32 means that the bound was not
-found. SETTLE, the time-outs and DAC_TABLE must only be written while no
-training runs, because the lanes read them in the ``logic_clk`` domain.
-
-DAC_TABLE resets to the steps below (entries 1 to 31, in 0.5 mV). They are the
-mean of the positive and negative thresholds of each magnitude in
-``model/params/tt.txt``, typed in by hand, and must be written again when the
-slicer's trim is characterised afresh.
-
-.. code-block:: text
-
-   17  34  53  59  78  97 116 128 148 169 189 198 220 241 264 291
-  313 336 361 373 400 423 452 470 500 523 552 563 594 617 645
+The register map, with the reset values of DAC_TABLE, is in the datasheet
+(``doc/datasheet.rst``, Register map).

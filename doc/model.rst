@@ -254,7 +254,8 @@ judge it. Why the denser sweep lowers it was not looked into.
 
 With the transistor lane's typical codes (deskew 47, trim 0, threshold
 -0.61 mV) the eye mode gives 0.790 UI, against 0.842 UI from the transistor
-lane in the README, a difference of 6 %. The deck mode trains the lane deck's
+lane on the schematic in the sign-off run recorded with commit fe0c53d, a
+difference of 6 %. The deck mode trains the lane deck's
 pattern to deskew 44, trim_even 37 and trim_odd 36, where the model's eye is
 0.868 UI.
 

@@ -22,7 +22,7 @@ constexpr double logic_period_ps = 4000;   // 250 MHz
 constexpr double code_latency_ps = 16 * unit_interval_ps;
 
 // REGISTER MAP
-// Addresses and fields as the logic documents them in doc/logic.rst.
+// Addresses and fields as the register map in doc/datasheet.rst gives them.
 struct Registers {
     static constexpr std::uint8_t control = 0x00;
     static constexpr std::uint32_t start = 1u << 0;

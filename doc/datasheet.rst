@@ -1,0 +1,1253 @@
+REEF receive slice
+==================
+
+REEF is the receive slice of a die-to-die link in the style of UCIe, for
+chiplets on an organic package. One slice receives 16 single-ended data lanes
+at 2 Gb/s each and one forwarded 1 GHz clock. It is built in SKY130 and runs
+from a 1.8 V +-5 % supply at junction temperatures from -40 to 105 C. The
+slice is delivered as hand-written SPICE for the circuits, a Magic script for
+the drawn preamplifier and SystemVerilog for the training logic.
+
+The front end of every lane is a current-mode current-mirror preamplifier with
+current-current feedback and balanced NMOS/PMOS stages. It terminates the line,
+holds the input at VDD/2 and turns the line current into the slicer input
+voltage. Two StrongARM slicers on opposite edges of the deskewed forwarded
+clock sample each lane, and two 1:4 demultiplexers hand an 8-bit word at
+250 MHz to the logic. The logic trains each lane on its own. It finds the
+deskew code and both slicers' trim codes, aligns the words to a marker, checks
+PRBS7 and hands aligned 16-bit words to the core at 125 MHz.
+
+.. code-block:: text
+
+    far die (bench)           package (bench)             REEF lane (transistors)                    logic (RTL)
+    PRBS7 --40R--[25 mm coupled RLGC]--pad--preamp--+--slicer even (CLK)---demux4--+
+    neighbours (other seeds)  FEXT -25 dB     replica  +--slicer odd (CLKB)--demux4--+--word[7:0]--> reef_top: elastic buffer,
+                                                              ^                ^                    PRBS7 check, deskew and trim
+                                                              |  div4 ---------+                    search, word align, registers
+    1 GHz clock --40R--[same trace]--pad--preamp--MIM--clkrx--+--(16 lanes)--deskew--clkbuf (duty loop)   on a host clock
+                           REEF clock slice (shared)      |    \--div4--logic_clk            ^ deskew[6:0], trim[5:0] x2
+                                                          \--clock_present
+
+Clock slice and lanes
+---------------------
+
+A slice is one clock slice and 16 lanes. The clock slice receives the
+forwarded clock once, so the clock pad carries one termination and one pad
+capacitance however many lanes are placed. It drives ``clk_dist``, a 1.5 mm
+wire that reaches the deskew input of every lane, and ``logic_clk``, which is
+divided from the receiver output ahead of the wire. Each lane deskews
+``clk_dist`` with its own code, so the lanes' word clocks differ by up to one
+deskew range.
+
+The lane testbench loads ``clk_dist`` with 15 more deskew inputs and the wire,
+and charges the whole clock slice to the one lane in its energy figure.
+
+The logic (``reef_top``) drives the codes and ``div_reset`` of every lane,
+reads each lane's words through an elastic buffer into the ``logic_clk``
+domain, and keeps its registers and every step time-out on a host clock that
+does not depend on the link. With the forwarded clock absent it still times
+out and flags every lane.
+
+Pins
+----
+
+Lane
+~~~~
+
+One lane (``circuits/lane.spice``) is placed for each data line.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 18 22 36
+
+   * - Pin
+     - Direction
+     - Domain
+     - Level
+     - Function
+   * - pad_data
+     - in
+     - line
+     - analog, held at VDD/2
+     - data line, terminated by the data preamplifier
+   * - clk_dist
+     - in
+     - forwarded clock
+     - CMOS
+     - clock from the clock slice
+   * - ibias
+     - in
+     - static
+     - 100 uA into the pin
+     - preamplifier bias (see Bias current)
+   * - d0 .. d6
+     - in
+     - ``logic_clk``, retimed in the lane
+     - CMOS
+     - deskew code, 8 * coarse + fine, d0 is bit 0, a larger code is later
+   * - te0 .. te5, to0 .. to5
+     - in
+     - ``logic_clk``
+     - CMOS, static during a measurement
+     - even and odd slicer trim, bit 5 the sign (set lowers the threshold)
+   * - div_reset
+     - in
+     - ``logic_clk``, retimed in the lane
+     - CMOS, high is reset
+     - holds div4
+   * - w0 .. w7
+     - out
+     - ``word_clk``
+     - CMOS
+     - word bits in arrival order, w0 first; w0, w2, w4, w6 from the odd slicer
+   * - word_clk
+     - out
+     - own
+     - CMOS, 250 MHz
+     - clock the word is launched on
+   * - vdd, vss
+     - supply
+     -
+     - 1.71 to 1.89 V
+     - supply and ground
+
+Clock slice
+~~~~~~~~~~~
+
+One clock slice (``circuits/clkslice.spice``) serves the 16 lanes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 18 22 36
+
+   * - Pin
+     - Direction
+     - Domain
+     - Level
+     - Function
+   * - pad_clk
+     - in
+     - line
+     - analog, held at VDD/2
+     - forwarded clock line, terminated by the clock preamplifier
+   * - ibias
+     - in
+     - static
+     - 100 uA into the pin
+     - clock preamplifier bias (see Bias current)
+   * - clk_dist
+     - out
+     - forwarded clock
+     - CMOS, 1 GHz
+     - clock to the 16 deskew lines, parked low while no clock is present
+   * - logic_clk
+     - out
+     - own
+     - CMOS, 250 MHz
+     - divided from the receiver output ahead of the wire, to ``reef_top``
+   * - logic_reset
+     - in
+     - asynchronous, retimed in the divider
+     - CMOS, high is reset
+     - holds the ``logic_clk`` divider
+   * - clock_present
+     - out
+     - asynchronous
+     - CMOS, high while the clock runs
+     - clock detector in clkrx, to ``reef_top``
+   * - vdd, vss
+     - supply
+     -
+     - 1.71 to 1.89 V
+     - supply and ground
+
+Training logic
+~~~~~~~~~~~~~~
+
+``reef_top`` (``rtl/reef_top.sv``) is built for ``LANES`` = 16. Lane l takes
+bits 8l to 8l + 7 of ``lane_word`` (bit 8l is w0) and drives bits 7l to
+7l + 6 of ``lane_deskew`` (d0 to d6) and bits 6l to 6l + 5 of each trim bus.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 16 14 40
+
+   * - Port
+     - Direction
+     - Domain
+     - Level
+     - Function
+   * - host_clk
+     - in
+     - own
+     - CMOS
+     - registers, sequencer and time-outs, independent of the link
+   * - host_reset_n
+     - in
+     - asynchronous
+     - low is reset
+     - asserted asynchronously in every domain, released through a
+       synchroniser in ``host_clk`` and in ``logic_clk``
+   * - reg_address[7:0], reg_write, reg_write_data[31:0]
+     - in
+     - ``host_clk``
+     - CMOS
+     - register write on the ``host_clk`` edge with ``reg_write`` high
+   * - reg_read_data[31:0]
+     - out
+     - ``host_clk``
+     - CMOS
+     - combinational read of ``reg_address``
+   * - logic_clk
+     - in
+     - own
+     - CMOS, 250 MHz
+     - from the clock slice
+   * - clock_present
+     - in
+     - asynchronous
+     - CMOS
+     - from the clock slice, synchronised into ``host_clk``
+   * - lane_word_clk[15:0]
+     - in
+     - own, one a lane
+     - CMOS, 250 MHz
+     - ``word_clk`` of each lane
+   * - lane_word[127:0]
+     - in
+     - ``lane_word_clk`` of its lane
+     - CMOS
+     - w0 to w7 of each lane
+   * - lane_deskew[111:0]
+     - out
+     - ``logic_clk``
+     - CMOS
+     - deskew codes
+   * - lane_trim_even[95:0], lane_trim_odd[95:0]
+     - out
+     - ``logic_clk``
+     - CMOS
+     - trim codes, sign and magnitude
+   * - lane_div_reset[15:0]
+     - out
+     - ``logic_clk``
+     - high is reset
+     - ``div_reset`` of each lane, held high for a lane that is not enabled
+   * - far_pattern[1:0]
+     - out
+     - ``host_clk``
+     - CMOS
+     - pattern that the far die must send (see Training)
+   * - rx_word[255:0]
+     - out
+     - ``logic_clk``
+     - CMOS
+     - aligned 16-bit word of each lane, bits 16l to 16l + 15, bit 0 first
+       in time
+   * - rx_valid
+     - out
+     - ``logic_clk``
+     - CMOS
+     - high one cycle in two, when ``rx_word`` changes
+   * - train_done
+     - out
+     - ``host_clk``
+     - CMOS
+     - set at the end of a training, cleared by a start or retrain
+   * - lane_trained[15:0], lane_failed[15:0]
+     - out
+     - ``host_clk``
+     - CMOS
+     - outcome of the last training for each lane
+   * - clock_lost
+     - out
+     - ``host_clk``
+     - CMOS
+     - ``clock_present`` low, or no ``logic_clk`` heartbeat (``doc/logic.rst``,
+       Clock domains)
+
+The RTL has no supply pins. The lane code inputs are CMOS levels of the
+slice's vdd, so the logic must run from the same supply or drive them through
+level shifters.
+
+Bias and reset of each instance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 40 48
+
+   * - Instance
+     - Bias
+     - Reset or start-up
+   * - pad
+     - none
+     - none
+   * - replica
+     - its own resistor reference from vdd
+     - none
+   * - preamp
+     - ibias (100 uA), plus a resistor reference for the level shifts
+     - servo capacitor split between the rails, so the servo node starts
+       near its operating point
+   * - clkrx
+     - its own resistor references
+     - the clock detector parks the output low and holds the duty loop while
+       no clock runs
+   * - deskew
+     - none
+     - the code register loads on the deskewed clock once it runs
+   * - clkbuf
+     - its own resistor reference
+     - the duty loop winds onto a floor while CLK is parked
+   * - slicer
+     - its own trim divider
+     - precharged every cycle
+   * - div4
+     - none
+     - div_reset (lane) or logic_reset (clock slice)
+   * - demux4
+     - none
+     - none, and words are valid one word_clk period after div_reset is
+       released
+
+Operating conditions
+--------------------
+
+The figures in this datasheet hold under the conditions below. The driver, the
+channel and the neighbours are the project's own bench models, and no
+compliance with a standard is claimed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Parameter
+     - Condition
+   * - Supply vdd
+     - 1.71 to 1.89 V (1.8 V +-5 %)
+   * - Junction temperature
+     - -40 to 105 C
+   * - Data rate
+     - 2 Gb/s a lane, 16 lanes
+   * - Forwarded clock
+     - 1 GHz, same driver and trace as the data
+   * - Bias current
+     - 100 uA into each ibias pin, 17 pins a slice
+   * - host_clk
+     - 100 MHz, the frequency that the time-out reset values and the model
+       assume
+   * - Far-end driver (bench)
+     - 200 mV open-circuit swing about VDD/2 behind 40 ohm, 60 ps edges
+   * - Channel (bench)
+     - 25 mm coupled organic-package trace, 3 dB loss and -25 dB far-end
+       coupling at 1 GHz, neighbours sending other PRBS seeds
+   * - Pad and ESD
+     - 200 fF at each end of the line
+
+CI judges every row at three corners of ``signoff/reef.limits.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors
+     - vdd
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.8 V
+     - 27 C
+     - nominal
+   * - ss
+     - ss
+     - 1.71 V
+     - 105 C
+     - high
+   * - ff
+     - ff
+     - 1.89 V
+     - -40 C
+     - low
+
+The four crossings of process, supply, temperature and passives that these
+corners leave out are run by hand and reported in
+``doc/crossed_corners.rst`` (see Crossed corners below).
+
+Bias current
+~~~~~~~~~~~~
+
+Each preamplifier (one a lane, one in the clock slice) takes 100 uA into its
+``ibias`` pin. No other block uses the pin. In ``circuits/preamp.spice`` the
+pin is the drain and gate of XNB0, a diode-connected low-threshold NMOS
+(W = 5 um, L = 0.5 um, two devices) whose source is vss. The chip must
+therefore source the current into the pin, and the pin sits one gate-source
+voltage of XNB0 above vss. Every bench feeds it from a 100 uA source from vdd
+(for example ``benches/preamp_zin.sp`` and the lane deck in
+``benches/reef_bench/deck.py``). preamp_offset sweeps it over +-20 % and
+preamp_powerup ramps it with the supply.
+
+No bench prints the pin voltage, so the compliance voltage that the chip's
+source must meet is not given yet. It needs an operating-point run of the
+preamplifier at the three corners with the bias at 80 and 120 uA.
+
+Bring-up
+--------
+
+The slice is brought up in this order:
+
+1. Ramp vdd with ``host_reset_n`` low and ``logic_reset`` high. Every lane's
+   divider is held by ``lane_div_reset``, which resets high.
+2. Start the 100 uA bias currents with the supply or after it. The
+   preamplifier settles within 5 mV of its operating point 3 us after a 1 us
+   ramp of supply and bias together (preamp_powerup, Results).
+3. Start the forwarded clock. ``clk_dist`` stays parked low until the clock
+   detector raises ``clock_present``, and CLK at the slicers settles within
+   30 ns of the first clock edge at the pad (clock_path, Results).
+4. Release ``logic_reset`` so that ``logic_clk`` runs. The divider retimes the
+   release on its own clock, so it may be released asynchronously.
+5. Release ``host_reset_n``. Its release reaches the lanes through a
+   synchroniser in ``logic_clk``. ``clock_lost`` falls once ``clock_present``
+   and the ``logic_clk`` heartbeat are seen in ``host_clk``.
+6. Write LANE_ENABLE, and SETTLE, the time-outs or DAC_TABLE if their reset
+   values do not suit. These must only be written while STATUS.busy is 0.
+7. Write CONTROL bit 0 with 1 to start the training. The far die must follow
+   ``far_pattern`` from then on.
+8. Wait for ``train_done`` (or STATUS.train_done with STATUS.busy 0), then
+   read LANE_TRAINED and LANE_FAILED. The per-lane result registers are valid
+   from then until the next start or retrain.
+
+``rx_word`` carries the far die's frames in order on every trained lane once
+``train_done`` is high. A retrain (CONTROL bit 1) runs the whole sequence
+again without a reset. The clock path delay drifts against the data eye with
+supply and temperature, so a retrain is needed after such a drift (model case
+drift_retrain, ``doc/model.rst``).
+
+Word interface
+--------------
+
+Each lane launches its 8-bit word on its own ``word_clk``. Counted in CLK
+periods from the CLK edge at which div4 raises ``word_clk``, the even
+demultiplexer changes its outputs just after edge 2 and the odd one just after
+CLKB edge 1.5, that is near the falling edge of ``word_clk``. The word is
+captured on the next rising edge of ``word_clk`` (edges 0, 4, 8 and so on) by
+the lane's elastic buffer in ``reef_top``. The outputs are therefore stable
+from about 2 ns before to 1.5 ns after the capturing edge, less the
+clock-to-output delays. The demux bench (``benches/demux.sp``) prints
+``word_setup_ps`` and ``word_hold_ps``, and no run of it at the locked corners
+is recorded yet. The model launches the word in the same way
+(``doc/model.rst``, Around the logic).
+
+``word_clk`` and ``logic_clk`` have no fixed phase relation. The elastic buffer
+holds eight words, and its reader starts four to five words behind the
+writer. The drift between a lane's ``word_clk`` and ``logic_clk`` that it
+tolerates, far more than one deskew range, is given in ``doc/logic.rst``
+(Clock domains). For timing, ``host_clk``, ``logic_clk`` and every
+``lane_word_clk`` are asynchronous clock groups. The paths that are not timed are listed in
+``doc/logic.rst`` (Clock domains).
+
+The codes leave ``reef_top`` from flops on ``logic_clk``:
+
+- The deskew line latches its code on the deskewed clock and loads it only
+  when two successive samples agree, two to three cycles after it arrives.
+  The line is designed to keep every CLK edge when the coarse code moves one
+  tap at a time. The training logic does not yet limit its moves to that
+  (design review R22), and even single steps lose an edge at some boundaries
+  at tt and ss (Results, Blocks, **open**).
+- The trim codes are static levels into the slicers' trim legs.
+- ``div_reset`` is retimed by two flops on CLK in div4, so a release from the
+  ``logic_clk`` domain gives a clean CLK-domain edge.
+
+After a code change the logic waits SETTLE ``logic_clk`` cycles before it
+measures. The reset value covers the logic's pipeline, the code's path into
+the lane and the bits discarded after a change (``doc/logic.rst``,
+Measurements).
+
+Towards the core, ``rx_word`` holds each lane's aligned 16-bit word for two
+``logic_clk`` cycles, and ``rx_valid`` is high in one cycle of the two. Every
+trained lane presents the same far-die frame in the same ``rx_valid`` cycle.
+
+Training
+--------
+
+Training runs every enabled lane in parallel through seven steps, each with
+its own time-out on ``host_clk``:
+
+1. release: codes to 0, divider reset pulse, elastic buffer start;
+2. deskew: sweep of every even code at trim 0, eye centre and crossing;
+3. trim: clock on the crossing, density search of both slicers' trim codes;
+4. refine: eye edges again with the trained trim, then the band search of
+   each slicer's threshold at the eye centre;
+5. recentre: divider reset pulse and elastic buffer restart;
+6. align: marker search over the 16 alignments and the frame delay that lines
+   the lane up with the latest lane;
+7. check: four PRBS7 windows on the aligned words, which must be clean.
+
+A lane that times out, finds no eye or no trim code, or fails a window is
+flagged in ``lane_failed`` and takes no part in the later steps, while the
+other lanes go on.
+
+The far die must send the pattern that ``far_pattern`` asks for and change it
+only on a frame boundary:
+
+=============  ==============================================================
+far_pattern    Far die sends
+=============  ==============================================================
+0              PRBS7 in the check step, also the reset value and the value
+               after training
+1              PRBS7 (steps 1 to 5)
+2              the marker 0xED14, bit 0 first, in every frame whose number is
+               a multiple of 16, and PRBS7 in the other 15, with one frame
+               count for all lanes (step 6)
+=============  ==============================================================
+
+The check step reads PRBS7 while ``far_pattern`` is 0, so the far die must
+keep sending PRBS7 until ``train_done``. The model's far die follows a change
+after the sideband latency given in ``doc/model.rst`` (Around the logic). The
+steps, the searches and the estimated time of each step are in
+``doc/logic.rst``.
+
+Register map
+------------
+
+The register block decodes ``reg_address`` as a word address. A write takes
+effect on the ``host_clk`` edge with ``reg_write`` high, and
+``reg_read_data`` is a combinational read of ``reg_address``. Unlisted
+addresses and bits read 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 18 8 11 53
+
+   * - Address
+     - Name
+     - Access
+     - Reset
+     - Fields
+   * - 0x00
+     - CONTROL
+     - W
+     - 0
+     - 0 start, 1 retrain (write 1, reads 0)
+   * - 0x01
+     - STATUS
+     - R
+     - 0
+     - 0 busy, 1 train_done, 2 clock_lost, 3 clock lost during the last
+       training, 6:4 current step
+   * - 0x02
+     - LANE_ENABLE
+     - RW
+     - 0xFFFF
+     - 15:0 lanes to train
+   * - 0x03
+     - LANE_TRAINED
+     - R
+     - 0
+     - 15:0
+   * - 0x04
+     - LANE_FAILED
+     - R
+     - 0
+     - 15:0
+   * - 0x05
+     - TRAIN_TIME
+     - R
+     - 0
+     - 31:0 host cycles of the last training
+   * - 0x06
+     - SETTLE
+     - RW
+     - 16
+     - 7:0 ``logic_clk`` cycles after a code change
+   * - 0x08
+     - TIMEOUT_RELEASE
+     - RW
+     - 100
+     - 15:0 host cycles
+   * - 0x09
+     - TIMEOUT_DESKEW
+     - RW
+     - 3000
+     - 15:0 host cycles
+   * - 0x0A
+     - TIMEOUT_TRIM
+     - RW
+     - 400
+     - 15:0 host cycles
+   * - 0x0B
+     - TIMEOUT_REFINE
+     - RW
+     - 1000
+     - 15:0 host cycles
+   * - 0x0C
+     - TIMEOUT_RECENTRE
+     - RW
+     - 100
+     - 15:0 host cycles
+   * - 0x0D
+     - TIMEOUT_ALIGN
+     - RW
+     - 200
+     - 15:0 host cycles
+   * - 0x0E
+     - TIMEOUT_CHECK
+     - RW
+     - 200
+     - 15:0 host cycles
+   * - 0x20 + m
+     - DAC_TABLE
+     - RW
+     - see below
+     - 9:0 threshold step of trim magnitude m (1 to 31) in 0.5 mV
+   * - 0x40 + 4l
+     - LANE_CODES
+     - R
+     - 0
+     - 6:0 deskew, 13:8 trim_even, 21:16 trim_odd, 26:24 bit slip,
+       28 word-pair select, 30:29 frame delay
+   * - 0x41 + 4l
+     - LANE_ERRORS
+     - R
+     - 0
+     - 7:0 even errors, 23:16 odd errors
+   * - 0x42 + 4l
+     - LANE_EYE
+     - R
+     - 0
+     - 6:0 left edge, 14:8 right edge, 22:16 crossing, 26:24 failed step
+   * - 0x43 + 4l
+     - LANE_TRIM
+     - R
+     - 0
+     - 6:0 s_low even, 14:8 s_high even, 22:16 s_low odd, 30:24 s_high odd
+   * - 0x80 + l
+     - LANE_BAND
+     - R
+     - 0
+     - 6:0 lowest even, 14:8 highest even, 22:16 lowest odd,
+       30:24 highest odd
+
+Lane l (0 to 15) has four registers at 0x40 + 4l and LANE_BAND at 0x80 + l.
+The lane result registers (LANE_CODES, LANE_ERRORS, LANE_EYE, LANE_TRIM and
+LANE_BAND) are read straight from the lanes in the ``logic_clk`` domain, with
+no copy in the register block, so a read is valid only while STATUS.busy
+is 0. The failed step in LANE_EYE comes from the sequencer.
+
+LANE_ERRORS holds the errors of the check step's four windows. Each count is
+8 bits wide and reaches at most 254, so it never saturates. The search results
+in LANE_TRIM and LANE_BAND are 7-bit two's complement. An s_low of +32 or an
+s_high of -32 means that the bound was not found. SETTLE, the time-outs and
+DAC_TABLE must only be written while no training runs, because the lanes read
+them in the ``logic_clk`` domain.
+
+DAC_TABLE resets to the steps below (entries 1 to 31, in 0.5 mV). They are the
+mean of the positive and negative thresholds of each magnitude in
+``model/params/tt.txt`` (schematic), typed in by hand, and must be written
+again when the slicer's trim is characterised afresh.
+
+.. code-block:: text
+
+   17  34  53  59  78  97 116 128 148 169 189 198 220 241 264 291
+  313 336 361 373 400 423 452 470 500 523 552 563 594 617 645
+
+Results
+-------
+
+This tree is not signed off (README, Sign-off), and the rows and parts in
+``signoff/pending`` are open, each with its reason. Unmet figures are marked
+**open** where they are printed.
+
+Every figure names its run and its source:
+
+- extracted layout: the drawn preamplifier's extraction in the data lane and in
+  the clock slice alike, every other block schematic;
+- schematic: every block schematic, before the layout was drawn;
+- model: the C++ link model on block parameters that the same bench
+  characterised at that corner from the netlists of the same run.
+
+Runs named below:
+
+- c42f46d: ``signoff run signoff/reef.toml`` inside a clean-clone ``.ci/run``
+  of commit c42f46d on an 8-core machine. It ended SIGNOFF FAIL only because
+  the fault preamp_level_shift_bypass was not caught (see Faults). The fault
+  was then listed as a miss in ``signoff/pending``, and a second clean-clone
+  ``.ci/run``, of commit 07c85d2, gave the same rows and ended SIGNOFF PASS
+  for ``signoff/preamp.toml`` and SIGNOFF OPEN for ``signoff/reef.toml``, with
+  exit code 0. A third clean-clone run, of commit a46e4cd, whose extraction
+  equals that of 07c85d2 line for line, ended the same way.
+- 0e16bf3 and 3dfe3c3: clean-clone runs on two and four cores. They gave the
+  rows of c42f46d but for the deskew rows, which moved within 1 % or 1 ps,
+  and slicer_trim (README, Sign-off cost).
+- 68c7c78: clean-clone run on six cores, every row equal to the run of
+  3dfe3c3. This tree differs from 68c7c78 in documents only.
+- 1b70a75: clean-clone ``.ci/run`` of commit 1b70a75, on the schematic before
+  the layout.
+
+Lane and model
+~~~~~~~~~~~~~~
+
+Bench ``lane`` runs the characterisation, lets the logic train on the model,
+then runs the transistor lane on the codes it found. Bench ``model`` trains all
+16 lanes on the model. 368 bits are simulated in the transistor lane, and a
+short run proves no low error rate. The error count from the model is an
+estimate with 4 ps rms random jitter on data and clock.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 18 9 9 9 15
+
+   * - Row
+     - Limit
+     - Source
+     - tt
+     - ss
+     - ff
+     - Run
+   * - PRBS7 bit errors
+     - 0
+     - extracted layout
+     - 0
+     - 0
+     - 0
+     - c42f46d
+   * - PRBS7 bit errors
+     - 0
+     - schematic
+     - 0
+     - 0
+     - 0
+     - 1b70a75
+   * - PRBS7 bits compared after lock
+     - >= 254
+     - extracted layout
+     - 280
+     - 280
+     - 280
+     - c42f46d
+   * - Eye width at the slicer input, trimmed thresholds
+     - >= 0.6 UI at ss
+     - extracted layout
+     - 0.826 UI
+     - 0.769 UI
+     - 0.868 UI
+     - c42f46d
+   * - Eye width at the slicer input, trimmed thresholds
+     -
+     - schematic
+     - 0.876 UI
+     - 0.825 UI
+     - 0.901 UI
+     - 1b70a75
+   * - Eye width, same lane, pattern and codes
+     -
+     - model (extracted layout)
+     - 0.836 UI
+     - 0.801 UI
+     - 0.863 UI
+     - c42f46d
+   * - Model against transistors, eye width
+     - <= 20 %
+     - model and extracted layout
+     - 1.24 %
+     - 4.13 %
+     - 0.65 %
+     - c42f46d
+   * - Model against transistors, eye width
+     - <= 20 %
+     - model and schematic
+     - 0.28 %
+     - 4.65 %
+     - 1.13 %
+     - 1b70a75
+   * - Energy, one lane and the whole clock slice
+     - <= 25 pJ/bit at tt
+     - extracted layout
+     - 13.68 pJ/bit
+     - 12.19 pJ/bit
+     - 15.75 pJ/bit
+     - c42f46d
+   * - Energy, one lane and the whole clock slice
+     - <= 25 pJ/bit at tt
+     - schematic
+     - 13.69 pJ/bit
+     - 12.22 pJ/bit
+     - 15.73 pJ/bit
+     - 1b70a75
+   * - Even and odd clock edges against the eye centre
+     - <= 20 ps
+     - extracted layout
+     - 12.6 ps
+     - 6.1 ps
+     - 12.7 ps
+     - c42f46d
+   * - Front end settled against its stand-alone operating point
+     - <= 100 % of tolerance
+     - extracted layout
+     - 34.4 %
+     - 35.7 %
+     - 30.8 %
+     - c42f46d
+   * - Codes the logic found (deskew, trim even, trim odd)
+     -
+     - model (extracted layout)
+     - 32, 34, 33
+     - 29, 4, 3
+     - 74, 0, 0
+     - c42f46d
+   * - Horizontal margin at an estimated 1e-12, 4 ps rms jitter on data and
+       clock
+     - >= 0.3 UI
+     - model (extracted layout)
+     - 0.609 UI
+     - 0.575 UI
+     - 0.654 UI
+     - c42f46d
+   * - The same margin on schematic parameters
+     - >= 0.3 UI
+     - model (schematic)
+     - ``doc/model.rst``, Results
+     -
+     -
+     - 0f883a0, equal in 1b70a75
+   * - Lanes trained of 16
+     -
+     - model (extracted layout)
+     - 16
+     - 16
+     - 16
+     - c42f46d
+   * - Training time (stretch)
+     - <= 20 us
+     - model (extracted layout)
+     - 19.44 us
+     - 19.32 us
+     - 18.68 us
+     - c42f46d
+   * - Bit errors in 10^6 bits a lane after training (estimate)
+     -
+     - model (extracted layout)
+     - 0
+     - 0
+     - 0
+     - c42f46d
+
+The energy row is the whole clock slice charged to one lane, so a lane of a
+16-lane slice, which shares the clock slice, spends less. The preamplifier
+alone is over its power budget (``signoff/pending``, preamp-power). What the
+wiring capacitance of the drawn preamplifier costs in eye and margin is
+discussed in ``doc/layout.rst`` (Results).
+
+Logic
+~~~~~
+
+No corner bears on these. The logic bench runs on ``model/params/tt.txt``,
+written from an earlier characterisation of the schematic, and the file is
+not renewed yet (``signoff/pending``, logic-params-fresh).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 30 20
+
+   * - Row
+     - Limit
+     - Figure
+     - Run
+   * - Logic bench failures
+     - 0
+     - 0 (model)
+     - c42f46d
+   * - Lanes trained, nominal case
+     - 16
+     - 16 (model)
+     - c42f46d
+   * - Unreachable lanes flagged
+     - >= 1
+     - 3 (model)
+     - c42f46d
+   * - Unknown output bits after reset, Icarus (RTL)
+     - 0
+     - 0
+     - c42f46d
+   * - Worst setup slack after routing, slow and fast corners, 5 % derate
+     - >= 0 ns
+     - not yet run, signoff/pending: flow
+     -
+   * - Worst hold slack after routing, slow and fast corners, 5 % derate
+     - >= 0 ns
+     - not yet run, signoff/pending: flow
+     -
+   * - Detailed-route DRC violations of the routed logic
+     - 0
+     - not yet run, signoff/pending: flow
+     -
+
+Area
+~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Block
+     - Area
+     - Source
+   * - Drawn data preamplifier
+     - 210 by 239 um (50213 um2), 2963 fF of wiring capacitance
+     - ``build/layout/preamp.gds`` and its extraction, run c42f46d
+   * - Routed logic (``reef_top``, 16 lanes)
+     - not yet run, signoff/pending: flow
+     -
+
+Only the preamplifier is drawn. The area of the other blocks and of the whole
+slice is not known yet.
+
+Blocks
+~~~~~~
+
+The slicer and deskew benches hold no preamplifier, so their figures are
+schematic in every run. The other benches simulate the extracted
+preamplifier, every other block schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 27 12 15 10 10 10 16
+
+   * - Row
+     - Limit
+     - Source
+     - tt
+     - ss
+     - ff
+     - Run
+   * - Preamplifier input impedance, DC to 1 GHz, with pad
+     - <= 80 ohm
+     - extracted layout
+     - 46.1 ohm
+     - 59.2 ohm
+     - 35.5 ohm
+     - c42f46d, preamp_zin in both configurations
+   * - Preamplifier input impedance, DC to 1 GHz, with pad
+     - <= 80 ohm
+     - schematic
+     - 40.7 ohm
+     - 51.4 ohm
+     - 32.4 ohm
+     - 1b70a75, preamp_zin
+   * - Preamplifier offset shift over bias +-20 %
+     - <= 20 uA
+     - extracted layout
+     - 3.0 uA
+     - 1.1 uA
+     - 3.9 uA
+     - c42f46d, preamp_offset
+   * - Preamplifier offset shift over bias +-20 %
+     - <= 20 uA
+     - schematic
+     - 5.7 uA
+     - 3.5 uA
+     - 6.9 uA
+     - 1b70a75, preamp_offset
+   * - The same, 20 mismatch samples at tt, worst
+     - <= 20 uA
+     - extracted layout
+     - 12.6 uA
+     -
+     -
+     - c42f46d, preamp_offset
+   * - Slicer residual offset after the logic's trim search, 20 samples at
+       tt, worst
+     - <= 12 mV
+     - extracted layout
+     - 6.8 mV
+     -
+     -
+     - 3dfe3c3, slicer_trim
+   * - Untrimmed offset of front end and slicer against the trim range, 20
+       samples, mean +-3 sigma
+     - within +-80 %
+     - extracted layout (tt), schematic (ff)
+     - -49 to 68 %
+     -
+     - **87 %, open**
+     - tt: 3dfe3c3, slicer_trim. The row draws its samples at tt only, and
+       ff comes from ``signoff sim --corner ff --samples 20``
+       (``signoff/pending``, slicer-trim-range-ff)
+   * - CLK high time at the slicers, clock level +-10 mV
+     - 480 to 520 ps
+     - extracted layout
+     - 501.2 to 502.4 ps
+     - 498.6 to 501.3 ps
+     - 498.6 to 500.3 ps
+     - c42f46d, clock_path
+   * - CLK settling from a DC start with the clock absent
+     - <= 30 ns
+     - extracted layout
+     - 19.1 ns
+     - 26.1 ns
+     - 25.4 ns
+     - c42f46d, clock_path
+   * - CLK settling from a DC start with the clock absent
+     - <= 30 ns
+     - schematic
+     - 18.1 ns
+     - 27.7 ns
+     - 14.4 ns
+     - 1b70a75, clock_path
+   * - CLK/CLKB skew
+     - <= 10 ps
+     - extracted layout
+     - 1.7 ps
+     - 8.3 ps
+     - 6.5 ps
+     - c42f46d, clock_path
+   * - Clock slice supply with the clock absent, outputs parked
+     - <= 8.5 mA
+     - extracted layout
+     - 5.74 mA
+     - 5.27 mA
+     - 6.53 mA
+     - c42f46d, clock_absent
+   * - Deskew range over 128 codes
+     - >= 500 ps
+     - schematic
+     - 1466 ps
+     - 2003 ps
+     - 1179 ps
+     - c42f46d, deskew
+   * - Deskew largest step
+     - <= 31 ps
+     - schematic
+     - 12.9 ps
+     - 23.9 ps
+     - 10.6 ps
+     - c42f46d, deskew
+   * - Deskew smallest signed step (stretch)
+     - >= 0 ps
+     - schematic
+     - 9.2 ps
+     - 12.3 ps
+     - 7.6 ps
+     - c42f46d, deskew
+   * - Preamplifier settling after a 1 us supply ramp
+     - <= 5 mV
+     - extracted layout
+     - 0.28 mV
+     - 0.76 mV
+     - 0.29 mV
+     - c42f46d, preamp_powerup
+   * - Preamplifier settling after a 1 us supply ramp
+     - <= 5 mV
+     - schematic
+     - 0.35 mV
+     - 0.50 mV
+     - 0.21 mV
+     - 1b70a75, preamp_powerup
+   * - Slicer static input decided right after an opposite decision
+     - <= 2 mV
+     - schematic
+     - 0.31 mV
+     - 1.88 mV
+     - 0.16 mV
+     - c42f46d, slicer_memory
+   * - Slicer q level, worse side, as a share of the rails
+     - >= 90 %
+     - schematic
+     - 93.9 %
+     - 96.2 %
+     - 95.7 %
+     - c42f46d, slicer_memory
+   * - Slicer decision time for 5 mV after an opposite decision
+     - budget 250 ps
+     - schematic
+     - 241 ps
+     - **351 ps, open**
+     - 172 ps
+     - c42f46d, slicer_memory (``signoff/pending``, slicer-decision-time)
+   * - Coarse steps that lose a CLK edge, worst boundary
+     - 0
+     - schematic
+     - **1, open**
+     - **1, open**
+     - 0
+     - c42f46d, deskew_switching (``signoff/pending``,
+       deskew_switching_clk_edges)
+   * - The same for word_clk
+     - 0
+     - schematic
+     - **1, open**
+     - **1, open**
+     - 0
+     - c42f46d, deskew_switching (``signoff/pending``,
+       deskew_switching_word_clk_edges)
+   * - Code steps that move the deskew output phase, fewest at any boundary
+     - >= 16
+     - schematic
+     - 16
+     - 16
+     - 16
+     - c42f46d, deskew_switching
+
+The deskew rows moved within 1 % or 1 ps in the later runs (README, Sign-off
+cost). The switching bench loses one CLK edge at some of the 15 coarse
+boundaries at tt and ss, and one word_clk edge, because the tap select changes
+after both taps have stopped being low (design review R5, design notes).
+
+The benches preamp_ac, slicer and demux have no row of their own. Their
+figures at the locked corners are not recorded here yet, but for the
+preamplifier power in ``signoff/pending`` (preamp-power), and their figures
+at the crossed corners are in ``doc/crossed_corners.rst``.
+
+Drawn preamplifier
+~~~~~~~~~~~~~~~~~~
+
+``signoff run signoff/preamp.toml`` (kind analog, clean-clone run of c42f46d)
+ended SIGNOFF PASS. It found no DRC error in Magic's or KLayout's deck, an
+LVS match against ``circuits/preamp.spice``, preamp_zin on the drawn block
+alone as in the Blocks table, and its layout fault caught. Antenna and density
+rules were not run, and no resistance was extracted (``doc/layout.rst``).
+
+Faults
+~~~~~~
+
+Faults are planted in a copy of the tree (``tests/faults``, each a patch whose
+first lines say that it is a deliberate test bug). The preamplifier slips are
+made in the schematic and in the layout script alike, so LVS still matches and
+the row must catch them. All figures come from the faults stages of the run of
+c42f46d unless the row says otherwise, and the runs of 07c85d2, 0e16bf3 and
+3dfe3c3 gave the same verdicts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 14 36
+
+   * - Fault
+     - Slip
+     - Row that must fail
+     - Figure with the fault
+   * - preamp_feedback_to_ref
+     - the data half's feedback copies return their current to the reference
+       input
+     - preamp_zin
+     - 131.6 to 159.9 ohm against 80 ohm, caught
+   * - preamp_level_shift_bypass
+     - both level-shift bypass capacitors of the data half drawn at 3 um a
+       side instead of 22 um
+     - model_margin
+     - 0.159 / no value / 0.297 UI at tt / ss / ff against 0.3 UI, **not
+       caught, open** (``signoff/pending``). At ss the characterisation's
+       clock deck does not settle, so the row has no value there
+   * - deskew_root_half_repeated
+     - the root of the deskew tap multiplexer takes the lower half of the tree
+       on both inputs, so coarse codes 8 to 15 select taps 7 down to 0
+     - model_margin
+     - 0.224 / 0.219 / 0.167 UI at tt / ss / ff against 0.3 UI, caught
+       (faults stages of the runs of 0e16bf3 and 3dfe3c3)
+   * - logic_prbs_window
+     - the PRBS7 checker no longer clears its window-fail flag when a
+       measurement starts
+     - logic_lanes_trained
+     - 0 lanes against 16, caught
+   * - layout_feedback_finger (``signoff/preamp.toml``)
+     - XNFBD drawn with 23 fingers where the schematic has 24
+     - lvs
+     - XNFBD W = 115 um in the layout against 120 um, caught
+
+Crossed corners
+~~~~~~~~~~~~~~~
+
+Crossed corners (slow and cold, fast and hot at low supply, passives against
+transistors) are run by hand outside CI with ``crossed/reef_crossed.toml`` and
+``signoff sim --at``, on the schematic before the layout. Their figures are in
+``doc/crossed_corners.rst``. Every block's short bench passes there except at
+ss, 1.71 V, -40 C, where the clock path settles too slowly with too much
+CLK/CLKB skew and the clkrx bench sees no edge from a low start. Both are
+**open** and stand in ``signoff/pending`` (crossed-ss-cold-clock-path,
+crossed-ss-cold-clkrx).
+
+Plots
+~~~~~
+
+.. figure:: img/channel_loss.png
+
+   Channel loss and far-end coupling, from an AC run of the channel model
+   (``tools/plot_channel.py``).
+
+.. figure:: img/eye_tt.png
+
+   Eye at the slicer input at tt, lane bench inside the clean-clone run of
+   c42f46d (extracted layout), drawn by ``tools/plot_eye.py``. No eye plot at
+   ss is drawn yet.
+
+.. figure:: img/bathtub_tt.png
+
+   Bathtub of every slicer, model at tt on ``model/params/tt.txt`` (schematic
+   parameters, ``make model-plots``, commit 0f883a0). Its figures are in
+   ``doc/model.rst``.
+
+.. figure:: img/training_tt.png
+
+   Training codes of four lanes, model at tt on ``model/params/tt.txt``
+   (schematic parameters, ``make model-plots``, commit 0f883a0).
+
+.. figure:: img/layout_preamp.png
+   :width: 480
+
+   The preamplifier layout from ``build/layout/preamp.gds``
+   (``tools/plot_layout.py``, ``make layout-plot``), data half left,
+   reference half right, pad side at the bottom.
+
+Views and commands
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Folder
+     - Contents
+   * - circuits/
+     - one SPICE subcircuit file for each leaf block, and the levels
+       ``lane.spice`` and ``clkslice.spice``
+   * - layout/
+     - the Magic script that draws the preamplifier and its placement and
+       wiring procedures (``doc/layout.rst``)
+   * - benches/
+     - ngspice decks, the lane and link bench scripts and the channel model
+   * - rtl/
+     - the training logic in SystemVerilog (``doc/logic.rst``)
+   * - model/
+     - the C++ link model around the Verilated logic, its characterisation
+       script and the tt parameters (``doc/model.rst``,
+       ``doc/characterisation.rst``)
+   * - tools/
+     - the channel fit and check, the finger merge of the extraction and the
+       plot scripts
+   * - tests/
+     - unit tests of the measurements, the logic benches in ``tests/rtl``,
+       test inputs in ``tests/cases`` and the planted faults in
+       ``tests/faults``
+   * - signoff/
+     - the signoff configurations (``reef.toml`` for the slice,
+       ``preamp.toml`` for the drawn preamplifier), the locked limits and the
+       pending list
+   * - doc/
+     - this datasheet, architecture, logic, model, layout, design review
+       table, design notes, plots
+
+``make lane`` runs the whole lane flow at the typical corner
+(``signoff sim signoff/reef.toml lane --corner tt``). It characterises the
+blocks, trains on the model and runs the transistor lane on the logic's codes.
+The project's test command is described in the README.
+
+``make layout`` draws the preamplifier (``build/layout/preamp.gds``) and
+``make extracted`` extracts it and merges its parallel fingers into the netlist
+that the slice's benches simulate (``doc/layout.rst``).
+``make bench BENCH=deskew CORNER=ss`` runs one bench at one corner.
+``make params`` rewrites ``model/params/tt.txt``, the block parameters of the
+logic bench, from the characterisation at tt. ``make model`` builds the model
+with Verilator, ``make rtl-test`` runs the unit benches of the logic (top_tb
+under Verilator, the others and the reset test under Icarus) and
+``make rtl-lint`` lints and synthesises it. ``make plots`` redraws the PNG
+plots.
