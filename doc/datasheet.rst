@@ -681,7 +681,7 @@ Runs named below:
   rows of c42f46d but for the deskew rows, which moved within 1 % or 1 ps,
   and slicer_trim (README, Sign-off cost).
 - 68c7c78: clean-clone run on six cores, every row equal to the run of
-  3dfe3c3. This tree differs from 68c7c78 in documents only.
+  3dfe3c3. This tree differs from 68c7c78 in documents and comments only.
 - 1b70a75: clean-clone ``.ci/run`` of commit 1b70a75, on the schematic before
   the layout.
 
