@@ -440,10 +440,8 @@ is recorded yet. The model launches the word in the same way
 (``doc/model.rst``, Around the logic).
 
 ``word_clk`` and ``logic_clk`` have no fixed phase relation. The elastic buffer
-holds eight words, and its reader starts four to five words behind the
-writer. The drift between a lane's ``word_clk`` and ``logic_clk`` that it
-tolerates, far more than one deskew range, is given in ``doc/logic.rst``
-(Clock domains). For timing, ``host_clk``, ``logic_clk`` and every
+holds four words, and the drift between a lane's ``word_clk`` and
+``logic_clk`` that it tolerates is given in ``doc/logic.rst`` (Clock domains). For timing, ``host_clk``, ``logic_clk`` and every
 ``lane_word_clk`` are asynchronous clock groups. The paths that are not timed are listed in
 ``doc/logic.rst`` (Clock domains).
 
@@ -635,8 +633,10 @@ LANE_BAND) are read straight from the lanes in the ``logic_clk`` domain, with
 no copy in the register block, so a read is valid only while STATUS.busy
 is 0. The failed step in LANE_EYE comes from the sequencer.
 
-LANE_ERRORS holds the errors of the check step's four windows. Each count is
-8 bits wide and reaches at most 254, so it never saturates. The search results
+LANE_ERRORS holds the errors of the checker's last measurement, which for a
+trained lane is the check step's four windows. Each count is 8 bits wide and
+saturates at 255 (four windows hold 252 even and 256 odd bits). For a lane
+that failed before the check step it holds that lane's last measurement. The search results
 in LANE_TRIM and LANE_BAND are 7-bit two's complement. An s_low of +32 or an
 s_high of -32 means that the bound was not found. SETTLE, the time-outs and
 DAC_TABLE must only be written while no training runs, because the lanes read

@@ -19,7 +19,7 @@ Module             Function
 ``reef_train``     Step sequencer on ``host_clk`` with a time-out on each step
 ``reef_lane``      One lane in the ``logic_clk`` domain: runs the steps that
                    ``reef_train`` requests
-``reef_elastic``   Eight-entry elastic buffer from ``lane_word_clk`` into
+``reef_elastic``   Four-entry elastic buffer from ``lane_word_clk`` into
                    ``logic_clk``
 ``reef_gearbox``   Bit slip 0 to 7 and word-pair select, marker search over
                    all 16 alignments, frame delay of 0 to 3 frames, 16-bit
@@ -57,8 +57,10 @@ Every crossing is explicit:
 - Each lane returns a done bit and a fail bit, each through a two-flop
   synchroniser. The fail bit is set one ``logic_clk`` cycle before the done
   bit, and the sequencer reads the fail bits one host cycle after it has seen
-  the done bits. The lane's codes and search results are held while done is
-  high and are copied into the register block at the end of every step.
+  the done bits. The lane's codes and search results stay in the lane's own
+  registers, and the register block reads them straight from there. They are
+  static once the training has ended, so they are read only while STATUS.busy
+  is 0.
 - ``clock_present`` is synchronised into ``host_clk``. A heartbeat (bit 3 of a
   ``logic_clk`` counter) is synchronised as well. ``clock_lost`` is asserted
   when ``clock_present`` is low or no heartbeat edge has been seen for 63 host
@@ -67,15 +69,16 @@ Every crossing is explicit:
 For timing, ``host_clk``, ``logic_clk`` and every ``lane_word_clk`` are
 asynchronous clock groups. The paths into the first flop of each
 synchroniser, the held step data, SETTLE and DAC_TABLE, the lane results
-copied by the register block and the buffer entries read by ``logic_clk`` are
+read by the register block and the buffer entries read by ``logic_clk`` are
 not timed.
 
-The elastic buffer holds eight words. The read side starts six ``logic_clk``
-cycles after its hold is released, and the write side starts two to three
-``lane_word_clk`` edges after it, which leaves the reader four to five words
-behind the writer. The buffer therefore tolerates three word periods (12 ns) of
-drift either way between a lane's ``lane_word_clk`` and ``logic_clk``, far more
-than one deskew range.
+The elastic buffer holds four words. Entry k is written two to four
+``logic_clk`` periods after the hold is released, plus k periods, whatever the
+phase of ``lane_word_clk`` and the outcome of the write side's synchroniser,
+and it is overwritten four periods later. The read side takes it five periods
+after the release, plus k, one period clear of both. The word clock moves only
+later with the deskew code after a release, by at most one deskew range
+(about half a word period at ss, datasheet), so half a period is left.
 
 Training sequence
 -----------------
