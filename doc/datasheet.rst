@@ -1177,8 +1177,13 @@ Plots
 .. figure:: img/eye_tt.png
 
    Eye at the slicer input at tt, lane bench inside the clean-clone run of
-   c42f46d (extracted layout), drawn by ``tools/plot_eye.py``. No eye plot at
-   ss is drawn yet.
+   c42f46d (extracted layout), drawn by ``tools/plot_eye.py``.
+
+.. figure:: img/eye_ss.png
+
+   Eye at the slicer input at ss, lane bench inside the clean-clone run of
+   68c7c78 (extracted layout), drawn by ``tools/plot_eye.py --run`` on that
+   run's folder.
 
 .. figure:: img/bathtub_tt.png
 
