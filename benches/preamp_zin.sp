@@ -18,6 +18,17 @@ XPADC padnode vdd 0 pad
 .options noinit
 .control
 set num_threads=1
+
+* bias pin voltage at the nominal current and at 20 % above it
+op
+let ibias_pin_v = v(ibias)
+echo "ibias_pin_v = $&ibias_pin_v"
+alter ibias dc = 120u
+op
+let ibias_pin_high_v = v(ibias)
+echo "ibias_pin_high_v = $&ibias_pin_high_v"
+alter ibias dc = 100u
+
 ac dec 50 1e6 1.2e9
 let zmag = mag(v(in))
 let cpad = -imag(i(vpad))/(2*pi*frequency)

@@ -388,9 +388,21 @@ voltage of XNB0 above vss. Every bench feeds it from a 100 uA source from vdd
 ``benches/reef_bench/deck.py``). preamp_offset sweeps it over +-20 % and
 preamp_powerup ramps it with the supply.
 
-No bench prints the pin voltage, so the compliance voltage that the chip's
-source must meet is not given yet. It needs an operating-point run of the
-preamplifier at the three corners with the bias at 80 and 120 uA.
+The pin voltage is printed by the preamp_zin bench from its operating point,
+on the extracted preamplifier (``signoff sim signoff/reef.toml preamp_zin``,
+commit ca3334f plus the two operating points):
+
+========================  =======  =======  =======
+Bias current              tt       ss       ff
+========================  =======  =======  =======
+100 uA                    0.697 V  0.706 V  0.691 V
+120 uA                    0.717 V  0.729 V  0.707 V
+========================  =======  =======  =======
+
+The chip's current source must therefore stay in saturation with its output
+at 0.73 V, which leaves it 0.98 V below the lowest supply of 1.71 V. The
+crossed corners (slow and cold in particular, where the threshold is highest)
+were not run for this figure.
 
 Bring-up
 --------
