@@ -32,7 +32,9 @@ module reef_lane (
   output logic signed [6:0] high_even,
   output logic signed [6:0] low_odd,
   output logic signed [6:0] high_odd,
-  input  logic [319:0]      dac_table,
+  input  logic [4:0]        dac_index,      // table entry on dac_step, from reef_dac_reader
+  input  logic signed [6:0] dac_minus,
+  input  logic [9:0]        dac_step,
   output logic [27:0]       band_edges,
   output logic [15:0]       errors_even,
   output logic [15:0]       errors_odd
@@ -153,7 +155,7 @@ module reef_lane (
 
   reef_trim trim_search (
     .clk(clk), .reset_n(reset_n), .cancel(cancel), .start(start_trim), .start_band(start_band),
-    .dac_table(dac_table), .measure(trim_measure), .measure_done(measure_done),
+    .dac_index(dac_index), .dac_minus(dac_minus), .dac_step(dac_step), .measure(trim_measure), .measure_done(measure_done),
     .ones_even(ones_even), .ones_odd(ones_odd), .pass_even(even_pass), .pass_odd(odd_pass),
     .trim_even(trim_even_code), .trim_odd(trim_odd_code), .done(trim_done), .fail(trim_fail),
     .low_even(low_even), .high_even(high_even), .low_odd(low_odd), .high_odd(high_odd),

@@ -5,7 +5,9 @@ module reef_trim (
   input  logic              cancel,
   input  logic              start,          // density search, clock on the crossing
   input  logic              start_band,     // band search, clock at the eye centre
-  input  logic [319:0]      dac_table,      // trim step m at bits 10m+9 .. 10m, in 0.5 mV
+  input  logic [4:0]        dac_index,      // table entry on dac_step, from reef_dac_reader
+  input  logic signed [6:0] dac_minus,      // -dac_index
+  input  logic [9:0]        dac_step,       // in 0.5 mV
   output logic              measure,        // start of one measurement
   input  logic              measure_done,
   input  logic [6:0]        ones_even,      // of 63
@@ -25,119 +27,196 @@ module reef_trim (
 
   // DENSITY LIMITS
   // At most 5/8 and at least 3/8 of the slicer's bits in the window.
-  localparam logic [6:0] EVEN_MOST  = 7'd39;
-  localparam logic [6:0] ODD_MOST   = 7'd40;
-  localparam logic [6:0] LEAST      = 7'd24;
-  localparam logic [2:0] STEPS      = 3'd6;
+  localparam logic [6:0] EVEN_MOST = 7'd39;
+  localparam logic [6:0] ODD_MOST  = 7'd40;
+  localparam logic [6:0] LEAST     = 7'd24;
 
-  localparam logic signed [6:0] BRACKET = 7'sd4;   // odd slicer's edges searched this far either side
+  localparam logic signed [7:0] BRACKET = 8'sd4;   // odd slicer's edges searched this far either side
 
   typedef enum logic [3:0] {
-    IDLE, SET, WAIT, FINISH, RESULT, BAND_START, BAND_SET, BAND_WAIT, BAND_EDGE, SUM_LOW, SUM_HIGH,
-    NEAREST_DOWN, NEAREST_UP, BAND_RESULT
+    IDLE, DENSITY, FIX_EVEN, FIX_ODD, SUM_EVEN, HALF_EVEN, SUM_ODD, HALF_ODD,
+    BAND_START, BAND_SET, BAND_WAIT, BAND_EDGE, WAIT_EVEN, WAIT_ODD, BAND_RESULT
   } state_t;
 
   state_t            state;
-  logic              upper;                 // searching s_high
+  logic              upper;                   // density search for s_high
   logic [2:0]        step;
-  logic signed [6:0] even_low_bound, even_high_bound;
-  logic signed [6:0] odd_low_bound, odd_high_bound;
-
-  // Bit 5 of a value from -31 to +31 repeats the sign, so it is not read.
-  /* verilator lint_off UNUSEDSIGNAL */
-  function automatic logic [5:0] to_code(input logic signed [6:0] value);
-    return {value[6], value[6] ? ~value[4:0] + 5'd1 : value[4:0]};
-  endfunction
-  /* verilator lint_on UNUSEDSIGNAL */
-
-  function automatic logic signed [6:0] middle(input logic signed [6:0] low, input logic signed [6:0] high,
-                                               input logic round_up);
-    logic signed [7:0] sum;
-    sum = 8'(low) + 8'(high) + (round_up ? 8'sd1 : 8'sd0);
-    return 7'(sum >>> 1);
-  endfunction
-
-  function automatic logic signed [6:0] toward_zero_half(input logic signed [6:0] low,
-                                                         input logic signed [6:0] high);
-    logic signed [6:0] sum;
-    sum = low + high;
-    return sum[6] ? -((-sum) >>> 1) : (sum >>> 1);
-  endfunction
-
-  logic signed [6:0] even_middle;
-  logic signed [6:0] odd_middle;
-
-  assign even_middle = middle(even_low_bound, even_high_bound, upper);
-  assign odd_middle  = middle(odd_low_bound, odd_high_bound, upper);
-
-  // BAND SEARCH
-  // At the eye centre every code inside the open band passes and the band is about 35 codes wide.
-  // Its centre is taken in mV through the trim DAC's table, because a midpoint in codes carries the
-  // DAC's nonlinearity over that span (12 mV at tt). One slicer searches while the other stays at
-  // its value, because a slicer outside its band can corrupt the checker's seed and with it the
-  // other slicer's count.
-  logic [1:0]        band_index;              // {odd slicer, upper edge}
-  logic signed [6:0] even_value, odd_value;   // trained values
+  logic signed [5:0] even_value, odd_value;   // trained values
+  logic signed [5:0] even_centre;
+  logic signed [5:0] probe;
   logic signed [6:0] band_low, band_high;
-  logic signed [6:0] band_value;
-  logic signed [6:0] band_probe;
+  logic [1:0]        band_index;              // {odd slicer, upper edge}
+  logic              even_at_end;             // an even edge lay at a range end
+
+  logic signed [6:0] edge_low_even, edge_high_even, edge_low_odd, edge_high_odd;
   logic              band_pass;
-  logic signed [6:0] band_guess;              // odd edge expected from the even one
-  logic signed [7:0] guess_sum;
 
-  assign band_value = band_index[1] ? odd_value : even_value;
-  assign band_probe = middle(band_low, band_high, band_index[0]);
-  assign band_pass  = band_index[1] ? pass_odd : pass_even;
-  assign guess_sum  = 8'(signed'(band_index[0] ? band_edges[13:7] : band_edges[6:0])) + 8'(odd_value)
-                    - 8'(even_value);
-  assign band_guess = (guess_sum > 8'sd31) ? 7'sd31 : (guess_sum < -8'sd31) ? -7'sd31 : 7'(guess_sum);
+  assign band_pass      = band_index[1] ? pass_odd : pass_even;
 
-  function automatic logic signed [6:0] larger(input logic signed [6:0] a, input logic signed [6:0] b);
-    return (a > b) ? a : b;
+  assign edge_low_even  = signed'(band_edges[6:0]);
+  assign edge_high_even = signed'(band_edges[13:7]);
+  assign edge_low_odd   = signed'(band_edges[20:14]);
+  assign edge_high_odd  = signed'(band_edges[27:21]);
+
+  // DENSITY PROBES
+  // Both bounds are successive approximations of -32 + u, so a probe sets one bit of u. The lower
+  // bound starts one code higher, at -31, and gets that code added once its search has ended.
+  logic [2:0] bit_index;
+
+  assign bit_index = 3'd5 - step;
+
+  function automatic logic signed [6:0] with_bit(input logic signed [6:0] value, input logic [2:0] position);
+    if (position == 3'd5) return {2'b00, value[4:0]};
+    return value | (7'd1 << position);
   endfunction
 
-  function automatic logic signed [6:0] smaller(input logic signed [6:0] a, input logic signed [6:0] b);
-    return (a < b) ? a : b;
-  endfunction
+  logic signed [6:0] probe_even, probe_odd;
 
-  // threshold step of a signed value in 0.5 mV, odd about 0
-  function automatic logic signed [11:0] step_of(input logic [319:0] table_bits,
-                                                  input logic signed [6:0] value);
-    logic [4:0]        magnitude;
-    logic signed [11:0] entry;
-    magnitude = value[6] ? 5'(-value) : value[4:0];
-    entry     = 12'(table_bits[10 * magnitude +: 10]);
-    return value[6] ? -entry : entry;
-  endfunction
+  assign probe_even = with_bit(upper ? high_even : low_even, bit_index);
+  assign probe_odd  = with_bit(upper ? high_odd : low_odd, bit_index);
+
+  // SHARED ADDER
+  // Every sum is needed once a measurement, so one adder serves them all in turn.
+  logic signed [7:0] add_a, add_b, add_sum;
+  logic              add_invert, add_carry;
+  logic signed [6:0] add_clamped;             // add_sum limited to -31 .. +31
+
+  assign add_sum     = add_a + (add_invert ? ~add_b : add_b) + 8'(add_carry);
+  assign add_clamped = (add_sum > 8'sd31) ? 7'sd31 : (add_sum < -8'sd31) ? -7'sd31 : 7'(add_sum);
+
+  always_comb begin
+    add_a      = 8'(even_value);
+    add_b      = 8'sd31;
+    add_invert = 1'b0;
+    add_carry  = 1'b0;
+    case (state)
+      FIX_EVEN: begin add_a = 8'(low_even); add_b = '0; add_carry = 1'b1; end
+      FIX_ODD:  begin add_a = 8'(low_odd);  add_b = '0; add_carry = 1'b1; end
+      SUM_EVEN: begin add_a = 8'(low_even); add_b = 8'(high_even); end
+      SUM_ODD:  begin add_a = 8'(low_odd);  add_b = 8'(high_odd); end
+      HALF_EVEN, HALF_ODD: begin
+        add_a     = 8'(band_low >>> 1);
+        add_b     = '0;
+        add_carry = band_low[6] & band_low[0];
+      end
+      BAND_START:
+        case (band_index)
+          2'd0: begin add_invert = 1'b1; add_carry = 1'b1; end
+          2'd1: ;
+          default:
+            // odd slicer: guess from the even edge, clamp, bracket, then limit by odd_value
+            case (step)
+              3'd0: begin
+                add_a = 8'(band_index[0] ? edge_high_even : edge_low_even);
+                add_b = 8'(odd_value);
+              end
+              3'd1: begin
+                add_a      = 8'(band_index[0] ? band_low : band_high);
+                add_b      = 8'(even_value);
+                add_invert = 1'b1;
+                add_carry  = 1'b1;
+              end
+              3'd2: begin
+                add_a      = 8'(band_index[0] ? band_low : band_high);
+                add_b      = BRACKET;
+                add_invert = !band_index[0];
+                add_carry  = !band_index[0];
+              end
+              3'd3: begin
+                add_a      = 8'(band_index[0] ? band_low : band_high);
+                add_b      = BRACKET - 8'sd1;
+                add_invert = band_index[0];
+                add_carry  = band_index[0];
+              end
+              3'd4: begin
+                add_a      = band_index[0] ? 8'(band_low) : 8'(odd_value);
+                add_b      = band_index[0] ? 8'(odd_value) : 8'(band_low);
+                add_invert = 1'b1;
+                add_carry  = 1'b1;
+              end
+              default: begin
+                add_a      = band_index[0] ? 8'(band_high) : 8'(odd_value);
+                add_b      = band_index[0] ? 8'(odd_value) : 8'(band_high);
+                add_invert = 1'b1;
+                add_carry  = 1'b1;
+              end
+            endcase
+        endcase
+      BAND_SET: begin add_a = 8'(band_low); add_b = 8'(band_high); add_carry = band_index[0]; end
+      BAND_WAIT: begin
+        add_a = 8'(probe);
+        add_b = band_index[0] ? -8'sd1 : 8'sd0;
+        add_carry = !band_index[0];
+      end
+      default: ;
+    endcase
+  end
 
   // NEAREST CODE
-  // The table is read through one port, a code a cycle: the two edge steps are summed, then walk
-  // moves down until its step is at most half the sum and up until the next step is above it.
-  logic signed [6:0]  walk;
-  logic signed [6:0]  walk_next;
-  logic signed [6:0]  lookup;
-  logic signed [11:0] looked_up;
-  logic signed [11:0] walk_step;              // step of walk while walking up
-  logic signed [12:0] band_sum;               // sum of the two edge steps
-  logic signed [6:0]  even_centre;
-  logic               even_at_end;            // an even edge lay at a range end
-  logic signed [6:0]  lower_edge;             // of the slicer whose upper edge was just found
-  logic               odd_done;               // both odd edges found, once band_index has moved on
+  // reef_dac_reader presents the table one entry a cycle. The scan first sums the steps of the two
+  // edges, then takes every code of the sum's sign in one turn of the table and keeps the one whose
+  // step is strictly nearest half the sum, the lower code on a tie. For a monotonic table no code of
+  // the other sign can be nearer than code 0. The even slicer's scan runs while the odd edges are
+  // measured.
+  typedef enum logic [1:0] {SCAN_IDLE, SCAN_CAPTURE, SCAN_RUN} scan_state_t;
 
-  assign lower_edge = band_index[1] ? 7'(signed'(band_edges[20:14])) : 7'(signed'(band_edges[6:0]));
-  assign odd_done   = band_index == 2'd0;
-  assign walk_next  = (walk == 7'sd31) ? walk : walk + 7'sd1;
+  scan_state_t        scan_state;
+  logic               scan_odd;               // scanning for the odd slicer
+  logic               scan_go;
+  logic               got_low, got_high;
+  logic [4:0]         scan_count;
+  logic signed [12:0] edge_sum;               // sum of the two edge steps
+  logic [11:0]        best_distance;
 
-  logic [6:0]        low_edge_bits, high_edge_bits;
-  logic signed [6:0] sum_edge;
+  logic signed [6:0]  scan_low, scan_high;
+  logic               match_low, match_high, take_low, take_high;
+  logic [12:0]        scan_term;
+  logic               scan_negate;
+  logic signed [12:0] scan_sum;
+  logic [11:0]        distance;
+  logic signed [5:0]  candidate, best_code;
+  logic               better;
 
-  assign low_edge_bits  = odd_done ? band_edges[20:14] : band_edges[6:0];
-  assign high_edge_bits = odd_done ? band_edges[27:21] : band_edges[13:7];
-  assign sum_edge       = signed'(state == SUM_LOW ? low_edge_bits : high_edge_bits);
-  assign lookup   = (state == SUM_LOW || state == SUM_HIGH) ? sum_edge
-                  : (state == NEAREST_UP) ? walk_next : walk;
+  assign scan_low   = scan_odd ? edge_low_odd : edge_low_even;
+  assign scan_high  = scan_odd ? edge_high_odd : edge_high_even;
+  assign match_low  = scan_low == (scan_low[6] ? dac_minus : signed'({2'b00, dac_index}));
+  assign match_high = scan_high == (scan_high[6] ? dac_minus : signed'({2'b00, dac_index}));
+  assign take_low   = match_low && !got_low;
+  assign take_high  = match_high && !got_high;
 
-  assign looked_up = step_of(dac_table, lookup);
+  always_comb begin
+    scan_term   = {3'b000, dac_step};
+    scan_negate = take_low ? scan_low[6] : scan_high[6];
+    if (scan_state == SCAN_RUN) begin
+      scan_term   = {2'b00, dac_step, 1'b0};
+      scan_negate = !edge_sum[12];
+    end else if (take_low && take_high) begin
+      scan_term = (scan_low[6] == scan_high[6]) ? {2'b00, dac_step, 1'b0} : '0;
+    end else if (!take_low && !take_high) begin
+      scan_term = '0;
+    end
+  end
+
+  assign scan_sum  = edge_sum + signed'(scan_negate ? ~scan_term : scan_term) + 13'(scan_negate);
+  assign distance  = 12'(scan_sum[12] ? -scan_sum : scan_sum);
+  assign candidate = edge_sum[12] ? 6'(dac_minus) : signed'({1'b0, dac_index});
+  assign best_code = scan_odd ? odd_value : even_centre;
+  assign better    = distance < best_distance || (distance == best_distance && candidate < best_code);
+
+  // DRIVEN CODES
+  // Values are two's complement inside and sign-magnitude on the outputs.
+  function automatic logic [5:0] to_code(input logic signed [5:0] value);
+    return {value[5], value[5] ? 5'(-value) : value[4:0]};
+  endfunction
+
+  logic density;
+  logic signed [5:0] drive_even, drive_odd;
+
+  assign density    = state == DENSITY || state == FIX_EVEN || state == FIX_ODD;
+  assign drive_even = density ? 6'(probe_even) : (state == BAND_WAIT && !band_index[1]) ? probe : even_value;
+  assign drive_odd  = density ? 6'(probe_odd) : (state == BAND_WAIT && band_index[1]) ? probe : odd_value;
+  assign trim_even  = to_code(drive_even);
+  assign trim_odd   = to_code(drive_odd);
 
   // SEARCH
   logic even_found;
@@ -148,105 +227,105 @@ module reef_trim (
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
-      state           <= IDLE;
-      upper           <= 1'b0;
-      step            <= '0;
-      even_low_bound  <= '0;
-      even_high_bound <= '0;
-      odd_low_bound   <= '0;
-      odd_high_bound  <= '0;
-      measure         <= 1'b0;
-      trim_even       <= '0;
-      trim_odd        <= '0;
-      done            <= 1'b0;
-      fail            <= 1'b0;
-      low_even        <= '0;
-      high_even       <= '0;
-      low_odd         <= '0;
-      high_odd        <= '0;
-      band_index      <= '0;
-      band_edges      <= '0;
-      even_value      <= '0;
-      odd_value       <= '0;
-      band_low        <= '0;
-      band_high       <= '0;
-      band_sum        <= '0;
-      walk            <= '0;
-      walk_step       <= '0;
-      even_centre     <= '0;
-      even_at_end     <= 1'b0;
+      state       <= IDLE;
+      upper       <= 1'b0;
+      step        <= '0;
+      measure     <= 1'b0;
+      done        <= 1'b0;
+      fail        <= 1'b0;
+      low_even    <= '0;
+      high_even   <= '0;
+      low_odd     <= '0;
+      high_odd    <= '0;
+      even_value  <= '0;
+      odd_value   <= '0;
+      even_centre <= '0;
+      probe       <= '0;
+      band_low    <= '0;
+      band_high   <= '0;
+      band_index  <= '0;
+      band_edges  <= '0;
+      even_at_end <= 1'b0;
+      scan_go     <= 1'b0;
     end else begin
       measure <= 1'b0;
       done    <= 1'b0;
+      scan_go <= 1'b0;
       if (cancel) begin
         state <= IDLE;
       end else begin
         case (state)
           IDLE:
             if (start) begin
-              upper           <= 1'b0;
-              step            <= '0;
-              even_low_bound  <= -7'sd31;
-              even_high_bound <= 7'sd32;
-              odd_low_bound   <= -7'sd31;
-              odd_high_bound  <= 7'sd32;
-              fail            <= 1'b0;
-              state           <= SET;
+              upper     <= 1'b0;
+              step      <= '0;
+              low_even  <= -7'sd32;
+              high_even <= -7'sd32;
+              low_odd   <= -7'sd32;
+              high_odd  <= -7'sd32;
+              fail      <= 1'b0;
+              measure   <= 1'b1;
+              state     <= DENSITY;
             end else if (start_band) begin
               band_index <= '0;
+              step       <= '0;
               state      <= BAND_START;
             end
 
-          SET: begin
-            trim_even <= to_code(even_middle);
-            trim_odd  <= to_code(odd_middle);
-            measure   <= 1'b1;
-            state     <= WAIT;
-          end
-
-          WAIT:
+          // DENSITY SEARCH
+          // The next probe follows from the bounds alone, so it is measured at once.
+          DENSITY:
             if (measure_done) begin
               if (!upper) begin
-                if (ones_even <= EVEN_MOST) even_high_bound <= even_middle;
-                else                        even_low_bound  <= even_middle + 7'sd1;
-                if (ones_odd <= ODD_MOST)   odd_high_bound  <= odd_middle;
-                else                        odd_low_bound   <= odd_middle + 7'sd1;
+                if (ones_even > EVEN_MOST) low_even <= probe_even;
+                if (ones_odd > ODD_MOST)   low_odd  <= probe_odd;
               end else begin
-                if (ones_even >= LEAST)     even_low_bound  <= even_middle;
-                else                        even_high_bound <= even_middle - 7'sd1;
-                if (ones_odd >= LEAST)      odd_low_bound   <= odd_middle;
-                else                        odd_high_bound  <= odd_middle - 7'sd1;
+                if (ones_even >= LEAST)    high_even <= probe_even;
+                if (ones_odd >= LEAST)     high_odd  <= probe_odd;
               end
-              step  <= step + 3'd1;
-              if (step == STEPS - 3'd1) state <= FINISH;
-              else                      state <= SET;
+              step <= step + 3'd1;
+              if (step == 3'd5) begin
+                step  <= '0;
+                upper <= 1'b1;
+                if (upper) state <= SUM_EVEN;
+                else       state <= FIX_EVEN;
+              end
+              if (step != 3'd5 || !upper)
+                measure <= 1'b1;
             end
 
-          FINISH:
-            if (!upper) begin
-              low_even        <= even_low_bound;
-              low_odd         <= odd_low_bound;
-              upper           <= 1'b1;
-              step            <= '0;
-              even_low_bound  <= -7'sd32;
-              even_high_bound <= 7'sd31;
-              odd_low_bound   <= -7'sd32;
-              odd_high_bound  <= 7'sd31;
-              state           <= SET;
-            end else begin
-              high_even <= even_low_bound;
-              high_odd  <= odd_low_bound;
-              state     <= RESULT;
-            end
+          // The first s_high measurement is already running.
+          FIX_EVEN: begin
+            low_even <= 7'(add_sum);
+            state    <= FIX_ODD;
+          end
 
-          RESULT: begin
-            even_value <= even_found ? toward_zero_half(low_even, high_even) : 7'sd0;
-            odd_value  <= odd_found ? toward_zero_half(low_odd, high_odd) : 7'sd0;
-            trim_even  <= even_found ? to_code(toward_zero_half(low_even, high_even)) : 6'd0;
-            trim_odd   <= odd_found ? to_code(toward_zero_half(low_odd, high_odd)) : 6'd0;
-            fail       <= !(even_found && odd_found);
-            done       <= 1'b1;
-            state      <= IDLE;
+          FIX_ODD: begin
+            low_odd <= 7'(add_sum);
+            state   <= DENSITY;
+          end
+
+          // trained value (s_low + s_high) / 2, rounded toward zero
+          SUM_EVEN: begin
+            band_low <= 7'(add_sum);
+            state    <= HALF_EVEN;
+          end
+
+          HALF_EVEN: begin
+            even_value <= even_found ? 6'(add_sum) : 6'sd0;
+            state      <= SUM_ODD;
+          end
+
+          SUM_ODD: begin
+            band_low <= 7'(add_sum);
+            state    <= HALF_ODD;
+          end
+
+          HALF_ODD: begin
+            odd_value <= odd_found ? 6'(add_sum) : 6'sd0;
+            fail      <= !(even_found && odd_found);
+            done      <= 1'b1;
+            state     <= IDLE;
           end
 
           // BAND EDGES
@@ -255,45 +334,67 @@ module reef_trim (
           // edges are searched within BRACKET of the even ones moved by the difference of the
           // trained values, because both slicers see the same eye.
           BAND_START: begin
-            case (band_index)
-              2'b00: begin
-                band_low  <= larger(even_value - 7'sd31, -7'sd31);
-                band_high <= even_value;
-              end
-              2'b01: begin
-                band_low  <= even_value;
-                band_high <= smaller(even_value + 7'sd31, 7'sd31);
-              end
-              2'b10: begin
-                band_low  <= even_at_end ? -7'sd31 : smaller(larger(band_guess - BRACKET, -7'sd31), odd_value);
-                band_high <= even_at_end ? odd_value : smaller(band_guess + BRACKET - 7'sd1, odd_value);
-              end
-              default: begin
-                band_low  <= even_at_end ? odd_value : larger(band_guess - BRACKET + 7'sd1, odd_value);
-                band_high <= even_at_end ? 7'sd31 : larger(smaller(band_guess + BRACKET, 7'sd31), odd_value);
-              end
-            endcase
+            step  <= step + 3'd1;
             state <= BAND_SET;
+            case (band_index)
+              2'd0: begin
+                band_low  <= even_value[5] ? -7'sd31 : 7'(add_sum);
+                band_high <= 7'(even_value);
+              end
+              2'd1: begin
+                band_low  <= 7'(even_value);
+                band_high <= (add_sum > 8'sd31) ? 7'sd31 : 7'(add_sum);
+              end
+              2'd2:
+                if (even_at_end) begin
+                  band_low  <= -7'sd31;
+                  band_high <= 7'(odd_value);
+                end else begin
+                  case (step)
+                    3'd0: band_high <= 7'(add_sum);
+                    3'd1: band_high <= add_clamped;
+                    3'd2: band_low  <= (add_sum < -8'sd31) ? -7'sd31 : 7'(add_sum);
+                    3'd3: band_high <= 7'(add_sum);
+                    3'd4: if (add_sum[7]) band_low <= 7'(odd_value);
+                    default: if (add_sum[7]) band_high <= 7'(odd_value);
+                  endcase
+                  if (step != 3'd5) state <= BAND_START;
+                end
+              default:
+                if (even_at_end) begin
+                  band_low  <= 7'(odd_value);
+                  band_high <= 7'sd31;
+                end else begin
+                  case (step)
+                    3'd0: band_low  <= 7'(add_sum);
+                    3'd1: band_low  <= add_clamped;
+                    3'd2: band_high <= (add_sum > 8'sd31) ? 7'sd31 : 7'(add_sum);
+                    3'd3: band_low  <= 7'(add_sum);
+                    3'd4: if (add_sum[7]) band_low <= 7'(odd_value);
+                    default: if (add_sum[7]) band_high <= 7'(odd_value);
+                  endcase
+                  if (step != 3'd5) state <= BAND_START;
+                end
+            endcase
           end
 
           BAND_SET:
-            if (band_low >= band_high) begin
+            if (band_low == band_high) begin
               state <= BAND_EDGE;
             end else begin
-              trim_even <= to_code(band_index[1] ? even_value : band_probe);
-              trim_odd  <= to_code(band_index[1] ? band_probe : odd_value);
-              measure   <= 1'b1;
-              state     <= BAND_WAIT;
+              probe   <= 6'(add_sum >>> 1);
+              measure <= 1'b1;
+              state   <= BAND_WAIT;
             end
 
           BAND_WAIT:
             if (measure_done) begin
               if (band_index[0]) begin
-                if (band_pass) band_low  <= band_probe;
-                else           band_high <= band_probe - 7'sd1;
+                if (band_pass) band_low  <= 7'(probe);
+                else           band_high <= 7'(add_sum);
               end else begin
-                if (band_pass) band_high <= band_probe;
-                else           band_low  <= band_probe + 7'sd1;
+                if (band_pass) band_high <= 7'(probe);
+                else           band_low  <= 7'(add_sum);
               end
               state <= BAND_SET;
             end
@@ -301,66 +402,36 @@ module reef_trim (
           BAND_EDGE: begin
             band_edges[7 * band_index +: 7] <= band_index[0] ? band_low : band_high;
             band_index                      <= band_index + 2'd1;
-            if (!band_index[0]) begin
-              state <= BAND_START;
-            end else if (lower_edge == -7'sd31 || band_low == 7'sd31) begin
+            step                            <= '0;
+            state                           <= BAND_START;
+            if (band_index == 2'd1) begin
               // An edge at a range end is no edge of the eye, so the slicer keeps its trained value.
-              if (!band_index[1]) begin
+              if (edge_low_even == -7'sd31 || band_low == 7'sd31) begin
                 even_centre <= even_value;
                 even_at_end <= 1'b1;
-                state       <= BAND_START;
               end else begin
-                walk  <= odd_value;
-                state <= BAND_RESULT;
-              end
-            end else begin
-              // both edges known: walk from the trained value toward the centre
-              walk <= band_value;
-              if (!band_index[1])
                 even_at_end <= 1'b0;
-              state <= SUM_LOW;
-            end
-          end
-
-          SUM_LOW: begin
-            band_sum <= 13'(looked_up);
-            state    <= SUM_HIGH;
-          end
-
-          SUM_HIGH: begin
-            band_sum <= band_sum + 13'(looked_up);
-            state    <= NEAREST_DOWN;
-          end
-
-          NEAREST_DOWN:
-            if (13'(looked_up) * 13'sd2 > band_sum && walk != -7'sd31) begin
-              walk <= walk - 7'sd1;
-            end else begin
-              walk_step <= looked_up;
-              state     <= NEAREST_UP;
-            end
-
-          // walk and walk_next now bracket the centre unless the walk has to go further up
-          NEAREST_UP:
-            if (13'(looked_up) * 13'sd2 <= band_sum && walk != 7'sd31) begin
-              walk      <= walk_next;
-              walk_step <= looked_up;
-            end else begin
-              if (band_sum - 13'(walk_step) * 13'sd2 > 13'(looked_up) * 13'sd2 - band_sum) begin
-                if (odd_done) walk        <= walk_next;
-                else          even_centre <= walk_next;
-              end else if (!odd_done) begin
-                even_centre <= walk;
+                scan_go     <= 1'b1;
               end
-              if (odd_done) state <= BAND_RESULT;
-              else          state <= BAND_START;
+            end else if (band_index == 2'd3) begin
+              if (edge_low_odd == -7'sd31 || band_low == 7'sd31) state <= WAIT_ODD;
+              else                                                state <= WAIT_EVEN;
             end
+          end
+
+          // The scanner is shared, so the odd slicer's scan waits for the even one's.
+          WAIT_EVEN:
+            if (scan_state == SCAN_IDLE && !scan_go) begin
+              scan_go <= 1'b1;
+              state   <= WAIT_ODD;
+            end
+
+          WAIT_ODD:
+            if (scan_state == SCAN_IDLE && !scan_go)
+              state <= BAND_RESULT;
 
           BAND_RESULT: begin
             even_value <= even_centre;
-            odd_value  <= walk;
-            trim_even  <= to_code(even_centre);
-            trim_odd   <= to_code(walk);
             done       <= 1'b1;
             state      <= IDLE;
           end
@@ -368,6 +439,55 @@ module reef_trim (
           default: state <= IDLE;
         endcase
       end
+
+      // SCANNER WRITES
+      if (!cancel && scan_state == SCAN_RUN && better) begin
+        if (scan_odd) odd_value   <= candidate;
+        else          even_centre <= candidate;
+      end
+    end
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      scan_state    <= SCAN_IDLE;
+      scan_odd      <= 1'b0;
+      got_low       <= 1'b0;
+      got_high      <= 1'b0;
+      scan_count    <= '0;
+      edge_sum      <= '0;
+      best_distance <= '0;
+    end else if (cancel) begin
+      scan_state <= SCAN_IDLE;
+    end else begin
+      case (scan_state)
+        SCAN_IDLE:
+          if (scan_go) begin
+            scan_odd   <= band_index != 2'd2;
+            got_low    <= 1'b0;
+            got_high   <= 1'b0;
+            edge_sum   <= '0;
+            scan_state <= SCAN_CAPTURE;
+          end
+
+        SCAN_CAPTURE: begin
+          edge_sum <= scan_sum;
+          got_low  <= got_low | take_low;
+          got_high <= got_high | take_high;
+          if ((got_low || take_low) && (got_high || take_high)) begin
+            scan_count    <= '0;
+            best_distance <= '1;
+            scan_state    <= SCAN_RUN;
+          end
+        end
+
+        SCAN_RUN: begin
+          if (better) best_distance <= distance;
+          scan_count <= scan_count + 5'd1;
+          if (scan_count == 5'd31) scan_state <= SCAN_IDLE;
+        end
+
+        default: scan_state <= SCAN_IDLE;
+      endcase
     end
 
 endmodule

@@ -15,6 +15,9 @@ module trim_tb;
   logic              start = 1'b0;
   logic              start_band = 1'b0;
   logic [319:0]      dac_table = '0;
+  logic [4:0]        dac_index;
+  logic signed [6:0] dac_minus;
+  logic [9:0]        dac_step;
   logic [2:0]        windows = 3'd1;
   logic [15:0]       errors_even, errors_odd;
   logic              pass_even, pass_odd;
@@ -35,9 +38,14 @@ module trim_tb;
   assign pass_even = errors_even == 16'd0 && ones_even >= 7'd24 && ones_even <= 7'd39;
   assign pass_odd  = errors_odd == 16'd0 && ones_odd >= 7'd24 && ones_odd <= 7'd40;
 
+  reef_dac_reader reader (
+    .clk(clk), .reset_n(reset_n), .dac_table(dac_table), .index(dac_index), .minus_index(dac_minus),
+    .step(dac_step)
+  );
+
   reef_trim dut (
     .clk(clk), .reset_n(reset_n), .cancel(1'b0), .start(start), .start_band(start_band),
-    .dac_table(dac_table), .measure(measure), .measure_done(measure_done),
+    .dac_index(dac_index), .dac_minus(dac_minus), .dac_step(dac_step), .measure(measure), .measure_done(measure_done),
     .ones_even(ones_even), .ones_odd(ones_odd), .pass_even(pass_even), .pass_odd(pass_odd),
     .trim_even(trim_even), .trim_odd(trim_odd), .done(done), .fail(fail),
     .low_even(low_even), .high_even(high_even), .low_odd(low_odd), .high_odd(high_odd),

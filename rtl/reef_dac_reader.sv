@@ -1,0 +1,28 @@
+// Shared reader that presents the trim DAC table to every lane, one entry a cycle in turn.
+module reef_dac_reader (
+  input  logic              clk,
+  input  logic              reset_n,
+  input  logic [319:0]      dac_table,      // trim step m at bits 10m+9 .. 10m, in 0.5 mV
+  output logic [4:0]        index,          // magnitude of the entry on step
+  output logic signed [6:0] minus_index,    // -index, for matching negative codes
+  output logic [9:0]        step
+);
+
+  logic [4:0] next_index;
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) next_index <= '0;
+    else          next_index <= next_index + 5'd1;
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      index       <= '0;
+      minus_index <= '0;
+      step        <= '0;
+    end else begin
+      index       <= next_index;
+      minus_index <= -signed'({2'b00, next_index});
+      step        <= dac_table[10 * next_index +: 10];
+    end
+
+endmodule
