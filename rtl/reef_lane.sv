@@ -35,6 +35,7 @@ module reef_lane (
   input  logic [4:0]        dac_index,      // table entry on dac_step, from reef_dac_reader
   input  logic signed [6:0] dac_minus,
   input  logic [9:0]        dac_step,
+  input  logic [10:0]       dac_middle,
   output logic [27:0]       band_edges,
   output logic [15:0]       errors_even,
   output logic [15:0]       errors_odd
@@ -155,7 +156,8 @@ module reef_lane (
 
   reef_trim trim_search (
     .clk(clk), .reset_n(reset_n), .cancel(cancel), .start(start_trim), .start_band(start_band),
-    .dac_index(dac_index), .dac_minus(dac_minus), .dac_step(dac_step), .measure(trim_measure), .measure_done(measure_done),
+    .dac_index(dac_index), .dac_minus(dac_minus), .dac_step(dac_step), .dac_middle(dac_middle),
+    .measure(trim_measure), .measure_done(measure_done),
     .ones_even(ones_even), .ones_odd(ones_odd), .pass_even(even_pass), .pass_odd(odd_pass),
     .trim_even(trim_even_code), .trim_odd(trim_odd_code), .done(trim_done), .fail(trim_fail),
     .low_even(low_even), .high_even(high_even), .low_odd(low_odd), .high_odd(high_odd),

@@ -181,10 +181,12 @@ module reef_top #(parameter int LANES = 16) (
   logic [4:0]        dac_index;
   logic signed [6:0] dac_minus;
   logic [9:0]        dac_step;
+  logic [10:0]       dac_middle;
 
   reef_dac_reader dac_reader (
     .clk(logic_clk), .reset_n(logic_reset_n), .dac_table(dac_table),
-    .index(dac_index), .minus_index(dac_minus), .step(dac_step)
+    .index(dac_index), .minus_index(dac_minus), .step(dac_step),
+    .middle(dac_middle)
   );
 
   // LANES
@@ -209,7 +211,8 @@ module reef_top #(parameter int LANES = 16) (
       .frame_delay(frame_delay), .align_ready(align_ready[l]), .align_found(align_found[l]),
       .marker_phase(marker_phase[4*l +: 4]),
       .low_even(low_even), .high_even(high_even), .low_odd(low_odd), .high_odd(high_odd),
-      .dac_index(dac_index), .dac_minus(dac_minus), .dac_step(dac_step), .band_edges(band_edges),
+      .dac_index(dac_index), .dac_minus(dac_minus), .dac_step(dac_step), .dac_middle(dac_middle),
+      .band_edges(band_edges),
       .errors_even(errors_even), .errors_odd(errors_odd)
     );
 

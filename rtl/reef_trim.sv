@@ -8,6 +8,7 @@ module reef_trim (
   input  logic [4:0]        dac_index,      // table entry on dac_step, from reef_dac_reader
   input  logic signed [6:0] dac_minus,      // -dac_index
   input  logic [9:0]        dac_step,       // in 0.5 mV
+  input  logic [10:0]       dac_middle,     // dac_step plus the next entry's step
   output logic              measure,        // start of one measurement
   input  logic              measure_done,
   input  logic [6:0]        ones_even,      // of 63
@@ -40,7 +41,7 @@ module reef_trim (
 
   state_t            state;
   logic              upper;                   // density search for s_high
-  logic [2:0]        step;
+  logic [5:0]        stage;                   // one-hot, from bit 5
   logic signed [5:0] even_value, odd_value;   // trained values
   logic signed [5:0] even_centre;
   logic signed [5:0] probe;
@@ -59,21 +60,17 @@ module reef_trim (
   assign edge_high_odd  = signed'(band_edges[27:21]);
 
   // DENSITY PROBES
-  // Both bounds are successive approximations of -32 + u, so a probe sets one bit of u. The lower
-  // bound starts one code higher, at -31, and gets that code added once its search has ended.
-  logic [2:0] bit_index;
-
-  assign bit_index = 3'd5 - step;
-
-  function automatic logic signed [6:0] with_bit(input logic signed [6:0] value, input logic [2:0] position);
-    if (position == 3'd5) return {2'b00, value[4:0]};
-    return value | (7'd1 << position);
+  // Both bounds are successive approximations of -32 + u, so a probe sets one bit of u, the bit in
+  // stage. The lower bound starts one code higher, at -31, and gets that code added once its
+  // search has ended.
+  function automatic logic signed [6:0] with_bit(input logic signed [6:0] value, input logic [5:0] mask);
+    return {mask[5] ? 2'b00 : value[6:5], value[4:0] | mask[4:0]};
   endfunction
 
   logic signed [6:0] probe_even, probe_odd;
 
-  assign probe_even = with_bit(upper ? high_even : low_even, bit_index);
-  assign probe_odd  = with_bit(upper ? high_odd : low_odd, bit_index);
+  assign probe_even = with_bit(upper ? high_even : low_even, stage);
+  assign probe_odd  = with_bit(upper ? high_odd : low_odd, stage);
 
   // SHARED ADDER
   // Every sum is needed once a measurement, so one adder serves them all in turn.
@@ -105,30 +102,30 @@ module reef_trim (
           2'd1: ;
           default:
             // odd slicer: guess from the even edge, clamp, bracket, then limit by odd_value
-            case (step)
-              3'd0: begin
+            case (1'b1)
+              stage[5]: begin
                 add_a = 8'(band_index[0] ? edge_high_even : edge_low_even);
                 add_b = 8'(odd_value);
               end
-              3'd1: begin
+              stage[4]: begin
                 add_a      = 8'(band_index[0] ? band_low : band_high);
                 add_b      = 8'(even_value);
                 add_invert = 1'b1;
                 add_carry  = 1'b1;
               end
-              3'd2: begin
+              stage[3]: begin
                 add_a      = 8'(band_index[0] ? band_low : band_high);
                 add_b      = BRACKET;
                 add_invert = !band_index[0];
                 add_carry  = !band_index[0];
               end
-              3'd3: begin
+              stage[2]: begin
                 add_a      = 8'(band_index[0] ? band_low : band_high);
                 add_b      = BRACKET - 8'sd1;
                 add_invert = band_index[0];
                 add_carry  = band_index[0];
               end
-              3'd4: begin
+              stage[1]: begin
                 add_a      = band_index[0] ? 8'(band_low) : 8'(odd_value);
                 add_b      = band_index[0] ? 8'(odd_value) : 8'(band_low);
                 add_invert = 1'b1;
@@ -154,54 +151,44 @@ module reef_trim (
 
   // NEAREST CODE
   // reef_dac_reader presents the table one entry a cycle. The scan first sums the steps of the two
-  // edges, then takes every code of the sum's sign in one turn of the table and keeps the one whose
-  // step is strictly nearest half the sum, the lower code on a tie. For a monotonic table no code of
-  // the other sign can be nearer than code 0. The even slicer's scan runs while the odd edges are
-  // measured.
+  // edges (S), then counts in one turn of the table the entries m whose middle (step m plus step
+  // m + 1) lies below |S|, or at |S| for a negative S. For a table that rises with the magnitude,
+  // as the characterised steps do, that count is the magnitude of the code whose step is nearest
+  // S / 2, the lower code on a tie, which is what a walk through the table finds. The even
+  // slicer's scan runs while the odd edges are measured.
   typedef enum logic [1:0] {SCAN_IDLE, SCAN_CAPTURE, SCAN_RUN} scan_state_t;
 
   scan_state_t        scan_state;
   logic               scan_odd;               // scanning for the odd slicer
   logic               scan_go;
   logic               got_low, got_high;
-  logic [4:0]         scan_count;
-  logic signed [12:0] edge_sum;               // sum of the two edge steps
-  logic [11:0]        best_distance;
+  logic               end_on_high;            // the high edge was taken last
+  logic signed [12:0] edge_sum;               // S
 
   logic signed [6:0]  scan_low, scan_high;
   logic               match_low, match_high, take_low, take_high;
   logic [12:0]        scan_term;
   logic               scan_negate;
   logic signed [12:0] scan_sum;
-  logic [11:0]        distance;
-  logic signed [5:0]  candidate, best_code;
-  logic               better;
+  logic               count_up, count_down;
+  logic signed [5:0]  scan_code, scan_next;
 
   assign scan_low   = scan_odd ? edge_low_odd : edge_low_even;
   assign scan_high  = scan_odd ? edge_high_odd : edge_high_even;
   assign match_low  = scan_low == (scan_low[6] ? dac_minus : signed'({2'b00, dac_index}));
   assign match_high = scan_high == (scan_high[6] ? dac_minus : signed'({2'b00, dac_index}));
   assign take_low   = match_low && !got_low;
-  assign take_high  = match_high && !got_high;
+  assign take_high  = match_high && !got_high && !take_low;   // one step a cycle
 
-  always_comb begin
-    scan_term   = {3'b000, dac_step};
-    scan_negate = take_low ? scan_low[6] : scan_high[6];
-    if (scan_state == SCAN_RUN) begin
-      scan_term   = {2'b00, dac_step, 1'b0};
-      scan_negate = !edge_sum[12];
-    end else if (take_low && take_high) begin
-      scan_term = (scan_low[6] == scan_high[6]) ? {2'b00, dac_step, 1'b0} : '0;
-    end else if (!take_low && !take_high) begin
-      scan_term = '0;
-    end
-  end
+  assign scan_term   = (scan_state == SCAN_RUN) ? {2'b00, dac_middle}
+                     : (take_low || take_high) ? {3'b000, dac_step} : '0;
+  assign scan_negate = (scan_state == SCAN_RUN) ? !edge_sum[12] : take_low ? scan_low[6] : scan_high[6];
 
-  assign scan_sum  = edge_sum + signed'(scan_negate ? ~scan_term : scan_term) + 13'(scan_negate);
-  assign distance  = 12'(scan_sum[12] ? -scan_sum : scan_sum);
-  assign candidate = edge_sum[12] ? 6'(dac_minus) : signed'({1'b0, dac_index});
-  assign best_code = scan_odd ? odd_value : even_centre;
-  assign better    = distance < best_distance || (distance == best_distance && candidate < best_code);
+  assign scan_sum   = edge_sum + signed'(scan_negate ? ~scan_term : scan_term) + 13'(scan_negate);
+  assign count_up   = !edge_sum[12] && !scan_sum[12] && scan_sum != '0;
+  assign count_down = edge_sum[12] && (scan_sum[12] || scan_sum == '0);
+  assign scan_code  = scan_odd ? odd_value : even_centre;
+  assign scan_next  = scan_code + (count_down ? -6'sd1 : 6'sd1);
 
   // DRIVEN CODES
   // Values are two's complement inside and sign-magnitude on the outputs.
@@ -229,7 +216,7 @@ module reef_trim (
     if (!reset_n) begin
       state       <= IDLE;
       upper       <= 1'b0;
-      step        <= '0;
+      stage       <= '0;
       measure     <= 1'b0;
       done        <= 1'b0;
       fail        <= 1'b0;
@@ -258,7 +245,7 @@ module reef_trim (
           IDLE:
             if (start) begin
               upper     <= 1'b0;
-              step      <= '0;
+              stage     <= 6'b100000;
               low_even  <= -7'sd32;
               high_even <= -7'sd32;
               low_odd   <= -7'sd32;
@@ -268,7 +255,7 @@ module reef_trim (
               state     <= DENSITY;
             end else if (start_band) begin
               band_index <= '0;
-              step       <= '0;
+              stage      <= 6'b100000;
               state      <= BAND_START;
             end
 
@@ -283,14 +270,14 @@ module reef_trim (
                 if (ones_even >= LEAST)    high_even <= probe_even;
                 if (ones_odd >= LEAST)     high_odd  <= probe_odd;
               end
-              step <= step + 3'd1;
-              if (step == 3'd5) begin
-                step  <= '0;
+              stage <= stage >> 1;
+              if (stage[0]) begin
+                stage <= 6'b100000;
                 upper <= 1'b1;
                 if (upper) state <= SUM_EVEN;
                 else       state <= FIX_EVEN;
               end
-              if (step != 3'd5 || !upper)
+              if (!stage[0] || !upper)
                 measure <= 1'b1;
             end
 
@@ -334,7 +321,7 @@ module reef_trim (
           // edges are searched within BRACKET of the even ones moved by the difference of the
           // trained values, because both slicers see the same eye.
           BAND_START: begin
-            step  <= step + 3'd1;
+            stage <= stage >> 1;
             state <= BAND_SET;
             case (band_index)
               2'd0: begin
@@ -350,30 +337,30 @@ module reef_trim (
                   band_low  <= -7'sd31;
                   band_high <= 7'(odd_value);
                 end else begin
-                  case (step)
-                    3'd0: band_high <= 7'(add_sum);
-                    3'd1: band_high <= add_clamped;
-                    3'd2: band_low  <= (add_sum < -8'sd31) ? -7'sd31 : 7'(add_sum);
-                    3'd3: band_high <= 7'(add_sum);
-                    3'd4: if (add_sum[7]) band_low <= 7'(odd_value);
+                  case (1'b1)
+                    stage[5]: band_high <= 7'(add_sum);
+                    stage[4]: band_high <= add_clamped;
+                    stage[3]: band_low  <= (add_sum < -8'sd31) ? -7'sd31 : 7'(add_sum);
+                    stage[2]: band_high <= 7'(add_sum);
+                    stage[1]: if (add_sum[7]) band_low <= 7'(odd_value);
                     default: if (add_sum[7]) band_high <= 7'(odd_value);
                   endcase
-                  if (step != 3'd5) state <= BAND_START;
+                  if (!stage[0]) state <= BAND_START;
                 end
               default:
                 if (even_at_end) begin
                   band_low  <= 7'(odd_value);
                   band_high <= 7'sd31;
                 end else begin
-                  case (step)
-                    3'd0: band_low  <= 7'(add_sum);
-                    3'd1: band_low  <= add_clamped;
-                    3'd2: band_high <= (add_sum > 8'sd31) ? 7'sd31 : 7'(add_sum);
-                    3'd3: band_low  <= 7'(add_sum);
-                    3'd4: if (add_sum[7]) band_low <= 7'(odd_value);
+                  case (1'b1)
+                    stage[5]: band_low  <= 7'(add_sum);
+                    stage[4]: band_low  <= add_clamped;
+                    stage[3]: band_high <= (add_sum > 8'sd31) ? 7'sd31 : 7'(add_sum);
+                    stage[2]: band_low  <= 7'(add_sum);
+                    stage[1]: if (add_sum[7]) band_low <= 7'(odd_value);
                     default: if (add_sum[7]) band_high <= 7'(odd_value);
                   endcase
-                  if (step != 3'd5) state <= BAND_START;
+                  if (!stage[0]) state <= BAND_START;
                 end
             endcase
           end
@@ -402,7 +389,7 @@ module reef_trim (
           BAND_EDGE: begin
             band_edges[7 * band_index +: 7] <= band_index[0] ? band_low : band_high;
             band_index                      <= band_index + 2'd1;
-            step                            <= '0;
+            stage                           <= 6'b100000;
             state                           <= BAND_START;
             if (band_index == 2'd1) begin
               // An edge at a range end is no edge of the eye, so the slicer keeps its trained value.
@@ -441,9 +428,13 @@ module reef_trim (
       end
 
       // SCANNER WRITES
-      if (!cancel && scan_state == SCAN_RUN && better) begin
-        if (scan_odd) odd_value   <= candidate;
-        else          even_centre <= candidate;
+      if (!cancel && scan_state == SCAN_CAPTURE && (got_low || take_low) && (got_high || take_high)) begin
+        if (scan_odd) odd_value   <= '0;
+        else          even_centre <= '0;
+      end
+      if (!cancel && scan_state == SCAN_RUN && (count_up || count_down)) begin
+        if (scan_odd) odd_value   <= scan_next;
+        else          even_centre <= scan_next;
       end
     end
 
@@ -453,9 +444,8 @@ module reef_trim (
       scan_odd      <= 1'b0;
       got_low       <= 1'b0;
       got_high      <= 1'b0;
-      scan_count    <= '0;
+      end_on_high   <= 1'b0;
       edge_sum      <= '0;
-      best_distance <= '0;
     end else if (cancel) begin
       scan_state <= SCAN_IDLE;
     end else begin
@@ -474,17 +464,15 @@ module reef_trim (
           got_low  <= got_low | take_low;
           got_high <= got_high | take_high;
           if ((got_low || take_low) && (got_high || take_high)) begin
-            scan_count    <= '0;
-            best_distance <= '1;
-            scan_state    <= SCAN_RUN;
+            end_on_high <= take_high;
+            scan_state  <= SCAN_RUN;
           end
         end
 
-        SCAN_RUN: begin
-          if (better) best_distance <= distance;
-          scan_count <= scan_count + 5'd1;
-          if (scan_count == 5'd31) scan_state <= SCAN_IDLE;
-        end
+        // one turn of the table, until the edge taken last comes round again
+        SCAN_RUN:
+          if (end_on_high ? match_high : match_low)
+            scan_state <= SCAN_IDLE;
 
         default: scan_state <= SCAN_IDLE;
       endcase

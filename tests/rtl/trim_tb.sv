@@ -18,6 +18,7 @@ module trim_tb;
   logic [4:0]        dac_index;
   logic signed [6:0] dac_minus;
   logic [9:0]        dac_step;
+  logic [10:0]       dac_middle;
   logic [2:0]        windows = 3'd1;
   logic [15:0]       errors_even, errors_odd;
   logic              pass_even, pass_odd;
@@ -40,12 +41,13 @@ module trim_tb;
 
   reef_dac_reader reader (
     .clk(clk), .reset_n(reset_n), .dac_table(dac_table), .index(dac_index), .minus_index(dac_minus),
-    .step(dac_step)
+    .step(dac_step), .middle(dac_middle)
   );
 
   reef_trim dut (
     .clk(clk), .reset_n(reset_n), .cancel(1'b0), .start(start), .start_band(start_band),
-    .dac_index(dac_index), .dac_minus(dac_minus), .dac_step(dac_step), .measure(measure), .measure_done(measure_done),
+    .dac_index(dac_index), .dac_minus(dac_minus), .dac_step(dac_step), .dac_middle(dac_middle),
+    .measure(measure), .measure_done(measure_done),
     .ones_even(ones_even), .ones_odd(ones_odd), .pass_even(pass_even), .pass_odd(pass_odd),
     .trim_even(trim_even), .trim_odd(trim_odd), .done(done), .fail(fail),
     .low_even(low_even), .high_even(high_even), .low_odd(low_odd), .high_odd(high_odd),
