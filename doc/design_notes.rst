@@ -911,6 +911,36 @@ Sign-off cost and CI
   corner, 12 characterisations a run. Benches share no results and keep no
   cache, so each of them simulates every deck.
 
+Logic size
+----------
+
+- Generic nearest-code scan. The first shared-table version kept in each lane
+  the distance of the best code so far (12 bits), its absolute value and a
+  comparator with a tie rule on the code, which cost ``reef_trim`` 1306
+  cells. Counting the table middles below the edge sum gives the same code
+  for a rising table and took it to 1243 cells, so the count is kept.
+- One adder for the whole search. With the adder's sum tied to zero, Yosys
+  drops 430 cells from ``reef_trim``, most of them the adder's operand
+  multiplexers and the writes of its result into ten registers. That is why
+  the cut stops near 1264 cells (62 % of 2038) and not below half. Equivalent
+  rewrites of the same multiplexers move the count by 20 to 60 cells after
+  ``abc``, so counts closer than that do not rank two versions.
+- Training time. The density search now measures back to back, 12 cycles
+  sooner, but the odd slicer's two turns of the table (up to 64 cycles) follow
+  its last measurement where the walk took about 15, and the odd slicer's
+  bounds take six adder cycles instead of one. The nominal training on the
+  model ends at 18.80 us against 18.68 us (run ``trimcut_3``).
+- Figures that moved with timing. After the change several band edges on the
+  model moved by one code, and with them the offset miss (6.76 to 9.14 mV)
+  and the drift margin (0.1691 to 0.1179 UI). The nearest codes agree with
+  the walk on the same edges in all 64 thresholds of cases ``offsets`` and
+  ``clock_error_trim``. The old logic with 8 to 60 idle cycles added before
+  the end of the trim step moves the same figures as far (``logic.rst``).
+- Icarus. An enum assigned from a conditional expression needs an explicit
+  cast, so those writes are if and else. Bit selects of vectors inside
+  ``always_comb`` gave about 1200 warnings in ``make rtl-test``, so the
+  adder's controls read named one-bit nets.
+
 Kit facts met
 -------------
 

@@ -29,6 +29,7 @@ Module             Function
 ``reef_deskew``    Deskew sweep, eye and crossing search, refine
 ``reef_trim``      Density search of both slicers' trim codes on the
                    crossing, band search at the eye centre
+``reef_dac_scan``  DAC_TABLE presented to every lane, one entry a cycle
 ``reef_sync``      Two-flop synchroniser
 ``reef_pkg``       PRBS7 step function, marker word, step numbers
 =================  ==========================================================
@@ -219,8 +220,7 @@ whose threshold lies nearest the middle of the two edge thresholds:
   even edge moved by the difference of the two trim-step values, because both
   slicers see the same eye;
 - the middle is taken in mV through the trim DAC table (DAC_TABLE), and the
-  code nearest to it is found by stepping one code a cycle from the trim-step
-  value.
+  code nearest to it is found in one turn of the table (below).
 
 One slicer searches while the other stays at its trim-step value. A slicer
 outside its band makes errors in the word that seeds the checker, and that
@@ -237,10 +237,26 @@ the slicer characterised on the schematic at tt (``make params``). A
 different corner scales the steps but hardly changes their shape, and a scale
 does not move the middle.
 
-The band search takes 16 measurements of two windows, about 3.3 us. Each
-lane reads the table through one 32-way multiplexer, and in Yosys's generic
-synthesis ``reef_trim`` grows from 562 to 2693 cells, so ``reef_top`` grows
-from 53.8k to 92.7k cells with the frame alignment and the new registers.
+One ``reef_dac_scan`` in ``reef_top`` presents the table to all lanes, one
+entry a ``logic_clk`` cycle in turn (magnitude m, its step e(m) and the
+middle e(m) + e(m + 1)), so no lane holds a 32-way multiplexer. Once both
+edges of a slicer are known, the lane adds the signed steps of the two edges
+as the entries come round (the sum S, in 0.5 mV, twice the middle in mV).
+In the next turn it counts the entries whose middle lies below |S|, or at
+|S| when S is negative, and the count with the sign of S is the trained code.
+For a table that rises with the magnitude, as the characterised steps do,
+this is the code whose step lies nearest S / 2, the lower code on a tie,
+which is the code the earlier walk through the table found. The even
+slicer's scan runs while the odd edges are measured, and only the odd
+slicer's two turns, at most 64 cycles, follow the last measurement.
+
+The lanes need not run in lockstep for this, because the table turns all
+the time and each lane starts wherever the turn stands.
+
+The band search takes 16 measurements of two windows, about 3.3 us. The
+trim search's arithmetic, once a measurement, runs on one 8-bit adder in
+turn, and the density search's probes are single bits of its bounds, so
+each density measurement follows the last without a set-up cycle.
 
 Word alignment
 ~~~~~~~~~~~~~~
@@ -357,10 +373,10 @@ Bench              Cases
                    start that must end in every case
 =================  =========================================================
 
-In ``top_tb`` (behavioural lanes, not the model) the training takes 28.5 us of
+In ``top_tb`` (behavioural lanes, not the model) the training takes 28.8 us of
 host time in the nominal case, because the lanes at +-80 mV need a second
-sweep, 37.2 us in case ``faults``, where the lanes that cannot train take three
-sweeps, and 18.7 us in case ``fast``, where no lane needs a retry. Only case
+sweep, 37.3 us in case ``faults``, where the lanes that cannot train take three
+sweeps, and 18.9 us in case ``fast``, where no lane needs a retry. Only case
 ``fast`` is held to 20 us. The nominal case must end within 30 us and case
 ``faults`` within 40 us. In the lanes at +-80 mV one edge of the band lies
 beyond the trim range, so the other slicer searches both its edges over the
@@ -382,21 +398,41 @@ highest zero at the slicer's own sampling instant, within 12 mV. The figures
 below come from the model on the committed typical parameters (schematic,
 ``model/params/tt.txt``).
 
-==========================================  =======  =============  ===========
-Figure                                      Density  Density trim,  Band search
-                                            trim     64-code sweep
-==========================================  =======  =============  ===========
-``failures``                                2        2              0
-``lanes_trained``                           16       16             16
-``unreachable_lanes_flagged``               3        3              3
-``nominal_training_us``                     8.78     14.84          18.68
-``offsets_threshold_miss_mv``               18.87    25.76          6.76
-``clock_error_trim_threshold_miss_mv``      18.15    24.45          8.46
-``nominal_word_frame_spread``               1        1              0
-==========================================  =======  =============  ===========
+==========================================  =======  =============  ===========  ===========
+Figure                                      Density  Density trim,  Band search  Shared
+                                            trim     64-code sweep               table scan
+==========================================  =======  =============  ===========  ===========
+``failures``                                2        2              0            0
+``lanes_trained``                           16       16             16           16
+``unreachable_lanes_flagged``               3        3              3            3
+``nominal_training_us``                     8.78     14.84          18.68        18.80
+``offsets_threshold_miss_mv``               18.87    25.76          6.76         9.14
+``clock_error_trim_threshold_miss_mv``      18.15    24.45          8.46         7.84
+``nominal_word_frame_spread``               1        1              0            0
+==========================================  =======  =============  ===========  ===========
 
-The first column is the logic before this change with the 16-code sweep, the
-second the same trim with the 64-code deskew sweep, the third this design.
+The first column is the logic before the band search with the 16-code sweep,
+the second the same trim with the 64-code deskew sweep, the third the band
+search with a table multiplexer in each lane, the fourth this design (run
+``trimcut_3``, which also gives ``drift_margin_before_retraining_ui`` 0.1179
+against 0.1691 for the third).
+
+The last column differs from the third only in timing. The nearest codes
+were checked against the walk on the band edges of both cases, and all 64
+agree, but several band edges moved by one code because every measurement
+now falls at a different time in the model's noise. The third column's
+logic with idle cycles added before the end of the trim step gives the
+figures below, so differences of this size come from timing alone.
+
+============  ===========  ==============  ===============  ============
+Idle cycles   Training us  Offsets miss mV  Clock error mV  Drift margin
+============  ===========  ==============  ===============  ============
+0             18.68        6.76            8.46             0.1691
+8             18.68        6.76            9.19             0.1893
+20            18.68        6.76            9.19             0.1691
+40            18.80        9.61            8.46             0.1382
+60            18.92        7.98            8.46             0.1691
+============  ===========  ==============  ===============  ============
 
 The miss has two causes, both in the trim step:
 
@@ -431,7 +467,28 @@ We tried three ways to move the threshold to the eye centre after refine:
   as described above. No threshold misses. This is kept.
 
 The band search costs 3.3 us of the 20 us training budget, and the nominal
-training ends at 18.68 us.
+training ends at 18.80 us (run ``trimcut_3``). It ended at 18.68 us with a
+table multiplexer in each lane, where the walk to the odd slicer's code
+took about 15 cycles after its last measurement against up to 64 for the
+two turns of the table.
+
+Size
+----
+
+We count cells with Yosys (``synth -flatten``, then ``dfflibmap`` and ``abc``
+on the sky130_fd_sc_hd tt Liberty) on each module as its own top.
+
+=============  ===========================  ===========================
+Module         Table in each lane           Shared table scan
+=============  ===========================  ===========================
+``reef_trim``  2038 cells, 16,531 um2       1264 cells, 10,400 um2
+``reef_lane``  4727 cells, 43,450 um2       3904 cells, 37,132 um2
+``reef_top``   82,415 cells, 809,648 um2    70,179 cells, 714,728 um2
+=============  ===========================  ===========================
+
+``reef_trim`` keeps 141 flops against 186. The bounds of the density search
+are its s_low and s_high registers, and a trained value is held once, in
+two's complement, with the sign-magnitude code formed at the outputs.
 
 Register map
 ------------

@@ -32,7 +32,7 @@ module reef_lane (
   output logic signed [6:0] high_even,
   output logic signed [6:0] low_odd,
   output logic signed [6:0] high_odd,
-  input  logic [4:0]        dac_index,      // table entry on dac_step, from reef_dac_reader
+  input  logic [4:0]        dac_index,      // table entry on dac_step, from reef_dac_scan
   input  logic signed [6:0] dac_minus,
   input  logic [9:0]        dac_step,
   input  logic [10:0]       dac_middle,

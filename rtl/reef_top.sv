@@ -183,7 +183,7 @@ module reef_top #(parameter int LANES = 16) (
   logic [9:0]        dac_step;
   logic [10:0]       dac_middle;
 
-  reef_dac_reader dac_reader (
+  reef_dac_scan dac_scan (
     .clk(logic_clk), .reset_n(logic_reset_n), .dac_table(dac_table),
     .index(dac_index), .minus_index(dac_minus), .step(dac_step),
     .middle(dac_middle)

@@ -5,7 +5,7 @@ module reef_trim (
   input  logic              cancel,
   input  logic              start,          // density search, clock on the crossing
   input  logic              start_band,     // band search, clock at the eye centre
-  input  logic [4:0]        dac_index,      // table entry on dac_step, from reef_dac_reader
+  input  logic [4:0]        dac_index,      // table entry on dac_step, from reef_dac_scan
   input  logic signed [6:0] dac_minus,      // -dac_index
   input  logic [9:0]        dac_step,       // in 0.5 mV
   input  logic [10:0]       dac_middle,     // dac_step plus the next entry's step
@@ -81,6 +81,23 @@ module reef_trim (
   assign add_sum     = add_a + (add_invert ? ~add_b : add_b) + 8'(add_carry);
   assign add_clamped = (add_sum > 8'sd31) ? 7'sd31 : (add_sum < -8'sd31) ? -7'sd31 : 7'(add_sum);
 
+  logic              upper_edge;
+  logic signed [7:0] low_half;                // band_low >>> 1, rounded toward zero with low_round
+  logic              low_round;
+
+  assign upper_edge = band_index[0];
+
+  // odd slicer's bounds, one stage a cycle
+  logic shift_step, guess_step, lower_step, upper_step, limit_step;
+
+  assign shift_step = stage[5];   // even edge + odd_value
+  assign guess_step = stage[4];   // - even_value, clamped
+  assign lower_step = stage[3];
+  assign upper_step = stage[2];
+  assign limit_step = stage[1];   // band_low against odd_value, then band_high
+  assign low_half   = 8'(band_low >>> 1);
+  assign low_round  = band_low[6] & band_low[0];
+
   always_comb begin
     add_a      = 8'(even_value);
     add_b      = 8'sd31;
@@ -92,65 +109,64 @@ module reef_trim (
       SUM_EVEN: begin add_a = 8'(low_even); add_b = 8'(high_even); end
       SUM_ODD:  begin add_a = 8'(low_odd);  add_b = 8'(high_odd); end
       HALF_EVEN, HALF_ODD: begin
-        add_a     = 8'(band_low >>> 1);
+        add_a     = low_half;
         add_b     = '0;
-        add_carry = band_low[6] & band_low[0];
+        add_carry = low_round;
       end
       BAND_START:
         case (band_index)
           2'd0: begin add_invert = 1'b1; add_carry = 1'b1; end
           2'd1: ;
           default:
-            // odd slicer: guess from the even edge, clamp, bracket, then limit by odd_value
             case (1'b1)
-              stage[5]: begin
-                add_a = 8'(band_index[0] ? edge_high_even : edge_low_even);
+              shift_step: begin
+                add_a = 8'(upper_edge ? edge_high_even : edge_low_even);
                 add_b = 8'(odd_value);
               end
-              stage[4]: begin
-                add_a      = 8'(band_index[0] ? band_low : band_high);
+              guess_step: begin
+                add_a      = 8'(upper_edge ? band_low : band_high);
                 add_b      = 8'(even_value);
                 add_invert = 1'b1;
                 add_carry  = 1'b1;
               end
-              stage[3]: begin
-                add_a      = 8'(band_index[0] ? band_low : band_high);
+              lower_step: begin
+                add_a      = 8'(upper_edge ? band_low : band_high);
                 add_b      = BRACKET;
-                add_invert = !band_index[0];
-                add_carry  = !band_index[0];
+                add_invert = !upper_edge;
+                add_carry  = !upper_edge;
               end
-              stage[2]: begin
-                add_a      = 8'(band_index[0] ? band_low : band_high);
+              upper_step: begin
+                add_a      = 8'(upper_edge ? band_low : band_high);
                 add_b      = BRACKET - 8'sd1;
-                add_invert = band_index[0];
-                add_carry  = band_index[0];
+                add_invert = upper_edge;
+                add_carry  = upper_edge;
               end
-              stage[1]: begin
-                add_a      = band_index[0] ? 8'(band_low) : 8'(odd_value);
-                add_b      = band_index[0] ? 8'(odd_value) : 8'(band_low);
+              limit_step: begin
+                add_a      = upper_edge ? 8'(band_low) : 8'(odd_value);
+                add_b      = upper_edge ? 8'(odd_value) : 8'(band_low);
                 add_invert = 1'b1;
                 add_carry  = 1'b1;
               end
               default: begin
-                add_a      = band_index[0] ? 8'(band_high) : 8'(odd_value);
-                add_b      = band_index[0] ? 8'(odd_value) : 8'(band_high);
+                add_a      = upper_edge ? 8'(band_high) : 8'(odd_value);
+                add_b      = upper_edge ? 8'(odd_value) : 8'(band_high);
                 add_invert = 1'b1;
                 add_carry  = 1'b1;
               end
             endcase
         endcase
-      BAND_SET: begin add_a = 8'(band_low); add_b = 8'(band_high); add_carry = band_index[0]; end
+      BAND_SET: begin add_a = 8'(band_low); add_b = 8'(band_high); add_carry = upper_edge; end
       BAND_WAIT: begin
         add_a = 8'(probe);
-        add_b = band_index[0] ? -8'sd1 : 8'sd0;
-        add_carry = !band_index[0];
+        add_b = upper_edge ? -8'sd1 : 8'sd0;
+        add_carry = !upper_edge;
       end
       default: ;
     endcase
   end
 
   // NEAREST CODE
-  // reef_dac_reader presents the table one entry a cycle. The scan first sums the steps of the two
+  // reef_dac_scan presents the table one entry a cycle. The scan first sums the steps of the two
   // edges (S), then counts in one turn of the table the entries m whose middle (step m plus step
   // m + 1) lies below |S|, or at |S| for a negative S. For a table that rises with the magnitude,
   // as the characterised steps do, that count is the magnitude of the code whose step is nearest
@@ -338,11 +354,11 @@ module reef_trim (
                   band_high <= 7'(odd_value);
                 end else begin
                   case (1'b1)
-                    stage[5]: band_high <= 7'(add_sum);
-                    stage[4]: band_high <= add_clamped;
-                    stage[3]: band_low  <= (add_sum < -8'sd31) ? -7'sd31 : 7'(add_sum);
-                    stage[2]: band_high <= 7'(add_sum);
-                    stage[1]: if (add_sum[7]) band_low <= 7'(odd_value);
+                    shift_step: band_high <= 7'(add_sum);
+                    guess_step: band_high <= add_clamped;
+                    lower_step: band_low  <= (add_sum < -8'sd31) ? -7'sd31 : 7'(add_sum);
+                    upper_step: band_high <= 7'(add_sum);
+                    limit_step: if (add_sum[7]) band_low <= 7'(odd_value);
                     default: if (add_sum[7]) band_high <= 7'(odd_value);
                   endcase
                   if (!stage[0]) state <= BAND_START;
@@ -353,11 +369,11 @@ module reef_trim (
                   band_high <= 7'sd31;
                 end else begin
                   case (1'b1)
-                    stage[5]: band_low  <= 7'(add_sum);
-                    stage[4]: band_low  <= add_clamped;
-                    stage[3]: band_high <= (add_sum > 8'sd31) ? 7'sd31 : 7'(add_sum);
-                    stage[2]: band_low  <= 7'(add_sum);
-                    stage[1]: if (add_sum[7]) band_low <= 7'(odd_value);
+                    shift_step: band_low  <= 7'(add_sum);
+                    guess_step: band_low  <= add_clamped;
+                    lower_step: band_high <= (add_sum > 8'sd31) ? 7'sd31 : 7'(add_sum);
+                    upper_step: band_low  <= 7'(add_sum);
+                    limit_step: if (add_sum[7]) band_low <= 7'(odd_value);
                     default: if (add_sum[7]) band_high <= 7'(odd_value);
                   endcase
                   if (!stage[0]) state <= BAND_START;

@@ -39,7 +39,7 @@ module trim_tb;
   assign pass_even = errors_even == 16'd0 && ones_even >= 7'd24 && ones_even <= 7'd39;
   assign pass_odd  = errors_odd == 16'd0 && ones_odd >= 7'd24 && ones_odd <= 7'd40;
 
-  reef_dac_reader reader (
+  reef_dac_scan reader (
     .clk(clk), .reset_n(reset_n), .dac_table(dac_table), .index(dac_index), .minus_index(dac_minus),
     .step(dac_step), .middle(dac_middle)
   );

@@ -1,5 +1,5 @@
 // Shared reader that presents the trim DAC table to every lane, one entry a cycle in turn.
-module reef_dac_reader (
+module reef_dac_scan (
   input  logic              clk,
   input  logic              reset_n,
   input  logic [319:0]      dac_table,      // trim step m at bits 10m+9 .. 10m, in 0.5 mV
