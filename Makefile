@@ -100,7 +100,7 @@ clean:
 	rm -rf build
 
 # LOGIC
-.PHONY: rtl-test rtl-lint
+.PHONY: rtl-test rtl-lint flow
 
 RTL := rtl/reef_pkg.sv $(filter-out rtl/reef_pkg.sv,$(sort $(wildcard rtl/*.sv)))
 RTL_BENCHES := prbs7 gearbox trim
@@ -130,3 +130,8 @@ rtl-lint:
 	verilator --lint-only -Wall --top-module reef_top $(RTL)
 	# Yosys's abc can hang with TERM unset and a long TMPDIR, as under CI, so TMPDIR is kept short.
 	TMPDIR=/tmp yosys -q -l build/rtl/yosys.log -p "read_slang $(RTL); synth -top reef_top; check -assert"
+
+# The OpenROAD flow on sky130hd. A second run in the same folder redoes only the steps whose RTL
+# or SDC changed, so remove build/flow after a change to flow/config.mk.
+flow:
+	flow/run.sh build/flow

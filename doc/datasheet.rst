@@ -389,8 +389,8 @@ voltage of XNB0 above vss. Every bench feeds it from a 100 uA source from vdd
 preamp_powerup ramps it with the supply.
 
 The pin voltage is printed by the preamp_zin bench from its operating point,
-on the extracted preamplifier (``signoff sim signoff/reef.toml preamp_zin``,
-commit ca3334f plus the two operating points):
+on the extracted preamplifier (``signoff sim signoff/reef.toml preamp_zin``, runs
+``lead_zin_tt``, ``lead_zin_ss`` and ``lead_zin_ff`` of this deck):
 
 ========================  =======  =======  =======
 Bias current              tt       ss       ff

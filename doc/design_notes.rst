@@ -936,6 +936,45 @@ Logic size
   the walk on the same edges in all 64 thresholds of cases ``offsets`` and
   ``clock_error_trim``. The old logic with 8 to 60 idle cycles added before
   the end of the trim step moves the same figures as far (``logic.rst``).
+- Register copies. The register block kept a copy of every lane result
+  (five 32-bit words a lane, 2560 flops), loaded at the end of each step. The
+  lanes hold those results once training has ended, so the register block now
+  reads them straight from the lanes, valid while STATUS.busy is 0. With one
+  8-bit error count a slicer (the lane's second pair of 16-bit counts is gone),
+  the ones counts kept in their accumulators, the settle count read from the
+  register block instead of a copy in each lane, and a four-word elastic
+  buffer, ``reef_regs`` went from 8687 to 3547 cells and ``reef_lane`` from
+  4727 to 4251 (Yosys, tt Liberty).
+- Elastic buffer depth. The four-word buffer reads each word one period clear
+  of its write and of its overwrite, where the eight-word one read it four to
+  five words behind. The logic bench's figures moved with the shorter
+  pipeline alone: offset miss 6.76 to 8.57 mV, clock-error miss 8.46 to
+  9.07 mV, drift margin 0.1691 to 0.4088 UI (runs ``lead_logic2`` with the
+  old buffer and ``lead_logic1`` with the new one, the rest of the cut in
+  both).
+- Whole cut. With the trim search on one adder as well, ``reef_top`` maps to
+  59,642 cells, 0.567 mm2 and 10,170 flops against 82,415 cells, 0.810 mm2
+  and 14,648 flops before (Yosys ``synth -flatten``, ``abc`` with the tt
+  Liberty). The budget of 25,000 cells and 0.25 mm2 is not met
+  (signoff/pending, logic-size). The logic bench on the model gives 0
+  failures, 16 lanes trained, 3 unreachable lanes flagged, 18.80 us of
+  nominal training, offset miss 7.03 mV, clock-error miss 11.53 mV and drift
+  margin 0.4088 UI (run ``lead_logic3``).
+- Timing at 250 MHz. A flow of two lanes on the logic before the cut (run
+  ``flow_l2a``, 12,692 cells) routed with no DRC violation and hold met, but
+  setup missed by 12.67 ns at the slow corner and 1.30 ns at the fast one.
+  The worst paths after clock tree synthesis run through the trim search's
+  walk and table (-11.3 ns), the checker's error counts (-6.5 ns, a 16-bit
+  ripple of half adders) and the deskew search's bounds (-5.9 ns). A repair
+  of single blocks with ideal wires (OpenROAD ``repair_timing`` on a Yosys
+  netlist) still left -2.5 ns in ``reef_deskew``, -2.0 ns in ``reef_prbs7``
+  and -1.5 ns in ``reef_gearbox`` at 4 ns on ss 1.60 V 100 C with a 5 %
+  derate, so each needs a pipeline stage or a narrower step a cycle, and each
+  stage added to a measurement costs about 0.5 us of training.
+- Flow run time. That two-lane flow took 99 minutes of wall time and
+  10,188 CPU s on two cores, 59 minutes of it in detailed routing, so the
+  flow of 16 lanes does not fit CI's 120 minutes yet and is not a bench in
+  ``signoff/reef.toml`` (signoff/pending, flow rows).
 - Icarus. An enum assigned from a conditional expression needs an explicit
   cast, so those writes are if and else. Bit selects of vectors inside
   ``always_comb`` gave about 1200 warnings in ``make rtl-test``, so the
