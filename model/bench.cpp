@@ -227,8 +227,8 @@ void expect_thresholds(Case &result, Scenario &scenario) {
     std::printf("%s_threshold_miss_mv = %.2f\n", result.name.c_str(), worst);
 }
 
-Case offsets(const Params &params) {
-    Case result{"offsets"};
+// offsets of 0, +-30 and +-80 mV, eye centre at code 64
+std::vector<LaneSetup> offset_lanes(const Params &params) {
     const double values[] = {0, 30, -30, 80, -80};
     std::vector<LaneSetup> lanes = nominal_lanes();
     Link probe(params, lanes, base_conditions());
@@ -236,10 +236,16 @@ Case offsets(const Params &params) {
         lanes[lane].offset_mv = {values[lane % 5], values[lane % 5]};
         lanes[lane].skew_ps = skew_for(params, probe, 64, 0);
     }
-    Scenario scenario(params, lanes, base_conditions());
+    return lanes;
+}
+
+Case offsets(const Params &params) {
+    Case result{"offsets"};
+    Scenario scenario(params, offset_lanes(params), base_conditions());
     scenario.train();
     expect_trained(result, scenario);
     expect_thresholds(result, scenario);
+    std::printf("offsets_training_us = %.4g\n", scenario.training_us);
     return result;
 }
 
@@ -302,6 +308,20 @@ Case drift(const Params &params) {
     return result;
 }
 
+// Each measurement takes SETTLE + 17 logic_clk cycles while the step time-outs stay fixed. None of
+// these lanes needs the retry sweep at tt, so the deskew step fits its 30 us up to a SETTLE of about
+// 90, and 59 is the smallest value at which a step runs out (refine and band search, 10 us).
+Case settle_timeout(const Params &params) {
+    Case result{"settle_timeout"};
+    constexpr std::uint32_t settle_cycles = 59;
+    Scenario scenario(params, offset_lanes(params), base_conditions());
+    scenario.harness->write_register(Registers::settle, settle_cycles);
+    scenario.train();
+    expect_trained(result, scenario);
+    std::printf("settle_timeout_training_us = %.4g\n", scenario.training_us);
+    return result;
+}
+
 }  // namespace
 
 int logic_bench(const Params &params) {
@@ -320,6 +340,7 @@ int logic_bench(const Params &params) {
     cases.push_back(offsets(params));
     cases.push_back(clock_error_trim(params));
     cases.push_back(drift(params));
+    cases.push_back(settle_timeout(params));
 
     int failures = 0;
     for (const Case &result : cases) {

@@ -34,6 +34,7 @@ struct Registers {
     static constexpr std::uint32_t trim_step = 3;
     static constexpr std::uint8_t lane_enable = 0x02;
     static constexpr std::uint32_t all_lanes = 0xffff;
+    static constexpr std::uint8_t settle = 0x06;          // logic_clk cycles before each measurement
     static constexpr std::uint8_t lane_codes = 0x40;      // lane l at 0x40 + 4l, frame delay in 30:29
     static constexpr std::uint8_t lane_eye = 0x42;        // lane l at 0x42 + 4l, failed step in 26:24
 };
