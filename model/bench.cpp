@@ -46,13 +46,18 @@ std::vector<LaneSetup> nominal_lanes() { return draw_lanes(LaneDraw{}); }
 
 // TRAINED LANES
 
-void expect_trained(Case &result, Scenario &scenario, const std::vector<int> &unreachable = {}) {
+// A lane left out of LANE_ENABLE is neither trained nor flagged.
+void expect_trained(Case &result, Scenario &scenario, const std::vector<int> &unreachable = {},
+                    std::uint32_t enabled = Registers::all_lanes) {
     result.expect(scenario.done, "train_done never rose");
     for (int lane = 0; lane < lane_count; ++lane) {
         const bool flagged = scenario.harness->lane_failed(lane);
         const bool trained = scenario.harness->lane_trained(lane);
         const bool should_fail = std::find(unreachable.begin(), unreachable.end(), lane) != unreachable.end();
-        if (should_fail)
+        if (!((enabled >> lane) & 1)) {
+            result.expect(!trained, text("disabled lane %.0f reported trained", lane));
+            result.expect(!flagged, text("disabled lane %.0f reported failed", lane));
+        } else if (should_fail)
             result.expect(flagged && !trained, text("lane %.0f not flagged", lane));
         else
             result.expect(trained && !flagged,
@@ -308,6 +313,35 @@ Case drift(const Params &params) {
     return result;
 }
 
+// Lane 15 is left out of a second training, after which it must stay in divider reset.
+Case disabled_lane(const Params &params) {
+    Case result{"disabled_lane"};
+    constexpr int disabled = 15;
+    constexpr std::uint32_t enabled = Registers::all_lanes & ~(1u << disabled);
+    constexpr double held_ps = 2e6;
+    Scenario scenario(params, nominal_lanes(), base_conditions());
+    scenario.train();
+    result.stage = "first training: ";
+    expect_trained(result, scenario);
+    result.stage = "second training: ";
+
+    scenario.harness->write_register(Registers::lane_enable, enabled);
+    double released_ps = -1;
+    scenario.harness->observer = [&](Harness &harness) {
+        if (!harness.div_reset(disabled))
+            released_ps = harness.now();
+    };
+    scenario.train();
+    const double end_ps = scenario.harness->training_start_ps() + scenario.harness->training_ps();
+    scenario.harness->run_for(end_ps + held_ps - scenario.harness->now());
+    scenario.harness->observer = nullptr;
+
+    expect_trained(result, scenario, {}, enabled);
+    result.expect(released_ps < end_ps, text("lane %.0f div_reset seen low %.3g us after train_done", disabled,
+                                             (released_ps - end_ps) * 1e-6));
+    return result;
+}
+
 // Each measurement takes SETTLE + 17 logic_clk cycles while the step time-outs stay fixed. None of
 // these lanes needs the retry sweep at tt, so the deskew step fits its 30 us up to a SETTLE of about
 // 90, and 59 is the smallest value at which a step runs out (refine and band search, 10 us).
@@ -340,6 +374,7 @@ int logic_bench(const Params &params) {
     cases.push_back(offsets(params));
     cases.push_back(clock_error_trim(params));
     cases.push_back(drift(params));
+    cases.push_back(disabled_lane(params));
     cases.push_back(settle_timeout(params));
 
     int failures = 0;

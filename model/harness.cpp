@@ -290,6 +290,7 @@ bool Harness::train_done() const { return top->train_done; }
 bool Harness::clock_lost() const { return top->clock_lost; }
 bool Harness::lane_trained(int lane) const { return field(top->lane_trained, lane, 1); }
 bool Harness::lane_failed(int lane) const { return field(top->lane_failed, lane, 1); }
+bool Harness::div_reset(int lane) const { return field(top->lane_div_reset, lane, 1); }
 int Harness::deskew(int lane) const { return static_cast<int>(field(top->lane_deskew, 7 * lane, 7)); }
 int Harness::far_pattern() const { return static_cast<int>(top->far_pattern); }
 

@@ -77,6 +77,7 @@ class Harness {
     bool clock_lost() const;
     bool lane_trained(int lane) const;
     bool lane_failed(int lane) const;
+    bool div_reset(int lane) const;
     int deskew(int lane) const;
     int trim(int lane, int slicer) const;
     int far_pattern() const;
