@@ -79,7 +79,7 @@ model-plots: model
 
 # LINK MODEL
 MODEL_SOURCES := $(filter-out model/unit_test.cpp,$(wildcard model/*.cpp))
-MODEL_CORE := model/params.cpp model/lane.cpp model/eye.cpp model/analysis.cpp
+MODEL_CORE := model/params.cpp model/lane.cpp model/eye.cpp model/analysis.cpp model/divider.cpp
 CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
 
 model: build/model/reef_model

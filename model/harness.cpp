@@ -105,12 +105,12 @@ void Harness::next_event() {
         events.push({time_ps + logic_period_ps, Kind::logic_fall, 0, 0, 0});
         break;
     case Kind::word_rise:
-        if (event.generation != dividers[event.lane].generation)
+        if (event.generation != dividers[event.lane].generation())
             return;
         set_field(top->lane_word_clk, event.lane, 1, 1);
         break;
     case Kind::word_fall:
-        if (event.generation != dividers[event.lane].generation)
+        if (event.generation != dividers[event.lane].generation())
             return;
         set_field(top->lane_word_clk, event.lane, 1, 0);
         set_field(top->lane_word, 8 * event.lane, 8, event.word);
@@ -157,26 +157,13 @@ void Harness::lane_cycle(int lane) {
             error_counts[lane].errors += sample.decision != link.sent_bit(lane, sample.bit_index);
         }
     }
-    Divider &divider = dividers[lane];
-    if (divider.held)
-        return;
-    if (divider.synchronising) {
-        divider.synchronising = false;
-        return;
-    }
-
-    // word bit 0 is the odd slicer's (CLKB) and bit 7 the even slicer's at the next CLK
-    const long edge = divider.edges++;
+    WordDivider &divider = dividers[lane];
     const double launch = std::max(even_sample.time_ps + 100, time_ps);
-    if (edge >= 1)
-        divider.assembling |= static_cast<std::uint8_t>(even_sample.decision << (2 * ((edge - 1) % 4) + 1));
-    if (edge % 4 == 0 && edge >= 4) {
-        events.push({launch, Kind::word_fall, lane, divider.assembling, divider.generation});
-        divider.assembling = 0;
-    }
-    if (edge % 4 == 2)
-        events.push({launch, Kind::word_rise, lane, 0, divider.generation});
-    divider.assembling |= static_cast<std::uint8_t>(odd_sample.decision << (2 * (edge % 4)));
+    const WordEdges edges = divider.cycle(even_sample.decision, odd_sample.decision);
+    if (edges.fall)
+        events.push({launch, Kind::word_fall, lane, edges.word, divider.generation()});
+    if (edges.rise)
+        events.push({launch, Kind::word_rise, lane, 0, divider.generation()});
 }
 
 // OUTPUTS TO THE LANES AND THE FAR DIE
@@ -201,16 +188,12 @@ void Harness::follow_outputs() {
         }
 
         const bool held = field(top->lane_div_reset, lane, 1);
-        Divider &divider = dividers[lane];
-        if (held && !divider.held) {
-            divider.held = true;
-            divider.assembling = 0;
-            ++divider.generation;
+        WordDivider &divider = dividers[lane];
+        if (held && !divider.held()) {
+            divider.hold();
             set_field(top->lane_word_clk, lane, 1, 0);
-        } else if (!held && divider.held) {
-            divider.held = false;
-            divider.synchronising = true;
-            divider.edges = 0;
+        } else if (!held && divider.held()) {
+            divider.release();
         }
         div_reset_seen[lane] = held;
     }

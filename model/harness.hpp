@@ -9,6 +9,7 @@
 #include <string>
 #include <vector>
 
+#include "divider.hpp"
 #include "lane.hpp"
 
 class Vreef_top;
@@ -98,14 +99,6 @@ class Harness {
         long generation;
         bool operator>(const Event &other) const { return time_ps > other.time_ps; }
     };
-    struct Divider {
-        bool held = true;
-        bool synchronising = false;
-        long edges = 0;
-        long generation = 0;
-        std::uint8_t assembling = 0;
-    };
-
     void step(const Event &event);
     void advance_lanes(double until_ps);
     void lane_cycle(int lane);
@@ -121,7 +114,7 @@ class Harness {
     std::priority_queue<Event, std::vector<Event>, std::greater<Event>> events;
     double time_ps = 0;
     double lanes_until_ps = 0;
-    std::array<Divider, lane_count> dividers{};
+    std::array<WordDivider, lane_count> dividers{};
     std::array<int, lane_count> deskew_seen{}, trim_even_seen{}, trim_odd_seen{};
     std::array<bool, lane_count> div_reset_seen{};
     int pattern_seen = -1;
