@@ -7,6 +7,7 @@ void WordDivider::hold() {
     if (is_held)
         return;
     is_held = true;
+    skip_rise = false;
     assembling = 0;
     ++holds;
 }
@@ -20,7 +21,7 @@ void WordDivider::release() {
     edges = 0;
 }
 
-WordEdges WordDivider::cycle(int even_decision, int odd_decision) {
+WordEdges WordDivider::cycle(int even_decision, int odd_decision, double launch_ps) {
     WordEdges result;
     if (is_held)
         return result;
@@ -33,11 +34,20 @@ WordEdges WordDivider::cycle(int even_decision, int odd_decision) {
     if (edge >= 1)
         assembling |= static_cast<std::uint8_t>(even_decision << (2 * ((edge - 1) % 4) + 1));
     if (edge % 4 == 0 && edge >= 4) {
-        result.fall = true;
-        result.word = assembling;
+        if (launch_ps >= lose_ps) {
+            lose_ps = std::numeric_limits<double>::infinity();
+            skip_rise = true;
+            ++lost;
+        } else {
+            result.fall = true;
+            result.word = assembling;
+        }
         assembling = 0;
     }
-    result.rise = edge % 4 == 2;
+    if (edge % 4 == 2) {
+        result.rise = !skip_rise;
+        skip_rise = false;
+    }
     assembling |= static_cast<std::uint8_t>(odd_decision << (2 * (edge % 4)));
     return result;
 }

@@ -2,6 +2,7 @@
 #pragma once
 
 #include <cstdint>
+#include <limits>
 
 namespace reef {
 
@@ -20,14 +21,22 @@ class WordDivider {
     long generation() const { return holds; }   // edges launched before the last hold are void
 
     // one lane clock cycle; word bit 0 is the odd slicer's (CLKB) and bit 7 the even slicer's at the next CLK
-    WordEdges cycle(int even_decision, int odd_decision);
+    WordEdges cycle(int even_decision, int odd_decision, double launch_ps);
+
+    // Loses one word_clk cycle: the first falling edge launched at or after time_ps is dropped with
+    // its word, and so is the rising edge after it.
+    void lose_cycle(double time_ps) { lose_ps = time_ps; }
+    int cycles_lost() const { return lost; }
 
   private:
     bool is_held = true;
     bool synchronising = false;
+    bool skip_rise = false;
     long edges = 0;
     long holds = 0;
     std::uint8_t assembling = 0;
+    double lose_ps = std::numeric_limits<double>::infinity();
+    int lost = 0;
 };
 
 }  // namespace reef

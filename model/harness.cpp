@@ -158,8 +158,8 @@ void Harness::lane_cycle(int lane) {
         }
     }
     WordDivider &divider = dividers[lane];
-    const double launch = std::max(even_sample.time_ps + 100, time_ps);
-    const WordEdges edges = divider.cycle(even_sample.decision, odd_sample.decision);
+    const double launch = std::max(even_sample.time_ps + 100, time_ps) + options.word_clk_delay_ps[lane];
+    const WordEdges edges = divider.cycle(even_sample.decision, odd_sample.decision, launch);
     if (edges.fall)
         events.push({launch, Kind::word_fall, lane, edges.word, divider.generation()});
     if (edges.rise)

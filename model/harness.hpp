@@ -55,6 +55,7 @@ struct ReceivedWord {
 struct HarnessOptions {
     bool clock_present = true;
     double logic_clk_phase_ps = 700;   // logic_clk rising edge after the far-end clock edge
+    std::array<double, lane_count> word_clk_delay_ps{};   // lane_word_clk and lane_word of each lane
 };
 
 class Harness {
@@ -82,6 +83,10 @@ class Harness {
     int deskew(int lane) const;
     int trim(int lane, int slicer) const;
     int far_pattern() const;
+
+    // lane's divider drops one word_clk cycle, the first word launched at or after time_ps
+    void lose_word_clk_cycle(int lane, double time_ps) { dividers[lane].lose_cycle(time_ps); }
+    int word_clk_cycles_lost(int lane) const { return dividers[lane].cycles_lost(); }
 
     void record_words(bool on) { recording = on; }
     void count_errors(bool on) { counting = on; }

@@ -1,4 +1,4 @@
-// Unit tests of the model's measurements and parameter reader.
+// Unit tests of the model's measurements, parameter reader and word divider.
 #include <cmath>
 #include <cstdio>
 #include <functional>
@@ -6,6 +6,7 @@
 #include <vector>
 
 #include "analysis.hpp"
+#include "divider.hpp"
 #include "eye.hpp"
 #include "lane.hpp"
 #include "params.hpp"
@@ -455,6 +456,62 @@ void test_far_die_and_clocks() {
           "next edge at the new code");
 }
 
+// WORD DIVIDER
+
+struct DividerRun {
+    std::vector<int> words;
+    std::vector<double> word_ps;
+    int rises = 0;
+};
+
+// Bit 2e of the stream is the odd decision of cycle e and bit 2e + 1 the even decision of cycle e + 1.
+DividerRun run_divider(WordDivider &divider, const std::vector<int> &bits, int cycles) {
+    DividerRun run;
+    divider.release();
+    divider.cycle(0, 0, 0);
+    for (int cycle = 0; cycle < cycles; ++cycle) {
+        const int even_bit = cycle >= 1 ? bits[2 * cycle - 1] : 0;
+        const WordEdges edges = divider.cycle(even_bit, bits[2 * cycle], 1000.0 * cycle);
+        run.rises += edges.rise;
+        if (edges.fall) {
+            run.words.push_back(edges.word);
+            run.word_ps.push_back(1000.0 * cycle);
+        }
+    }
+    return run;
+}
+
+void test_divider() {
+    const std::vector<int> bits = prbs7(0x35, 200);
+    std::vector<int> sent;
+    for (int word = 0; word < 12; ++word) {
+        int value = 0;
+        for (int bit = 0; bit < 8; ++bit)
+            value |= bits[8 * word + bit] << bit;
+        sent.push_back(value);
+    }
+
+    WordDivider steady;
+    const DividerRun normal = run_divider(steady, bits, 49);
+    check(normal.words == sent, "words are the stream 8 bits at a time, bit 0 first");
+    check(normal.rises == 12 && normal.word_ps.front() == 4000 && normal.word_ps.back() == 48000,
+          "one rising and one falling edge every four cycles");
+
+    // the word due at 20 ns and the rising edge after it are lost, every later word comes on its own edge
+    WordDivider slipping;
+    slipping.lose_cycle(19500);
+    const DividerRun slipped = run_divider(slipping, bits, 49);
+    std::vector<int> expected = sent;
+    expected.erase(expected.begin() + 4);
+    check(slipped.words == expected, "lost cycle drops one word and keeps the bits after it in order");
+    check(slipped.rises == 11 && slipping.cycles_lost() == 1, "one rising edge lost");
+    check(slipped.word_ps[3] == 16000 && slipped.word_ps[4] == 24000, "word clock held for one cycle");
+
+    slipping.hold();
+    const DividerRun after = run_divider(slipping, bits, 49);
+    check(after.words == sent && slipping.cycles_lost() == 1, "no second loss after a divider reset");
+}
+
 }  // namespace
 
 int main() {
@@ -466,6 +523,7 @@ int main() {
     test_bathtub();
     test_lane();
     test_far_die_and_clocks();
+    test_divider();
     std::printf("%d checks, %d failures\n", checks, failures);
     return failures ? 1 : 0;
 }
