@@ -356,6 +356,37 @@ Case settle_timeout(const Params &params) {
     return result;
 }
 
+// Each lane's word clock sits at its own phase of the 4 ns word period, and lanes 2, 7 and 12 lose
+// one word_clk cycle 4 us into the deskew step, as a deskew code change can make the divider do.
+Case word_clk_slip(const Params &params) {
+    Case result{"word_clk_slip"};
+    const int slipping[] = {2, 7, 12};
+    constexpr double slip_after_ps = 4e6;
+    HarnessOptions options;
+    for (int lane = 0; lane < lane_count; ++lane)
+        options.word_clk_delay_ps[lane] = 250.0 * lane;
+    Scenario scenario(params, nominal_lanes(), base_conditions(), options);
+    bool armed = false;
+    scenario.harness->observer = [&](Harness &harness) {
+        if (armed || harness.training_step() != static_cast<int>(Registers::deskew_step))
+            return;
+        armed = true;
+        for (int lane : slipping)
+            harness.lose_word_clk_cycle(lane, harness.now() + slip_after_ps);
+    };
+    scenario.train();
+    scenario.harness->observer = nullptr;
+
+    for (int lane : slipping)
+        result.expect(scenario.harness->word_clk_cycles_lost(lane) == 1,
+                      text("lane %.0f lost %.0f word_clk cycles", lane, scenario.harness->word_clk_cycles_lost(lane)));
+    expect_trained(result, scenario);
+    expect_words(result, scenario);
+    expect_no_errors(result, scenario);
+    std::printf("word_clk_slip_training_us = %.4g\n", scenario.training_us);
+    return result;
+}
+
 }  // namespace
 
 int logic_bench(const Params &params) {
@@ -376,6 +407,7 @@ int logic_bench(const Params &params) {
     cases.push_back(drift(params));
     cases.push_back(disabled_lane(params));
     cases.push_back(settle_timeout(params));
+    cases.push_back(word_clk_slip(params));
 
     int failures = 0;
     for (const Case &result : cases) {

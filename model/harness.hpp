@@ -32,6 +32,7 @@ struct Registers {
     static constexpr std::uint32_t busy = 1u << 0;
     static constexpr int step_shift = 4;
     static constexpr std::uint32_t step_mask = 7;
+    static constexpr std::uint32_t deskew_step = 2;
     static constexpr std::uint32_t trim_step = 3;
     static constexpr std::uint8_t lane_enable = 0x02;
     static constexpr std::uint32_t all_lanes = 0xffff;
