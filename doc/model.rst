@@ -72,6 +72,13 @@ slicer's at the following CLK. The word and the falling edge of
 word, and ``lane_word_clk`` rises two CLK cycles later, so every lane's word
 clock follows its own deskew code.
 
+A bench can delay each lane's word clock and word by a fixed time, and can make
+a lane's divider lose one word_clk cycle, as a deskew code change may in the
+circuit. The word due at the next falling edge is then dropped together with
+the rising edge after it, so the lane's elastic buffer writer falls one word
+behind its reader. The following words are formed from the following bits as
+usual.
+
 ==================  ===================================================
 Signal              Model
 ==================  ===================================================
@@ -204,6 +211,14 @@ drift_retrain       trained with the clock path delay 12 %       after retrainin
                     short, then 12 % long with even offsets      margin >= 0.3 UI, no error in 10^5 bits
                     +10 mV and odd offsets -10 mV, then a
                     retrain write
+disabled_lane       trained once, then LANE_ENABLE = 0x7FFF      after the second training: lane 15 neither
+                    and a second start                           trained nor failed, its ``lane_div_reset``
+                                                                 high from ``train_done`` on for 2 us, the
+                                                                 other 15 lanes trained
+settle_timeout      the lanes of offsets with SETTLE = 59        16 lanes trained
+word_clk_slip       word clock of lane l 250 l ps late, and      as word_offsets, and no error in 10^5 bits
+                    lanes 2, 7 and 12 lose one word_clk cycle    a lane
+                    4 us into the deskew step
 ==================  ===========================================  ============================================
 
 ``failures`` counts the cases that miss a check, and each failed case is
