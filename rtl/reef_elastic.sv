@@ -1,4 +1,4 @@
-// Four-word elastic buffer from a lane word clock into logic_clk.
+// Four-word elastic buffer from a lane word clock into logic_clk, restarted after a word-clock slip.
 module reef_elastic #(parameter int START_DELAY = 4) (
   input  logic       word_clk,
   input  logic       logic_clk,
@@ -9,13 +9,17 @@ module reef_elastic #(parameter int START_DELAY = 4) (
   output logic       running        // reader has started
 );
 
+  localparam logic [3:0] RESTART_CYCLES = 4'd8;
+
   // WRITE SIDE
+  // Each entry carries the lap of the write pointer, so the reader can tell a word of the wrong lap.
   logic       write_enable;
-  logic [1:0] write_pointer;
-  logic [7:0] entry [4];
+  logic [2:0] write_pointer;        // lap and entry
+  logic [8:0] entry [4];            // lap and word
+  logic       restart;
 
   reef_sync #(.WIDTH(1)) write_enable_sync (
-    .clk(word_clk), .reset_n(reset_n), .in(~hold), .out(write_enable)
+    .clk(word_clk), .reset_n(reset_n), .in(~restart), .out(write_enable)
   );
 
   always_ff @(posedge word_clk or negedge reset_n)
@@ -26,35 +30,51 @@ module reef_elastic #(parameter int START_DELAY = 4) (
     end else if (!write_enable) begin
       write_pointer <= '0;
     end else begin
-      entry[write_pointer] <= word_in;
-      write_pointer        <= write_pointer + 2'd1;
+      entry[write_pointer[1:0]] <= {write_pointer[2], word_in};
+      write_pointer             <= write_pointer + 3'd1;
     end
 
   // READ SIDE
-  // Entry k is written two to four logic_clk periods after hold falls, plus k periods, whatever the
-  // phase of word_clk and the synchroniser's outcome, and is overwritten four periods later. The reader
-  // takes it five periods after hold falls, plus k, one period clear of both, which leaves half a
-  // period for the word clock to move later with the deskew code.
-  logic [1:0] read_pointer;
+  // Entry k is written two to four logic_clk periods after the restart ends, plus k periods,
+  // whatever the phase of word_clk and the synchroniser's outcome, and is overwritten four periods
+  // later. The reader takes it five periods after the restart ends, plus k, one period clear of
+  // both, which leaves half a period for the word clock to move later with the deskew code. A lost
+  // or added word-clock edge moves the writer a whole period, so the reader then meets an entry of
+  // the other lap, and the buffer restarts.
+  logic [2:0] read_pointer;
   logic [2:0] start_count;
+  logic [3:0] restart_count;
+  logic [8:0] read_entry;
+
+  assign restart    = hold || restart_count != 4'd0;
+  assign read_entry = entry[read_pointer[1:0]];
 
   always_ff @(posedge logic_clk or negedge reset_n)
     if (!reset_n) begin
-      read_pointer <= '0;
-      start_count  <= '0;
-      running      <= 1'b0;
-      word_out     <= '0;
-    end else if (hold) begin
-      read_pointer <= '0;
-      start_count  <= '0;
-      running      <= 1'b0;
-    end else if (!running) begin
-      start_count <= start_count + 3'd1;
-      if (start_count == 3'(START_DELAY - 1))
-        running <= 1'b1;
+      read_pointer  <= '0;
+      start_count   <= '0;
+      restart_count <= '0;
+      running       <= 1'b0;
+      word_out      <= '0;
     end else begin
-      word_out     <= entry[read_pointer];
-      read_pointer <= read_pointer + 2'd1;
+      if (restart_count != 4'd0)
+        restart_count <= restart_count - 4'd1;
+
+      if (restart) begin
+        read_pointer <= '0;
+        start_count  <= '0;
+        running      <= 1'b0;
+      end else if (!running) begin
+        start_count <= start_count + 3'd1;
+        if (start_count == 3'(START_DELAY - 1))
+          running <= 1'b1;
+      end else if (read_entry[8] != read_pointer[2]) begin
+        restart_count <= RESTART_CYCLES;
+        running       <= 1'b0;
+      end else begin
+        word_out     <= read_entry[7:0];
+        read_pointer <= read_pointer + 3'd1;
+      end
     end
 
 endmodule

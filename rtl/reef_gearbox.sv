@@ -15,8 +15,8 @@ module reef_gearbox (
   output logic [2:0]  slip,
   output logic        pair,
   output logic [1:0]  frame_delay,
-  output logic [7:0]  byte_out,     // slipped stream for the checker
-  output logic [15:0] word_out      // loaded when phase is high
+  output logic [15:0] aligned,      // slipped and paired word, loaded when phase is high
+  output logic [15:0] word_out      // aligned, delayed by frame_delay frames
 );
 
   import reef_pkg::MARKER;
@@ -31,18 +31,16 @@ module reef_gearbox (
   logic [23:0] history;
   logic [15:0] word_now;
   logic [15:0] word_last;
-  logic [15:0] aligned;
   logic [15:0] delayed [3];
 
-  assign history  = {word_in, previous, oldest};
-  assign word_now = history[{2'b00, slip} +: 16];
+  assign history   = {word_in, previous, oldest};
+  assign word_now  = history[{2'b00, slip} +: 16];
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       previous  <= '0;
       oldest    <= '0;
       word_last <= '0;
-      byte_out  <= '0;
       aligned   <= '0;
       for (int f = 0; f < 3; f++)
         delayed[f] <= '0;
@@ -50,7 +48,6 @@ module reef_gearbox (
       previous  <= word_in;
       oldest    <= previous;
       word_last <= word_now;
-      byte_out  <= history[{2'b01, slip} +: 8];
       if (phase) begin
         aligned    <= pair ? word_now : word_last;
         delayed[0] <= aligned;

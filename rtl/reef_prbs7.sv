@@ -1,125 +1,163 @@
-// PRBS7 checker with even and odd error counts and a ones-count window check.
+// PRBS7 checker on 16-bit words with even and odd error counts and a ones-count window check.
 module reef_prbs7 (
   input  logic        clk,
   input  logic        reset_n,
+  input  logic        enable,       // 125 MHz enable, with each new word
   input  logic        cancel,
-  input  logic        start,
-  input  logic [7:0]  settle,       // cycles before the seed word
+  input  logic        start,        // taken at an enable edge
+  input  logic [7:0]  settle,       // logic_clk cycles before the seed word
   input  logic [2:0]  windows,      // 127-bit windows to count, 0 counts as 1
-  input  logic [7:0]  data,         // bit 0 first in time
-  output logic        done,
+  input  logic        running,      // the elastic buffer delivers words
+  input  logic        swap,         // odd bit slip: word bit 0 is the even slicer's
+  input  logic [15:0] data,         // bit 0 first in time
+  output logic        busy,
+  output logic        ready,        // result held until the next start or consume
+  output logic        finishing,    // ready from the next enable edge
+  input  logic        consume,
   output logic [7:0]  errors_even,  // saturating
   output logic [7:0]  errors_odd,
-  output logic [6:0]  ones_even,    // last window, of 63 bits, once done
-  output logic [6:0]  ones_odd,     // last window, of 64 bits, once done
+  output logic [6:0]  ones_even,    // last window, of 63 bits, once ready
+  output logic [6:0]  ones_odd,     // last window, of 64 bits, once ready
   output logic        window_fail
 );
 
-  import reef_pkg::prbs7_next;
-
-  localparam logic [7:0] EVEN_BITS = 8'hAA;
-  localparam logic [7:0] ODD_BITS  = 8'h55;
+  localparam logic [15:0] LAST_WORD = 16'h7FFF;   // 127 bits: seven words and 15 bits
   localparam int ONES_MIN = 56;
   localparam int ONES_MAX = 72;
 
   typedef enum logic [1:0] {IDLE, SETTLE, COUNT} state_t;
 
-  state_t      state;
-  logic [7:0]  wait_count;
-  logic [6:0]  generator;
-  logic [3:0]  word_index;
-  logic [2:0]  window_index;
-  logic [2:0]  window_last;
+  state_t     state;
+  logic [7:0] wait_count;
+  logic [6:0] generator;
+  logic [2:0] word_index;
+  logic [1:0] window_index;
+  logic [1:0] window_last;
 
-  function automatic logic [2:0] count4(input logic [7:0] value, input logic [7:0] mask);
-    logic [7:0] masked;
-    masked = value & mask;
-    return 3'(masked[0]) + 3'(masked[1]) + 3'(masked[2]) + 3'(masked[3])
-         + 3'(masked[4]) + 3'(masked[5]) + 3'(masked[6]) + 3'(masked[7]);
+  function automatic logic [3:0] count8(input logic [7:0] value);
+    logic [1:0] pairs [4];
+    logic [2:0] quads [2];
+    for (int i = 0; i < 4; i++) pairs[i] = 2'(value[2*i]) + 2'(value[2*i+1]);
+    for (int i = 0; i < 2; i++) quads[i] = 3'(pairs[2*i]) + 3'(pairs[2*i+1]);
+    return 4'(quads[0]) + 4'(quads[1]);
   endfunction
 
-  function automatic logic [7:0] add_saturating(input logic [7:0] total, input logic [2:0] increment);
+  // even-slicer and odd-slicer bits of a word, bit 0 being the odd slicer's unless swapped
+  function automatic logic [15:0] split(input logic [15:0] value, input logic swapped);
+    logic [7:0] first, second;
+    for (int i = 0; i < 8; i++) begin
+      first[i]  = value[2*i];
+      second[i] = value[2*i+1];
+    end
+    return swapped ? {first, second} : {second, first};   // {even, odd}
+  endfunction
+
+  function automatic logic [7:0] add_saturating(input logic [7:0] total, input logic [3:0] increment);
     logic [8:0] sum;
     sum = {1'b0, total} + 9'(increment);
     return sum[8] ? 8'hFF : sum[7:0];
   endfunction
 
-  // CURRENT WORD
-  logic [7:0] predicted;
-  logic [7:0] word_mask;
-  logic [7:0] difference;
-  logic [2:0] new_errors_even;
-  logic [2:0] new_errors_odd;
-  logic [6:0] window_ones_even;
-  logic [6:0] window_ones_odd;
-  logic [7:0] window_ones;
+  // The next 16 bits of x^7 + x^6 + 1, bit 0 first, from the last seven bits (bit 6 newest).
+  function automatic logic [15:0] prbs7_word(input logic [6:0] last);
+    logic [22:0] bits;
+    bits[6:0] = last;
+    for (int i = 7; i < 23; i++)
+      bits[i] = bits[i - 6] ^ bits[i - 7];
+    return bits[22:7];
+  endfunction
 
-  assign predicted        = prbs7_next(generator);
-  assign word_mask        = (word_index == 4'd15) ? 8'h7F : 8'hFF;
+  // CURRENT WORD
+  logic [15:0] predicted, word_mask, difference, error_bits, one_bits;
+  logic [3:0]  new_errors_even, new_errors_odd;
+  logic [6:0]  window_ones_even, window_ones_odd;
+  logic [7:0]  window_ones;
+
+  assign predicted        = prbs7_word(generator);
+  assign word_mask        = (word_index == 3'd7) ? LAST_WORD : 16'hFFFF;
   assign difference       = (data ^ predicted) & word_mask;
-  assign new_errors_even  = count4(difference, EVEN_BITS);
-  assign new_errors_odd   = count4(difference, ODD_BITS);
-  assign window_ones_even = ones_even + 7'(count4(data & word_mask, EVEN_BITS));
-  assign window_ones_odd  = ones_odd + 7'(count4(data & word_mask, ODD_BITS));
+  assign error_bits       = split(difference, swap);
+  assign one_bits         = split(data & word_mask, swap);
+  assign new_errors_even  = count8(error_bits[15:8]);
+  assign new_errors_odd   = count8(error_bits[7:0]);
+  assign window_ones_even = ones_even + 7'(count8(one_bits[15:8]));
+  assign window_ones_odd  = ones_odd + 7'(count8(one_bits[7:0]));
   assign window_ones      = 8'(window_ones_even) + 8'(window_ones_odd);
 
+  assign busy      = state != IDLE;
+  assign finishing = state == COUNT && word_index == 3'd7 && window_index == window_last
+                     && running && !cancel && !start;
+
   // SEQUENCE
+  // Settling counts only while the buffer delivers words, so a buffer restart after a word-clock
+  // slip sends the measurement back to its settling.
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
-      state         <= IDLE;
-      wait_count    <= '0;
-      generator     <= '0;
-      word_index    <= '0;
-      window_index  <= '0;
-      window_last   <= '0;
-      done          <= 1'b0;
-      errors_even   <= '0;
-      errors_odd    <= '0;
-      ones_even     <= '0;
-      ones_odd      <= '0;
-      window_fail   <= 1'b0;
-    end else begin
-      done <= 1'b0;
+      state        <= IDLE;
+      wait_count   <= '0;
+      generator    <= '0;
+      word_index   <= '0;
+      window_index <= '0;
+      window_last  <= '0;
+      ready        <= 1'b0;
+      errors_even  <= '0;
+      errors_odd   <= '0;
+      ones_even    <= '0;
+      ones_odd     <= '0;
+      window_fail  <= 1'b0;
+    end else if (enable) begin
+      if (consume) ready <= 1'b0;
       if (cancel) begin
         state <= IDLE;
+        ready <= 1'b0;
+      end else if (start) begin
+        state        <= SETTLE;
+        ready        <= 1'b0;
+        wait_count   <= settle;
+        window_last  <= (windows == 3'd0) ? 2'd0 : 2'(windows - 3'd1);
+        window_index <= '0;
+        word_index   <= '0;
+        ones_even    <= '0;
+        ones_odd     <= '0;
+        errors_even  <= '0;
+        errors_odd   <= '0;
+        window_fail  <= 1'b0;
+      end else if (state != IDLE && !running) begin
+        state        <= SETTLE;
+        wait_count   <= settle;
+        window_index <= '0;
+        word_index   <= '0;
+        ones_even    <= '0;
+        ones_odd     <= '0;
+        errors_even  <= '0;
+        errors_odd   <= '0;
+        window_fail  <= 1'b0;
       end else begin
         case (state)
-          IDLE:
-            if (start) begin
-              state         <= SETTLE;
-              wait_count    <= settle;
-              window_last   <= (windows == 3'd0) ? 3'd0 : windows - 3'd1;
-              window_index  <= '0;
-              word_index    <= '0;
-              ones_even     <= '0;
-              ones_odd      <= '0;
-              errors_even   <= '0;
-              errors_odd    <= '0;
-              window_fail   <= 1'b0;
-            end
+          IDLE: ;
 
           SETTLE:
-            if (wait_count == 8'd0) begin
-              generator <= data[7:1];
+            if (wait_count <= 8'd2) begin
+              generator <= data[15:9];
               state     <= COUNT;
             end else begin
-              wait_count <= wait_count - 8'd1;
+              wait_count <= wait_count - 8'd2;
             end
 
           COUNT: begin
-            generator   <= predicted[7:1];
+            generator   <= predicted[15:9];
             errors_even <= add_saturating(errors_even, new_errors_even);
             errors_odd  <= add_saturating(errors_odd, new_errors_odd);
-            word_index  <= word_index + 4'd1;
-            if (word_index == 4'd15) begin
+            word_index  <= word_index + 3'd1;
+            if (word_index == 3'd7) begin
               if (window_ones < 8'(ONES_MIN) || window_ones > 8'(ONES_MAX))
                 window_fail <= 1'b1;
-              window_index <= window_index + 3'd1;
+              window_index <= window_index + 2'd1;
               if (window_index == window_last) begin
                 ones_even <= window_ones_even;
                 ones_odd  <= window_ones_odd;
                 state     <= IDLE;
-                done      <= 1'b1;
+                ready     <= 1'b1;
               end else begin
                 ones_even <= '0;
                 ones_odd  <= '0;

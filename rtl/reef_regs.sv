@@ -31,6 +31,7 @@ module reef_regs #(parameter int LANES = 16) (
   input  logic [LANES*32-1:0]  lane_eye,
   input  logic [LANES*32-1:0]  lane_trim,
   input  logic [LANES*32-1:0]  lane_band,
+  input  logic [LANES-1:0]     results_valid,  // eye, trim and band words read as 0 before
   output logic [319:0]         dac_table       // held while a training runs
 );
 
@@ -95,6 +96,25 @@ module reef_regs #(parameter int LANES = 16) (
     end
 
   // READS
+  // One lane is selected first, then its word, so the multiplexer is not built once a register.
+  localparam int LANE_BITS = $clog2(LANES);
+
+  logic [LANE_BITS-1:0] lane, band_lane;
+  logic [31:0]          lane_word;
+
+  assign lane      = LANE_BITS'(address[7:2] - LANE_BASE[7:2]);
+  assign band_lane = LANE_BITS'(address - BAND_BASE);
+
+  always_comb begin
+    case (address[1:0])
+      2'd0:    lane_word = lane_codes[32*lane +: 32];
+      2'd1:    lane_word = lane_errors[32*lane +: 32];
+      2'd2:    lane_word = (results_valid[lane] ? lane_eye[32*lane +: 32] : '0)
+                           | {5'd0, failed_step[3*lane +: 3], 24'd0};
+      default: lane_word = results_valid[lane] ? lane_trim[32*lane +: 32] : '0;
+    endcase
+  end
+
   always_comb begin
     read_data = '0;
     case (address)
@@ -111,18 +131,10 @@ module reef_regs #(parameter int LANES = 16) (
         for (int m = 1; m < 32; m++)
           if (address == DAC_BASE + 8'(m))
             read_data[9:0] = dac_table[10*m +: 10];
-        for (int l = 0; l < LANES; l++) begin
-          if (address == LANE_BASE + 8'(4 * l))
-            read_data = lane_codes[32*l +: 32];
-          if (address == LANE_BASE + 8'(4 * l + 1))
-            read_data = lane_errors[32*l +: 32];
-          if (address == LANE_BASE + 8'(4 * l + 2))
-            read_data = lane_eye[32*l +: 32] | {5'd0, failed_step[3*l +: 3], 24'd0};
-          if (address == LANE_BASE + 8'(4 * l + 3))
-            read_data = lane_trim[32*l +: 32];
-          if (address == BAND_BASE + 8'(l))
-            read_data = lane_band[32*l +: 32];
-        end
+        if (address >= LANE_BASE && address < LANE_BASE + 8'(4 * LANES))
+          read_data = lane_word;
+        if (address >= BAND_BASE && address < BAND_BASE + 8'(LANES))
+          read_data = results_valid[band_lane] ? lane_band[32*band_lane +: 32] : '0;
       end
     endcase
   end

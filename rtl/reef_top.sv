@@ -1,7 +1,7 @@
 // REEF receive logic: registers, training sequencer and the data lanes.
 module reef_top #(parameter int LANES = 16) (
   input  logic                 host_clk,
-  input  logic                 host_reset_n,     // asynchronous assert, synchronous release in host_clk
+  input  logic                 host_reset_n,     // asynchronous assert, release synchronised in each clock
   input  logic [7:0]           reg_address,
   input  logic                 reg_write,
   input  logic [31:0]          reg_write_data,
@@ -23,8 +23,14 @@ module reef_top #(parameter int LANES = 16) (
   output logic                 clock_lost
 );
 
-  // LOGIC_CLK RESET
-  logic logic_reset_n;
+  // RESETS
+  // host_reset_n is asserted asynchronously in every domain and released through a synchroniser
+  // in each clock that it resets.
+  logic host_side_reset_n, logic_reset_n;
+
+  reef_sync #(.WIDTH(1)) host_reset_sync (
+    .clk(host_clk), .reset_n(host_reset_n), .in(1'b1), .out(host_side_reset_n)
+  );
 
   reef_sync #(.WIDTH(1)) logic_reset_sync (
     .clk(logic_clk), .reset_n(host_reset_n), .in(1'b1), .out(logic_reset_n)
@@ -45,12 +51,12 @@ module reef_top #(parameter int LANES = 16) (
     else                heartbeat_count <= heartbeat_count + 4'd1;
 
   reef_sync #(.WIDTH(2)) monitor_sync (
-    .clk(host_clk), .reset_n(host_reset_n),
+    .clk(host_clk), .reset_n(host_side_reset_n),
     .in({clock_present, heartbeat_count[3]}), .out({present_host, heartbeat_host})
   );
 
-  always_ff @(posedge host_clk or negedge host_reset_n)
-    if (!host_reset_n) begin
+  always_ff @(posedge host_clk or negedge host_side_reset_n)
+    if (!host_side_reset_n) begin
       heartbeat_last <= 1'b0;
       quiet_cycles   <= '0;
     end else begin
@@ -72,22 +78,27 @@ module reef_top #(parameter int LANES = 16) (
   logic [31:0]         train_time;
   logic [LANES*3-1:0]  failed_step;
   logic [LANES*32-1:0] lane_codes, lane_errors, lane_eye, lane_trim, lane_band;
+  logic [LANES*21-1:0] engine_eye;
+  logic [LANES*12-1:0] engine_values;
+  logic [LANES*28-1:0] engine_edges;
+  logic [LANES-1:0]    results_valid;
   logic [319:0]        dac_table;
 
   reef_regs #(.LANES(LANES)) registers (
-    .clk(host_clk), .reset_n(host_reset_n),
+    .clk(host_clk), .reset_n(host_side_reset_n),
     .address(reg_address), .write(reg_write), .write_data(reg_write_data), .read_data(reg_read_data),
     .start(start), .retrain(retrain), .enable(enable), .settle(settle), .timeouts(timeouts),
     .busy(busy), .train_done(train_done), .clock_lost(clock_lost), .lost_in_training(lost_in_training),
     .step(step), .lane_trained(lane_trained), .lane_failed(lane_failed), .train_time(train_time),
     .failed_step(failed_step),
     .lane_codes(lane_codes), .lane_errors(lane_errors), .lane_eye(lane_eye), .lane_trim(lane_trim),
-    .lane_band(lane_band), .dac_table(dac_table)
+    .lane_band(lane_band), .results_valid(results_valid), .dac_table(dac_table)
   );
 
   reef_train #(.LANES(LANES)) sequencer (
-    .clk(host_clk), .reset_n(host_reset_n),
-    .start(start), .retrain(retrain), .enable(enable), .timeouts(timeouts), .clock_lost(clock_lost),
+    .clk(host_clk), .reset_n(host_side_reset_n),
+    .start(start), .retrain(retrain), .enable(enable), .settle(settle), .timeouts(timeouts),
+    .clock_lost(clock_lost),
     .lane_done(lane_done_host), .lane_fail(lane_fail_host),
     .request(request), .step(step), .active(active), .far_pattern(far_pattern),
     .busy(busy), .train_done(train_done), .lane_trained(lane_trained), .lane_failed(lane_failed),
@@ -104,7 +115,7 @@ module reef_top #(parameter int LANES = 16) (
   );
 
   reef_sync #(.WIDTH(2*LANES)) answer_sync (
-    .clk(host_clk), .reset_n(host_reset_n),
+    .clk(host_clk), .reset_n(host_side_reset_n),
     .in({lane_done_logic, lane_fail_logic}), .out({lane_done_host, lane_fail_host})
   );
 
@@ -177,27 +188,31 @@ module reef_top #(parameter int LANES = 16) (
       end
     end
 
-  // TRIM DAC TABLE
-  logic [4:0]        dac_index;
-  logic signed [6:0] dac_minus;
-  logic [9:0]        dac_step;
-  logic [10:0]       dac_middle;
+  // SEARCH ENGINE
+  logic [LANES-1:0] searching, zero_codes, search_done, search_failed, measure, consume;
+  logic [LANES-1:0] result_ready, error_even, error_odd, window_fail;
+  logic [LANES*7-1:0] ones_even, ones_odd;
+  logic             measure_pair;
 
-  reef_dac_scan dac_scan (
-    .clk(logic_clk), .reset_n(logic_reset_n), .dac_table(dac_table),
-    .index(dac_index), .minus_index(dac_minus), .step(dac_step),
-    .middle(dac_middle)
+  reef_engine #(.LANES(LANES)) engine (
+    .clk(logic_clk), .reset_n(logic_reset_n), .enable(phase), .step(step), .search(searching),
+    .zero_codes(zero_codes), .dac_table(dac_table),
+    .result_ready(result_ready), .errors_even(error_even), .errors_odd(error_odd), .window_fail(window_fail),
+    .ones_even(ones_even), .ones_odd(ones_odd), .measure(measure), .measure_pair(measure_pair),
+    .consume(consume), .done(search_done), .failed(search_failed),
+    .deskew(lane_deskew), .trim_even(lane_trim_even), .trim_odd(lane_trim_odd),
+    .eye(engine_eye), .trim_values(engine_values), .band_edges(engine_edges), .results_valid(results_valid)
   );
 
   // LANES
   for (genvar l = 0; l < LANES; l++) begin : lanes
-    logic [2:0]        slip;
-    logic              pair;
-    logic [1:0]        frame_delay;
-    logic [6:0]        eye_left, eye_right, crossing;
-    logic signed [6:0] low_even, high_even, low_odd, high_odd;
-    logic [27:0]       band_edges;
-    logic [7:0]        errors_even, errors_odd;
+    logic [2:0]  slip;
+    logic        pair;
+    logic [1:0]  frame_delay;
+    logic [7:0]  errors_even, errors_odd;
+    logic [20:0] eye;
+    logic [11:0] values;
+    logic [27:0] edges;
 
     reef_lane lane (
       .clk(logic_clk), .reset_n(logic_reset_n),
@@ -205,24 +220,27 @@ module reef_top #(parameter int LANES = 16) (
       .frame_count(frame_count), .frame_target(frame_target), .target_valid(target_valid),
       .request(request_logic), .step(step), .active(active[l]), .settle(settle),
       .step_done(lane_done_logic[l]), .step_fail(lane_fail_logic[l]),
-      .deskew(lane_deskew[7*l +: 7]), .trim_even(lane_trim_even[6*l +: 6]), .trim_odd(lane_trim_odd[6*l +: 6]),
       .div_reset(lane_div_reset[l]), .rx_word(rx_word[16*l +: 16]),
-      .eye_left(eye_left), .eye_right(eye_right), .crossing(crossing), .slip(slip), .pair(pair),
-      .frame_delay(frame_delay), .align_ready(align_ready[l]), .align_found(align_found[l]),
-      .marker_phase(marker_phase[4*l +: 4]),
-      .low_even(low_even), .high_even(high_even), .low_odd(low_odd), .high_odd(high_odd),
-      .dac_index(dac_index), .dac_minus(dac_minus), .dac_step(dac_step), .dac_middle(dac_middle),
-      .band_edges(band_edges),
+      .slip(slip), .pair(pair), .frame_delay(frame_delay), .align_ready(align_ready[l]),
+      .align_found(align_found[l]), .marker_phase(marker_phase[4*l +: 4]),
+      .search(searching[l]), .zero_codes(zero_codes[l]), .search_done(search_done[l]),
+      .search_failed(search_failed[l]), .measure(measure[l]), .measure_pair(measure_pair),
+      .consume(consume[l]), .result_ready(result_ready[l]), .error_even(error_even[l]),
+      .error_odd(error_odd[l]), .window_fail(window_fail[l]),
+      .ones_even(ones_even[7*l +: 7]), .ones_odd(ones_odd[7*l +: 7]),
       .errors_even(errors_even), .errors_odd(errors_odd)
     );
+
+    assign eye    = engine_eye[21*l +: 21];
+    assign values = engine_values[12*l +: 12];
+    assign edges  = engine_edges[28*l +: 28];
 
     assign lane_codes[32*l +: 32] = {1'b0, frame_delay, pair, 1'b0, slip, 2'd0, lane_trim_odd[6*l +: 6],
                                      2'd0, lane_trim_even[6*l +: 6], 1'b0, lane_deskew[7*l +: 7]};
     assign lane_errors[32*l +: 32] = {8'd0, errors_odd, 8'd0, errors_even};
-    assign lane_eye[32*l +: 32]    = {9'd0, crossing, 1'b0, eye_right, 1'b0, eye_left};
-    assign lane_trim[32*l +: 32]   = {1'b0, high_odd, 1'b0, low_odd, 1'b0, high_even, 1'b0, low_even};
-    assign lane_band[32*l +: 32]   = {1'b0, band_edges[27:21], 1'b0, band_edges[20:14], 1'b0, band_edges[13:7],
-                                      1'b0, band_edges[6:0]};
+    assign lane_eye[32*l +: 32]    = {9'd0, eye[20:14], 1'b0, eye[13:7], 1'b0, eye[6:0]};
+    assign lane_trim[32*l +: 32]   = {10'd0, values[11:6], 10'd0, values[5:0]};
+    assign lane_band[32*l +: 32]   = {1'b0, edges[27:21], 1'b0, edges[20:14], 1'b0, edges[13:7], 1'b0, edges[6:0]};
   end
 
 endmodule

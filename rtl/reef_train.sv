@@ -5,6 +5,7 @@ module reef_train #(parameter int LANES = 16) (
   input  logic               start,
   input  logic               retrain,
   input  logic [LANES-1:0]   enable,
+  input  logic [7:0]         settle,
   input  logic [7*16-1:0]    timeouts,        // step n at bits 16n-1 .. 16n-16
   input  logic               clock_lost,
   input  logic [LANES-1:0]   lane_done,       // synchronised
@@ -34,6 +35,26 @@ module reef_train #(parameter int LANES = 16) (
   logic [2:0]  timeout_index;
   assign timeout_index = (step == STEP_NONE) ? 3'd0 : step - 3'd1;
   assign timeout       = timeouts[16 * timeout_index +: 16];
+
+  // TIME-OUT CLOCK
+  // The search steps are measurements of SETTLE + 17 logic_clk cycles each, so their time-outs,
+  // given for SETTLE = 16, stretch in proportion: the timer of such a step advances once for every
+  // SETTLE + 17 steps of 33 in a fraction accumulator.
+  localparam logic [8:0] NOMINAL_MEASURE = 9'd33;
+
+  logic [8:0] measure_length, fraction;
+  logic       stretched, tick;
+
+  assign measure_length = 9'(settle) + 9'd17;
+  assign stretched      = measure_length > NOMINAL_MEASURE
+                          && (step == STEP_DESKEW || step == STEP_TRIM || step == STEP_REFINE);
+  assign tick           = !stretched || fraction + NOMINAL_MEASURE >= measure_length;
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n)              fraction <= '0;
+    else if (state == COLLECT) fraction <= '0;
+    else if (stretched && (state == PREPARE || state == ASK))
+      fraction <= tick ? fraction + NOMINAL_MEASURE - measure_length : fraction + NOMINAL_MEASURE;
 
   logic [LANES-1:0] remaining;
   logic [LANES-1:0] newly_failed;
@@ -89,7 +110,7 @@ module reef_train #(parameter int LANES = 16) (
 
           // Every lane must have dropped its done bit before the next request.
           PREPARE: begin
-            timer  <= timer + 16'd1;
+            if (tick) timer <= timer + 16'd1;
             active <= remaining;
             if (remaining == '0) begin
               state <= FINISH;
@@ -104,7 +125,7 @@ module reef_train #(parameter int LANES = 16) (
 
           ASK: begin
             request <= 1'b1;
-            timer   <= timer + 16'd1;
+            if (tick) timer <= timer + 16'd1;
             if (lane_done == '1 || timer >= timeout) begin
               done_seen <= lane_done;
               state     <= SETTLE;
