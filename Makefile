@@ -103,7 +103,7 @@ clean:
 .PHONY: rtl-test rtl-lint flow
 
 RTL := rtl/reef_pkg.sv $(filter-out rtl/reef_pkg.sv,$(sort $(wildcard rtl/*.sv)))
-RTL_BENCHES := prbs7 gearbox trim
+RTL_BENCHES := prbs7 gearbox
 
 # top_tb samples every lane bit by bit, which Verilator runs in seconds where Icarus takes minutes.
 # Its printed results are the same under both. The reset bench stays on Icarus because it counts
@@ -122,6 +122,7 @@ rtl-test:
 	build/rtl/top/top_tb
 	build/rtl/top/top_tb +case=faults
 	build/rtl/top/top_tb +case=fast
+	build/rtl/top/top_tb +case=table
 	@echo "== reset"
 	SIGNOFF_DIR=build/rtl/reset $(PYTHON) benches/reset.py
 

@@ -10,19 +10,51 @@ for {set lane 0} {$lane < $lanes} {incr lane} {
 }
 
 # CLOCK GROUPS
-# host_clk, logic_clk and each lane_word_clk are asynchronous, and no path between them is timed.
-# Every such path ends in one of these places, each safe without timing:
-# - the first flop of a reef_sync: the reset release into logic_clk, the step request, each
-#   lane's done and fail bits, clock_present and the heartbeat, and each elastic buffer's write
-#   enable;
-# - step, lane mask, settle count and DAC_TABLE, which host_clk sets at least one host cycle
-#   before the request that lets logic_clk read them and holds while the request is high;
-# - the lane codes, eyes, trims, band edges and error counts, which the register block reads
-#   straight from the lanes and which are static once training has ended;
-# - the elastic buffer entries, which logic_clk reads one word period clear of each write;
-# - the clears of the elastic buffer's write side, released while its write enable holds the
-#   pointer and entries.
-set_clock_groups -asynchronous -name reef_domains -group host_clk -group logic_clk {*}$word_groups
+# host_clk is asynchronous to every other clock, and no path between them is timed. Every such
+# path ends in the first flop of a reef_sync (the reset release, the step request, each lane's done
+# and fail bits, clock_present and the heartbeat), or carries data that host_clk sets at least one
+# host cycle before the request that lets logic_clk read it and holds while the request is high
+# (step, lane mask, SETTLE and DAC_TABLE), or lane results that the register block reads once
+# training has ended.
+set_clock_groups -asynchronous -name reef_domains -group host_clk -group [concat logic_clk [get_clocks lane_word_clk_*]]
+
+# host_reset_n is asserted asynchronously and released through a synchroniser in each clock.
+set_false_path -from [get_ports host_reset_n]
+
+# ELASTIC BUFFERS
+# Only each buffer's write-enable synchroniser takes logic_clk into a word clock. Its entries are
+# read one word period clear of their write and overwrite, and the word clock moves later by up to
+# half a period with the deskew code, so the path from an entry to the reader is bounded by half a
+# period of data path alone (OpenSTA's form of a datapath-only maximum).
+set_false_path -from [get_clocks logic_clk] -to [get_clocks lane_word_clk_*]
+set_max_delay -ignore_clock_latency 2.0 -from [get_clocks lane_word_clk_*] -to [get_clocks logic_clk]
+set_false_path -hold -from [get_clocks lane_word_clk_*] -to [get_clocks logic_clk]
+
+# ENABLE DOMAIN
+# The search engine, the checkers and the 16-bit words after the gearbox load only at the logic_clk
+# edges where phase is high, one edge in two, so paths among them have two periods. Paths into them
+# from flops that load every cycle, phase among them, keep one period.
+proc registers_driving {patterns} {
+  set registers {}
+  foreach pattern $patterns {
+    foreach net [get_nets -quiet -hierarchical $pattern] {
+      foreach pin [get_pins -quiet -of_objects $net -filter "direction == output"] {
+        set cell [get_cells -of_objects $pin]
+        if {[string match "*__*df*" [get_property $cell ref_name]]} {
+          lappend registers $cell
+        }
+      }
+    }
+  }
+  return [lsort -unique $registers]
+}
+
+set enable_registers [registers_driving {*engine* *prbs_checker* *gearbox*aligned* *gearbox*delayed*}]
+if {[llength $enable_registers] == 0} {
+  error "reef_top.sdc: no register of the enable domain was found"
+}
+set_multicycle_path -setup 2 -from $enable_registers -to $enable_registers
+set_multicycle_path -hold 1 -from $enable_registers -to $enable_registers
 
 # DERATE
 set_timing_derate -early 0.95
@@ -43,7 +75,7 @@ source /opt/signoff/sdc.tcl
 # The host takes a fifth of its period on either side, which leaves 6 ns for the combinational
 # read from reg_address to reg_read_data.
 set host_clock [at_mean_arrival host_clk]
-set host_inputs [get_ports {host_reset_n reg_address* reg_write reg_write_data*}]
+set host_inputs [get_ports {reg_address* reg_write reg_write_data*}]
 set host_outputs [get_ports {reg_read_data* far_pattern* train_done lane_trained* lane_failed* clock_lost}]
 set_input_delay {*}$host_clock -max 2.0 $host_inputs
 set_input_delay {*}$host_clock -min 0.0 $host_inputs

@@ -44,17 +44,21 @@ module reef_elastic #(parameter int START_DELAY = 4) (
   logic [2:0] read_pointer;
   logic [2:0] start_count;
   logic [3:0] restart_count;
-  logic [8:0] read_entry;
+  logic       read_lap, expected_lap, checking;
 
-  assign restart    = hold || restart_count != 4'd0;
-  assign read_entry = entry[read_pointer[1:0]];
+  assign restart = hold || restart_count != 4'd0;
 
+  // Each read loads the entry as it stands, so the path from the word clock domain is one
+  // multiplexer. Its lap is compared a cycle later.
   always_ff @(posedge logic_clk or negedge reset_n)
     if (!reset_n) begin
       read_pointer  <= '0;
       start_count   <= '0;
       restart_count <= '0;
       running       <= 1'b0;
+      checking      <= 1'b0;
+      read_lap      <= 1'b0;
+      expected_lap  <= 1'b0;
       word_out      <= '0;
     end else begin
       if (restart_count != 4'd0)
@@ -64,16 +68,20 @@ module reef_elastic #(parameter int START_DELAY = 4) (
         read_pointer <= '0;
         start_count  <= '0;
         running      <= 1'b0;
+        checking     <= 1'b0;
       end else if (!running) begin
         start_count <= start_count + 3'd1;
         if (start_count == 3'(START_DELAY - 1))
           running <= 1'b1;
-      end else if (read_entry[8] != read_pointer[2]) begin
+      end else if (checking && read_lap != expected_lap) begin
         restart_count <= RESTART_CYCLES;
         running       <= 1'b0;
+        checking      <= 1'b0;
       end else begin
-        word_out     <= read_entry[7:0];
-        read_pointer <= read_pointer + 3'd1;
+        {read_lap, word_out} <= entry[read_pointer[1:0]];
+        expected_lap         <= read_pointer[2];
+        checking             <= 1'b1;
+        read_pointer         <= read_pointer + 3'd1;
       end
     end
 

@@ -88,8 +88,8 @@ module reef_engine #(parameter int LANES = 16) (
     logic       seen_odd;
   } scratch_t;
 
-  kept_t    kept [LANES];       // assembled from the two stores below
-  scratch_t scratch [LANES];
+  kept_t    [LANES-1:0] kept;      // assembled from the two stores below
+  scratch_t [LANES-1:0] scratch;
 
   // next state of the visited lane
   kept_t    after;
@@ -126,11 +126,14 @@ module reef_engine #(parameter int LANES = 16) (
   logic                 pick_valid;
   logic [LANE_BITS-1:0] pick_lane;
 
+  logic [LANE_BITS-1:0] candidate;
+
   always_comb begin
     pick_valid = 1'b0;
     pick_lane  = '0;
+    candidate  = '0;
     for (int k = LANES; k >= 1; k--) begin
-      automatic logic [LANE_BITS-1:0] candidate = visit_lane + LANE_BITS'(k);
+      candidate = visit_lane + LANE_BITS'(k);
       if (candidates[candidate]) begin
         pick_valid = 1'b1;
         pick_lane  = candidate;
@@ -215,10 +218,10 @@ module reef_engine #(parameter int LANES = 16) (
   //          word3 even dense count, word4 odd dense count, word5 {previous found, previous index}
   // edges:   word0 low, word1 high (word5, next, run_end kept from the sweep)
   // density: word0 low even, word1 high even, word2 low odd, word3 high odd, word4 {upper, stage}
-  // band:    word0 low, word1 high, word2 even centre,
+  // band:    word0 low, word1 high, word2 {sum found, even centre},
   //          word4 {k found, odd wanted, pending, odd, at end, index},
   //          {word3, word5[5:0]} the edge sum S, run_start the count k of the table search
-  logic [6:0]        low, middle, centre;
+  logic [6:0]        middle, centre, found_edge;
   logic [7:0]        middle_sum;
   logic              last_pass;
   logic [5:0]        index;
@@ -232,7 +235,8 @@ module reef_engine #(parameter int LANES = 16) (
   logic signed [12:0] edge_sum;
   logic signed [7:0] band_sum;
   logic [4:0]        near_code;
-  logic              start_sum;
+  logic              even_found, odd_found;
+  logic signed [6:0] found;
   logic [10:0]       table_middle;
   logic [11:0]       sum_size;
   logic              counted;
@@ -242,19 +246,21 @@ module reef_engine #(parameter int LANES = 16) (
   // The entries a visit reads, chosen ahead of the next-state logic.
   logic       step_visit;
 
-  logic signed [6:0] edge_low;
-
-  assign edge_low      = (now.mode == BAND_EDGE && !work.word4[1]) ? now.edge_low_even : now.edge_low_odd;
   assign step_visit    = work.word4[4] && (now.mode == NEAREST
                          || ((now.mode == BAND_WAIT || now.mode == BAND_START) && work.word4[1]));
 
+  logic signed [6:0] sum_low, sum_high;
+
+  assign sum_low  = work.word4[3] ? now.edge_low_odd : now.edge_low_even;
+  assign sum_high = work.word4[3] ? now.edge_high_odd : now.edge_high_even;
+
   always_comb begin
-    table_index_a = work.run_start[4:0];
-    table_index_b = work.run_start[4:0] + 5'd1;
-    if (!step_visit) begin
-      table_index_a = magnitude(edge_low);
-      table_index_b = (now.mode == BAND_EDGE) ? magnitude(signed'(work.word4[0] ? work.word0 : work.word1))
-                                              : magnitude(now.edge_high_odd);
+    if (!work.word2[6]) begin
+      table_index_a = magnitude(sum_low);
+      table_index_b = magnitude(sum_high);
+    end else begin
+      table_index_a = work.run_start[4:0];
+      table_index_b = work.run_start[4:0] + 5'd1;
     end
   end
 
@@ -285,7 +291,6 @@ module reef_engine #(parameter int LANES = 16) (
 
     // common views
     last_pass   = work.target == EYE_RIGHT || work.target == CROSS_LEFT || work.target == REFINE_RIGHT;
-    low         = work.word0;
     index       = now.deskew[6:1];
     length_here = 7'(index) - 7'(work.word0[5:0]);
     best_length = 7'(work.run_end) - 7'(work.run_start) + 7'd1;
@@ -313,7 +318,10 @@ module reef_engine #(parameter int LANES = 16) (
     guess_low     = '0;
     guess_high    = '0;
     near_code     = '0;
-    start_sum     = 1'b0;
+    found_edge    = '0;
+    even_found    = 1'b0;
+    odd_found     = 1'b0;
+    found         = '0;
     table_middle  = '0;
     sum_size      = '0;
     counted       = 1'b0;
@@ -374,8 +382,18 @@ module reef_engine #(parameter int LANES = 16) (
             if (!work.seen_odd)  after.trim_odd  = next_retry(now.trim_odd, work.word4 > 7'd32);
             later.attempt = work.attempt + 2'd1;
           end else begin
-            after           = '{mode: now.mode, default: '0};
-            later.attempt   = '0;
+            after.left           = '0;
+            after.right          = '0;
+            after.crossing       = '0;
+            after.value_even     = '0;
+            after.value_odd      = '0;
+            after.edge_low_even  = '0;
+            after.edge_high_even = '0;
+            after.edge_low_odd   = '0;
+            after.edge_high_odd  = '0;
+            after.trim_even      = '0;
+            after.trim_odd       = '0;
+            later.attempt        = '0;
           end
           later.word0     = '0;
           later.word1     = '0;
@@ -401,59 +419,6 @@ module reef_engine #(parameter int LANES = 16) (
           if (pass) later.word1 = now.deskew;
           else      later.word0 = now.deskew + 7'd1;
         end
-
-      AFTER:
-        case (work.target)
-          EYE_LEFT: begin
-            after.left   = low;
-            later.target = EYE_RIGHT;
-            later.word0  = {work.run_end, 1'b0};
-            later.word1  = {work.run_end, 1'b1};
-            after.mode   = SEARCH_WAIT;
-          end
-
-          EYE_RIGHT: begin
-            after.right = low;
-            if (work.next[6]) begin
-              later.target = CROSS_RIGHT;
-              later.word0  = {work.next[5:0] - 6'd1, 1'b1};
-              later.word1  = {work.next[5:0], 1'b0};
-              after.mode   = SEARCH_WAIT;
-            end else if (work.word5[6]) begin
-              later.target = CROSS_LEFT;
-              later.word0  = {work.word5[5:0], 1'b0};
-              later.word1  = {work.word5[5:0], 1'b1};
-              after.mode   = SEARCH_WAIT;
-            end else begin
-              // Neither error run ends inside the range: take the longer one up to the range end.
-              after.crossing = (7'd127 - low >= now.left) ? 7'd64 + (low >> 1) : (now.left - 7'd1) >> 1;
-              after.deskew   = 7'((8'(now.left) + 8'(low)) >> 1);
-              after.mode     = DONE;
-            end
-          end
-
-          CROSS_RIGHT, CROSS_LEFT: begin
-            after.crossing = (work.target == CROSS_RIGHT) ? 7'((8'(now.right) + 8'(low)) >> 1)
-                                                          : 7'((8'(low) + 8'(now.left)) >> 1);
-            after.deskew   = centre;
-            after.mode     = DONE;
-          end
-
-          REFINE_LEFT: begin
-            after.left   = low;
-            later.target = REFINE_RIGHT;
-            later.word0  = centre;
-            later.word1  = (now.right > 7'd123) ? 7'd127 : now.right + 7'd4;
-            after.mode   = SEARCH_WAIT;
-          end
-
-          default: begin
-            after.right  = low;
-            after.deskew = 7'((8'(now.left) + 8'(low)) >> 1);
-            after.mode   = VERIFY;
-            issue        = 1'b1;
-          end
-        endcase
 
       REFINE_INIT: begin
         later.target = REFINE_LEFT;
@@ -515,8 +480,8 @@ module reef_engine #(parameter int LANES = 16) (
 
         if (work.word4[3] && work.word4[2:0] == 3'd0) begin
           // trained value (s_low + s_high) / 2, rounded toward zero
-          automatic logic even_found = low_even != 7'sd32 && high_even != -7'sd32;
-          automatic logic odd_found  = low_odd != 7'sd32 && high_odd != -7'sd32;
+          even_found = low_even != 7'sd32 && high_even != -7'sd32;
+          odd_found  = low_odd != 7'sd32 && high_odd != -7'sd32;
           after.value_even = even_found ? half_toward_zero(8'(low_even) + 8'(high_even)) : 6'sd0;
           after.value_odd  = odd_found ? half_toward_zero(8'(low_odd) + 8'(high_odd)) : 6'sd0;
           after.trim_even  = to_code(after.value_even);
@@ -544,54 +509,13 @@ module reef_engine #(parameter int LANES = 16) (
         later.word1 = band_high;
       end
 
-      BAND_EDGE: begin
-        // the edge found is the last passing code
-        automatic logic signed [6:0] found = band_upper ? band_low : band_high;
-        case (band_index)
-          2'd0: after.edge_low_even  = found;
-          2'd1: after.edge_high_even = found;
-          2'd2: after.edge_low_odd   = found;
-          default: after.edge_high_odd = found;
-        endcase
-        later.word4[1:0] = band_index + 2'd1;
-        after.mode       = BAND_START;
-
-        // An edge at a range end is no edge of the eye, so the slicer keeps its trained value.
-        if (band_index == 2'd1) begin
-          if (now.edge_low_even == -7'sd31 || found == 7'sd31) begin
-            later.word2[5:0] = now.value_even;
-            later.word4[2]   = 1'b1;
-          end else begin
-            later.word4[2] = 1'b0;
-            start_sum      = 1'b1;
-          end
-        end else if (band_index == 2'd3) begin
-          later.word4[5] = !(now.edge_low_odd == -7'sd31 || found == 7'sd31);
-          after.mode     = NEAREST;
-          start_sum      = later.word4[5] && !near_pending;
-        end
-
-        if (start_sum) begin
-          edge_sum         = 13'(edge_low[6] ? -signed'({3'b000, table_step_a}) : signed'({3'b000, table_step_a}))
-                           + 13'(found[6] ? -signed'({3'b000, table_step_b}) : signed'({3'b000, table_step_b}));
-          later.word3      = edge_sum[12:6];
-          later.word5[5:0] = edge_sum[5:0];
-          later.word4[3]   = band_index[1];
-          later.word4[4]   = 1'b1;
-          later.word4[6]   = 1'b0;
-        end
-      end
-
-      // The odd sum waits for the even search, which shares its registers.
+      // The odd search waits for the even one, which shares its registers.
       NEAREST:
         if (!near_pending && odd_wanted && !near_odd) begin
-          edge_sum         = 13'(edge_low[6] ? -signed'({3'b000, table_step_a}) : signed'({3'b000, table_step_a}))
-                           + 13'(now.edge_high_odd[6] ? -signed'({3'b000, table_step_b}) : signed'({3'b000, table_step_b}));
-          later.word3      = edge_sum[12:6];
-          later.word5[5:0] = edge_sum[5:0];
-          later.word4[3]   = 1'b1;
-          later.word4[4]   = 1'b1;
-          later.word4[6]   = 1'b0;
+          later.word2[6] = 1'b0;
+          later.word4[3] = 1'b1;
+          later.word4[4] = 1'b1;
+          later.word4[6] = 1'b0;
         end
 
       default: ;
@@ -607,7 +531,13 @@ module reef_engine #(parameter int LANES = 16) (
     // slicer's code is found while the odd edges are measured.
     if (step_visit) begin
       sum_size = edge_sum[12] ? 12'(-edge_sum) : 12'(edge_sum);
-      if (!work.word4[6]) begin
+      if (!work.word2[6]) begin
+        edge_sum         = 13'(sum_low[6] ? -signed'({3'b000, table_step_a}) : signed'({3'b000, table_step_a}))
+                         + 13'(sum_high[6] ? -signed'({3'b000, table_step_b}) : signed'({3'b000, table_step_b}));
+        later.word3      = edge_sum[12:6];
+        later.word5[5:0] = edge_sum[5:0];
+        later.word2[6]   = 1'b1;
+      end else if (!work.word4[6]) begin
         later.run_start = {1'b0, below_count};
         later.word4[6]  = 1'b1;
       end else begin
@@ -621,12 +551,64 @@ module reef_engine #(parameter int LANES = 16) (
       end
     end
 
-    // the lane's trained codes once both slicers are done
-    if (after.mode == NEAREST && !later.word4[4] && (!later.word4[5] || later.word4[3])) begin
-      after.value_even = signed'(later.word2[5:0]);
-      after.trim_even  = to_code(signed'(later.word2[5:0]));
-      after.trim_odd   = to_code(after.value_odd);
-      after.mode       = DONE;
+    // TARGETS
+    // A search that has ended takes its next target in the same visit.
+    if (after.mode == SEARCH_WAIT && later.word0 == later.word1)
+      after.mode = AFTER;
+
+    found_edge = later.word0;
+    if (after.mode == AFTER) begin
+      case (later.target)
+        EYE_LEFT: begin
+          after.left   = found_edge;
+          later.target = EYE_RIGHT;
+          later.word0  = {work.run_end, 1'b0};
+          later.word1  = {work.run_end, 1'b1};
+          after.mode   = SEARCH_WAIT;
+        end
+
+        EYE_RIGHT: begin
+          after.right = found_edge;
+          if (work.next[6]) begin
+            later.target = CROSS_RIGHT;
+            later.word0  = {work.next[5:0] - 6'd1, 1'b1};
+            later.word1  = {work.next[5:0], 1'b0};
+            after.mode   = SEARCH_WAIT;
+          end else if (work.word5[6]) begin
+            later.target = CROSS_LEFT;
+            later.word0  = {work.word5[5:0], 1'b0};
+            later.word1  = {work.word5[5:0], 1'b1};
+            after.mode   = SEARCH_WAIT;
+          end else begin
+            // Neither error run ends inside the range: take the longer one up to the range end.
+            after.crossing = (7'd127 - found_edge >= now.left) ? 7'd64 + (found_edge >> 1) : (now.left - 7'd1) >> 1;
+            after.deskew   = 7'((8'(now.left) + 8'(found_edge)) >> 1);
+            after.mode     = DONE;
+          end
+        end
+
+        CROSS_RIGHT, CROSS_LEFT: begin
+          after.crossing = (later.target == CROSS_RIGHT) ? 7'((8'(now.right) + 8'(found_edge)) >> 1)
+                                                        : 7'((8'(found_edge) + 8'(now.left)) >> 1);
+          after.deskew   = centre;
+          after.mode     = DONE;
+        end
+
+        REFINE_LEFT: begin
+          after.left   = found_edge;
+          later.target = REFINE_RIGHT;
+          later.word0  = centre;
+          later.word1  = (now.right > 7'd123) ? 7'd127 : now.right + 7'd4;
+          after.mode   = SEARCH_WAIT;
+        end
+
+        default: begin
+          after.right  = found_edge;
+          after.deskew = 7'((8'(now.left) + 8'(found_edge)) >> 1);
+          after.mode   = VERIFY;
+          issue        = 1'b1;
+        end
+      endcase
     end
 
     // SEARCH STEP
@@ -641,6 +623,46 @@ module reef_engine #(parameter int LANES = 16) (
         after.deskew = middle;
         issue        = 1'b1;
       end
+    end
+
+    // EDGE ENDS
+    // An edge ends in the visit of its last measurement, which also sets up the next edge.
+    if (after.mode == BAND_WAIT && later.word0 == later.word1)
+      after.mode = BAND_EDGE;
+
+    if (after.mode == BAND_EDGE) begin
+      found = signed'(later.word0);
+      case (later.word4[1:0])
+        2'd0: after.edge_low_even  = found;
+        2'd1: after.edge_high_even = found;
+        2'd2: after.edge_low_odd   = found;
+        default: after.edge_high_odd = found;
+      endcase
+      after.mode = BAND_START;
+
+      // An edge at a range end is no edge of the eye, so the slicer keeps its trained value.
+      if (later.word4[1:0] == 2'd1) begin
+        if (now.edge_low_even == -7'sd31 || found == 7'sd31) begin
+          later.word2[5:0] = now.value_even;
+          later.word4[2]   = 1'b1;
+        end else begin
+          later.word2[6] = 1'b0;
+          later.word4[2] = 1'b0;
+          later.word4[3] = 1'b0;
+          later.word4[4] = 1'b1;
+          later.word4[6] = 1'b0;
+        end
+      end else if (later.word4[1:0] == 2'd3) begin
+        later.word4[5] = !(now.edge_low_odd == -7'sd31 || found == 7'sd31);
+        after.mode     = NEAREST;
+        if (later.word4[5] && !later.word4[4]) begin
+          later.word2[6] = 1'b0;
+          later.word4[3] = 1'b1;
+          later.word4[4] = 1'b1;
+          later.word4[6] = 1'b0;
+        end
+      end
+      later.word4[1:0] = later.word4[1:0] + 2'd1;
     end
 
     // BAND EDGES
@@ -702,6 +724,14 @@ module reef_engine #(parameter int LANES = 16) (
         issue      = 1'b1;
         issue_pair = 1'b1;
       end
+    end
+
+    // the lane's trained codes once both slicers are done
+    if (after.mode == NEAREST && !later.word4[4] && (!later.word4[5] || later.word4[3])) begin
+      after.value_even = signed'(later.word2[5:0]);
+      after.trim_even  = to_code(signed'(later.word2[5:0]));
+      after.trim_odd   = to_code(after.value_odd);
+      after.mode       = DONE;
     end
   end
 

@@ -19,14 +19,14 @@ module gearbox_tb;
   logic [2:0]  slip;
   logic        pair;
   logic [1:0]  frame_delay;
-  logic [7:0]  byte_out;
+  logic [15:0] aligned;
   logic [15:0] word_out;
 
   reef_gearbox dut (
     .clk(clk), .reset_n(reset_n), .word_in(word_in), .phase(phase), .frame_count(frame_count),
     .clear(clear), .search(search), .delay_load(delay_load), .delay(delay), .found(found), .lost(lost),
     .marker_phase(marker_phase), .slip(slip), .pair(pair), .frame_delay(frame_delay),
-    .byte_out(byte_out), .word_out(word_out)
+    .aligned(aligned), .word_out(word_out)
   );
 
   always #2 clk = !clk;

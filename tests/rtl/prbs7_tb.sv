@@ -1,4 +1,4 @@
-// Unit bench of reef_prbs7: clean stream, single errors, stuck inputs.
+// Unit bench of reef_prbs7: clean stream, single errors, slicer swap, stuck inputs, buffer restart.
 `timescale 1ns/1ps
 module prbs7_tb;
 
@@ -6,49 +6,76 @@ module prbs7_tb;
 
   logic        clk = 1'b0;
   logic        reset_n = 1'b0;
+  logic        enable = 1'b0;
   logic        start = 1'b0;
+  logic        running = 1'b1;
+  logic        swap = 1'b0;
   logic [2:0]  windows = 3'd1;
-  logic [7:0]  data = '0;
-  logic        done;
+  logic [15:0] data = '0;
+  logic        busy, ready, finishing;
   logic [7:0]  errors_even, errors_odd;
   logic [6:0]  ones_even, ones_odd;
   logic        window_fail;
 
   reef_prbs7 dut (
-    .clk(clk), .reset_n(reset_n), .cancel(1'b0), .start(start), .settle(8'd3), .windows(windows),
-    .data(data), .done(done), .errors_even(errors_even), .errors_odd(errors_odd),
+    .clk(clk), .reset_n(reset_n), .enable(enable), .cancel(1'b0), .start(start), .settle(8'd6),
+    .windows(windows), .running(running), .swap(swap), .data(data), .busy(busy), .ready(ready),
+    .finishing(finishing), .consume(1'b0), .errors_even(errors_even), .errors_odd(errors_odd),
     .ones_even(ones_even), .ones_odd(ones_odd), .window_fail(window_fail)
   );
 
   always #2 clk = !clk;
 
   // STIMULUS
-  // mode 0 clean PRBS7, 1 all zero, 2 all one. A flip is applied to one bit of one counted word.
+  // A new 16-bit word with every enable edge. mode 0 clean PRBS7, 1 all zero, 2 all one. A flip
+  // is applied to one bit of one counted word of the first window.
   int         mode = 0;
   int         flip_word = -1;
   int         flip_bit = 0;
   logic [6:0] generator = 7'h5A;
-  logic [7:0] word;
+  logic [7:0] low_byte, high_byte;
   int         failures = 0;
+  bit         finishing_seen;
 
-  always @(negedge clk) begin
-    word      = prbs7_next(generator);
-    generator = word[7:1];
+  logic [15:0] next_word;
+
+  always_comb begin
+    low_byte  = prbs7_next(generator);
+    high_byte = prbs7_next(low_byte[7:1]);
     case (mode)
-      1: data = 8'h00;
-      2: data = 8'hFF;
-      default: data = word;
+      1: next_word = 16'h0000;
+      2: next_word = 16'hFFFF;
+      default: next_word = {high_byte, low_byte};
     endcase
-    if (flip_word >= 0 && dut.state == 2'd2 && int'(dut.word_index) == flip_word && dut.window_index == 3'd0)
-      data[flip_bit] = !data[flip_bit];
+    if (flip_word >= 0 && dut.state == 2'd2 && int'(dut.word_index) + 1 == flip_word && dut.window_index == 2'd0)
+      next_word[flip_bit] = !next_word[flip_bit];
   end
+
+  always @(posedge clk) begin
+    enable <= !enable;
+    if (enable) begin
+      data      <= next_word;
+      generator <= high_byte[7:1];
+    end
+  end
+
+  always @(posedge clk) if (enable && finishing) finishing_seen = 1'b1;
 
   task automatic measure(input int count);
     windows = 3'(count);
-    @(negedge clk) start = 1'b1;
-    @(negedge clk) start = 1'b0;
-    wait (done);
+    finishing_seen = 1'b0;
     @(negedge clk);
+    while (!enable) @(negedge clk);
+    start = 1'b1;
+    @(negedge clk);
+    @(negedge clk);
+    start = 1'b0;
+    wait (ready);
+    @(negedge clk);
+    if (!finishing_seen) begin
+      $display("FAIL finishing was not raised ahead of ready");
+      failures++;
+    end
   endtask
 
   task automatic expect_counts(input string name, input int even, input int odd, input logic fail_expected);
@@ -61,6 +88,8 @@ module prbs7_tb;
                name, errors_even, errors_odd, window_fail, ones_even, ones_odd);
     end
   endtask
+
+  realtime started;
 
   initial begin
     repeat (3) @(negedge clk);
@@ -78,18 +107,26 @@ module prbs7_tb;
     expect_counts("clean four windows", 0, 0, 1'b0);
 
     // SINGLE ERRORS
-    flip_word = 5; flip_bit = 3;
+    // Bit 0 of a word is the odd slicer's, so an odd bit number is an even-slicer bit.
+    flip_word = 2; flip_bit = 3;
     measure(1);
     expect_counts("even bit 3 flipped", 1, 0, 1'b0);
-    flip_word = 9; flip_bit = 4;
+    flip_word = 4; flip_bit = 4;
     measure(1);
     expect_counts("odd bit 4 flipped", 0, 1, 1'b0);
-    flip_word = 15; flip_bit = 6;
+    flip_word = 7; flip_bit = 14;
     measure(1);
     expect_counts("last counted bit flipped", 0, 1, 1'b0);
-    flip_word = 15; flip_bit = 7;
+    flip_word = 7; flip_bit = 15;
     measure(1);
     expect_counts("bit after the window flipped", 0, 0, 1'b0);
+
+    // An odd bit slip makes bit 0 the even slicer's.
+    swap = 1'b1;
+    flip_word = 2; flip_bit = 3;
+    measure(1);
+    expect_counts("even bit 3 flipped, swapped", 0, 1, 1'b0);
+    swap = 1'b0;
     flip_word = -1;
 
     // STUCK INPUTS
@@ -105,6 +142,25 @@ module prbs7_tb;
       $display("pass all one: even %0d odd %0d window_fail 1", errors_even, errors_odd);
     end
     mode = 0;
+
+    // BUFFER RESTART
+    // Words stop while the buffer restarts, so the measurement goes back to its settling and
+    // counts none of the words of the restart.
+    fork
+      begin
+        measure(1);
+      end
+      begin
+        repeat (14) @(negedge clk);
+        running = 1'b0;
+        mode    = 2;
+        repeat (8) @(negedge clk);
+        running = 1'b1;
+        mode    = 0;
+      end
+    join
+    expect_counts("window after a buffer restart", 0, 0, 1'b0);
+
     measure(1);
     expect_counts("clean again", 0, 0, 1'b0);
 

@@ -10,7 +10,7 @@ module top_tb;
   localparam real ISI_MV   = 15.0;     // from the bit before the transition
   localparam real JITTER_PS = 30.0;    // uniform, either side
   localparam real NOISE_MV = 3.0;      // uniform, either side
-  localparam real LSB_MV   = 3.3;
+  localparam real LSB_MV   = 3.3;      // linear trim DAC, every case but table
   localparam real SIDEBAND_NS = 100.0;
 
   logic                host_clk = 1'b0;
@@ -150,6 +150,14 @@ module top_tb;
     return code[5] ? -int'(code[4:0]) : int'(code[4:0]);
   endfunction
 
+  // Threshold step of each trim magnitude. Case table takes the register block's reset table (the
+  // slicer characterised at tt, in 0.5 mV), whose steps run from 3 to 15.5 mV.
+  real dac_mv [32];
+
+  function automatic real trim_mv(input logic [5:0] code);
+    return code[5] ? -dac_mv[code[4:0]] : dac_mv[code[4:0]];
+  endfunction
+
   // The odd bits of a word go to the even slicer. Codes are held over a word, so the deskew and
   // threshold terms are worked out once a word, in the same order of operations as a bit at a time.
   longint sample_count [LANES];
@@ -161,8 +169,8 @@ module top_tb;
     longint     boundary;
     logic       bit_before, bit_after, bit_earlier;
     deskew_ps      = real'(deskew_at_lane[7*lane +: 7]) * step_ps;
-    threshold_even = offset_even_mv[lane] + LSB_MV * signed_code(trim_even_at_lane[6*lane +: 6]);
-    threshold_odd  = offset_odd_mv[lane] + LSB_MV * signed_code(trim_odd_at_lane[6*lane +: 6]);
+    threshold_even = offset_even_mv[lane] + trim_mv(trim_even_at_lane[6*lane +: 6]);
+    threshold_odd  = offset_odd_mv[lane] + trim_mv(trim_odd_at_lane[6*lane +: 6]);
     for (int b = 0; b < 8; b++) begin
       time_ps  = real'(sample_count[lane] + b) * 500.0 + deskew_ps + skew_ps[lane] + uniform(JITTER_PS);
       boundary = longint'($floor(time_ps / 500.0 + 0.5));
@@ -301,8 +309,8 @@ module top_tb;
     deskew_code   = int'(codes[6:0]);
     even_code     = signed_code(codes[13:8]);
     odd_code      = signed_code(codes[21:16]);
-    residual_even = offset_even_mv[lane] + LSB_MV * even_code;
-    residual_odd  = offset_odd_mv[lane] + LSB_MV * odd_code;
+    residual_even = offset_even_mv[lane] + trim_mv(codes[13:8]);
+    residual_odd  = offset_odd_mv[lane] + trim_mv(codes[21:16]);
     phase_error   = real'(deskew_code) * step_ps + skew_ps[lane] - 250.0;
     phase_error   = phase_error - 500.0 * $floor(phase_error / 500.0 + 0.5);
     $display("lane %2d: %s, deskew %3d (eye %3d..%3d, crossing %3d, %6.1f ps off centre), slip %0d pair %0d, trim %3d %3d (band %0d..%0d %0d..%0d, residual %5.1f %5.1f mV), errors %0d %0d, failed step %0d",
@@ -361,7 +369,9 @@ module top_tb;
     if (!$value$plusargs("case=%s", which)) which = "nominal";
     for (int l = 0; l < LANES; l++) begin
       real offsets [5];
-      if (which == "fast") offsets = '{0.0, 30.0, -30.0, 10.0, -10.0};
+      // Case table keeps within the reach of a first sweep, because its retry at half the trim range
+      // (+-145 mV with the tt steps) lies beyond this bench's 75 mV eye.
+      if (which == "fast" || which == "table") offsets = '{0.0, 30.0, -30.0, 10.0, -10.0};
       else                 offsets = '{0.0, 30.0, -30.0, 80.0, -80.0};
       skew_ps[l]        = real'((l * 137) % 500);
       if (which == "fast") begin
@@ -400,12 +410,31 @@ module top_tb;
       expect_fail[11] = 1'b1;
     end
 
-    #53 host_reset_n = 1'b1;
+    // HOST RESET RELEASE
+    // The release passes a two-flop synchroniser in host_clk, so a write on the first rising edge
+    // after it is not taken.
+    @(posedge host_clk);
+    #1 host_reset_n = 1'b1;
+    @(negedge host_clk);
+    reg_address    = 8'h02;
+    reg_write_data = 32'h0000_00FF;
+    reg_write      = 1'b1;
+    @(negedge host_clk);
+    reg_write = 1'b0;
+    #1 if (reg_read_data[LANES-1:0] != '1)
+      fail_check($sformatf("LANE_ENABLE took a write on the first edge after reset: %04h", reg_read_data[15:0]));
     repeat (10) @(negedge host_clk);
 
-    // The behavioural slicers step LSB_MV a code, in 0.5 mV units.
-    for (int m = 1; m < 32; m++)
-      write_register(8'h20 + 8'(m), 32'($rtoi(2.0 * LSB_MV * m + 0.5)));
+    for (int m = 0; m < 32; m++)
+      dac_mv[m] = LSB_MV * m;
+    if (which == "table") begin
+      for (int m = 1; m < 32; m++)
+        dac_mv[m] = 0.5 * real'(dut.registers.DAC_RESET[10*m +: 10]);
+    end else begin
+      // The behavioural slicers step LSB_MV a code, in 0.5 mV units.
+      for (int m = 1; m < 32; m++)
+        write_register(8'h20 + 8'(m), 32'($rtoi(2.0 * LSB_MV * m + 0.5)));
+    end
 
     train(32'h1);
     for (int l = 0; l < LANES; l++) check_lane(l);
