@@ -100,7 +100,7 @@ clean:
 	rm -rf build
 
 # LOGIC
-.PHONY: rtl-test rtl-lint flow
+.PHONY: rtl-test rtl-lint flow logic-size
 
 RTL := rtl/reef_pkg.sv $(filter-out rtl/reef_pkg.sv,$(sort $(wildcard rtl/*.sv)))
 RTL_BENCHES := prbs7 gearbox
@@ -131,6 +131,19 @@ rtl-lint:
 	verilator --lint-only -Wall --top-module reef_top $(RTL)
 	# Yosys's abc can hang with TERM unset and a long TMPDIR, as under CI, so TMPDIR is kept short.
 	TMPDIR=/tmp yosys -q -l build/rtl/yosys.log -p "read_slang $(RTL); synth -top reef_top; check -assert"
+
+# Cells, flops and area of reef_top at LANES = 16, from Yosys with the hierarchy kept and the kit's
+# tt Liberty. The counts are Yosys's own, taken after flattening the mapped netlist.
+TT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+logic-size:
+	@mkdir -p build/rtl
+	TMPDIR=/tmp yosys -q -l build/rtl/size.log -p "read_slang --keep-hierarchy $(RTL); synth -top reef_top; \
+	  dfflibmap -liberty $(TT_LIB); abc -liberty $(TT_LIB); opt_clean; stat -liberty $(TT_LIB) -top reef_top; \
+	  flatten; log size cells; select -count t:sky130_fd_sc_hd__*; \
+	  log size flops; select -count t:sky130_fd_sc_hd__df* t:sky130_fd_sc_hd__edf* t:sky130_fd_sc_hd__dl*" > /dev/null
+	@grep -A1 '^size ' build/rtl/size.log | grep -v '^--'
+	@grep "Chip area for top module" build/rtl/size.log
 
 # The OpenROAD flow on sky130hd. A second run in the same folder redoes only the steps whose RTL
 # or SDC changed, so remove build/flow after a change to flow/config.mk.
