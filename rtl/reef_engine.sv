@@ -17,6 +17,7 @@ module reef_engine #(parameter int LANES = 16) (
   input  logic [LANES*7-1:0]   ones_odd,
   output logic [LANES-1:0]     measure,         // start a measurement, one enable edge
   output logic                 measure_pair,    // two windows, with measure
+  output logic                 measure_long,    // three windows, with measure
   output logic [LANES-1:0]     consume,         // result taken, with the write of the visit
 
   // PER LANE
@@ -94,7 +95,7 @@ module reef_engine #(parameter int LANES = 16) (
   // next state of the visited lane
   kept_t    after;
   scratch_t later;
-  logic     issue, issue_pair;
+  logic     issue, issue_pair, issue_long;
 
   // VISIT
   // A visit reads one lane's state and result at an enable edge and writes the lane back at
@@ -233,7 +234,7 @@ module reef_engine #(parameter int LANES = 16) (
   logic              near_odd, near_pending, odd_wanted, band_upper;
   logic signed [6:0] band_low, band_high, band_probe, guess_low, guess_high;
   logic signed [12:0] edge_sum;
-  logic signed [7:0] band_sum;
+  logic signed [7:0] band_sum, band_width;
   logic [4:0]        near_code;
   logic              even_found, odd_found;
   logic signed [6:0] found;
@@ -288,6 +289,7 @@ module reef_engine #(parameter int LANES = 16) (
     later      = work;
     issue      = 1'b0;
     issue_pair = 1'b0;
+    issue_long = 1'b0;
 
     // common views
     last_pass   = work.target == EYE_RIGHT || work.target == CROSS_LEFT || work.target == REFINE_RIGHT;
@@ -315,6 +317,7 @@ module reef_engine #(parameter int LANES = 16) (
     probe_odd     = '0;
     band_probe    = '0;
     band_sum      = '0;
+    band_width    = '0;
     guess_low     = '0;
     guess_high    = '0;
     near_code     = '0;
@@ -721,8 +724,12 @@ module reef_engine #(parameter int LANES = 16) (
           after.trim_even = to_code(6'(band_probe));
           after.trim_odd  = to_code(now.value_odd);
         end
+        // Within three codes of the edge a probe passes or fails by a margin that noise can
+        // cross, so it counts a third window.
+        band_width = 8'(signed'(later.word1)) - 8'(signed'(later.word0));
         issue      = 1'b1;
         issue_pair = 1'b1;
+        issue_long = band_width <= 8'sd3;
       end
     end
 
@@ -812,5 +819,6 @@ module reef_engine #(parameter int LANES = 16) (
   end
 
   assign measure_pair = issue_pair;
+  assign measure_long = issue_long;
 
 endmodule

@@ -30,6 +30,7 @@ module reef_lane (
   input  logic              search_failed,
   input  logic              measure,        // at an enable edge
   input  logic              measure_pair,
+  input  logic              measure_long,
   input  logic              consume,
   output logic              result_ready,
   output logic              error_even,
@@ -47,6 +48,7 @@ module reef_lane (
   localparam logic [7:0] CHECK_DELAY   = 8'd64;   // far die switches 100 ns after the request, on a frame
   localparam logic [2:0] CHECK_WINDOWS = 3'd4;
   localparam logic [2:0] PAIR_WINDOWS  = 3'd2;    // a 127-bit window shows each slicer half the PRBS7 phases
+  localparam logic [2:0] LONG_WINDOWS  = 3'd3;
 
   typedef enum logic [3:0] {
     IDLE, DIVIDER_RESET, BUFFER_HOLD, BUFFER_START, SEARCH, ALIGN_RUN, ALIGN_WAIT, CHECK_DELAY_WAIT,
@@ -98,7 +100,7 @@ module reef_lane (
 
   reef_prbs7 prbs_checker (
     .clk(clk), .reset_n(reset_n), .enable(phase), .cancel(checker_cancel), .start(measure || checking),
-    .settle(settle), .windows(checking ? CHECK_WINDOWS : measure_pair ? PAIR_WINDOWS : 3'd1),
+    .settle(settle), .windows(checking ? CHECK_WINDOWS : measure_long ? LONG_WINDOWS : measure_pair ? PAIR_WINDOWS : 3'd1),
     .running(buffer_running), .swap(slip[0]), .data(aligned), .busy(checker_busy), .ready(checker_ready),
     .finishing(checker_finishing),
     .consume(consume), .errors_even(errors_even), .errors_odd(errors_odd),
