@@ -70,14 +70,30 @@ review and bind the logic.
 Module         Function
 =============  =============================================================
 reef_regs      register block: control, per-lane codes, status, error counts
-reef_prbs7     PRBS7 generator and checker, with a ones-count window check
+reef_prbs7     PRBS7 checker on 16-bit words, with a ones-count window check
 reef_gearbox   bit slip and word select, all 16 alignments
-reef_trim      per-slicer offset trim
-reef_deskew    per-lane deskew sweep against the forwarded clock
+reef_elastic   four-entry elastic buffer, restarted after a word-clock slip
+reef_engine    one search engine for the 16 lanes: deskew, trim, band search
+reef_lane      per lane: buffer, gearbox, checker and the steps with no search
 reef_train     training sequencer with a time-out on each step
-reef_top       16 lanes, registers and sequencer
+reef_top       16 lanes, the engine, registers and sequencer
 =============  =============================================================
 
+- Each lane keeps only what must run per lane: its codes, a four-entry
+  elastic buffer, bit slip, the marker comparator and word assembly, the
+  checker's bit path with its settle and window counters, and the state of
+  its search between the engine's visits. One engine serves the lanes whose
+  measurement is ready in rotation, at most two cycles a visit, so that the
+  round of 32 cycles does not stretch a measurement of about 36. The budget at
+  LANES = 16 is 20,000 sky130hd cells, 4,500 flops and 0.25 mm2 after
+  synthesis, and no negative slack at the slow and fast corners with the 5 %
+  derate, with multicycle constraints where the logic runs on the 125 MHz
+  enable (signoff/pending, logic-size and logic-timing).
+- The elastic buffer restarts after any word-clock slip, not only at release
+  and recentre, and a measurement that meets the restart settles again.
+- A lane that is not enabled is held in divider reset. The time-outs of the
+  search steps stretch with SETTLE. ``host_reset_n`` is released through a
+  synchroniser in each clock.
 - Word alignment uses a marker, not PRBS7. PRBS7 looks valid at every one of
   the 16 slips, because 127 and 16 share no factor. After deskew the far end
   sends a marker word in the same word on every lane, each lane aligns to it,

@@ -419,9 +419,11 @@ The slice is brought up in this order:
    30 ns of the first clock edge at the pad (clock_path, Results).
 4. Release ``logic_reset`` so that ``logic_clk`` runs. The divider retimes the
    release on its own clock, so it may be released asynchronously.
-5. Release ``host_reset_n``. Its release reaches the lanes through a
-   synchroniser in ``logic_clk``. ``clock_lost`` falls once ``clock_present``
-   and the ``logic_clk`` heartbeat are seen in ``host_clk``.
+5. Release ``host_reset_n``. It may be released asynchronously, because the
+   release passes a two-flop synchroniser in ``host_clk`` and another in
+   ``logic_clk``. The register block takes writes from the third rising
+   ``host_clk`` edge after the release. ``clock_lost`` falls once
+   ``clock_present`` and the ``logic_clk`` heartbeat are seen in ``host_clk``.
 6. Write LANE_ENABLE, and SETTLE, the time-outs or DAC_TABLE if their reset
    values do not suit. These must only be written while STATUS.busy is 0.
 7. Write CONTROL bit 0 with 1 to start the training. The far die must follow
@@ -453,9 +455,10 @@ is recorded yet. The model launches the word in the same way
 
 ``word_clk`` and ``logic_clk`` have no fixed phase relation. The elastic buffer
 holds four words, and the drift between a lane's ``word_clk`` and
-``logic_clk`` that it tolerates is given in ``doc/logic.rst`` (Clock domains). For timing, ``host_clk``, ``logic_clk`` and every
-``lane_word_clk`` are asynchronous clock groups. The paths that are not timed are listed in
-``doc/logic.rst`` (Clock domains).
+``logic_clk`` that it tolerates is given in ``doc/logic.rst`` (Clock domains).
+A lost or added ``word_clk`` edge is detected by the buffer, which then
+restarts. The timing constraints of each crossing are in ``doc/logic.rst``
+(Clock domains and Timing constraints).
 
 The codes leave ``reef_top`` from flops on ``logic_clk``:
 
@@ -496,7 +499,9 @@ its own time-out on ``host_clk``:
 
 A lane that times out, finds no eye or no trim code, or fails a window is
 flagged in ``lane_failed`` and takes no part in the later steps, while the
-other lanes go on.
+other lanes go on. A lane that is not enabled when a training starts is held
+in divider reset with its codes at 0 from that training's release step until
+a training in which it is enabled.
 
 The far die must send the pattern that ``far_pattern`` asks for and change it
 only on a frame boundary:
@@ -580,17 +585,18 @@ addresses and bits read 0.
      - TIMEOUT_DESKEW
      - RW
      - 3000
-     - 15:0 host cycles
+     - 15:0 host cycles at SETTLE = 16, longer in proportion to SETTLE + 17
+       for a larger SETTLE
    * - 0x0A
      - TIMEOUT_TRIM
      - RW
      - 400
-     - 15:0 host cycles
+     - 15:0 as TIMEOUT_DESKEW
    * - 0x0B
      - TIMEOUT_REFINE
      - RW
      - 1000
-     - 15:0 host cycles
+     - 15:0 as TIMEOUT_DESKEW
    * - 0x0C
      - TIMEOUT_RECENTRE
      - RW
@@ -631,7 +637,8 @@ addresses and bits read 0.
      - LANE_TRIM
      - R
      - 0
-     - 6:0 s_low even, 14:8 s_high even, 22:16 s_low odd, 30:24 s_high odd
+     - 5:0 even and 21:16 odd trim value of the density search, in two's
+       complement
    * - 0x80 + l
      - LANE_BAND
      - R
@@ -641,16 +648,20 @@ addresses and bits read 0.
 
 Lane l (0 to 15) has four registers at 0x40 + 4l and LANE_BAND at 0x80 + l.
 The lane result registers (LANE_CODES, LANE_ERRORS, LANE_EYE, LANE_TRIM and
-LANE_BAND) are read straight from the lanes in the ``logic_clk`` domain, with
-no copy in the register block, so a read is valid only while STATUS.busy
-is 0. The failed step in LANE_EYE comes from the sequencer.
+LANE_BAND) are read straight from the lanes and the search engine in the
+``logic_clk`` domain, with no copy in the register block, so a read is valid
+only while STATUS.busy is 0. The failed step in LANE_EYE comes from the
+sequencer. The search results in LANE_EYE, LANE_TRIM and LANE_BAND are cleared
+when a lane starts its deskew step and read 0 until a lane has started one
+since reset.
 
 LANE_ERRORS holds the errors of the checker's last measurement, which for a
 trained lane is the check step's four windows. Each count is 8 bits wide and
 saturates at 255 (four windows hold 252 even and 256 odd bits). For a lane
-that failed before the check step it holds that lane's last measurement. The search results
-in LANE_TRIM and LANE_BAND are 7-bit two's complement. An s_low of +32 or an
-s_high of -32 means that the bound was not found. SETTLE, the time-outs and
+that failed before the check step it holds that lane's last measurement. The band edges in
+LANE_BAND are 7-bit two's complement, and a trim value of 0 in LANE_TRIM can
+also mean that the density search found no bound for that slicer (the lane
+then fails its trim step). SETTLE, the time-outs and
 DAC_TABLE must only be written while no training runs, because the lanes read
 them in the ``logic_clk`` domain.
 

@@ -980,6 +980,90 @@ Logic size
   ``always_comb`` gave about 1200 warnings in ``make rtl-test``, so the
   adder's controls read named one-bit nets.
 
+Shared search engine
+--------------------
+
+Sizes below come from ``make logic-size`` (Yosys ``read_slang
+--keep-hierarchy``, ``synth``, ``dfflibmap`` and ``abc`` on the tt Liberty,
+counted after flattening the mapped netlist), at LANES = 16.
+
+========================================  ===========  ======  ===========
+Tree                                      Cells        Flops   Area mm2
+========================================  ===========  ======  ===========
+e819a12, a search in every lane           61,039       10,186  0.583
+shared engine, this tree                  36,486       7,479   0.402
+========================================  ===========  ======  ===========
+
+- Where the cells are. The engine is 9,976 cells, of which about 2,500 are
+  the lanes' stored state (enable flops for the scratch and results, reset
+  flops for the mode and codes), about 1,500 the read of the visited lane,
+  and the rest the next-state logic and the 31 table comparators. The
+  register block is 3,167 cells and the sequencer 977. Each lane keeps 1,369
+  to 1,389 cells: gearbox 517 to 535, checker 499 to 501, elastic buffer 166
+  and its step control 187. The 16 lanes alone are therefore about 22,000
+  cells, over the whole budget, and the budget needs a smaller gearbox
+  (its 48-bit frame delay and the eight slip comparators) and checker
+  (four 8-bit ones and error counts a word) as well. It stays in
+  signoff/pending (logic-size).
+- First cut of the engine. With every result and the scratch in reset
+  flops, the engine took 15,707 cells and the whole 48,517. Moving the
+  scratch and the results to enable flops without a reset, and clearing the
+  results in a lane's first visit of each training instead, took the engine
+  to about 10,000. The register block gates the result words with a valid
+  bit, so the reset test still reads no unknown bit.
+- A checker on 16-bit words. The first version counted a word's bits with a
+  loop of one-bit additions, 633 cells a lane. Splitting the word into its
+  even and odd bits and counting each with an adder tree took it to 499.
+- Visits and training time. In the first version each edge end, target
+  change and band start took a visit of its own, and the nearest code a
+  five-step binary search over the table after the last measurement. The
+  behavioural bench's case ``fast`` then took 20.18 us against 18.91 us
+  before. Picking a lane at the edge where its result is latched, letting a
+  lane whose next step needs no measurement be visited again at once, ending
+  targets and edges in the visit of their last measurement and finding the
+  nearest code from 31 comparators in three visits took it to 18.38 us.
+- Band probes. With two windows a probe, the logic bench's clock_error_trim
+  case put the odd threshold of lane 5 12.28 mV from the eye centre, against
+  12 mV. Both of its band edges (-18 and +12) lie on the trim DAC's 11 to
+  12.5 mV steps, and the middle in mV (-34.5 mV) falls half a millivolt from
+  the rounding point between codes -4 and -5. Three windows for every probe
+  gave 8.46 and 8.51 mV in the two threshold cases but 20.45 us of training
+  at tt and 20.2 us at ss on the model, over the 20 us stretch row. Three
+  windows only for probes within three codes of the edge, where a code passes
+  or fails by a margin that noise can cross, gave 6.98 and 6.61 mV and
+  18.65 us of nominal training on the logic bench, which is kept. With six
+  other noise seeds of the model (an edited copy of the bench, not kept), the
+  kept design gave at worst 9.30 mV in five and 12.28 mV in one, the same
+  configuration of edges, so the check stays near its limit until the trim
+  DAC is linear (signoff/pending, logic-params-fresh).
+- Model rows. The model bench on commit 5f7ed28 (``signoff sim
+  signoff/reef.toml model --corner tt``, and ss and ff, extracted
+  preamplifier) gives model_margin 0.6081, 0.5575 and 0.6335 UI and a
+  training time of 19.44 us at tt, ss and ff, against 0.628, 0.545 and
+  0.634 UI and 19.56, 19.30 and 19.44 us in the clean-clone run of e819a12.
+  The shared engine costs no training time. With two windows a band probe
+  it gave 19.05, 18.8 and 18.92 us, so the third window near an edge costs
+  0.4 to 0.6 us.
+- Hazard cases on scratch copies. With the elastic buffer cut to two entries
+  (``tests/cases/hazards/two_entries.patch``) every lane of every logic-bench
+  case failed to train in the deskew step. With the lanes served in fixed
+  two-cycle turns (``tests/cases/hazards/fixed_turns.patch``) the nominal
+  training took 30.17 us against 18.28 us, and case ``retry`` RETRY_RESULT.
+  A marker comparator shared by the engine and a shared settle timer were
+  not built, so no scratch copy of either was run.
+- Timing. No flow has run on the engine. A static timing run of OpenSTA on a
+  Yosys netlist with no buffering or placement found 3,602 registers in the
+  enable domain by their net names, so the SDC's multicycle exception takes
+  hold, but its slacks (up to -221 ns on unbuffered high-fanout nets) say
+  nothing about the routed logic (signoff/pending, logic-timing).
+- Tools. ``checker`` is a SystemVerilog keyword and cannot name an instance.
+  Icarus does not take ``automatic`` declarations inside blocks, assignment
+  patterns with ``default``, or member selects of an unpacked array of
+  structs, so the engine declares its temporaries at module level and keeps
+  each lane's state in a packed array. Verilator reported a table index
+  assigned and read in one ``always_comb`` as circular, so the entries a
+  visit reads are chosen in a block of their own.
+
 Kit facts met
 -------------
 

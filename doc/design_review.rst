@@ -6,7 +6,10 @@ cases through the plan by hand, before design work, and gave R1 to R11 and S1
 to S6. The third read the first lane that landed, with short simulations
 behind each claim, and gave R12 to R20. The fourth read the trained lane
 against its netlists, logic and model, and started a clean-clone run on a new
-machine, and gave R21 to R32. The last column names the test or run
+machine, and gave R21 to R32. The fifth synthesised the logic cut, read the
+sign-off cost, the documents and the pending list, and tried the tree as a new
+user would, and gave R33 to R47, with R41 to R44 from a reading of the shared
+engine's plan. The last column names the test or run
 that covers each finding and says whether it exists and is met. The figures
 of the rows are in the datasheet (``doc/datasheet.rst``, Results), each with
 its run.
@@ -156,9 +159,10 @@ Second review
      - moderate
      - Search both edges of the half-density band for each slicer and take
        the midpoint.
-     - ``rtl/reef_trim.sv`` and ``tests/rtl/trim_tb.sv`` (exist). Logic bench
+     - The density search in ``rtl/reef_engine.sv`` (exists). Logic bench
        case ``clock_error_trim`` with a 20 ps clock error (exists, met:
-       thresholds within 8.5 mV of the eye centre against 12 mV).
+       thresholds within 6.98 mV of the eye centre against 12 mV, design
+       notes, Shared search engine).
    * - S5
      - An offset bench that reports the line current at the null misses
        input-level movement, or fails a design whose movement cancels.
@@ -371,6 +375,136 @@ Review of the trained lane
    * - R32
      - The training logic maps to about 82,400 cells, as large as the
        analog it trains.
+     - serious
+     - One error count a slicer, a four-word buffer, lane results read from
+       the lanes, then one search engine shared by the 16 lanes (R41 to R44
+       below). ``make logic-size`` gives 36,486 cells, 7,479 flops and
+       0.402 mm2 against 61,039 cells, 10,186 flops and 0.583 mm2 before the
+       engine (design notes, Shared search engine).
+     - ``make logic-size`` (exists). The budget of 20,000 cells, 4,500 flops
+       and 0.25 mm2 is not met and stands in signoff/pending (logic-size). The
+       flow bench's count does not exist yet.
+
+Fifth review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 25 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R33
+     - Figures are published for a tree they were not made on.
+     - serious
+     - Not taken up yet.
+     - Does not exist yet.
+   * - R34
+     - Run labels name who ran them or nothing a reader can find.
+     - moderate
+     - Not taken up yet.
+     - Does not exist yet.
+   * - R35
+     - Four faults in the logic: (a) a lane trained and then disabled keeps
+       its divider running with its old codes; (b) the elastic buffer
+       restarts only at release and recentre, so a lost ``word_clk`` edge
+       during the sweep leaves the writer at the reader; (c) the deskew
+       time-out does not follow SETTLE, so from about SETTLE = 19 a lane that
+       needs its third sweep fails by time-out; (d) ``host_reset_n`` passes
+       a synchroniser in ``logic_clk`` only.
+     - serious
+     - (a) A lane that is not active at a training's release is held in
+       divider reset with its codes at 0. (b) Each entry carries the write
+       lap, and the reader restarts the buffer when it meets an entry of the
+       other lap; the checker's settling restarts with it. (c) The deskew,
+       trim and refine time-outs stretch in proportion to SETTLE + 17. (d) A
+       synchroniser in ``host_clk`` as well, and the SDC takes the pin as
+       asynchronous.
+     - (a) Logic bench case ``disabled_lane``, (c) case ``settle_timeout``
+       (SETTLE = 59), both failing before the repair and passing after it.
+       (b) Case ``word_clk_slip`` (every word-clock phase, one lost cycle on
+       three lanes mid-sweep) passes before and after the repair, and
+       ``prbs7_tb`` holds the checker's restart. (d) ``top_tb`` checks that
+       a write on the first ``host_clk`` edge after the release is not taken,
+       which a register block without the synchroniser takes.
+   * - R36
+     - The sign-off spends its CPU where no figure needs it.
+     - serious
+     - Not taken up yet.
+     - Does not exist yet.
+   * - R37
+     - The operating range is stated without its exceptions.
+     - serious
+     - Not taken up yet.
+     - Does not exist yet.
+   * - R38
+     - The flow is set up against known traps, the slow-corner misses have
+       not been re-timed, and hold is judged at ff -40 C only.
+     - moderate
+     - Multicycle constraints for the enable domain and a datapath bound for
+       the buffer entries in ``flow/reef_top.sdc``. The flow settings are not
+       taken up yet.
+     - Does not exist yet (the flow is no bench yet).
+   * - R39
+     - The word interface has no timing table.
+     - moderate
+     - Not taken up yet.
+     - Does not exist yet.
+   * - R40
+     - The drawn preamplifier covers 50,213 um2, mostly MIM capacitors.
+     - moderate
+     - Not taken up yet.
+     - Does not exist yet.
+   * - R41
+     - A two-entry elastic buffer has no read time that is safe for every
+       word-clock phase, and a lost edge mid-sweep tears words.
+     - serious
+     - Four entries, and a restart after any word-clock slip (R35 b).
+     - Logic bench case ``word_clk_slip``. With the buffer cut to two
+       entries on a scratch copy (``tests/cases/hazards/two_entries.patch``)
+       every lane of every case fails to train.
+   * - R42
+     - Two-cycle turns over a 32-cycle round stretch every measurement, so a
+       retry sweep runs past the deskew time-out, and a shared settle timer
+       lets the last lane count bits of its old code.
+     - serious
+     - The engine serves the lanes whose result is ready in rotation, at
+       most two cycles a visit, and each lane keeps its own settle and window
+       counters.
+     - Logic bench case ``retry`` and the training_time stretch row. With
+       fixed two-cycle turns on a scratch copy
+       (``tests/cases/hazards/fixed_turns.patch``) the nominal training
+       takes 30.17 us against 18.28 us.
+   * - R43
+     - The flop budget (3,000) is below the plan's own per-lane list.
+     - moderate
+     - Budget from the itemised count, 4,500 flops.
+     - ``make logic-size`` (7,479 flops, not met, signoff/pending).
+   * - R44
+     - A marker comparator shared by the engine sees each lane once a round,
+       which equals the marker period.
+     - moderate
+     - The comparator and its state stay in each lane's gearbox.
+     - Logic bench cases ``word_offsets`` and ``frame_offsets`` (every word
+       offset, frames apart). No scratch copy with a shared comparator was
+       run.
+   * - R45
+     - The README's one command needs packages that only .ci/run installs,
+       and ``make lane`` stops on a fresh clone.
+     - moderate
+     - Not taken up yet.
+     - Does not exist yet.
+   * - R46
+     - The model loses track of the transistors at low bias.
+     - moderate
+     - Not taken up yet.
+     - Does not exist yet.
+   * - R47
+     - The plan's own ripple budget takes most of the eye at ss, and the lane
+       bench cannot judge a lane under ripple.
      - serious
      - Not taken up yet.
      - Does not exist yet.

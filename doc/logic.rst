@@ -14,22 +14,22 @@ Modules
 Module             Function
 =================  ==========================================================
 ``reef_top``       Registers, sequencer, clock monitor, frame alignment
-                   across lanes and 16 lanes
+                   across lanes, the search engine and 16 lanes
 ``reef_regs``      Register block on ``host_clk``
 ``reef_train``     Step sequencer on ``host_clk`` with a time-out on each step
-``reef_lane``      One lane in the ``logic_clk`` domain: runs the steps that
-                   ``reef_train`` requests
+``reef_lane``      One lane in the ``logic_clk`` domain: elastic buffer,
+                   gearbox, checker and the steps that need no search
+``reef_engine``    Search engine shared by the lanes: deskew sweep and edges,
+                   density trim, refine, band search and nearest code, with
+                   each lane's codes, results and search state
 ``reef_elastic``   Four-entry elastic buffer from ``lane_word_clk`` into
-                   ``logic_clk``
+                   ``logic_clk``, restarted after a word-clock slip
 ``reef_gearbox``   Bit slip 0 to 7 and word-pair select, marker search over
                    all 16 alignments, frame delay of 0 to 3 frames, 16-bit
                    output word
-``reef_prbs7``     PRBS7 checker: self-synchronising seed, local generator,
-                   even and odd error counts, ones-count window check
-``reef_deskew``    Deskew sweep, eye and crossing search, refine
-``reef_trim``      Density search of both slicers' trim codes on the
-                   crossing, band search at the eye centre
-``reef_dac_scan``  DAC_TABLE presented to every lane, one entry a cycle
+``reef_prbs7``     PRBS7 checker on 16-bit words: self-synchronising seed,
+                   local generator, even and odd error counts, ones-count
+                   window check
 ``reef_sync``      Two-flop synchroniser
 ``reef_pkg``       PRBS7 step function, marker word, step numbers
 =================  ==========================================================
@@ -42,36 +42,33 @@ We use three kinds of clock:
 - ``host_clk`` runs the registers, the sequencer and every step time-out. It
   does not depend on the link, so the host side still answers, times out and
   reports a failed training when the forwarded clock is absent.
-- ``logic_clk`` (250 MHz from the clock slice) runs the lanes' checkers,
-  searches and gearboxes, and the outputs to the lane circuits.
+- ``logic_clk`` (250 MHz from the clock slice) runs the lanes, the search
+  engine and the outputs to the lane circuits. What follows the gearbox runs
+  on its 125 MHz enable (``phase``, high in one ``logic_clk`` cycle of two):
+  the 16-bit words, the checkers and the engine load only in those cycles.
 - ``lane_word_clk`` of each lane writes that lane's elastic buffer and nothing
   else.
 
 Every crossing is explicit:
 
 - ``host_reset_n`` is asserted asynchronously in every domain and released
-  through a two-flop synchroniser in ``logic_clk``. The write side of each
-  elastic buffer runs only after its own synchronised enable.
+  through a two-flop synchroniser in ``host_clk`` and another in
+  ``logic_clk``. The write side of each elastic buffer runs only after its
+  own synchronised enable.
 - A step request from ``reef_train`` is a level through a two-flop
   synchroniser. The step number, the lane mask and the settle count are set one
   host cycle before the request rises and are held while it is high.
 - Each lane returns a done bit and a fail bit, each through a two-flop
   synchroniser. The fail bit is set one ``logic_clk`` cycle before the done
   bit, and the sequencer reads the fail bits one host cycle after it has seen
-  the done bits. The lane's codes and search results stay in the lane's own
-  registers, and the register block reads them straight from there. They are
+  the done bits. The lane's codes and search results stay in the lanes and in
+  the engine, and the register block reads them straight from there. They are
   static once the training has ended, so they are read only while STATUS.busy
   is 0.
 - ``clock_present`` is synchronised into ``host_clk``. A heartbeat (bit 3 of a
   ``logic_clk`` counter) is synchronised as well. ``clock_lost`` is asserted
   when ``clock_present`` is low or no heartbeat edge has been seen for 63 host
   cycles.
-
-For timing, ``host_clk``, ``logic_clk`` and every ``lane_word_clk`` are
-asynchronous clock groups. The paths into the first flop of each
-synchroniser, the held step data, SETTLE and DAC_TABLE, the lane results
-read by the register block and the buffer entries read by ``logic_clk`` are
-not timed.
 
 The elastic buffer holds four words. Entry k is written two to four
 ``logic_clk`` periods after the hold is released, plus k periods, whatever the
@@ -80,6 +77,35 @@ and it is overwritten four periods later. The read side takes it five periods
 after the release, plus k, one period clear of both. The word clock moves only
 later with the deskew code after a release, by at most one deskew range
 (about half a word period at ss, datasheet), so half a period is left.
+
+Each entry carries the lap bit of the write pointer, and the reader compares
+it with its own. A lost or added ``word_clk`` edge moves the writer by a whole
+period, so the reader meets an entry of the other lap and restarts the buffer
+(eight cycles of hold, then the start above). The checker counts its settling
+only while the buffer runs, so a measurement that meets a restart goes back to
+its settling and counts no word of the restart. A restart after training loses
+the lane's word alignment, which a retrain restores.
+
+Timing constraints
+~~~~~~~~~~~~~~~~~~
+
+``flow/reef_top.sdc`` holds the constraints:
+
+- ``host_clk`` is an asynchronous clock group of its own. Every path between
+  it and ``logic_clk`` ends in the first flop of a synchroniser, or carries
+  data held while the request is high (step, lane mask, SETTLE, DAC_TABLE), or
+  lane results read once training has ended.
+- ``host_reset_n`` is a false path from the port.
+- Paths from ``logic_clk`` into a word clock end only in the write-enable
+  synchroniser and are false paths. Paths from a word clock into
+  ``logic_clk`` (entry to reader) have a maximum of 2.0 ns of data path alone
+  (``set_max_delay -ignore_clock_latency``, OpenSTA's form of a datapath-only
+  maximum), half a word period, and no hold check.
+- The registers of the enable domain (engine, checkers, ``aligned`` and the
+  frame delay words) load one edge in two, so paths among them have a setup
+  multiplier of 2 and a hold multiplier of 1. Paths into them from flops that
+  load every cycle keep one period. The SDC finds these registers by the names
+  of the nets they drive and stops if it finds none.
 
 Training sequence
 -----------------
@@ -123,18 +149,22 @@ failed and the sequence ends at once.
 Measurements
 ------------
 
-Every measurement starts with a code change. The lane waits SETTLE
+Every measurement starts with a code change, which the engine writes in the
+visit that starts the measurement. The lane's checker then waits SETTLE
 ``logic_clk`` cycles (16 at reset, 64 ns), which covers the lane's pipeline
 and the 16 bits discarded after a change. The pipeline from a code register
 to the checker is about 11 cycles: one output register, 8 ns into the lane
 circuits, one word, four to five words of elastic buffer and two gearbox
 stages.
 
-The next word seeds the checker's local generator (bits 7 to 1 are the last
-seven received bits), and the following 127 bits form the window: 15 whole
-words and bits 0 to 6 of the sixteenth. A window therefore holds 64 odd-slicer bits (word bits 0, 2, 4, 6)
-and 63 even-slicer bits (bits 1, 3, 5, 7). A measurement takes SETTLE + 17
-cycles, 132 ns at reset.
+The checker takes the gearbox's 16-bit word at each enable edge. The next
+word seeds its local generator (bits 15 to 9 are the last seven received
+bits), and the following 127 bits form the window: seven whole words and bits
+0 to 14 of the eighth. A window therefore holds 64 odd-slicer bits (word bits
+0, 2, ... 14) and 63 even-slicer bits (bits 1, 3, ... 15), the other way round
+when the bit slip is odd. A measurement takes SETTLE + 18 cycles, 136 ns at
+reset, and the engine is told of its end one enable edge early, so that it
+can visit the lane at the edge where the result is latched.
 
 A window fails its ones check when it holds fewer than 56 or more than 72
 ones. A stuck or dead lane therefore never passes, even though an all-zero
@@ -152,6 +182,36 @@ Without the ones check an all-zero lane would pass at every code, and the
 deskew sweep below would still reject it, because such a run has no failing
 code on either side. The ones check makes the rejection direct and covers the
 check step as well.
+
+Search engine
+~~~~~~~~~~~~~
+
+One engine in ``reef_top`` runs the searches of all 16 lanes. Each lane keeps
+its elastic buffer, gearbox, marker comparator, checker with its settle and
+window counters, and the steps that need no search (release, recentre, align,
+check). The engine keeps each lane's codes, results and the state of its
+search between visits.
+
+A visit reads one lane's state and its checker's result at an enable edge and
+writes the lane back at the next one, two ``logic_clk`` cycles later, starting
+the lane's next measurement with the new codes in the same edge. The engine
+visits, in rotation from the lane after the last one visited, the lanes whose
+result is ready or whose search has a step that needs no measurement (the end
+of a sweep, the nearest-code steps). A lane whose next step needs no
+measurement may be visited again at once, last in the rotation.
+
+Sixteen lanes take 32 cycles of visits, against about 36 cycles from one code
+to the next in a lane, so a lane whose result is ready waits for at most the
+visits already ready before it. The lanes start each step together and are
+spread over the round by the first visits, after which a lane rarely waits.
+Serving the lanes in fixed two-cycle turns instead would make every result
+wait for its turn, about 30 cycles on average (hazard case, Verification).
+
+Each search ends a target, an edge or a bound in the visit of its last
+measurement and sets up the next one there, so a visit without a measurement
+is rare. The state that a visit writes back is small enough to keep in
+enable flops without a reset. Only the mode, the fail bit and the codes are
+reset, and the results are cleared in a lane's first visit of each training.
 
 Deskew
 ~~~~~~
@@ -240,26 +300,32 @@ the slicer characterised on the schematic at tt (``make params``). A
 different corner scales the steps but hardly changes their shape, and a scale
 does not move the middle.
 
-One ``reef_dac_scan`` in ``reef_top`` presents the table to all lanes, one
-entry a ``logic_clk`` cycle in turn (magnitude m, its step e(m) and the
-middle e(m) + e(m + 1)), so no lane holds a 32-way multiplexer. Once both
-edges of a slicer are known, the lane adds the signed steps of the two edges
-as the entries come round (the sum S, in 0.5 mV, twice the middle in mV).
-In the next turn it counts the entries whose middle lies below |S|, or at
-|S| when S is negative, and the count with the sign of S is the trained code.
-For a table that rises with the magnitude, as the characterised steps do,
-this is the code whose step lies nearest S / 2, the lower code on a tie,
-which is the code the earlier walk through the table found. The even
-slicer's scan runs while the odd edges are measured, and only the odd
-slicer's two turns, at most 64 cycles, follow the last measurement.
+The engine computes the nearest code from the table in three visits. With S
+the sum of the signed steps of the two edges (in 0.5 mV, twice the middle in
+mV), the trained code has the sign of S, and its magnitude is the count of
+table middles (step m plus step m + 1) below |S|, or at |S| when S is
+negative. For a table that rises with the magnitude, as the characterised
+steps do, this is the code whose step lies nearest S / 2, the lower code on a
+tie. The engine finds it as follows:
 
-The lanes need not run in lockstep for this, because the table turns all
-the time and each lane starts wherever the turn stands.
+- the first visit reads the steps of both edges and forms S;
+- the second counts, with 31 comparators on the table, the magnitudes m with
+  twice their step below |S| (at |S| for a negative S), which for a rising
+  table is the last such magnitude k;
+- the third reads steps k and k + 1 and adds one when their middle is also
+  below |S|.
 
-The band search takes 16 measurements of two windows, about 3.3 us. The
-trim search's arithmetic, once a measurement, runs on one 8-bit adder in
-turn, and the density search's probes are single bits of its bounds, so
-each density measurement follows the last without a set-up cycle.
+Every middle below k is then below |S| and every middle above k + 1 is not,
+so the count is exact for any rising table. A unit check in Python over every
+pair of edges from -31 to +31 on the reset table found the same code as the
+count of middles in all 3969 pairs (run by hand, not kept as a test). The
+even slicer's visits ride on the visits of the odd slicer's band search, and
+only the odd slicer's three visits follow the last measurement.
+
+A band probe counts two windows, and three when it lies within three codes of
+the edge being searched, because there a code passes or fails by a margin
+that noise can cross (design notes, Shared search engine). The band search
+takes 16 probes, eight of them of three windows, about 3.9 us.
 
 Word alignment
 ~~~~~~~~~~~~~~
@@ -312,9 +378,9 @@ step, with SETTLE at 16.
 Step      Measurements                         Estimate      Time-out (reset)
 ========  ===================================  ============  ================
 release   none                                 0.1 us        100 (1 us)
-deskew    64 swept, 2 edge, 1 crossing         8.8 us        3000 (30 us)
-trim      12                                   1.6 us        400 (4 us)
-refine    up to 15, band search 16 of 2        5.3 us        1000 (10 us)
+deskew    64 swept, 2 edge, 1 crossing         9.5 us        3000 (30 us)
+trim      12                                   1.8 us        400 (4 us)
+refine    up to 15, band search 16 of 2 or 3   5.6 us        1000 (10 us)
           windows
 recentre  none                                 0.1 us        100 (1 us)
 align     none, three markers and a scan       0.6 us        200 (2 us)
@@ -322,9 +388,12 @@ check     4 windows after 256 ns               0.6 us        200 (2 us)
 ========  ===================================  ============  ================
 
 Time-outs are in ``host_clk`` cycles and the times in brackets assume a
-100 MHz host clock. A deskew that needs a retry takes two or three sweeps of
-about 8.8 us each, so a lane with a large slicer offset takes training beyond
-20 us.
+100 MHz host clock. The deskew, trim and refine steps are made of
+measurements of SETTLE + 18 cycles, so their time-outs, given for SETTLE = 16,
+stretch in proportion to SETTLE + 17: the sequencer's timer of such a step
+advances once for every SETTLE + 17 steps of 33 in a fraction accumulator.
+A deskew that needs a retry takes two or three sweeps of about 9.5 us each,
+so a lane with a large slicer offset takes training beyond 20 us.
 
 Verification
 ------------
@@ -339,22 +408,19 @@ both.
 =================  =========================================================
 Bench              Cases
 =================  =========================================================
-``prbs7_tb``       Clean stream (64 ones in the window), one flipped even bit
-                   and one flipped odd bit (exactly one error each), the
-                   last bit inside and the first bit outside the window,
-                   all-zero and all-one input (both fail the window)
+``prbs7_tb``       16-bit words on the enable: clean stream (64 ones in the
+                   window), one flipped even bit and one flipped odd bit
+                   (exactly one error each), the last bit inside and the
+                   first bit outside the window, the slicers swapped by an
+                   odd slip, all-zero and all-one input (both fail the
+                   window), a buffer restart in mid-measurement (its words
+                   not counted), and ``finishing`` one edge ahead of
+                   ``ready``
 ``gearbox_tb``     The marker once every 16 frames at every offset from 0
                    to 15 bits, each reaching its own slip and pair, with the
                    marker on ``rx_word`` at the noted marker phase; frame
                    delays of 0 to 3 moving the marker by as many frames; a
                    stream without the marker given up
-``trim_tb``        Behavioural slicers on the crossing with offsets of both
-                   signs and a 20 mV spread of the transition samples, codes
-                   within one step of the offset, and offsets of +-130 mV
-                   beyond the range flagged. Band search at an eye centre of
-                   -45 to +25 mV with the slicer's DAC steps at tt, offsets
-                   up to +-80 mV: each code within one of the code nearest
-                   the centre
 ``top_tb``         ``reef_top`` with 16 behavioural lanes (PRBS7 far die,
                    250 ps transitions, 15 mV of ISI, +-30 ps jitter, a
                    9 ps deskew step, codes reaching the slicers 8 ns late,
@@ -369,24 +435,30 @@ Bench              Cases
                    Case ``faults`` has a dead lane and lanes at +200 mV and
                    -200 mV, which must be flagged failed. Case ``fast`` has
                    a 7 ps step, skews that put the crossing at codes 0,
-                   32, 64, 96 and 127, and offsets within +-30 mV
+                   32, 64, 96 and 127, and offsets within +-30 mV. Case
+                   ``table`` has the trim DAC of DAC_TABLE's reset values
+                   (the slicer at tt, steps of 3 to 15.5 mV) in place of a
+                   linear one, with the offsets of case ``fast``. Every case
+                   first checks that a register write on the first
+                   ``host_clk`` edge after the release of ``host_reset_n``
+                   is not taken
 ``reset_tb``       Reset with the forwarded clock running, absent, and
                    stopped while ``clock_present`` stays high, every output
                    bit sampled every 0.5 ns for X or Z, and a training
                    start that must end in every case
 =================  =========================================================
 
-In ``top_tb`` (behavioural lanes, not the model) the training takes 28.8 us of
-host time in the nominal case, because the lanes at +-80 mV need a second
-sweep, 37.3 us in case ``faults``, where the lanes that cannot train take three
-sweeps, and 18.9 us in case ``fast``, where no lane needs a retry. Only case
-``fast`` is held to 20 us. The nominal case must end within 30 us and case
-``faults`` within 40 us. In the lanes at +-80 mV one edge of the band lies
-beyond the trim range, so the other slicer searches both its edges over the
-whole range, which adds about 1 us. The residual thresholds are within 7.4 mV
-and the phases within 17 ps of the eye centre in every trained lane.
-These figures come from the bench's own lane model and say nothing about the
-transistor lane.
+In ``top_tb`` (behavioural lanes, not the model) the training takes
+27.9 us of host time in the nominal case, because the lanes at
++-80 mV need a second sweep, 36.1 us in case ``faults``, where the
+lanes that cannot train take three sweeps, 18.8 us in case ``fast`` and
+18.9 us in case ``table``, where no lane needs a retry. Only cases
+``fast`` and ``table`` are held to 20 us. The nominal case must end within
+30 us and case ``faults`` within 40 us. In the lanes at +-80 mV one edge of
+the band lies beyond the trim range, so the other slicer searches both its
+edges over the whole range, which adds about 1 us. These figures come from
+the bench's own lane model and say nothing about the transistor lane
+(``make rtl-test``, this tree).
 
 The reset bench ``benches/reset.py`` runs ``reset_tb`` in the three cases and
 prints ``unknown_output_bits``, which the specification holds at 0, with each
@@ -416,9 +488,16 @@ Figure                                      Density  Density trim,  Band search 
 
 The first column is the logic before the band search with the 16-code sweep,
 the second the same trim with the 64-code deskew sweep, the third the band
-search with a table multiplexer in each lane, the fourth this design (run
-``trimcut_3``, which also gives ``drift_margin_before_retraining_ui`` 0.1179
-against 0.1691 for the third).
+search with a table multiplexer in each lane, the fourth the table scan
+shared by the lanes, before the shared search engine (run ``trimcut_3``,
+which also gives ``drift_margin_before_retraining_ui`` 0.1179 against 0.1691
+for the third). With the shared engine of this tree the bench gives 0
+failures in 14 cases, 16 lanes trained, 3 unreachable lanes flagged, 18.65 us
+of nominal training, 6.61 mV and 6.98 mV in the two threshold cases, a word
+frame spread of 0 and a drift margin of 0.1262 UI
+(``build/model/reef_model bench model/params/tt.txt``, commit 5f7ed28).
+Three of the cases are new: ``disabled_lane``,
+``settle_timeout`` and ``word_clk_slip`` (``doc/model.rst``).
 
 The last column differs from the third only in timing. The nearest codes
 were checked against the walk on the band edges of both cases, and all 64
@@ -478,20 +557,11 @@ two turns of the table.
 Size
 ----
 
-We count cells with Yosys (``synth -flatten``, then ``dfflibmap`` and ``abc``
-on the sky130_fd_sc_hd tt Liberty) on each module as its own top.
-
-=============  ===========================  ===========================
-Module         Table in each lane           Shared table scan
-=============  ===========================  ===========================
-``reef_trim``  2038 cells, 16,531 um2       1264 cells, 10,400 um2
-``reef_lane``  4727 cells, 43,450 um2       3904 cells, 37,132 um2
-``reef_top``   82,415 cells, 809,648 um2    70,179 cells, 714,728 um2
-=============  ===========================  ===========================
-
-``reef_trim`` keeps 141 flops against 186. The bounds of the density search
-are its s_low and s_high registers, and a trained value is held once, in
-two's complement, with the sign-magnitude code formed at the outputs.
+``make logic-size`` prints the cells, flops and area of ``reef_top`` at
+LANES = 16 from Yosys with the hierarchy kept and the tt Liberty. The figures
+of this tree and of the tree before the shared engine are in the design notes
+(Shared search engine), and the budget stands in ``signoff/pending``
+(logic-size).
 
 Register map
 ------------
