@@ -219,6 +219,12 @@ settle_timeout      the lanes of offsets with SETTLE = 59        16 lanes traine
 word_clk_slip       word clock of lane l 250 l ps late, and      as word_offsets, and no error in 10^5 bits
                     lanes 2, 7 and 12 lose one word_clk cycle    a lane
                     4 us into the deskew step
+retry               the nominal draw with slicer offsets of      16 lanes trained, each threshold within
+                    +190 mV (even on lanes 2 and 14, odd on      12 mV of the vertical eye centre, a second
+                    lane 5) and -280 mV (even on lane 8, odd     deskew sweep on lanes 2, 5, 8, 11 and 14
+                    on lanes 11 and 14)                          with the offset slicers at trim -16 or +16
+                                                                 against their offsets, one sweep on the
+                                                                 other lanes
 ==================  ===========================================  ============================================
 
 ``failures`` counts the cases that miss a check, and each failed case is

@@ -2,6 +2,7 @@
 #include "bench.hpp"
 
 #include <algorithm>
+#include <array>
 #include <cmath>
 #include <cstdio>
 #include <string>
@@ -387,6 +388,77 @@ Case word_clk_slip(const Params &params) {
     return result;
 }
 
+// Slicer offsets beyond about +130 or -220 mV leave the first sweep without a passing code for
+// that slicer, and above about +250 or -330 mV the lanes still train but their thresholds end well
+// away from the eye centre. The offsets below sit near the middle of each span. The first retry
+// takes the sign that the ones density points to, and on this eye that is the right one, so no
+// lane here needs the third sweep.
+struct RetrySlicer {
+    int lane;
+    Slicer slicer;
+    double offset_mv;
+};
+
+constexpr double retry_high_mv = 190;
+constexpr double retry_low_mv = -280;
+constexpr int trim_up_half = 16;         // sign and magnitude
+constexpr int trim_down_half = 32 + 16;
+
+const RetrySlicer retry_slicers[] = {
+    {2, even, retry_high_mv},  {5, odd, retry_high_mv},  {8, even, retry_low_mv},
+    {11, odd, retry_low_mv},   {14, even, retry_high_mv}, {14, odd, retry_low_mv},
+};
+
+// The deskew step drives trim 0 in its first sweep and a nonzero trim only for a retry, so each
+// change to a nonzero code during the step starts one more sweep.
+Case retry(const Params &params) {
+    Case result{"retry"};
+    std::vector<LaneSetup> lanes = nominal_lanes();
+    std::array<std::array<int, 2>, lane_count> wanted{};
+    std::array<bool, lane_count> retrying{};
+    for (const RetrySlicer &entry : retry_slicers) {
+        lanes[entry.lane].offset_mv[entry.slicer] = entry.offset_mv;
+        wanted[entry.lane][entry.slicer] = entry.offset_mv > 0 ? trim_down_half : trim_up_half;
+        retrying[entry.lane] = true;
+    }
+    Scenario scenario(params, lanes, base_conditions());
+
+    std::array<int, lane_count> sweeps;
+    sweeps.fill(1);
+    std::array<std::array<int, 2>, lane_count> driven{}, swept{};
+    scenario.harness->observer = [&](Harness &harness) {
+        for (int lane = 0; lane < lane_count; ++lane) {
+            const std::array<int, 2> codes{harness.trim(lane, even), harness.trim(lane, odd)};
+            if (codes == driven[lane])
+                continue;
+            driven[lane] = codes;
+            if ((codes[even] || codes[odd]) &&
+                harness.training_step() == static_cast<int>(Registers::deskew_step)) {
+                ++sweeps[lane];
+                swept[lane] = codes;
+            }
+        }
+    };
+    scenario.train();
+    scenario.harness->observer = nullptr;
+
+    expect_trained(result, scenario);
+    expect_thresholds(result, scenario);
+    for (int lane = 0; lane < lane_count; ++lane) {
+        const int expected = retrying[lane] ? 2 : 1;
+        result.expect(sweeps[lane] == expected, text("lane %.0f took %.0f deskew sweeps", lane, sweeps[lane]));
+        if (retrying[lane] && sweeps[lane] > 1)
+            result.expect(swept[lane] == wanted[lane], text("lane %.0f swept again at trim codes %.0f and %.0f",
+                                                            lane, swept[lane][even], swept[lane][odd]));
+    }
+
+    std::printf("retry_training_us = %.4g\n", scenario.training_us);
+    for (int lane = 0; lane < lane_count; ++lane)
+        if (retrying[lane])
+            std::printf("retry_lane_%d_deskew_sweeps = %d\n", lane, sweeps[lane]);
+    return result;
+}
+
 }  // namespace
 
 int logic_bench(const Params &params) {
@@ -408,6 +480,7 @@ int logic_bench(const Params &params) {
     cases.push_back(disabled_lane(params));
     cases.push_back(settle_timeout(params));
     cases.push_back(word_clk_slip(params));
+    cases.push_back(retry(params));
 
     int failures = 0;
     for (const Case &result : cases) {
