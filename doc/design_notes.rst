@@ -1046,9 +1046,22 @@ shared engine, this tree                  36,486       7,479   0.402
   0.4 to 0.6 us.
 - Hazard cases on scratch copies. With the elastic buffer cut to two entries
   (``tests/cases/hazards/two_entries.patch``) every lane of every logic-bench
-  case failed to train in the deskew step. With the lanes served in fixed
+  case but clock_absent failed to train. With the lanes served in fixed
   two-cycle turns (``tests/cases/hazards/fixed_turns.patch``) the nominal
-  training took 30.17 us against 18.28 us, and case ``retry`` RETRY_RESULT.
+  training took 31.21 us against 18.65 us, and case ``retry`` failed: its
+  five lanes that need a second sweep were flagged by the deskew time-out in
+  the middle of that sweep (logic bench on scratch copies of the tree of
+  this note, patch applied with ``patch -p1``).
+- Case ``retry``. Offsets of +190 mV and -280 mV on one or both slicers of
+  five lanes, near the middle of the span in which the first sweep at trim 0
+  finds no code for that slicer and the sweep at +-16 trains it (+126 to
+  +143 mV up to about +250 mV, and -211 to -223 mV down to about -335 mV on
+  this draw). The case counts two sweeps on each of those lanes and checks
+  their thresholds: worst miss 8.46 mV, training 27.88 us. Offsets next to
+  these missed 12 mV by up to 1.7 mV in the runs that chose them, and a lane
+  just short of the retry missed by 43 mV, so the retry lanes' thresholds
+  share the limit of the others until the trim DAC is linear. No offset gave
+  a lane that trains on its third sweep, so none is in the case.
   A marker comparator shared by the engine and a shared settle timer were
   not built, so no scratch copy of either was run.
 - Timing. No flow has run on the engine. A static timing run of OpenSTA on a

@@ -465,7 +465,7 @@ Fifth review
      - Four entries, and a restart after any word-clock slip (R35 b).
      - Logic bench case ``word_clk_slip``. With the buffer cut to two
        entries on a scratch copy (``tests/cases/hazards/two_entries.patch``)
-       every lane of every case fails to train.
+       every lane of every case but clock_absent fails to train.
    * - R42
      - Two-cycle turns over a 32-cycle round stretch every measurement, so a
        retry sweep runs past the deskew time-out, and a shared settle timer
@@ -477,7 +477,8 @@ Fifth review
      - Logic bench case ``retry`` and the training_time stretch row. With
        fixed two-cycle turns on a scratch copy
        (``tests/cases/hazards/fixed_turns.patch``) the nominal training
-       takes 30.17 us against 18.28 us.
+       takes 31.21 us against 18.65 us and case ``retry`` fails by the
+       deskew time-out.
    * - R43
      - The flop budget (3,000) is below the plan's own per-lane list.
      - moderate

@@ -492,12 +492,12 @@ search with a table multiplexer in each lane, the fourth the table scan
 shared by the lanes, before the shared search engine (run ``trimcut_3``,
 which also gives ``drift_margin_before_retraining_ui`` 0.1179 against 0.1691
 for the third). With the shared engine of this tree the bench gives 0
-failures in 14 cases, 16 lanes trained, 3 unreachable lanes flagged, 18.65 us
-of nominal training, 6.61 mV and 6.98 mV in the two threshold cases, a word
-frame spread of 0 and a drift margin of 0.1262 UI
-(``build/model/reef_model bench model/params/tt.txt``, commit 5f7ed28).
-Three of the cases are new: ``disabled_lane``,
-``settle_timeout`` and ``word_clk_slip`` (``doc/model.rst``).
+failures in 15 cases, 16 lanes trained, 3 unreachable lanes flagged, 18.65 us
+of nominal training, 6.61, 6.98 and 8.46 mV in the three threshold cases, a
+word frame spread of 0 and a drift margin of 0.1262 UI
+(``build/model/reef_model bench model/params/tt.txt`` on this tree). Four of
+the cases are new: ``disabled_lane``, ``settle_timeout``, ``word_clk_slip``
+and ``retry`` (``doc/model.rst``).
 
 The last column differs from the third only in timing. The nearest codes
 were checked against the walk on the band edges of both cases, and all 64
