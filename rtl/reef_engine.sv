@@ -385,18 +385,11 @@ module reef_engine #(parameter int LANES = 16) (
             if (!work.seen_odd)  after.trim_odd  = next_retry(now.trim_odd, work.word4 > 7'd32);
             later.attempt = work.attempt + 2'd1;
           end else begin
-            after.left           = '0;
-            after.right          = '0;
-            after.crossing       = '0;
-            after.value_even     = '0;
-            after.value_odd      = '0;
-            after.edge_low_even  = '0;
-            after.edge_high_even = '0;
-            after.edge_low_odd   = '0;
-            after.edge_high_odd  = '0;
-            after.trim_even      = '0;
-            after.trim_odd       = '0;
-            later.attempt        = '0;
+            // results cleared, trims to zero
+            after[60:0]     = '0;
+            after.trim_even = '0;
+            after.trim_odd  = '0;
+            later.attempt   = '0;
           end
           later.word0     = '0;
           later.word1     = '0;

@@ -21,6 +21,8 @@ module reef_prbs7 (
   output logic        window_fail
 );
 
+  import reef_pkg::prbs7_next;
+
   localparam logic [15:0] LAST_WORD = 16'h7FFF;   // 127 bits: seven words and 15 bits
   localparam int ONES_MIN = 56;
   localparam int ONES_MAX = 72;
@@ -58,22 +60,15 @@ module reef_prbs7 (
     return sum[8] ? 8'hFF : sum[7:0];
   endfunction
 
-  // The next 16 bits of x^7 + x^6 + 1, bit 0 first, from the last seven bits (bit 6 newest).
-  function automatic logic [15:0] prbs7_word(input logic [6:0] last);
-    logic [22:0] bits;
-    bits[6:0] = last;
-    for (int i = 7; i < 23; i++)
-      bits[i] = bits[i - 6] ^ bits[i - 7];
-    return bits[22:7];
-  endfunction
-
   // CURRENT WORD
+  logic [7:0]  predicted_first;
   logic [15:0] predicted, word_mask, difference, error_bits, one_bits;
   logic [3:0]  new_errors_even, new_errors_odd;
   logic [6:0]  window_ones_even, window_ones_odd;
   logic [7:0]  window_ones;
 
-  assign predicted        = prbs7_word(generator);
+  assign predicted_first  = prbs7_next(generator);
+  assign predicted        = {prbs7_next(predicted_first[7:1]), predicted_first};
   assign word_mask        = (word_index == 3'd7) ? LAST_WORD : 16'hFFFF;
   assign difference       = (data ^ predicted) & word_mask;
   assign error_bits       = split(difference, swap);
@@ -110,19 +105,12 @@ module reef_prbs7 (
       if (cancel) begin
         state <= IDLE;
         ready <= 1'b0;
-      end else if (start) begin
-        state        <= SETTLE;
-        ready        <= 1'b0;
-        wait_count   <= settle;
-        window_last  <= (windows == 3'd0) ? 2'd0 : 2'(windows - 3'd1);
-        window_index <= '0;
-        word_index   <= '0;
-        ones_even    <= '0;
-        ones_odd     <= '0;
-        errors_even  <= '0;
-        errors_odd   <= '0;
-        window_fail  <= 1'b0;
-      end else if (state != IDLE && !running) begin
+      end else if (start || (state != IDLE && !running)) begin
+        // A buffer restart sends the measurement back to its settling.
+        if (start) begin
+          ready       <= 1'b0;
+          window_last <= (windows == 3'd0) ? 2'd0 : 2'(windows - 3'd1);
+        end
         state        <= SETTLE;
         wait_count   <= settle;
         window_index <= '0;
