@@ -991,15 +991,15 @@ counted after flattening the mapped netlist), at LANES = 16.
 Tree                                      Cells        Flops   Area mm2
 ========================================  ===========  ======  ===========
 e819a12, a search in every lane           61,039       10,186  0.583
-shared engine, this tree                  36,486       7,479   0.402
+shared engine, this tree                  36,449       7,479   0.401
 ========================================  ===========  ======  ===========
 
-- Where the cells are. The engine is 9,976 cells, of which about 2,500 are
+- Where the cells are. The engine is 9,889 cells, of which about 2,500 are
   the lanes' stored state (enable flops for the scratch and results, reset
   flops for the mode and codes), about 1,500 the read of the visited lane,
   and the rest the next-state logic and the 31 table comparators. The
   register block is 3,167 cells and the sequencer 977. Each lane keeps 1,369
-  to 1,389 cells: gearbox 517 to 535, checker 499 to 501, elastic buffer 166
+  to 1,389 cells: gearbox 517 to 535, checker 497 to 501, elastic buffer 164
   and its step control 187. The 16 lanes alone are therefore about 22,000
   cells, over the whole budget, and the budget needs a smaller gearbox
   (its 48-bit frame delay and the eight slip comparators) and checker
