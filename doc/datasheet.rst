@@ -1277,5 +1277,6 @@ that the slice's benches simulate (``doc/layout.rst``).
 logic bench, from the characterisation at tt. ``make model`` builds the model
 with Verilator, ``make rtl-test`` runs the unit benches of the logic (top_tb
 under Verilator, the others and the reset test under Icarus) and
-``make rtl-lint`` lints and synthesises it. ``make plots`` redraws the PNG
-plots.
+``make rtl-lint`` lints and synthesises it. ``make logic-size`` prints the
+logic's cells, flops and area at 16 lanes (Yosys with the hierarchy kept and
+the tt Liberty, about a minute). ``make plots`` redraws the PNG plots.
