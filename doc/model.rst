@@ -219,6 +219,10 @@ settle_timeout      the lanes of offsets with SETTLE = 59        16 lanes traine
 word_clk_slip       word clock of lane l 250 l ps late, and      as word_offsets, and no error in 10^5 bits
                     lanes 2, 7 and 12 lose one word_clk cycle    a lane
                     4 us into the deskew step
+word_clk_slips      word clocks as word_clk_slip, and every      as word_clk_slip, and each threshold within
+                    lane loses one word_clk cycle 20 ns after    12 mV of the vertical eye centre
+                    its deskew code moves from 14 to 16 and
+                    again from 30 to 32 in the deskew sweep
 retry               the nominal draw with slicer offsets of      16 lanes trained, each threshold within
                     +190 mV (even on lanes 2 and 14, odd on      12 mV of the vertical eye centre, a second
                     lane 5) and -280 mV (even on lane 8, odd     deskew sweep on lanes 2, 5, 8, 11 and 14

@@ -388,6 +388,51 @@ Case word_clk_slip(const Params &params) {
     return result;
 }
 
+// The deskew line drops a word_clk edge only when its code moves, so every lane here loses one
+// word_clk cycle 20 ns after its code crosses the coarse boundaries at 16 and 32 in the deskew
+// sweep. That puts each loss inside the settling of the measurement the code change starts.
+Case word_clk_slips(const Params &params) {
+    Case result{"word_clk_slips"};
+    const std::array<int, 2> slip_codes{16, 32};
+    constexpr double slip_delay_ps = 20e3;
+    HarnessOptions options;
+    for (int lane = 0; lane < lane_count; ++lane)
+        options.word_clk_delay_ps[lane] = 250.0 * lane;
+    Scenario scenario(params, nominal_lanes(), base_conditions(), options);
+
+    std::array<int, lane_count> driven;
+    driven.fill(-1);
+    std::array<int, lane_count> slips{};
+    scenario.harness->observer = [&](Harness &harness) {
+        if (harness.training_step() != static_cast<int>(Registers::deskew_step))
+            return;
+        for (int lane = 0; lane < lane_count; ++lane) {
+            const int code = harness.deskew(lane);
+            if (code == driven[lane])
+                continue;
+            const int previous = driven[lane];
+            driven[lane] = code;
+            if (slips[lane] < static_cast<int>(slip_codes.size()) && previous == slip_codes[slips[lane]] - 2 &&
+                code == slip_codes[slips[lane]]) {
+                harness.lose_word_clk_cycle(lane, harness.now() + slip_delay_ps);
+                ++slips[lane];
+            }
+        }
+    };
+    scenario.train();
+    scenario.harness->observer = nullptr;
+
+    for (int lane = 0; lane < lane_count; ++lane)
+        result.expect(scenario.harness->word_clk_cycles_lost(lane) == static_cast<int>(slip_codes.size()),
+                      text("lane %.0f lost %.0f word_clk cycles", lane, scenario.harness->word_clk_cycles_lost(lane)));
+    expect_trained(result, scenario);
+    expect_thresholds(result, scenario);
+    expect_words(result, scenario);
+    expect_no_errors(result, scenario);
+    std::printf("word_clk_slips_training_us = %.4g\n", scenario.training_us);
+    return result;
+}
+
 // Slicer offsets beyond about +130 or -220 mV leave the first sweep without a passing code for
 // that slicer, and above about +250 or -330 mV the lanes still train but their thresholds end well
 // away from the eye centre. The offsets below sit near the middle of each span. The first retry
@@ -480,6 +525,7 @@ int logic_bench(const Params &params) {
     cases.push_back(disabled_lane(params));
     cases.push_back(settle_timeout(params));
     cases.push_back(word_clk_slip(params));
+    cases.push_back(word_clk_slips(params));
     cases.push_back(retry(params));
 
     int failures = 0;
