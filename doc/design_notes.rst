@@ -1052,6 +1052,25 @@ shared engine, this tree                  36,449       7,479   0.401
   five lanes that need a second sweep were flagged by the deskew time-out in
   the middle of that sweep (logic bench on scratch copies of the tree of
   this note, patch applied with ``patch -p1``).
+- Word-clock slips. One lost ``word_clk`` cycle leaves each reader on its
+  own lap in the model, because during training each writer leads its
+  reader by 1.5 to 2.7 ``logic_clk`` periods (read from the Verilated
+  buffer pointers in a scratch program, 81 slip times over step 4, every
+  lane). Two lost cycles put some readers one lap behind, where the model
+  reads a steady stream four words late and never a torn word, since a
+  cycle-based model has no read that meets a write. So case
+  ``word_clk_slip`` (one loss on three lanes) and case ``word_clk_slips``
+  (a loss at the code changes across coarse boundaries 16 and 32 on every
+  lane, at every word-clock phase) pass on the logic of e819a12 as well as
+  on this one, and no case of the model fails before the lap check. The lap
+  check stands for the torn reads that the hardware can make. A case with
+  one loss inside a band probe, where the code does not move, was built and
+  run on scratch copies: it failed on 6 lanes with the old logic and on 2
+  with this one (lane 14 failed refine, lane 13 ended 14.6 mV from the eye
+  centre), because a word lost inside a window corrupts that window whatever
+  the buffer does. The deskew line loses an edge only when its code moves,
+  which in training happens inside a measurement's settling, so that case
+  tests no event of the lane and is not kept.
 - Case ``retry``. Offsets of +190 mV and -280 mV on one or both slicers of
   five lanes, near the middle of the span in which the first sweep at trim 0
   finds no code for that slicer and the sweep at +-16 trains it (+126 to

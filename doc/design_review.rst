@@ -425,9 +425,11 @@ Fifth review
        asynchronous.
      - (a) Logic bench case ``disabled_lane``, (c) case ``settle_timeout``
        (SETTLE = 59), both failing before the repair and passing after it.
-       (b) Case ``word_clk_slip`` (every word-clock phase, one lost cycle on
-       three lanes mid-sweep) passes before and after the repair, and
-       ``prbs7_tb`` holds the checker's restart. (d) ``top_tb`` checks that
+       (b) Cases ``word_clk_slip`` and ``word_clk_slips`` (every word-clock
+       phase, one or two lost cycles at code changes) pass before and after
+       the repair, because the model reads no torn word (design notes,
+       Shared search engine), so no case fails before it. ``prbs7_tb`` holds
+       the checker's restart. (d) ``top_tb`` checks that
        a write on the first ``host_clk`` edge after the release is not taken,
        which a register block without the synchroniser takes.
    * - R36

@@ -492,12 +492,12 @@ search with a table multiplexer in each lane, the fourth the table scan
 shared by the lanes, before the shared search engine (run ``trimcut_3``,
 which also gives ``drift_margin_before_retraining_ui`` 0.1179 against 0.1691
 for the third). With the shared engine of this tree the bench gives 0
-failures in 15 cases, 16 lanes trained, 3 unreachable lanes flagged, 18.65 us
-of nominal training, 6.61, 6.98 and 8.46 mV in the three threshold cases, a
-word frame spread of 0 and a drift margin of 0.1262 UI
-(``build/model/reef_model bench model/params/tt.txt`` on this tree). Four of
-the cases are new: ``disabled_lane``, ``settle_timeout``, ``word_clk_slip``
-and ``retry`` (``doc/model.rst``).
+failures in 16 cases, 16 lanes trained, 3 unreachable lanes flagged, 18.65 us
+of nominal training, 6.61, 6.98, 8.46 and 9.07 mV in the four threshold cases,
+a word frame spread of 0 and a drift margin of 0.1262 UI
+(``build/model/reef_model bench model/params/tt.txt`` on this tree). Five of
+the cases are new: ``disabled_lane``, ``settle_timeout``, ``word_clk_slip``,
+``word_clk_slips`` and ``retry`` (``doc/model.rst``).
 
 The last column differs from the third only in timing. The nearest codes
 were checked against the walk on the band edges of both cases, and all 64
