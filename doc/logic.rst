@@ -283,7 +283,7 @@ whose threshold lies nearest the middle of the two edge thresholds:
   even edge moved by the difference of the two trim-step values, because both
   slicers see the same eye;
 - the middle is taken in mV through the trim DAC table (DAC_TABLE), and the
-  code nearest to it is found in one turn of the table (below).
+  code nearest to it is found from the table in three visits (below).
 
 One slicer searches while the other stays at its trim-step value. A slicer
 outside its band makes errors in the word that seeds the checker, and that
