@@ -1044,6 +1044,16 @@ shared engine, this tree                  36,449       7,479   0.401
   The shared engine costs no training time. With two windows a band probe
   it gave 19.05, 18.8 and 18.92 us, so the third window near an edge costs
   0.4 to 0.6 us.
+- Sign-off cost. A clean-clone ``.ci/run`` of b1f1fcd on this 8-core machine
+  (empty HOME, pytest and matplotlib uninstalled first, shared/ beside the
+  clone) exited 0 in 23.2 minutes with 6,486 CPU s (user plus system), 222
+  unit tests passed, SIGNOFF PASS for ``signoff/preamp.toml`` and SIGNOFF
+  OPEN for ``signoff/reef.toml`` with every failure in signoff/pending. The
+  tree of e819a12, run the same way on the same machine just before, took
+  25.6 minutes and 7,206 CPU s. Its model rows in that run are those of the
+  model bench above (0.6081, 0.5575 and 0.6335 UI, 19.44 us), and the lane
+  rows are unchanged: 0 errors in 280 bits at each corner, eye 0.789 UI at
+  ss, agreement 3.6, 0.3 and 0.6 %, 13.73 pJ/bit at tt.
 - Hazard cases on scratch copies. With the elastic buffer cut to two entries
   (``tests/cases/hazards/two_entries.patch``) every lane of every logic-bench
   case but clock_absent failed to train. With the lanes served in fixed
