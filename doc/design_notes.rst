@@ -1040,7 +1040,8 @@ shared engine, this tree                  36,449       7,479   0.401
   signoff/reef.toml model --corner tt``, and ss and ff, extracted
   preamplifier) gives model_margin 0.6081, 0.5575 and 0.6335 UI and a
   training time of 19.44 us at tt, ss and ff, against 0.628, 0.545 and
-  0.634 UI and 19.56, 19.30 and 19.44 us in the clean-clone run of e819a12.
+  0.634 UI and 19.56, 19.30 and 19.44 us in the clean-clone run of e819a12
+  (0.6282, 0.5447 and 0.6335 UI in its run on this machine, below).
   The shared engine costs no training time. With two windows a band probe
   it gave 19.05, 18.8 and 18.92 us, so the third window near an edge costs
   0.4 to 0.6 us.
