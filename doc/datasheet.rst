@@ -389,8 +389,10 @@ voltage of XNB0 above vss. Every bench feeds it from a 100 uA source from vdd
 preamp_powerup ramps it with the supply.
 
 The pin voltage is printed by the preamp_zin bench from its operating point,
-on the extracted preamplifier (``signoff sim signoff/reef.toml preamp_zin``, runs
-``lead_zin_tt``, ``lead_zin_ss`` and ``lead_zin_ff`` of this deck):
+on the extracted preamplifier. The figures below come from the clean-clone
+``.ci/run`` of b1f1fcd, whose ``signoff run signoff/reef.toml`` ran this deck at
+tt, ss and ff (``ibias_pin_v`` and ``ibias_pin_high_v``; design notes, Shared
+search engine):
 
 ========================  =======  =======  =======
 Bias current              tt       ss       ff

@@ -949,9 +949,9 @@ Logic size
   of its write and of its overwrite, where the eight-word one read it four to
   five words behind. The logic bench's figures moved with the shorter
   pipeline alone: offset miss 6.76 to 8.57 mV, clock-error miss 8.46 to
-  9.07 mV, drift margin 0.1691 to 0.4088 UI (runs ``lead_logic2`` with the
-  old buffer and ``lead_logic1`` with the new one, the rest of the cut in
-  both).
+  9.07 mV, drift margin 0.1691 to 0.4088 UI (logic bench on two intermediate
+  trees of that cut, with the old buffer and with the new one and the rest
+  of the cut in both, whose commits were not recorded).
 - Whole cut. With the trim search on one adder as well, ``reef_top`` maps to
   59,642 cells, 0.567 mm2 and 10,170 flops against 82,415 cells, 0.810 mm2
   and 14,648 flops before (Yosys ``synth -flatten``, ``abc`` with the tt
@@ -959,7 +959,8 @@ Logic size
   (signoff/pending, logic-size). The logic bench on the model gives 0
   failures, 16 lanes trained, 3 unreachable lanes flagged, 18.80 us of
   nominal training, offset miss 7.03 mV, clock-error miss 11.53 mV and drift
-  margin 0.4088 UI (run ``lead_logic3``).
+  margin 0.4088 UI (``build/model/reef_model bench model/params/tt.txt`` on
+  e819a12, run again for the notes on the shared engine).
 - Timing at 250 MHz. A flow of two lanes on the logic before the cut (run
   ``flow_l2a``, 12,692 cells) routed with no DRC violation and hold met, but
   setup missed by 12.67 ns at the slow corner and 1.30 ns at the fast one.
@@ -1054,7 +1055,15 @@ shared engine, this tree                  36,449       7,479   0.401
   25.6 minutes and 7,206 CPU s. Its model rows in that run are those of the
   model bench above (0.6081, 0.5575 and 0.6335 UI, 19.44 us), and the lane
   rows are unchanged: 0 errors in 280 bits at each corner, eye 0.789 UI at
-  ss, agreement 3.6, 0.3 and 0.6 %, 13.73 pJ/bit at tt.
+  ss, agreement 3.6, 0.3 and 0.6 %, 13.73 pJ/bit at tt. Wall time of each
+  bench in that run, in minutes, from its command file to the last file of
+  its run folder: lane 9.6, 8.8 and 10.7 at tt, ss and ff (limit 60),
+  deskew_switching 6.3, 5.6 and 8.2 (limit 80), deskew 3.7, 3.6 and 3.7
+  (limit 40), model 3.2, 3.2 and 3.5 (limit 20), clock_path 3.3, 2.5 and 3.2
+  (limit 30), slicer_memory 0.6 (limit 10), slicer_trim at most 0.9 a sample
+  (limit 10), logic 0.2 (limit 10) and every other bench 0.2 or less. Each is
+  at most a fifth of its limit. The rows stage took 916 s and the faults
+  stage 377 s.
 - Hazard cases on scratch copies. With the elastic buffer cut to two entries
   (``tests/cases/hazards/two_entries.patch``) every lane of every logic-bench
   case but clock_absent failed to train. With the lanes served in fixed
