@@ -992,10 +992,10 @@ counted after flattening the mapped netlist), at LANES = 16.
 Tree                                      Cells        Flops   Area mm2
 ========================================  ===========  ======  ===========
 e819a12, a search in every lane           61,039       10,186  0.583
-shared engine, this tree                  36,449       7,479   0.401
+shared engine, this tree                  36,500       7,479   0.399
 ========================================  ===========  ======  ===========
 
-- Where the cells are. The engine is 9,889 cells, of which about 2,500 are
+- Where the cells are. The engine is 9,940 cells, of which about 2,500 are
   the lanes' stored state (enable flops for the scratch and results, reset
   flops for the mode and codes), about 1,500 the read of the visited lane,
   and the rest the next-state logic and the 31 table comparators. The
@@ -1108,6 +1108,11 @@ shared engine, this tree                  36,449       7,479   0.401
   enable domain by their net names, so the SDC's multicycle exception takes
   hold, but its slacks (up to -221 ns on unbuffered high-fanout nets) say
   nothing about the routed logic (signoff/pending, logic-timing).
+- Counts closer than about 60 cells do not rank two versions. Removing a
+  dead term from the engine's step condition moved the total from 36,449 to
+  36,500 cells and the area from 0.401 to 0.399 mm2, as ``abc`` maps the
+  same logic differently (the logic bench's output was the same to the
+  printed digit).
 - Tools. ``checker`` is a SystemVerilog keyword and cannot name an instance.
   Icarus does not take ``automatic`` declarations inside blocks, assignment
   patterns with ``default``, or member selects of an unpacked array of

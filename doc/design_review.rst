@@ -378,8 +378,8 @@ Review of the trained lane
      - serious
      - One error count a slicer, a four-word buffer, lane results read from
        the lanes, then one search engine shared by the 16 lanes (R41 to R44
-       below). ``make logic-size`` gives 36,449 cells, 7,479 flops and
-       0.401 mm2 against 61,039 cells, 10,186 flops and 0.583 mm2 before the
+       below). ``make logic-size`` gives 36,500 cells, 7,479 flops and
+       0.399 mm2 against 61,039 cells, 10,186 flops and 0.583 mm2 before the
        engine (design notes, Shared search engine).
      - ``make logic-size`` (exists). The budget of 20,000 cells, 4,500 flops
        and 0.25 mm2 is not met and stands in signoff/pending (logic-size). The

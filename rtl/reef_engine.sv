@@ -69,6 +69,17 @@ module reef_engine #(parameter int LANES = 16) (
     logic signed [6:0] edge_high_odd;
   } kept_t;
 
+  // the leading fields of kept_t, stored with a reset
+  typedef struct packed {
+    mode_t      mode;
+    logic       failed;
+    logic [6:0] deskew;
+    logic [5:0] trim_even;
+    logic [5:0] trim_odd;
+  } control_t;
+
+  localparam int RESULT_BITS = $bits(kept_t) - $bits(control_t);   // left to the band edges
+
   // Scratch, set up on entry to each search, so without a reset. The words serve several
   // searches in turn (names at the top of the next-state block).
   typedef struct packed {
@@ -248,7 +259,7 @@ module reef_engine #(parameter int LANES = 16) (
   logic       step_visit;
 
   assign step_visit    = work.word4[4] && (now.mode == NEAREST
-                         || ((now.mode == BAND_WAIT || now.mode == BAND_START) && work.word4[1]));
+                         || (now.mode == BAND_WAIT && work.word4[1]));
 
   logic signed [6:0] sum_low, sum_high;
 
@@ -386,7 +397,7 @@ module reef_engine #(parameter int LANES = 16) (
             later.attempt = work.attempt + 2'd1;
           end else begin
             // results cleared, trims to zero
-            after[60:0]     = '0;
+            after[RESULT_BITS-1:0] = '0;
             after.trim_even = '0;
             after.trim_odd  = '0;
             later.attempt   = '0;
@@ -756,16 +767,8 @@ module reef_engine #(parameter int LANES = 16) (
 
     // Mode and codes are reset. The results are written only in visits and are cleared by the
     // first visit of a training, so they need no reset and are read as valid from then on.
-    typedef struct packed {
-      mode_t      mode;
-      logic       failed;
-      logic [6:0] deskew;
-      logic [5:0] trim_even;
-      logic [5:0] trim_odd;
-    } control_t;
-
     control_t control;
-    logic [60:0] results;
+    logic [RESULT_BITS-1:0] results;
 
     assign kept[l] = {control, results};
 
@@ -775,7 +778,7 @@ module reef_engine #(parameter int LANES = 16) (
         results_valid[l] <= 1'b0;
       end else if (enable) begin
         if (visited) begin
-          control <= after[84:61];
+          control <= after[$bits(kept_t)-1:RESULT_BITS];
           if (now.mode == DESKEW_INIT) results_valid[l] <= 1'b1;
         end
         if (zero_codes[l]) begin
@@ -792,7 +795,7 @@ module reef_engine #(parameter int LANES = 16) (
       end
 
     always_ff @(posedge clk)
-      if (visited) results <= after[60:0];
+      if (visited) results <= after[RESULT_BITS-1:0];
 
     always_ff @(posedge clk)
       if (visited) scratch[l] <= later;
