@@ -390,7 +390,7 @@ preamp_powerup ramps it with the supply.
 
 The pin voltage is printed by the preamp_zin bench from its operating point,
 on the extracted preamplifier. The figures below come from the clean-clone
-``.ci/run`` of b1f1fcd, whose ``signoff run signoff/reef.toml`` ran this deck at
+``.ci/run`` of 999ca7e, whose ``signoff run signoff/reef.toml`` ran this deck at
 tt, ss and ff (``ibias_pin_v`` and ``ibias_pin_high_v``; design notes, Shared
 search engine):
 

@@ -1046,24 +1046,26 @@ shared engine, this tree                  36,500       7,479   0.399
   The shared engine costs no training time. With two windows a band probe
   it gave 19.05, 18.8 and 18.92 us, so the third window near an edge costs
   0.4 to 0.6 us.
-- Sign-off cost. A clean-clone ``.ci/run`` of b1f1fcd on this 8-core machine
-  (empty HOME, pytest and matplotlib uninstalled first, shared/ beside the
-  clone) exited 0 in 23.2 minutes with 6,486 CPU s (user plus system), 222
-  unit tests passed, SIGNOFF PASS for ``signoff/preamp.toml`` and SIGNOFF
-  OPEN for ``signoff/reef.toml`` with every failure in signoff/pending. The
-  tree of e819a12, run the same way on the same machine just before, took
-  25.6 minutes and 7,206 CPU s. Its model rows in that run are those of the
-  model bench above (0.6081, 0.5575 and 0.6335 UI, 19.44 us), and the lane
-  rows are unchanged: 0 errors in 280 bits at each corner, eye 0.789 UI at
-  ss, agreement 3.6, 0.3 and 0.6 %, 13.73 pJ/bit at tt. Wall time of each
-  bench in that run, in minutes, from its command file to the last file of
-  its run folder: lane 9.6, 8.8 and 10.7 at tt, ss and ff (limit 60),
-  deskew_switching 6.3, 5.6 and 8.2 (limit 80), deskew 3.7, 3.6 and 3.7
-  (limit 40), model 3.2, 3.2 and 3.5 (limit 20), clock_path 3.3, 2.5 and 3.2
-  (limit 30), slicer_memory 0.6 (limit 10), slicer_trim at most 0.9 a sample
-  (limit 10), logic 0.2 (limit 10) and every other bench 0.2 or less. Each is
-  at most a fifth of its limit. The rows stage took 916 s and the faults
-  stage 377 s.
+- Sign-off cost. A clean-clone ``.ci/run`` of 999ca7e on this 8-core machine
+  (empty HOME, shared/ beside the clone) exited 0 in 23.3 minutes with
+  6,679 CPU s (user plus system), 222 unit tests passed, SIGNOFF PASS for
+  ``signoff/preamp.toml`` and SIGNOFF OPEN for ``signoff/reef.toml`` with
+  every failure in signoff/pending. pytest and matplotlib were left from the
+  run before it, which had been made with both uninstalled first and
+  installed them itself (b1f1fcd, 23.2 minutes, 6,486 CPU s, the same rows).
+  The tree of e819a12, run the same way on the same machine, took 25.6
+  minutes and 7,206 CPU s, so the change costs 7 % less CPU. The model rows
+  of the run of 999ca7e are those of the model bench above (0.6081, 0.5575
+  and 0.6335 UI, 19.44 us), and the lane rows are unchanged from e819a12: 0
+  errors in 280 bits at each corner, eye 0.789 UI at ss, agreement 3.6, 0.3
+  and 0.6 %, 13.73 pJ/bit at tt. Wall time of each bench in that run, in
+  minutes, from its command file to the last file of its run folder: lane
+  10.2, 9.4 and 12.0 at tt, ss and ff (limit 60), deskew_switching 5.9, 5.7
+  and 8.4 (limit 80), deskew 3.8, 3.5 and 4.0 (limit 40), model 3.2, 3.3 and
+  3.8 (limit 20), clock_path 3.1, 3.0 and 3.4 (limit 30), slicer_trim at
+  most 1.1 a sample (limit 10), slicer_memory 0.6 (limit 10), logic 0.2
+  (limit 10) and every other bench 0.2 or less. Each is at most a fifth of
+  its limit. The rows stage took 929 s and the faults stage 358 s.
 - Hazard cases on scratch copies. With the elastic buffer cut to two entries
   (``tests/cases/hazards/two_entries.patch``) every lane of every logic-bench
   case but clock_absent failed to train. With the lanes served in fixed
