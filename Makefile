@@ -100,7 +100,7 @@ build/model/reef_model: $(MODEL_SOURCES) $(wildcard model/*.hpp) $(wildcard rtl/
 	mkdir -p build/model
 	verilator --cc --build -j 2 --top-module reef_top -Wno-fatal --Mdir build/model \
 	  --exe $(abspath $(MODEL_SOURCES)) -o reef_model \
-	  -CFLAGS "-std=c++17 -O2 -I$(abspath model)" rtl/*.sv
+	  -CFLAGS "-std=c++17 -O2 -I$(abspath model)" $(RTL)
 
 model-test: build/model-test/unit_test
 

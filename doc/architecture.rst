@@ -83,8 +83,9 @@ reef_top       16 lanes, the engine, registers and sequencer
   elastic buffer, bit slip, the marker comparator and word assembly, the
   checker's bit path with its settle and window counters, and the state of
   its search between the engine's visits. One engine serves the lanes whose
-  measurement is ready in rotation, at most two cycles a visit, so that the
-  round of 32 cycles does not stretch a measurement of about 36. The budget at
+  measurement is ready in rotation, one visit started every two cycles in two
+  stages of two cycles (read, then next state), so that the round of 32 cycles
+  does not stretch a measurement of about 36. The budget at
   LANES = 16 is 20,000 sky130hd cells, 4,500 flops and 0.25 mm2 after
   synthesis, and no negative slack at the slow and fast corners with the 5 %
   derate, with multicycle constraints where the logic runs on the 125 MHz

@@ -163,8 +163,11 @@ bits), and the following 127 bits form the window: seven whole words and bits
 0 to 14 of the eighth. A window therefore holds 64 odd-slicer bits (word bits
 0, 2, ... 14) and 63 even-slicer bits (bits 1, 3, ... 15), the other way round
 when the bit slip is odd. A measurement takes SETTLE + 18 cycles, 136 ns at
-reset, and the engine is told of its end one enable edge early, so that it
-can visit the lane at the edge where the result is latched.
+reset. The engine is told of its end two enable edges early, so that it can
+read the lane's state before the edge where the result is latched and visit
+the lane from that edge on. With the result the checker registers where each
+slicer's ones count lies against the limits below (reef_pkg::density_t), and
+the engine reads these six flags rather than the counts.
 
 A window fails its ones check when it holds fewer than 56 or more than 72
 ones. A stuck or dead lane therefore never passes, even though an all-zero
@@ -192,13 +195,20 @@ window counters, and the steps that need no search (release, recentre, align,
 check). The engine keeps each lane's codes, results and the state of its
 search between visits.
 
-A visit reads one lane's state and its checker's result at an enable edge and
-writes the lane back at the next one, two ``logic_clk`` cycles later, starting
-the lane's next measurement with the new codes in the same edge. The engine
-visits, in rotation from the lane after the last one visited, the lanes whose
-result is ready or whose search has a step that needs no measurement (the end
-of a sweep, the nearest-code steps). A lane whose next step needs no
-measurement may be visited again at once, last in the rotation.
+A visit takes a lane through two stages of one enable period (two
+``logic_clk`` cycles) each. At an enable edge the engine picks the lane, and
+until the next edge it reads the lane's stored state into a copy. From that
+edge the next state is made from the copy and the checker's result, and at the
+edge after it the lane is written back and its next measurement starts with the
+new codes. Each stage holds one lane, so a visit starts every enable period.
+The engine picks, in rotation from the lane after the last one picked, the
+lanes whose result is ready or due within two enable edges, or whose search has
+a step that needs no measurement (the end of a sweep, the nearest-code steps).
+A lane in either stage is not picked, so a lane whose next step needs no
+measurement is picked again at the edge after its write. A lane whose
+measurement restarts after it was picked (a buffer restart in its last word)
+has no result at the visit: the visit writes nothing and the lane is picked
+again when its result comes.
 
 Sixteen lanes take 32 cycles of visits, against about 36 cycles from one code
 to the next in a lane, so a lane whose result is ready waits for at most the
@@ -209,9 +219,9 @@ wait for its turn, about 30 cycles on average (hazard case, Verification).
 
 Each search ends a target, an edge or a bound in the visit of its last
 measurement and sets up the next one there, so a visit without a measurement
-is rare. The state that a visit writes back is small enough to keep in
-enable flops without a reset. Only the mode, the fail bit and the codes are
-reset, and the results are cleared in a lane's first visit of each training.
+is rare. The mode, the fail bit, the codes, the scratch and the visit's copy
+are reset flops. The results are enable flops without a reset, cleared in a
+lane's first visit of each training.
 
 Deskew
 ~~~~~~

@@ -19,6 +19,10 @@ export ABC_CLOCK_PERIOD_IN_PS = 4000
 # the settings that have served large sky130hd blocks on this machine kind.
 export SYNTH_HIERARCHICAL = 1
 export SYNTH_ARGS = -noabc
+# The platform maps adders to the kit's half and full adder cells before abc, which then cannot
+# restructure them: the engine's visit ran through about 30 of them in series. Left empty, abc maps
+# the adders with the rest of the logic (about 8 ns shorter at ss on the engine alone).
+export ADDER_MAP_FILE =
 
 # CORNERS
 # The slice runs at 1.8 V +-5 % (1.71 to 1.89 V) from -40 to 105 C. The kit has no Liberty at those
@@ -49,8 +53,6 @@ export SETUP_SLACK_MARGIN ?= 0.05
 export SKIP_CTS_REPAIR_TIMING = 1
 export REEF_SDC = $(SDC_FILE)
 export POST_CTS_TCL = $(REEF_ROOT)/flow/post_cts.tcl
-export REEF_SETUP_REPAIR_TNS ?= 0
-export REEF_REPAIR_PASSES ?= 50
 # Repair after global routing is left out: the repair after the tree has set the slack, and the
 # router's own repair has no bound on its work.
 export SKIP_INCREMENTAL_REPAIR = 1

@@ -5,14 +5,12 @@ set_propagated_clock [all_clocks]
 estimate_parasitics -placement
 
 # TIMING REPAIR
-# Setup repair is bounded by counts: the search engine's next-state paths are tens of ns beyond
-# their two periods at the slow corner, and repairing every violating endpoint ran 25 minutes on
-# 8 cores while the worst slack moved only from -39.4 to -37.6 ns (design notes, Routed logic). So only
-# the worst endpoints are repaired (REEF_SETUP_REPAIR_TNS percent of them), and hold repair may
-# add delay on paths whose setup already fails.
-repair_timing -setup -setup_margin $::env(SETUP_SLACK_MARGIN) \
-  -repair_tns $::env(REEF_SETUP_REPAIR_TNS) -max_passes $::env(REEF_REPAIR_PASSES) \
-  -max_iterations $::env(REEF_REPAIR_PASSES) -skip_last_gasp -verbose
+# Only hold is repaired here. Setup repair after the tree moved the worst slack by tenths of a ns
+# on paths that miss by tens (-39.4 to -37.6 ns in 25 minutes unbounded, -19.29 to -19.16 ns in 50
+# bounded iterations), and on the two-stage engine the bounded repair stopped OpenROAD on an
+# assertion in its journal (dbDatabase::commitEco from Resizer::journalEnd), so it is left out
+# until the paths are near their periods (design notes, Routed logic). Hold repair may add delay on
+# paths whose setup already fails.
 repair_timing -hold -hold_margin $::env(HOLD_SLACK_MARGIN) -allow_setup_violations -verbose
 detailed_placement
 check_placement -verbose

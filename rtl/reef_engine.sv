@@ -9,12 +9,12 @@ module reef_engine #(parameter int LANES = 16) (
   input  logic [319:0]         dac_table,       // trim step m at bits 10m+9 .. 10m, in 0.5 mV
 
   // MEASUREMENTS
-  input  logic [LANES-1:0]     result_ready,
+  input  logic [LANES-1:0]     result_ready,    // result held
+  input  logic [LANES-1:0]     result_soon,     // held, or held within two enable edges
   input  logic [LANES-1:0]     errors_even,     // the window had an even error
   input  logic [LANES-1:0]     errors_odd,
   input  logic [LANES-1:0]     window_fail,
-  input  logic [LANES*7-1:0]   ones_even,
-  input  logic [LANES*7-1:0]   ones_odd,
+  input  logic [LANES*6-1:0]   density,         // reef_pkg::density_t of each lane's last window
   output logic [LANES-1:0]     measure,         // start a measurement, one enable edge
   output logic                 measure_pair,    // two windows, with measure
   output logic                 measure_long,    // three windows, with measure
@@ -35,11 +35,6 @@ module reef_engine #(parameter int LANES = 16) (
   import reef_pkg::*;
 
   localparam int LANE_BITS = $clog2(LANES);
-
-  // DENSITY LIMITS
-  localparam logic [6:0] EVEN_MOST = 7'd39;   // 5/8 of 63
-  localparam logic [6:0] ODD_MOST  = 7'd40;   // 5/8 of 64
-  localparam logic [6:0] LEAST     = 7'd24;   // 3/8
 
   typedef enum logic [3:0] {
     IDLE, DESKEW_INIT, SWEEP, PICK, SEARCH_WAIT, AFTER, VERIFY, TRIM_INIT, DENSITY,
@@ -111,10 +106,18 @@ module reef_engine #(parameter int LANES = 16) (
   logic     issue, issue_pair, issue_long;
 
   // VISIT
-  // A visit reads one lane's state and result at an enable edge and writes the lane back at
-  // the next one, two logic_clk cycles later. The paths through it are multicycle paths.
-  logic                 visit_valid;
-  logic [LANE_BITS-1:0] visit_lane;
+  // A visit takes a lane through two stages of one enable period each. At an enable edge the lane
+  // is picked, and its state is read into the engine until the next edge. From that edge its next
+  // state is made from the copy and the lane's result, and it is written back at the edge after,
+  // where the lane's next measurement starts. A lane is picked one edge before its result is
+  // latched, so the write comes at the same edge as when the state was read in one stage. Each
+  // stage holds one lane, so one visit starts every enable period, and the paths of each stage are
+  // two-period paths.
+  // Each stage's lane is held both as a number, the base of the rotation, and one-hot, which
+  // selects the lane's state and result through AND-OR trees rather than binary multiplexers.
+  logic                 read_valid, visit_valid;
+  logic [LANE_BITS-1:0] read_lane;
+  logic [LANES-1:0]     read_one, visit_one;   // zero when the stage is empty
   logic [LANES-1:0]     wanted;
   logic [LANES-1:0]     candidates;
 
@@ -124,65 +127,98 @@ module reef_engine #(parameter int LANES = 16) (
 
   for (genvar l = 0; l < LANES; l++) begin : wants
     assign wanted[l] = search[l] && kept[l].mode != IDLE && kept[l].mode != DONE
-                       && (!waits(kept[l].mode) || result_ready[l]);
+                       && (!waits(kept[l].mode) || result_soon[l]);
   end
 
-  // The lane being written may be picked again, last in the rotation, when its next mode needs
-  // no measurement.
-  logic again;
+  // A lane in either stage is not picked: its stored state is not yet its own.
+  assign candidates = wanted & ~read_one & ~visit_one;
 
-  assign again      = visit_valid && search[visit_lane] && after.mode != IDLE && after.mode != DONE
-                      && !waits(after.mode);
-  assign candidates = visit_valid ? (wanted & ~(LANES'(1) << visit_lane)) | (LANES'(again) << visit_lane)
-                                  : wanted;
+  // Round robin from the lane after the last one picked: the lowest candidate above it, or else
+  // the lowest candidate.
+  function automatic logic [LANES-1:0] lowest(input logic [LANES-1:0] lanes);
+    logic [LANES-1:0] one;
+    logic             below;
+    below = 1'b0;
+    for (int l = 0; l < LANES; l++) begin
+      one[l] = lanes[l] && !below;
+      below  = below || lanes[l];
+    end
+    return one;
+  endfunction
 
-  // round robin from the lane after the last one visited
+  function automatic logic [LANE_BITS-1:0] number(input logic [LANES-1:0] one);
+    logic [LANE_BITS-1:0] value;
+    value = '0;
+    for (int l = 0; l < LANES; l++)
+      if (one[l]) value = value | LANE_BITS'(l);
+    return value;
+  endfunction
+
   logic                 pick_valid;
-  logic [LANE_BITS-1:0] pick_lane;
+  logic [LANES-1:0]     pick_one, after_last, later_candidates;
 
-  logic [LANE_BITS-1:0] candidate;
+  assign after_last       = ~((LANES'(2) << read_lane) - LANES'(1));
+  assign later_candidates = candidates & after_last;
+  assign pick_valid       = candidates != '0;
+  assign pick_one         = (later_candidates != '0) ? lowest(later_candidates) : lowest(candidates);
+
+  // READ OF THE PICKED LANE
+  kept_t    now, read_kept;
+  scratch_t work, read_scratch;
 
   always_comb begin
-    pick_valid = 1'b0;
-    pick_lane  = '0;
-    candidate  = '0;
-    for (int k = LANES; k >= 1; k--) begin
-      candidate = visit_lane + LANE_BITS'(k);
-      if (candidates[candidate]) begin
-        pick_valid = 1'b1;
-        pick_lane  = candidate;
-      end
+    read_kept    = '0;
+    read_scratch = '0;
+    for (int l = 0; l < LANES; l++) begin
+      read_kept    = read_kept | (kept[l] & {$bits(kept_t){read_one[l]}});
+      read_scratch = read_scratch | (scratch[l] & {$bits(scratch_t){read_one[l]}});
     end
   end
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
+      read_valid  <= 1'b0;
+      read_lane   <= '0;
+      read_one    <= '0;
       visit_valid <= 1'b0;
-      visit_lane  <= '0;
+      visit_one   <= '0;
+      now         <= '0;
+      work        <= '0;
     end else if (enable) begin
-      visit_valid <= pick_valid;
-      if (pick_valid) visit_lane <= pick_lane;
+      read_valid  <= pick_valid;
+      read_one    <= pick_one;
+      if (pick_valid) read_lane <= number(pick_one);
+      visit_valid <= read_valid;
+      visit_one   <= read_one;
+      now         <= read_kept;
+      work        <= read_scratch;
     end
 
-  // READ OF THE VISITED LANE
-  kept_t             now;
-  scratch_t          work;
+  // RESULT OF THE VISITED LANE
+  logic              result_held;
   logic              result_even_error, result_odd_error, result_window_fail;
-  logic [6:0]        result_ones_even, result_ones_odd;
+  density_t          result_density;
 
-  assign now                = kept[visit_lane];
-  assign work               = scratch[visit_lane];
-  assign result_even_error  = errors_even[visit_lane];
-  assign result_odd_error   = errors_odd[visit_lane];
-  assign result_window_fail = window_fail[visit_lane];
-  assign result_ones_even   = ones_even[7*visit_lane +: 7];
-  assign result_ones_odd    = ones_odd[7*visit_lane +: 7];
+  always_comb begin
+    result_held        = 1'b0;
+    result_even_error  = 1'b0;
+    result_odd_error   = 1'b0;
+    result_window_fail = 1'b0;
+    result_density     = '0;
+    for (int l = 0; l < LANES; l++) begin
+      result_held        = result_held || (visit_one[l] && result_ready[l]);
+      result_even_error  = result_even_error || (visit_one[l] && errors_even[l]);
+      result_odd_error   = result_odd_error || (visit_one[l] && errors_odd[l]);
+      result_window_fail = result_window_fail || (visit_one[l] && window_fail[l]);
+      result_density     = result_density | (density[6*l +: 6] & {6{visit_one[l]}});
+    end
+  end
 
   logic pass, pass_even, pass_odd;
 
   assign pass      = !result_even_error && !result_odd_error && !result_window_fail;
-  assign pass_even = !result_even_error && result_ones_even >= LEAST && result_ones_even <= EVEN_MOST;
-  assign pass_odd  = !result_odd_error && result_ones_odd >= LEAST && result_ones_odd <= ODD_MOST;
+  assign pass_even = !result_even_error && result_density.enough_even && !result_density.high_even;
+  assign pass_odd  = !result_odd_error && result_density.enough_odd && !result_density.high_odd;
 
   // TRIM DAC TABLE
   // Two entries are read in a visit: the steps of both band edges, or a table middle.
@@ -286,13 +322,29 @@ module reef_engine #(parameter int LANES = 16) (
   assign stored_sum  = signed'({work.word3, work.word5[5:0]});
   assign stored_size = stored_sum[12] ? 12'(-stored_sum) : 12'(stored_sum);
 
+  // The 31 comparisons are counted by a tree of adders, five levels deep, not one after another.
+  logic [31:0] below;
+
   always_comb begin
-    below_count = '0;
+    below[0] = 1'b0;
     for (int m = 1; m < 32; m++)
-      if (stored_sum[12] ? {1'b0, dac_table[10 * m +: 10], 1'b0} <= stored_size
-                         : {1'b0, dac_table[10 * m +: 10], 1'b0} < stored_size)
-        below_count = below_count + 5'd1;
+      below[m] = stored_sum[12] ? {1'b0, dac_table[10 * m +: 10], 1'b0} <= stored_size
+                                : {1'b0, dac_table[10 * m +: 10], 1'b0} < stored_size;
   end
+
+  function automatic logic [5:0] count32(input logic [31:0] bits);
+    logic [1:0] pairs [16];
+    logic [2:0] quads [8];
+    logic [3:0] octets [4];
+    logic [4:0] halves [2];
+    for (int i = 0; i < 16; i++) pairs[i]  = 2'(bits[2*i]) + 2'(bits[2*i+1]);
+    for (int i = 0; i < 8; i++)  quads[i]  = 3'(pairs[2*i]) + 3'(pairs[2*i+1]);
+    for (int i = 0; i < 4; i++)  octets[i] = 4'(quads[2*i]) + 4'(quads[2*i+1]);
+    for (int i = 0; i < 2; i++)  halves[i] = 5'(octets[2*i]) + 5'(octets[2*i+1]);
+    return 6'(halves[0]) + 6'(halves[1]);
+  endfunction
+
+  assign below_count = 5'(count32(below));   // at most 31
 
   assign table_step_a = dac_table[10 * table_index_a +: 10];
   assign table_step_b = dac_table[10 * table_index_b +: 10];
@@ -346,8 +398,8 @@ module reef_engine #(parameter int LANES = 16) (
       // SWEEP OF EVEN CODES
       SWEEP: begin
         // dense counts: windows with more ones than zeros
-        if (result_ones_even >= 7'd32) later.word3 = work.word3 + 7'd1;
-        if (result_ones_odd > 7'd32)   later.word4 = work.word4 + 7'd1;
+        if (result_density.dense_even) later.word3 = work.word3 + 7'd1;
+        if (result_density.dense_odd)  later.word4 = work.word4 + 7'd1;
         if (pass_even) later.seen_even = 1'b1;
         if (pass_odd)  later.seen_odd  = 1'b1;
 
@@ -464,11 +516,11 @@ module reef_engine #(parameter int LANES = 16) (
         probe_even = with_bit(upper ? high_even : low_even, stage);
         probe_odd  = with_bit(upper ? high_odd : low_odd, stage);
         if (!upper) begin
-          if (result_ones_even > EVEN_MOST) low_even = probe_even;
-          if (result_ones_odd > ODD_MOST)   low_odd  = probe_odd;
+          if (result_density.high_even) low_even = probe_even;
+          if (result_density.high_odd)  low_odd  = probe_odd;
         end else begin
-          if (result_ones_even >= LEAST) high_even = probe_even;
-          if (result_ones_odd >= LEAST)  high_odd  = probe_odd;
+          if (result_density.enough_even) high_even = probe_even;
+          if (result_density.enough_odd)  high_odd  = probe_odd;
         end
 
         if (stage != 3'd0) begin
@@ -760,12 +812,14 @@ module reef_engine #(parameter int LANES = 16) (
     endcase
   endfunction
 
+  // A lane whose measurement restarted after it was picked has no result yet: the visit writes
+  // nothing, and the lane is picked again when the result comes.
   logic write_back;
-  assign write_back = enable && visit_valid;
+  assign write_back = enable && visit_valid && (!waits(now.mode) || result_held);
 
   for (genvar l = 0; l < LANES; l++) begin : lanes
     logic visited;
-    assign visited = write_back && visit_lane == LANE_BITS'(l);
+    assign visited = write_back && visit_one[l];
 
     // Mode and codes are reset. The results are written only in visits and are cleared by the
     // first visit of a training, so they need no reset and are read as valid from then on.

@@ -32,12 +32,12 @@ module reef_lane (
   input  logic              measure_pair,
   input  logic              measure_long,
   input  logic              consume,
-  output logic              result_ready,
+  output logic              result_ready,   // result held for the engine
+  output logic              result_soon,    // ready, or ready within two enable edges
   output logic              error_even,
   output logic              error_odd,
   output logic              window_fail,
-  output logic [6:0]        ones_even,
-  output logic [6:0]        ones_odd,
+  output reef_pkg::density_t density,        // of the last window
   output logic [7:0]        errors_even,    // checker's counts, held after the check step
   output logic [7:0]        errors_odd
 );
@@ -93,7 +93,7 @@ module reef_lane (
   assign align_found = gearbox_found;
 
   // CHECKER
-  logic checking, checker_busy, checker_ready, checker_finishing, checker_cancel;
+  logic checking, checker_busy, checker_ready, checker_ending, checker_cancel;
 
   assign checking       = state == CHECK_START;
   assign checker_cancel = !(state == SEARCH || state == CHECK_START || state == CHECK_RUN);
@@ -102,13 +102,16 @@ module reef_lane (
     .clk(clk), .reset_n(reset_n), .enable(phase), .cancel(checker_cancel), .start(measure || checking),
     .settle(settle), .windows(checking ? CHECK_WINDOWS : measure_long ? LONG_WINDOWS : measure_pair ? PAIR_WINDOWS : 3'd1),
     .running(buffer_running), .swap(slip[0]), .data(aligned), .busy(checker_busy), .ready(checker_ready),
-    .finishing(checker_finishing),
+    .ending(checker_ending),
     .consume(consume), .errors_even(errors_even), .errors_odd(errors_odd),
-    .ones_even(ones_even), .ones_odd(ones_odd), .window_fail(window_fail)
+    .density(density), .window_fail(window_fail)
   );
 
-  // The engine may pick the lane at the edge that ends the window, and reads the result after it.
-  assign result_ready = checker_ready || checker_finishing;
+  // The engine may pick the lane one enable edge before the edge that ends the window, reads its
+  // state until that edge and its result after it. result_soon leaves out a new start, which only
+  // the engine's visit of this lane gives, so that no path runs from the visit to the next pick.
+  assign result_ready = checker_ready;
+  assign result_soon  = checker_ready || checker_ending;
   assign error_even   = errors_even != 8'd0;
   assign error_odd    = errors_odd != 8'd0;
   assign search       = state == SEARCH;

@@ -12,16 +12,15 @@ module reef_prbs7 (
   input  logic [15:0] data,         // bit 0 first in time
   output logic        busy,
   output logic        ready,        // result held until the next start or consume
-  output logic        finishing,    // ready from the next enable edge
+  output logic        ending,       // ready within two enable edges unless started again
   input  logic        consume,
   output logic [7:0]  errors_even,  // saturating
   output logic [7:0]  errors_odd,
-  output logic [6:0]  ones_even,    // last window, of 63 bits, once ready
-  output logic [6:0]  ones_odd,     // last window, of 64 bits, once ready
+  output reef_pkg::density_t density,   // of the last window, once ready
   output logic        window_fail
 );
 
-  import reef_pkg::prbs7_next;
+  import reef_pkg::*;
 
   localparam logic [15:0] LAST_WORD = 16'h7FFF;   // 127 bits: seven words and 15 bits
   localparam int ONES_MIN = 56;
@@ -35,6 +34,8 @@ module reef_prbs7 (
   logic [2:0] word_index;
   logic [1:0] window_index;
   logic [1:0] window_last;
+  logic [6:0] ones_even;     // last window, of 63 bits, once ready
+  logic [6:0] ones_odd;      // last window, of 64 bits, once ready
 
   function automatic logic [3:0] count8(input logic [7:0] value);
     logic [1:0] pairs [4];
@@ -80,8 +81,8 @@ module reef_prbs7 (
   assign window_ones      = 8'(window_ones_even) + 8'(window_ones_odd);
 
   assign busy      = state != IDLE;
-  assign finishing = state == COUNT && word_index == 3'd7 && window_index == window_last
-                     && running && !cancel && !start;
+  assign ending = state == COUNT && word_index[2:1] == 2'b11 && window_index == window_last
+                  && running && !cancel;
 
   // SEQUENCE
   // Settling counts only while the buffer delivers words, so a buffer restart after a word-clock
@@ -99,6 +100,7 @@ module reef_prbs7 (
       errors_odd   <= '0;
       ones_even    <= '0;
       ones_odd     <= '0;
+      density      <= '0;
       window_fail  <= 1'b0;
     end else if (enable) begin
       if (consume) ready <= 1'b0;
@@ -144,6 +146,7 @@ module reef_prbs7 (
               if (window_index == window_last) begin
                 ones_even <= window_ones_even;
                 ones_odd  <= window_ones_odd;
+                density   <= density_of(window_ones_even, window_ones_odd);
                 state     <= IDLE;
                 ready     <= 1'b1;
               end else begin

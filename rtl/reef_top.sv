@@ -190,15 +190,15 @@ module reef_top #(parameter int LANES = 16) (
 
   // SEARCH ENGINE
   logic [LANES-1:0] searching, zero_codes, search_done, search_failed, measure, consume;
-  logic [LANES-1:0] result_ready, error_even, error_odd, window_fail;
-  logic [LANES*7-1:0] ones_even, ones_odd;
+  logic [LANES-1:0] result_ready, result_soon, error_even, error_odd, window_fail;
+  logic [LANES*6-1:0] density;
   logic             measure_pair, measure_long;
 
   reef_engine #(.LANES(LANES)) engine (
     .clk(logic_clk), .reset_n(logic_reset_n), .enable(phase), .step(step), .search(searching),
     .zero_codes(zero_codes), .dac_table(dac_table),
-    .result_ready(result_ready), .errors_even(error_even), .errors_odd(error_odd), .window_fail(window_fail),
-    .ones_even(ones_even), .ones_odd(ones_odd), .measure(measure), .measure_pair(measure_pair),
+    .result_ready(result_ready), .result_soon(result_soon), .errors_even(error_even), .errors_odd(error_odd), .window_fail(window_fail),
+    .density(density), .measure(measure), .measure_pair(measure_pair),
     .measure_long(measure_long),
     .consume(consume), .done(search_done), .failed(search_failed),
     .deskew(lane_deskew), .trim_even(lane_trim_even), .trim_odd(lane_trim_odd),
@@ -227,9 +227,10 @@ module reef_top #(parameter int LANES = 16) (
       .search(searching[l]), .zero_codes(zero_codes[l]), .search_done(search_done[l]),
       .search_failed(search_failed[l]), .measure(measure[l]), .measure_pair(measure_pair),
       .measure_long(measure_long),
-      .consume(consume[l]), .result_ready(result_ready[l]), .error_even(error_even[l]),
+      .consume(consume[l]), .result_ready(result_ready[l]),
+      .result_soon(result_soon[l]), .error_even(error_even[l]),
       .error_odd(error_odd[l]), .window_fail(window_fail[l]),
-      .ones_even(ones_even[7*l +: 7]), .ones_odd(ones_odd[7*l +: 7]),
+      .density(density[6*l +: 6]),
       .errors_even(errors_even), .errors_odd(errors_odd)
     );
 

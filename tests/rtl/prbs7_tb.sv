@@ -12,17 +12,21 @@ module prbs7_tb;
   logic        swap = 1'b0;
   logic [2:0]  windows = 3'd1;
   logic [15:0] data = '0;
-  logic        busy, ready, finishing;
+  logic        busy, ready, ending;
   logic [7:0]  errors_even, errors_odd;
   logic [6:0]  ones_even, ones_odd;
+  reef_pkg::density_t density;
   logic        window_fail;
 
   reef_prbs7 dut (
     .clk(clk), .reset_n(reset_n), .enable(enable), .cancel(1'b0), .start(start), .settle(8'd6),
     .windows(windows), .running(running), .swap(swap), .data(data), .busy(busy), .ready(ready),
-    .finishing(finishing), .consume(1'b0), .errors_even(errors_even), .errors_odd(errors_odd),
-    .ones_even(ones_even), .ones_odd(ones_odd), .window_fail(window_fail)
+    .ending(ending), .consume(1'b0), .errors_even(errors_even), .errors_odd(errors_odd),
+    .density(density), .window_fail(window_fail)
   );
+
+  assign ones_even = dut.ones_even;
+  assign ones_odd  = dut.ones_odd;
 
   always #2 clk = !clk;
 
@@ -35,7 +39,7 @@ module prbs7_tb;
   logic [6:0] generator = 7'h5A;
   logic [7:0] low_byte, high_byte;
   int         failures = 0;
-  bit         finishing_seen;
+  int         ending_edges;
 
   logic [15:0] next_word;
 
@@ -59,11 +63,12 @@ module prbs7_tb;
     end
   end
 
-  always @(posedge clk) if (enable && finishing) finishing_seen = 1'b1;
+  // ending is high at the two enable edges before the one that raises ready, and not after
+  always @(posedge clk) if (enable && ending && !ready) ending_edges++;
 
   task automatic measure(input int count);
     windows = 3'(count);
-    finishing_seen = 1'b0;
+    ending_edges = 0;
     @(negedge clk);
     while (!enable) @(negedge clk);
     start = 1'b1;
@@ -72,13 +77,29 @@ module prbs7_tb;
     start = 1'b0;
     wait (ready);
     @(negedge clk);
-    if (!finishing_seen) begin
-      $display("FAIL finishing was not raised ahead of ready");
+    if (ending_edges != 2) begin
+      $display("FAIL ending was raised at %0d enable edges ahead of ready, not 2", ending_edges);
+      failures++;
+    end
+  endtask
+
+  // The density flags against the window's counts, each limit written out here again.
+  task automatic expect_density(input string name);
+    reef_pkg::density_t expected;
+    expected.dense_even  = ones_even >= 32;
+    expected.dense_odd   = ones_odd >= 33;
+    expected.high_even   = ones_even >= 40;
+    expected.high_odd    = ones_odd >= 41;
+    expected.enough_even = ones_even >= 24;
+    expected.enough_odd  = ones_odd >= 24;
+    if (density != expected) begin
+      $display("FAIL %s: density %b for ones %0d+%0d, expected %b", name, density, ones_even, ones_odd, expected);
       failures++;
     end
   endtask
 
   task automatic expect_counts(input string name, input int even, input int odd, input logic fail_expected);
+    expect_density(name);
     if (errors_even != 8'(even) || errors_odd != 8'(odd) || window_fail != fail_expected) begin
       $display("FAIL %s: even %0d odd %0d window_fail %0d, expected %0d %0d %0d",
                name, errors_even, errors_odd, window_fail, even, odd, fail_expected);
@@ -133,8 +154,17 @@ module prbs7_tb;
     mode = 1;
     measure(1);
     expect_counts("all zero", 0, 0, 1'b1);
+    if (density != '0) begin
+      $display("FAIL all zero: density %b, expected 000000", density);
+      failures++;
+    end
     mode = 2;
     measure(1);
+    expect_density("all one");
+    if (density != '1) begin
+      $display("FAIL all one: density %b, expected 111111", density);
+      failures++;
+    end
     if (!window_fail || errors_even + errors_odd == 0) begin
       $display("FAIL all one: even %0d odd %0d window_fail %0d", errors_even, errors_odd, window_fail);
       failures++;
