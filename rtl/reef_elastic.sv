@@ -48,11 +48,29 @@ module reef_elastic #(parameter int START_DELAY = 4) (
 
   assign restart = hold || restart_count != 4'd0;
 
-  // Each read loads the entry as it stands, so the path from the word clock domain is one
-  // multiplexer. Its lap is compared a cycle later.
+  // Each read loads the entry as it stands, and its lap is compared a cycle later. The entry is
+  // chosen by an AND-OR with the hold of the output in the same gate, so the path from the word
+  // clock domain is two gates deep rather than a four-way multiplexer and a hold multiplexer,
+  // which took 2.8 ns at ss against the 2.0 ns bound. The entry's select is a one-hot copy of the
+  // pointer in flops of its own; one decoded from the pointer is mapped back to the multiplexers.
+  logic       reading;
+  logic [3:0] read_slot;            // one-hot, entry read_pointer[1:0]
+  logic [3:0] read_select;
+  logic [8:0] read_word;
+
+  assign reading     = !restart && running && !(checking && read_lap != expected_lap);
+  assign read_select = reading ? read_slot : 4'b0000;
+
+  always_comb begin
+    read_word = reading ? 9'd0 : {read_lap, word_out};
+    for (int i = 0; i < 4; i++)
+      read_word = read_word | (entry[i] & {9{read_select[i]}});
+  end
+
   always_ff @(posedge logic_clk or negedge reset_n)
     if (!reset_n) begin
       read_pointer  <= '0;
+      read_slot     <= 4'b0001;
       start_count   <= '0;
       restart_count <= '0;
       running       <= 1'b0;
@@ -63,9 +81,11 @@ module reef_elastic #(parameter int START_DELAY = 4) (
     end else begin
       if (restart_count != 4'd0)
         restart_count <= restart_count - 4'd1;
+      {read_lap, word_out} <= read_word;
 
       if (restart) begin
         read_pointer <= '0;
+        read_slot    <= 4'b0001;
         start_count  <= '0;
         running      <= 1'b0;
         checking     <= 1'b0;
@@ -78,10 +98,10 @@ module reef_elastic #(parameter int START_DELAY = 4) (
         running       <= 1'b0;
         checking      <= 1'b0;
       end else begin
-        {read_lap, word_out} <= entry[read_pointer[1:0]];
-        expected_lap         <= read_pointer[2];
-        checking             <= 1'b1;
-        read_pointer         <= read_pointer + 3'd1;
+        expected_lap <= read_pointer[2];
+        checking     <= 1'b1;
+        read_pointer <= read_pointer + 3'd1;
+        read_slot    <= {read_slot[2:0], read_slot[3]};
       end
     end
 
