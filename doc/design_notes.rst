@@ -1784,13 +1784,90 @@ runs showed and why the settings are as they are.
   bound (one mux4 alone takes 1.47 ns there); the register read from
   ``reg_address`` to ``reg_read_data``, about 8.4 ns against 6 ns; and the
   step sequencer on ``host_clk``, whose shortest period is about 12.3 ns
-  against 10 ns.
-- What closing would take. The engine's visit must be pipelined, so that it
-  still starts one visit an enable cycle but spreads its arithmetic over
-  three or more, with the lane not picked again until its write-back. The
-  buffer read needs a one-hot AND-OR select, the register read a registered
-  output (one ``host_clk`` of read latency), and the sequencer's step logic
-  a shorter path. None of these is built yet (signoff/pending, flow rows).
+  against 10 ns. After the flow's repair the sequencer's register paths met
+  by 0.03 ns, while the register read still missed by 2.43 ns and the buffer
+  read by 1.05 ns (OpenSTA on that run's routed netlist with its SPEF, ss).
+- What closing would take, as seen after that run. The engine's visit must
+  be pipelined, so that it still starts one visit an enable cycle but
+  spreads its arithmetic over three or more, with the lane not picked again
+  until its write-back. The buffer read needs a one-hot AND-OR select, the
+  register read a registered output (one ``host_clk`` of read latency), and
+  the sequencer's step logic a shorter path (which the routed netlist
+  showed it did not need).
+- Second attempt: adders through abc. The path above runs through about 30
+  of the kit's half-adder cells, which the stock flow maps before abc
+  (ADDER_MAP_FILE) so that abc cannot restructure them; 15 of them come from
+  the count of table steps, written as 31 increments one after another. The
+  engine alone, synthesised with the flow's abc script at ss and timed
+  without wires (a scratch script, not kept), gave a worst slack of
+  -38.8 ns with the adder cells and -14.9 ns without them. The flow now
+  leaves ADDER_MAP_FILE empty, and the count is a tree of adders five
+  levels deep.
+- Third attempt: a visit in two stages. The read of the visited lane (a
+  16-way choice of about 170 bits, whose select drives about 2,700 inputs)
+  now has a stage of its own, and the next state is made from the copy in
+  the second. To keep the time from a result to the next measurement, the
+  checker says that its result is due two enable edges early
+  (``result_soon``, without the new start that only the visit gives, so no
+  path runs from a visit to the next pick), and it registers six density
+  flags with its counts, so that the engine reads flags rather than 14
+  count bits and compares nothing after the choice. Both stages choose
+  their lane one-hot through AND-OR trees, and the rotation takes the lowest
+  candidate above the last pick by a mask rather than 16 sums. The engine
+  alone, placed by OpenROAD without timing repair (scratch script), then
+  meets its read stage and misses by 14.5 ns in the second: the next-state
+  logic is about 22 ns deep at ss. The trim codes, the mode and the
+  measurement request are its worst ends, then the scratch words, then the
+  results. The lane is picked again only at the edge after its write, so a
+  visit that needs no measurement costs one more enable period than before:
+  nominal training on the logic bench took 18.80 us against 18.65 us, and
+  the model bench at tt 19.69 us against 19.44 us. The times of the
+  measurements moved and with them the model's noise, and the logic bench's
+  retry case now fails at its seed (signoff/pending, logic_failures); the
+  engine of 85440e5 failed it or clock_error_trim at five of six other noise
+  seeds. With the same times, the one-hot selects, the flags and the tree
+  left the logic bench's output the same to the digit. ``make logic-size``:
+  39,324 cells, 7,735 flops, 0.410 mm2.
+- Repair after the tree stopped the flow. On the two-stage engine OpenROAD's
+  bounded setup repair ended its 50 iterations with the worst slack moved
+  from -19.29 to -19.16 ns and then stopped on an assertion in its journal
+  (``dbDatabase::commitEco`` from ``Resizer::journalEnd``, signal 6). Setup
+  repair after the tree is left out: it moved the worst slack by tenths of
+  a ns at paths that miss by tens. Hold repair stays.
+- The elastic buffer's read. An AND-OR over the four entries decoded from
+  the pointer was mapped back to the four-way multiplexer and the hold
+  multiplexer (-0.69 ns at ss on the buffer alone, without wires). With a
+  one-hot copy of the pointer in four flops of its own it maps to an AND-OR
+  and the hold multiplexer, -0.09 ns. The hold stays, because the gearbox
+  takes the buffer's word at every cycle and a word of zeros would reach
+  rx_word during a restart.
+- What closing needs now. Cutting the 22 ns of next-state logic threefold
+  without adding to the time from a result to the next measurement, which
+  training cannot afford (each enable period more on each measurement adds
+  about 1.1 us), means making the next state for both outcomes of the mode's
+  decision ahead of the result, over stages of their own that start when the
+  lane is picked several edges before its result, and choosing between them
+  once the result is in. A first version of this is kept on the branch
+  ``wip/speculative-engine``, not in this tree: the next-state block split
+  into three stages (the mode's step; a new target and its probe; the band
+  edges and the nearest code), made twice, with the lane picked five enable
+  edges before its result, the table count spread over two stages and the
+  band bounds made a stage early. On its own scratch runs the logic bench's
+  16 cases passed at tt (nominal training 18.92 us) and the model bench at
+  tt gave 19.69 us and 0.5796 UI. Yosys's SAT solver proved the split block
+  equal, three enable periods later, to the one-stage block of this tree
+  (``sat -seq 4 -prove-skip 3``), and the choice between the two outcomes
+  equal to the one-stage block with the result; a changed line in either
+  gave a counterexample. The engine alone, placed without timing repair,
+  still missed by 5.9 ns at ss, in the first and third stages and by 2.6 ns
+  in the write stage, against 14.5 ns for this tree's engine, and the flow
+  of this tree lands about 6 ns below that probe (below). Closing at ss
+  needs about twice as many stages again; a write stage that only chooses
+  and writes the codes and the mode, with the results and the scratch
+  written a stage later while the lane stays out of the rotation; and the
+  measurement's start registered in the lane with its settling shortened by
+  the same two cycles, so that the seed word comes at the same edge. The
+  register read and the buffer read are still open.
 - Equivalence proof. ABC's ``dprove`` proved the synthesised netlist equal to
   the placed netlist of the first run (buffers, resized cells, tie and tap
   cells) in 6.8 s. Between two different syntheses of the same RTL (flow
@@ -1807,8 +1884,8 @@ runs showed and why the settings are as they are.
   against 5.7 minutes on 8 threads in the run alone, when it was stopped,
   because detailed routing (16,202 CPU s in the run alone) would have taken
   hours. flow/run.sh now asks nproc without that variable (36e3af4).
-- Flow cost. The first complete run (``flow/run.sh`` on this tree's logic,
-  8 cores, with short jobs beside it) took 68.2 minutes and 21,387 CPU s:
+- Flow cost. The first complete run (``flow/run.sh`` on the logic of
+  a2e1796, 8 cores, with short jobs beside it) took 68.2 minutes and 21,387 CPU s:
   synthesis 2.1 minutes, placement 12.3 (2,392 CPU s, most of it the
   timing-driven global placement), the clock tree and its repair 3.8,
   global routing 5.7 (1,587 CPU s), detailed routing 39.5 (16,202 CPU s) and

@@ -460,7 +460,11 @@ Fifth review
        the buffer entries in ``flow/reef_top.sdc``. Hierarchical synthesis
        with -noabc, a hold margin of 0.15 ns, NUM_CORES from ``nproc``, a
        third corner (ff at 100 C) for hold, and a parser for a hierarchical
-       run's per-module counts (``doc/logic.rst``, Routed logic).
+       run's per-module counts (``doc/logic.rst``, Routed logic). The slow
+       paths were re-timed in three attempts: adders mapped by abc and the
+       table count as a tree, the search engine's visit in two stages with
+       one-hot selects and density flags from the checker, and an AND-OR
+       buffer read (``doc/design_notes.rst``, Routed logic).
      - The flow bench's rows in CI (flow_setup_slack, flow_hold_slack,
        flow_route_violations, flow_hold_slack_fast_hot) and
        ``tests/test_flow_bench.py``. Setup is not met (signoff/pending).

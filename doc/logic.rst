@@ -424,8 +424,16 @@ Bench              Cases
                    first bit outside the window, the slicers swapped by an
                    odd slip, all-zero and all-one input (both fail the
                    window), a buffer restart in mid-measurement (its words
-                   not counted), and ``finishing`` one edge ahead of
-                   ``ready``
+                   not counted), ``ending`` at the two enable edges before
+                   ``ready`` and the density flags against the window's
+                   counts (and all clear or all set for all-zero and all-one
+                   input)
+``engine_tb``      ``reef_engine`` with two lanes and a stub checker whose
+                   ``result_soon`` leads ``ready`` by two edges: a lane
+                   picked for its result whose measurement restarts is not
+                   written at that visit (no start, no result taken, code
+                   unchanged), and is visited once the result comes, with
+                   the sweep's next code
 ``gearbox_tb``     The marker once every 16 frames at every offset from 0
                    to 15 bits, each reaching its own slip and pair, with the
                    marker on ``rx_word`` at the noted marker phase; frame
