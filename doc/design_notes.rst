@@ -1834,6 +1834,17 @@ runs showed and why the settings are as they are.
   (``dbDatabase::commitEco`` from ``Resizer::journalEnd``, signal 6). Setup
   repair after the tree is left out: it moved the worst slack by tenths of
   a ns at paths that miss by tens. Hold repair stays.
+- Router violations at the die edge. The first complete run on the two-stage
+  engine (the flow of this tree with a 1 um core margin) was stopped in
+  detailed routing after 28 iterations with 44 to 80 violations left, all
+  met3 spacing between IO pins on the right edge (``lane_word``,
+  ``rx_word``) and VDD: the die had come out 1088.6 um wide, which put a
+  met4 strap at the core's right edge, and its via pads on every met1 rail
+  lay 0.3 um inside the pins (core edge at 1087.44 um, pins from
+  1087.78 um). The core margin is now 4 um (CORE_MARGIN). Its figures
+  after the tree: worst setup slack -20.66 ns (against -39.4 ns for the
+  tree of a2e1796), where the engine alone had given -14.5 ns without
+  wires, derate or the checkers behind the measurement request.
 - The elastic buffer's read. An AND-OR over the four entries decoded from
   the pointer was mapped back to the four-way multiplexer and the hold
   multiplexer (-0.69 ns at ss on the buffer alone, without wires). With a

@@ -206,7 +206,7 @@ lanes whose result is ready or due within two enable edges, or whose search has
 a step that needs no measurement (the end of a sweep, the nearest-code steps).
 A lane in either stage is not picked, so a lane whose next step needs no
 measurement is picked again at the edge after its write. A lane whose
-measurement restarts after it was picked (a buffer restart in its last word)
+measurement restarts after it was picked (a buffer restart in its last two words)
 has no result at the visit: the visit writes nothing and the lane is picked
 again when its result comes.
 
@@ -492,7 +492,9 @@ inside ``signoff run`` beside the transistor benches.
 
 - Synthesis is hierarchical (SYNTH_HIERARCHICAL = 1) without Yosys's generic
   ``abc`` pass (SYNTH_ARGS = -noabc), and the modules are flattened after
-  mapping. NUM_CORES follows ``nproc``.
+  mapping. Adders are left to the flow's ``abc`` mapping rather than to the
+  kit's half- and full-adder cells (ADDER_MAP_FILE empty), which ``abc``
+  could not restructure. NUM_CORES follows ``nproc``.
 - Timing is repaired and reported at three Liberty corners: ss at 1.60 V and
   100 C, ff at 1.95 V and -40 C, and ff at 1.95 V and 100 C, where some arcs
   are faster than cold. The SDC's 5 % derate holds at all three. The
@@ -500,12 +502,14 @@ inside ``signoff run`` beside the transistor benches.
   hold at ff hot has a row of its own (flow_hold_slack_fast_hot).
 - The floorplan only drops synthesis's buffers, because before placement
   the reset nets' thousands of loads put their recovery checks tens of ns
-  short and setup repair there gains nothing.
+  short and setup repair there gains nothing. The core keeps 4 um from the
+  die edge (CORE_MARGIN), clear of the IO pins on met3.
 - Port budgets follow the clock tree, so the repair runs after the tree is
-  built (``flow/post_cts.tcl``). Setup repair is bounded by counts of passes
-  and iterations and takes the worst endpoints only, and hold repair may add
-  delay where setup already fails. The router's own repair is skipped. The
-  reasons are in the design notes (Routed logic).
+  built (``flow/post_cts.tcl``). Only hold is repaired there, and it may add
+  delay where setup already fails; setup repair after the tree gained tenths
+  of a ns on paths tens of ns short and once stopped OpenROAD on an
+  assertion. The router's own repair is skipped. The reasons are in the
+  design notes (Routed logic).
 
 The gate-level checks use the netlist that the flow has just routed, so they
 run at the end of the same bench, because benches share no files:

@@ -43,6 +43,10 @@ export FAST_HOT_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ff_100C_1v95.lib
 export REMOVE_ABC_BUFFERS = 1
 export CORE_UTILIZATION ?= 40
 export PLACE_DENSITY ?= 0.55
+# The IO pins lie on met3 at the die edge. With the stock 1 um margin, a met4 strap that falls at
+# the core edge puts its met3 via pads within spacing of the pins, and the router left 66 such
+# violations it could not move. Pins and pads are 4 um apart with this margin.
+export CORE_MARGIN ?= 4
 
 # TIMING REPAIR
 # The SDC counts the host and core port budgets from the mean register arrival, which is known
