@@ -1872,13 +1872,16 @@ runs showed and why the settings are as they are.
   gave a counterexample. The engine alone, placed without timing repair,
   still missed by 5.9 ns at ss, in the first and third stages and by 2.6 ns
   in the write stage, against 14.5 ns for this tree's engine, and the flow
-  of this tree lands about 6 ns below that probe (below). Closing at ss
-  needs about twice as many stages again; a write stage that only chooses
-  and writes the codes and the mode, with the results and the scratch
-  written a stage later while the lane stays out of the rotation; and the
-  measurement's start registered in the lane with its settling shortened by
-  the same two cycles, so that the seed word comes at the same edge. The
-  register read and the buffer read are still open.
+  of this tree lands about 6 ns below that probe (below). A second commit
+  on the branch writes the results and the scratch an edge after the codes
+  and the mode, with the lane out of the rotation until then, and registers
+  the measurement request in the lane with its settling two cycles shorter,
+  so that the seed word comes at the same edge: the logic bench's cases
+  still passed (nominal training 19.05 us), and the engine alone missed by
+  6.3 ns in its first stage and by 2.7 to 3.0 ns in the writes. Closing at
+  ss needs about twice as many stages again, and each stage more costs a
+  visit without a measurement one enable period. The register read and the
+  buffer read are still open.
 - Equivalence proof. ABC's ``dprove`` proved the synthesised netlist equal to
   the placed netlist of the first run (buffers, resized cells, tie and tap
   cells) in 6.8 s. Between two different syntheses of the same RTL (flow
