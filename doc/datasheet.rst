@@ -427,7 +427,7 @@ voltage of XNB0 above vss. Every bench feeds it from a 100 uA source from vdd
 preamp_powerup ramps it with the supply.
 
 The pin voltage is printed by the preamp_zin bench from its operating point,
-on the extracted preamplifier. The figures below come from the clean-clone ``.ci/run`` of a2e1796 on an 8-core machine of the project's kind,
+on the extracted preamplifier. The figures below come from the clean-clone ``.ci/run`` of 81bb329 on an 8-core machine of the project's kind,
 whose ``signoff run signoff/reef.toml`` ran this deck at tt, ss and ff
 (``ibias_pin_v`` and ``ibias_pin_high_v``):
 
@@ -537,7 +537,7 @@ corner (Exceptions).
    * - Latency from a bit at the pad to its word on ``rx_word``
      - 28.7 to 36.6 ns over the 16 lanes, counted to the ``logic_clk`` edge that launches the word
      - model, logic bench, nominal case (``nominal_rx_latency_min_ns`` and
-       ``_max_ns``) in the clean-clone ``.ci/run`` of a2e1796 on an 8-core machine of the project's kind. The preamplifier's delay is
+       ``_max_ns``) in the clean-clone ``.ci/run`` of 81bb329 on an 8-core machine of the project's kind. The preamplifier's delay is
        not counted (``doc/model.rst``)
    * - ``host_clk``
      - 31.25 to 100 MHz
@@ -781,12 +781,9 @@ This tree is not signed off (README, Sign-off), and the rows and parts in
 ``signoff/pending`` are open, each with its reason.
 
 Every figure in this section comes from one run unless it names another:
-The clean-clone ``.ci/run`` of a2e1796 on an 8-core machine of the project's kind (``signoff run signoff/reef.toml`` and
-``signoff run signoff/preamp.toml`` inside it), but for the flow bench's. That
-run's flow bench ran on one thread and was stopped (README, Sign-off cost), so
-the flow figures come from ``flow/run.sh`` run alone on 8 cores on the logic
-and flow scripts of a2e1796, read by the flow bench's own readers and followed
-by its gate-level checks (``benches/flow.py``). In that run every transistor bench simulates the drawn
+the clean-clone ``.ci/run`` of 81bb329 on an 8-core machine of the project's kind (``signoff run signoff/reef.toml`` and
+``signoff run signoff/preamp.toml`` inside it), the flow bench's figures and
+its gate-level checks included (``benches/flow.py``). In that run every transistor bench simulates the drawn
 preamplifier's extraction, in the data lanes and in the clock slice alike, and
 every other block from its schematic. The slicer, deskew and demux benches
 hold no preamplifier. Model figures come from the C++ link model on block
@@ -798,8 +795,7 @@ design notes (Results of older trees).
 
 The table below holds every row of both configurations at every corner where
 it is judged, with the worst of its mismatch samples, and the figures that the
-flow bench prints. The flow rows have no value in it, because that run's flow
-bench was stopped, and their figures are in the last table. It is generated from that run's sign-off folders by
+flow bench prints, in the last table. It is generated from that run's sign-off folders by
 ``tools/results_table.py``. Sign-off's own summary (``spec/table.md``) calls
 each transistor figure "on the schematic", because the extraction of the
 preamplifier is the project's own (``extracted`` in ``signoff/reef.toml``).
@@ -817,9 +813,13 @@ Notes on the rows:
 - The switching bench loses one CLK edge at some of the 15 coarse boundaries
   at tt and ss, and one ``word_clk`` edge, because the tap select changes
   after both taps have stopped being low (design review R5, design notes).
-- The routed logic misses setup at both Liberty corners, mostly in the
-  search engine's next-state logic (design notes, Routed logic;
-  ``signoff/pending``, flow_setup_slack).
+- The routed logic misses setup at both Liberty corners, by 19.80 ns at ss
+  and 3.44 ns at ff, mostly in the search engine's next-state logic (design
+  notes, Routed logic; ``signoff/pending``, flow_setup_slack).
+- The logic bench's retry case puts one threshold 19.4 mV from the eye
+  centre against 12 mV, where a slicer far off keeps the density search's
+  value on a 14 mV step of the trim DAC (``signoff/pending``,
+  logic_failures).
 
 Figures without a row, from the same run's logs or from the run they name:
 
@@ -848,7 +848,7 @@ Area
      - 210 by 239 um (50,213 um2), 2,963 fF of wiring capacitance
      - ``build/layout/preamp.gds`` and its extraction
    * - Routed logic (``reef_top``, 16 lanes)
-     - 1.168 mm2 of core at 40 % utilisation, 0.586 mm2 of cells, 55,523 logic cells, 7,479 flops
+     - 1.181 mm2 of core at 40 % utilisation with a 4 um margin, 0.595 mm2 of cells, 58,642 logic cells, 7,842 flops
      - flow bench (``core_area_um2``, ``cell_area_um2``)
 
 Only the preamplifier and the logic are laid out. The area of the other
@@ -932,13 +932,13 @@ Plots
 .. figure:: img/eye_tt.png
 
    Eye at the slicer input at tt, lane bench inside the clean-clone run of
-   a2e1796 (extracted layout), drawn by ``tools/plot_eye.py --run`` on that
+   81bb329 (extracted layout), drawn by ``tools/plot_eye.py --run`` on that
    run's folder.
 
 .. figure:: img/eye_ss.png
 
    Eye at the slicer input at ss, lane bench inside the clean-clone run of
-   a2e1796 (extracted layout), drawn by ``tools/plot_eye.py --run`` on that
+   81bb329 (extracted layout), drawn by ``tools/plot_eye.py --run`` on that
    run's folder.
 
 .. figure:: img/bathtub_tt.png

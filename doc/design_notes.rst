@@ -1845,6 +1845,20 @@ runs showed and why the settings are as they are.
   after the tree: worst setup slack -20.66 ns (against -39.4 ns for the
   tree of a2e1796), where the engine alone had given -14.5 ns without
   wires, derate or the checkers behind the measurement request.
+- The run of this tree. The flow bench inside the clean-clone ``.ci/run`` of
+  81bb329 (8 cores) gave setup -19.80 ns at ss, -3.44 ns at ff and
+  -3.30 ns at ff 100 C, against -38.62, -7.06 and -6.96 ns for a2e1796;
+  hold 0.351, 0.149 and 0.171 ns; 0 route violations; 58,642 logic cells
+  and 7,842 flops in 0.595 mm2 of cells and a 1.181 mm2 core (47,083 cells
+  after synthesis, 15,127 of them the engine); 0 unknown output bits at gate
+  level and the proof of equivalence. At ss the worst groups are logic_clk
+  (-19.80 ns), the register read on host_clk (-2.40 ns) and the buffer
+  read (-0.32 ns); at ff only logic_clk misses. The flow took 57.3 minutes
+  and 15,660 CPU s inside the run, against 68.2 minutes and 21,387 CPU s
+  alone for a2e1796, most of the difference in detailed routing (three
+  rounds of antenna repair against five), and the gate-level checks 2.7
+  minutes and 188 CPU s. The whole run took 72.7 minutes and 22,936 CPU s
+  (README, Sign-off cost).
 - The elastic buffer's read. An AND-OR over the four entries decoded from
   the pointer was mapped back to the four-way multiplexer and the hold
   multiplexer (-0.69 ns at ss on the buffer alone, without wires). With a

@@ -31,6 +31,23 @@ def test_table_gives_each_corner_and_the_worst_sample(tmp_path):
     assert "   * - ``setup_slack_ns``\n     - -12.5" in text
 
 
+def test_stretch_rows_take_their_status_from_the_notes(tmp_path):
+    output = tmp_path / "table.rst"
+    results_table.write("commit 0000000, make check", [(CASES / "rows.toml", CASES / "run")], CASES / "flow_figures.txt", output)
+    text = output.read_text()
+    assert row_cells(text, "speed")[2:] == ["19.7", "19.4", "19.6", "met (stretch)"]
+    assert row_cells(text, "reach")[2:] == ["21", "-", "-", "**missed** (stretch)"]
+
+
+def test_unreadable_stretch_note_fails(tmp_path):
+    run = tmp_path / "run"
+    shutil.copytree(CASES / "run", run)
+    report = run / "report.json"
+    report.write_text(report.read_text().replace("stretch row speed, met on the schematic:", "stretch row speed met"))
+    with pytest.raises(results_table.ResultsError, match="unreadable note"):
+        results_table.write("commit 0000000", [(CASES / "rows.toml", run)], CASES / "flow_figures.txt", tmp_path / "t.rst")
+
+
 def test_garbled_value_fails(tmp_path):
     run = tmp_path / "run"
     shutil.copytree(CASES / "run", run)

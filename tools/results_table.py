@@ -63,7 +63,16 @@ def read_items(path):
         raise ResultsError(f"{path}: {error}") from None
     if "spec" not in report.get("checks", {}):
         raise ResultsError(f"{path}: no spec check")
-    return {item["name"]: item for item in report["checks"]["spec"]["items"]}, report.get("verdict")
+    spec = report["checks"]["spec"]
+    items = {item["name"]: item for item in spec["items"]}
+    # A stretch row gates nothing, so sign-off judges it in a note ("stretch row NAME, met on ...").
+    for note in spec.get("notes", []):
+        if note.startswith("stretch row "):
+            found = re.match(r"stretch row (\w+), (.+?)(?: on the | at |:)", note)
+            if not found:
+                raise ResultsError(f"{path}: unreadable note '{note}'")
+            items[found.group(1)] = {"name": found.group(1), "stretch_status": found.group(2)}
+    return items, report.get("verdict")
 
 
 def number(value):
@@ -110,6 +119,9 @@ def corner_text(row, entries):
 def status_text(row, item):
     if item is None:
         return "not run"
+    if "stretch_status" in item:
+        status = item["stretch_status"]
+        return "met (stretch)" if status == "met" else f"**{status}** (stretch)"
     if item["status"] == "pass":
         return "met (stretch)" if row.get("stretch") else "met"
     if item.get("pending"):

@@ -38,3 +38,19 @@ unit = "ns"
 corners = ["tt"]
 reason = "one corner"
 about = "Setup slack"
+
+[[spec]]
+name = "speed"
+figure = "model.training_us"
+max = 20
+unit = "us"
+stretch = true
+about = "Training time"
+
+[[spec]]
+name = "reach"
+figure = "model.reach_mm"
+min = 25
+unit = "mm"
+stretch = true
+about = "Channel reach"

@@ -17,28 +17,28 @@ The front end of every lane is a current-mode current-mirror preamplifier with c
 
 ## Results
 
-This tree is not signed off (Sign-off, below). The rows and parts in signoff/pending are open, each with its reason. The figures below come from the clean-clone `.ci/run` of a2e1796 on an 8-core machine of the project's kind (`signoff run` on both configurations inside it), but for the routed logic's, which come from `flow/run.sh` run alone on the same logic with the flow bench's readers and gate-level checks (Sign-off cost, below). The preamplifier is its extracted layout in every transistor bench, every other block is schematic, and the model runs on block parameters characterised in the same bench. Every row at every corner is in the datasheet ([doc/datasheet.rst](doc/datasheet.rst), Results), with the pins, the operating conditions and their exceptions, the bring-up order, the word interface and its timing, the register map and the plots.
+This tree is not signed off (Sign-off, below). The rows and parts in signoff/pending are open, each with its reason. The figures below come from the clean-clone `.ci/run` of 81bb329 on an 8-core machine of the project's kind (`signoff run` on both configurations inside it), the routed logic's included. The preamplifier is its extracted layout in every transistor bench, every other block is schematic, and the model runs on block parameters characterised in the same bench. Every row at every corner is in the datasheet ([doc/datasheet.rst](doc/datasheet.rst), Results), with the pins, the operating conditions and their exceptions, the bring-up order, the word interface and its timing, the register map and the plots.
 
 | Row | Limit | Figure, worst corner | Status |
 |---|---|---|---|
 | lane_prbs, lane_bits: PRBS7 on the transistor lane through the channel | 0 errors, at least 254 bits | 0 errors in 280 bits at tt, ss and ff | met |
-| lane_eye_width: eye width at the slicer input | at least 0.6 UI at ss | 0.789 UI at ss | met |
-| eye_agreement: model against transistors | at most 20 % | 3.6 % at tt | met |
+| lane_eye_width: eye width at the slicer input | at least 0.6 UI at ss | 0.769 UI at ss | met |
+| eye_agreement: model against transistors | at most 20 % | 4.2 % at ss | met |
 | energy_per_bit: one lane and the whole clock slice | at most 25 pJ/bit at tt | 13.73 pJ/bit at tt | met |
-| model_margin: horizontal margin at an estimated 1e-12 | at least 0.3 UI | 0.5575 UI at ss | met |
-| training_time (stretch): all 16 lanes on the model | at most 20 us | 19.44 us at tt, ss, ff | met |
+| model_margin: horizontal margin at an estimated 1e-12 | at least 0.3 UI | 0.5779 UI at ss | met |
+| training_time (stretch): all 16 lanes on the model | at most 20 us | 19.69 us at tt (19.44 at ss, 19.56 at ff) | met |
 | preamp_zin: input impedance to 1 GHz | at most 80 ohm | 59.2 ohm at ss | met |
 | preamp_offset_shift, with mismatch: offset shift over bias +-20 % | at most 20 uA | 3.88 uA at ff, 12.6 uA at tt sample 1 | met |
 | slicer_residual_offset: after trim, 20 mismatch samples | at most 12 mV | 6.8 mV at tt sample 1 | met |
 | deskew_range, deskew_step | at least 500 ps, at most 31 ps | 1178 ps at ff, 23.7 ps at ss | met |
-| logic_failures, logic_lanes_trained, logic_unreachable_flagged | 0, 16, at least 1 | 0, 16, 3 | met |
+| logic_failures, logic_lanes_trained, logic_unreachable_flagged | 0, 16, at least 1 | 1 (case retry, 19.4 mV against 12 mV), 16, 3 | **open**, met, met |
 | reset_unknown_outputs: RTL reset test | 0 bits | 0 | met |
-| flow_setup_slack: routed logic, slow and fast corners | at least 0 ns | -38.62 ns slow, -7.06 ns fast | **open** |
-| flow_hold_slack, flow_hold_slack_fast_hot (own row) | at least 0 ns | 0.170 ns (fast), 0.185 ns (fast hot) | met in the flow run alone |
-| flow_route_violations | 0 | 0 | met in the flow run alone |
-| gate_unknown_outputs, gate_equivalent (own rows): routed netlist | 0 bits, proved | 0 bits, equivalent = 1 | met in the flow run alone |
+| flow_setup_slack: routed logic, slow and fast corners | at least 0 ns | -19.80 ns slow, -3.44 ns fast | **open** |
+| flow_hold_slack, flow_hold_slack_fast_hot (own row) | at least 0 ns | 0.149 ns (fast), 0.171 ns (fast hot) | met |
+| flow_route_violations | 0 | 0 | met |
+| gate_unknown_outputs, gate_equivalent (own rows): routed netlist | 0 bits, proved | 0 bits, equivalent = 1 | met |
 
-The project's own rows in signoff/reef.toml are met at every corner where they are held, except deskew_switching_clk_edges and deskew_switching_word_clk_edges, which are **open** at tt and ss. Of the faults, preamp_level_shift_bypass is **not caught, open**, and every other fault of both configurations is caught. The routed logic holds 55,523 logic cells and 7,479 flops in 0.586 mm2 of cells after the flow.
+The project's own rows in signoff/reef.toml are met at every corner where they are held, except deskew_switching_clk_edges and deskew_switching_word_clk_edges, which are **open** at tt and ss. Of the faults, preamp_level_shift_bypass is **not caught, open**, and every other fault of both configurations is caught. The routed logic holds 58,642 logic cells and 7,842 flops in 0.595 mm2 of cells after the flow, in a 1.181 mm2 core.
 
 ## Getting started
 
@@ -70,6 +70,6 @@ The machine must have these tools on the PATH:
 
 ## Sign-off cost
 
-The clean-clone `.ci/run` of a2e1796 on 8 cores, with an empty HOME and pytest and matplotlib uninstalled first, passed its 244 unit tests and gave every figure of the tables above but the flow's. Its flow bench ran on one thread, because nproc honours the OMP_NUM_THREADS = 1 that signoff sets for its benches, so it was stopped in global routing about 45 minutes after it started, and the run ended with exit code 2 after 58.4 minutes and 10,175 CPU s (user plus system), with SIGNOFF PASS for signoff/preamp.toml and SIGNOFF FAIL for signoff/reef.toml, whose only failures are the flow rows without a value. Its other benches had all ended about 20 minutes into the run. The flow figures above come from flow/run.sh run alone on the logic and flow scripts of a2e1796 on 8 cores, with the flow bench's readers and gate-level checks on its output: 68.2 minutes and 21,387 CPU s for the flow, and about 2.2 minutes and 155 CPU s for the gate-level checks. Commit 36e3af4 gives the flow every core (flow/run.sh asks nproc without OMP_NUM_THREADS), and its clean-clone run had not ended when these figures were written. With the flow's CPU time, a run confined to two cores needs at least about 235 minutes against CI's 120, and none was made (signoff/pending, ci-two-cores).
+The clean-clone `.ci/run` of 81bb329 on 8 cores, with an empty HOME and pytest and matplotlib uninstalled first, exited 0 after 72.7 minutes and 22,936 CPU s (user plus system). It passed its 244 unit tests and gave SIGNOFF PASS for signoff/preamp.toml and SIGNOFF OPEN for signoff/reef.toml, with every failure in signoff/pending. Its flow bench ran beside the transistor benches: the flow took 57.3 minutes and 15,660 CPU s (synthesis 2.4 minutes, floorplan 1.3, placement 13.8, the clock tree 3.2, global routing 5.1, detailed routing with its antenna repair 27.2 and 11,204 CPU s, the final reports 3.9), and the gate-level checks 2.7 minutes and 188 CPU s. The signoff run of signoff/reef.toml took 64 minutes of rows and 6.6 of faults. The tree before it (85440e5) had no complete clean-clone run on this machine; from its flow run alone (21,387 CPU s) and the 6,679 CPU s of the rest (999ca7e) it cost about 28,000 CPU s, so this tree costs about a fifth less, most of it in detailed routing (11,204 against 16,202 CPU s, three rounds of antenna repair against five). The flow bench's limit of 360 minutes is over six times its wall in this run. A run confined to two cores needs at least about 191 minutes against CI's 120, and none was made (signoff/pending, ci-two-cores).
 
 The runs and cuts of the trees before this one are in the design notes (Sign-off cost and CI).
