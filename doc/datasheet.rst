@@ -944,12 +944,14 @@ Plots
 .. figure:: img/bathtub_tt.png
 
    Bathtub of every slicer, model at tt on ``model/params/tt.txt`` (schematic
-   parameters, ``make model-plots`` on a2e1796).
+   parameters, ``make model-plots`` on fd5d6c0, whose logic and model are
+   those of 81bb329).
 
 .. figure:: img/training_tt.png
 
    Training codes of four lanes, model at tt on ``model/params/tt.txt``
-   (schematic parameters, ``make model-plots`` on a2e1796).
+   (schematic parameters, ``make model-plots`` on fd5d6c0, whose logic and
+   model are those of 81bb329).
 
 .. figure:: img/layout_preamp.png
    :width: 480

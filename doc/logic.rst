@@ -562,11 +562,17 @@ the second the same trim with the 64-code deskew sweep, the third the band
 search with a table multiplexer in each lane, the fourth the table scan
 shared by the lanes, before the shared search engine (logic bench on
 e819a12, which also gives ``drift_margin_before_retraining_ui`` 0.1179 against 0.1691
-for the third). With the shared engine of this tree the bench gives 0
+for the third). With the one-stage shared engine of 85440e5 the bench gave 0
 failures in 16 cases, 16 lanes trained, 3 unreachable lanes flagged, 18.65 us
 of nominal training, 6.61, 6.98, 8.46 and 9.07 mV in the four threshold cases,
 a word frame spread of 0 and a drift margin of 0.1262 UI
-(``build/model/reef_model bench model/params/tt.txt`` on this tree). Five of
+(``build/model/reef_model bench model/params/tt.txt``). With the two-stage
+visit of this tree it gives 1 failure (case ``retry``, 19.45 mV against
+12 mV; ``signoff/pending``, logic_failures), 16 lanes trained, 3 unreachable
+lanes flagged, 18.80 us of nominal training, 8.51, 9.19, 8.37 and 19.45 mV
+in the threshold cases (offsets, clock_error_trim, word_clk_slips, retry),
+a word frame spread of 0 and a drift margin of 0.1262 UI (logic bench in the
+clean-clone ``.ci/run`` of 81bb329). Five of
 the cases are new: ``disabled_lane``, ``settle_timeout``, ``word_clk_slip``,
 ``word_clk_slips`` and ``retry`` (``doc/model.rst``).
 
