@@ -1799,7 +1799,8 @@ runs showed and why the settings are as they are.
   (ADDER_MAP_FILE) so that abc cannot restructure them; 15 of them come from
   the count of table steps, written as 31 increments one after another. The
   engine alone, synthesised with the flow's abc script at ss and timed
-  without wires (a scratch script, not kept), gave a worst slack of
+  without wires (a scratch script, not kept, on the RTL of 85440e5), gave a
+  worst slack of
   -38.8 ns with the adder cells and -14.9 ns without them. The flow now
   leaves ADDER_MAP_FILE empty, and the count is a tree of adders five
   levels deep.
@@ -1814,14 +1815,19 @@ runs showed and why the settings are as they are.
   count bits and compares nothing after the choice. Both stages choose
   their lane one-hot through AND-OR trees, and the rotation takes the lowest
   candidate above the last pick by a mask rather than 16 sums. The engine
-  alone, placed by OpenROAD without timing repair (scratch script), then
+  alone, placed by OpenROAD without timing repair (scratch script, RTL of
+  540428a), then
   meets its read stage and misses by 14.5 ns in the second: the next-state
   logic is about 22 ns deep at ss. The trim codes, the mode and the
   measurement request are its worst ends, then the scratch words, then the
   results. The lane is picked again only at the edge after its write, so a
   visit that needs no measurement costs one more enable period than before:
-  nominal training on the logic bench took 18.80 us against 18.65 us, and
-  the model bench at tt 19.69 us against 19.44 us. The times of the
+  nominal training on the logic bench took 18.80 us against 18.65 us
+  (``build/model/reef_model bench model/params/tt.txt`` on 85440e5 and on
+  0012077, model on schematic parameters), and the model bench at tt
+  19.69 us against 19.44 us (``signoff sim signoff/reef.toml model --corner
+  tt`` on 0012077, against the clean-clone run of 999ca7e; model on
+  parameters characterised with the extracted preamplifier). The times of the
   measurements moved and with them the model's noise, and the logic bench's
   retry case now fails at its seed (signoff/pending, logic_failures); the
   engine of 85440e5 failed it or clock_error_trim at five of six other noise
@@ -1859,6 +1865,16 @@ runs showed and why the settings are as they are.
   rounds of antenna repair against five), and the gate-level checks 2.7
   minutes and 188 CPU s. The whole run took 72.7 minutes and 22,936 CPU s
   (README, Sign-off cost).
+- Package order in the model build. The model's Verilator build listed
+  ``rtl/*.sv`` in the shell's order, which puts ``reef_pkg.sv`` after the
+  modules, and the first RTL that used a type of the package in a port
+  (``density_t``) failed to build there while the lint, which lists the
+  package first, passed; a model bench then ran the binary of the previous
+  build. The model build now takes the Makefile's RTL list, package first.
+- Assignment patterns in Icarus. Icarus 13 reads no named assignment pattern
+  (``'{name: value}``), which the reset and unit benches would meet, so the
+  density flags are built positionally in ``density_of`` and the bench sets
+  its expected flags one field at a time.
 - The elastic buffer's read. An AND-OR over the four entries decoded from
   the pointer was mapped back to the four-way multiplexer and the hold
   multiplexer (-0.69 ns at ss on the buffer alone, without wires). With a
@@ -1877,7 +1893,7 @@ runs showed and why the settings are as they are.
   into three stages (the mode's step; a new target and its probe; the band
   edges and the nearest code), made twice, with the lane picked five enable
   edges before its result, the table count spread over two stages and the
-  band bounds made a stage early. On its own scratch runs the logic bench's
+  band bounds made a stage early. On fd34b6b the logic bench's
   16 cases passed at tt (nominal training 18.92 us) and the model bench at
   tt gave 19.69 us and 0.5796 UI. Yosys's SAT solver proved the split block
   equal, three enable periods later, to the one-stage block of this tree
@@ -1891,7 +1907,7 @@ runs showed and why the settings are as they are.
   and the mode, with the lane out of the rotation until then, and registers
   the measurement request in the lane with its settling two cycles shorter,
   so that the seed word comes at the same edge: the logic bench's cases
-  still passed (nominal training 19.05 us), and the engine alone missed by
+  still passed (nominal training 19.05 us, b206bd6), and the engine alone missed by
   6.3 ns in its first stage and by 2.7 to 3.0 ns in the writes. Closing at
   ss needs about twice as many stages again, and each stage more costs a
   visit without a measurement one enable period. The register read and the

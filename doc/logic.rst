@@ -429,7 +429,7 @@ Bench              Cases
                    counts (and all clear or all set for all-zero and all-one
                    input)
 ``engine_tb``      ``reef_engine`` with two lanes and a stub checker whose
-                   ``result_soon`` leads ``ready`` by two edges: a lane
+                   ``result_soon`` comes two edges before ``ready``: a lane
                    picked for its result whose measurement restarts is not
                    written at that visit (no start, no result taken, code
                    unchanged), and is visited once the result comes, with

@@ -7,7 +7,7 @@ module engine_tb;
 
   localparam int LANES = 2;
   localparam int MEASUREMENT = 9;   // enable edges from a start to the edge that raises ready
-  localparam int LEAD = 2;          // edges of result_soon before it: prbs7_tb holds the checker's
+  localparam int AHEAD = 2;         // edges of result_soon before it: prbs7_tb holds the checker's
                                     // ending to the same count
 
   logic               clk = 1'b0;
@@ -40,8 +40,8 @@ module engine_tb;
 
   // CHECKER OF LANE 0
   // ready rises MEASUREMENT enable edges after a start and is held until consumed; soon is high at
-  // the LEAD edges before that one, as the checker's ending. The first measurement restarts at
-  // the edge where its result was due, so the engine, which picked the lane LEAD edges early,
+  // the AHEAD edges before that one, as the checker's ending. The first measurement restarts at
+  // the edge where its result was due, so the engine, which picked the lane AHEAD edges early,
   // finds no result at its visit.
   int remaining = 0;
   bit ready = 1'b0;
@@ -50,7 +50,7 @@ module engine_tb;
   int edge_count = 0;
 
   assign result_ready = {1'b0, ready};
-  assign result_soon  = {1'b0, ready || (remaining >= 1 && remaining <= LEAD)};
+  assign result_soon  = {1'b0, ready || (remaining >= 1 && remaining <= AHEAD)};
 
   always @(posedge clk) if (enable) begin
     edge_count++;
