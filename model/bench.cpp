@@ -367,6 +367,100 @@ Case settle_timeout(const Params &params) {
     return result;
 }
 
+// Every lane starts each step in the same enable period. At SETTLE = 16, the smallest value that
+// covers a code's path into the lane, a measurement ends before the engine's pipeline has written
+// the next codes of the last lanes in its rotation, so those results must wait for them.
+Case simultaneous_start(const Params &params) {
+    constexpr std::uint32_t smallest_settle = 16;
+    Case result{"simultaneous_start"};
+    Scenario scenario(params, offset_lanes(params), base_conditions());
+    scenario.harness->write_register(Registers::settle, smallest_settle);
+    scenario.train();
+    expect_trained(result, scenario);
+    expect_thresholds(result, scenario);
+    std::printf("simultaneous_start_training_us = %.4g\n", scenario.training_us);
+    return result;
+}
+
+constexpr int refine_step = 4;
+
+// Runs the harness until the sequencer has been in the given step for the given time.
+void run_into_step(Scenario &scenario, int step, double after_ps) {
+    double entered_ps = -1;
+    const double limit_ps = scenario.harness->now() + 60e6;
+    while (scenario.harness->now() < limit_ps) {
+        scenario.harness->run_for(host_period_ps);
+        if (scenario.harness->training_step() != step)
+            continue;
+        if (entered_ps < 0)
+            entered_ps = scenario.harness->now();
+        if (scenario.harness->now() - entered_ps >= after_ps)
+            return;
+    }
+}
+
+// A retrain that comes while the band searches run restarts every lane from the sweep, and what the
+// engine held for the old search (a result, next codes, a pass in its pipeline) must not reach the
+// new one.
+Case retrain_in_band(const Params &params) {
+    Case result{"retrain_in_band"};
+    constexpr double into_refine_ps = 2.5e6;
+    Scenario scenario(params, offset_lanes(params), base_conditions());
+    scenario.train();
+    result.stage = "first training: ";
+    expect_trained(result, scenario);
+    result.stage = "after the retrain: ";
+
+    scenario.harness->write_register(Registers::control, Registers::retrain);
+    run_into_step(scenario, refine_step, into_refine_ps);
+    result.expect(scenario.harness->training_step() == refine_step, "the band search was never reached");
+    result.expect(scenario.train(Registers::retrain), "retraining did not finish");
+    expect_trained(result, scenario);
+    expect_thresholds(result, scenario);
+    expect_no_errors(result, scenario);
+    std::printf("retrain_in_band_training_us = %.4g\n", scenario.training_us);
+    return result;
+}
+
+// Lane 15 is left out of a retrain that comes while the band searches run, so its search is cut
+// short, and it is enabled again for the training after.
+Case lane_reenabled(const Params &params) {
+    Case result{"lane_reenabled"};
+    constexpr int lane = 15;
+    constexpr double into_refine_ps = 2.5e6;
+    Scenario scenario(params, offset_lanes(params), base_conditions());
+    scenario.harness->write_register(Registers::control, Registers::start);
+    run_into_step(scenario, refine_step, into_refine_ps);
+    scenario.harness->write_register(Registers::lane_enable, Registers::all_lanes & ~(1u << lane));
+    result.expect(scenario.train(Registers::retrain), "the training without the lane did not finish");
+    scenario.harness->write_register(Registers::lane_enable, Registers::all_lanes);
+    result.expect(scenario.train(Registers::retrain), "the training after enabling did not finish");
+    expect_trained(result, scenario);
+    expect_thresholds(result, scenario);
+    return result;
+}
+
+// The refine step's time-out is cut to 3 us, which ends it in the band searches with every lane's
+// search cut short, and the next training at the usual time-out must not see what was left.
+Case refine_timeout(const Params &params) {
+    Case result{"refine_timeout"};
+    constexpr std::uint8_t refine_timeout_register = 0x0B;
+    constexpr std::uint32_t short_cycles = 300;
+    constexpr std::uint32_t usual_cycles = 1000;
+    Scenario scenario(params, offset_lanes(params), base_conditions());
+    scenario.harness->write_register(refine_timeout_register, short_cycles);
+    scenario.train();
+    int flagged = 0;
+    for (int index = 0; index < lane_count; ++index)
+        flagged += scenario.harness->lane_failed(index) ? 1 : 0;
+    result.expect(flagged == lane_count, text("%.0f lanes flagged after the short time-out, not all", flagged));
+    scenario.harness->write_register(refine_timeout_register, usual_cycles);
+    result.expect(scenario.train(Registers::retrain), "the training after the time-out did not finish");
+    expect_trained(result, scenario);
+    expect_thresholds(result, scenario);
+    return result;
+}
+
 // Each lane's word clock sits at its own phase of the 4 ns word period, and lanes 2, 7 and 12 lose
 // one word_clk cycle 4 us into the deskew step, as a deskew code change can make the divider do.
 Case word_clk_slip(const Params &params) {
@@ -537,6 +631,10 @@ int logic_bench(const Params &params) {
     cases.push_back(word_clk_slip(params));
     cases.push_back(word_clk_slips(params));
     cases.push_back(retry(params));
+    cases.push_back(simultaneous_start(params));
+    cases.push_back(retrain_in_band(params));
+    cases.push_back(lane_reenabled(params));
+    cases.push_back(refine_timeout(params));
 
     int failures = 0;
     for (const Case &result : cases) {

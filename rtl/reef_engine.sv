@@ -1,4 +1,4 @@
-// Search engine shared by the lanes: deskew sweep and edges, density trim, refine and band search.
+// Search engine shared by the lanes: every lane holds its next codes for each outcome of its measurement, and a pipeline prepares them while the measurement runs.
 module reef_engine #(parameter int LANES = 16) (
   input  logic                 clk,
   input  logic                 reset_n,
@@ -10,15 +10,13 @@ module reef_engine #(parameter int LANES = 16) (
 
   // MEASUREMENTS
   input  logic [LANES-1:0]     result_ready,    // result held
-  input  logic [LANES-1:0]     result_soon,     // held, or held within two enable edges
   input  logic [LANES-1:0]     errors_even,     // the window had an even error
   input  logic [LANES-1:0]     errors_odd,
   input  logic [LANES-1:0]     window_fail,
   input  logic [LANES*6-1:0]   density,         // reef_pkg::density_t of each lane's last window
   output logic [LANES-1:0]     measure,         // start a measurement, one enable edge
-  output logic                 measure_pair,    // two windows, with measure
-  output logic                 measure_long,    // three windows, with measure
-  output logic [LANES-1:0]     consume,         // result taken, with the write of the visit
+  output logic [LANES*2-1:0]   measure_windows, // 127-bit windows less one, with measure
+  output logic [LANES-1:0]     consume,         // result taken
 
   // PER LANE
   output logic [LANES-1:0]     done,
@@ -36,23 +34,94 @@ module reef_engine #(parameter int LANES = 16) (
 
   localparam int LANE_BITS = $clog2(LANES);
 
+  // MODES
+  // A lane in a measuring mode has a measurement running and takes its result. A lane in a
+  // passing mode has none, and needs one pass of the pipeline to go on.
   typedef enum logic [3:0] {
-    IDLE, DESKEW_INIT, SWEEP, PICK, SEARCH_WAIT, AFTER, VERIFY, TRIM_INIT, DENSITY,
-    REFINE_INIT, BAND_START, BAND_WAIT, BAND_EDGE, NEAREST, DONE
+    IDLE, START, SWEEP, PICK, EDGE, EDGE_END, VERIFY, DENSITY, DENSITY_END,
+    BAND_SETUP, BAND, NEAR_SUM, NEAR_COUNT, NEAR_CODE, DONE
   } mode_t;
 
   typedef enum logic [2:0] {
     EYE_LEFT, EYE_RIGHT, CROSS_RIGHT, CROSS_LEFT, REFINE_LEFT, REFINE_RIGHT
   } target_t;
 
-  // LANE STATE
-  // Kept with a reset: what drives the lane and what the register block reads.
+  // Which flags of a result choose the next codes.
+  typedef enum logic [2:0] {
+    BY_PASS, BY_HIGH, BY_ENOUGH, BY_EVEN, BY_ODD
+  } judge_t;
+
+  // SEARCH STATE
+  // One view a search. The edge searches take run_end, next and prior from the sweep, so these
+  // lie at the same bits in both views.
   typedef struct packed {
-    mode_t             mode;
-    logic              failed;
+    logic [5:0] run_end;      // last swept index of the widest run
+    logic [6:0] next;         // {found, index} first passing swept code after it
+    logic [6:0] prior;       // {found, index} last passing swept code prior it
+    logic [1:0] attempt;
+    logic [5:0] index;        // swept code / 2
+    logic       in_run;
+    logic [5:0] start;        // of the run under way
+    logic [6:0] last;         // {found, index} last passing swept code
+    logic [6:0] previous;     // last, when the run under way started
+    logic [6:0] dense_even;   // windows with more ones than zeros
+    logic [6:0] dense_odd;
+    logic       run_found;
+    logic [5:0] run_start;
+    logic       awaiting;     // next not found yet
+    logic       seen_even;    // the slicer passed somewhere
+    logic       seen_odd;
+  } sweep_t;
+
+  localparam int STATE_BITS = $bits(sweep_t);
+
+  typedef struct packed {
+    logic [5:0] run_end;
+    logic [6:0] next;
+    logic [6:0] prior;
+    target_t    target;
+    logic [6:0] low;          // the edge lies in low .. high
+    logic [6:0] high;
+    logic [STATE_BITS-38:0] unused;
+  } edge_t;
+
+  typedef struct packed {
+    logic signed [6:0] low_even;   // successive approximations of -32 + u
+    logic signed [6:0] high_even;
+    logic signed [6:0] low_odd;
+    logic signed [6:0] high_odd;
+    logic              upper;      // on the high bounds
+    logic [2:0]        stage;      // bit of u under test
+    logic [STATE_BITS-33:0] unused;
+  } density_state_t;
+
+  typedef struct packed {
+    logic [1:0]         index;       // low even, high even, low odd, high odd
+    logic               even_kept;   // an even edge at a range end: the trained value stays
+    logic               odd_kept;
+    logic               near_odd;    // nearest code of the odd slicer
+    logic signed [6:0]  low;         // the edge lies in low .. high
+    logic signed [6:0]  high;
+    logic signed [12:0] sum;         // of the edges' signed table steps
+    logic [4:0]         count;       // table middles below |sum|
+    logic [STATE_BITS-38:0] unused;
+  } band_t;
+
+  typedef union packed {
+    sweep_t         sweep;
+    edge_t          edges;
+    density_state_t dens;
+    band_t          band;
+  } search_t;
+
+  // LANE STATE
+  typedef struct packed {
     logic [6:0]        deskew;
     logic [5:0]        trim_even;     // sign and magnitude, as driven
     logic [5:0]        trim_odd;
+  } codes_t;
+
+  typedef struct packed {
     logic [6:0]        left;
     logic [6:0]        right;
     logic [6:0]        crossing;
@@ -62,177 +131,61 @@ module reef_engine #(parameter int LANES = 16) (
     logic signed [6:0] edge_high_even;
     logic signed [6:0] edge_low_odd;
     logic signed [6:0] edge_high_odd;
-  } kept_t;
+  } results_t;
 
-  // the leading fields of kept_t, stored with a reset
+  // Next codes for each outcome of the running measurement. The deskew searches change the
+  // deskew code and the trim searches the trim codes, so one pair of fields serves both.
   typedef struct packed {
-    mode_t      mode;
-    logic       failed;
-    logic [6:0] deskew;
-    logic [5:0] trim_even;
-    logic [5:0] trim_odd;
-  } control_t;
+    judge_t            judge;
+    logic [1:0]        go;            // a measurement follows
+    logic [1:0]        triple;          // with three windows, else two in the band search
+    logic [1:0][6:0]   first;         // deskew, or the even trim
+    logic [1:0][5:0]   second;        // the odd trim
+  } next_t;
 
-  localparam int RESULT_BITS = $bits(kept_t) - $bits(control_t);   // left to the band edges
-
-  // Scratch, set up on entry to each search. The words serve several searches in turn (names at
-  // the top of the next-state block). Its values never reach a pin before they are set, yet it
-  // takes a reset: without one, the kit's cell models carry X from it through the next-state
-  // logic into the trim codes at the first retry of a gate-level simulation (gate bench).
+  // Outcome of the last result: the deciding pass, each slicer's flag, and the dense flags that
+  // the sweep counts.
   typedef struct packed {
-    target_t    target;
-    logic [1:0] attempt;
-    logic [6:0] word0;
-    logic [6:0] word1;
-    logic [6:0] word2;
-    logic [6:0] word3;
-    logic [6:0] word4;
-    logic [6:0] word5;
-    logic [6:0] next;              // {found, index} of the passing code after the best run
-    logic [5:0] run_start;
-    logic [5:0] run_end;
-    logic       run_found;
-    logic       awaiting;
-    logic       seen_even;
-    logic       seen_odd;
-  } scratch_t;
+    logic decide;
+    logic even;
+    logic odd;
+    logic dense_even;
+    logic dense_odd;
+  } outcome_t;
 
-  kept_t    [LANES-1:0] kept;      // assembled from the two stores below
-  scratch_t [LANES-1:0] scratch;
+  typedef struct packed {
+    mode_t    mode;
+    logic     failed;
+    codes_t   codes;
+    search_t  state;
+    outcome_t outcome;
+  } stored_t;
 
-  // next state of the visited lane
-  kept_t    after;
-  scratch_t later;
-  logic     issue, issue_pair, issue_long;
+  typedef struct packed {
+    stored_t  stored;
+    results_t results;
+  } lane_t;
 
-  // VISIT
-  // A visit takes a lane through two stages of one enable period each. At an enable edge the lane
-  // is picked, and its state is read into the engine until the next edge. From that edge its next
-  // state is made from the copy and the lane's result, and it is written back at the edge after,
-  // where the lane's next measurement starts. A lane is picked one edge before its result is
-  // latched, so the write comes at the same edge as when the state was read in one stage. Each
-  // stage holds one lane, so one visit starts every enable period, and the paths of each stage are
-  // two-period paths.
-  // Each stage's lane is held both as a number, the base of the rotation, and one-hot, which
-  // selects the lane's state and result through AND-OR trees rather than binary multiplexers.
-  logic                 read_valid, visit_valid;
-  logic [LANE_BITS-1:0] read_lane;
-  logic [LANES-1:0]     read_one, visit_one;   // zero when the stage is empty
-  logic [LANES-1:0]     wanted;
-  logic [LANES-1:0]     candidates;
+  lane_t    [LANES-1:0] lane;
+  logic     [LANES-1:0] queued;        // waits for a pass
 
-  function automatic logic waits(input mode_t mode);
-    return mode == SWEEP || mode == SEARCH_WAIT || mode == VERIFY || mode == DENSITY || mode == BAND_WAIT;
+  function automatic logic measuring(input mode_t mode);
+    return mode == SWEEP || mode == EDGE || mode == VERIFY || mode == DENSITY || mode == BAND;
   endfunction
 
-  for (genvar l = 0; l < LANES; l++) begin : wants
-    assign wanted[l] = search[l] && kept[l].mode != IDLE && kept[l].mode != DONE
-                       && (!waits(kept[l].mode) || result_soon[l]);
-  end
-
-  // A lane in either stage is not picked: its stored state is not yet its own.
-  assign candidates = wanted & ~read_one & ~visit_one;
-
-  // Round robin from the lane after the last one picked: the lowest candidate above it, or else
-  // the lowest candidate.
-  function automatic logic [LANES-1:0] lowest(input logic [LANES-1:0] lanes);
-    logic [LANES-1:0] one;
-    logic             below;
-    below = 1'b0;
-    for (int l = 0; l < LANES; l++) begin
-      one[l] = lanes[l] && !below;
-      below  = below || lanes[l];
-    end
-    return one;
+  // The density search goes on whatever either slicer gives.
+  function automatic logic go_index(input judge_t judge, input logic decide);
+    return (judge == BY_HIGH || judge == BY_ENOUGH) ? 1'b0 : decide;
   endfunction
 
-  function automatic logic [LANE_BITS-1:0] number(input logic [LANES-1:0] one);
-    logic [LANE_BITS-1:0] value;
-    value = '0;
-    for (int l = 0; l < LANES; l++)
-      if (one[l]) value = value | LANE_BITS'(l);
-    return value;
+  function automatic logic [1:0] windows_of(input judge_t judge, input logic [1:0] triple, input logic decide);
+    if (judge == BY_EVEN || judge == BY_ODD) return triple[decide] ? 2'd2 : 2'd1;
+    return 2'd0;
   endfunction
-
-  logic                 pick_valid;
-  logic [LANES-1:0]     pick_one, after_last, later_candidates;
-
-  assign after_last       = ~((LANES'(2) << read_lane) - LANES'(1));
-  assign later_candidates = candidates & after_last;
-  assign pick_valid       = candidates != '0;
-  assign pick_one         = (later_candidates != '0) ? lowest(later_candidates) : lowest(candidates);
-
-  // READ OF THE PICKED LANE
-  kept_t    now, read_kept;
-  scratch_t work, read_scratch;
-
-  always_comb begin
-    read_kept    = '0;
-    read_scratch = '0;
-    for (int l = 0; l < LANES; l++) begin
-      read_kept    = read_kept | (kept[l] & {$bits(kept_t){read_one[l]}});
-      read_scratch = read_scratch | (scratch[l] & {$bits(scratch_t){read_one[l]}});
-    end
-  end
-
-  always_ff @(posedge clk or negedge reset_n)
-    if (!reset_n) begin
-      read_valid  <= 1'b0;
-      read_lane   <= '0;
-      read_one    <= '0;
-      visit_valid <= 1'b0;
-      visit_one   <= '0;
-      now         <= '0;
-      work        <= '0;
-    end else if (enable) begin
-      read_valid  <= pick_valid;
-      read_one    <= pick_one;
-      if (pick_valid) read_lane <= number(pick_one);
-      visit_valid <= read_valid;
-      visit_one   <= read_one;
-      now         <= read_kept;
-      work        <= read_scratch;
-    end
-
-  // RESULT OF THE VISITED LANE
-  logic              result_held;
-  logic              result_even_error, result_odd_error, result_window_fail;
-  density_t          result_density;
-
-  always_comb begin
-    result_held        = 1'b0;
-    result_even_error  = 1'b0;
-    result_odd_error   = 1'b0;
-    result_window_fail = 1'b0;
-    result_density     = '0;
-    for (int l = 0; l < LANES; l++) begin
-      result_held        = result_held || (visit_one[l] && result_ready[l]);
-      result_even_error  = result_even_error || (visit_one[l] && errors_even[l]);
-      result_odd_error   = result_odd_error || (visit_one[l] && errors_odd[l]);
-      result_window_fail = result_window_fail || (visit_one[l] && window_fail[l]);
-      result_density     = result_density | (density[6*l +: 6] & {6{visit_one[l]}});
-    end
-  end
-
-  logic pass, pass_even, pass_odd;
-
-  assign pass      = !result_even_error && !result_odd_error && !result_window_fail;
-  assign pass_even = !result_even_error && result_density.enough_even && !result_density.high_even;
-  assign pass_odd  = !result_odd_error && result_density.enough_odd && !result_density.high_odd;
-
-  // TRIM DAC TABLE
-  // Two entries are read in a visit: the steps of both band edges, or a table middle.
-  logic [4:0] table_index_a, table_index_b;
-  logic [9:0] table_step_a, table_step_b;
-
 
   // CODES
   function automatic logic [5:0] to_code(input logic signed [5:0] value);
     return {value[5], value[5] ? 5'(-value) : value[4:0]};
-  endfunction
-
-  function automatic logic signed [5:0] from_code(input logic [5:0] code);
-    return code[5] ? -signed'({1'b0, code[4:0]}) : signed'({1'b0, code[4:0]});
   endfunction
 
   function automatic logic [4:0] magnitude(input logic signed [6:0] value);
@@ -261,76 +214,238 @@ module reef_engine #(parameter int LANES = 16) (
     return (value > 8'sd31) ? 7'sd31 : (value < -8'sd31) ? -7'sd31 : 7'(value);
   endfunction
 
-  // NEXT STATE OF THE VISITED LANE
+  function automatic logic [6:0] middle(input logic [6:0] low, input logic [6:0] high, input logic up);
+    return 7'((8'(low) + 8'(high) + 8'(up)) >> 1);
+  endfunction
 
-  // names of the scratch words, by search
-  // sweep:   word0 {in_run, start}, word1 {last found, last index}, word2 {before found, before index},
-  //          word3 even dense count, word4 odd dense count, word5 {previous found, previous index}
-  // edges:   word0 low, word1 high (word5, next, run_end kept from the sweep)
-  // density: word0 low even, word1 high even, word2 low odd, word3 high odd, word4 {upper, stage}
-  // band:    word0 low, word1 high, word2 {sum found, even centre},
-  //          word4 {k found, odd wanted, pending, odd, at end, index},
-  //          {word3, word5[5:0]} the edge sum S, run_start the count k of the table search
-  logic [6:0]        middle, centre, found_edge;
-  logic [7:0]        middle_sum;
-  logic              last_pass;
-  logic [5:0]        index;
-  logic [6:0]        length_here, best_length;
-  logic signed [6:0] low_even, high_even, low_odd, high_odd, probe_even, probe_odd;
-  logic [2:0]        stage;
-  logic              upper;
-  logic [1:0]        band_index;
-  logic              near_odd, near_pending, odd_wanted, band_upper;
-  logic signed [6:0] band_low, band_high, band_probe, guess_low, guess_high;
-  logic signed [12:0] edge_sum;
-  logic signed [7:0] band_sum, band_width;
-  logic [4:0]        near_code;
-  logic              even_found, odd_found;
-  logic signed [6:0] found;
-  logic [10:0]       table_middle;
-  logic [11:0]       sum_size;
-  logic              counted;
+  function automatic logic signed [6:0] band_middle(input logic signed [6:0] low, input logic signed [6:0] high,
+                                                    input logic up);
+    logic signed [7:0] sum;
+    sum = 8'(low) + 8'(high) + (up ? 8'sd1 : 8'sd0);
+    return 7'(sum >>> 1);
+  endfunction
 
-  assign centre = 7'((8'(now.left) + 8'(now.right)) >> 1);
+  // The edge searches after EYE_RIGHT, CROSS_LEFT and REFINE_RIGHT look for the last passing code,
+  // the others for the first.
+  function automatic logic last_passing(input target_t target);
+    return target == EYE_RIGHT || target == CROSS_LEFT || target == REFINE_RIGHT;
+  endfunction
 
-  // The entries a visit reads, chosen ahead of the next-state logic.
-  logic       step_visit;
+  // MEASUREMENT RESULTS
+  // At its result a lane whose next codes are ready takes them and starts its next measurement
+  // in the same enable edge. A result that comes prior its next codes waits for them.
+  logic [LANES-1:0] take;
+  logic [LANES-1:0] pick_one;          // lane entering the pipeline, zero for none
+  logic [LANES-1:0] write_one;         // lane written by the pipeline, zero for none
+  lane_t            written;
+  next_t            written_next;
+  logic             written_queue, written_start;
+  logic             recirculate;        // the written lane goes straight back to the update stage
+  logic [1:0]       written_windows;
 
-  assign step_visit    = work.word4[4] && (now.mode == NEAREST
-                         || (now.mode == BAND_WAIT && work.word4[1]));
+  for (genvar l = 0; l < LANES; l++) begin : lanes
+    stored_t  stored;
+    results_t results;
+    next_t    next;                   // codes for each outcome of the running measurement
+    logic     ready_next;             // next holds them
+    density_t flags;
+    logic     pass, pass_even, pass_odd;
+    outcome_t outcome;
+    logic     decide, chosen_even, chosen_odd, go;
 
-  logic signed [6:0] sum_low, sum_high;
+    assign lane[l]   = {stored, results};
+    assign flags     = density_t'(density[6*l +: 6]);
+    assign pass      = !errors_even[l] && !errors_odd[l] && !window_fail[l];
+    assign pass_even = !errors_even[l] && flags.enough_even && !flags.high_even;
+    assign pass_odd  = !errors_odd[l] && flags.enough_odd && !flags.high_odd;
 
-  assign sum_low  = work.word4[3] ? now.edge_low_odd : now.edge_low_even;
-  assign sum_high = work.word4[3] ? now.edge_high_odd : now.edge_high_even;
-
-  always_comb begin
-    if (!work.word2[6]) begin
-      table_index_a = magnitude(sum_low);
-      table_index_b = magnitude(sum_high);
-    end else begin
-      table_index_a = work.run_start[4:0];
-      table_index_b = work.run_start[4:0] + 5'd1;
+    always_comb begin
+      case (next.judge)
+        BY_HIGH:   outcome = {1'b0, flags.high_even, flags.high_odd, flags.dense_even, flags.dense_odd};
+        BY_ENOUGH: outcome = {1'b0, flags.enough_even, flags.enough_odd, flags.dense_even, flags.dense_odd};
+        BY_EVEN:   outcome = {pass_even, pass_even, pass_odd, flags.dense_even, flags.dense_odd};
+        BY_ODD:    outcome = {pass_odd, pass_even, pass_odd, flags.dense_even, flags.dense_odd};
+        default:   outcome = {pass, pass_even, pass_odd, flags.dense_even, flags.dense_odd};
+      endcase
     end
+
+    assign decide      = outcome.decide;
+    assign chosen_even = outcome.even;
+    assign chosen_odd  = outcome.odd;
+    assign go          = next.go[go_index(next.judge, decide)];
+    assign take[l]     = enable && search[l] && measuring(stored.mode) && result_ready[l] && ready_next;
+
+    always_ff @(posedge clk or negedge reset_n)
+      if (!reset_n) begin
+        stored           <= '0;
+        next             <= '0;
+        ready_next       <= 1'b0;
+        queued[l]        <= 1'b0;
+        results_valid[l] <= 1'b0;
+      end else if (enable) begin
+        if (take[l]) begin
+          stored.outcome <= outcome;
+          ready_next     <= 1'b0;
+          queued[l]      <= 1'b1;
+          if (go)
+            case (next.judge)
+              BY_PASS: stored.codes.deskew <= next.first[decide];
+              BY_EVEN: stored.codes.trim_even <= next.first[decide][5:0];
+              BY_ODD:  stored.codes.trim_odd <= next.second[decide];
+              default: begin
+                stored.codes.trim_even <= next.first[chosen_even][5:0];
+                stored.codes.trim_odd  <= next.second[chosen_odd];
+              end
+            endcase
+        end
+
+        if (pick_one[l])
+          queued[l] <= 1'b0;
+
+        if (write_one[l]) begin
+          stored.mode   <= written.stored.mode;
+          stored.failed <= written.stored.failed;
+          stored.codes  <= written.stored.codes;
+          stored.state  <= written.stored.state;
+          next          <= written_next;
+          ready_next    <= measuring(written.stored.mode);
+          queued[l]     <= written_queue && !recirculate;
+          if (stored.mode == START && written.stored.mode == SWEEP) results_valid[l] <= 1'b1;
+        end
+
+        if (zero_codes[l])
+          stored.codes <= '0;
+
+        // A lane leaves its search at once when its step ends, and whatever it was waiting for is
+        // dropped with it: its pass through the pipeline, its next codes and its result.
+        if (!search[l]) begin
+          stored.mode   <= IDLE;
+          stored.failed <= 1'b0;
+          ready_next    <= 1'b0;
+          queued[l]     <= 1'b0;
+        end else if (stored.mode == IDLE) begin
+          stored.mode <= START;
+          queued[l]   <= 1'b1;
+        end
+      end
+
+    // Results are written only by the pipeline and cleared at the start of a deskew step, so they
+    // need no reset and are read as valid from then on.
+    always_ff @(posedge clk)
+      if (enable && write_one[l]) results <= written.results;
+
+    assign measure[l]                = take[l] ? go : write_one[l] && written_start;
+    assign measure_windows[2*l +: 2] = take[l] ? windows_of(next.judge, next.triple, decide) : written_windows;
+    assign consume[l]                = take[l];
+
+    assign done[l]                 = stored.mode == DONE;
+    assign failed[l]               = stored.failed;
+    assign deskew[7*l +: 7]        = stored.codes.deskew;
+    assign trim_even[6*l +: 6]     = stored.codes.trim_even;
+    assign trim_odd[6*l +: 6]      = stored.codes.trim_odd;
+    assign eye[21*l +: 21]         = {results.crossing, results.right, results.left};
+    assign trim_values[12*l +: 12] = {results.value_odd, results.value_even};
+    assign band_edges[28*l +: 28]  = {results.edge_high_odd, results.edge_low_odd, results.edge_high_even,
+                                      results.edge_low_even};
   end
 
-  // count of table steps m = 1 .. 31 with 2 step(m) below |S|, or at |S| for a negative S
-  logic signed [12:0] stored_sum;
-  logic [11:0]        stored_size;
-  logic [4:0]         below_count;
+  // PIPELINE
+  // A lane that waits for a pass enters it at an enable edge, chosen in rotation. Its state is
+  // read in the first stage, updated by its outcome in the second, and its next codes for both
+  // outcomes of the measurement that then runs are found in the third and fourth, at whose end
+  // they are written back. Each stage holds one lane and passes it on at every enable edge. A
+  // lane held in the pipeline is not picked again, and a lane that leaves its search is dropped
+  // from every stage.
+  logic [LANES-1:0]     read_one, update_one, bounds_one, probe_one;
+  logic [LANE_BITS-1:0] last_pick;
+  logic [LANES-1:0]     candidates, after_last, later_candidates, held;
 
-  assign stored_sum  = signed'({work.word3, work.word5[5:0]});
-  assign stored_size = stored_sum[12] ? 12'(-stored_sum) : 12'(stored_sum);
+  function automatic logic [LANES-1:0] lowest(input logic [LANES-1:0] requests);
+    logic [LANES-1:0] one;
+    logic             below;
+    below = 1'b0;
+    for (int l = 0; l < LANES; l++) begin
+      one[l] = requests[l] && !below;
+      below  = below || requests[l];
+    end
+    return one;
+  endfunction
 
-  // The 31 comparisons are counted by a tree of adders, five levels deep, not one after another.
-  logic [31:0] below;
+  function automatic logic [LANE_BITS-1:0] number(input logic [LANES-1:0] one);
+    logic [LANE_BITS-1:0] value;
+    value = '0;
+    for (int l = 0; l < LANES; l++)
+      if (one[l]) value = value | LANE_BITS'(l);
+    return value;
+  endfunction
+
+  assign held             = read_one | update_one | bounds_one | probe_one;
+  assign candidates       = queued & search & ~held;
+  assign after_last       = ~((LANES'(2) << last_pick) - LANES'(1));
+  assign later_candidates = candidates & after_last;
+  assign pick_one         = !enable ? '0 : (later_candidates != '0) ? lowest(later_candidates) : lowest(candidates);
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      read_one   <= '0;
+      update_one <= '0;
+      bounds_one <= '0;
+      probe_one  <= '0;
+      last_pick  <= '0;
+    end else if (enable) begin
+      read_one   <= pick_one;
+      update_one <= (recirculate ? write_one : read_one) & search;
+      bounds_one <= update_one & search;
+      probe_one  <= bounds_one & search;
+      if (pick_one != '0) last_pick <= number(pick_one);
+    end
+
+  assign write_one = enable ? probe_one & search : '0;
+
+  // A lane whose write-back leaves it in a passing mode goes straight back to the update stage
+  // with what is written, when no lane is read in that period. Otherwise it waits for a pick.
+  assign recirculate = write_one != '0 && written_queue && read_one == '0;
+
+  // READ
+  lane_t read_lane, now;
+  logic  [2:0] now_step;
 
   always_comb begin
-    below[0] = 1'b0;
-    for (int m = 1; m < 32; m++)
-      below[m] = stored_sum[12] ? {1'b0, dac_table[10 * m +: 10], 1'b0} <= stored_size
-                                : {1'b0, dac_table[10 * m +: 10], 1'b0} < stored_size;
+    read_lane = '0;
+    for (int l = 0; l < LANES; l++)
+      read_lane = read_lane | (lane[l] & {$bits(lane_t){read_one[l]}});
   end
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      now      <= '0;
+      now_step <= '0;
+    end else if (enable) begin
+      now      <= recirculate ? written : read_lane;
+      now_step <= step;
+    end
+
+  // UPDATE
+  // The outcome of the last result moves the bounds of the search. A search that ends, and every
+  // step that needs no measurement, is taken in a pass of its own.
+  lane_t  after;
+  logic   fresh;          // a measurement starts at the write-back
+  logic   band_ended;
+  sweep_t sweep_in, sweep_out;
+  edge_t  edge_in, edge_out;
+  density_state_t dens_in, dens_out;
+  band_t  band_in, band_out;
+
+  // nearest code from the table
+  logic [4:0]         table_index_a, table_index_b;
+  logic [9:0]         table_step_a, table_step_b;
+  logic signed [6:0]  near_low, near_high;
+  logic [11:0]        sum_size;
+  logic [31:0]        below;
+  logic [4:0]         below_count;
+  logic [10:0]        table_middle;
+  logic [4:0]         near_code;
+  logic signed [5:0]  near_value;
 
   function automatic logic [5:0] count32(input logic [31:0] bits);
     logic [1:0] pairs [16];
@@ -344,534 +459,564 @@ module reef_engine #(parameter int LANES = 16) (
     return 6'(halves[0]) + 6'(halves[1]);
   endfunction
 
-  assign below_count = 5'(count32(below));   // at most 31
+  assign near_low  = now.stored.state.band.near_odd ? now.results.edge_low_odd : now.results.edge_low_even;
+  assign near_high = now.stored.state.band.near_odd ? now.results.edge_high_odd : now.results.edge_high_even;
+  assign sum_size  = now.stored.state.band.sum[12] ? 12'(-now.stored.state.band.sum) : 12'(now.stored.state.band.sum);
+
+  always_comb begin
+    if (now.stored.mode == NEAR_SUM) begin
+      table_index_a = magnitude(near_low);
+      table_index_b = magnitude(near_high);
+    end else begin
+      table_index_a = now.stored.state.band.count;
+      table_index_b = now.stored.state.band.count + 5'd1;
+    end
+  end
 
   assign table_step_a = dac_table[10 * table_index_a +: 10];
   assign table_step_b = dac_table[10 * table_index_b +: 10];
 
+  // count of table steps m = 1 .. 31 with 2 step(m) below |S|, or at |S| for a negative S
+  always_comb begin
+    below[0] = 1'b0;
+    for (int m = 1; m < 32; m++)
+      below[m] = now.stored.state.band.sum[12] ? {1'b0, dac_table[10 * m +: 10], 1'b0} <= sum_size
+                                        : {1'b0, dac_table[10 * m +: 10], 1'b0} < sum_size;
+  end
+
+  assign below_count  = 5'(count32(below));
+  assign table_middle = 11'(table_step_a) + 11'(table_step_b);
+  assign near_code    = now.stored.state.band.count + 5'(now.stored.state.band.count != 5'd31
+                        && (now.stored.state.band.sum[12] ? 12'(table_middle) <= sum_size : 12'(table_middle) < sum_size));
+  assign near_value   = now.stored.state.band.sum[12] ? -signed'({1'b0, near_code}) : signed'({1'b0, near_code});
+
+  logic [6:0] centre, length_here, best_length, edge_measured;
+  logic [5:0] index;
+  logic signed [6:0] probe_even, probe_odd, band_measured;
+  logic [6:0]        found;
+  logic              even_found, odd_found;
+  logic signed [6:0] guess_low, guess_high;
+
+  assign centre = 7'((8'(now.results.left) + 8'(now.results.right)) >> 1);
+
   always_comb begin
     after      = now;
-    later      = work;
-    issue      = 1'b0;
-    issue_pair = 1'b0;
-    issue_long = 1'b0;
+    fresh      = 1'b0;
+    band_ended = 1'b0;
+    sweep_in  = now.stored.state.sweep;
+    edge_in   = now.stored.state.edges;
+    dens_in   = now.stored.state.dens;
+    band_in   = now.stored.state.band;
+    sweep_out = sweep_in;
+    edge_out  = edge_in;
+    dens_out  = dens_in;
+    band_out  = band_in;
 
-    // common views
-    last_pass   = work.target == EYE_RIGHT || work.target == CROSS_LEFT || work.target == REFINE_RIGHT;
-    index       = now.deskew[6:1];
-    length_here = 7'(index) - 7'(work.word0[5:0]);
-    best_length = 7'(work.run_end) - 7'(work.run_start) + 7'd1;
-    low_even    = signed'(work.word0);
-    high_even   = signed'(work.word1);
-    low_odd     = signed'(work.word2);
-    high_odd    = signed'(work.word3);
-    stage       = work.word4[2:0];
-    upper       = work.word4[3];
-    band_index  = work.word4[1:0];
-    near_odd    = work.word4[3];
-    near_pending = work.word4[4];
-    odd_wanted  = work.word4[5];
-    band_upper  = band_index[0];
-    band_low    = signed'(work.word0);
-    band_high   = signed'(work.word1);
-    edge_sum    = signed'({work.word3, work.word5[5:0]});
+    index       = sweep_in.index;
+    length_here = 7'(index) - 7'(sweep_in.start);
+    best_length = 7'(sweep_in.run_end) - 7'(sweep_in.run_start) + 7'd1;
+    probe_even  = with_bit(dens_in.upper ? dens_in.high_even : dens_in.low_even, dens_in.stage);
+    probe_odd   = with_bit(dens_in.upper ? dens_in.high_odd : dens_in.low_odd, dens_in.stage);
+    found       = edge_in.low;
+    band_measured = band_middle(band_in.low, band_in.high, band_in.index[0]);
+    edge_measured = middle(edge_in.low, edge_in.high, last_passing(edge_in.target));
+    even_found  = 1'b0;
+    odd_found   = 1'b0;
+    guess_low   = clamp31(8'(now.results.edge_low_even) + 8'(now.results.value_odd) - 8'(now.results.value_even));
+    guess_high  = clamp31(8'(now.results.edge_high_even) + 8'(now.results.value_odd) - 8'(now.results.value_even));
 
-    middle_sum    = '0;
-    middle        = '0;
-    probe_even    = '0;
-    probe_odd     = '0;
-    band_probe    = '0;
-    band_sum      = '0;
-    band_width    = '0;
-    guess_low     = '0;
-    guess_high    = '0;
-    near_code     = '0;
-    found_edge    = '0;
-    even_found    = 1'b0;
-    odd_found     = 1'b0;
-    found         = '0;
-    table_middle  = '0;
-    sum_size      = '0;
-    counted       = 1'b0;
+    case (now.stored.mode)
+      // STEP ENTRY
+      START:
+        case (now_step)
+          STEP_DESKEW: begin
+            after.results     = '0;
+            after.stored.codes       = '0;
+            sweep_out         = '0;
+            after.stored.mode        = SWEEP;
+            fresh             = 1'b1;
+          end
+          STEP_TRIM: begin
+            dens_out           = '0;
+            dens_out.low_even  = -7'sd32;
+            dens_out.high_even = -7'sd32;
+            dens_out.low_odd   = -7'sd32;
+            dens_out.high_odd  = -7'sd32;
+            dens_out.stage     = 3'd5;
+            after.stored.codes        = {now.results.crossing, 6'd0, 6'd0};
+            after.stored.mode         = DENSITY;
+            fresh              = 1'b1;
+          end
+          STEP_REFINE: begin
+            edge_out.target = REFINE_LEFT;
+            edge_out.low    = (now.results.left < 7'd4) ? 7'd0 : now.results.left - 7'd4;
+            edge_out.high   = centre;
+            after.stored.mode      = EDGE;
+            fresh           = 1'b1;
+          end
+          default: after.stored.mode = DONE;
+        endcase
 
-    case (now.mode)
       // SWEEP OF EVEN CODES
+      // Widest run of passing swept codes with a failing code on both sides, the lowest on a tie,
+      // and the nearest passing swept code beyond each of its ends.
       SWEEP: begin
-        // dense counts: windows with more ones than zeros
-        if (result_density.dense_even) later.word3 = work.word3 + 7'd1;
-        if (result_density.dense_odd)  later.word4 = work.word4 + 7'd1;
-        if (pass_even) later.seen_even = 1'b1;
-        if (pass_odd)  later.seen_odd  = 1'b1;
+        if (now.stored.outcome.dense_even) sweep_out.dense_even = sweep_in.dense_even + 7'd1;
+        if (now.stored.outcome.dense_odd)  sweep_out.dense_odd  = sweep_in.dense_odd + 7'd1;
+        if (now.stored.outcome.even) sweep_out.seen_even = 1'b1;
+        if (now.stored.outcome.odd)  sweep_out.seen_odd  = 1'b1;
 
-        // Widest run of passing swept codes with a failing code on both sides, the lowest on a
-        // tie, and the nearest passing swept code beyond each of its ends.
-        if (pass) begin
-          later.word1 = {1'b1, index};
-          if (!work.word0[6]) begin
-            later.word0 = {1'b1, index};
-            later.word2 = work.word1;
+        if (now.stored.outcome.decide) begin
+          sweep_out.last = {1'b1, index};
+          if (!sweep_in.in_run) begin
+            sweep_out.in_run   = 1'b1;
+            sweep_out.start    = index;
+            sweep_out.previous = sweep_in.last;
           end
-          if (work.awaiting) begin
-            later.next     = {1'b1, index};
-            later.awaiting = 1'b0;
+          if (sweep_in.awaiting) begin
+            sweep_out.next     = {1'b1, index};
+            sweep_out.awaiting = 1'b0;
           end
-        end else if (work.word0[6]) begin
-          later.word0[6] = 1'b0;
-          if (work.word0[5:0] != 6'd0 && (!work.run_found || length_here > best_length)) begin
-            later.run_found = 1'b1;
-            later.run_start = work.word0[5:0];
-            later.run_end   = index - 6'd1;
-            later.word5     = work.word2;
-            later.next      = '0;
-            later.awaiting  = 1'b1;
+        end else if (sweep_in.in_run) begin
+          sweep_out.in_run = 1'b0;
+          if (sweep_in.start != 6'd0 && (!sweep_in.run_found || length_here > best_length)) begin
+            sweep_out.run_found = 1'b1;
+            sweep_out.run_start = sweep_in.start;
+            sweep_out.run_end   = index - 6'd1;
+            sweep_out.prior    = sweep_in.previous;
+            sweep_out.next      = '0;
+            sweep_out.awaiting  = 1'b1;
           end
         end
 
-        if (index == 6'd63) begin
-          after.mode = PICK;
-        end else begin
-          after.deskew = {index + 6'd1, 1'b0};
-          issue        = 1'b1;
-        end
+        if (index == 6'd63) after.stored.mode = PICK;
+        else                sweep_out.index = index + 6'd1;
       end
 
-      DESKEW_INIT, PICK: begin
-        if (now.mode == PICK && work.run_found) begin
-          later.target = EYE_LEFT;
-          later.word0  = {work.run_start - 6'd1, 1'b1};
-          later.word1  = {work.run_start, 1'b0};
-          after.mode   = SEARCH_WAIT;   // settled below
-        end else if (now.mode == PICK && (work.attempt == 2'd2 || (work.seen_even && work.seen_odd))) begin
-          after.failed = 1'b1;
-          after.mode   = DONE;
+      PICK:
+        if (sweep_in.run_found) begin
+          edge_out.target = EYE_LEFT;
+          edge_out.low    = {sweep_in.run_start - 6'd1, 1'b1};
+          edge_out.high   = {sweep_in.run_start, 1'b0};
+          after.stored.mode      = EDGE;
+          fresh           = 1'b1;
+        end else if (sweep_in.attempt == 2'd2 || (sweep_in.seen_even && sweep_in.seen_odd)) begin
+          after.stored.failed = 1'b1;
+          after.stored.mode   = DONE;
         end else begin
-          if (now.mode == PICK) begin
-            if (!work.seen_even) after.trim_even = next_retry(now.trim_even, work.word3 > 7'd32);
-            if (!work.seen_odd)  after.trim_odd  = next_retry(now.trim_odd, work.word4 > 7'd32);
-            later.attempt = work.attempt + 2'd1;
-          end else begin
-            // results cleared, trims to zero
-            after[RESULT_BITS-1:0] = '0;
-            after.trim_even = '0;
-            after.trim_odd  = '0;
-            later.attempt   = '0;
+          if (!sweep_in.seen_even) after.stored.codes.trim_even = next_retry(now.stored.codes.trim_even, sweep_in.dense_even > 7'd32);
+          if (!sweep_in.seen_odd)  after.stored.codes.trim_odd  = next_retry(now.stored.codes.trim_odd, sweep_in.dense_odd > 7'd32);
+          sweep_out         = '0;
+          sweep_out.attempt = sweep_in.attempt + 2'd1;
+          after.stored.codes.deskew = '0;
+          after.stored.mode         = SWEEP;
+          fresh              = 1'b1;
+        end
+
+      // BINARY SEARCH FOR ONE DESKEW EDGE
+      // The lane's deskew code has moved on to the next probe already, so the probe is found again
+      // from the bounds.
+      EDGE: begin
+        if (last_passing(edge_in.target)) begin
+          if (now.stored.outcome.decide) edge_out.low  = edge_measured;
+          else                           edge_out.high = edge_measured - 7'd1;
+        end else begin
+          if (now.stored.outcome.decide) edge_out.high = edge_measured;
+          else                           edge_out.low  = edge_measured + 7'd1;
+        end
+        if (edge_out.low == edge_out.high) after.stored.mode = EDGE_END;
+      end
+
+      EDGE_END:
+        case (edge_in.target)
+          EYE_LEFT: begin
+            after.results.left = found;
+            edge_out.target    = EYE_RIGHT;
+            edge_out.low       = {edge_in.run_end, 1'b0};
+            edge_out.high      = {edge_in.run_end, 1'b1};
+            after.stored.mode         = EDGE;
+            fresh              = 1'b1;
           end
-          later.word0     = '0;
-          later.word1     = '0;
-          later.word3     = '0;
-          later.word4     = '0;
-          later.run_found = 1'b0;
-          later.awaiting  = 1'b0;
-          later.next      = '0;
-          later.seen_even = 1'b0;
-          later.seen_odd  = 1'b0;
-          after.deskew    = '0;
-          after.mode      = SWEEP;
-          issue           = 1'b1;
-        end
-      end
 
-      // BINARY SEARCH FOR ONE EDGE
-      SEARCH_WAIT:
-        if (last_pass) begin
-          if (pass) later.word0 = now.deskew;
-          else      later.word1 = now.deskew - 7'd1;
-        end else begin
-          if (pass) later.word1 = now.deskew;
-          else      later.word0 = now.deskew + 7'd1;
-        end
+          EYE_RIGHT: begin
+            after.results.right = found;
+            if (edge_in.next[6]) begin
+              edge_out.target = CROSS_RIGHT;
+              edge_out.low    = {edge_in.next[5:0] - 6'd1, 1'b1};
+              edge_out.high   = {edge_in.next[5:0], 1'b0};
+              after.stored.mode      = EDGE;
+              fresh           = 1'b1;
+            end else if (edge_in.prior[6]) begin
+              edge_out.target = CROSS_LEFT;
+              edge_out.low    = {edge_in.prior[5:0], 1'b0};
+              edge_out.high   = {edge_in.prior[5:0], 1'b1};
+              after.stored.mode      = EDGE;
+              fresh           = 1'b1;
+            end else begin
+              // Neither error run ends inside the range: take the longer one up to the range end.
+              after.results.crossing = (7'd127 - found >= now.results.left) ? 7'd64 + (found >> 1)
+                                                                              : (now.results.left - 7'd1) >> 1;
+              after.stored.codes.deskew     = 7'((8'(now.results.left) + 8'(found)) >> 1);
+              after.stored.mode             = DONE;
+            end
+          end
 
-      REFINE_INIT: begin
-        later.target = REFINE_LEFT;
-        later.word0  = (now.left < 7'd4) ? 7'd0 : now.left - 7'd4;
-        later.word1  = centre;
-        after.mode   = SEARCH_WAIT;
-      end
+          CROSS_RIGHT, CROSS_LEFT: begin
+            after.results.crossing = (edge_in.target == CROSS_RIGHT) ? 7'((8'(now.results.right) + 8'(found)) >> 1)
+                                                                     : 7'((8'(found) + 8'(now.results.left)) >> 1);
+            after.stored.codes.deskew     = centre;
+            after.stored.mode             = DONE;
+          end
 
-      // The refined centre must be clean before the band search.
+          REFINE_LEFT: begin
+            after.results.left = found;
+            edge_out.target    = REFINE_RIGHT;
+            edge_out.low       = centre;
+            edge_out.high      = (now.results.right > 7'd123) ? 7'd127 : now.results.right + 7'd4;
+            after.stored.mode         = EDGE;
+            fresh              = 1'b1;
+          end
+
+          default: begin
+            after.results.right = found;
+            after.stored.codes.deskew  = 7'((8'(now.results.left) + 8'(found)) >> 1);
+            after.stored.mode          = VERIFY;
+            fresh               = 1'b1;
+          end
+        endcase
+
+      // The refined centre must be clean prior the band search.
       VERIFY:
-        if (pass) begin
-          later.word4 = '0;
-          after.mode  = BAND_START;
+        if (now.stored.outcome.decide) begin
+          band_out   = '0;
+          after.stored.mode = BAND_SETUP;
         end else begin
-          after.failed = 1'b1;
-          after.mode   = DONE;
+          after.stored.failed = 1'b1;
+          after.stored.mode   = DONE;
         end
 
       // DENSITY SEARCH ON THE CROSSING
-      TRIM_INIT: begin
-        later.word0     = -7'sd32;
-        later.word1     = -7'sd32;
-        later.word2     = -7'sd32;
-        later.word3     = -7'sd32;
-        later.word4     = {4'b0000, 3'd5};
-        after.deskew    = now.crossing;
-        after.trim_even = 6'd0;
-        after.trim_odd  = 6'd0;
-        after.mode      = DENSITY;
-        issue           = 1'b1;
-      end
-
       DENSITY: begin
-        probe_even = with_bit(upper ? high_even : low_even, stage);
-        probe_odd  = with_bit(upper ? high_odd : low_odd, stage);
-        if (!upper) begin
-          if (result_density.high_even) low_even = probe_even;
-          if (result_density.high_odd)  low_odd  = probe_odd;
+        if (!dens_in.upper) begin
+          if (now.stored.outcome.even) dens_out.low_even = probe_even;
+          if (now.stored.outcome.odd)  dens_out.low_odd  = probe_odd;
         end else begin
-          if (result_density.enough_even) high_even = probe_even;
-          if (result_density.enough_odd)  high_odd  = probe_odd;
+          if (now.stored.outcome.even) dens_out.high_even = probe_even;
+          if (now.stored.outcome.odd)  dens_out.high_odd  = probe_odd;
         end
 
-        if (stage != 3'd0) begin
-          stage = stage - 3'd1;
-        end else if (!upper) begin
+        if (dens_in.stage != 3'd0) begin
+          dens_out.stage = dens_in.stage - 3'd1;
+        end else if (!dens_in.upper) begin
           // The lower bound searched from -31: add that code back.
-          low_even = low_even + 7'sd1;
-          low_odd  = low_odd + 7'sd1;
-          upper    = 1'b1;
-          stage    = 3'd5;
-        end
-
-        later.word0 = low_even;
-        later.word1 = high_even;
-        later.word2 = low_odd;
-        later.word3 = high_odd;
-        later.word4 = {3'b000, upper, stage};
-
-        if (work.word4[3] && work.word4[2:0] == 3'd0) begin
-          // trained value (s_low + s_high) / 2, rounded toward zero
-          even_found = low_even != 7'sd32 && high_even != -7'sd32;
-          odd_found  = low_odd != 7'sd32 && high_odd != -7'sd32;
-          after.value_even = even_found ? half_toward_zero(8'(low_even) + 8'(high_even)) : 6'sd0;
-          after.value_odd  = odd_found ? half_toward_zero(8'(low_odd) + 8'(high_odd)) : 6'sd0;
-          after.trim_even  = to_code(after.value_even);
-          after.trim_odd   = to_code(after.value_odd);
-          after.deskew     = centre;
-          after.failed     = !(even_found && odd_found);
-          after.mode       = DONE;
+          dens_out.low_even = dens_out.low_even + 7'sd1;
+          dens_out.low_odd  = dens_out.low_odd + 7'sd1;
+          dens_out.upper    = 1'b1;
+          dens_out.stage    = 3'd5;
         end else begin
-          after.trim_even = to_code(6'(with_bit(upper ? high_even : low_even, stage)));
-          after.trim_odd  = to_code(6'(with_bit(upper ? high_odd : low_odd, stage)));
-          issue           = 1'b1;
+          after.stored.mode = DENSITY_END;
         end
       end
 
-      BAND_WAIT: begin
-        band_probe = 7'(from_code(band_index[1] ? now.trim_odd : now.trim_even));
-        if (band_upper) begin
-          if (band_index[1] ? pass_odd : pass_even) band_low  = band_probe;
-          else                                      band_high = band_probe - 7'sd1;
-        end else begin
-          if (band_index[1] ? pass_odd : pass_even) band_high = band_probe;
-          else                                      band_low  = band_probe + 7'sd1;
-        end
-        later.word0 = band_low;
-        later.word1 = band_high;
+      // trained value (s_low + s_high) / 2, rounded toward zero
+      DENSITY_END: begin
+        even_found = dens_in.low_even != 7'sd32 && dens_in.high_even != -7'sd32;
+        odd_found  = dens_in.low_odd != 7'sd32 && dens_in.high_odd != -7'sd32;
+        after.results.value_even = even_found ? half_toward_zero(8'(dens_in.low_even) + 8'(dens_in.high_even)) : 6'sd0;
+        after.results.value_odd  = odd_found ? half_toward_zero(8'(dens_in.low_odd) + 8'(dens_in.high_odd)) : 6'sd0;
+        after.stored.codes.trim_even    = to_code(after.results.value_even);
+        after.stored.codes.trim_odd     = to_code(after.results.value_odd);
+        after.stored.codes.deskew       = centre;
+        after.stored.failed             = !(even_found && odd_found);
+        after.stored.mode               = DONE;
       end
 
-      // The odd search waits for the even one, which shares its registers.
-      NEAREST:
-        if (!near_pending && odd_wanted && !near_odd) begin
-          later.word2[6] = 1'b0;
-          later.word4[3] = 1'b1;
-          later.word4[4] = 1'b1;
-          later.word4[6] = 1'b0;
+      // BAND EDGES
+      // Each edge is the last passing code. The even edges lie between the trained value and the
+      // range end, at most 31 codes away. The odd edges lie near the even ones moved by the
+      // difference of the trained values, because both slicers see the same eye.
+      BAND_SETUP: begin
+        case (band_in.index)
+          2'd0: begin
+            band_out.low  = now.results.value_even[5] ? -7'sd31 : 7'(now.results.value_even) - 7'sd31;
+            band_out.high = 7'(now.results.value_even);
+          end
+          2'd1: begin
+            band_out.low  = 7'(now.results.value_even);
+            band_out.high = now.results.value_even[5] ? 7'(now.results.value_even) + 7'sd31 : 7'sd31;
+          end
+          2'd2:
+            if (band_in.even_kept) begin
+              band_out.low  = -7'sd31;
+              band_out.high = 7'(now.results.value_odd);
+            end else begin
+              band_out.low  = (guess_low - 7'sd4 < -7'sd31) ? -7'sd31 : guess_low - 7'sd4;
+              band_out.high = guess_low + 7'sd3;
+              if (7'(now.results.value_odd) < band_out.low)  band_out.low  = 7'(now.results.value_odd);
+              if (7'(now.results.value_odd) < band_out.high) band_out.high = 7'(now.results.value_odd);
+            end
+          default:
+            if (band_in.even_kept) begin
+              band_out.low  = 7'(now.results.value_odd);
+              band_out.high = 7'sd31;
+            end else begin
+              band_out.low  = guess_high - 7'sd3;
+              band_out.high = (guess_high + 7'sd4 > 7'sd31) ? 7'sd31 : guess_high + 7'sd4;
+              if (band_out.low < 7'(now.results.value_odd))  band_out.low  = 7'(now.results.value_odd);
+              if (band_out.high < 7'(now.results.value_odd)) band_out.high = 7'(now.results.value_odd);
+            end
+        endcase
+        after.stored.codes.trim_even = to_code(now.results.value_even);
+        after.stored.codes.trim_odd  = to_code(now.results.value_odd);
+        if (band_out.low == band_out.high) begin
+          band_ended = 1'b1;
+        end else begin
+          after.stored.mode = BAND;
+          fresh             = 1'b1;
         end
+      end
+
+      BAND: begin
+        if (band_in.index[0]) begin
+          if (now.stored.outcome.decide) band_out.low  = band_measured;
+          else                    band_out.high = band_measured - 7'sd1;
+        end else begin
+          if (now.stored.outcome.decide) band_out.high = band_measured;
+          else                    band_out.low  = band_measured + 7'sd1;
+        end
+        if (band_out.low == band_out.high) band_ended = 1'b1;
+      end
+
+      // NEAREST CODE
+      // The code whose threshold lies nearest the middle of the band edges in mV. With S the sum
+      // of the edges' signed steps, its magnitude is the count of table middles (step m plus step
+      // m + 1) below |S|, or at |S| for a negative S. For a table that rises with the magnitude, as
+      // the characterised steps do, that count is k, the last m with twice its step below |S| (at
+      // |S|), plus one if the middle of k and k + 1 is also below.
+      NEAR_SUM: begin
+        band_out.sum = 13'(near_low[6] ? -signed'({3'b000, table_step_a}) : signed'({3'b000, table_step_a}))
+                     + 13'(near_high[6] ? -signed'({3'b000, table_step_b}) : signed'({3'b000, table_step_b}));
+        after.stored.mode   = NEAR_COUNT;
+      end
+
+      NEAR_COUNT: begin
+        band_out.count = below_count;
+        after.stored.mode     = NEAR_CODE;
+      end
+
+      NEAR_CODE: begin
+        if (band_in.near_odd) after.results.value_odd  = near_value;
+        else                  after.results.value_even = near_value;
+        if (!band_in.near_odd && !band_in.odd_kept) begin
+          band_out.near_odd = 1'b1;
+          after.stored.mode        = NEAR_SUM;
+        end else begin
+          after.stored.codes.trim_even = to_code(after.results.value_even);
+          after.stored.codes.trim_odd  = to_code(after.results.value_odd);
+          after.stored.mode            = DONE;
+        end
+      end
 
       default: ;
     endcase
 
-    // NEAREST CODE
-    // The code whose threshold lies nearest the middle of the band edges in mV. With S the sum of
-    // the edges' signed steps, its magnitude is the count of table middles (step m plus step m + 1)
-    // below |S|, or at |S| for a negative S. For a table that rises with the magnitude, as the
-    // characterised steps do, that count is k, the last m with twice its step below |S| (at |S|),
-    // plus one if the middle of k and k + 1 is also below. A visit finds k, the next one the code.
-    // They are taken in NEAREST visits and in the visits of the odd band search, so the even
-    // slicer's code is found while the odd edges are measured.
-    if (step_visit) begin
-      sum_size = edge_sum[12] ? 12'(-edge_sum) : 12'(edge_sum);
-      if (!work.word2[6]) begin
-        edge_sum         = 13'(sum_low[6] ? -signed'({3'b000, table_step_a}) : signed'({3'b000, table_step_a}))
-                         + 13'(sum_high[6] ? -signed'({3'b000, table_step_b}) : signed'({3'b000, table_step_b}));
-        later.word3      = edge_sum[12:6];
-        later.word5[5:0] = edge_sum[5:0];
-        later.word2[6]   = 1'b1;
-      end else if (!work.word4[6]) begin
-        later.run_start = {1'b0, below_count};
-        later.word4[6]  = 1'b1;
-      end else begin
-        table_middle = 11'(table_step_a) + 11'(table_step_b);
-        counted      = work.run_start[4:0] != 5'd31
-                       && (edge_sum[12] ? 12'(table_middle) <= sum_size : 12'(table_middle) < sum_size);
-        near_code    = work.run_start[4:0] + 5'(counted);
-        later.word4[4] = 1'b0;
-        if (near_odd) after.value_odd = edge_sum[12] ? -signed'({1'b0, near_code}) : signed'({1'b0, near_code});
-        else          later.word2     = {1'b0, 6'(edge_sum[12] ? -signed'({1'b0, near_code}) : signed'({1'b0, near_code}))};
-      end
-    end
-
-    // TARGETS
-    // A search that has ended takes its next target in the same visit.
-    if (after.mode == SEARCH_WAIT && later.word0 == later.word1)
-      after.mode = AFTER;
-
-    found_edge = later.word0;
-    if (after.mode == AFTER) begin
-      case (later.target)
-        EYE_LEFT: begin
-          after.left   = found_edge;
-          later.target = EYE_RIGHT;
-          later.word0  = {work.run_end, 1'b0};
-          later.word1  = {work.run_end, 1'b1};
-          after.mode   = SEARCH_WAIT;
-        end
-
-        EYE_RIGHT: begin
-          after.right = found_edge;
-          if (work.next[6]) begin
-            later.target = CROSS_RIGHT;
-            later.word0  = {work.next[5:0] - 6'd1, 1'b1};
-            later.word1  = {work.next[5:0], 1'b0};
-            after.mode   = SEARCH_WAIT;
-          end else if (work.word5[6]) begin
-            later.target = CROSS_LEFT;
-            later.word0  = {work.word5[5:0], 1'b0};
-            later.word1  = {work.word5[5:0], 1'b1};
-            after.mode   = SEARCH_WAIT;
-          end else begin
-            // Neither error run ends inside the range: take the longer one up to the range end.
-            after.crossing = (7'd127 - found_edge >= now.left) ? 7'd64 + (found_edge >> 1) : (now.left - 7'd1) >> 1;
-            after.deskew   = 7'((8'(now.left) + 8'(found_edge)) >> 1);
-            after.mode     = DONE;
-          end
-        end
-
-        CROSS_RIGHT, CROSS_LEFT: begin
-          after.crossing = (later.target == CROSS_RIGHT) ? 7'((8'(now.right) + 8'(found_edge)) >> 1)
-                                                        : 7'((8'(found_edge) + 8'(now.left)) >> 1);
-          after.deskew   = centre;
-          after.mode     = DONE;
-        end
-
-        REFINE_LEFT: begin
-          after.left   = found_edge;
-          later.target = REFINE_RIGHT;
-          later.word0  = centre;
-          later.word1  = (now.right > 7'd123) ? 7'd127 : now.right + 7'd4;
-          after.mode   = SEARCH_WAIT;
-        end
-
-        default: begin
-          after.right  = found_edge;
-          after.deskew = 7'((8'(now.left) + 8'(found_edge)) >> 1);
-          after.mode   = VERIFY;
-          issue        = 1'b1;
-        end
+    // BAND EDGE FOUND
+    // An edge at a range end is no edge of the eye, so the slicer keeps its trained value.
+    if (band_ended) begin
+      case (band_in.index)
+        2'd0: after.results.edge_low_even  = band_out.low;
+        2'd1: after.results.edge_high_even = band_out.low;
+        2'd2: after.results.edge_low_odd   = band_out.low;
+        default: after.results.edge_high_odd = band_out.low;
       endcase
-    end
-
-    // SEARCH STEP
-    // After new bounds, the next probe, or the end of the target's search.
-    if (after.mode == SEARCH_WAIT) begin
-      middle_sum = 8'(later.word0) + 8'(later.word1)
-                 + ((later.target == EYE_RIGHT || later.target == CROSS_LEFT || later.target == REFINE_RIGHT) ? 8'd1 : 8'd0);
-      middle     = 7'(middle_sum >> 1);
-      if (later.word0 == later.word1) begin
-        after.mode = AFTER;
-      end else begin
-        after.deskew = middle;
-        issue        = 1'b1;
-      end
-    end
-
-    // EDGE ENDS
-    // An edge ends in the visit of its last measurement, which also sets up the next edge.
-    if (after.mode == BAND_WAIT && later.word0 == later.word1)
-      after.mode = BAND_EDGE;
-
-    if (after.mode == BAND_EDGE) begin
-      found = signed'(later.word0);
-      case (later.word4[1:0])
-        2'd0: after.edge_low_even  = found;
-        2'd1: after.edge_high_even = found;
-        2'd2: after.edge_low_odd   = found;
-        default: after.edge_high_odd = found;
-      endcase
-      after.mode = BAND_START;
-
-      // An edge at a range end is no edge of the eye, so the slicer keeps its trained value.
-      if (later.word4[1:0] == 2'd1) begin
-        if (now.edge_low_even == -7'sd31 || found == 7'sd31) begin
-          later.word2[5:0] = now.value_even;
-          later.word4[2]   = 1'b1;
+      if (band_in.index == 2'd1)
+        band_out.even_kept = now.results.edge_low_even == -7'sd31 || band_out.low == 7'sd31;
+      if (band_in.index == 2'd3) begin
+        band_out.odd_kept = now.results.edge_low_odd == -7'sd31 || band_out.low == 7'sd31;
+        band_out.near_odd = band_in.even_kept;
+        if (band_in.even_kept && band_out.odd_kept) begin
+          after.stored.codes.trim_even = to_code(now.results.value_even);
+          after.stored.codes.trim_odd  = to_code(now.results.value_odd);
+          after.stored.mode            = DONE;
         end else begin
-          later.word2[6] = 1'b0;
-          later.word4[2] = 1'b0;
-          later.word4[3] = 1'b0;
-          later.word4[4] = 1'b1;
-          later.word4[6] = 1'b0;
+          after.stored.mode = NEAR_SUM;
         end
-      end else if (later.word4[1:0] == 2'd3) begin
-        later.word4[5] = !(now.edge_low_odd == -7'sd31 || found == 7'sd31);
-        after.mode     = NEAREST;
-        if (later.word4[5] && !later.word4[4]) begin
-          later.word2[6] = 1'b0;
-          later.word4[3] = 1'b1;
-          later.word4[4] = 1'b1;
-          later.word4[6] = 1'b0;
-        end
-      end
-      later.word4[1:0] = later.word4[1:0] + 2'd1;
-    end
-
-    // BAND EDGES
-    // Each edge is the last passing code. The even edges lie between the trained value and the
-    // range end, at most 31 codes away. The odd edges lie near the even ones moved by the
-    // difference of the trained values, because both slicers see the same eye. The bounds of an
-    // edge are set in the visit that ends the edge before it.
-    if (after.mode == BAND_START) begin
-      guess_low  = clamp31(8'(now.edge_low_even) + 8'(now.value_odd) - 8'(now.value_even));
-      guess_high = clamp31(8'(now.edge_high_even) + 8'(now.value_odd) - 8'(now.value_even));
-      case (later.word4[1:0])
-        2'd0: begin
-          band_low  = now.value_even[5] ? -7'sd31 : 7'(now.value_even) - 7'sd31;
-          band_high = 7'(now.value_even);
-        end
-        2'd1: begin
-          band_low  = 7'(now.value_even);
-          band_high = now.value_even[5] ? 7'(now.value_even) + 7'sd31 : 7'sd31;
-        end
-        2'd2:
-          if (later.word4[2]) begin
-            band_low  = -7'sd31;
-            band_high = 7'(now.value_odd);
-          end else begin
-            band_low  = (guess_low - 7'sd4 < -7'sd31) ? -7'sd31 : guess_low - 7'sd4;
-            band_high = guess_low + 7'sd3;
-            if (7'(now.value_odd) < band_low)  band_low  = 7'(now.value_odd);
-            if (7'(now.value_odd) < band_high) band_high = 7'(now.value_odd);
-          end
-        default:
-          if (later.word4[2]) begin
-            band_low  = 7'(now.value_odd);
-            band_high = 7'sd31;
-          end else begin
-            band_low  = guess_high - 7'sd3;
-            band_high = (guess_high + 7'sd4 > 7'sd31) ? 7'sd31 : guess_high + 7'sd4;
-            if (band_low < 7'(now.value_odd))  band_low  = 7'(now.value_odd);
-            if (band_high < 7'(now.value_odd)) band_high = 7'(now.value_odd);
-          end
-      endcase
-      later.word0 = band_low;
-      later.word1 = band_high;
-      after.mode  = BAND_WAIT;   // settled below
-    end
-
-    if (after.mode == BAND_WAIT) begin
-      band_sum   = 8'(signed'(later.word0)) + 8'(signed'(later.word1)) + (later.word4[0] ? 8'sd1 : 8'sd0);
-      band_probe = 7'(band_sum >>> 1);
-      if (later.word0 == later.word1) begin
-        after.mode = BAND_EDGE;
       end else begin
-        if (later.word4[1]) begin
-          after.trim_even = to_code(now.value_even);
-          after.trim_odd  = to_code(6'(band_probe));
-        end else begin
-          after.trim_even = to_code(6'(band_probe));
-          after.trim_odd  = to_code(now.value_odd);
-        end
-        // Within three codes of the edge a probe passes or fails by a margin that noise can
-        // cross, so it counts a third window.
-        band_width = 8'(signed'(later.word1)) - 8'(signed'(later.word0));
-        issue      = 1'b1;
-        issue_pair = 1'b1;
-        issue_long = band_width <= 8'sd3;
+        after.stored.mode = BAND_SETUP;
       end
+      band_out.index = band_in.index + 2'd1;
     end
 
-    // the lane's trained codes once both slicers are done
-    if (after.mode == NEAREST && !later.word4[4] && (!later.word4[5] || later.word4[3])) begin
-      after.value_even = signed'(later.word2[5:0]);
-      after.trim_even  = to_code(signed'(later.word2[5:0]));
-      after.trim_odd   = to_code(after.value_odd);
-      after.mode       = DONE;
+    // A search whose bounds meet at its start needs no measurement.
+    if (fresh && after.stored.mode == EDGE && edge_out.low == edge_out.high) begin
+      after.stored.mode = EDGE_END;
+      fresh             = 1'b0;
     end
-  end
 
-  // WRITE BACK
-  // A lane whose step has ended is idle, whatever its visit gives. A lane enters its search at the
-  // first enable edge of the step.
-  function automatic mode_t entry(input logic [2:0] step_now);
-    case (step_now)
-      STEP_DESKEW: return DESKEW_INIT;
-      STEP_TRIM:   return TRIM_INIT;
-      STEP_REFINE: return REFINE_INIT;
-      default:     return DONE;
+    case (now.stored.mode)
+      START:         after.stored.state = (now_step == STEP_DESKEW) ? search_t'(sweep_out)
+                                 : (now_step == STEP_TRIM) ? search_t'(dens_out) : search_t'(edge_out);
+      SWEEP:         after.stored.state = search_t'(sweep_out);
+      PICK:          after.stored.state = (after.stored.mode == EDGE) ? search_t'(edge_out) : search_t'(sweep_out);
+      EDGE, EDGE_END: after.stored.state = search_t'(edge_out);
+      DENSITY, DENSITY_END: after.stored.state = search_t'(dens_out);
+      default:       after.stored.state = search_t'(band_out);
     endcase
-  endfunction
+  end
 
-  // A lane whose measurement restarted after it was picked has no result yet: the visit writes
-  // nothing, and the lane is picked again when the result comes.
-  logic write_back;
-  assign write_back = enable && visit_valid && (!waits(now.mode) || result_held);
+  lane_t updated;
+  logic  updated_fresh;
 
-  for (genvar l = 0; l < LANES; l++) begin : lanes
-    logic visited;
-    assign visited = write_back && visit_one[l];
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      updated       <= '0;
+      updated_fresh <= 1'b0;
+    end else if (enable) begin
+      updated       <= after;
+      updated_fresh <= fresh;
+    end
 
-    // Mode and codes are reset. The results are written only in visits and are cleared by the
-    // first visit of a training, so they need no reset and are read as valid from then on.
-    control_t control;
-    logic [RESULT_BITS-1:0] results;
+  // PROBE AND NEXT BOUNDS
+  // The probe of the measurement that runs after the write-back, and the bounds of its search
+  // after either outcome.
+  logic [6:0]        edge_probe;
+  logic signed [6:0] band_now;
+  logic [1:0][6:0]   edge_low_next, edge_high_next;
+  logic [1:0][6:0]   band_low_next, band_high_next;
+  assign edge_probe = middle(updated.stored.state.edges.low, updated.stored.state.edges.high, last_passing(updated.stored.state.edges.target));
+  assign band_now   = band_middle(updated.stored.state.band.low, updated.stored.state.band.high, updated.stored.state.band.index[0]);
 
-    assign kept[l] = {control, results};
+  always_comb begin
+    for (int outcome = 0; outcome < 2; outcome++) begin
+      edge_low_next[outcome]  = updated.stored.state.edges.low;
+      edge_high_next[outcome] = updated.stored.state.edges.high;
+      if (last_passing(updated.stored.state.edges.target)) begin
+        if (outcome == 1) edge_low_next[outcome]  = edge_probe;
+        else              edge_high_next[outcome] = edge_probe - 7'd1;
+      end else begin
+        if (outcome == 1) edge_high_next[outcome] = edge_probe;
+        else              edge_low_next[outcome]  = edge_probe + 7'd1;
+      end
 
-    always_ff @(posedge clk or negedge reset_n)
-      if (!reset_n) begin
-        control          <= '0;
-        results_valid[l] <= 1'b0;
-      end else if (enable) begin
-        if (visited) begin
-          control <= after[$bits(kept_t)-1:RESULT_BITS];
-          if (now.mode == DESKEW_INIT) results_valid[l] <= 1'b1;
-        end
-        if (zero_codes[l]) begin
-          control.deskew    <= '0;
-          control.trim_even <= '0;
-          control.trim_odd  <= '0;
-        end
-        if (!search[l]) begin
-          control.mode   <= IDLE;
-          control.failed <= 1'b0;
-        end else if (control.mode == IDLE) begin
-          control.mode <= entry(step);
+      band_low_next[outcome]  = updated.stored.state.band.low;
+      band_high_next[outcome] = updated.stored.state.band.high;
+      if (updated.stored.state.band.index[0]) begin
+        if (outcome == 1) band_low_next[outcome]  = band_now;
+        else              band_high_next[outcome] = band_now - 7'sd1;
+      end else begin
+        if (outcome == 1) band_high_next[outcome] = band_now;
+        else              band_low_next[outcome]  = band_now + 7'sd1;
+      end
+    end
+  end
+
+  lane_t           bounded;
+  logic            bounded_fresh;
+  logic [6:0]      bounded_probe;        // deskew code of an edge probe, or the band probe
+  logic [1:0][6:0] bounded_low, bounded_high;
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      bounded       <= '0;
+      bounded_fresh <= 1'b0;
+      bounded_probe <= '0;
+      bounded_low   <= '0;
+      bounded_high  <= '0;
+    end else if (enable) begin
+      bounded       <= updated;
+      bounded_fresh <= updated_fresh;
+      bounded_probe <= (updated.stored.mode == BAND) ? band_now : edge_probe;
+      bounded_low   <= (updated.stored.mode == BAND) ? band_low_next : edge_low_next;
+      bounded_high  <= (updated.stored.mode == BAND) ? band_high_next : edge_high_next;
+    end
+
+  // NEXT CODES
+  logic band_odd;
+  logic signed [6:0] even_bound, odd_bound, even_probe, odd_probe;
+  logic signed [5:0] next_band_probe;
+  logic [2:0]        next_stage;
+
+  assign band_odd = bounded.stored.state.band.index[1];
+
+  always_comb begin
+    written         = bounded;
+    written_next    = '0;
+    written_queue   = !measuring(bounded.stored.mode) && bounded.stored.mode != DONE;
+    written_start   = bounded_fresh;
+    written_windows = 2'd0;
+    even_bound      = '0;
+    odd_bound       = '0;
+    even_probe      = '0;
+    odd_probe       = '0;
+    next_stage      = '0;
+    next_band_probe = '0;
+
+    case (bounded.stored.mode)
+      SWEEP: begin
+        written_next.judge = BY_PASS;
+        for (int outcome = 0; outcome < 2; outcome++) begin
+          written_next.go[outcome]    = bounded.stored.state.sweep.index != 6'd63;
+          written_next.first[outcome] = {bounded.stored.state.sweep.index + 6'd1, 1'b0};
         end
       end
 
-    always_ff @(posedge clk)
-      if (visited) results <= after[RESULT_BITS-1:0];
+      EDGE: begin
+        written_next.judge = BY_PASS;
+        if (bounded_fresh) written.stored.codes.deskew = bounded_probe;
+        for (int outcome = 0; outcome < 2; outcome++) begin
+          written_next.go[outcome]    = bounded_low[outcome] != bounded_high[outcome];
+          written_next.first[outcome] = middle(bounded_low[outcome], bounded_high[outcome],
+                                               last_passing(bounded.stored.state.edges.target));
+        end
+      end
 
-    always_ff @(posedge clk or negedge reset_n)
-      if (!reset_n)     scratch[l] <= '0;
-      else if (visited) scratch[l] <= later;
+      VERIFY:
+        written_next.judge = BY_PASS;
 
-    assign measure[l] = visited && issue;
-    assign consume[l] = visited;
-    assign done[l]    = kept[l].mode == DONE;
-    assign failed[l]  = kept[l].failed;
+      DENSITY: begin
+        written_next.judge = bounded.stored.state.dens.upper ? BY_ENOUGH : BY_HIGH;
+        for (int outcome = 0; outcome < 2; outcome++) begin
+          even_probe = with_bit(bounded.stored.state.dens.upper ? bounded.stored.state.dens.high_even : bounded.stored.state.dens.low_even, bounded.stored.state.dens.stage);
+          odd_probe  = with_bit(bounded.stored.state.dens.upper ? bounded.stored.state.dens.high_odd : bounded.stored.state.dens.low_odd, bounded.stored.state.dens.stage);
+          even_bound = (outcome == 1) ? even_probe : (bounded.stored.state.dens.upper ? bounded.stored.state.dens.high_even : bounded.stored.state.dens.low_even);
+          odd_bound  = (outcome == 1) ? odd_probe : (bounded.stored.state.dens.upper ? bounded.stored.state.dens.high_odd : bounded.stored.state.dens.low_odd);
+          next_stage = bounded.stored.state.dens.stage - 3'd1;
+          if (bounded.stored.state.dens.stage == 3'd0) begin
+            // the lower bounds are done: the high bounds start from their reset value
+            next_stage = 3'd5;
+            even_bound = bounded.stored.state.dens.high_even;
+            odd_bound  = bounded.stored.state.dens.high_odd;
+          end
+          written_next.go[outcome]     = !(bounded.stored.state.dens.upper && bounded.stored.state.dens.stage == 3'd0);
+          written_next.first[outcome]  = {1'b0, to_code(6'(with_bit(even_bound, next_stage)))};
+          written_next.second[outcome] = to_code(6'(with_bit(odd_bound, next_stage)));
+        end
+        if (bounded_fresh) begin
+          written.stored.codes.trim_even = to_code(6'(with_bit(bounded.stored.state.dens.low_even, bounded.stored.state.dens.stage)));
+          written.stored.codes.trim_odd  = to_code(6'(with_bit(bounded.stored.state.dens.low_odd, bounded.stored.state.dens.stage)));
+        end
+      end
 
-    assign deskew[7*l +: 7]       = kept[l].deskew;
-    assign trim_even[6*l +: 6]    = kept[l].trim_even;
-    assign trim_odd[6*l +: 6]     = kept[l].trim_odd;
-    assign eye[21*l +: 21]        = {kept[l].crossing, kept[l].right, kept[l].left};
-    assign trim_values[12*l +: 12] = {kept[l].value_odd, kept[l].value_even};
-    assign band_edges[28*l +: 28] = {kept[l].edge_high_odd, kept[l].edge_low_odd, kept[l].edge_high_even,
-                                     kept[l].edge_low_even};
+      BAND: begin
+        written_next.judge = band_odd ? BY_ODD : BY_EVEN;
+        if (bounded_fresh) begin
+          if (band_odd) written.stored.codes.trim_odd  = to_code(6'(bounded_probe));
+          else          written.stored.codes.trim_even = to_code(6'(bounded_probe));
+          written_windows = (7'(bounded.stored.state.band.high) - 7'(bounded.stored.state.band.low) <= 7'd3) ? 2'd2 : 2'd1;
+        end
+        for (int outcome = 0; outcome < 2; outcome++) begin
+          next_band_probe = 6'(band_middle(bounded_low[outcome], bounded_high[outcome], bounded.stored.state.band.index[0]));
+          written_next.go[outcome]     = bounded_low[outcome] != bounded_high[outcome];
+          // Within three codes of the edge a probe passes or fails by a margin that noise can
+          // cross, so it counts a third window.
+          written_next.triple[outcome]   = 8'(signed'(bounded_high[outcome])) - 8'(signed'(bounded_low[outcome])) <= 8'sd3;
+          written_next.first[outcome]  = {1'b0, to_code(6'(next_band_probe))};
+          written_next.second[outcome] = to_code(6'(next_band_probe));
+        end
+      end
+
+      default: ;
+    endcase
   end
-
-  assign measure_pair = issue_pair;
-  assign measure_long = issue_long;
 
 endmodule

@@ -29,11 +29,9 @@ module reef_lane (
   input  logic              search_done,
   input  logic              search_failed,
   input  logic              measure,        // at an enable edge
-  input  logic              measure_pair,
-  input  logic              measure_long,
+  input  logic [1:0]        measure_windows,  // windows less one, with measure
   input  logic              consume,
   output logic              result_ready,   // result held for the engine
-  output logic              result_soon,    // ready, or ready within two enable edges
   output logic              error_even,
   output logic              error_odd,
   output logic              window_fail,
@@ -47,8 +45,6 @@ module reef_lane (
   localparam logic [7:0] RESET_CYCLES  = 8'd8;
   localparam logic [7:0] CHECK_DELAY   = 8'd64;   // far die switches 100 ns after the request, on a frame
   localparam logic [2:0] CHECK_WINDOWS = 3'd4;
-  localparam logic [2:0] PAIR_WINDOWS  = 3'd2;    // a 127-bit window shows each slicer half the PRBS7 phases
-  localparam logic [2:0] LONG_WINDOWS  = 3'd3;
 
   typedef enum logic [3:0] {
     IDLE, DIVIDER_RESET, BUFFER_HOLD, BUFFER_START, SEARCH, ALIGN_RUN, ALIGN_WAIT, CHECK_DELAY_WAIT,
@@ -93,25 +89,20 @@ module reef_lane (
   assign align_found = gearbox_found;
 
   // CHECKER
-  logic checking, checker_busy, checker_ready, checker_ending, checker_cancel;
+  logic checking, checker_busy, checker_ready, checker_cancel;
 
   assign checking       = state == CHECK_START;
   assign checker_cancel = !(state == SEARCH || state == CHECK_START || state == CHECK_RUN);
 
   reef_prbs7 prbs_checker (
     .clk(clk), .reset_n(reset_n), .enable(phase), .cancel(checker_cancel), .start(measure || checking),
-    .settle(settle), .windows(checking ? CHECK_WINDOWS : measure_long ? LONG_WINDOWS : measure_pair ? PAIR_WINDOWS : 3'd1),
+    .settle(settle), .windows(checking ? CHECK_WINDOWS : 3'(measure_windows) + 3'd1),
     .running(buffer_running), .swap(slip[0]), .data(aligned), .busy(checker_busy), .ready(checker_ready),
-    .ending(checker_ending),
     .consume(consume), .errors_even(errors_even), .errors_odd(errors_odd),
     .density(density), .window_fail(window_fail)
   );
 
-  // The engine may pick the lane one enable edge before the edge that ends the window, reads its
-  // state until that edge and its result after it. result_soon leaves out a new start, which only
-  // the engine's visit of this lane gives, so that no path runs from the visit to the next pick.
   assign result_ready = checker_ready;
-  assign result_soon  = checker_ready || checker_ending;
   assign error_even   = errors_even != 8'd0;
   assign error_odd    = errors_odd != 8'd0;
   assign search       = state == SEARCH;

@@ -12,7 +12,6 @@ module reef_prbs7 (
   input  logic [15:0] data,         // bit 0 first in time
   output logic        busy,
   output logic        ready,        // result held until the next start or consume
-  output logic        ending,       // ready within two enable edges unless started again
   input  logic        consume,
   output logic [7:0]  errors_even,  // saturating
   output logic [7:0]  errors_odd,
@@ -81,8 +80,6 @@ module reef_prbs7 (
   assign window_ones      = 8'(window_ones_even) + 8'(window_ones_odd);
 
   assign busy      = state != IDLE;
-  assign ending = state == COUNT && word_index[2:1] == 2'b11 && window_index == window_last
-                  && running && !cancel;
 
   // SEQUENCE
   // Settling counts only while the buffer delivers words, so a buffer restart after a word-clock

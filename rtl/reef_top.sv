@@ -190,16 +190,15 @@ module reef_top #(parameter int LANES = 16) (
 
   // SEARCH ENGINE
   logic [LANES-1:0] searching, zero_codes, search_done, search_failed, measure, consume;
-  logic [LANES-1:0] result_ready, result_soon, error_even, error_odd, window_fail;
+  logic [LANES-1:0] result_ready, error_even, error_odd, window_fail;
   logic [LANES*6-1:0] density;
-  logic             measure_pair, measure_long;
+  logic [LANES*2-1:0] measure_windows;
 
   reef_engine #(.LANES(LANES)) engine (
     .clk(logic_clk), .reset_n(logic_reset_n), .enable(phase), .step(step), .search(searching),
     .zero_codes(zero_codes), .dac_table(dac_table),
-    .result_ready(result_ready), .result_soon(result_soon), .errors_even(error_even), .errors_odd(error_odd), .window_fail(window_fail),
-    .density(density), .measure(measure), .measure_pair(measure_pair),
-    .measure_long(measure_long),
+    .result_ready(result_ready), .errors_even(error_even), .errors_odd(error_odd), .window_fail(window_fail),
+    .density(density), .measure(measure), .measure_windows(measure_windows),
     .consume(consume), .done(search_done), .failed(search_failed),
     .deskew(lane_deskew), .trim_even(lane_trim_even), .trim_odd(lane_trim_odd),
     .eye(engine_eye), .trim_values(engine_values), .band_edges(engine_edges), .results_valid(results_valid)
@@ -225,10 +224,9 @@ module reef_top #(parameter int LANES = 16) (
       .slip(slip), .pair(pair), .frame_delay(frame_delay), .align_ready(align_ready[l]),
       .align_found(align_found[l]), .marker_phase(marker_phase[4*l +: 4]),
       .search(searching[l]), .zero_codes(zero_codes[l]), .search_done(search_done[l]),
-      .search_failed(search_failed[l]), .measure(measure[l]), .measure_pair(measure_pair),
-      .measure_long(measure_long),
-      .consume(consume[l]), .result_ready(result_ready[l]),
-      .result_soon(result_soon[l]), .error_even(error_even[l]),
+      .search_failed(search_failed[l]), .measure(measure[l]),
+      .measure_windows(measure_windows[2*l +: 2]),
+      .consume(consume[l]), .result_ready(result_ready[l]), .error_even(error_even[l]),
       .error_odd(error_odd[l]), .window_fail(window_fail[l]),
       .density(density[6*l +: 6]),
       .errors_even(errors_even), .errors_odd(errors_odd)

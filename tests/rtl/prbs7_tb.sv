@@ -12,7 +12,7 @@ module prbs7_tb;
   logic        swap = 1'b0;
   logic [2:0]  windows = 3'd1;
   logic [15:0] data = '0;
-  logic        busy, ready, ending;
+  logic        busy, ready;
   logic [7:0]  errors_even, errors_odd;
   logic [6:0]  ones_even, ones_odd;
   reef_pkg::density_t density;
@@ -21,7 +21,7 @@ module prbs7_tb;
   reef_prbs7 dut (
     .clk(clk), .reset_n(reset_n), .enable(enable), .cancel(1'b0), .start(start), .settle(8'd6),
     .windows(windows), .running(running), .swap(swap), .data(data), .busy(busy), .ready(ready),
-    .ending(ending), .consume(1'b0), .errors_even(errors_even), .errors_odd(errors_odd),
+    .consume(1'b0), .errors_even(errors_even), .errors_odd(errors_odd),
     .density(density), .window_fail(window_fail)
   );
 
@@ -39,7 +39,6 @@ module prbs7_tb;
   logic [6:0] generator = 7'h5A;
   logic [7:0] low_byte, high_byte;
   int         failures = 0;
-  int         ending_edges;
 
   logic [15:0] next_word;
 
@@ -63,12 +62,8 @@ module prbs7_tb;
     end
   end
 
-  // ending is high at the two enable edges before the one that raises ready, and not after
-  always @(posedge clk) if (enable && ending && !ready) ending_edges++;
-
   task automatic measure(input int count);
     windows = 3'(count);
-    ending_edges = 0;
     @(negedge clk);
     while (!enable) @(negedge clk);
     start = 1'b1;
@@ -77,10 +72,6 @@ module prbs7_tb;
     start = 1'b0;
     wait (ready);
     @(negedge clk);
-    if (ending_edges != 2) begin
-      $display("FAIL ending was raised at %0d enable edges ahead of ready, not 2", ending_edges);
-      failures++;
-    end
   endtask
 
   // The density flags against the window's counts, each limit written out here again.
