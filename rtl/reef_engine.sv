@@ -173,11 +173,6 @@ module reef_engine #(parameter int LANES = 16) (
     return mode == SWEEP || mode == EDGE || mode == VERIFY || mode == DENSITY || mode == BAND;
   endfunction
 
-  // The density search goes on whatever either slicer gives.
-  function automatic logic go_index(input judge_t judge, input logic decide);
-    return (judge == BY_HIGH || judge == BY_ENOUGH) ? 1'b0 : decide;
-  endfunction
-
   function automatic logic [1:0] windows_of(input judge_t judge, input logic [1:0] triple, input logic decide);
     if (judge == BY_EVEN || judge == BY_ODD) return triple[decide] ? 2'd2 : 2'd1;
     return 2'd0;
@@ -272,7 +267,8 @@ module reef_engine #(parameter int LANES = 16) (
     assign decide      = outcome.decide;
     assign chosen_even = outcome.even;
     assign chosen_odd  = outcome.odd;
-    assign go          = next.go[go_index(next.judge, decide)];
+    // The density search goes on whatever either slicer gives.
+    assign go          = (next.judge == BY_HIGH || next.judge == BY_ENOUGH) ? next.go[0] : decide ? next.go[1] : next.go[0];
     assign take[l]     = enable && search[l] && measuring(stored.mode) && result_ready[l] && ready_next;
 
     always_ff @(posedge clk or negedge reset_n)
@@ -289,12 +285,12 @@ module reef_engine #(parameter int LANES = 16) (
           queued[l]      <= 1'b1;
           if (go)
             case (next.judge)
-              BY_PASS: stored.codes.deskew <= next.first[decide];
-              BY_EVEN: stored.codes.trim_even <= next.first[decide][5:0];
-              BY_ODD:  stored.codes.trim_odd <= next.second[decide];
+              BY_PASS: stored.codes.deskew <= decide ? next.first[1] : next.first[0];
+              BY_EVEN: stored.codes.trim_even <= decide ? next.first[1][5:0] : next.first[0][5:0];
+              BY_ODD:  stored.codes.trim_odd <= decide ? next.second[1] : next.second[0];
               default: begin
-                stored.codes.trim_even <= next.first[chosen_even][5:0];
-                stored.codes.trim_odd  <= next.second[chosen_odd];
+                stored.codes.trim_even <= chosen_even ? next.first[1][5:0] : next.first[0][5:0];
+                stored.codes.trim_odd  <= chosen_odd ? next.second[1] : next.second[0];
               end
             endcase
         end
@@ -881,8 +877,8 @@ module reef_engine #(parameter int LANES = 16) (
   // after either outcome.
   logic [6:0]        edge_probe;
   logic signed [6:0] band_now;
-  logic [1:0][6:0]   edge_low_next, edge_high_next;
-  logic [1:0][6:0]   band_low_next, band_high_next;
+  logic [6:0]        edge_low_next [2], edge_high_next [2];
+  logic [6:0]        band_low_next [2], band_high_next [2];
   assign edge_probe = middle(updated.stored.state.edges.low, updated.stored.state.edges.high, last_passing(updated.stored.state.edges.target));
   assign band_now   = band_middle(updated.stored.state.band.low, updated.stored.state.band.high, updated.stored.state.band.index[0]);
 
@@ -913,25 +909,32 @@ module reef_engine #(parameter int LANES = 16) (
   lane_t           bounded;
   logic            bounded_fresh;
   logic [6:0]      bounded_probe;        // deskew code of an edge probe, or the band probe
-  logic [1:0][6:0] bounded_low, bounded_high;
+  logic [6:0]      bounded_low [2], bounded_high [2];
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       bounded       <= '0;
       bounded_fresh <= 1'b0;
       bounded_probe <= '0;
-      bounded_low   <= '0;
-      bounded_high  <= '0;
+      for (int outcome = 0; outcome < 2; outcome++) begin
+        bounded_low[outcome]  <= '0;
+        bounded_high[outcome] <= '0;
+      end
     end else if (enable) begin
       bounded       <= updated;
       bounded_fresh <= updated_fresh;
       bounded_probe <= (updated.stored.mode == BAND) ? band_now : edge_probe;
-      bounded_low   <= (updated.stored.mode == BAND) ? band_low_next : edge_low_next;
-      bounded_high  <= (updated.stored.mode == BAND) ? band_high_next : edge_high_next;
+      for (int outcome = 0; outcome < 2; outcome++) begin
+        bounded_low[outcome]  <= (updated.stored.mode == BAND) ? band_low_next[outcome] : edge_low_next[outcome];
+        bounded_high[outcome] <= (updated.stored.mode == BAND) ? band_high_next[outcome] : edge_high_next[outcome];
+      end
     end
 
   // NEXT CODES
   logic band_odd;
+  logic       next_go [2], next_triple [2];
+  logic [6:0] next_first [2];
+  logic [5:0] next_second [2];
   logic signed [6:0] even_bound, odd_bound, even_probe, odd_probe;
   logic signed [5:0] next_band_probe;
   logic [2:0]        next_stage;
@@ -950,13 +953,19 @@ module reef_engine #(parameter int LANES = 16) (
     odd_probe       = '0;
     next_stage      = '0;
     next_band_probe = '0;
+    for (int outcome = 0; outcome < 2; outcome++) begin
+      next_go[outcome]     = 1'b0;
+      next_triple[outcome] = 1'b0;
+      next_first[outcome]  = '0;
+      next_second[outcome] = '0;
+    end
 
     case (bounded.stored.mode)
       SWEEP: begin
         written_next.judge = BY_PASS;
         for (int outcome = 0; outcome < 2; outcome++) begin
-          written_next.go[outcome]    = bounded.stored.state.sweep.index != 6'd63;
-          written_next.first[outcome] = {bounded.stored.state.sweep.index + 6'd1, 1'b0};
+          next_go[outcome]    = bounded.stored.state.sweep.index != 6'd63;
+          next_first[outcome] = {bounded.stored.state.sweep.index + 6'd1, 1'b0};
         end
       end
 
@@ -964,8 +973,8 @@ module reef_engine #(parameter int LANES = 16) (
         written_next.judge = BY_PASS;
         if (bounded_fresh) written.stored.codes.deskew = bounded_probe;
         for (int outcome = 0; outcome < 2; outcome++) begin
-          written_next.go[outcome]    = bounded_low[outcome] != bounded_high[outcome];
-          written_next.first[outcome] = middle(bounded_low[outcome], bounded_high[outcome],
+          next_go[outcome]    = bounded_low[outcome] != bounded_high[outcome];
+          next_first[outcome] = middle(bounded_low[outcome], bounded_high[outcome],
                                                last_passing(bounded.stored.state.edges.target));
         end
       end
@@ -974,7 +983,8 @@ module reef_engine #(parameter int LANES = 16) (
         written_next.judge = BY_PASS;
 
       DENSITY: begin
-        written_next.judge = bounded.stored.state.dens.upper ? BY_ENOUGH : BY_HIGH;
+        if (bounded.stored.state.dens.upper) written_next.judge = BY_ENOUGH;
+        else                                written_next.judge = BY_HIGH;
         for (int outcome = 0; outcome < 2; outcome++) begin
           even_probe = with_bit(bounded.stored.state.dens.upper ? bounded.stored.state.dens.high_even : bounded.stored.state.dens.low_even, bounded.stored.state.dens.stage);
           odd_probe  = with_bit(bounded.stored.state.dens.upper ? bounded.stored.state.dens.high_odd : bounded.stored.state.dens.low_odd, bounded.stored.state.dens.stage);
@@ -987,9 +997,9 @@ module reef_engine #(parameter int LANES = 16) (
             even_bound = bounded.stored.state.dens.high_even;
             odd_bound  = bounded.stored.state.dens.high_odd;
           end
-          written_next.go[outcome]     = !(bounded.stored.state.dens.upper && bounded.stored.state.dens.stage == 3'd0);
-          written_next.first[outcome]  = {1'b0, to_code(6'(with_bit(even_bound, next_stage)))};
-          written_next.second[outcome] = to_code(6'(with_bit(odd_bound, next_stage)));
+          next_go[outcome]     = !(bounded.stored.state.dens.upper && bounded.stored.state.dens.stage == 3'd0);
+          next_first[outcome]  = {1'b0, to_code(6'(with_bit(even_bound, next_stage)))};
+          next_second[outcome] = to_code(6'(with_bit(odd_bound, next_stage)));
         end
         if (bounded_fresh) begin
           written.stored.codes.trim_even = to_code(6'(with_bit(bounded.stored.state.dens.low_even, bounded.stored.state.dens.stage)));
@@ -998,7 +1008,8 @@ module reef_engine #(parameter int LANES = 16) (
       end
 
       BAND: begin
-        written_next.judge = band_odd ? BY_ODD : BY_EVEN;
+        if (band_odd) written_next.judge = BY_ODD;
+        else          written_next.judge = BY_EVEN;
         if (bounded_fresh) begin
           if (band_odd) written.stored.codes.trim_odd  = to_code(6'(bounded_probe));
           else          written.stored.codes.trim_even = to_code(6'(bounded_probe));
@@ -1006,17 +1017,22 @@ module reef_engine #(parameter int LANES = 16) (
         end
         for (int outcome = 0; outcome < 2; outcome++) begin
           next_band_probe = 6'(band_middle(bounded_low[outcome], bounded_high[outcome], bounded.stored.state.band.index[0]));
-          written_next.go[outcome]     = bounded_low[outcome] != bounded_high[outcome];
+          next_go[outcome]     = bounded_low[outcome] != bounded_high[outcome];
           // Within three codes of the edge a probe passes or fails by a margin that noise can
           // cross, so it counts a third window.
-          written_next.triple[outcome]   = 8'(signed'(bounded_high[outcome])) - 8'(signed'(bounded_low[outcome])) <= 8'sd3;
-          written_next.first[outcome]  = {1'b0, to_code(6'(next_band_probe))};
-          written_next.second[outcome] = to_code(6'(next_band_probe));
+          next_triple[outcome]   = 8'(signed'(bounded_high[outcome])) - 8'(signed'(bounded_low[outcome])) <= 8'sd3;
+          next_first[outcome]  = {1'b0, to_code(6'(next_band_probe))};
+          next_second[outcome] = to_code(6'(next_band_probe));
         end
       end
 
       default: ;
     endcase
+
+    written_next.go     = {next_go[1], next_go[0]};
+    written_next.triple = {next_triple[1], next_triple[0]};
+    written_next.first  = {next_first[1], next_first[0]};
+    written_next.second = {next_second[1], next_second[0]};
   end
 
 endmodule

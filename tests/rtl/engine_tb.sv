@@ -1,23 +1,20 @@
-// Unit bench of reef_engine's visit: a lane picked ahead of its result whose measurement restarts
-// before the result comes is not written, and is visited when the result does come.
+// Unit bench of reef_engine: a result that comes before the lane's next codes are written waits for them.
 `timescale 1ns/1ps
 module engine_tb;
 
   import reef_pkg::*;
 
   localparam int LANES = 2;
-  localparam int MEASUREMENT = 9;   // enable edges from a start to the edge that raises ready
-  localparam int AHEAD = 2;         // edges of result_soon before it: prbs7_tb holds the checker's
-                                    // ending to the same count
+  localparam int MEASUREMENT = 2;   // enable edges from a start to ready, shorter than the pipeline
 
   logic               clk = 1'b0;
   logic               reset_n = 1'b0;
   logic               enable = 1'b0;
   logic [2:0]         step = STEP_DESKEW;
   logic [LANES-1:0]   search = '0;
-  logic [LANES-1:0]   result_ready, result_soon;
+  logic [LANES-1:0]   result_ready = '0;
   logic [LANES-1:0]   measure, consume, done, failed, results_valid;
-  logic               measure_pair, measure_long;
+  logic [LANES*2-1:0] measure_windows;
   logic [LANES*7-1:0] deskew;
   logic [LANES*6-1:0] trim_even, trim_odd;
   logic [LANES*6-1:0] density;
@@ -27,9 +24,9 @@ module engine_tb;
 
   reef_engine #(.LANES(LANES)) dut (
     .clk(clk), .reset_n(reset_n), .enable(enable), .step(step), .search(search),
-    .zero_codes('0), .dac_table('0), .result_ready(result_ready), .result_soon(result_soon),
+    .zero_codes('0), .dac_table('0), .result_ready(result_ready),
     .errors_even('0), .errors_odd('0), .window_fail('0), .density(density),
-    .measure(measure), .measure_pair(measure_pair), .measure_long(measure_long), .consume(consume),
+    .measure(measure), .measure_windows(measure_windows), .consume(consume),
     .done(done), .failed(failed), .deskew(deskew), .trim_even(trim_even), .trim_odd(trim_odd),
     .eye(), .trim_values(), .band_edges(), .results_valid(results_valid)
   );
@@ -38,89 +35,70 @@ module engine_tb;
 
   always @(posedge clk) enable <= !enable;
 
-  // CHECKER OF LANE 0
-  // ready rises MEASUREMENT enable edges after a start and is held until consumed; soon is high at
-  // the AHEAD edges before that one, as the checker's ending. The first measurement restarts at
-  // the edge where its result was due, so the engine, which picked the lane AHEAD edges early,
-  // finds no result at its visit.
-  int remaining = 0;
-  bit ready = 1'b0;
-  bit restart_pending = 1'b1;
-  int measures = 0, taken = 0, aborts = 0;
-  int edge_count = 0;
-
-  assign result_ready = {1'b0, ready};
-  assign result_soon  = {1'b0, ready || (remaining >= 1 && remaining <= AHEAD)};
-
-  always @(posedge clk) if (enable) begin
-    edge_count++;
-    if (measure[0]) measures++;
-    if (consume[0] && ready) taken++;   // a visit consumes with every write, a result only if held
-    // the visit of the restarted measurement: picked, with no result, and nothing written
-    if (dut.visit_valid && dut.visit_one[0] && !ready && !consume[0]) aborts++;
-
-    if (measure[0]) begin
-      remaining = MEASUREMENT;
-      ready     = 1'b0;
-    end else if (consume[0]) begin
-      ready = 1'b0;
-    end else if (remaining > 0) begin
-      remaining--;
-      if (remaining == 0) begin
-        if (restart_pending) begin
-          restart_pending = 1'b0;
-          remaining       = MEASUREMENT;
-        end else begin
-          ready = 1'b1;
-        end
-      end
-    end
-  end
-
+  // CHECKERS
+  // Each lane's result is ready MEASUREMENT enable edges after its start and held until consumed.
+  // Every window passes, so the sweep must measure the even codes in order, one measurement each,
+  // whichever edge its result comes at. The code is read where it is driven, just after the edge
+  // that starts the measurement.
+  int remaining [LANES];
+  int measures [LANES];
   int failures = 0;
 
-  task automatic expect_that(input bit condition, input string text);
-    if (!condition) begin
-      $display("FAIL %s", text);
-      failures++;
-    end else begin
-      $display("pass %s", text);
+  always @(posedge clk) if (enable) begin
+    logic [LANES-1:0] started;
+    started = measure;
+    for (int l = 0; l < LANES; l++) begin
+      if (consume[l]) result_ready[l] <= 1'b0;
+      if (remaining[l] > 0) begin
+        remaining[l]--;
+        if (remaining[l] == 0) result_ready[l] <= 1'b1;
+      end
+      if (started[l]) remaining[l] = MEASUREMENT;
     end
-  endtask
-
-  initial begin
-    repeat (3) @(negedge clk);
-    reset_n = 1'b1;
-    repeat (4) @(negedge clk);
-    search = 2'b01;
-
-    // the sweep's first measurement, at code 0
-    wait (measures == 1);
-    @(negedge clk);
-    expect_that(deskew[6:0] == 7'd0, $sformatf("first sweep code 0 (got %0d)", deskew[6:0]));
-
-    // the restarted measurement: the visit finds no result and writes nothing
-    wait (aborts >= 1);
-    @(negedge clk);
-    expect_that(measures == 1 && taken == 0 && deskew[6:0] == 7'd0,
-                $sformatf("restart: %0d starts, %0d results taken, code %0d", measures, taken, deskew[6:0]));
-
-    // the result that comes after the restart is taken with the next code
-    wait (taken == 1 || edge_count > 200);
-    @(negedge clk);
-    expect_that(taken == 1 && measures == 2 && deskew[6:0] == 7'd2,
-                $sformatf("after the restart: %0d results taken, %0d starts, code %0d",
-                          taken, measures, deskew[6:0]));
-    expect_that(aborts == 1, $sformatf("%0d visits without a result", aborts));
-
-    if (failures != 0) $fatal(1, "engine_tb FAILED %0d", failures);
-    $display("engine_tb PASSED");
-    $finish;
+    #0.1;
+    for (int l = 0; l < LANES; l++)
+      if (started[l]) begin
+        if (deskew[7*l +: 7] != 7'(2 * measures[l])) begin
+          if (failures < 5)
+            $display("FAIL lane %0d measurement %0d at deskew %0d, expected %0d", l, measures[l],
+                     deskew[7*l +: 7], 2 * measures[l]);
+          failures++;
+        end
+        measures[l]++;
+      end
   end
 
   initial begin
-    #20000;
-    $fatal(1, "engine_tb FAILED time-out");
+    for (int l = 0; l < LANES; l++) begin
+      remaining[l] = 0;
+      measures[l]  = 0;
+    end
+    repeat (4) @(posedge clk);
+    reset_n = 1'b1;
+    repeat (4) @(posedge clk);
+    search = '1;
+
+    fork
+      wait (done == '1);
+      repeat (20000) @(posedge clk);
+    join_any
+    disable fork;
+
+    for (int l = 0; l < LANES; l++) begin
+      if (done[l] !== 1'b1) begin
+        $display("FAIL lane %0d never ended its sweep", l);
+        failures++;
+      end
+      // one sweep: both slicers passed, and no run has a failing code on both sides
+      if (measures[l] != 64) begin
+        $display("FAIL lane %0d made %0d measurements, not %0d", l, measures[l], 64);
+        failures++;
+      end
+    end
+
+    if (failures == 0) $display("engine_tb PASSED");
+    else $fatal(1, "engine_tb FAILED %0d", failures);
+    $finish;
   end
 
 endmodule
