@@ -112,7 +112,7 @@ clean:
 	rm -rf build
 
 # LOGIC
-.PHONY: rtl-test rtl-lint flow logic-size
+.PHONY: rtl-test rtl-lint flow logic-size logic-seeds logic-timing
 
 RTL := rtl/reef_pkg.sv $(filter-out rtl/reef_pkg.sv,$(sort $(wildcard rtl/*.sv)))
 RTL_BENCHES := prbs7 gearbox engine
@@ -156,6 +156,20 @@ logic-size:
 	  log size flops; select -count t:sky130_fd_sc_hd__df* t:sky130_fd_sc_hd__edf* t:sky130_fd_sc_hd__dl*" > /dev/null
 	@grep -A1 '^size ' build/rtl/size.log | grep -v '^--'
 	@grep "Chip area for top module" build/rtl/size.log
+
+# The logic bench on ten noise seeds that no other run uses, three runs at a time, then each
+# case's count of passing seeds.
+LOGIC_SEEDS := 11 12 13 14 15 16 17 18 19 20
+SEED_LOGS := $(LOGIC_SEEDS:%=build/logic-seeds/%.log)
+
+logic-seeds: python-packages model
+	@$(MAKE) --no-print-directory -j3 $(SEED_LOGS)
+	@$(PYTHON) tools/logic_seeds.py $(SEED_LOGS)
+
+build/logic-seeds/%.log: build/model/reef_model model/params/tt.txt
+	@mkdir -p build/logic-seeds
+	build/model/reef_model bench model/params/tt.txt --noise-seed $* > $@.part
+	@mv $@.part $@
 
 # The OpenROAD flow on sky130hd. A second run in the same folder redoes only the steps whose RTL
 # or SDC changed, so remove build/flow after a change to flow/config.mk.

@@ -37,9 +37,12 @@ std::string text(const char *format, double a, double b = 0, double c = 0) {
     return buffer;
 }
 
+std::uint64_t bench_noise_seed = Conditions{}.seed;   // set by logic_bench for every case
+
 Conditions base_conditions() {
     Conditions conditions;
     conditions.marker = marker_word;
+    conditions.seed = bench_noise_seed;
     return conditions;
 }
 
@@ -516,7 +519,8 @@ Case retry(const Params &params) {
 
 }  // namespace
 
-int logic_bench(const Params &params) {
+int logic_bench(const Params &params, std::uint64_t noise_seed) {
+    bench_noise_seed = noise_seed;
     std::vector<Case> cases;
     int lanes_trained = 0;
     int flagged = 0;

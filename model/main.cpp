@@ -1,4 +1,5 @@
 // Command line of the REEF link model.
+#include <algorithm>
 #include <array>
 #include <cmath>
 #include <cstdio>
@@ -42,6 +43,24 @@ struct Arguments {
         if (value != std::floor(value) || value < 0 || value >= limit)
             throw std::invalid_argument("--" + name + " must be an integer from 0 to " + std::to_string(limit - 1));
         return static_cast<int>(value);
+    }
+    std::uint64_t whole(const std::string &name, std::uint64_t fallback) const {
+        if (!has(name))
+            return fallback;
+        const std::string &text = options.at(name);
+        const auto digit = [](char c) { return c >= '0' && c <= '9'; };
+        unsigned long long value = 0;
+        bool valid = !text.empty() && std::all_of(text.begin(), text.end(), digit);
+        if (valid) {
+            try {
+                value = std::stoull(text);
+            } catch (const std::exception &) {
+                valid = false;
+            }
+        }
+        if (!valid)
+            throw std::invalid_argument("--" + name + " '" + text + "' must be a whole number from 0 to 2^64 - 1");
+        return value;
     }
 };
 
@@ -309,9 +328,12 @@ int main(int argc, char **argv) {
             status = deck(arguments, params);
         else if (arguments.mode == "eye")
             status = eye(arguments, params);
-        else if (arguments.mode == "bench")
-            status = logic_bench(params);
-        else
+        else if (arguments.mode == "bench") {
+            const std::uint64_t seed = arguments.whole("noise-seed", Conditions{}.seed);
+            if (arguments.has("noise-seed"))
+                std::printf("# noise seed %llu\n", static_cast<unsigned long long>(seed));
+            status = logic_bench(params, seed);
+        } else
             throw std::invalid_argument("unknown mode '" + arguments.mode + "'");
         std::printf("model_cpu_seconds = %.2f\n", double(std::clock() - started) / CLOCKS_PER_SEC);
         return status;

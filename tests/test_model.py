@@ -126,6 +126,16 @@ def test_bad_code_option(model, tmp_path):
     assert "--deskew must be an integer from 0 to 127" in result.stderr
 
 
+@pytest.mark.parametrize("seed", ["-1", "1.5", "0x10", "1e3", "abc", "", "18446744073709551616"])
+def test_bad_noise_seed(model, tmp_path, seed):
+    path = tmp_path / "params.txt"
+    path.write_text(made_up_params.text())
+    result = run_model(model, "bench", path, "--noise-seed", seed)
+    assert result.returncode == 2
+    assert f"--noise-seed '{seed}' must be a whole number" in result.stderr
+    assert "cases = " not in result.stdout
+
+
 # BENCH SCRIPT
 
 def test_read_figures():
