@@ -171,6 +171,47 @@ build/logic-seeds/%.log: build/model/reef_model model/params/tt.txt
 	build/model/reef_model bench model/params/tt.txt --noise-seed $* > $@.part
 	@mv $@.part $@
 
+# Worst slack of each path group after the flow's own synthesis, from OpenROAD's OpenSTA with ideal
+# clocks and no wires: setup at the slow corner, setup and hold at the fast one. No net is buffered
+# before placement, so the reset's recovery checks and other wide fanouts read far worse than after
+# the flow, whose bench stays the judge. The synthesis folder is cleared when the list of RTL files
+# or flow/config.mk changes, because ORFS sees neither a removed file nor a changed setting.
+FLOW_HOME ?= /opt/orfs/flow
+LOGIC_TIMING := build/logic-timing
+SYNTH_ODB := $(LOGIC_TIMING)/results/sky130hd/reef_top/base/1_synth.odb
+TIMING_CORNERS := slow fast
+TIMING_LIBERTY_slow := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
+TIMING_LIBERTY_fast := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
+TIMING_CHECKS_slow := setup
+TIMING_CHECKS_fast := setup hold
+
+logic-timing:
+	@mkdir -p $(LOGIC_TIMING)
+	@{ echo $(RTL); cat flow/config.mk; } > $(LOGIC_TIMING)/inputs.new
+	@cmp -s $(LOGIC_TIMING)/inputs.new $(LOGIC_TIMING)/inputs.txt \
+	  || rm -rf $(addprefix $(LOGIC_TIMING)/,results logs objects reports)
+	@mv $(LOGIC_TIMING)/inputs.new $(LOGIC_TIMING)/inputs.txt
+	@echo "synthesis in $(LOGIC_TIMING)"
+	@env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL TMPDIR=/tmp make --directory=$(LOGIC_TIMING) \
+	  --file=$(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath flow/config.mk) FLOW_HOME=$(FLOW_HOME) \
+	  WORK_HOME=$(abspath $(LOGIC_TIMING)) NUM_CORES=3 synth > $(LOGIC_TIMING)/synth.log 2>&1 \
+	  || { tail -30 $(LOGIC_TIMING)/synth.log; exit 1; }
+	@$(MAKE) --no-print-directory -j2 $(TIMING_CORNERS:%=$(LOGIC_TIMING)/%.slack)
+	@cat $(TIMING_CORNERS:%=$(LOGIC_TIMING)/%.slack)
+
+$(LOGIC_TIMING)/%.slack: $(SYNTH_ODB) flow/reef_top.sdc tools/logic_timing.tcl
+	@echo "OpenSTA at $*"
+	@LOGIC_TIMING_CORNER=$* LOGIC_TIMING_LIBERTY=$(TIMING_LIBERTY_$*) LOGIC_TIMING_ODB=$(SYNTH_ODB) \
+	  LOGIC_TIMING_SDC=flow/reef_top.sdc LOGIC_TIMING_CHECKS="$(TIMING_CHECKS_$*)" \
+	  openroad -no_init -no_splash -threads 1 -exit tools/logic_timing.tcl > $(@:.slack=.log) 2>&1 \
+	  || { cat $(@:.slack=.log); exit 1; }
+	@grep -E '^$* +(setup|hold) ' $(@:.slack=.log) > $@.part || true
+	@test -s $@.part || { cat $(@:.slack=.log); echo "logic-timing: no slack at $*"; exit 1; }
+	@for check in $(TIMING_CHECKS_$*); do \
+	  grep -qE "^$* +$$check .* ns" $@.part || { cat $(@:.slack=.log); echo "logic-timing: no $$check slack at $*"; exit 1; }; \
+	done
+	@mv $@.part $@
+
 # The OpenROAD flow on sky130hd. A second run in the same folder redoes only the steps whose RTL
 # or SDC changed, so remove build/flow after a change to flow/config.mk.
 flow:
