@@ -157,7 +157,7 @@ logic-size:
 	@grep -A1 '^size ' build/rtl/size.log | grep -v '^--'
 	@grep "Chip area for top module" build/rtl/size.log
 
-# The logic bench on ten noise seeds that no other run uses, three runs at a time, then each
+# The logic bench on ten fixed noise seeds other than its own, three runs at a time, then each
 # case's count of passing seeds.
 LOGIC_SEEDS := 11 12 13 14 15 16 17 18 19 20
 SEED_LOGS := $(LOGIC_SEEDS:%=build/logic-seeds/%.log)
