@@ -38,7 +38,7 @@ module reef_engine #(parameter int LANES = 16) (
   // A lane in a measuring mode has a measurement running and takes its result. A lane in a
   // passing mode has none, and needs one pass of the pipeline to go on.
   typedef enum logic [3:0] {
-    IDLE, START, SWEEP, PICK, EDGE, EDGE_END, VERIFY, DENSITY, DENSITY_END,
+    IDLE, START, SWEEP, PICK, EDGE, EDGE_END, VERIFY, DENSITY,
     BAND_SETUP, BAND, NEAR_SUM, NEAR_COUNT, NEAR_CODE, DONE
   } mode_t;
 
@@ -57,7 +57,7 @@ module reef_engine #(parameter int LANES = 16) (
   typedef struct packed {
     logic [5:0] run_end;      // last swept index of the widest run
     logic [6:0] next;         // {found, index} first passing swept code after it
-    logic [6:0] prior;       // {found, index} last passing swept code prior it
+    logic [6:0] prior;       // {found, index} last passing swept code before it
     logic [1:0] attempt;
     logic [5:0] index;        // swept code / 2
     logic       in_run;
@@ -228,7 +228,8 @@ module reef_engine #(parameter int LANES = 16) (
 
   // MEASUREMENT RESULTS
   // At its result a lane whose next codes are ready takes them and starts its next measurement
-  // in the same enable edge. A result that comes prior its next codes waits for them.
+  // in the same enable edge. Take, pick and write-back are acted on at enable edges only, and the
+  // enable is kept out of their logic, which stays on two-period paths. A result that comes before its next codes waits for them.
   logic [LANES-1:0] take;
   logic [LANES-1:0] pick_one;          // lane entering the pipeline, zero for none
   logic [LANES-1:0] write_one;         // lane written by the pipeline, zero for none
@@ -269,7 +270,7 @@ module reef_engine #(parameter int LANES = 16) (
     assign chosen_odd  = outcome.odd;
     // The density search goes on whatever either slicer gives.
     assign go          = (next.judge == BY_HIGH || next.judge == BY_ENOUGH) ? next.go[0] : decide ? next.go[1] : next.go[0];
-    assign take[l]     = enable && search[l] && measuring(stored.mode) && result_ready[l] && ready_next;
+    assign take[l]     = search[l] && measuring(stored.mode) && result_ready[l] && ready_next;
 
     always_ff @(posedge clk or negedge reset_n)
       if (!reset_n) begin
@@ -379,7 +380,7 @@ module reef_engine #(parameter int LANES = 16) (
   assign candidates       = queued & search & ~held;
   assign after_last       = ~((LANES'(2) << last_pick) - LANES'(1));
   assign later_candidates = candidates & after_last;
-  assign pick_one         = !enable ? '0 : (later_candidates != '0) ? lowest(later_candidates) : lowest(candidates);
+  assign pick_one         = (later_candidates != '0) ? lowest(later_candidates) : lowest(candidates);
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
@@ -396,7 +397,7 @@ module reef_engine #(parameter int LANES = 16) (
       if (pick_one != '0) last_pick <= number(pick_one);
     end
 
-  assign write_one = enable ? probe_one & search : '0;
+  assign write_one = probe_one & search;
 
   // A lane whose write-back leaves it in a passing mode goes straight back to the update stage
   // with what is written, when no lane is read in that period. Otherwise it waits for a pick.
@@ -426,7 +427,7 @@ module reef_engine #(parameter int LANES = 16) (
   // step that needs no measurement, is taken in a pass of its own.
   lane_t  after;
   logic   fresh;          // a measurement starts at the write-back
-  logic   band_ended;
+  logic   band_ended, edge_ended, density_ended;
   sweep_t sweep_in, sweep_out;
   edge_t  edge_in, edge_out;
   density_state_t dens_in, dens_out;
@@ -499,6 +500,8 @@ module reef_engine #(parameter int LANES = 16) (
     after      = now;
     fresh      = 1'b0;
     band_ended = 1'b0;
+    edge_ended = 1'b0;
+    density_ended = 1'b0;
     sweep_in  = now.stored.state.sweep;
     edge_in   = now.stored.state.edges;
     dens_in   = now.stored.state.dens;
@@ -513,7 +516,6 @@ module reef_engine #(parameter int LANES = 16) (
     best_length = 7'(sweep_in.run_end) - 7'(sweep_in.run_start) + 7'd1;
     probe_even  = with_bit(dens_in.upper ? dens_in.high_even : dens_in.low_even, dens_in.stage);
     probe_odd   = with_bit(dens_in.upper ? dens_in.high_odd : dens_in.low_odd, dens_in.stage);
-    found       = edge_in.low;
     band_measured = band_middle(band_in.low, band_in.high, band_in.index[0]);
     edge_measured = middle(edge_in.low, edge_in.high, last_passing(edge_in.target));
     even_found  = 1'b0;
@@ -620,68 +622,13 @@ module reef_engine #(parameter int LANES = 16) (
           if (now.stored.outcome.decide) edge_out.high = edge_measured;
           else                           edge_out.low  = edge_measured + 7'd1;
         end
-        if (edge_out.low == edge_out.high) after.stored.mode = EDGE_END;
+        edge_ended = edge_out.low == edge_out.high;
       end
 
       EDGE_END:
-        case (edge_in.target)
-          EYE_LEFT: begin
-            after.results.left = found;
-            edge_out.target    = EYE_RIGHT;
-            edge_out.low       = {edge_in.run_end, 1'b0};
-            edge_out.high      = {edge_in.run_end, 1'b1};
-            after.stored.mode         = EDGE;
-            fresh              = 1'b1;
-          end
+        edge_ended = 1'b1;
 
-          EYE_RIGHT: begin
-            after.results.right = found;
-            if (edge_in.next[6]) begin
-              edge_out.target = CROSS_RIGHT;
-              edge_out.low    = {edge_in.next[5:0] - 6'd1, 1'b1};
-              edge_out.high   = {edge_in.next[5:0], 1'b0};
-              after.stored.mode      = EDGE;
-              fresh           = 1'b1;
-            end else if (edge_in.prior[6]) begin
-              edge_out.target = CROSS_LEFT;
-              edge_out.low    = {edge_in.prior[5:0], 1'b0};
-              edge_out.high   = {edge_in.prior[5:0], 1'b1};
-              after.stored.mode      = EDGE;
-              fresh           = 1'b1;
-            end else begin
-              // Neither error run ends inside the range: take the longer one up to the range end.
-              after.results.crossing = (7'd127 - found >= now.results.left) ? 7'd64 + (found >> 1)
-                                                                              : (now.results.left - 7'd1) >> 1;
-              after.stored.codes.deskew     = 7'((8'(now.results.left) + 8'(found)) >> 1);
-              after.stored.mode             = DONE;
-            end
-          end
-
-          CROSS_RIGHT, CROSS_LEFT: begin
-            after.results.crossing = (edge_in.target == CROSS_RIGHT) ? 7'((8'(now.results.right) + 8'(found)) >> 1)
-                                                                     : 7'((8'(found) + 8'(now.results.left)) >> 1);
-            after.stored.codes.deskew     = centre;
-            after.stored.mode             = DONE;
-          end
-
-          REFINE_LEFT: begin
-            after.results.left = found;
-            edge_out.target    = REFINE_RIGHT;
-            edge_out.low       = centre;
-            edge_out.high      = (now.results.right > 7'd123) ? 7'd127 : now.results.right + 7'd4;
-            after.stored.mode         = EDGE;
-            fresh              = 1'b1;
-          end
-
-          default: begin
-            after.results.right = found;
-            after.stored.codes.deskew  = 7'((8'(now.results.left) + 8'(found)) >> 1);
-            after.stored.mode          = VERIFY;
-            fresh               = 1'b1;
-          end
-        endcase
-
-      // The refined centre must be clean prior the band search.
+      // The refined centre must be clean before the band search.
       VERIFY:
         if (now.stored.outcome.decide) begin
           band_out   = '0;
@@ -710,21 +657,8 @@ module reef_engine #(parameter int LANES = 16) (
           dens_out.upper    = 1'b1;
           dens_out.stage    = 3'd5;
         end else begin
-          after.stored.mode = DENSITY_END;
+          density_ended = 1'b1;
         end
-      end
-
-      // trained value (s_low + s_high) / 2, rounded toward zero
-      DENSITY_END: begin
-        even_found = dens_in.low_even != 7'sd32 && dens_in.high_even != -7'sd32;
-        odd_found  = dens_in.low_odd != 7'sd32 && dens_in.high_odd != -7'sd32;
-        after.results.value_even = even_found ? half_toward_zero(8'(dens_in.low_even) + 8'(dens_in.high_even)) : 6'sd0;
-        after.results.value_odd  = odd_found ? half_toward_zero(8'(dens_in.low_odd) + 8'(dens_in.high_odd)) : 6'sd0;
-        after.stored.codes.trim_even    = to_code(after.results.value_even);
-        after.stored.codes.trim_odd     = to_code(after.results.value_odd);
-        after.stored.codes.deskew       = centre;
-        after.stored.failed             = !(even_found && odd_found);
-        after.stored.mode               = DONE;
       end
 
       // BAND EDGES
@@ -816,6 +750,81 @@ module reef_engine #(parameter int LANES = 16) (
       default: ;
     endcase
 
+    // DENSITY SEARCH ENDED
+    // trained value (s_low + s_high) / 2, rounded toward zero
+    if (density_ended) begin
+      even_found = dens_out.low_even != 7'sd32 && dens_out.high_even != -7'sd32;
+      odd_found  = dens_out.low_odd != 7'sd32 && dens_out.high_odd != -7'sd32;
+      after.results.value_even = even_found ? half_toward_zero(8'(dens_out.low_even) + 8'(dens_out.high_even)) : 6'sd0;
+      after.results.value_odd  = odd_found ? half_toward_zero(8'(dens_out.low_odd) + 8'(dens_out.high_odd)) : 6'sd0;
+      after.stored.codes.trim_even    = to_code(after.results.value_even);
+      after.stored.codes.trim_odd     = to_code(after.results.value_odd);
+      after.stored.codes.deskew       = centre;
+      after.stored.failed             = !(even_found && odd_found);
+      after.stored.mode               = DONE;
+    end
+
+    // EDGE FOUND
+    // A search that ends with its last measurement's result takes its next target in the same pass.
+    found = edge_out.low;
+    if (edge_ended)
+      case (edge_in.target)
+        EYE_LEFT: begin
+          after.results.left = found;
+          edge_out.target    = EYE_RIGHT;
+          edge_out.low       = {edge_in.run_end, 1'b0};
+          edge_out.high      = {edge_in.run_end, 1'b1};
+          after.stored.mode         = EDGE;
+          fresh              = 1'b1;
+        end
+
+        EYE_RIGHT: begin
+          after.results.right = found;
+          if (edge_in.next[6]) begin
+            edge_out.target = CROSS_RIGHT;
+            edge_out.low    = {edge_in.next[5:0] - 6'd1, 1'b1};
+            edge_out.high   = {edge_in.next[5:0], 1'b0};
+            after.stored.mode      = EDGE;
+            fresh           = 1'b1;
+          end else if (edge_in.prior[6]) begin
+            edge_out.target = CROSS_LEFT;
+            edge_out.low    = {edge_in.prior[5:0], 1'b0};
+            edge_out.high   = {edge_in.prior[5:0], 1'b1};
+            after.stored.mode      = EDGE;
+            fresh           = 1'b1;
+          end else begin
+            // Neither error run ends inside the range: take the longer one up to the range end.
+            after.results.crossing = (7'd127 - found >= now.results.left) ? 7'd64 + (found >> 1)
+                                                                            : (now.results.left - 7'd1) >> 1;
+            after.stored.codes.deskew     = 7'((8'(now.results.left) + 8'(found)) >> 1);
+            after.stored.mode             = DONE;
+          end
+        end
+
+        CROSS_RIGHT, CROSS_LEFT: begin
+          after.results.crossing = (edge_in.target == CROSS_RIGHT) ? 7'((8'(now.results.right) + 8'(found)) >> 1)
+                                                                   : 7'((8'(found) + 8'(now.results.left)) >> 1);
+          after.stored.codes.deskew     = centre;
+          after.stored.mode             = DONE;
+        end
+
+        REFINE_LEFT: begin
+          after.results.left = found;
+          edge_out.target    = REFINE_RIGHT;
+          edge_out.low       = centre;
+          edge_out.high      = (now.results.right > 7'd123) ? 7'd127 : now.results.right + 7'd4;
+          after.stored.mode         = EDGE;
+          fresh              = 1'b1;
+        end
+
+        default: begin
+          after.results.right = found;
+          after.stored.codes.deskew  = 7'((8'(now.results.left) + 8'(found)) >> 1);
+          after.stored.mode          = VERIFY;
+          fresh               = 1'b1;
+        end
+      endcase
+
     // BAND EDGE FOUND
     // An edge at a range end is no edge of the eye, so the slicer keeps its trained value.
     if (band_ended) begin
@@ -855,7 +864,7 @@ module reef_engine #(parameter int LANES = 16) (
       SWEEP:         after.stored.state = search_t'(sweep_out);
       PICK:          after.stored.state = (after.stored.mode == EDGE) ? search_t'(edge_out) : search_t'(sweep_out);
       EDGE, EDGE_END: after.stored.state = search_t'(edge_out);
-      DENSITY, DENSITY_END: after.stored.state = search_t'(dens_out);
+      DENSITY: after.stored.state = search_t'(dens_out);
       default:       after.stored.state = search_t'(band_out);
     endcase
   end
