@@ -32,6 +32,14 @@ module reef_engine #(parameter int LANES = 16) (
 
   import reef_pkg::*;
 
+  // The lanes' search levels come from flops that load every cycle. Taken again on the enable, they
+  // leave every path behind them two periods long. A level holds for a whole step.
+  logic [LANES-1:0] searching;
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n)     searching <= '0;
+    else if (enable) searching <= search;
+
   localparam int LANE_BITS = $clog2(LANES);
 
   // MODES
@@ -270,7 +278,7 @@ module reef_engine #(parameter int LANES = 16) (
     assign chosen_odd  = outcome.odd;
     // The density search goes on whatever either slicer gives.
     assign go          = (next.judge == BY_HIGH || next.judge == BY_ENOUGH) ? next.go[0] : decide ? next.go[1] : next.go[0];
-    assign take[l]     = search[l] && measuring(stored.mode) && result_ready[l] && ready_next;
+    assign take[l]     = searching[l] && measuring(stored.mode) && result_ready[l] && ready_next;
 
     always_ff @(posedge clk or negedge reset_n)
       if (!reset_n) begin
@@ -315,7 +323,7 @@ module reef_engine #(parameter int LANES = 16) (
 
         // A lane leaves its search at once when its step ends, and whatever it was waiting for is
         // dropped with it: its pass through the pipeline, its next codes and its result.
-        if (!search[l]) begin
+        if (!searching[l]) begin
           stored.mode   <= IDLE;
           stored.failed <= 1'b0;
           ready_next    <= 1'b0;
@@ -377,7 +385,7 @@ module reef_engine #(parameter int LANES = 16) (
   endfunction
 
   assign held             = read_one | update_one | bounds_one | probe_one;
-  assign candidates       = queued & search & ~held;
+  assign candidates       = queued & searching & ~held;
   assign after_last       = ~((LANES'(2) << last_pick) - LANES'(1));
   assign later_candidates = candidates & after_last;
   assign pick_one         = (later_candidates != '0) ? lowest(later_candidates) : lowest(candidates);
@@ -391,13 +399,13 @@ module reef_engine #(parameter int LANES = 16) (
       last_pick  <= '0;
     end else if (enable) begin
       read_one   <= pick_one;
-      update_one <= (recirculate ? write_one : read_one) & search;
-      bounds_one <= update_one & search;
-      probe_one  <= bounds_one & search;
+      update_one <= (recirculate ? write_one : read_one) & searching;
+      bounds_one <= update_one & searching;
+      probe_one  <= bounds_one & searching;
       if (pick_one != '0) last_pick <= number(pick_one);
     end
 
-  assign write_one = probe_one & search;
+  assign write_one = probe_one & searching;
 
   // A lane whose write-back leaves it in a passing mode goes straight back to the update stage
   // with what is written, when no lane is read in that period. Otherwise it waits for a pick.
