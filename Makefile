@@ -96,11 +96,11 @@ CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
 
 model: build/model/reef_model
 
-build/model/reef_model: $(MODEL_SOURCES) $(wildcard model/*.hpp) $(wildcard rtl/*.sv)
+build/model/reef_model: $(MODEL_SOURCES) $(wildcard model/*.hpp) model/reef_top.vlt $(wildcard rtl/*.sv)
 	mkdir -p build/model
 	verilator --cc --build -j 2 --top-module reef_top -Wno-fatal --Mdir build/model \
 	  --exe $(abspath $(MODEL_SOURCES)) -o reef_model \
-	  -CFLAGS "-std=c++17 -O2 -I$(abspath model)" $(RTL)
+	  -CFLAGS "-std=c++17 -O2 -I$(abspath model)" model/reef_top.vlt $(RTL)
 
 model-test: build/model-test/unit_test
 

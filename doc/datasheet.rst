@@ -197,7 +197,7 @@ bits 8l to 8l + 7 of ``lane_word`` (bit 8l is w0) and drives bits 7l to
      - out
      - ``host_clk``
      - CMOS
-     - combinational read of ``reg_address``
+     - registered read of ``reg_address``, one ``host_clk`` later
    * - logic_clk
      - in
      - own
@@ -467,9 +467,10 @@ The slice is brought up in this order:
    values do not suit. These must only be written while STATUS.busy is 0.
 7. Write CONTROL bit 0 with 1 to start the training. The far die must follow
    ``far_pattern`` from then on.
-8. Wait for ``train_done`` (or STATUS.train_done with STATUS.busy 0), then
-   read LANE_TRAINED and LANE_FAILED. The per-lane result registers are valid
-   from then until the next start or retrain.
+8. Wait for ``train_done`` (or STATUS.train_done with STATUS.busy 0, which a
+   read shows one ``host_clk`` late), then read LANE_TRAINED and LANE_FAILED.
+   The per-lane result registers are valid from then until the next start or
+   retrain.
 
 ``rx_word`` carries the far die's frames in order on every trained lane once
 ``train_done`` is high. A retrain (CONTROL bit 1) runs the whole sequence
@@ -552,8 +553,8 @@ corner (Exceptions).
      - SDC, input delays
    * - ``reg_read_data``, ``far_pattern``, ``train_done``, ``lane_trained``,
        ``lane_failed``, ``clock_lost`` out
-     - 2.0 ns before the next ``host_clk`` edge, so 6 ns are left for the
-       read from ``reg_address`` to ``reg_read_data``
+     - 2.0 ns before the next ``host_clk`` edge. ``reg_read_data`` leaves
+       its own register, so the read from ``reg_address`` has 8 ns to reach it
      - SDC, output delays
    * - ``clock_present`` in
      - timed as a host input (2.0 ns) to bound its wire, asynchronous
@@ -626,8 +627,9 @@ Register map
 ------------
 
 The register block decodes ``reg_address`` as a word address. A write takes
-effect on the ``host_clk`` edge with ``reg_write`` high, and
-``reg_read_data`` is a combinational read of ``reg_address``. Unlisted
+effect on the ``host_clk`` edge with ``reg_write`` high. A read has one
+``host_clk`` of latency: the edge after ``reg_address`` is presented loads
+``reg_read_data``, which holds that word until the next edge. Unlisted
 addresses and bits read 0.
 
 .. list-table::

@@ -459,7 +459,8 @@ Bench              Cases
                    linear one, with the offsets of case ``fast``. Every case
                    first checks that a register write on the first
                    ``host_clk`` edge after the release of ``host_reset_n``
-                   is not taken
+                   is not taken, and that read data appears at the first
+                   ``host_clk`` edge after its address and not before
 ``reset_tb``       Reset with the forwarded clock running, absent, and
                    stopped while ``clock_present`` stays high, every output
                    bit sampled every 0.5 ns for X or Z, and a training
@@ -644,4 +645,5 @@ Register map
 ------------
 
 The register map, with the reset values of DAC_TABLE, is in the datasheet
-(``doc/datasheet.rst``, Register map).
+(``doc/datasheet.rst``, Register map). ``reg_read_data`` is registered, so a
+read has one ``host_clk`` of latency.

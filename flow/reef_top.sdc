@@ -72,8 +72,8 @@ set_load 0.02 [all_outputs]
 # this block delays the capture edge as it would in the circuit.
 source /opt/signoff/sdc.tcl
 
-# The host takes a fifth of its period on either side, which leaves 6 ns for the combinational
-# read from reg_address to reg_read_data.
+# The host takes a fifth of its period on either side. reg_read_data leaves its own register,
+# so the read from reg_address has 8 ns to reach that register.
 set host_clock [at_mean_arrival host_clk]
 set host_inputs [get_ports {reg_address* reg_write reg_write_data*}]
 set host_outputs [get_ports {reg_read_data* far_pattern* train_done lane_trained* lane_failed* clock_lost}]

@@ -60,10 +60,10 @@ void expect_trained(Case &result, Scenario &scenario, const std::vector<int> &un
             result.expect(!flagged, text("disabled lane %.0f reported failed", lane));
         } else if (should_fail)
             result.expect(flagged && !trained, text("lane %.0f not flagged", lane));
-        else
-            result.expect(trained && !flagged,
-                          text("lane %.0f not trained (failed step %.0f)", lane,
-                               (scenario.harness->read_register(Registers::lane_eye + 4 * lane) >> 24) & 7));
+        else if (!trained || flagged)
+            // a register read runs the clock, so the failed step is read only for the message
+            result.expect(false, text("lane %.0f not trained (failed step %.0f)", lane,
+                                      (scenario.harness->read_register(Registers::lane_eye + 4 * lane) >> 24) & 7));
     }
 }
 

@@ -5,6 +5,7 @@
 #include <stdexcept>
 
 #include "Vreef_top.h"
+#include "Vreef_top___024root.h"
 #include "verilated.h"
 
 namespace reef {
@@ -77,8 +78,11 @@ Harness::~Harness() { top->final(); }
 void Harness::evaluate() {
     top->eval();
     follow_outputs();
-    if (observer)
+    if (observer) {
+        observing = true;
         observer(*this);
+        observing = false;
+    }
 }
 
 void Harness::next_event() {
@@ -127,6 +131,8 @@ void Harness::next_event() {
 }
 
 void Harness::run_to(double until_ps) {
+    if (observing)
+        throw std::logic_error("an observer cannot run the clock (register access or run_for)");
     while (!events.empty() && events.top().time_ps <= until_ps)
         next_event();
     time_ps = until_ps;
@@ -230,42 +236,56 @@ void Harness::write_register(std::uint8_t address, std::uint32_t data) {
 }
 
 std::uint32_t Harness::read_register(std::uint8_t address) {
-    // the read is combinational, so put the address back for a write that may be under way
-    const std::uint8_t held = top->reg_address;
+    // The address goes out on a falling host_clk edge, the next rising edge loads the read data,
+    // and the data is taken on the falling edge after that.
+    run_to(std::floor(time_ps / host_period_ps) * host_period_ps + host_period_ps * 1.5);
     top->reg_address = address;
-    top->eval();
-    const std::uint32_t data = top->reg_read_data;
-    top->reg_address = held;
-    top->eval();
-    return data;
+    evaluate();
+    run_for(host_period_ps);
+    return top->reg_read_data;
 }
 
 bool Harness::train(double limit_ps, std::uint32_t command) {
     write_register(Registers::control, command);
     const double deadline = start_ps + limit_ps;
 
+    // STATUS stays on reg_address, so the read data at each rising host_clk edge is STATUS as the
+    // edge before left it. Each edge is judged at the next one, together with train_done as that
+    // edge left it, and a training that ended there is timed to it.
+    top->reg_address = Registers::status;
+    evaluate();
+
     // a retrain may find train_done still high, so wait for busy or for train_done to fall first
     bool started = false;
-    while (time_ps < deadline && !events.empty()) {
+    bool waiting = false;
+    bool done_then = false;
+    double edge_ps = 0;
+    while (!events.empty() && (waiting || time_ps < deadline)) {
+        const bool in_time = time_ps < deadline;
         const bool host_edge = events.top().kind == Kind::host_rise;
         next_event();
         if (!host_edge)
             continue;
-        const std::uint32_t status = read_register(Registers::status);
-        if ((status & Registers::busy) || !top->train_done)
-            started = true;
-        if (started && top->train_done && !(status & Registers::busy)) {
-            done_ps = time_ps;
-            return true;
+        if (waiting) {
+            const std::uint32_t status = top->reg_read_data;
+            if ((status & Registers::busy) || !done_then)
+                started = true;
+            if (started && done_then && !(status & Registers::busy)) {
+                done_ps = edge_ps;
+                return true;
+            }
         }
+        waiting = in_time;
+        done_then = top->train_done;
+        edge_ps = time_ps;
     }
     done_ps = time_ps;
     return false;
 }
 
-int Harness::training_step() {
-    return static_cast<int>((read_register(Registers::status) >> Registers::step_shift) & Registers::step_mask);
-}
+// Observers ask for the step at every event, between host_clk edges, so it is taken from the
+// sequencer itself. A STATUS read would run the clock and lag by one host_clk.
+int Harness::training_step() const { return static_cast<int>(top->rootp->reef_top__DOT__step); }
 
 // STATUS
 

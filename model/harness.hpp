@@ -67,7 +67,7 @@ class Harness {
     double now() const { return time_ps; }
     void reset();
     void write_register(std::uint8_t address, std::uint32_t data);
-    std::uint32_t read_register(std::uint8_t address);
+    std::uint32_t read_register(std::uint8_t address);   // one host_clk of latency, so it runs the clock
     void run_for(double duration_ps);
 
     // runs until train_done rises; returns false on the time limit
@@ -76,7 +76,7 @@ class Harness {
     double training_start_ps() const { return start_ps; }
 
     bool train_done() const;
-    int training_step();
+    int training_step() const;
     bool clock_lost() const;
     bool lane_trained(int lane) const;
     bool lane_failed(int lane) const;
@@ -129,6 +129,7 @@ class Harness {
     double done_ps = 0;
     bool recording = false;
     bool counting = false;
+    bool observing = false;
     std::vector<ErrorCount> error_counts = std::vector<ErrorCount>(lane_count);
     std::vector<ReceivedWord> words_seen;
 };

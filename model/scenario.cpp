@@ -38,8 +38,10 @@ Scenario::Scenario(const Params &parameters, std::vector<LaneSetup> lanes, Condi
 bool Scenario::train(std::uint32_t command) {
     done = harness->train(training_limit_ps, command);
     training_us = harness->training_ps() * 1e-6;
-    // let the last codes reach the lanes
-    harness->run_for(2 * code_latency_ps);
+    // Let the last codes reach the lanes. The wait counts from the end of training, which the
+    // harness sees one host_clk late through the registered STATUS read.
+    const double end_ps = harness->training_start_ps() + harness->training_ps();
+    harness->run_for(end_ps + 2 * code_latency_ps - harness->now());
     return done;
 }
 

@@ -115,28 +115,35 @@ module reef_regs #(parameter int LANES = 16) (
     endcase
   end
 
+  logic [31:0] read_word;
+
   always_comb begin
-    read_data = '0;
+    read_word = '0;
     case (address)
-      STATUS:       read_data[6:0] = {step, lost_in_training, clock_lost, train_done, busy};
-      LANE_ENABLE:  read_data[LANES-1:0] = enable;
-      LANE_TRAINED: read_data[LANES-1:0] = lane_trained;
-      LANE_FAILED:  read_data[LANES-1:0] = lane_failed;
-      TRAIN_TIME:   read_data = train_time;
-      SETTLE:       read_data[7:0] = settle;
+      STATUS:       read_word[6:0] = {step, lost_in_training, clock_lost, train_done, busy};
+      LANE_ENABLE:  read_word[LANES-1:0] = enable;
+      LANE_TRAINED: read_word[LANES-1:0] = lane_trained;
+      LANE_FAILED:  read_word[LANES-1:0] = lane_failed;
+      TRAIN_TIME:   read_word = train_time;
+      SETTLE:       read_word[7:0] = settle;
       default: begin
         for (int n = 0; n < 7; n++)
           if (address == TIMEOUT_BASE + 8'(n))
-            read_data[15:0] = timeouts[16*n +: 16];
+            read_word[15:0] = timeouts[16*n +: 16];
         for (int m = 1; m < 32; m++)
           if (address == DAC_BASE + 8'(m))
-            read_data[9:0] = dac_table[10*m +: 10];
+            read_word[9:0] = dac_table[10*m +: 10];
         if (address >= LANE_BASE && address < LANE_BASE + 8'(4 * LANES))
-          read_data = lane_word;
+          read_word = lane_word;
         if (address >= BAND_BASE && address < BAND_BASE + 8'(LANES))
-          read_data = results_valid[band_lane] ? lane_band[32*band_lane +: 32] : '0;
+          read_word = results_valid[band_lane] ? lane_band[32*band_lane +: 32] : '0;
       end
     endcase
   end
+
+  // READ DATA REGISTER
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) read_data <= '0;
+    else          read_data <= read_word;
 
 endmodule

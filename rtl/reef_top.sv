@@ -5,7 +5,7 @@ module reef_top #(parameter int LANES = 16) (
   input  logic [7:0]           reg_address,
   input  logic                 reg_write,
   input  logic [31:0]          reg_write_data,
-  output logic [31:0]          reg_read_data,    // combinational read of reg_address
+  output logic [31:0]          reg_read_data,    // registered, one host_clk after reg_address
   input  logic                 logic_clk,
   input  logic                 clock_present,
   input  logic [LANES-1:0]     lane_word_clk,

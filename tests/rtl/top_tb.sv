@@ -224,10 +224,12 @@ module top_tb;
     reg_write = 1'b0;
   endtask
 
+  // The read data is registered, so it is taken one host_clk after the address.
   task automatic read_register(input logic [7:0] address, output logic [31:0] value);
     @(negedge host_clk);
     reg_address = address;
-    #1 value = reg_read_data;
+    @(negedge host_clk);
+    value = reg_read_data;
   endtask
 
   // CHECKS
@@ -335,6 +337,29 @@ module top_tb;
     check_words(lane);
   endtask
 
+  // Read data must change at the first rising host_clk edge after its address and not before,
+  // which a combinational read or a second register stage would miss. The reset values of
+  // TIMEOUT 6, LANE_ENABLE, SETTLE and TIMEOUT 0 differ from one another.
+  task automatic check_read_latency();
+    logic [7:0]  addresses [4];
+    logic [31:0] values [4];
+    addresses = '{8'h0E, 8'h02, 8'h06, 8'h08};
+    values    = '{32'd200, 32'h0000_FFFF, 32'd16, 32'd100};
+    @(negedge host_clk);
+    reg_address = addresses[0];
+    for (int k = 1; k < 4; k++) begin
+      @(negedge host_clk);
+      reg_address = addresses[k];
+      #1 if (reg_read_data !== values[k-1])
+        fail_check($sformatf("read data %08h in the cycle of address %02h, expected %08h of address %02h",
+                             reg_read_data, addresses[k], values[k-1], addresses[k-1]));
+      @(posedge host_clk);
+      #1 if (reg_read_data !== values[k])
+        fail_check($sformatf("read data %08h one host_clk after address %02h, expected %08h",
+                             reg_read_data, addresses[k], values[k]));
+    end
+  endtask
+
   string which;
 
   task automatic train(input logic [31:0] command);
@@ -421,8 +446,13 @@ module top_tb;
     reg_write      = 1'b1;
     @(negedge host_clk);
     reg_write = 1'b0;
-    #1 if (reg_read_data[LANES-1:0] != '1)
-      fail_check($sformatf("LANE_ENABLE took a write on the first edge after reset: %04h", reg_read_data[15:0]));
+    begin
+      logic [31:0] enabled;
+      read_register(8'h02, enabled);
+      if (enabled[LANES-1:0] != '1)
+        fail_check($sformatf("LANE_ENABLE took a write on the first edge after reset: %04h", enabled[15:0]));
+    end
+    check_read_latency();
     repeat (10) @(negedge host_clk);
 
     for (int m = 0; m < 32; m++)
