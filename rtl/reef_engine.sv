@@ -103,6 +103,10 @@ module reef_engine #(parameter int LANES = 16) (
     logic [STATE_BITS-33:0] unused;
   } density_state_t;
 
+  typedef enum logic [1:0] {
+    NO_STEP, SUM_STEP, COUNT_STEP, CODE_STEP
+  } near_step_t;
+
   typedef struct packed {
     logic [1:0]         index;       // low even, high even, low odd, high odd
     logic               even_kept;   // an even edge at a range end: the trained value stays
@@ -112,7 +116,10 @@ module reef_engine #(parameter int LANES = 16) (
     logic signed [6:0]  high;
     logic signed [12:0] sum;         // of the edges' signed table steps
     logic [4:0]         count;       // table middles below |sum|
-    logic [STATE_BITS-38:0] unused;
+    near_step_t         even_step;   // of the even slicer's nearest code, run beside the odd edges
+    logic               even_done;
+    logic signed [5:0]  even_code;
+    logic [STATE_BITS-47:0] unused;
   } band_t;
 
   typedef union packed {
@@ -464,12 +471,28 @@ module reef_engine #(parameter int LANES = 16) (
     return 6'(halves[0]) + 6'(halves[1]);
   endfunction
 
-  assign near_low  = now.stored.state.band.near_odd ? now.results.edge_low_odd : now.results.edge_low_even;
-  assign near_high = now.stored.state.band.near_odd ? now.results.edge_high_odd : now.results.edge_high_even;
+  // The even slicer's steps also run in the passes of the odd band search.
+  near_step_t near_step;
+  logic       near_odd;
+
+  always_comb begin
+    case (now.stored.mode)
+      NEAR_SUM:            near_step = SUM_STEP;
+      NEAR_COUNT:          near_step = COUNT_STEP;
+      NEAR_CODE:           near_step = CODE_STEP;
+      BAND, BAND_SETUP:    near_step = now.stored.state.band.even_step;
+      default:             near_step = NO_STEP;
+    endcase
+  end
+
+  assign near_odd  = (now.stored.mode == NEAR_SUM || now.stored.mode == NEAR_COUNT || now.stored.mode == NEAR_CODE)
+                     && now.stored.state.band.near_odd;
+  assign near_low  = near_odd ? now.results.edge_low_odd : now.results.edge_low_even;
+  assign near_high = near_odd ? now.results.edge_high_odd : now.results.edge_high_even;
   assign sum_size  = now.stored.state.band.sum[12] ? 12'(-now.stored.state.band.sum) : 12'(now.stored.state.band.sum);
 
   always_comb begin
-    if (now.stored.mode == NEAR_SUM) begin
+    if (near_step == SUM_STEP) begin
       table_index_a = magnitude(near_low);
       table_index_b = magnitude(near_high);
     end else begin
@@ -731,16 +754,11 @@ module reef_engine #(parameter int LANES = 16) (
       // m + 1) below |S|, or at |S| for a negative S. For a table that rises with the magnitude, as
       // the characterised steps do, that count is k, the last m with twice its step below |S| (at
       // |S|), plus one if the middle of k and k + 1 is also below.
-      NEAR_SUM: begin
-        band_out.sum = 13'(near_low[6] ? -signed'({3'b000, table_step_a}) : signed'({3'b000, table_step_a}))
-                     + 13'(near_high[6] ? -signed'({3'b000, table_step_b}) : signed'({3'b000, table_step_b}));
-        after.stored.mode   = NEAR_COUNT;
-      end
+      NEAR_SUM:
+        after.stored.mode = NEAR_COUNT;
 
-      NEAR_COUNT: begin
-        band_out.count = below_count;
-        after.stored.mode     = NEAR_CODE;
-      end
+      NEAR_COUNT:
+        after.stored.mode = NEAR_CODE;
 
       NEAR_CODE: begin
         if (band_in.near_odd) after.results.value_odd  = near_value;
@@ -833,6 +851,27 @@ module reef_engine #(parameter int LANES = 16) (
         end
       endcase
 
+    // NEAREST CODE STEPS
+    case (near_step)
+      SUM_STEP:
+        band_out.sum = 13'(near_low[6] ? -signed'({3'b000, table_step_a}) : signed'({3'b000, table_step_a}))
+                     + 13'(near_high[6] ? -signed'({3'b000, table_step_b}) : signed'({3'b000, table_step_b}));
+      COUNT_STEP:
+        band_out.count = below_count;
+      default: ;
+    endcase
+    if (now.stored.mode == BAND || now.stored.mode == BAND_SETUP)
+      case (band_in.even_step)
+        SUM_STEP:   band_out.even_step = COUNT_STEP;
+        COUNT_STEP: band_out.even_step = CODE_STEP;
+        CODE_STEP: begin
+          band_out.even_step = NO_STEP;
+          band_out.even_done = 1'b1;
+          band_out.even_code = near_value;
+        end
+        default: ;
+      endcase
+
     // BAND EDGE FOUND
     // An edge at a range end is no edge of the eye, so the slicer keeps its trained value.
     if (band_ended) begin
@@ -842,13 +881,19 @@ module reef_engine #(parameter int LANES = 16) (
         2'd2: after.results.edge_low_odd   = band_out.low;
         default: after.results.edge_high_odd = band_out.low;
       endcase
-      if (band_in.index == 2'd1)
+      if (band_in.index == 2'd1) begin
         band_out.even_kept = now.results.edge_low_even == -7'sd31 || band_out.low == 7'sd31;
+        if (!band_out.even_kept) band_out.even_step = SUM_STEP;
+      end
+      // The odd edges are set up from the even slicer's trained value, so its nearest code takes
+      // its place only now. Should its steps not have ended, they start again on their own.
       if (band_in.index == 2'd3) begin
-        band_out.odd_kept = now.results.edge_low_odd == -7'sd31 || band_out.low == 7'sd31;
-        band_out.near_odd = band_in.even_kept;
-        if (band_in.even_kept && band_out.odd_kept) begin
-          after.stored.codes.trim_even = to_code(now.results.value_even);
+        band_out.odd_kept  = now.results.edge_low_odd == -7'sd31 || band_out.low == 7'sd31;
+        band_out.near_odd  = band_in.even_kept || band_out.even_done;
+        band_out.even_step = NO_STEP;
+        if (band_out.even_done) after.results.value_even = band_out.even_code;
+        if (band_out.near_odd && band_out.odd_kept) begin
+          after.stored.codes.trim_even = to_code(after.results.value_even);
           after.stored.codes.trim_odd  = to_code(now.results.value_odd);
           after.stored.mode            = DONE;
         end else begin
