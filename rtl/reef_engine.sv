@@ -181,6 +181,14 @@ module reef_engine #(parameter int LANES = 16) (
     results_t results;
   } lane_t;
 
+  // what a lane's pass carries after its update
+  typedef struct packed {
+    mode_t    mode;
+    logic     failed;
+    codes_t   codes;
+    search_t  state;
+  } passed_t;
+
   lane_t    [LANES-1:0] lane;
   logic     [LANES-1:0] queued;        // waits for a pass
 
@@ -247,11 +255,13 @@ module reef_engine #(parameter int LANES = 16) (
   // enable is kept out of their logic, which stays on two-period paths. A result that comes before its next codes waits for them.
   logic [LANES-1:0] take;
   logic [LANES-1:0] pick_one;          // lane entering the pipeline, zero for none
+  logic [LANES-1:0] read_one, update_one, bounds_one, probe_one;   // lane in each stage
+  lane_t            after;             // the lane in the update stage, updated
   logic [LANES-1:0] write_one;         // lane written by the pipeline, zero for none
-  lane_t            written;
+  passed_t          written;
   next_t            written_next;
   logic             written_queue, written_start;
-  logic             recirculate;        // the written lane goes straight back to the update stage
+  logic             recirculate;        // the written lane goes straight back to the read stage
   logic [1:0]       written_windows;
 
   for (genvar l = 0; l < LANES; l++) begin : lanes
@@ -315,14 +325,14 @@ module reef_engine #(parameter int LANES = 16) (
           queued[l] <= 1'b0;
 
         if (write_one[l]) begin
-          stored.mode   <= written.stored.mode;
-          stored.failed <= written.stored.failed;
-          stored.codes  <= written.stored.codes;
-          stored.state  <= written.stored.state;
+          stored.mode   <= written.mode;
+          stored.failed <= written.failed;
+          stored.codes  <= written.codes;
+          stored.state  <= written.state;
           next          <= written_next;
-          ready_next    <= measuring(written.stored.mode);
-          queued[l]     <= written_queue && !recirculate;
-          if (stored.mode == START && written.stored.mode == SWEEP) results_valid[l] <= 1'b1;
+          ready_next    <= measuring(written.mode);
+          queued[l]     <= 1'b0;
+          if (stored.mode == START && written.mode == SWEEP) results_valid[l] <= 1'b1;
         end
 
         if (zero_codes[l])
@@ -341,10 +351,10 @@ module reef_engine #(parameter int LANES = 16) (
         end
       end
 
-    // Results are written only by the pipeline and cleared at the start of a deskew step, so they
-    // need no reset and are read as valid from then on.
+    // Results are written at the end of the update stage and cleared at the start of a deskew step,
+    // so they need no reset and are read as valid from then on.
     always_ff @(posedge clk)
-      if (enable && write_one[l]) results <= written.results;
+      if (enable && update_one[l] && searching[l]) results <= after.results;
 
     assign measure[l]                = take[l] ? go : write_one[l] && written_start;
     assign measure_windows[2*l +: 2] = take[l] ? windows_of(next.judge, next.triple, decide) : written_windows;
@@ -368,7 +378,6 @@ module reef_engine #(parameter int LANES = 16) (
   // they are written back. Each stage holds one lane and passes it on at every enable edge. A
   // lane held in the pipeline is not picked again, and a lane that leaves its search is dropped
   // from every stage.
-  logic [LANES-1:0]     read_one, update_one, bounds_one, probe_one;
   logic [LANE_BITS-1:0] last_pick;
   logic [LANES-1:0]     candidates, after_last, later_candidates, held;
 
@@ -395,7 +404,7 @@ module reef_engine #(parameter int LANES = 16) (
   assign candidates       = queued & searching & ~held;
   assign after_last       = ~((LANES'(2) << last_pick) - LANES'(1));
   assign later_candidates = candidates & after_last;
-  assign pick_one         = (later_candidates != '0) ? lowest(later_candidates) : lowest(candidates);
+  assign pick_one         = recirculate ? '0 : (later_candidates != '0) ? lowest(later_candidates) : lowest(candidates);
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
@@ -405,8 +414,8 @@ module reef_engine #(parameter int LANES = 16) (
       probe_one  <= '0;
       last_pick  <= '0;
     end else if (enable) begin
-      read_one   <= pick_one;
-      update_one <= (recirculate ? write_one : read_one) & searching;
+      read_one   <= recirculate ? write_one : pick_one;
+      update_one <= read_one & searching;
       bounds_one <= update_one & searching;
       probe_one  <= bounds_one & searching;
       if (pick_one != '0) last_pick <= number(pick_one);
@@ -414,9 +423,9 @@ module reef_engine #(parameter int LANES = 16) (
 
   assign write_one = probe_one & searching;
 
-  // A lane whose write-back leaves it in a passing mode goes straight back to the update stage
-  // with what is written, when no lane is read in that period. Otherwise it waits for a pick.
-  assign recirculate = write_one != '0 && written_queue && read_one == '0;
+  // A lane whose write-back leaves it in a passing mode goes straight back to the read stage, ahead
+  // of any lane that waits for a pick.
+  assign recirculate = write_one != '0 && written_queue;
 
   // READ
   lane_t read_lane, now;
@@ -433,14 +442,13 @@ module reef_engine #(parameter int LANES = 16) (
       now      <= '0;
       now_step <= '0;
     end else if (enable) begin
-      now      <= recirculate ? written : read_lane;
+      now      <= read_lane;
       now_step <= step;
     end
 
   // UPDATE
   // The outcome of the last result moves the bounds of the search. A search that ends, and every
   // step that needs no measurement, is taken in a pass of its own.
-  lane_t  after;
   logic   fresh;          // a measurement starts at the write-back
   logic   band_ended, edge_ended, density_ended;
   sweep_t sweep_in, sweep_out;
@@ -922,7 +930,7 @@ module reef_engine #(parameter int LANES = 16) (
     endcase
   end
 
-  lane_t updated;
+  passed_t updated;
   logic  updated_fresh;
 
   always_ff @(posedge clk or negedge reset_n)
@@ -930,7 +938,7 @@ module reef_engine #(parameter int LANES = 16) (
       updated       <= '0;
       updated_fresh <= 1'b0;
     end else if (enable) begin
-      updated       <= after;
+      updated       <= {after.stored.mode, after.stored.failed, after.stored.codes, after.stored.state};
       updated_fresh <= fresh;
     end
 
@@ -941,14 +949,14 @@ module reef_engine #(parameter int LANES = 16) (
   logic signed [6:0] band_now;
   logic [6:0]        edge_low_next [2], edge_high_next [2];
   logic [6:0]        band_low_next [2], band_high_next [2];
-  assign edge_probe = middle(updated.stored.state.edges.low, updated.stored.state.edges.high, last_passing(updated.stored.state.edges.target));
-  assign band_now   = band_middle(updated.stored.state.band.low, updated.stored.state.band.high, updated.stored.state.band.index[0]);
+  assign edge_probe = middle(updated.state.edges.low, updated.state.edges.high, last_passing(updated.state.edges.target));
+  assign band_now   = band_middle(updated.state.band.low, updated.state.band.high, updated.state.band.index[0]);
 
   always_comb begin
     for (int outcome = 0; outcome < 2; outcome++) begin
-      edge_low_next[outcome]  = updated.stored.state.edges.low;
-      edge_high_next[outcome] = updated.stored.state.edges.high;
-      if (last_passing(updated.stored.state.edges.target)) begin
+      edge_low_next[outcome]  = updated.state.edges.low;
+      edge_high_next[outcome] = updated.state.edges.high;
+      if (last_passing(updated.state.edges.target)) begin
         if (outcome == 1) edge_low_next[outcome]  = edge_probe;
         else              edge_high_next[outcome] = edge_probe - 7'd1;
       end else begin
@@ -956,9 +964,9 @@ module reef_engine #(parameter int LANES = 16) (
         else              edge_low_next[outcome]  = edge_probe + 7'd1;
       end
 
-      band_low_next[outcome]  = updated.stored.state.band.low;
-      band_high_next[outcome] = updated.stored.state.band.high;
-      if (updated.stored.state.band.index[0]) begin
+      band_low_next[outcome]  = updated.state.band.low;
+      band_high_next[outcome] = updated.state.band.high;
+      if (updated.state.band.index[0]) begin
         if (outcome == 1) band_low_next[outcome]  = band_now;
         else              band_high_next[outcome] = band_now - 7'sd1;
       end else begin
@@ -968,7 +976,7 @@ module reef_engine #(parameter int LANES = 16) (
     end
   end
 
-  lane_t           bounded;
+  passed_t         bounded;
   logic            bounded_fresh;
   logic [6:0]      bounded_probe;        // deskew code of an edge probe, or the band probe
   logic [6:0]      bounded_low [2], bounded_high [2];
@@ -985,10 +993,10 @@ module reef_engine #(parameter int LANES = 16) (
     end else if (enable) begin
       bounded       <= updated;
       bounded_fresh <= updated_fresh;
-      bounded_probe <= (updated.stored.mode == BAND) ? band_now : edge_probe;
+      bounded_probe <= (updated.mode == BAND) ? band_now : edge_probe;
       for (int outcome = 0; outcome < 2; outcome++) begin
-        bounded_low[outcome]  <= (updated.stored.mode == BAND) ? band_low_next[outcome] : edge_low_next[outcome];
-        bounded_high[outcome] <= (updated.stored.mode == BAND) ? band_high_next[outcome] : edge_high_next[outcome];
+        bounded_low[outcome]  <= (updated.mode == BAND) ? band_low_next[outcome] : edge_low_next[outcome];
+        bounded_high[outcome] <= (updated.mode == BAND) ? band_high_next[outcome] : edge_high_next[outcome];
       end
     end
 
@@ -1001,12 +1009,12 @@ module reef_engine #(parameter int LANES = 16) (
   logic signed [5:0] next_band_probe;
   logic [2:0]        next_stage;
 
-  assign band_odd = bounded.stored.state.band.index[1];
+  assign band_odd = bounded.state.band.index[1];
 
   always_comb begin
     written         = bounded;
     written_next    = '0;
-    written_queue   = !measuring(bounded.stored.mode) && bounded.stored.mode != DONE;
+    written_queue   = !measuring(bounded.mode) && bounded.mode != DONE;
     written_start   = bounded_fresh;
     written_windows = 2'd0;
     even_bound      = '0;
@@ -1022,22 +1030,22 @@ module reef_engine #(parameter int LANES = 16) (
       next_second[outcome] = '0;
     end
 
-    case (bounded.stored.mode)
+    case (bounded.mode)
       SWEEP: begin
         written_next.judge = BY_PASS;
         for (int outcome = 0; outcome < 2; outcome++) begin
-          next_go[outcome]    = bounded.stored.state.sweep.index != 6'd63;
-          next_first[outcome] = {bounded.stored.state.sweep.index + 6'd1, 1'b0};
+          next_go[outcome]    = bounded.state.sweep.index != 6'd63;
+          next_first[outcome] = {bounded.state.sweep.index + 6'd1, 1'b0};
         end
       end
 
       EDGE: begin
         written_next.judge = BY_PASS;
-        if (bounded_fresh) written.stored.codes.deskew = bounded_probe;
+        if (bounded_fresh) written.codes.deskew = bounded_probe;
         for (int outcome = 0; outcome < 2; outcome++) begin
           next_go[outcome]    = bounded_low[outcome] != bounded_high[outcome];
           next_first[outcome] = middle(bounded_low[outcome], bounded_high[outcome],
-                                               last_passing(bounded.stored.state.edges.target));
+                                               last_passing(bounded.state.edges.target));
         end
       end
 
@@ -1045,27 +1053,27 @@ module reef_engine #(parameter int LANES = 16) (
         written_next.judge = BY_PASS;
 
       DENSITY: begin
-        if (bounded.stored.state.dens.upper) written_next.judge = BY_ENOUGH;
+        if (bounded.state.dens.upper) written_next.judge = BY_ENOUGH;
         else                                written_next.judge = BY_HIGH;
         for (int outcome = 0; outcome < 2; outcome++) begin
-          even_probe = with_bit(bounded.stored.state.dens.upper ? bounded.stored.state.dens.high_even : bounded.stored.state.dens.low_even, bounded.stored.state.dens.stage);
-          odd_probe  = with_bit(bounded.stored.state.dens.upper ? bounded.stored.state.dens.high_odd : bounded.stored.state.dens.low_odd, bounded.stored.state.dens.stage);
-          even_bound = (outcome == 1) ? even_probe : (bounded.stored.state.dens.upper ? bounded.stored.state.dens.high_even : bounded.stored.state.dens.low_even);
-          odd_bound  = (outcome == 1) ? odd_probe : (bounded.stored.state.dens.upper ? bounded.stored.state.dens.high_odd : bounded.stored.state.dens.low_odd);
-          next_stage = bounded.stored.state.dens.stage - 3'd1;
-          if (bounded.stored.state.dens.stage == 3'd0) begin
+          even_probe = with_bit(bounded.state.dens.upper ? bounded.state.dens.high_even : bounded.state.dens.low_even, bounded.state.dens.stage);
+          odd_probe  = with_bit(bounded.state.dens.upper ? bounded.state.dens.high_odd : bounded.state.dens.low_odd, bounded.state.dens.stage);
+          even_bound = (outcome == 1) ? even_probe : (bounded.state.dens.upper ? bounded.state.dens.high_even : bounded.state.dens.low_even);
+          odd_bound  = (outcome == 1) ? odd_probe : (bounded.state.dens.upper ? bounded.state.dens.high_odd : bounded.state.dens.low_odd);
+          next_stage = bounded.state.dens.stage - 3'd1;
+          if (bounded.state.dens.stage == 3'd0) begin
             // the lower bounds are done: the high bounds start from their reset value
             next_stage = 3'd5;
-            even_bound = bounded.stored.state.dens.high_even;
-            odd_bound  = bounded.stored.state.dens.high_odd;
+            even_bound = bounded.state.dens.high_even;
+            odd_bound  = bounded.state.dens.high_odd;
           end
-          next_go[outcome]     = !(bounded.stored.state.dens.upper && bounded.stored.state.dens.stage == 3'd0);
+          next_go[outcome]     = !(bounded.state.dens.upper && bounded.state.dens.stage == 3'd0);
           next_first[outcome]  = {1'b0, to_code(6'(with_bit(even_bound, next_stage)))};
           next_second[outcome] = to_code(6'(with_bit(odd_bound, next_stage)));
         end
         if (bounded_fresh) begin
-          written.stored.codes.trim_even = to_code(6'(with_bit(bounded.stored.state.dens.low_even, bounded.stored.state.dens.stage)));
-          written.stored.codes.trim_odd  = to_code(6'(with_bit(bounded.stored.state.dens.low_odd, bounded.stored.state.dens.stage)));
+          written.codes.trim_even = to_code(6'(with_bit(bounded.state.dens.low_even, bounded.state.dens.stage)));
+          written.codes.trim_odd  = to_code(6'(with_bit(bounded.state.dens.low_odd, bounded.state.dens.stage)));
         end
       end
 
@@ -1073,12 +1081,12 @@ module reef_engine #(parameter int LANES = 16) (
         if (band_odd) written_next.judge = BY_ODD;
         else          written_next.judge = BY_EVEN;
         if (bounded_fresh) begin
-          if (band_odd) written.stored.codes.trim_odd  = to_code(6'(bounded_probe));
-          else          written.stored.codes.trim_even = to_code(6'(bounded_probe));
-          written_windows = (7'(bounded.stored.state.band.high) - 7'(bounded.stored.state.band.low) <= 7'd3) ? 2'd2 : 2'd1;
+          if (band_odd) written.codes.trim_odd  = to_code(6'(bounded_probe));
+          else          written.codes.trim_even = to_code(6'(bounded_probe));
+          written_windows = (7'(bounded.state.band.high) - 7'(bounded.state.band.low) <= 7'd3) ? 2'd2 : 2'd1;
         end
         for (int outcome = 0; outcome < 2; outcome++) begin
-          next_band_probe = 6'(band_middle(bounded_low[outcome], bounded_high[outcome], bounded.stored.state.band.index[0]));
+          next_band_probe = 6'(band_middle(bounded_low[outcome], bounded_high[outcome], bounded.state.band.index[0]));
           next_go[outcome]     = bounded_low[outcome] != bounded_high[outcome];
           // Within three codes of the edge a probe passes or fails by a margin that noise can
           // cross, so it counts a third window.
