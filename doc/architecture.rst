@@ -81,15 +81,29 @@ reef_top       16 lanes, the engine, registers and sequencer
 
 - Each lane keeps only what must run per lane: its codes, a four-entry
   elastic buffer, bit slip, the marker comparator and word assembly, the
-  checker's bit path with its settle and window counters, and the state of
-  its search between the engine's visits. One engine serves the lanes whose
-  measurement is ready in rotation, one visit started every two cycles in two
-  stages of two cycles (read, then next state), so that the round of 32 cycles
-  does not stretch a measurement of about 36. The budget at
-  LANES = 16 is 20,000 sky130hd cells, 4,500 flops and 0.25 mm2 after
-  synthesis, and no negative slack at the slow and fast corners with the 5 %
-  derate, with multicycle constraints where the logic runs on the 125 MHz
-  enable (signoff/pending, logic-size and flow_setup_slack).
+  frame delay, and the checker's bit path with its settle and window
+  counters. Everything that searches lives in one engine shared by the 16
+  lanes.
+- The engine holds, for every lane, its next codes for both outcomes of the
+  running measurement. At the result it only chooses among them and starts
+  the next measurement. The search state's update and the next codes for the
+  measurement after run in a pipeline of one lane an enable period, four
+  stages deep, while the new measurement runs. Steps that need no measurement
+  take a pass of their own. A result whose next codes are not yet written
+  waits for them (a ready bit). A retrain, a disable or a time-out drops the
+  lane's ready bit, its wait for a pass and its pipeline pass. The search
+  state is named for each search (a packed union with one view a search).
+- The budget at LANES = 16 is 20,000 sky130hd cells, 4,500 flops and
+  0.25 mm2 after synthesis, no negative slack at the slow and fast corners
+  with the 5 % derate, with multicycle constraints only where the logic runs
+  on the 125 MHz enable, and the flow within a third of the CPU that 58,642
+  routed cells took (signoff/pending, logic-size and flow_setup_slack).
+- A window that met a buffer restart, a word-clock slip or an absent clock
+  should give no outcome and be measured again. A restart sends the
+  measurement back to its settling, and a slip restarts the buffer. A short
+  clock loss inside a window is not yet told apart (signoff/pending,
+  review-r52).
+- The register read is registered, one ``host_clk`` of latency.
 - The elastic buffer restarts after any word-clock slip, not only at release
   and recentre, and a measurement that meets the restart settles again.
 - A lane that is not enabled is held in divider reset. The time-outs of the

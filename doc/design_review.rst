@@ -9,7 +9,8 @@ against its netlists, logic and model, and started a clean-clone run on a new
 machine, and gave R21 to R32. The fifth synthesised the logic cut, read the
 sign-off cost, the documents and the pending list, and tried the tree as a new
 user would, and gave R33 to R47, with R41 to R44 from a reading of the shared
-engine's plan. The last column names the test or run
+engine's plan. The sixth read the routed logic, held-out noise seeds of the
+model and the revised logic plan, and gave R48 to R56. The last column names the test or run
 that covers each finding and says whether it exists and is met. The figures
 of the rows are in the datasheet (``doc/datasheet.rst``, Results), each with
 its run.
@@ -501,7 +502,9 @@ Fifth review
        fixed two-cycle turns on a scratch copy
        (``tests/cases/hazards/fixed_turns.patch``) the nominal training
        takes 31.21 us against 18.65 us and case ``retry`` fails by the
-       deskew time-out.
+       deskew time-out. That patch was written for the engine of 85440e5 and
+       does not apply to the pipelined engine, which has no turns, and it
+       was not rewritten.
    * - R43
      - The flop budget (3,000) is below the plan's own per-lane list.
      - moderate
@@ -533,6 +536,90 @@ Fifth review
    * - R47
      - The plan's own ripple budget takes most of the eye at ss, and the lane
        bench cannot judge a lane under ripple.
+     - serious
+     - Not taken up yet.
+     - Does not exist yet.
+
+Sixth review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 25 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R48
+     - The logic bench fails a case at five of ten noise seeds that the
+       project never used (thresholds 12.3 to 19.4 mV against 12 mV), and
+       logic_failures went back into the pending list.
+     - serious
+     - The linear trim DAC and the middle of the band in codes (not built
+       yet). No change may raise the count of failing seeds.
+     - ``make logic-seeds`` (seeds 11 to 20, counts in the design notes,
+       Routed logic). The count rose from 6 to 7 of 10 with the pipelined
+       engine, so the rule is not kept (signoff/pending, logic-seeds).
+   * - R49
+     - The flow takes 57 minutes and 15,660 CPU s of a 72.7-minute run, and
+       two cores would need at least 191 minutes.
+     - serious
+     - The logic within its budget and timing met, so that repair
+       converges.
+     - The flow bench's wall and CPU in the final clean-clone run (design
+       notes, Routed logic). Not met (signoff/pending, logic-size and
+       ci-two-cores).
+   * - R50
+     - Successors are not ready when all lanes start together.
+     - serious
+     - A ready bit per lane: a result waits for its next codes.
+     - ``engine_tb``, whose stub checker returns each result before the
+       pipeline has written the next codes, fails on a scratch copy without
+       the ready bit (``tests/cases/hazards/no_ready_bit.patch``: 127
+       measurements instead of 64, codes repeated). The logic bench case
+       ``simultaneous_start`` (SETTLE = 16) passes with and without the ready
+       bit, because every step's first measurement starts at its lane's own
+       write-back, one enable period apart, and the lanes never meet the
+       pipeline together.
+   * - R51
+     - A retrain, a disable and enable, or a step time-out leaves a window in
+       flight whose result commits the old search's successor.
+     - serious
+     - A lane that leaves its search drops its mode, ready bit, wait for a
+       pass and pipeline pass.
+     - Logic bench cases ``retrain_in_band``, ``lane_reenabled`` and
+       ``refine_timeout``. A scratch copy that drops only lanes whose search
+       has ended (``tests/cases/hazards/no_drop.patch``) fails all three.
+   * - R52
+     - A short clock loss or a word-clock slip inside a window gives a false
+       fail that moves a band edge by about 15 codes.
+     - serious
+     - A slip restarts the buffer, and a restart sends the measurement back
+       to its settling. A short clock loss is not yet told apart.
+     - Does not exist yet (signoff/pending, review-r52).
+   * - R53
+     - Whole successor states for 16 lanes cost about 1,200 flops.
+     - moderate
+     - Each lane holds only its next codes (about 30 bits) and the state
+       update runs in the pipeline.
+     - ``make logic-size`` (not met, signoff/pending, logic-size).
+   * - R54
+     - A sweep retry adds about 9 us of training, past the 20 us stretch
+       row.
+     - moderate
+     - None. The stretch row is judged on nominal lanes, and the retry case
+       prints its own time.
+     - Logic bench case ``retry`` (``retry_training_us``).
+   * - R55
+     - The README gives the time of ``make lane`` with no run behind it.
+     - minor
+     - The time of a named run.
+     - README, Getting started.
+   * - R56
+     - The model places the sampling instant early at ss away from the
+       nominal point.
      - serious
      - Not taken up yet.
      - Does not exist yet.

@@ -149,8 +149,9 @@ failed and the sequence ends at once.
 Measurements
 ------------
 
-Every measurement starts with a code change, which the engine writes in the
-visit that starts the measurement. The lane's checker then waits SETTLE
+Every measurement starts with a code change, which the lane takes from its
+next codes at the result before, or which the engine writes at the end of a
+pass. The lane's checker then waits SETTLE
 ``logic_clk`` cycles (16 at reset, 64 ns), which covers the lane's pipeline
 and the 16 bits discarded after a change. The pipeline from a code register
 to the checker is about 11 cycles: one output register, 8 ns into the lane
@@ -163,11 +164,9 @@ bits), and the following 127 bits form the window: seven whole words and bits
 0 to 14 of the eighth. A window therefore holds 64 odd-slicer bits (word bits
 0, 2, ... 14) and 63 even-slicer bits (bits 1, 3, ... 15), the other way round
 when the bit slip is odd. A measurement takes SETTLE + 18 cycles, 136 ns at
-reset. The engine is told of its end two enable edges early, so that it can
-read the lane's state before the edge where the result is latched and visit
-the lane from that edge on. With the result the checker registers where each
-slicer's ones count lies against the limits below (reef_pkg::density_t), and
-the engine reads these six flags rather than the counts.
+reset. With the result the checker registers where each slicer's ones count
+lies against the limits below (reef_pkg::density_t), and the engine reads
+these six flags rather than the counts.
 
 A window fails its ones check when it holds fewer than 56 or more than 72
 ones. A stuck or dead lane therefore never passes, even though an all-zero
@@ -192,36 +191,50 @@ Search engine
 One engine in ``reef_top`` runs the searches of all 16 lanes. Each lane keeps
 its elastic buffer, gearbox, marker comparator, checker with its settle and
 window counters, and the steps that need no search (release, recentre, align,
-check). The engine keeps each lane's codes, results and the state of its
-search between visits.
+check). The engine keeps each lane's codes, results and search state.
 
-A visit takes a lane through two stages of one enable period (two
-``logic_clk`` cycles) each. At an enable edge the engine picks the lane, and
-until the next edge it reads the lane's stored state into a copy. From that
-edge the next state is made from the copy and the checker's result, and at the
-edge after it the lane is written back and its next measurement starts with the
-new codes. Each stage holds one lane, so a visit starts every enable period.
-The engine picks, in rotation from the lane after the last one picked, the
-lanes whose result is ready or due within two enable edges, or whose search has
-a step that needs no measurement (the end of a sweep, the nearest-code steps).
-A lane in either stage is not picked, so a lane whose next step needs no
-measurement is picked again at the edge after its write. A lane whose
-measurement restarts after it was picked (a buffer restart in its last two words)
-has no result at the visit: the visit writes nothing and the lane is picked
-again when its result comes.
+The next codes of a measurement depend only on whether it passed, or on each
+slicer's flag in the density search. So every lane also holds its next codes
+for both outcomes of the measurement that runs (about 30 bits: two deskew or
+even-trim codes, two odd-trim codes, whether a measurement follows and how
+many windows it counts). At the result the lane takes the codes of its
+outcome and starts its next measurement at the same enable edge, a path of a
+few gates from the checker's flags.
 
-Sixteen lanes take 32 cycles of visits, against about 36 cycles from one code
-to the next in a lane, so a lane whose result is ready waits for at most the
-visits already ready before it. The lanes start each step together and are
-spread over the round by the first visits, after which a lane rarely waits.
-Serving the lanes in fixed two-cycle turns instead would make every result
-wait for its turn, about 30 cycles on average (hazard case, Verification).
+The rest of the work runs in a pipeline while that measurement runs. A lane
+that has taken a result enters it at an enable edge, in rotation from the
+lane after the last one picked. Each stage takes one enable period and holds
+one lane:
 
-Each search ends a target, an edge or a bound in the visit of its last
-measurement and sets up the next one there, so a visit without a measurement
-is rare. The mode, the fail bit, the codes, the scratch and the visit's copy
-are reset flops. The results are enable flops without a reset, cleared in a
-lane's first visit of each training.
+- read: the lane's stored state and its outcome are read into the pipeline;
+- update: the outcome moves the bounds of the search. A search that ends
+  records its edge or value and sets up the next target in the same pass,
+  and the results are written at the end of this stage;
+- bounds: the probe that runs now, and the bounds of its search after
+  either outcome;
+- next codes: the probes of both outcomes, written back with the state at
+  the end of the stage.
+
+A result that comes before its lane's next codes are written waits for them
+(a ready bit per lane), so lanes that start together wait once and then keep
+their spread. Steps that need no measurement (the choice after a sweep, the
+set-up of a band edge, the nearest-code steps) take a pass of their own, and
+a lane left in such a step at its write-back goes straight back to the read
+stage, ahead of the lanes waiting for a pick. The even slicer's nearest-code
+steps run in the passes of the odd slicer's band search.
+
+A lane leaves its search as soon as its step ends, by completion, time-out,
+retrain or a lane left out of the next step. Its mode returns to idle, and its
+ready bit, its wait for a pass and its place in every pipeline stage are
+dropped with it, so nothing of the old search reaches the next one. The
+lanes' search levels are taken on the enable, so that every path behind them
+has two periods.
+
+The search state is a packed union with one named view a search (sweep,
+edge, density, band). The edge view keeps the sweep's run end and its
+neighbouring passing codes at the same bits. The mode, the fail bit, the
+codes, the state and the next codes are reset flops. The results are enable
+flops without a reset, cleared at the start of each deskew step.
 
 Deskew
 ~~~~~~
@@ -293,7 +306,7 @@ whose threshold lies nearest the middle of the two edge thresholds:
   even edge moved by the difference of the two trim-step values, because both
   slicers see the same eye;
 - the middle is taken in mV through the trim DAC table (DAC_TABLE), and the
-  code nearest to it is found from the table in three visits (below).
+  code nearest to it is found from the table in three passes (below).
 
 One slicer searches while the other stays at its trim-step value. A slicer
 outside its band makes errors in the word that seeds the checker, and that
@@ -310,7 +323,7 @@ the slicer characterised on the schematic at tt (``make params``). A
 different corner scales the steps but hardly changes their shape, and a scale
 does not move the middle.
 
-The engine computes the nearest code from the table in three visits. With S
+The engine computes the nearest code from the table in three passes. With S
 the sum of the signed steps of the two edges (in 0.5 mV, twice the middle in
 mV), the trained code has the sign of S, and its magnitude is the count of
 table middles (step m plus step m + 1) below the magnitude of S, or at the magnitude of S when S is
@@ -318,7 +331,7 @@ negative. For a table that rises with the magnitude, as the characterised
 steps do, this is the code whose step lies nearest S / 2, the lower code on a
 tie. The engine finds it as follows:
 
-- the first visit reads the steps of both edges and forms S;
+- the first pass reads the steps of both edges and forms S;
 - the second counts, with 31 comparators on the table, the magnitudes m with
   twice their step below the magnitude of S (at the magnitude of S for a negative S), which for a rising
   table is the last such magnitude k;
@@ -329,8 +342,8 @@ Every middle below k is then below the magnitude of S and every middle above k +
 so the count is exact for any rising table. A unit check in Python over every
 pair of edges from -31 to +31 on the reset table found the same code as the
 count of middles in all 3969 pairs (run by hand, not kept as a test). The
-even slicer's visits ride on the visits of the odd slicer's band search, and
-only the odd slicer's three visits follow the last measurement.
+even slicer's steps run in the passes of the odd slicer's band search, and
+only the odd slicer's three passes follow the last measurement.
 
 A band probe counts two windows, and three when it lies within three codes of
 the edge being searched, because there a code passes or fails by a margin
@@ -424,16 +437,14 @@ Bench              Cases
                    first bit outside the window, the slicers swapped by an
                    odd slip, all-zero and all-one input (both fail the
                    window), a buffer restart in mid-measurement (its words
-                   not counted), ``ending`` at the two enable edges before
-                   ``ready`` and the density flags against the window's
+                   not counted) and the density flags against the window's
                    counts (and all clear or all set for all-zero and all-one
                    input)
 ``engine_tb``      ``reef_engine`` with two lanes and a stub checker whose
-                   ``result_soon`` comes two edges before ``ready``: a lane
-                   picked for its result whose measurement restarts is not
-                   written at that visit (no start, no result taken, code
-                   unchanged), and is visited once the result comes, with
-                   the sweep's next code
+                   result comes two enable edges after each start, before
+                   the pipeline has written the next codes: every window
+                   passes, so each sweep measurement must come at the next
+                   even code, 64 in all, and the sweep must end
 ``gearbox_tb``     The marker once every 16 frames at every offset from 0
                    to 15 bits, each reaching its own slip and pair, with the
                    marker on ``rx_word`` at the noted marker phase; frame
