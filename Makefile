@@ -115,7 +115,7 @@ clean:
 .PHONY: rtl-test rtl-lint flow logic-size
 
 RTL := rtl/reef_pkg.sv $(filter-out rtl/reef_pkg.sv,$(sort $(wildcard rtl/*.sv)))
-RTL_BENCHES := prbs7 gearbox engine
+RTL_BENCHES := prbs7 gearbox lane engine
 
 # top_tb samples every lane bit by bit, which Verilator runs in seconds where Icarus takes minutes.
 # Its printed results are the same under both. The reset bench stays on Icarus because it counts

@@ -5,11 +5,13 @@ module reef_elastic #(parameter int START_DELAY = 4) (
   input  logic       reset_n,       // asynchronous, shared with the host reset
   input  logic       hold,          // logic_clk domain, restarts both pointers
   input  logic [7:0] word_in,
-  output logic [7:0] word_out,
+  output logic [7:0] word_out,      // entry at the read pointer, taken at every edge
+  output logic       word_new,      // word_out was read at the last edge
   output logic       running        // reader has started
 );
 
   localparam logic [3:0] RESTART_CYCLES = 4'd8;
+  localparam logic [3:0] START_CYCLES   = 4'(START_DELAY);
 
   // WRITE SIDE
   // Each entry carries the lap of the write pointer, so the reader can tell a word of the wrong lap.
@@ -41,67 +43,56 @@ module reef_elastic #(parameter int START_DELAY = 4) (
   // both, which leaves half a period for the word clock to move later with the deskew code. A lost
   // or added word-clock edge moves the writer a whole period, so the reader then meets an entry of
   // the other lap, and the buffer restarts.
-  logic [2:0] read_pointer;
-  logic [2:0] start_count;
-  logic [3:0] restart_count;
-  logic       read_lap, expected_lap, checking;
+  //
+  // The path from the entries is bounded at 2.0 ns of data path, so the read register takes the
+  // entry at its one-hot slot at every edge and holds nothing: a NAND of each entry with its
+  // select, kept in a module of its own so that synthesis cannot fold the four into complex gates,
+  // then a NAND of the four. An edge that is not a read clears word_new, and the gearbox then
+  // repeats its last word.
+  logic [3:0] read_slot;            // one-hot
+  logic       read_lap;             // of the read pointer
+  logic [8:0] term_n [4];
+  logic [8:0] read_word;            // lap and word
+  logic       read_word_lap;
+  logic [3:0] wait_count;           // restart cycles left, then START_CYCLES to the first read
+  logic       mismatch;
 
-  assign restart = hold || restart_count != 4'd0;
-
-  // Each read loads the entry as it stands, and its lap is compared a cycle later. The entry is
-  // chosen by an AND-OR with the hold of the output in the same gate, so the path from the word
-  // clock domain is two gates deep rather than a four-way multiplexer and a hold multiplexer,
-  // which took 2.8 ns at ss against the 2.0 ns bound. The entry's select is a one-hot copy of the
-  // pointer in flops of its own; one decoded from the pointer is mapped back to the multiplexers.
-  logic       reading;
-  logic [3:0] read_slot;            // one-hot, entry read_pointer[1:0]
-  logic [3:0] read_select;
-  logic [8:0] read_word;
-
-  assign reading     = !restart && running && !(checking && read_lap != expected_lap);
-  assign read_select = reading ? read_slot : 4'b0000;
-
-  always_comb begin
-    read_word = reading ? 9'd0 : {read_lap, word_out};
-    for (int i = 0; i < 4; i++)
-      read_word = read_word | (entry[i] & {9{read_select[i]}});
+  for (genvar i = 0; i < 4; i++) begin : terms
+    reef_elastic_term term (.entry(entry[i]), .select(read_slot[i]), .term_n(term_n[i]));
   end
+
+  assign read_word = ~(term_n[0] & term_n[1] & term_n[2] & term_n[3]);
+
+  // The last read's lap is the pointer's, unless the pointer has just wrapped.
+  assign restart  = hold || wait_count > START_CYCLES;
+  assign running  = wait_count == 4'd0;
+  assign mismatch = word_new && read_word_lap != (read_lap ^ read_slot[0]);
 
   always_ff @(posedge logic_clk or negedge reset_n)
     if (!reset_n) begin
-      read_pointer  <= '0;
       read_slot     <= 4'b0001;
-      start_count   <= '0;
-      restart_count <= '0;
-      running       <= 1'b0;
-      checking      <= 1'b0;
       read_lap      <= 1'b0;
-      expected_lap  <= 1'b0;
+      wait_count    <= START_CYCLES;
+      word_new      <= 1'b0;
+      read_word_lap <= 1'b0;
       word_out      <= '0;
     end else begin
-      if (restart_count != 4'd0)
-        restart_count <= restart_count - 4'd1;
-      {read_lap, word_out} <= read_word;
+      {read_word_lap, word_out} <= read_word;
 
       if (restart) begin
-        read_pointer <= '0;
-        read_slot    <= 4'b0001;
-        start_count  <= '0;
-        running      <= 1'b0;
-        checking     <= 1'b0;
+        read_slot  <= 4'b0001;
+        read_lap   <= 1'b0;
+        wait_count <= hold && wait_count <= START_CYCLES ? START_CYCLES : wait_count - 4'd1;
+        word_new   <= 1'b0;
       end else if (!running) begin
-        start_count <= start_count + 3'd1;
-        if (start_count == 3'(START_DELAY - 1))
-          running <= 1'b1;
-      end else if (checking && read_lap != expected_lap) begin
-        restart_count <= RESTART_CYCLES;
-        running       <= 1'b0;
-        checking      <= 1'b0;
+        wait_count <= wait_count - 4'd1;
+      end else if (mismatch) begin
+        wait_count <= RESTART_CYCLES + START_CYCLES;
+        word_new   <= 1'b0;
       end else begin
-        expected_lap <= read_pointer[2];
-        checking     <= 1'b1;
-        read_pointer <= read_pointer + 3'd1;
-        read_slot    <= {read_slot[2:0], read_slot[3]};
+        word_new  <= 1'b1;
+        read_slot <= {read_slot[2:0], read_slot[3]};
+        read_lap  <= read_lap ^ read_slot[3];
       end
     end
 

@@ -50,36 +50,47 @@ module reef_lane (
   localparam logic [2:0] PAIR_WINDOWS  = 3'd2;    // a 127-bit window shows each slicer half the PRBS7 phases
   localparam logic [2:0] LONG_WINDOWS  = 3'd3;
 
+  localparam logic [7:0] SEARCH_FRAMES = 8'd160;
+  localparam logic [7:0] SEARCH_LOST   = SEARCH_FRAMES + 8'd1;
+
   typedef enum logic [3:0] {
-    IDLE, DIVIDER_RESET, BUFFER_HOLD, BUFFER_START, SEARCH, ALIGN_RUN, ALIGN_WAIT, CHECK_DELAY_WAIT,
-    CHECK_START, CHECK_RUN, REPORT_FAIL, REPORT, HOLD
+    IDLE, RELEASE_RESET, DIVIDER_RESET, BUFFER_HOLD, BUFFER_START, SEARCH, ALIGN_START, ALIGN_RUN,
+    ALIGN_WAIT, ALIGN_REPORT, CHECK_DELAY_WAIT, CHECK_START, CHECK_RUN, REPORT_FAIL, REPORT, HOLD
   } state_t;
 
   state_t     state;
-  logic [7:0] count;
+  logic [7:0] count;            // the checker's settle counter, shared
+  logic       count_clear;
+  logic       count_step;
   logic       buffer_hold;
   logic       releasing;
   logic       parked;           // not enabled at the last release: divider held, codes at zero
 
   // DATA PATH
   logic [7:0]  buffered_word;
+  logic        buffered_new;
   logic        buffer_running;
   logic [15:0] aligned;
   logic        gearbox_clear;
   logic        gearbox_found;
-  logic        gearbox_lost;
+  logic        lost;            // no alignment in SEARCH_FRAMES frames
   logic [3:0]  frame_lag;       // frames this lane is ahead of the latest one
   logic        delay_load;
 
+  assign releasing     = state == RELEASE_RESET;
+  assign gearbox_clear = state == RELEASE_RESET || state == ALIGN_START;
+  assign delay_load    = state == ALIGN_REPORT;
+  assign lost          = count == SEARCH_LOST;
+
   reef_elastic buffer (
     .word_clk(word_clk), .logic_clk(clk), .reset_n(reset_n), .hold(buffer_hold),
-    .word_in(word_in), .word_out(buffered_word), .running(buffer_running)
+    .word_in(word_in), .word_out(buffered_word), .word_new(buffered_new), .running(buffer_running)
   );
 
   reef_gearbox gearbox (
-    .clk(clk), .reset_n(reset_n), .word_in(buffered_word), .phase(phase), .frame_count(frame_count),
-    .clear(gearbox_clear), .search(state == ALIGN_RUN), .delay_load(delay_load), .delay(frame_lag[1:0]),
-    .found(gearbox_found), .lost(gearbox_lost), .marker_phase(marker_phase),
+    .clk(clk), .reset_n(reset_n), .word_in(buffered_word), .word_new(buffered_new), .phase(phase),
+    .frame_count(frame_count), .clear(gearbox_clear), .search(state == ALIGN_RUN && !lost),
+    .delay_load(delay_load), .delay(frame_lag[1:0]), .found(gearbox_found), .marker_phase(marker_phase),
     .slip(slip), .pair(pair), .frame_delay(frame_delay), .aligned(aligned), .word_out(rx_word)
   );
 
@@ -101,7 +112,8 @@ module reef_lane (
   reef_prbs7 prbs_checker (
     .clk(clk), .reset_n(reset_n), .enable(phase), .cancel(checker_cancel), .start(measure || checking),
     .settle(settle), .windows(checking ? CHECK_WINDOWS : measure_long ? LONG_WINDOWS : measure_pair ? PAIR_WINDOWS : 3'd1),
-    .running(buffer_running), .swap(slip[0]), .data(aligned), .busy(checker_busy), .ready(checker_ready),
+    .running(buffer_running), .count_clear(count_clear), .count_step(count_step), .count(count),
+    .swap(slip[0]), .data(aligned), .busy(checker_busy), .ready(checker_ready),
     .ending(checker_ending),
     .consume(consume), .errors_even(errors_even), .errors_odd(errors_odd),
     .density(density), .window_fail(window_fail)
@@ -121,158 +133,149 @@ module reef_lane (
   logic cancel;
   assign cancel = !request && state != IDLE && state != HOLD;
 
+  // The search gives up after SEARCH_FRAMES frames: count stops at SEARCH_LOST one cycle after it
+  // reaches SEARCH_FRAMES, which is where the gearbox would have noted it.
+  always_comb begin
+    count_clear = 1'b0;
+    count_step  = 1'b0;
+    if (!cancel)
+      case (state)
+        IDLE:
+          count_clear = request;
+        RELEASE_RESET, DIVIDER_RESET, BUFFER_HOLD: begin
+          count_clear = count == RESET_CYCLES - 8'd1;
+          count_step  = !count_clear;
+        end
+        BUFFER_START:
+          count_step = buffer_running;
+        ALIGN_RUN:
+          count_step = !gearbox_found && !lost && (phase || count == SEARCH_FRAMES);
+        CHECK_DELAY_WAIT:
+          count_step = 1'b1;
+        default: ;
+      endcase
+  end
+
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
-      state         <= IDLE;
-      count         <= '0;
-      buffer_hold   <= 1'b1;
-      div_reset     <= 1'b1;
-      releasing     <= 1'b0;
-      parked        <= 1'b0;
-      gearbox_clear <= 1'b0;
-      delay_load    <= 1'b0;
-      step_done     <= 1'b0;
-      step_fail     <= 1'b0;
+      state       <= IDLE;
+      buffer_hold <= 1'b1;
+      div_reset   <= 1'b1;
+      parked      <= 1'b0;
+      step_done   <= 1'b0;
+      step_fail   <= 1'b0;
+    end else if (cancel) begin
+      state     <= IDLE;
+      step_done <= 1'b0;
+      step_fail <= 1'b0;
     end else begin
-      gearbox_clear <= 1'b0;
-      delay_load    <= 1'b0;
-
-      if (cancel) begin
-        state     <= IDLE;
-        releasing <= 1'b0;
-        step_done <= 1'b0;
-        step_fail <= 1'b0;
-      end else begin
-        case (state)
-          IDLE:
-            if (request) begin
-              count <= '0;
-              if (!active) begin
-                // A lane left out of the training is held in divider reset from its release on.
-                if (step == STEP_RELEASE) begin
-                  parked      <= 1'b1;
+      case (state)
+        IDLE:
+          if (request) begin
+            if (!active) begin
+              // A lane left out of the training is held in divider reset from its release on.
+              if (step == STEP_RELEASE) begin
+                parked      <= 1'b1;
+                div_reset   <= 1'b1;
+                buffer_hold <= 1'b1;
+              end
+              state <= REPORT;
+            end else begin
+              case (step)
+                STEP_RELEASE: begin
+                  parked      <= 1'b0;
                   div_reset   <= 1'b1;
                   buffer_hold <= 1'b1;
+                  state       <= RELEASE_RESET;
                 end
-                state <= REPORT;
-              end else begin
-                case (step)
-                  STEP_RELEASE: begin
-                    parked        <= 1'b0;
-                    releasing     <= 1'b1;
-                    gearbox_clear <= 1'b1;
-                    div_reset     <= 1'b1;
-                    buffer_hold   <= 1'b1;
-                    state         <= DIVIDER_RESET;
-                  end
-                  STEP_DESKEW, STEP_TRIM, STEP_REFINE:
-                    state <= SEARCH;
-                  STEP_RECENTRE: begin
-                    div_reset   <= 1'b1;
-                    buffer_hold <= 1'b1;
-                    state       <= DIVIDER_RESET;
-                  end
-                  STEP_ALIGN: begin
-                    gearbox_clear <= 1'b1;
-                    state         <= ALIGN_RUN;
-                  end
-                  STEP_CHECK:
-                    state <= CHECK_DELAY_WAIT;
-                  default:
-                    state <= REPORT;
-                endcase
-              end
-            end
-
-          // DIVIDER AND BUFFER
-          DIVIDER_RESET: begin
-            count <= count + 8'd1;
-            if (count == RESET_CYCLES - 8'd1) begin
-              div_reset <= 1'b0;
-              releasing <= 1'b0;
-              count     <= '0;
-              state     <= BUFFER_HOLD;
+                STEP_DESKEW, STEP_TRIM, STEP_REFINE:
+                  state <= SEARCH;
+                STEP_RECENTRE: begin
+                  div_reset   <= 1'b1;
+                  buffer_hold <= 1'b1;
+                  state       <= DIVIDER_RESET;
+                end
+                STEP_ALIGN:
+                  state <= ALIGN_START;
+                STEP_CHECK:
+                  state <= CHECK_DELAY_WAIT;
+                default:
+                  state <= REPORT;
+              endcase
             end
           end
 
-          BUFFER_HOLD: begin
-            count <= count + 8'd1;
-            if (count == RESET_CYCLES - 8'd1) begin
-              buffer_hold <= 1'b0;
-              count       <= '0;
-              state       <= BUFFER_START;
-            end
+        // DIVIDER AND BUFFER
+        RELEASE_RESET, DIVIDER_RESET:
+          if (count == RESET_CYCLES - 8'd1) begin
+            div_reset <= 1'b0;
+            state     <= BUFFER_HOLD;
           end
 
-          BUFFER_START:
-            if (buffer_running) begin
-              count <= count + 8'd1;
-              if (count == settle)
-                state <= REPORT;
-            end
-
-          // SEARCHES ON THE ENGINE
-          SEARCH:
-            if (search_done) begin
-              if (search_failed) state <= REPORT_FAIL;
-              else               state <= REPORT;
-            end
-
-          // ALIGNMENT AND CHECK
-          ALIGN_RUN:
-            if (gearbox_found || gearbox_lost) begin
-              count <= '0;
-              state <= ALIGN_WAIT;
-            end
-
-          ALIGN_WAIT:
-            if (target_valid) begin
-              if (gearbox_lost || frame_lag > MAX_FRAME_DELAY) begin
-                state <= REPORT_FAIL;
-              end else begin
-                delay_load <= 1'b1;
-                state      <= REPORT;
-              end
-            end
-
-          CHECK_DELAY_WAIT: begin
-            count <= count + 8'd1;
-            if (count == CHECK_DELAY - 8'd1)
-              state <= CHECK_START;
+        BUFFER_HOLD:
+          if (count == RESET_CYCLES - 8'd1) begin
+            buffer_hold <= 1'b0;
+            state       <= BUFFER_START;
           end
 
-          CHECK_START:
-            if (checker_busy)
-              state <= CHECK_RUN;
+        BUFFER_START:
+          if (buffer_running && count == settle)
+            state <= REPORT;
 
-          CHECK_RUN:
-            if (checker_ready) begin
-              if (errors_even == 8'd0 && errors_odd == 8'd0 && !window_fail) state <= REPORT;
-              else                                                          state <= REPORT_FAIL;
-            end
-
-          // HANDSHAKE
-          // The fail bit leads the done bit by one cycle, so the host never reads a stale fail.
-          REPORT_FAIL: begin
-            step_fail <= 1'b1;
-            state     <= REPORT;
+        // SEARCHES ON THE ENGINE
+        SEARCH:
+          if (search_done) begin
+            if (search_failed) state <= REPORT_FAIL;
+            else               state <= REPORT;
           end
 
-          REPORT: begin
-            step_done <= 1'b1;
-            state     <= HOLD;
+        // ALIGNMENT AND CHECK
+        // The gearbox clears in ALIGN_START, where a found bit is still the last alignment's.
+        ALIGN_START, ALIGN_RUN:
+          if (gearbox_found || lost) state <= ALIGN_WAIT;
+          else                       state <= ALIGN_RUN;
+
+        ALIGN_WAIT:
+          if (target_valid) begin
+            if (lost || frame_lag > MAX_FRAME_DELAY) state <= REPORT_FAIL;
+            else                                     state <= ALIGN_REPORT;
           end
 
-          HOLD:
-            if (!request) begin
-              step_done <= 1'b0;
-              step_fail <= 1'b0;
-              state     <= IDLE;
-            end
+        CHECK_DELAY_WAIT:
+          if (count == CHECK_DELAY - 8'd1)
+            state <= CHECK_START;
 
-          default: state <= IDLE;
-        endcase
-      end
+        CHECK_START:
+          if (checker_busy)
+            state <= CHECK_RUN;
+
+        CHECK_RUN:
+          if (checker_ready) begin
+            if (errors_even == 8'd0 && errors_odd == 8'd0 && !window_fail) state <= REPORT;
+            else                                                          state <= REPORT_FAIL;
+          end
+
+        // HANDSHAKE
+        // The fail bit leads the done bit by one cycle, so the host never reads a stale fail.
+        REPORT_FAIL: begin
+          step_fail <= 1'b1;
+          state     <= REPORT;
+        end
+
+        REPORT, ALIGN_REPORT: begin
+          step_done <= 1'b1;
+          state     <= HOLD;
+        end
+
+        HOLD:
+          if (!request) begin
+            step_done <= 1'b0;
+            step_fail <= 1'b0;
+            state     <= IDLE;
+          end
+
+        default: state <= IDLE;
+      endcase
     end
 
 endmodule

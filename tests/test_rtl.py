@@ -11,7 +11,7 @@ def make(target):
 def test_rtl_benches_pass():
     result = make("rtl-test")
     assert result.returncode == 0, result.stdout[-4000:] + result.stderr[-4000:]
-    for bench in ("prbs7_tb", "gearbox_tb", "engine_tb", "top_tb"):
+    for bench in ("prbs7_tb", "gearbox_tb", "lane_tb", "engine_tb", "top_tb"):
         assert f"{bench} PASSED" in result.stdout
     assert "unknown_output_bits = 0" in result.stdout
 

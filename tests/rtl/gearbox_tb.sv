@@ -14,7 +14,8 @@ module gearbox_tb;
   logic        delay_load = 1'b0;
   logic [1:0]  delay = '0;
   logic [7:0]  word_in = '0;
-  logic        found, lost;
+  logic        word_new = 1'b1;
+  logic        found;
   logic [3:0]  marker_phase;
   logic [2:0]  slip;
   logic        pair;
@@ -23,8 +24,8 @@ module gearbox_tb;
   logic [15:0] word_out;
 
   reef_gearbox dut (
-    .clk(clk), .reset_n(reset_n), .word_in(word_in), .phase(phase), .frame_count(frame_count),
-    .clear(clear), .search(search), .delay_load(delay_load), .delay(delay), .found(found), .lost(lost),
+    .clk(clk), .reset_n(reset_n), .word_in(word_in), .word_new(word_new), .phase(phase), .frame_count(frame_count),
+    .clear(clear), .search(search), .delay_load(delay_load), .delay(delay), .found(found),
     .marker_phase(marker_phase), .slip(slip), .pair(pair), .frame_delay(frame_delay),
     .aligned(aligned), .word_out(word_out)
   );
@@ -103,7 +104,7 @@ module gearbox_tb;
     @(negedge clk) clear = 1'b0;
     search = 1'b1;
     fork
-      wait (found || lost);
+      wait (found);
       repeat (2000) @(negedge clk);
     join_any
     disable fork;
@@ -149,11 +150,11 @@ module gearbox_tb;
         $display("delay %0d: marker at frame count %0d", d, count);
     end
 
-    // no marker: the search gives up
+    // no marker: no alignment (the lane gives the search up)
     markers_on = 1'b0;
     align(0);
-    if (!lost || found)
-      fail_check("a stream without the marker was not given up");
+    if (found)
+      fail_check("a stream without the marker was aligned");
     markers_on = 1'b1;
 
     if (failures != 0) $fatal(1, "gearbox_tb FAILED %0d", failures);
