@@ -36,8 +36,8 @@ module reef_prbs7 (
   logic [2:0] word_index;
   logic [1:0] window_index;
   logic [1:0] window_last;
-  logic [6:0] ones_even;     // last window, of 63 bits, once ready
-  logic [6:0] ones_odd;      // last window, of 64 bits, once ready
+  logic [6:0] ones_even;     // so far in the window
+  logic [6:0] ones_odd;
 
   function automatic logic [3:0] count8(input logic [7:0] value);
     logic [1:0] pairs [4];
@@ -47,14 +47,14 @@ module reef_prbs7 (
     return 4'(quads[0]) + 4'(quads[1]);
   endfunction
 
-  // even-slicer and odd-slicer bits of a word, bit 0 being the odd slicer's unless swapped
-  function automatic logic [15:0] split(input logic [15:0] value, input logic swapped);
+  // ones of the even-numbered and of the odd-numbered bits of a word
+  function automatic logic [7:0] count_halves(input logic [15:0] value);
     logic [7:0] first, second;
     for (int i = 0; i < 8; i++) begin
       first[i]  = value[2*i];
       second[i] = value[2*i+1];
     end
-    return swapped ? {first, second} : {second, first};   // {even, odd}
+    return {count8(second), count8(first)};
   endfunction
 
   function automatic logic [7:0] add_saturating(input logic [7:0] total, input logic [3:0] increment);
@@ -65,8 +65,9 @@ module reef_prbs7 (
 
   // CURRENT WORD
   logic [7:0]  predicted_first;
-  logic [15:0] predicted, word_mask, difference, error_bits, one_bits;
-  logic [3:0]  new_errors_even, new_errors_odd;
+  logic [15:0] predicted, word_mask, difference;
+  logic [7:0]  error_halves, one_halves;
+  logic [3:0]  new_errors_even, new_errors_odd, new_ones_even, new_ones_odd;
   logic [6:0]  window_ones_even, window_ones_odd;
   logic [7:0]  window_ones;
 
@@ -74,12 +75,14 @@ module reef_prbs7 (
   assign predicted        = {prbs7_next(predicted_first[7:1]), predicted_first};
   assign word_mask        = (word_index == 3'd7) ? LAST_WORD : 16'hFFFF;
   assign difference       = (data ^ predicted) & word_mask;
-  assign error_bits       = split(difference, swap);
-  assign one_bits         = split(data & word_mask, swap);
-  assign new_errors_even  = count8(error_bits[15:8]);
-  assign new_errors_odd   = count8(error_bits[7:0]);
-  assign window_ones_even = ones_even + 7'(count8(one_bits[15:8]));
-  assign window_ones_odd  = ones_odd + 7'(count8(one_bits[7:0]));
+  assign error_halves     = count_halves(difference);
+  assign one_halves       = count_halves(data & word_mask);
+
+  // Bit 0 of a word is the odd slicer's unless swapped.
+  assign {new_errors_even, new_errors_odd} = swap ? {error_halves[3:0], error_halves[7:4]} : error_halves;
+  assign {new_ones_even, new_ones_odd}     = swap ? {one_halves[3:0], one_halves[7:4]} : one_halves;
+  assign window_ones_even = ones_even + 7'(new_ones_even);
+  assign window_ones_odd  = ones_odd + 7'(new_ones_odd);
   assign window_ones      = 8'(window_ones_even) + 8'(window_ones_odd);
 
   assign busy      = state != IDLE;
@@ -155,15 +158,12 @@ module reef_prbs7 (
               if (window_ones < 8'(ONES_MIN) || window_ones > 8'(ONES_MAX))
                 window_fail <= 1'b1;
               window_index <= window_index + 2'd1;
+              ones_even    <= '0;
+              ones_odd     <= '0;
               if (window_index == window_last) begin
-                ones_even <= window_ones_even;
-                ones_odd  <= window_ones_odd;
-                density   <= density_of(window_ones_even, window_ones_odd);
-                state     <= IDLE;
-                ready     <= 1'b1;
-              end else begin
-                ones_even <= '0;
-                ones_odd  <= '0;
+                density <= density_of(window_ones_even, window_ones_odd);
+                state   <= IDLE;
+                ready   <= 1'b1;
               end
             end else begin
               ones_even <= window_ones_even;
