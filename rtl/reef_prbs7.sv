@@ -36,8 +36,8 @@ module reef_prbs7 (
   logic [2:0] word_index;
   logic [1:0] window_index;
   logic [1:0] window_last;
-  logic [6:0] ones_even;     // so far in the window
-  logic [6:0] ones_odd;
+  logic [6:0] ones_even;     // last window, of 63 bits, once ready
+  logic [6:0] ones_odd;      // last window, of 64 bits, once ready
 
   function automatic logic [3:0] count8(input logic [7:0] value);
     logic [1:0] pairs [4];
@@ -158,12 +158,15 @@ module reef_prbs7 (
               if (window_ones < 8'(ONES_MIN) || window_ones > 8'(ONES_MAX))
                 window_fail <= 1'b1;
               window_index <= window_index + 2'd1;
-              ones_even    <= '0;
-              ones_odd     <= '0;
               if (window_index == window_last) begin
-                density <= density_of(window_ones_even, window_ones_odd);
-                state   <= IDLE;
-                ready   <= 1'b1;
+                ones_even <= window_ones_even;
+                ones_odd  <= window_ones_odd;
+                density   <= density_of(window_ones_even, window_ones_odd);
+                state     <= IDLE;
+                ready     <= 1'b1;
+              end else begin
+                ones_even <= '0;
+                ones_odd  <= '0;
               end
             end else begin
               ones_even <= window_ones_even;
