@@ -133,8 +133,8 @@ module reef_lane (
   logic cancel;
   assign cancel = !request && state != IDLE && state != HOLD;
 
-  // The search gives up after SEARCH_FRAMES frames: count stops at SEARCH_LOST one cycle after it
-  // reaches SEARCH_FRAMES, which is where the gearbox would have noted it.
+  // The alignment gives up SEARCH_FRAMES frames after the gearbox clears. count steps once a frame
+  // until then and once more, in the next cycle, to SEARCH_LOST, which ends the search.
   always_comb begin
     count_clear = 1'b0;
     count_step  = 1'b0;

@@ -142,7 +142,7 @@ module reef_prbs7 (
         case (state)
           IDLE: ;
 
-          // settle cycles or fewer have passed at the next enable edge
+          // settle cycles or more since the start, count being one behind
           SETTLE:
             if (9'(count) + 9'd1 >= 9'(settle)) begin
               generator <= data[15:9];
