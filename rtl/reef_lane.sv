@@ -59,7 +59,7 @@ module reef_lane (
   } state_t;
 
   state_t     state;
-  logic [7:0] count;            // the checker's settle counter, shared
+  logic [7:0] count;
   logic       count_clear;
   logic       count_step;
   logic       buffer_hold;
@@ -112,8 +112,7 @@ module reef_lane (
   reef_prbs7 prbs_checker (
     .clk(clk), .reset_n(reset_n), .enable(phase), .cancel(checker_cancel), .start(measure || checking),
     .settle(settle), .windows(checking ? CHECK_WINDOWS : measure_long ? LONG_WINDOWS : measure_pair ? PAIR_WINDOWS : 3'd1),
-    .running(buffer_running), .count_clear(count_clear), .count_step(count_step), .count(count),
-    .swap(slip[0]), .data(aligned), .busy(checker_busy), .ready(checker_ready),
+    .running(buffer_running), .swap(slip[0]), .data(aligned), .busy(checker_busy), .ready(checker_ready),
     .ending(checker_ending),
     .consume(consume), .errors_even(errors_even), .errors_odd(errors_odd),
     .density(density), .window_fail(window_fail)
@@ -155,6 +154,11 @@ module reef_lane (
         default: ;
       endcase
   end
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n)         count <= '0;
+    else if (count_clear) count <= '0;
+    else if (count_step)  count <= count + 8'd1;
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin

@@ -8,9 +8,6 @@ module reef_prbs7 (
   input  logic [7:0]  settle,       // logic_clk cycles before the seed word
   input  logic [2:0]  windows,      // 127-bit windows to count, 0 counts as 1
   input  logic        running,      // the elastic buffer delivers words
-  input  logic        count_clear,  // the lane's own use of count, while no measurement settles
-  input  logic        count_step,
-  output logic [7:0]  count,
   input  logic        swap,         // odd bit slip: word bit 0 is the even slicer's
   input  logic [15:0] data,         // bit 0 first in time
   output logic        busy,
@@ -32,6 +29,7 @@ module reef_prbs7 (
   typedef enum logic [1:0] {IDLE, SETTLE, COUNT} state_t;
 
   state_t     state;
+  logic [7:0] wait_count;
   logic [6:0] generator;
   logic [2:0] word_index;
   logic [1:0] window_index;
@@ -89,25 +87,13 @@ module reef_prbs7 (
   assign ending = state == COUNT && word_index[2:1] == 2'b11 && window_index == window_last
                   && running && !cancel;
 
-  // SETTLE COUNT
-  // Settling counts logic_clk cycles from the enable edge that starts it, and the lane counts its
-  // own steps on the same register. A measurement runs only in the lane's search and check steps,
-  // in which the lane counts nothing.
-  logic settle_restart;
-
-  assign settle_restart = enable && !cancel && (start || (state != IDLE && !running));
-
-  always_ff @(posedge clk or negedge reset_n)
-    if (!reset_n)                               count <= '0;
-    else if (settle_restart || count_clear)     count <= '0;
-    else if (state == SETTLE || count_step)     count <= count + 8'd1;
-
   // SEQUENCE
   // Settling counts only while the buffer delivers words, so a buffer restart after a word-clock
   // slip sends the measurement back to its settling.
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       state        <= IDLE;
+      wait_count   <= '0;
       generator    <= '0;
       word_index   <= '0;
       window_index <= '0;
@@ -131,6 +117,7 @@ module reef_prbs7 (
           window_last <= (windows == 3'd0) ? 2'd0 : 2'(windows - 3'd1);
         end
         state        <= SETTLE;
+        wait_count   <= settle;
         window_index <= '0;
         word_index   <= '0;
         ones_even    <= '0;
@@ -142,11 +129,12 @@ module reef_prbs7 (
         case (state)
           IDLE: ;
 
-          // settle cycles or more since the start, count being one behind
           SETTLE:
-            if (9'(count) + 9'd1 >= 9'(settle)) begin
+            if (wait_count <= 8'd2) begin
               generator <= data[15:9];
               state     <= COUNT;
+            end else begin
+              wait_count <= wait_count - 8'd2;
             end
 
           COUNT: begin

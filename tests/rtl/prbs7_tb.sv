@@ -20,8 +20,7 @@ module prbs7_tb;
 
   reef_prbs7 dut (
     .clk(clk), .reset_n(reset_n), .enable(enable), .cancel(1'b0), .start(start), .settle(8'd6),
-    .windows(windows), .running(running), .count_clear(1'b0), .count_step(1'b0), .count(),
-    .swap(swap), .data(data), .busy(busy), .ready(ready),
+    .windows(windows), .running(running), .swap(swap), .data(data), .busy(busy), .ready(ready),
     .ending(ending), .consume(1'b0), .errors_even(errors_even), .errors_odd(errors_odd),
     .density(density), .window_fail(window_fail)
   );
