@@ -25,7 +25,7 @@ module lane_tb;
     .step_done(step_done), .step_fail(step_fail), .div_reset(), .rx_word(), .slip(), .pair(),
     .frame_delay(), .align_ready(align_ready), .align_found(align_found), .marker_phase(marker_phase),
     .search(), .zero_codes(), .search_done(1'b0), .search_failed(1'b0), .measure(1'b0),
-    .measure_pair(1'b0), .measure_long(1'b0), .consume(1'b0), .result_ready(), .result_soon(),
+    .measure_windows(2'd0), .consume(1'b0), .result_ready(),
     .error_even(), .error_odd(), .window_fail(), .density(), .errors_even(), .errors_odd()
   );
 
