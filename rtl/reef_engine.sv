@@ -181,13 +181,6 @@ module reef_engine #(parameter int LANES = 16) (
     results_t results;
   } lane_t;
 
-  // what a lane's pass carries after its update
-  typedef struct packed {
-    mode_t    mode;
-    logic     failed;
-    codes_t   codes;
-    search_t  state;
-  } passed_t;
 
   lane_t    [LANES-1:0] lane;
   logic     [LANES-1:0] queued;        // waits for a pass
@@ -258,7 +251,7 @@ module reef_engine #(parameter int LANES = 16) (
   logic [LANES-1:0] read_one, update_one, bounds_one, probe_one;   // lane in each stage
   lane_t            after;             // the lane in the update stage, updated
   logic [LANES-1:0] write_one;         // lane written by the pipeline, zero for none
-  passed_t          written;
+  lane_t            written;
   next_t            written_next;
   logic             written_queue, written_start;
   logic             recirculate;        // the written lane goes straight back to the read stage
@@ -325,14 +318,14 @@ module reef_engine #(parameter int LANES = 16) (
           queued[l] <= 1'b0;
 
         if (write_one[l]) begin
-          stored.mode   <= written.mode;
-          stored.failed <= written.failed;
-          stored.codes  <= written.codes;
-          stored.state  <= written.state;
+          stored.mode   <= written.stored.mode;
+          stored.failed <= written.stored.failed;
+          stored.codes  <= written.stored.codes;
+          stored.state  <= written.stored.state;
           next          <= written_next;
-          ready_next    <= measuring(written.mode);
+          ready_next    <= measuring(written.stored.mode);
           queued[l]     <= 1'b0;
-          if (stored.mode == START && written.mode == SWEEP) results_valid[l] <= 1'b1;
+          if (stored.mode == START && written.stored.mode == SWEEP) results_valid[l] <= 1'b1;
         end
 
         if (zero_codes[l])
@@ -351,10 +344,10 @@ module reef_engine #(parameter int LANES = 16) (
         end
       end
 
-    // Results are written at the end of the update stage and cleared at the start of a deskew step,
-    // so they need no reset and are read as valid from then on.
+    // Results are written only by the pipeline and cleared at the start of a deskew step, so they
+    // need no reset and are read as valid from then on.
     always_ff @(posedge clk)
-      if (enable && update_one[l] && searching[l]) results <= after.results;
+      if (enable && write_one[l]) results <= written.results;
 
     assign measure[l]                = take[l] ? go : write_one[l] && written_start;
     assign measure_windows[2*l +: 2] = take[l] ? windows_of(next.judge, next.triple, decide) : written_windows;
@@ -930,7 +923,7 @@ module reef_engine #(parameter int LANES = 16) (
     endcase
   end
 
-  passed_t updated;
+  lane_t   updated;
   logic  updated_fresh;
 
   always_ff @(posedge clk or negedge reset_n)
@@ -938,7 +931,7 @@ module reef_engine #(parameter int LANES = 16) (
       updated       <= '0;
       updated_fresh <= 1'b0;
     end else if (enable) begin
-      updated       <= {after.stored.mode, after.stored.failed, after.stored.codes, after.stored.state};
+      updated       <= after;
       updated_fresh <= fresh;
     end
 
@@ -949,14 +942,14 @@ module reef_engine #(parameter int LANES = 16) (
   logic signed [6:0] band_now;
   logic [6:0]        edge_low_next [2], edge_high_next [2];
   logic [6:0]        band_low_next [2], band_high_next [2];
-  assign edge_probe = middle(updated.state.edges.low, updated.state.edges.high, last_passing(updated.state.edges.target));
-  assign band_now   = band_middle(updated.state.band.low, updated.state.band.high, updated.state.band.index[0]);
+  assign edge_probe = middle(updated.stored.state.edges.low, updated.stored.state.edges.high, last_passing(updated.stored.state.edges.target));
+  assign band_now   = band_middle(updated.stored.state.band.low, updated.stored.state.band.high, updated.stored.state.band.index[0]);
 
   always_comb begin
     for (int outcome = 0; outcome < 2; outcome++) begin
-      edge_low_next[outcome]  = updated.state.edges.low;
-      edge_high_next[outcome] = updated.state.edges.high;
-      if (last_passing(updated.state.edges.target)) begin
+      edge_low_next[outcome]  = updated.stored.state.edges.low;
+      edge_high_next[outcome] = updated.stored.state.edges.high;
+      if (last_passing(updated.stored.state.edges.target)) begin
         if (outcome == 1) edge_low_next[outcome]  = edge_probe;
         else              edge_high_next[outcome] = edge_probe - 7'd1;
       end else begin
@@ -964,9 +957,9 @@ module reef_engine #(parameter int LANES = 16) (
         else              edge_low_next[outcome]  = edge_probe + 7'd1;
       end
 
-      band_low_next[outcome]  = updated.state.band.low;
-      band_high_next[outcome] = updated.state.band.high;
-      if (updated.state.band.index[0]) begin
+      band_low_next[outcome]  = updated.stored.state.band.low;
+      band_high_next[outcome] = updated.stored.state.band.high;
+      if (updated.stored.state.band.index[0]) begin
         if (outcome == 1) band_low_next[outcome]  = band_now;
         else              band_high_next[outcome] = band_now - 7'sd1;
       end else begin
@@ -976,7 +969,7 @@ module reef_engine #(parameter int LANES = 16) (
     end
   end
 
-  passed_t         bounded;
+  lane_t           bounded;
   logic            bounded_fresh;
   logic [6:0]      bounded_probe;        // deskew code of an edge probe, or the band probe
   logic [6:0]      bounded_low [2], bounded_high [2];
@@ -993,10 +986,10 @@ module reef_engine #(parameter int LANES = 16) (
     end else if (enable) begin
       bounded       <= updated;
       bounded_fresh <= updated_fresh;
-      bounded_probe <= (updated.mode == BAND) ? band_now : edge_probe;
+      bounded_probe <= (updated.stored.mode == BAND) ? band_now : edge_probe;
       for (int outcome = 0; outcome < 2; outcome++) begin
-        bounded_low[outcome]  <= (updated.mode == BAND) ? band_low_next[outcome] : edge_low_next[outcome];
-        bounded_high[outcome] <= (updated.mode == BAND) ? band_high_next[outcome] : edge_high_next[outcome];
+        bounded_low[outcome]  <= (updated.stored.mode == BAND) ? band_low_next[outcome] : edge_low_next[outcome];
+        bounded_high[outcome] <= (updated.stored.mode == BAND) ? band_high_next[outcome] : edge_high_next[outcome];
       end
     end
 
@@ -1009,12 +1002,12 @@ module reef_engine #(parameter int LANES = 16) (
   logic signed [5:0] next_band_probe;
   logic [2:0]        next_stage;
 
-  assign band_odd = bounded.state.band.index[1];
+  assign band_odd = bounded.stored.state.band.index[1];
 
   always_comb begin
     written         = bounded;
     written_next    = '0;
-    written_queue   = !measuring(bounded.mode) && bounded.mode != DONE;
+    written_queue   = !measuring(bounded.stored.mode) && bounded.stored.mode != DONE;
     written_start   = bounded_fresh;
     written_windows = 2'd0;
     even_bound      = '0;
@@ -1030,22 +1023,22 @@ module reef_engine #(parameter int LANES = 16) (
       next_second[outcome] = '0;
     end
 
-    case (bounded.mode)
+    case (bounded.stored.mode)
       SWEEP: begin
         written_next.judge = BY_PASS;
         for (int outcome = 0; outcome < 2; outcome++) begin
-          next_go[outcome]    = bounded.state.sweep.index != 6'd63;
-          next_first[outcome] = {bounded.state.sweep.index + 6'd1, 1'b0};
+          next_go[outcome]    = bounded.stored.state.sweep.index != 6'd63;
+          next_first[outcome] = {bounded.stored.state.sweep.index + 6'd1, 1'b0};
         end
       end
 
       EDGE: begin
         written_next.judge = BY_PASS;
-        if (bounded_fresh) written.codes.deskew = bounded_probe;
+        if (bounded_fresh) written.stored.codes.deskew = bounded_probe;
         for (int outcome = 0; outcome < 2; outcome++) begin
           next_go[outcome]    = bounded_low[outcome] != bounded_high[outcome];
           next_first[outcome] = middle(bounded_low[outcome], bounded_high[outcome],
-                                               last_passing(bounded.state.edges.target));
+                                               last_passing(bounded.stored.state.edges.target));
         end
       end
 
@@ -1053,27 +1046,27 @@ module reef_engine #(parameter int LANES = 16) (
         written_next.judge = BY_PASS;
 
       DENSITY: begin
-        if (bounded.state.dens.upper) written_next.judge = BY_ENOUGH;
+        if (bounded.stored.state.dens.upper) written_next.judge = BY_ENOUGH;
         else                                written_next.judge = BY_HIGH;
         for (int outcome = 0; outcome < 2; outcome++) begin
-          even_probe = with_bit(bounded.state.dens.upper ? bounded.state.dens.high_even : bounded.state.dens.low_even, bounded.state.dens.stage);
-          odd_probe  = with_bit(bounded.state.dens.upper ? bounded.state.dens.high_odd : bounded.state.dens.low_odd, bounded.state.dens.stage);
-          even_bound = (outcome == 1) ? even_probe : (bounded.state.dens.upper ? bounded.state.dens.high_even : bounded.state.dens.low_even);
-          odd_bound  = (outcome == 1) ? odd_probe : (bounded.state.dens.upper ? bounded.state.dens.high_odd : bounded.state.dens.low_odd);
-          next_stage = bounded.state.dens.stage - 3'd1;
-          if (bounded.state.dens.stage == 3'd0) begin
+          even_probe = with_bit(bounded.stored.state.dens.upper ? bounded.stored.state.dens.high_even : bounded.stored.state.dens.low_even, bounded.stored.state.dens.stage);
+          odd_probe  = with_bit(bounded.stored.state.dens.upper ? bounded.stored.state.dens.high_odd : bounded.stored.state.dens.low_odd, bounded.stored.state.dens.stage);
+          even_bound = (outcome == 1) ? even_probe : (bounded.stored.state.dens.upper ? bounded.stored.state.dens.high_even : bounded.stored.state.dens.low_even);
+          odd_bound  = (outcome == 1) ? odd_probe : (bounded.stored.state.dens.upper ? bounded.stored.state.dens.high_odd : bounded.stored.state.dens.low_odd);
+          next_stage = bounded.stored.state.dens.stage - 3'd1;
+          if (bounded.stored.state.dens.stage == 3'd0) begin
             // the lower bounds are done: the high bounds start from their reset value
             next_stage = 3'd5;
-            even_bound = bounded.state.dens.high_even;
-            odd_bound  = bounded.state.dens.high_odd;
+            even_bound = bounded.stored.state.dens.high_even;
+            odd_bound  = bounded.stored.state.dens.high_odd;
           end
-          next_go[outcome]     = !(bounded.state.dens.upper && bounded.state.dens.stage == 3'd0);
+          next_go[outcome]     = !(bounded.stored.state.dens.upper && bounded.stored.state.dens.stage == 3'd0);
           next_first[outcome]  = {1'b0, to_code(6'(with_bit(even_bound, next_stage)))};
           next_second[outcome] = to_code(6'(with_bit(odd_bound, next_stage)));
         end
         if (bounded_fresh) begin
-          written.codes.trim_even = to_code(6'(with_bit(bounded.state.dens.low_even, bounded.state.dens.stage)));
-          written.codes.trim_odd  = to_code(6'(with_bit(bounded.state.dens.low_odd, bounded.state.dens.stage)));
+          written.stored.codes.trim_even = to_code(6'(with_bit(bounded.stored.state.dens.low_even, bounded.stored.state.dens.stage)));
+          written.stored.codes.trim_odd  = to_code(6'(with_bit(bounded.stored.state.dens.low_odd, bounded.stored.state.dens.stage)));
         end
       end
 
@@ -1081,12 +1074,12 @@ module reef_engine #(parameter int LANES = 16) (
         if (band_odd) written_next.judge = BY_ODD;
         else          written_next.judge = BY_EVEN;
         if (bounded_fresh) begin
-          if (band_odd) written.codes.trim_odd  = to_code(6'(bounded_probe));
-          else          written.codes.trim_even = to_code(6'(bounded_probe));
-          written_windows = (7'(bounded.state.band.high) - 7'(bounded.state.band.low) <= 7'd3) ? 2'd2 : 2'd1;
+          if (band_odd) written.stored.codes.trim_odd  = to_code(6'(bounded_probe));
+          else          written.stored.codes.trim_even = to_code(6'(bounded_probe));
+          written_windows = (7'(bounded.stored.state.band.high) - 7'(bounded.stored.state.band.low) <= 7'd3) ? 2'd2 : 2'd1;
         end
         for (int outcome = 0; outcome < 2; outcome++) begin
-          next_band_probe = 6'(band_middle(bounded_low[outcome], bounded_high[outcome], bounded.state.band.index[0]));
+          next_band_probe = 6'(band_middle(bounded_low[outcome], bounded_high[outcome], bounded.stored.state.band.index[0]));
           next_go[outcome]     = bounded_low[outcome] != bounded_high[outcome];
           // Within three codes of the edge a probe passes or fails by a margin that noise can
           // cross, so it counts a third window.
