@@ -1879,9 +1879,10 @@ runs showed and why the settings are as they are.
   the pointer was mapped back to the four-way multiplexer and the hold
   multiplexer (-0.69 ns at ss on the buffer alone, without wires). With a
   one-hot copy of the pointer in four flops of its own it maps to an AND-OR
-  and the hold multiplexer, -0.09 ns. The hold stays, because the gearbox
-  takes the buffer's word at every cycle and a word of zeros would reach
-  rx_word during a restart.
+  and the hold multiplexer, -0.09 ns. The hold was kept then, because the
+  gearbox took the buffer's word at every cycle and a word of zeros would
+  have reached rx_word during a restart. It has since moved into the
+  gearbox (below).
 - What closing needs now. Cutting the 22 ns of next-state logic threefold
   without adding to the time from a result to the next measurement, which
   training cannot afford (each enable period more on each measurement adds
@@ -1943,6 +1944,100 @@ runs showed and why the settings are as they are.
   0 route violations, 55,523 logic cells with 7,479 flops, 0.586 mm2 of cell
   area in a 1.168 mm2 core, 0 unknown output bits and the proof of
   equivalence.
+
+- Pipelined engine (fourth attempt on flow_setup_slack). Each lane holds its
+  next codes for both outcomes of its measurement, and a four-stage pipeline
+  (read, update, bounds, next codes), one lane an enable period, prepares
+  them while the measurement runs (``doc/logic.rst``, Search engine). The
+  update stage holds one step of one search, so its logic is a few adders
+  deep instead of the whole chain of target, edge and table steps. Before
+  placement (``make logic-timing``, the flow's synthesis and OpenSTA without
+  wires) logic_clk went from -18.72 to -6.82 ns at ss and from -2.80 to
+  +0.05 ns at ff, the host read from -0.89 to +0.42 ns and the buffer read
+  from -0.06 to +0.61 ns (91f2e18 with the target added, against 68e3bba).
+  The -6.82 ns at ss is the enable flop ``phase`` driving 115 enable pins
+  without buffers, which the flow buffers. The worst path from any other flop
+  is -5.36 ns, in the update stage, followed by the checker's start from the
+  error counts through the engine's choice (-5.32 ns) and the checker's ones
+  check (-5.28 ns). The routed figures are in the datasheet (Results).
+- Training time of the pipelined engine. The first version gave 20.96 us of
+  nominal training against 18.80 us (logic bench), and 20.85 us in
+  ``top_tb``'s fast case, whose limit is 20 us. Every end of a search cost two
+  passes through the pipeline, and when all lanes end a step together the
+  pipeline's one pass an enable period is the limit. The edge and density
+  searches now end in the pass of their last result, a lane left in a step
+  without measurement goes straight back to the read stage, and the even
+  slicer's nearest-code steps run in the passes of the odd band search:
+  19.56 us in the logic bench and 19.61 to 19.63 us in ``top_tb``'s fast and
+  table cases (7981688).
+- A signed edge. The deskew edge found by a search was held in a signed
+  variable shared with the band search, so a code above 63 was sign-extended
+  in the centre sum, and the refine step verified at code 14 instead of 78.
+  The logic bench failed 15 of 16 cases. The deskew edge is unsigned again.
+- Recirculation that starved the read stage. A lane left in a step without
+  measurement first went back to the update stage and pushed the lane being
+  read back to the wait for a pick. At a step's end, when many lanes
+  recirculate, lanes were pushed back again and again, and lane 0's last
+  density pass waited 66 cycles. Recirculation now goes to the read stage,
+  ahead of picks.
+- Variable selects in Icarus. Icarus 13 cannot elaborate a select of a packed
+  struct member by a variable (``next.first[decide]``) or such a member as a
+  target in a loop, which the reset bench would meet. The selects are
+  multiplexers, and the next codes are built in unpacked arrays.
+- Order of declaration. Verilator accepted a signal used before its
+  declaration, and slang, which Yosys and the flow use, did not. The lint
+  target runs both.
+- The enable in the engine's decisions. With ``enable`` in the take, pick and
+  write-back logic, the one-period path from ``phase`` ran through the engine
+  into every checker's start (-8.33 ns before placement). These signals are
+  acted on at enable edges only, so the enable left their logic. The lanes'
+  search levels come from flops that load every cycle and gave a one-period
+  path into the pick (-7.45 ns), so the engine takes them again on the
+  enable.
+- Results written at the end of the update stage put the update logic onto
+  the results of all 16 lanes and made that stage 2 ns slower (-7.31 ns
+  before placement). They are written back with the rest of the pass.
+- Guards that no case could fail. A scratch copy that takes results without
+  the ready bit, and one that keeps passes of lanes that left their search in
+  the pipeline, passed every logic bench case. Every step's first
+  measurement starts at its lane's own write-back, one enable period apart,
+  so at SETTLE = 16 no result comes before its next codes, and the mode's
+  return to idle alone keeps an old search out of the next step. The engine
+  bench now returns each result before the pipeline has written the next
+  codes, and the drop's scratch copy keeps the mode of a lane that was cut
+  short (``tests/cases/hazards``). At SETTLE = 0, 4 and 8 the case of lanes
+  starting together fails on this engine and on the engine before alike,
+  because the codes need that time to reach the lane, so it runs at 16.
+- Lane path (third attempt on logic-size). The gearbox takes its older word
+  from a fourth history byte and works slip, pair and found out from its
+  candidate, the buffer's start and restart counts are one counter, the
+  give-up after 160 frames runs on the lane's own count, and three one-cycle
+  flags of the lane became states: 275 to 244 flops a lane, 1,424 to 1,391
+  cells. Sharing the lane's count with the checker's settle count passed
+  every test but put a register that counts every cycle inside the checker,
+  whose registers the SDC gives two periods, so it was taken back. Clearing
+  the checker's ones counts at every window end broke its unit bench, which
+  reads them after the result. The buffer's read register now takes its
+  entry at every edge through a NAND per bit kept in a module of its own
+  (``reef_elastic_term``), and the hold moved into the gearbox, which repeats
+  its last word when no new one came: 1.075 ns against the 2.0 ns bound at
+  ss on the buffer alone, against 1.519 ns. A plain AND-OR was mapped back to
+  the same complex gate as before.
+- Size. ``make logic-size`` gives 38,717 cells, 7,842 flops and 0.410 mm2
+  on 91f2e18, 38,494, 7,346 and 0.398 mm2 with the smaller lane path alone,
+  and 44,915, 8,354 and 0.450 mm2 with the pipelined engine (7981688). The
+  engine grew from about 11,500 to about 17,600 cells with each lane's next
+  codes and outcome and the pipeline's stage registers.
+- Noise seeds. ``make logic-seeds`` (seeds 11 to 20 of the model's noise) on
+  91f2e18 passed every case at 4 seeds. offsets passed at 7, clock_error_trim
+  at 9, word_clk_slips at 8 and retry at 8. On 537bba0 (pipelined engine,
+  before the lane path was merged) every case passed at 3 seeds. retry passed
+  at 4, offsets, clock_error_trim, lane_reenabled and refine_timeout at 9 and
+  word_clk_slips at 8, and four new cases passed at all 10. Every miss is a
+  trimmed threshold 12.1 to 15.4 mV from the eye centre, most often lane 14's
+  odd slicer in retry at 13.1 mV, which the engine before missed at its own
+  seed as well. The count rose against the rule that it must not
+  (signoff/pending, logic-seeds).
 
 Kit facts met
 -------------
