@@ -2025,19 +2025,22 @@ runs showed and why the settings are as they are.
   the same complex gate as before.
 - Size. ``make logic-size`` gives 38,717 cells, 7,842 flops and 0.410 mm2
   on 91f2e18, 38,494, 7,346 and 0.398 mm2 with the smaller lane path alone,
-  and 44,915, 8,354 and 0.450 mm2 with the pipelined engine (7981688). The
+  and 45,095, 8,476 and 0.454 mm2 with the pipelined engine (6b74c3f). The
   engine grew from about 11,500 to about 17,600 cells with each lane's next
   codes and outcome and the pipeline's stage registers.
 - Noise seeds. ``make logic-seeds`` (seeds 11 to 20 of the model's noise) on
-  91f2e18 passed every case at 4 seeds. offsets passed at 7, clock_error_trim
-  at 9, word_clk_slips at 8 and retry at 8. On 537bba0 (pipelined engine,
-  before the lane path was merged) every case passed at 3 seeds. retry passed
-  at 4, offsets, clock_error_trim, lane_reenabled and refine_timeout at 9 and
-  word_clk_slips at 8, and four new cases passed at all 10. Every miss is a
-  trimmed threshold 12.1 to 15.4 mV from the eye centre, most often lane 14's
-  odd slicer in retry at 13.1 mV, which the engine before missed at its own
-  seed as well. The count rose against the rule that it must not
-  (signoff/pending, logic-seeds).
+  91f2e18 passed every case at 4 seeds: offsets passed at 7,
+  clock_error_trim at 9, word_clk_slips at 8 and retry at 8. On 6b74c3f (the
+  pipelined engine with the smaller lane path) every case passed at 2 seeds:
+  retry passed at 2, clock_error_trim at 8 and refine_timeout at 9, and the
+  other cases, the four new ones among them, at all 10. Every miss is a
+  trimmed threshold 12.1 to 15.4 mV from the eye centre. The most common is
+  lane 14's odd slicer in retry at exactly -13.1 mV, at 5 seeds against 2
+  before, and the engine before missed it at its own seed as well, so one
+  code choice there lies on a step of the uneven trim DAC and the model's
+  noise picks its side (review-r24). The count of seeds with a miss rose
+  from 6 to 8 against the rule that it must not (signoff/pending,
+  logic-seeds).
 
 Kit facts met
 -------------
