@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 import logic_seeds  # noqa: E402
 from logic_seeds import SeedLogError  # noqa: E402
 
-SEEDS = [CASES / "11.log", CASES / "12.log", CASES / "13.log"]
+SEEDS = [CASES / "11.txt", CASES / "12.txt", CASES / "13.txt"]
 
 
 def run_tool(*paths):
@@ -50,10 +50,10 @@ def test_printed_table():
 # INPUTS THAT MUST FAIL
 
 @pytest.mark.parametrize("name, message", [
-    ("garbled.log", "garbled.log:5: cannot read 'case retry: passed'"),
-    ("ended_early.log", "no 'cases = ' line"),
-    ("wrong_failures.log", "failures = 0, but 1 cases failed"),
-    ("stray_detail.log", "stray_detail.log:8: cannot read"),
+    ("garbled.txt", "garbled.txt:5: cannot read 'case retry: passed'"),
+    ("ended_early.txt", "no 'cases = ' line"),
+    ("wrong_failures.txt", "failures = 0, but 1 cases failed"),
+    ("stray_detail.txt", "stray_detail.txt:8: cannot read"),
 ])
 def test_bad_log_fails(name, message):
     with pytest.raises(SeedLogError, match=message):
@@ -82,8 +82,8 @@ def test_case_count_must_match_its_lines(tmp_path):
 
 
 def test_different_case_lists_fail():
-    with pytest.raises(SeedLogError, match="fewer_cases.log: its cases .* differ"):
-        logic_seeds.tally([SEEDS[0], CASES / "fewer_cases.log"])
+    with pytest.raises(SeedLogError, match="fewer_cases.txt: its cases .* differ"):
+        logic_seeds.tally([SEEDS[0], CASES / "fewer_cases.txt"])
 
 
 def test_reordered_cases_fail(tmp_path):
