@@ -49,7 +49,9 @@ make lane          # lane bench at tt with its figures, then its eye plot
 make check         # unit tests, model build, signoff run, pending list
 ```
 
-`make lane` builds the link model, draws the preamplifier layout with Magic and extracts it with its parallel fingers merged. It then runs the lane bench at tt, which characterises the blocks, trains the lane on the model and simulates the transistor lane on the codes found. The bench prints its figures (bit errors, eye width, energy per bit and the rest) and the rows they meet. The eye at the slicer input is then drawn to build/plots/eye_tt.png. From a fresh clone this takes about 10 minutes on one core, of which the transistor lane is about 7. `make lane CORNER=ss` runs the same bench at ss and writes build/plots/eye_ss.png.
+`make lane` builds the link model, draws the preamplifier layout with Magic and extracts it with its parallel fingers merged. It then runs the lane bench at tt, which characterises the blocks, trains the lane on the model and simulates the transistor lane on the codes found. The bench prints its figures (bit errors, eye width, energy per bit and the rest) and the rows they meet. The eye at the slicer input is then drawn to build/plots/eye_tt.png. A fresh clone of 91f2e18 pinned to one core, beside a CI run, took 18.5 minutes and 1,028 CPU s (design review, R55); this tree's lane bench has not been timed that way. `make lane CORNER=ss` runs the same bench at ss and writes build/plots/eye_ss.png.
+
+For the training logic, `make logic-timing` runs the flow's synthesis and OpenSTA without wires at ss and ff and prints the worst slack of each path group in about 4 minutes, and `make logic-seeds` runs the logic bench on ten fixed noise seeds of the model and prints how many each case passes, in about a minute. The flow bench stays the judge of timing.
 
 `make check` is the test command that CI calls (`.ci/run`). It runs the unit tests, builds the model, runs `signoff run` on every configuration in signoff/ and prints the open rows of signoff/pending. Its cost is given under Sign-off cost below.
 
