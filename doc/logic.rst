@@ -479,10 +479,11 @@ Bench              Cases
 =================  =========================================================
 
 In ``top_tb`` (behavioural lanes, not the model) the training takes
-27.9 us of host time in the nominal case, because the lanes at
-+-80 mV need a second sweep, 36.1 us in case ``faults``, where the
-lanes that cannot train take three sweeps, 18.8 us in case ``fast`` and
-18.9 us in case ``table``, where no lane needs a retry. Only cases
+28.98 us of host time in the nominal case and 28.76 us in its retrain,
+because the lanes at +-80 mV need a second sweep, 36.90 us in case
+``faults``, where the lanes that cannot train take three sweeps, 19.63 us in
+case ``fast`` and 19.61 us in case ``table``, where no lane needs a retry
+(``make rtl-test`` on 6b74c3f). Only cases
 ``fast`` and ``table`` are held to 20 us. The nominal case must end within
 30 us and case ``faults`` within 40 us. In the lanes at +-80 mV one edge of
 the band lies beyond the trim range, so the other slicer searches both its
@@ -584,7 +585,8 @@ visit of this tree it gives 1 failure (case ``retry``, 19.45 mV against
 lanes flagged, 18.80 us of nominal training, 8.51, 9.19, 8.37 and 19.45 mV
 in the threshold cases (offsets, clock_error_trim, word_clk_slips, retry),
 a word frame spread of 0 and a drift margin of 0.1262 UI (logic bench in the
-clean-clone ``.ci/run`` of 81bb329). Five of
+clean-clone ``.ci/run`` of 81bb329). The pipelined engine's figures are in
+the design notes (Routed logic). Five of
 the cases are new: ``disabled_lane``, ``settle_timeout``, ``word_clk_slip``,
 ``word_clk_slips`` and ``retry`` (``doc/model.rst``).
 
