@@ -1960,6 +1960,21 @@ runs showed and why the settings are as they are.
   is -5.36 ns, in the update stage, followed by the checker's start from the
   error counts through the engine's choice (-5.32 ns) and the checker's ones
   check (-5.28 ns). The routed figures are in the datasheet (Results).
+- Routed pipelined engine. In the clean-clone ``.ci/run`` of 4603431 on 8
+  cores the flow bench gave setup -9.29 ns at ss, +0.90 ns at ff and
+  +0.93 ns at ff 100 C, hold +0.626, +0.184 and +0.197 ns, 0 route
+  violations, 66,691 logic cells with 8,476 flops in 0.665 mm2 of cells and
+  a 1.309 mm2 core (53,901 cells after synthesis), 0 unknown output bits at
+  gate level and the proof of equivalence. At ss the worst groups are
+  logic_clk (-9.29 ns, the engine's update stage), the registered host read
+  (-1.53 ns) and the buffer read (-0.05 ns). At ff every group is met. The
+  flow took 90.4 minutes and 26,227 CPU s (detailed routing 49.0 minutes and
+  20,236 CPU s, antenna repair included), and the gate-level checks 4.0
+  minutes and 272 CPU s, against 57.3 minutes and 15,660 CPU s on 81bb329:
+  the flow costs more, not a third (signoff/pending, flow-cpu). Closing ss
+  needs the update stage split once more and the checker's start and ones
+  check shortened, and the host read's multiplexer split ahead of its
+  register.
 - Training time of the pipelined engine. The first version gave 20.96 us of
   nominal training against 18.80 us (logic bench), and 20.85 us in
   ``top_tb``'s fast case, whose limit is 20 us. Every end of a search cost two
