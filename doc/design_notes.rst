@@ -1975,6 +1975,18 @@ runs showed and why the settings are as they are.
   needs the update stage split once more and the checker's start and ones
   check shortened, and the host read's multiplexer split ahead of its
   register.
+- The whole clean-clone ``.ci/run`` of 4603431 (8 cores, empty HOME, pytest
+  and matplotlib uninstalled first) exited 0 after 111.0 minutes and
+  36,481 CPU s (user plus system), against 72.7 minutes and 22,936 CPU s
+  for 81bb329. It gave SIGNOFF PASS for the preamplifier and SIGNOFF OPEN for
+  the slice, with every failure in signoff/pending. Inside it the flow bench
+  took about 94 of its 360 minutes and the lane bench 15 to 20 of its 60,
+  both past a quarter of their limits beside the longer flow. The model
+  bench's training time, a stretch row, was 20.32 us at tt and 20.2 us at
+  ss and ff against 20 us (19.44 to 19.69 us on 81bb329), while the logic
+  bench's nominal lanes train in 19.56 us: the lanes of the model bench's
+  draw end their steps later in the pipeline's passes, which was not
+  traced further.
 - Training time of the pipelined engine. The first version gave 20.96 us of
   nominal training against 18.80 us (logic bench), and 20.85 us in
   ``top_tb``'s fast case, whose limit is 20 us. Every end of a search cost two
