@@ -1981,7 +1981,8 @@ runs showed and why the settings are as they are.
   for 81bb329. It gave SIGNOFF PASS for the preamplifier and SIGNOFF OPEN for
   the slice, with every failure in signoff/pending. Inside it the flow bench
   took about 94 of its 360 minutes and the lane bench 15 to 20 of its 60,
-  both past a quarter of their limits beside the longer flow. The model
+  both past a quarter of their limits beside the longer flow, so their
+  limits were raised to 380 and 80 minutes after the run. The model
   bench's training time, a stretch row, was 20.32 us at tt and 20.2 us at
   ss and ff against 20 us (19.44 to 19.69 us on 81bb329), while the logic
   bench's nominal lanes train in 19.56 us: the lanes of the model bench's
