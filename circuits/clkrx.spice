@@ -16,7 +16,9 @@ Xtrip_pmos trip trip vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=7 m=1 mult=1 ad=2.
 * starts, as from a clock that starts at its low level, would otherwise hold x off the trip point
 * for the 100 ns of the coupling time constant, and the chain would not swing far enough to be
 * detected. The gate is about 1 kohm, and against the 80 ohm of the coupling capacitor at 1 GHz
-* it still passes the clock.
+* it still passes the clock. It does not make a low start safe: at ss, 1.71 V, -40 C it rectifies
+* the clock and holds x above the trip point, so the far die must hold a stopped clock at its mean
+* level (doc/datasheet.rst, Operating conditions; signoff/pending, crossed-ss-cold-clkrx).
 Xcentre_nmos x absent trip vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xcentre_pmos x present trip vdd sky130_fd_pr__pfet_01v8 l=0.15 w=8 m=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 

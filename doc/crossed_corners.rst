@@ -303,7 +303,10 @@ clock receiver and the clock buffer.
   ``x`` while no clock is present rectifies the clock there and holds ``x``
   above the trip point, and copies of the deck run to 200 and 400 ns never
   detect it either. The clock path bench, whose clock starts from its mean
-  level through the real preamplifier, does detect it.
+  level through the real preamplifier, does detect it. From a clock held at
+  its low level the whole clock path gives no clock there either, so the far
+  die must hold a stopped clock at its mean level (datasheet, Operating
+  conditions).
 - The clock path settles in 34.2 to 38.1 ns against 30 ns, and CLK/CLKB skew
   is 11.1 to 11.8 ps against 10 ps (80 ns deck, schematic).
 - The preamplifier bandwidth, the deskew step and the slicer decision time

@@ -331,7 +331,12 @@ compliance with a standard is claimed.
    * - Data rate
      - 2 Gb/s a lane, 16 lanes
    * - Forwarded clock
-     - 1 GHz, same driver and trace as the data
+     - 1 GHz, same driver and trace as the data. Before it starts and while
+       it is stopped, the far die must hold the line at the clock's mean
+       level, for example with its driver turned off so that the line rests
+       at VDD/2. From a clock held at its low level CLK settles later than
+       30 ns, and at ss, 1.71 V, -40 C the clock slice gives no clock at all,
+       so no lane receives (failing; Exceptions, slow and cold)
    * - Bias current
      - 100 uA into each ibias pin, 17 pins a slice
    * - host_clk
@@ -381,11 +386,13 @@ Exceptions
 The slice does not yet hold its figures everywhere in the range above. Each
 exception is **open** and stands in ``signoff/pending`` under the key given.
 
-- Slow and cold (ss, 1.71 V, -40 C). The clock path settles in 38.1 ns against
-  30 ns with 11.8 ps of CLK/CLKB skew against 10 ps, and the clkrx bench sees
-  no clock edge from a low start. The lane bench gives no figure there
-  (``doc/crossed_corners.rst``; crossed-ss-cold-clock-path,
-  crossed-ss-cold-clkrx).
+- Slow and cold (ss, 1.71 V, -40 C). From a clock that starts at its mean
+  level the clock path settles in 38.1 ns against 30 ns with 11.8 ps of
+  CLK/CLKB skew against 10 ps. From a clock held at its low level before it
+  starts no clock comes through there: the clkrx bench sees no edge, and
+  neither does the whole clock path through the preamplifier, so no lane
+  receives. The lane bench gives no figure there (``doc/crossed_corners.rst``;
+  crossed-ss-cold-clock-path, crossed-ss-cold-clkrx).
 - Supply ripple. The front end passes supply ripple to the slicer input with
   a differential gain that peaks at 6.6 V/V near 4.3 MHz (design review R23,
   AC run at tt on the schematic), so 10 mV of ripple there puts about 66 mV
@@ -401,10 +408,13 @@ exception is **open** and stands in ``signoff/pending`` under the key given.
   one-tap step loses a CLK edge at some coarse boundaries at tt and ss. A
   lost edge slips ``word_clk``, and the elastic buffer restarts (design review
   R22 and R5; deskew_switching_clk_edges, review-r22).
-- Trim DAC. The DAC is not linear, and DAC_TABLE holds the typical
-  corner's steps, so at other corners and on fresh parameters trained
-  thresholds land 13.8 to 19.7 mV from the eye centre against 12 mV (design
-  review R24 and R25; logic-params-fresh, review-r24, review-r25).
+- Trim DAC. Behind the preamplifier the +-31-code trim range is narrower than
+  the open band at the eye centre, so the band search finds no edge and the
+  trained code stays the density search's, which sits at the crossing level
+  rather than at the eye centre. At other corners and on fresh parameters
+  trained thresholds land 13.8 to 19.7 mV from the eye centre against 12 mV,
+  so slicer_residual_offset is missed with the logic's trim (design review
+  R24 and R25; logic-params-fresh, review-r24, review-r25).
 - Clock neighbours. The forwarded clock's neighbour lines are quiet in every
   deck and in the model, so the clock edge movement that their data causes is
   not in any figure (design review R27; review-r27).
@@ -453,9 +463,14 @@ The slice is brought up in this order:
 2. Start the 100 uA bias currents with the supply or after it. The
    preamplifier settles within 5 mV of its operating point 3 us after a 1 us
    ramp of supply and bias together (preamp_powerup, Results).
-3. Start the forwarded clock. ``clk_dist`` stays parked low until the clock
-   detector raises ``clock_present``, and CLK at the slicers settles within
-   30 ns of the first clock edge at the pad (clock_path, Results).
+3. Start the forwarded clock. Until then the far die must hold the line at the
+   clock's mean level, for example with its driver turned off so that the
+   line rests at VDD/2. ``clk_dist`` stays parked low until the clock
+   detector raises ``clock_present``, and from that level CLK at the slicers
+   settles within 30 ns of the first clock edge at the pad (clock_path,
+   Results). From a clock held at its low level CLK settles later than 30 ns,
+   and at ss, 1.71 V, -40 C the clock slice gives no clock at all, so no lane
+   receives (failing; Operating conditions).
 4. Release ``logic_reset`` so that ``logic_clk`` runs. The divider retimes the
    release on its own clock, so it may be released asynchronously.
 5. Release ``host_reset_n``. It may be released asynchronously, because the
@@ -769,7 +784,12 @@ them in the ``logic_clk`` domain.
 DAC_TABLE resets to the steps below (entries 1 to 31, in 0.5 mV). They are the
 mean of the positive and negative thresholds of each magnitude in
 ``model/params/tt.txt`` (schematic), typed in by hand, and must be written
-again when the slicer's trim is characterised afresh.
+again when the slicer's trim is characterised afresh. That file measures each
+slicer behind kit resistors of about 1.2 kohm in place of the front end
+(design review R25), so the reset values are the steps of the slicer behind
+that resistor fixture. Behind the preamplifier, as the lane places both
+slicers, a step is that of the slicer_lsb bench (``signoff/pending``,
+slicer-trim-lsb), about a third of them.
 
 .. code-block:: text
 
@@ -809,6 +829,18 @@ Notes on the rows:
 - The transistor lane simulates 368 bits and compares 280 after lock, so a
   short run proves no low error rate. The error count and margin from the
   model are estimates with 4 ps rms random jitter on data and clock.
+- The preamplifier's offset figures (preamp_offset_shift and
+  preamp_offset_shift_mismatch, ``benches/preamp_offset.sp``) are for the
+  preamplifier with 40 fF on each output, without the slicers' DC load. In
+  the lane both slicers' averaging resistors (10 kohm from each slicer input
+  to its trim taps) also load ``outp`` and ``outn`` at DC.
+- slicer_residual_offset is met with the static trim only:
+  ``benches/slicer_trim.sp`` trims each slicer to a static null on a static
+  input. With the logic's trim, its searches on the eye, the row is missed
+  (Exceptions, Trim DAC).
+- clock_settle_time starts from a clock whose driver rests at its mean level
+  (VDD/2, with the bench's forced clock level of +-10 mV) until the first
+  edge. From a clock held at its low level see Operating conditions.
 - The energy row charges the whole clock slice to one lane, so a lane of a
   16-lane slice, which shares the clock slice, spends less. The preamplifier
   alone is over its power budget (``signoff/pending``, preamp-power).
@@ -919,7 +951,8 @@ transistors) are run by hand outside CI with ``crossed/reef_crossed.toml`` and
 ``signoff sim --at``, on the schematic before the layout. Their figures are in
 ``doc/crossed_corners.rst``. Every block's short bench passes there except at
 ss, 1.71 V, -40 C, where the clock path settles too slowly with too much
-CLK/CLKB skew and the clkrx bench sees no edge from a low start. Both are
+CLK/CLKB skew, and where from a low start the clkrx bench, and the whole
+clock path with it, sees no edge (Exceptions, slow and cold). Both are
 **open** and stand in ``signoff/pending`` (crossed-ss-cold-clock-path,
 crossed-ss-cold-clkrx).
 

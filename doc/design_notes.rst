@@ -591,6 +591,17 @@ Clock receiver and clock slice
   gives about 180 mV, sees ``clock_present`` rise about 7 ns after the first
   edge at the same corner.
 
+- Clock held at its low level before it starts, still open. Every clock deck
+  starts the far-end driver at its mean level, so none showed what a far die
+  whose stopped output holds its low level (VDD/2 - 100 mV behind 40 ohm)
+  does to the clock slice. When that clock starts, the line's mean steps by
+  100 mV, which the receiver's input coupling and self-bias absorb only over
+  about its 100 ns time constant. CLK then settles later than 30 ns, and at
+  ss, 1.71 V, -40 C the whole clock path through the preamplifier gives no
+  clock, as the clkrx bench does there. No circuit is changed: the datasheet
+  requires the far die to hold a stopped clock at its mean level (Operating
+  conditions, Bring-up step 3; signoff/pending, crossed-ss-cold-clkrx).
+
 Lane bench
 ----------
 

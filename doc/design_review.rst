@@ -10,7 +10,8 @@ machine, and gave R21 to R32. The fifth synthesised the logic cut, read the
 sign-off cost, the documents and the pending list, and tried the tree as a new
 user would, and gave R33 to R47, with R41 to R44 from a reading of the shared
 engine's plan. The sixth read the routed logic, held-out noise seeds of the
-model and the revised logic plan, and gave R48 to R56. The last column names the test or run
+model and the revised logic plan, and gave R48 to R56. A reading of the
+datasheet against the clock decks gave D1. The last column names the test or run
 that covers each finding and says whether it exists and is met. The figures
 of the rows are in the datasheet (``doc/datasheet.rst``, Results), each with
 its run.
@@ -623,3 +624,23 @@ Sixth review
      - serious
      - Not taken up yet.
      - Does not exist yet.
+
+Review of the documents
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 25 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Clock decks start the clock at its mean level; from its low level CLK
+       settles past 30 ns, and at ss cold never.
+     - serious
+     - Far die holds a stopped clock at its mean level.
+     - Does not exist yet (datasheet, Operating conditions;
+       crossed-ss-cold-clkrx).

@@ -296,7 +296,9 @@ Band search
 ~~~~~~~~~~~
 
 After refine the clock sits at the eye centre, where every threshold inside the
-open band passes and the band is about 35 codes wide at tt. For each slicer we
+open band passes. On the model, whose trim steps are those of DAC_TABLE's
+reset values, the band is about 35 codes wide at tt; behind the preamplifier
+it is wider than the whole trim range (below). For each slicer we
 find its two edges, the lowest and the highest passing code, and take the code
 whose threshold lies nearest the middle of the two edge thresholds:
 
@@ -314,14 +316,25 @@ corrupts the other slicer's count as well. A slicer whose edge search ends at
 -31 or +31 keeps its trim-step value, because that end is not an edge of the
 eye, and the odd slicer then searches that edge over the whole range.
 
-The table is needed because the trim DAC is far from linear over the band.
-At tt the threshold steps 3.1 mV from magnitude 3 to 4 and 14 mV from 15 to
-16. With band edges at -21 and +14 (-199.6 mV and +120.7 mV) the middle in
-codes is -3.5, whose threshold is about -28 mV, while the middle in mV is
--39.5 mV. The reset values of DAC_TABLE are the mean step of both signs of
-the slicer characterised on the schematic at tt (``make params``). A
+The table is needed because the trim steps that the model carries, and that
+DAC_TABLE resets to, are far from linear over the band. They are the steps of
+the slicer behind the resistor fixture of ``model/params/tt.txt`` (datasheet,
+Register map), and the figures of this paragraph hold for that table only. At
+tt the threshold steps 3.1 mV from magnitude 3 to 4 and 14 mV from 15 to 16.
+With band edges at -21 and +14 (-199.6 mV and +120.7 mV) the middle in codes
+is -3.5, whose threshold is about -28 mV, while the middle in mV is -39.5 mV.
+The reset values of DAC_TABLE are the mean step of both signs of the slicer
+characterised behind that fixture on the schematic at tt (``make params``). A
 different corner scales the steps but hardly changes their shape, and a scale
 does not move the middle.
+
+Behind the preamplifier, as the lane places both slicers, a code moves the
+threshold by the slicer_lsb bench's step (``signoff/pending``,
+slicer-trim-lsb), about a third of the fixture's. The +-31-code trim range is
+then narrower than the open band at the eye centre, so both edge searches end
+at -31 or +31 and each slicer keeps its trim-step value, which sits at the
+crossing level rather than at the eye centre (datasheet, Exceptions, Trim
+DAC; ``signoff/pending``, review-r24).
 
 The engine computes the nearest code from the table in three passes. With S
 the sum of the signed steps of the two edges (in 0.5 mV, twice the middle in

@@ -15,6 +15,8 @@ The front end of every lane is a current-mode current-mirror preamplifier with c
                                                        \--clock_present
 ```
 
+The far die must hold a stopped forwarded clock, and one not yet started, at its mean level, for example with its driver turned off so that the line rests at VDD/2. From a clock held at its low level CLK settles later than the datasheet's 30 ns, and at ss, 1.71 V, -40 C the clock slice gives no clock at all ([doc/datasheet.rst](doc/datasheet.rst), Operating conditions and Bring-up).
+
 ## Results
 
 This tree is not signed off (Sign-off, below). The rows and parts in signoff/pending are open, each with its reason. The figures below come from the clean-clone `.ci/run` of 81bb329 on an 8-core machine of the project's kind (`signoff run` on both configurations inside it), the routed logic's included. The preamplifier is its extracted layout in every transistor bench, every other block is schematic, and the model runs on block parameters characterised in the same bench. Every row at every corner is in the datasheet ([doc/datasheet.rst](doc/datasheet.rst), Results), with the pins, the operating conditions and their exceptions, the bring-up order, the word interface and its timing, the register map and the plots.
@@ -28,8 +30,8 @@ This tree is not signed off (Sign-off, below). The rows and parts in signoff/pen
 | model_margin: horizontal margin at an estimated 1e-12 | at least 0.3 UI | 0.5779 UI at ss | met |
 | training_time (stretch): all 16 lanes on the model | at most 20 us | 19.69 us at tt (19.44 at ss, 19.56 at ff) | met |
 | preamp_zin: input impedance to 1 GHz | at most 80 ohm | 59.2 ohm at ss | met |
-| preamp_offset_shift, with mismatch: offset shift over bias +-20 % | at most 20 uA | 3.88 uA at ff, 12.6 uA at tt sample 1 | met |
-| slicer_residual_offset: after trim, 20 mismatch samples | at most 12 mV | 6.8 mV at tt sample 1 | met |
+| preamp_offset_shift, with mismatch: offset shift over bias +-20 %, preamplifier with 40 fF on each output, without the slicers' DC load | at most 20 uA | 3.88 uA at ff, 12.6 uA at tt sample 1 | met |
+| slicer_residual_offset: after trim, 20 mismatch samples | at most 12 mV | 6.8 mV at tt sample 1, static trim to a null on a static input | met with the static trim only; **missed** with the logic's trim (datasheet, Exceptions, Trim DAC) |
 | deskew_range, deskew_step | at least 500 ps, at most 31 ps | 1178 ps at ff, 23.7 ps at ss | met |
 | logic_failures, logic_lanes_trained, logic_unreachable_flagged | 0, 16, at least 1 | 1 (case retry, 19.4 mV against 12 mV), 16, 3 | **open**, met, met |
 | reset_unknown_outputs: RTL reset test | 0 bits | 0 | met |
