@@ -464,13 +464,12 @@ The slice is brought up in this order:
    preamplifier settles within 5 mV of its operating point 3 us after a 1 us
    ramp of supply and bias together (preamp_powerup, Results).
 3. Start the forwarded clock. Until then the far die must hold the line at the
-   clock's mean level, for example with its driver turned off so that the
-   line rests at VDD/2. ``clk_dist`` stays parked low until the clock
-   detector raises ``clock_present``, and from that level CLK at the slicers
-   settles within 30 ns of the first clock edge at the pad (clock_path,
-   Results). From a clock held at its low level CLK settles later than 30 ns,
+   clock's mean level (Operating conditions). ``clk_dist`` stays parked low
+   until the clock detector raises ``clock_present``, and from that level CLK
+   at the slicers settles within 30 ns of the first clock edge at the pad
+   (clock_path, Results). From a clock held at its low level CLK settles later than 30 ns,
    and at ss, 1.71 V, -40 C the clock slice gives no clock at all, so no lane
-   receives (failing; Operating conditions).
+   receives (failing).
 4. Release ``logic_reset`` so that ``logic_clk`` runs. The divider retimes the
    release on its own clock, so it may be released asynchronously.
 5. Release ``host_reset_n``. It may be released asynchronously, because the

@@ -296,11 +296,12 @@ Band search
 ~~~~~~~~~~~
 
 After refine the clock sits at the eye centre, where every threshold inside the
-open band passes. On the model, whose trim steps are those of DAC_TABLE's
-reset values, the band is about 35 codes wide at tt; behind the preamplifier
-it is wider than the whole trim range (below). For each slicer we
-find its two edges, the lowest and the highest passing code, and take the code
-whose threshold lies nearest the middle of the two edge thresholds:
+open band passes. On the model, whose trim steps are those of the resistor
+fixture (DAC_TABLE's reset values are their mean over both signs), the band is
+about 35 codes wide at tt; behind the preamplifier it is wider than the whole
+trim range (below). For each slicer we find its two edges, the lowest and the
+highest passing code, and take the code whose threshold lies nearest the
+middle of the two edge thresholds:
 
 - the even slicer's edges are each a five-step binary search between the
   value from the trim step and 31 codes away from it, clipped to the range;

@@ -15,7 +15,7 @@ The front end of every lane is a current-mode current-mirror preamplifier with c
                                                        \--clock_present
 ```
 
-The far die must hold a stopped forwarded clock, and one not yet started, at its mean level, for example with its driver turned off so that the line rests at VDD/2. From a clock held at its low level CLK settles later than the datasheet's 30 ns, and at ss, 1.71 V, -40 C the clock slice gives no clock at all ([doc/datasheet.rst](doc/datasheet.rst), Operating conditions and Bring-up).
+The far die must hold the forwarded clock at its mean level before it starts and while it is stopped; from its low level the slice may give no clock ([doc/datasheet.rst](doc/datasheet.rst), Operating conditions).
 
 ## Results
 
